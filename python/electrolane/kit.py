@@ -1,0 +1,187 @@
+"""IHP SG13G2 corners, model headers and ngspice runs for the electrolane benches."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "electrolane.limits.toml"
+KIT = "ihp-sg13g2"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise SimulationError(f"no ngspice models for {KIT} under {pdk_root}")
+    return models
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    if table.get("kit") != KIT:
+        raise SimulationError(f"limits name kit {table.get('kit')!r}, expected {KIT}")
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; known: {', '.join(table)}")
+    return table[name]
+
+
+def header(name, seed=None):
+    """Model header in the same form as the one that signoff writes for a corner."""
+    entry = corner(name)
+    process = entry.get("process", "tt")
+    passive = {"tt": "typ"}.get(process, None)
+    res = entry.get("res", passive or "typ")
+    cap = entry.get("cap", passive or "typ")
+    hbt = entry.get("hbt", passive or "typ")
+    suffix = "_mismatch" if seed is not None else ""
+    models = pdk_models()
+    lines = [
+        f"* {name}" + (f" sample {seed}" if seed is not None else ""),
+        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerRES.lib res_{res}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}{suffix}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(names=None):
+    """Concatenated leaf cells, as signoff hands them to a command bench."""
+    paths = sorted((ROOT / "cells").glob("*.spice"))
+    if names is not None:
+        wanted = set(names)
+        paths = [path for path in paths if path.stem in wanted]
+        missing = wanted - {path.stem for path in paths}
+        if missing:
+            raise SimulationError(f"cells not found: {', '.join(sorted(missing))}")
+    return "".join(f"* {path.stem}\n{path.read_text()}\n" for path in paths)
+
+
+def spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    osdi = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines += ["set num_threads=1"]
+    return "\n".join(lines) + "\n"
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+FAILED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*failed", re.IGNORECASE)
+
+
+def parse_measures(text, may_fail=()):
+    values = {}
+    for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed:
+            if failed.group(1).lower() not in {name.lower() for name in may_fail}:
+                raise SimulationError(f"measure {failed.group(1)} found no event")
+            continue
+        match = MEASURE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+class Run:
+    """One ngspice run in a folder of its own."""
+
+    def __init__(self, folder, header_text, netlist_text):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "header.spice").write_text(header_text)
+        (self.folder / "cells.spice").write_text(netlist_text)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        lane = self.folder / "lane"
+        if lane.exists():
+            shutil.rmtree(lane)
+        shutil.copytree(ROOT / "lane", lane)
+
+    def simulate(self, deck, params=None, extra="", may_fail=(), timeout=3600, name=None):
+        """Run a deck from benches/ with params.spice written from params; return its measures."""
+        deck = Path(deck)
+        if not deck.is_absolute():
+            deck = ROOT / deck
+        if not deck.is_file():
+            raise SimulationError(f"no deck {deck}")
+        name = name or deck.stem
+        params = params or {}
+        lines = [f".param {key}={value}" for key, value in params.items()]
+        (self.folder / "params.spice").write_text("\n".join(lines) + "\n" + extra)
+        local = self.folder / f"{name}.sp"
+        shutil.copyfile(deck, local)
+        log = self.folder / f"{name}.log"
+        environment = dict(os.environ, PDK=KIT)
+        try:
+            result = subprocess.run(["ngspice", "-b", local.name], cwd=self.folder, env=environment,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not installed") from error
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
+                raise SimulationError(f"{name}: {line.strip()} (see {log})")
+        return parse_measures(text, may_fail)
+
+
+def run_folder(tag):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / tag
+    return folder
+
+
+def local_run(deck, corner_name="tt", params=None, tag=None, seed=None):
+    """Hand run of one bench deck at one corner, with every cell in cells/."""
+    tag = tag or f"{Path(deck).stem}-{corner_name}"
+    run = Run(run_folder(tag), header(corner_name, seed), cell_netlist())
+    return run, run.simulate(deck, params)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--tag")
+    arguments = parser.parse_args(argv)
+    params = dict(item.split("=", 1) for item in arguments.param)
+    run, values = local_run(arguments.deck, arguments.corner, params, arguments.tag)
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    print(f"folder: {run.folder}")
+
+
+if __name__ == "__main__":
+    main()
