@@ -160,11 +160,11 @@ def run_folder(tag):
     return folder
 
 
-def local_run(deck, corner_name="tt", params=None, tag=None, seed=None):
+def local_run(deck, corner_name="tt", params=None, tag=None, seed=None, extra=""):
     """Hand run of one bench deck at one corner, with every cell in cells/."""
     tag = tag or f"{Path(deck).stem}-{corner_name}"
     run = Run(run_folder(tag), header(corner_name, seed), cell_netlist())
-    return run, run.simulate(deck, params)
+    return run, run.simulate(deck, params, extra=extra)
 
 
 def main(argv=None):
@@ -175,9 +175,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--tag")
+    parser.add_argument("--include", action="append", default=[], help="SPICE file appended to params.spice")
     arguments = parser.parse_args(argv)
     params = dict(item.split("=", 1) for item in arguments.param)
-    run, values = local_run(arguments.deck, arguments.corner, params, arguments.tag)
+    extra = "".join(Path(path).read_text() for path in arguments.include)
+    run, values = local_run(arguments.deck, arguments.corner, params, arguments.tag, extra=extra)
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
     print(f"folder: {run.folder}")
