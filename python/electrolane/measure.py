@@ -1,0 +1,187 @@
+"""Lane measurements: waveform reading, bit recovery, pad eye and energy per bit."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# WAVEFORMS
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with one time column per vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read waveform file {path}: {error}") from error
+    if table.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: empty or not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time is not monotonic")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def _checked(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError("time and values must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, values
+
+
+def crossings(time, values, level, direction):
+    """Times where values cross level, rising (+1) or falling (-1), by linear interpolation."""
+    time, values = _checked(time, values)
+    if direction not in (1, -1):
+        raise MeasurementError("direction must be +1 or -1")
+    above = values > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, values, instants):
+    time, values = _checked(time, values)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("sampling instant outside the waveform")
+    return np.interp(instants, time, values)
+
+
+# BIT RECOVERY
+
+def decide(levels, low, high):
+    """Logic decisions from sampled CMOS levels; a level between low and high is no decision."""
+    levels = np.asarray(levels, dtype=float)
+    bits = np.where(levels >= high, 1, np.where(levels <= low, 0, -1))
+    return bits
+
+
+def align_words(streams, reference, order):
+    """Serial bits from parallel output streams, aligned on a periodic reference sequence.
+
+    streams[j][n] is output j at word n; order[j] is the serial position within a word that
+    output j carries, so the serial bit is word * width + order[j]. The word boundary is
+    found by trying every phase of the reference, and the phase with the fewest mismatches
+    is kept. Returns (errors, bits, phase); an undecided bit (-1) counts as an error.
+    """
+    streams = [np.asarray(stream, dtype=int) for stream in streams]
+    width = len(streams)
+    if sorted(order) != list(range(width)):
+        raise MeasurementError("the output order must be a permutation of the word positions")
+    lengths = {len(stream) for stream in streams}
+    if len(lengths) != 1:
+        raise MeasurementError("output streams differ in length")
+    words = lengths.pop()
+    if words == 0:
+        raise MeasurementError("no words to compare")
+    reference = np.asarray(reference, dtype=int)
+    period = reference.size
+    if period == 0 or not set(np.unique(reference)) <= {0, 1}:
+        raise MeasurementError("reference must be a non-empty bit sequence")
+    received = np.empty(words * width, dtype=int)
+    for output, stream in enumerate(streams):
+        received[order[output]::width] = stream
+    best = None
+    positions = np.arange(received.size)
+    for phase in range(period):
+        expected = reference[(positions + phase) % period]
+        errors = int(np.count_nonzero(received != expected))
+        if best is None or errors < best[0]:
+            best = (errors, phase)
+    return best[0], received.size, best[1]
+
+
+# PAD EYE
+
+def bit_delay(time, values, bits, unit_s, start_s, search_s):
+    """Channel delay that best lines the waveform up with the sent bits (cross-correlation)."""
+    time, values = _checked(time, values)
+    bits = np.asarray(bits)
+    centre = start_s + (np.arange(bits.size) + 0.5) * unit_s
+    signs = np.where(bits > 0, 1.0, -1.0)
+    mean = values.mean()
+    delays = np.arange(-unit_s / 2, search_s, unit_s / 100)
+    scores = np.full(delays.size, -np.inf)
+    for index, delay in enumerate(delays):
+        instants = centre + delay
+        inside = (instants <= time[-1]) & (instants >= time[0])
+        if inside.sum() < 16:
+            continue
+        scores[index] = float(np.dot(signs[inside], np.interp(instants[inside], time, values) - mean)) / inside.sum()
+    if not np.isfinite(scores).any():
+        raise MeasurementError("waveform too short to find the channel delay")
+
+    # Centre of the flat top, since every delay that samples inside the eye scores alike
+    peak = int(np.argmax(scores))
+    floor = scores[peak] - 0.02 * (scores[peak] - scores[np.isfinite(scores)].min())
+    low = high = peak
+    while low > 0 and scores[low - 1] >= floor:
+        low -= 1
+    while high < delays.size - 1 and scores[high + 1] >= floor:
+        high += 1
+    return float((delays[low] + delays[high]) / 2)
+
+
+def eye(time, values, bits, unit_s, first_s, threshold, steps=100):
+    """Eye height (V) and width (UI) of an NRZ waveform at a decision threshold.
+
+    Bit n of bits occupies [first_s + n * unit_s, first_s + (n + 1) * unit_s) at this node.
+    Height is the largest, over sampling phases, of the lowest one minus the highest zero.
+    Width is the longest run of phases, taken around the unit interval, at which every one
+    lies above the threshold and every zero below it.
+    """
+    time, values = _checked(time, values)
+    bits = np.asarray(bits)
+    if bits.size < 8 or not set(np.unique(bits)) <= {0, 1} or bits.min() == bits.max():
+        raise MeasurementError("eye needs at least 8 bits holding both values")
+    if unit_s <= 0 or steps < 8:
+        raise MeasurementError("bad unit interval or step count")
+    ones = bits == 1
+    phases = np.arange(steps) / steps
+    heights = np.empty(steps)
+    open_at = np.empty(steps, dtype=bool)
+    for index, phase in enumerate(phases):
+        instants = first_s + (np.arange(bits.size) + phase) * unit_s
+        levels = sample(time, values, instants)
+        low_one = levels[ones].min()
+        high_zero = levels[~ones].max()
+        heights[index] = low_one - high_zero
+        open_at[index] = low_one > threshold and high_zero < threshold
+    if open_at.all():
+        run = steps
+    else:
+        doubled = np.concatenate([open_at, open_at])
+        run = longest = 0
+        for flag in doubled:
+            longest = longest + 1 if flag else 0
+            run = max(run, longest)
+        run = min(run, steps)
+    return float(heights.max()), run / steps, float(phases[int(np.argmax(heights))])
+
+
+# ENERGY
+
+def energy_per_bit(time, current, supply_v, bits):
+    """Mean supply energy per bit in joules; current flows out of the source into the circuit."""
+    time, current = _checked(time, current)
+    if not (supply_v > 0 and bits > 0):
+        raise MeasurementError("supply and bit count must be positive")
+    charge = np.trapezoid(current, time)
+    energy = charge * supply_v / bits
+    if not math.isfinite(energy):
+        raise MeasurementError("energy is not finite")
+    return energy

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from electrolane import measure
+from electrolane.stimulus import prbs7, pwl_points
+
+UNIT = 500e-12
+
+
+def nrz(bits, edge=100e-12, high=0.5, start=1e-9, step=2e-12, jitter=0.0):
+    """NRZ with linear edges; rising edges move late and falling edges early by jitter."""
+    points = pwl_points(bits, UNIT, start, edge, high)
+    times = [t for t, _ in points]
+    values = [v for _, v in points]
+    if jitter:
+        shifted = []
+        for index, (t, v) in enumerate(points):
+            if index == 0:
+                shifted.append(t)
+                continue
+            pair = (index - 1) // 2 * 2 + 1
+            rising = points[pair + 1][1] > points[pair][1]
+            shifted.append(t + (jitter if rising else -jitter))
+        times = shifted
+    grid = np.arange(0, start + (len(bits) + 1) * UNIT, step)
+    return grid, np.interp(grid, times, values)
+
+
+# CROSSINGS AND SAMPLING
+
+def test_crossings_find_rising_and_falling_edges_apart():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    rising = measure.crossings(time, wave, 0.0, 1)
+    falling = measure.crossings(time, wave, 0.0, -1)
+    assert rising[1] == pytest.approx(1e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_crossings_reject_garbled_waveform():
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0, 1, 1], [0, 1, 2], 0.5, 1)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0, 1, 2], [0, np.nan, 2], 0.5, 1)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5, 1)
+
+
+def test_read_wrdata_rejects_wrong_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    time, columns = measure.read_wrdata(path, ["a", "b"])
+    assert columns["b"][1] == 2
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+    path.write_text("0 1 0 two\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
+# BIT RECOVERY
+
+ORDER = [3, 7, 1, 5, 2, 6, 0, 4]
+
+
+def split(reference, order, phase, words=32):
+    width = len(order)
+    return [[reference[(word * width + order[output] + phase) % len(reference)] for word in range(words)]
+            for output in range(width)]
+
+
+def test_align_words_clean_stream_has_no_errors_at_any_phase():
+    reference = prbs7(127)
+    for phase in (0, 5, 126):
+        streams = split(reference, ORDER, phase)
+        errors, bits, found = measure.align_words(streams, reference, ORDER)
+        assert errors == 0
+        assert bits == 256
+        assert found == phase
+
+
+def test_align_words_counts_each_flipped_bit():
+    reference = prbs7(127)
+    streams = split(reference, ORDER, 9)
+    streams[2][4] ^= 1
+    streams[6][30] ^= 1
+    streams[0][7] = -1
+    errors, bits, _ = measure.align_words(streams, reference, ORDER)
+    assert errors == 3
+
+
+def test_align_words_catches_swapped_outputs():
+    reference = prbs7(127)
+    streams = split(reference, ORDER, 0)
+    streams[0], streams[1] = streams[1], streams[0]
+    errors, _, _ = measure.align_words(streams, reference, ORDER)
+    assert errors >= 16
+
+
+def test_align_words_rejects_garbled_input():
+    reference = prbs7(127)
+    with pytest.raises(measure.MeasurementError):
+        measure.align_words([[0]] * 8, reference, [0, 1, 2, 3, 4, 5, 6, 6])
+    with pytest.raises(measure.MeasurementError):
+        measure.align_words([[0, 1]] * 7 + [[0]], reference, list(range(8)))
+    with pytest.raises(measure.MeasurementError):
+        measure.align_words([[]] * 8, reference, list(range(8)))
+
+
+def test_decide_leaves_middle_levels_undecided():
+    assert list(measure.decide([0.0, 1.2, 0.6], 0.3, 0.9)) == [0, 1, -1]
+
+
+# PAD EYE
+
+def test_eye_of_clean_nrz_is_full_height_and_width():
+    bits = prbs7(127)
+    time, wave = nrz(bits, edge=100e-12)
+    height, width, phase = measure.eye(time, wave, bits, UNIT, 1e-9, 0.25)
+    assert height == pytest.approx(0.5, abs=0.005)
+    assert width == pytest.approx(0.99, abs=0.011)
+    assert 0.1 <= phase <= 0.9
+
+
+def test_eye_width_shrinks_by_edge_spread():
+    bits = prbs7(127)
+    time, wave = nrz(bits, edge=100e-12, jitter=50e-12)
+    _, width, _ = measure.eye(time, wave, bits, UNIT, 1e-9, 0.25)
+    assert width == pytest.approx(0.8, abs=0.02)
+
+
+def test_eye_height_follows_the_worst_one():
+    bits = prbs7(127)
+    time, wave = nrz(bits, edge=100e-12)
+    weak = [index for index in range(1, len(bits)) if bits[index] and not bits[index - 1]][3]
+    inside = (time > 1e-9 + weak * UNIT) & (time < 1e-9 + (weak + 1) * UNIT)
+    wave = wave.copy()
+    wave[inside] = np.minimum(wave[inside], 0.3)
+    height, _, _ = measure.eye(time, wave, bits, UNIT, 1e-9, 0.25)
+    assert height == pytest.approx(0.3, abs=0.005)
+
+
+def test_eye_is_closed_for_inverted_labels():
+    bits = prbs7(127)
+    time, wave = nrz(bits)
+    height, width, _ = measure.eye(time, wave, [1 - bit for bit in bits], UNIT, 1e-9, 0.25)
+    assert height < 0
+    assert width == 0
+
+
+def test_bit_delay_finds_a_known_shift():
+    bits = prbs7(127)
+    time, wave = nrz(bits, start=1e-9 + 180e-12)
+    delay = measure.bit_delay(time, wave, bits, UNIT, 1e-9, 2e-9)
+    assert delay == pytest.approx(180e-12, abs=11e-12)
+
+
+def test_eye_rejects_single_valued_bits():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye(time, np.zeros_like(time), [1] * 12, UNIT, 0, 0.25)
+
+
+# ENERGY
+
+def test_energy_per_bit_of_a_steady_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, 1e-3)
+    energy = measure.energy_per_bit(time, current, 1.2, 200)
+    assert energy == pytest.approx(0.6e-12, rel=1e-6)
+
+
+def test_energy_rejects_bad_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, np.ones(10), 1.2, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, np.ones(11), 1.2, 0)
