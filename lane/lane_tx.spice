@@ -1,0 +1,12 @@
+.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b pad vdd vss
+
+Xserializer d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b q vdd vss serializer
+Xdriver q pad vdd vss tx_driver
+Xesd pad vdd vss pad_esd
+
+* WIRES
+XWq q vss cparasitic c=3f $ 20 um into the predriver
+XWck ck vss cparasitic c=6f $ 40 um stub from the spine
+XWckb ckb vss cparasitic c=6f
+
+.ends lane_tx
