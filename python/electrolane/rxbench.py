@@ -62,6 +62,8 @@ def count_errors(received, sent):
 
 def pad_source(bits, start_s, high=PAD_HIGH):
     """PWL source whose open-circuit level is twice the pad level, into the 50 ohm termination."""
+    if not len(bits) or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("pad source needs a non-empty sequence of bits 0 or 1")
     return stimulus.pwl_source("pad", "pad", bits, UI, start_s, EDGE, 2 * high, 0.0, SOURCE_OHMS)
 
 
@@ -86,6 +88,10 @@ def read_waves(path, names=WAVE_COLUMNS):
 
 def crossings(time, values, level, direction=0):
     """Times where values cross level; direction +1 rising, -1 falling, 0 both."""
+    if len(time) != len(values):
+        raise ValueError(f"{len(time)} times for {len(values)} values")
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction {direction!r} is not +1, -1 or 0")
     found = []
     for index in range(1, len(time)):
         before, after = values[index - 1] - level, values[index] - level
@@ -96,6 +102,8 @@ def crossings(time, values, level, direction=0):
 
 
 def value_at(time, values, instant):
+    if len(time) != len(values):
+        raise ValueError(f"{len(time)} times for {len(values)} values")
     low, high = 0, len(time) - 1
     if not time[0] <= instant <= time[-1]:
         raise ValueError(f"instant {instant} outside the waveform")
@@ -113,6 +121,8 @@ def value_at(time, values, instant):
 def sample_outputs(waves, after_s, supply):
     """Bits of q0..q7 at each falling ck4 edge after after_s; a level within 30% of mid supply is None."""
     edges = [edge for edge in crossings(waves["time"], waves["ck4"], supply / 2, -1) if edge > after_s]
+    if not edges:
+        raise ValueError("no falling ck4 edge to sample the outputs")
     streams = [[] for _ in range(8)]
     for edge in edges:
         for output in range(8):

@@ -26,24 +26,35 @@ def split(bits, order=BIT_ORDER):
     """Input streams of one lane: streams[j][n] is serial bit 8n + k where order[k] == j."""
     if sorted(order) != list(range(WIDTH)):
         raise ValueError("bit order must be a permutation of the inputs")
-    if len(bits) % WIDTH:
+    if not len(bits) or len(bits) % WIDTH:
         raise ValueError(f"bit count {len(bits)} is not a whole number of {WIDTH}-bit words")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be 0 or 1")
     streams = [[] for _ in range(WIDTH)]
     for index, bit in enumerate(bits):
         streams[order[index % WIDTH]].append(int(bit))
     return streams
 
 
+def _check_streams(streams):
+    if len(streams) != WIDTH or len({len(stream) for stream in streams}) != 1 or not len(streams[0]):
+        raise ValueError("need eight non-empty streams of equal length")
+    if any(bit not in (0, 1) for stream in streams for bit in stream):
+        raise ValueError("streams must hold bits 0 or 1")
+
+
 def merge(streams, order=BIT_ORDER):
     """Serial bits from the input streams, the inverse of split."""
+    if sorted(order) != list(range(WIDTH)):
+        raise ValueError("bit order must be a permutation of the inputs")
+    _check_streams(streams)
     words = {len(stream) for stream in streams}
-    if len(streams) != WIDTH or len(words) != 1:
-        raise ValueError("need eight streams of equal length")
     return [int(streams[order[index % WIDTH]][index // WIDTH]) for index in range(WIDTH * words.pop())]
 
 
 def data_sources(streams, ck4_rise_s, vdd, prefix="d"):
     """PWL sources for the lane inputs; word n is applied DATA_DELAY_S after ck4 rising edge n."""
+    _check_streams(streams)
     start = ck4_rise_s + DATA_DELAY_S - WORD_S
     return "".join(stimulus.pwl_source(f"{prefix}{index}", f"{prefix}{index}", [stream[0]] + list(stream),
                                        WORD_S, start, DATA_EDGE_S, vdd, 0.0, DATA_SOURCE_OHM)
@@ -76,6 +87,8 @@ def recover(time, values, sent, first_s, last_s, unit_s=UNIT_S):
     phase = bit_phase(time[settled], values[settled], threshold, unit_s)
     first = first_s + ((phase - first_s) % unit_s)
     count = int((last_s - first) / unit_s) - 1
+    if count < 1:
+        raise measure.MeasurementError("no whole bit between first_s and last_s")
     centres = first + (np.arange(count) + 0.5) * unit_s
     levels = measure.sample(time, values, centres)
     received = (levels > threshold).astype(int)
