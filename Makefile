@@ -1,0 +1,32 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+export PDK_ROOT ?= /opt/pdk
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+
+.PHONY: test unit signoff lane blocks channel-plot eye clean
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests/unit
+
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+blocks:
+	$(PYTHON) python/electrolane/lanebench.py blocks --corner $(CORNER)
+
+lane:
+	$(PYTHON) python/electrolane/lanebench.py lane --corner $(CORNER)
+
+eye: lane
+	$(PYTHON) -m electrolane.plots eye build/lanebench/$(CORNER)/lane doc/plots/eye_$(CORNER).png
+
+channel-plot:
+	$(PYTHON) -c "from electrolane import channel; channel.plot('doc/plots/channel.png')"
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each failure met while bringing up the first lane, with its cause and the fix. The block
+notes (``notes_tx.rst``, ``notes_rx_front.rst``, ``notes_rx_back.rst``,
+``notes_deskew.rst``) give the designs and their figures.
+
+Transmit side
+-------------
+
+- The first last stage sampled ``d1`` on the falling edge of ``ck``. The 4:2 outputs change
+  450 ps after the rising edge at tt and about 800 ps at ss, which left no setup at ss. Both
+  inputs are now sampled on the rising edge and ``d1`` waits in a second latch.
+- ``tx_clkbuf`` with a 2:1 p/n ratio in its last inverters gave ``ck`` 73 ps of duty error
+  into the load of 17 lanes. The ratios were set per phase from simulation.
+- The SST switches sized from a textbook mobility ratio gave 79 ohm in the high state. The
+  PMOS was scaled from its measured on-resistance.
+- The clock lane pad showed 16.5 ps of duty error at tt while ``ck`` was within 0.5 ps,
+  because the last predriver pulled the output gates down faster than up. A p/n ratio of 3
+  fixed tt. At ss the pad still shows 15.8 ps against the 10 ps that the TX may take, and
+  this stays open (listed on ``signoff/pending``).
+- With ``rstb`` released at 4.29 ns, ``ck`` was still high at ss and ``ck2`` rose from the
+  release itself, so the divider phase moved between runs. The release now sits in the
+  middle of the low phase at every corner, and the bench prints both margins.
+
+Receive side
+------------
+
+- The first sampler latch was a NOR pair driven straight from the StrongARM outputs. Its
+  input capacitance followed the stored bit, which showed as 37 mV of hysteresis. Buffer
+  inverters now sit between the comparator and a NAND latch (about 1 mV at tt).
+- With a 50% evaluation phase a 5 mV decision took 440 ps at tt and up to 680 ps at ss,
+  longer than the 500 ps before reset. The reset is now a pulse made from a delayed copy of
+  the sampler's own clock, and the retiming moved one clock period later.
+- At ss a 5 mV input is not resolved in every case: the previous decision carries over by
+  about 4 to 5 mV. The cause is not found yet. Full-swing PRBS passes at ss.
+- With the plan's 2 pF Vref hold capacitor the StrongARM-like kick gave 3.15 mV of ripple at
+  tt. The capacitor is 4.1 pF, which doubles the settling after a large code change (293 ns
+  from code 0 to 127 at ss).
+- The first clock amplifier had -14 ps of duty error at ss and +23 ps at ff on ``ckb``,
+  because each output followed one push-pull node against a fixed threshold. A weak latch
+  across the two push-pull nodes and cross-coupled inverters make both phases switch on the
+  difference.
+
+Deskew
+------
+
+- The first cut (two chains of 14 loaded stages, 500 MOSFETs) stopped passing the 1 GHz
+  clock at ss above code 50. A loaded node slower than about 110 ps cannot swing fully in the
+  500 ps half period, so pulses were swallowed and the delay jumped by a whole period. Its
+  sweep also cost 25 to 33 CPU seconds a code.
+- The second cut carries one chain of 32 lightly loaded stages and makes ``ckb`` with a phase
+  splitter. Every code passes at every corner (slowest stage 90 ps at ss) and the cell has
+  242 MOSFETs. It misses the range row at ff (502 ps against 520), is not monotonic at ff
+  (-0.8 ps from code 95 to 96) and moves the duty cycle by 32 ps across codes at ss. The unit
+  load adds 1.8 times more delay at ss than at ff, so more range at ff means slower stages at
+  ss. These stay open on ``signoff/pending``.
+- The plan assumed the kit's delay per unit load moves 2.2 to 2.6 times from ff to ss. The
+  loaded chain measured 1.2 to 1.8 times, which helps the step row and hurts the range row.
+
+Benches
+-------
+
+- A top-level node named like a ``.param`` (the header's ``vdd``, or code bits named like
+  their parameters) was silently replaced in subcircuit calls, and the Vref ladder drew no
+  current or the operating point failed. Bench nodes never share a name with a parameter:
+  supplies are ``vdda`` or ``vdd_lane`` and code parameters are ``bit_code0`` and so on.
+- The first clock-path deck failed its operating point with the ``vdd`` node and converged at
+  once after the rename.
+
+Simulation cost
+---------------
+
+- PSP evaluation dominates. The clock-path bench (about 1,300 devices) costs about 6.5 CPU
+  seconds a simulated ns at tt, and KLU made no difference. About 1,100 of the lane's devices
+  are static during a lane run (three 254-switch Vref multiplexers and the 300-unit ladder),
+  but ngspice evaluates them at every step.

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the specification and
+working concrete cases through it by arithmetic. Each finding below was worked to a failing
+case, the plan was changed, and no limit was eased. A second round of cases (S1 to S3) was
+read against the plan after the first lane was started.
+
+"Not covered yet" means that the part which carries the fix (training logic, model, logic
+bench) is not built, and the case stands on ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A 64-tap ladder from 0.17 to 0.43 V is narrower than the zero-error run, so at ss every
+       code passes and the search returns the ladder's middle (285 mV) against an eye centre of
+       265 mV, 20 mV off.
+     - blocks threshold_error
+     - 128 taps 4 mV apart from 0.03 to 0.54 V, 7-bit ``vref_mux``, and a search whose run
+       touches an end code fails.
+     - ``vref_ladder`` bench prints all 128 taps at every corner (blocks bench). The
+       threshold_error rows and the logic case with a run on an end code are not covered yet.
+   * - R2
+     - Centring on whole codes rounds both run edges, so the error is one whole step, not half.
+       With 5 mV of ripple the sum reached 16 mV.
+     - blocks threshold_error
+     - Budget one whole 4 mV step and 2 mV of ripple held by a 2 pF ``cap_cmim``, 11 mV in all.
+     - ``vref_mux`` bench prints the ripple under a StrongARM-like kick. The unit test of the
+       centring is not covered yet (the Vref search is logic).
+   * - R3
+     - At ff a 63-step deskew of 535 ps is barely one UI, so an eye straddling code 0 splits
+       and the wider half is centred 65 ps off.
+     - blocks lane_skew, phase_margin
+     - 7-bit deskew of at least 7.1 ps a step at ff (900 ps), and runs touching an end code are
+       ignored.
+     - Rows deskew_step and deskew_range at every corner (blocks bench). The logic case with an
+       eye straddling code 0 is not covered yet.
+   * - R4
+     - The kit's delay per unit load moves 1.4 times from tt to ff and 2.15 to 2.6 times from ff
+       to ss, so a cell sized at tt reaches only 390 to 460 ps at ff.
+     - blocks deskew_range
+     - Size the cell at ff with MOS-gate loads (no capacitor corner), one unit load a step.
+     - Rows deskew_step and deskew_range at every corner (blocks bench).
+   * - R5
+     - A model eye carrying 8 ps rms jitter at 1e-12 is compared with a noise-free transistor
+       eye, 0.57 against 0.79 UI at ss, 28% apart.
+     - blocks model_eye_width_error
+     - Compare the model's deterministic eye (same bits, odd-mode aggressors, no jitter or
+       noise) with the pad eye.
+     - Not covered yet (no model). The lane bench prints the pad eye it will be compared with.
+   * - R6
+     - A 4-entry Gray-pointer FIFO between equal clocks frees an entry only after three cycles
+       and drops a word every fourth.
+     - blocks lanes_trained
+     - 8-entry mesochronous elastic buffer, read released once four entries behind, no full or
+       empty gating.
+     - Not covered yet (logic).
+   * - R7
+     - Bit slip of 0 to 31 against lane 0 only delays, so a lane one bit early is flagged and a
+       dead lane 0 fails the other 15.
+     - blocks lanes_trained
+     - Slip against the first lane that trained, which is set to slip 16.
+     - Not covered yet (logic).
+   * - R8
+     - One self-synchronising checker per lane mixes both samplers, so a sampler with a large
+       offset flags the lane for no window instead of a failed Vref search.
+     - blocks logic_cases
+     - One checker per sampler, since every other bit of PRBS7 is again PRBS7.
+     - Not covered yet (logic).
+   * - R9
+     - A pad held at 0 V gives all zeros, which a self-synchronising checker passes.
+     - blocks the time-out and flag
+     - Count an error whenever the 7-bit history is all zeros.
+     - Not covered yet (logic).
+   * - R10
+     - The timing budget left out the TX duty error and crosstalk onto an unshielded clock line,
+       leaving 173 ps (125 deg).
+     - degrades phase_margin
+     - Ground shields beside the clock line, 25 ps of duty error budgeted.
+     - The channel writes the clock line between two grounded shields (unit test of the
+       channel). The phase_margin row is not covered yet (model).
+   * - R11
+     - The CI budget was counted at 89 CPU minutes, not about 208, with faults aimed at long
+       benches.
+     - misses the 30 minute aim
+     - Faults aimed at short benches, flow on 4 threads.
+     - CI wall time recorded in the README.
+   * - R12
+     - The lane holds about 1,450 PSP devices and 300 bits may take 15 to 35 CPU minutes a
+       corner.
+     - degrades CI time
+     - Time one lane at tt first and set the bits and minutes from it.
+     - The lane bench prints cpu_s_per_bit, recorded in the README.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The TX and RX dividers start independently, so the RX word may begin at any of 16 bit
+       positions. Training aligns lanes to each other only, PRBS7 carries no word marker, and
+       every lane then delivers 11 bits of one word joined to 5 of the next.
+     - the lane delivers the wrong word
+     - After lane alignment, a framing word is sent and one common slip of 0 to 15 is added to
+       every lane. The logic bench checks user words from all 16 divider phases.
+     - Not built yet (logic), listed on ``signoff/pending``.
+   * - S2
+     - A lane trained on a window near code 100 at ss carries about 1.8 ns of CMOS delay in its
+       clock path and none in its data path. A 10% supply change after training moves the
+       sampling point by about 185 ps, against 106 ps of margin each side.
+     - errors after a supply or temperature drift
+     - Training keeps the lowest-code whole window, and the lane bench picks the lowest deskew
+       code that centres the samplers. Periodic tracking, and a bench that trains at one end of
+       supply and temperature and runs at the other, come with the logic.
+     - The deskew bench prints the delay drift between 1.14 and 1.26 V at codes 0, 64 and 127.
+       Tracking and the cross-condition bench are not built yet, listed on
+       ``signoff/pending``.
+   * - S3
+     - A fixed clock Vref follows the RX supply while the clock's mid level follows the TX die.
+       With TX at 1.26 V and RX at 1.14 V the two are 28 mV apart, which moves the clock edges
+       by about 19 ps each way, 38 ps of duty error against 15.
+     - degrades phase_margin
+     - ``vrefclk`` comes from its own ``vref_mux``, and its code is set from the clock pad's own
+       mid level. Training that code for the widest common window comes with the logic.
+     - The clock amplifier bench prints the duty error with ``vrefclk`` 28 mV off either way.
+       A run with TX and RX at opposite supply and resistor corners is not built yet, listed on
+       ``signoff/pending``.

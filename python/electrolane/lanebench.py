@@ -1,0 +1,294 @@
+"""Command benches of the lane: blocks and the whole transistor lane, one corner a run."""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from electrolane import channel, kit, measure, rxbench, txbench
+from electrolane.stimulus import prbs7, pwl_source
+
+UNIT_S = 500e-12
+CLOCK_S = 1e-9
+TAPS = 128
+CODES = 128
+
+
+class Context:
+    """Header, cell netlist and folder of this corner, from signoff or from the command line."""
+
+    def __init__(self, corner=None, seed=None):
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = Path(header).read_text()
+            self.netlist = Path(netlist).read_text()
+            self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        else:
+            self.corner = corner or "tt"
+            self.vdd = float(kit.corner(self.corner)["vdd"])
+            self.header = kit.header(self.corner, seed)
+            self.netlist = kit.cell_netlist()
+            self.folder = kit.ROOT / "build" / "lanebench" / self.corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.figures = {}
+
+    def run(self, tag):
+        run = kit.Run(self.folder / tag, self.header, self.netlist)
+        channel.write(run.folder)
+        return run
+
+    def report(self, name, value):
+        self.figures[name] = value
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def bits_of(code, width=7):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} outside {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def code_params(prefix, code, vdd):
+    return {f"bit_{prefix}{bit}": vdd * value for bit, value in enumerate(bits_of(code))}
+
+
+# BLOCK BENCHES
+
+WORKERS = 4
+WARMUP_BITS = 32  # reset, divider start and Vref settling before any bit counts
+LATENCY_S = 20e-9  # TX serializer to RX demultiplexer outputs, with margin
+CHUNK = 32
+
+
+def _deskew_runs(context, ranges):
+    """Deskew delays (ps) over (first, count) ranges, one worker and run folder a range."""
+    def one(span):
+        first, count = span
+        run = context.run(f"deskew_{first}_{count}")
+        return run.simulate("benches/deskew.sp", {"first": first, "count": count})
+
+    delays, duty = {}, {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for values in pool.map(one, ranges):
+            for key, value in values.items():
+                if key.startswith("delay_") and key[6:].isdigit():
+                    delays[int(key[6:])] = value
+                elif key.startswith("duty_ps_") and key[8:].isdigit():
+                    duty[int(key[8:])] = value
+    wanted = {code for first, count in ranges for code in range(first, first + count)}
+    missing = wanted - set(delays)
+    if missing:
+        raise kit.SimulationError(f"deskew bench printed no delay for codes {sorted(missing)[:8]}")
+    return delays, duty
+
+
+def deskew_table(context):
+    """Delay of every code, the rows' step and range, and the duty change across codes."""
+    delays, duty = _deskew_runs(context, [(first, CHUNK) for first in range(0, CODES, CHUNK)])
+    table = np.array([delays[code] for code in range(CODES)])
+    steps = np.diff(table)
+    context.report("deskew_step_ps", float(steps.max()))
+    context.report("deskew_range_ps", float(table[-1] - table[0]))
+    context.report("deskew_min_step_ps", float(steps.min()))
+    if len(duty) == CODES:
+        context.report("deskew_duty_change_ps", float(max(duty.values()) - min(duty.values())))
+    return table - table[0]
+
+
+def deskew_coarse(context, stride=8):
+    """Delay table from every stride-th code and the last, filled in linearly for code choice."""
+    codes = sorted(set(range(0, CODES, stride)) | {CODES - 1})
+    delays, _ = _deskew_runs(context, [(code, 1) for code in codes])
+    measured = np.array([delays[code] for code in codes])
+    table = np.interp(np.arange(CODES), codes, measured)
+    return table - table[0]
+
+
+def ladder_taps(context):
+    values = context.run("vref_ladder").simulate("benches/vref_ladder.sp")
+    taps = np.array([values[f"tap_{index}"] for index in range(TAPS)])
+    if np.any(np.diff(taps) <= 0):
+        raise kit.SimulationError("ladder taps are not rising")
+    return taps
+
+
+def sampler_offsets(context):
+    values = context.run("sampler_offset").simulate("benches/sampler_offset.sp")
+    return values["offset0_mv"] * 1e-3, values["offset1_mv"] * 1e-3
+
+
+def nearest_code(taps, level):
+    code = int(np.argmin(np.abs(taps - level)))
+    if code in (0, TAPS - 1):
+        raise kit.SimulationError(f"threshold {level * 1e3:.1f} mV lies at the end of the ladder")
+    return code
+
+
+def pad_levels(context):
+    """Settled high and low levels at the data and clock pads, driver through channel into the termination."""
+    values = context.run("pad_levels").simulate("benches/pad_levels.sp")
+    for key in ("data_high_v", "data_low_v", "clock_high_v", "clock_low_v"):
+        if key not in values:
+            raise kit.SimulationError(f"pad level bench printed no {key}")
+    return values
+
+
+def clock_path(context, clock_code, data_mid):
+    """Sampler clock timing against the data edges at the pad, deskew at code 0."""
+    params = code_params("vclk", clock_code, context.vdd)
+    params["vmid"] = data_mid
+    values = context.run("clock_path").simulate("benches/clock_path.sp", params)
+    for key in ("sample_after_edge_ps", "clock_period_ps"):
+        if key not in values:
+            raise kit.SimulationError(f"clock path bench printed no {key}")
+    return values
+
+
+def choose_deskew(table, sample_after_edge_ps):
+    """Lowest code that puts both samplers' clocks at the centre of their bits.
+
+    CK and CKB each land half a UI after a data edge when the delay from a data edge at
+    the pad to the sampler's clock is a quarter of the clock period modulo half of it.
+    The lowest such code is kept so that the least CMOS delay sits in the clock path.
+    """
+    target = UNIT_S * 1e12 / 2
+    phase = (sample_after_edge_ps + table - target) % (UNIT_S * 1e12)
+    error = np.minimum(phase, UNIT_S * 1e12 - phase)
+    good = np.nonzero(error <= error.min() + 20.0)[0]
+    return int(good[0]), float(error[good[0]])
+
+
+def blocks(context, full_table=True):
+    table = deskew_table(context) if full_table else deskew_coarse(context)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        taps = pool.submit(ladder_taps, context)
+        levels = pool.submit(pad_levels, context)
+        offsets = pool.submit(sampler_offsets, context)
+        taps, levels, offsets = taps.result(), levels.result(), offsets.result()
+    data_mid = (levels["data_high_v"] + levels["data_low_v"]) / 2
+    clock_mid = (levels["clock_high_v"] + levels["clock_low_v"]) / 2
+    codes = {
+        "sampler0": nearest_code(taps, data_mid - offsets[0]),
+        "sampler1": nearest_code(taps, data_mid - offsets[1]),
+        "clock": nearest_code(taps, clock_mid),
+    }
+    timing = clock_path(context, codes["clock"], data_mid)
+    codes["deskew"], error = choose_deskew(table, timing["sample_after_edge_ps"])
+    context.report("pad_mid_mv", data_mid * 1e3)
+    context.report("vref_code_sampler0", codes["sampler0"])
+    context.report("vref_code_sampler1", codes["sampler1"])
+    context.report("vref_code_clock", codes["clock"])
+    context.report("deskew_code", codes["deskew"])
+    context.report("deskew_centre_error_ps", error)
+    return codes, levels
+
+
+# TRANSISTOR LANE
+
+def ck4_rise(context):
+    """First rising edge of the TX ck4 after reset, from tx_clocks alone under its full load."""
+    values = context.run("tx_phase").simulate("benches/tx_clkbuf.sp",
+                                              {"trelease": txbench.RELEASE_S, "tstop": 12e-9})
+    if "ck4_rise_ns" not in values:
+        raise kit.SimulationError("TX clock bench printed no ck4_rise_ns")
+    return values["ck4_rise_ns"] * 1e-9
+
+
+def lane_stimulus(context, serial, ck4_rise_s):
+    """Eight 250 Mb/s streams of the victim and the odd-mode (inverted) streams of both neighbours."""
+    streams = txbench.split(serial)
+    inverted = [[1 - bit for bit in stream] for stream in streams]
+    return (txbench.data_sources(streams, ck4_rise_s, context.vdd, "d")
+            + txbench.data_sources(inverted, ck4_rise_s, context.vdd, "a")
+            + txbench.data_sources(inverted, ck4_rise_s, context.vdd, "b"))
+
+
+def lane(context, bits, codes=None, levels=None):
+    if codes is None:
+        codes, levels = blocks(context, full_table=False)
+    ck4_rise_s = ck4_rise(context)
+    first_word_s = ck4_rise_s + txbench.DATA_DELAY_S
+    compare_from_s = first_word_s + WARMUP_BITS * UNIT_S + LATENCY_S
+    stop_s = compare_from_s + (bits / 8 + 1.5) * 4 * CLOCK_S
+    words = int((stop_s - first_word_s) / (8 * UNIT_S)) + 2
+    serial = prbs7(8 * words)
+
+    params = {"tstop": stop_s, "trelease": txbench.RELEASE_S}
+    params.update(code_params("sela", codes["sampler0"], context.vdd))
+    params.update(code_params("selb", codes["sampler1"], context.vdd))
+    params.update(code_params("vclk", codes["clock"], context.vdd))
+    params.update(code_params("code", codes["deskew"], context.vdd))
+    run = context.run("lane")
+    before = os.times()
+    wall = time.time()
+    run.simulate("benches/lane.sp", params, extra=lane_stimulus(context, serial, ck4_rise_s),
+                 timeout=6 * 3600)
+    after = os.times()
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+    names = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared"]
+    sampled, columns = measure.read_wrdata(run.folder / "lane.txt", names)
+    vdd = context.vdd
+    edges = measure.crossings(sampled, columns["ck4"], vdd / 2, -1)
+    edges = edges[edges > compare_from_s]
+    edges = edges[edges < sampled[-1] - 1e-9]
+    streams = []
+    for index in range(8):
+        levels_at = measure.sample(sampled, columns[f"q{index}"], edges)
+        streams.append(measure.decide(levels_at, 0.3 * vdd, 0.7 * vdd))
+    errors, compared, _ = measure.align_words(streams, prbs7(127), rxbench.RX_BIT_ORDER)
+    if compared < bits:
+        raise kit.SimulationError(f"only {compared} bits compared, {bits} asked")
+
+    # Pad eye over the compared span
+    pad_start = first_word_s + WARMUP_BITS * UNIT_S
+    delay = measure.bit_delay(sampled, columns["pad"], serial, UNIT_S, first_word_s, 12e-9)
+    eye_bits = serial[WARMUP_BITS:WARMUP_BITS + bits]
+    height, width, _ = measure.eye(sampled, columns["pad"], eye_bits, UNIT_S, pad_start + delay,
+                                   (levels["data_high_v"] + levels["data_low_v"]) / 2)
+
+    # Energy over the same span, shared blocks split over 16 lanes
+    span = (sampled >= pad_start) & (sampled <= pad_start + bits * UNIT_S)
+    lane_energy = measure.energy_per_bit(sampled[span], columns["ilane"][span], vdd, bits)
+    shared_energy = measure.energy_per_bit(sampled[span], columns["ishared"][span], vdd, bits)
+
+    context.report("prbs_errors", errors)
+    context.report("prbs_bits", compared)
+    context.report("pad_eye_height_mv", height * 1e3)
+    context.report("pad_eye_width_ui", width)
+    context.report("energy_pj_per_bit", (lane_energy + shared_energy / 16) * 1e12)
+    context.report("cpu_s_per_bit", cpu / (len(serial)))
+    context.report("lane_wall_s", time.time() - wall)
+    return run
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="lane command benches")
+    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("--corner", help="corner when run by hand (signoff sets its own)")
+    parser.add_argument("--bits", type=int, default=256)
+    arguments = parser.parse_args(argv)
+    try:
+        context = Context(arguments.corner)
+        if arguments.bench == "blocks":
+            blocks(context)
+        else:
+            lane(context, arguments.bits)
+    except (kit.SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
+        print(f"lanebench {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

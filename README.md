@@ -1,0 +1,63 @@
+# electrolane
+
+electrolane is a 2 Gb/s single-ended die-to-die data slice for IHP SG13G2 1.2 V CMOS. Sixteen
+data lanes and one forwarded 1 GHz clock lane link a processor chiplet to a companion chiplet
+across a 12 mm organic-package microstrip. Each lane takes a 16-bit word at 125 MHz and
+delivers it at the far die. There is no equaliser. Training sets each lane's deskew code, each
+sampler's Vref code and each lane's bit slip.
+
+The transmitter uses the two-stage bit-interleaving multiplexer of the SDH MUX/DEMUX
+(A High Speed MUX/DEMUX Chip using ECL Macrocell Array, Lee and Kim, Journal of the
+Institute of Electronics Engineers of Korea, 2002): a 16:8 step in RTL at 250 MHz, then a
+tree of CMOS latch multiplexers whose last stage sends one bit while the clock is high and
+the other while it is low. The receiver mirrors it with master-slave and
+master-slave-master 1:2 demultiplexers. The forwarded clock goes through the same last
+stage, driver and channel as the data, so it leaves edge-aligned with the data by
+construction, and each lane moves its own copy of the clock onto the eye centre with a
+switched-load deskew cell.
+
+```
+ TX die                                                             RX die
+ 8 x 250 Mb/s -> [8:4]-[4:2]-[2:1 last] -> [SST 50R] -> pad ~ 12 mm ~ pad -> [rppd 50R]
+                  latch muxes on ck4, ck2, ck                            |-> [2 PMOS StrongARMs] -> [1:2]-[1:2] -> 8 x 250 Mb/s
+ 1 GHz -> [clock buffer] -> [/2 /4 /8]                       Vref taps ->^        ^ ck, ckb
+ clock lane: [2:1 last, inputs 1/0] -> [SST] -> pad ~ 12 mm ~ pad -> [PMOS amplifier vs trained Vref] -> [spine] -> [deskew] x16
+```
+
+## Results
+
+Every figure below comes from the transistor schematic with estimated wire loads (no
+extracted layout yet), from the run named beside it. The full list of rows and what is
+still open is printed by CI from `signoff/pending`.
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine of this kind (ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and
+`signoff` installed):
+
+```
+bash .ci/run                       # installs the Python packages, runs the unit tests and signoff
+make eye CORNER=tt                 # the transistor lane at typical, and its pad eye in doc/plots/eye_tt.png
+```
+
+`make test` is the test command: the unit tests, then `signoff run` on every configuration
+in `signoff/`. The project needs `signoff`, the sign-off tool installed on the machine. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | leaf blocks, one SPICE subcircuit a file |
+| `lane/` | levels above the leaf blocks (serializer, lane TX and RX, clock lane) |
+| `benches/` | ngspice decks of the block benches and the lane |
+| `python/electrolane/` | channel model, lane benches, measurements, stimulus |
+| `signoff/` | configuration, the copy of the locked limits, the pending list |
+| `tests/` | unit tests, test inputs (`cases/`), files from elsewhere (`fixtures/`) |
+| `doc/` | design review, design notes, block notes, plots |
+
+The Python packages come from PyPI through `requirements.txt`. scikit-rf 2.3 gives the
+channel's analytic S-parameters.
