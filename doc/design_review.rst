@@ -35,8 +35,9 @@ First round
        With 5 mV of ripple the sum reached 16 mV.
      - blocks threshold_error
      - Budget one whole 4 mV step and 2 mV of ripple held by a 2 pF ``cap_cmim``, 11 mV in all.
-     - ``vref_mux`` bench prints the ripple under a StrongARM-like kick. The unit test of the
-       centring is not covered yet (the Vref search is logic).
+     - The ``vref_mux`` bench, run by hand at every corner, prints 1.4 to 1.8 mV of ripple
+       under a StrongARM-like kick with a 4.1 pF capacitor (2 pF gave 3.15 mV). The unit test
+       of the centring is not covered yet (the Vref search is logic).
    * - R3
      - At ff a 63-step deskew of 535 ps is barely one UI, so an eye straddling code 0 splits
        and the wider half is centred 65 ps off.
@@ -87,8 +88,8 @@ First round
        leaving 173 ps (125 deg).
      - degrades phase_margin
      - Ground shields beside the clock line, 25 ps of duty error budgeted.
-     - The channel writes the clock line between two grounded shields (unit test of the
-       channel). The phase_margin row is not covered yet (model).
+     - The channel writes the clock line between two grounded shield lines
+       (``channel_clock``). The phase_margin row is not covered yet (model).
    * - R11
      - The CI budget was counted at 89 CPU minutes, not about 208, with faults aimed at long
        benches.
@@ -130,9 +131,11 @@ Second round
      - Training keeps the lowest-code whole window, and the lane bench picks the lowest deskew
        code that centres the samplers. Periodic tracking, and a bench that trains at one end of
        supply and temperature and runs at the other, come with the logic.
-     - The deskew bench prints the delay drift between 1.14 and 1.26 V at codes 0, 64 and 127.
-       Tracking and the cross-condition bench are not built yet, listed on
-       ``signoff/pending``.
+     - Shown by the deskew bench with its drift option, run by hand at tt on the second cut:
+       the delay moves by 271 ps at code 0, 308 ps at code 64 and 335 ps at code 127 between
+       1.14 and 1.26 V, because the cell carries about 1.3 ns of fixed delay. This is worse
+       than the case assumed, and it stays open. Tracking and the cross-condition bench are not
+       built yet, listed on ``signoff/pending``.
    * - S3
      - A fixed clock Vref follows the RX supply while the clock's mid level follows the TX die.
        With TX at 1.26 V and RX at 1.14 V the two are 28 mV apart, which moves the clock edges
@@ -140,6 +143,7 @@ Second round
      - degrades phase_margin
      - ``vrefclk`` comes from its own ``vref_mux``, and its code is set from the clock pad's own
        mid level. Training that code for the widest common window comes with the logic.
-     - The clock amplifier bench prints the duty error with ``vrefclk`` 28 mV off either way.
-       A run with TX and RX at opposite supply and resistor corners is not built yet, listed on
-       ``signoff/pending``.
+     - The clock amplifier bench prints the duty error with ``vrefclk`` 28 mV off either
+       way: about 70 ps at every corner, which confirms the case. The lane bench sets the
+       clock's own code from the clock pad's settled levels. A run with TX and RX at opposite
+       supply and resistor corners is not built yet, listed on ``signoff/pending``.

@@ -254,8 +254,9 @@ def lane(context, bits, codes=None, levels=None):
     pad_start = first_word_s + WARMUP_BITS * UNIT_S
     delay = measure.bit_delay(sampled, columns["pad"], serial, UNIT_S, first_word_s, 12e-9)
     eye_bits = serial[WARMUP_BITS:WARMUP_BITS + bits]
-    height, width, _ = measure.eye(sampled, columns["pad"], eye_bits, UNIT_S, pad_start + delay,
-                                   (levels["data_high_v"] + levels["data_low_v"]) / 2)
+    threshold = (levels["data_high_v"] + levels["data_low_v"]) / 2
+    height, width, _ = measure.eye(sampled, columns["pad"], eye_bits, UNIT_S, pad_start + delay, threshold)
+    np.savetxt(run.folder / "eye_timing.txt", [pad_start + delay, pad_start + delay + bits * UNIT_S, threshold])
 
     # Energy over the same span, shared blocks split over 16 lanes
     span = (sampled >= pad_start) & (sampled <= pad_start + bits * UNIT_S)
