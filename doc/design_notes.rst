@@ -68,6 +68,12 @@ Benches
 - The first clock-path deck failed its operating point with the ``vdd`` node and converged at
   once after the rename.
 
+- The first eye measurement scanned one unit interval from an assumed bit start and joined its
+  two ends. The assumed start came from a correlation whose flat top ISI tilts, so the eye was
+  cut at a misjudged boundary and the tt lane read 0.72 UI. The scan now covers a unit either
+  side and takes the longest open run without joining the ends, and the same waveform reads
+  0.96 UI. A unit test moves the assumed start by up to 0.45 UI.
+
 Simulation cost
 ---------------
 

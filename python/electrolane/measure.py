@@ -139,10 +139,11 @@ def bit_delay(time, values, bits, unit_s, start_s, search_s):
 def eye(time, values, bits, unit_s, first_s, threshold, steps=100):
     """Eye height (V) and width (UI) of an NRZ waveform at a decision threshold.
 
-    Bit n of bits occupies [first_s + n * unit_s, first_s + (n + 1) * unit_s) at this node.
-    Height is the largest, over sampling phases, of the lowest one minus the highest zero.
-    Width is the longest run of phases, taken around the unit interval, at which every one
-    lies above the threshold and every zero below it.
+    Bit n of bits is expected near [first_s + n * unit_s, first_s + (n + 1) * unit_s) at
+    this node, give or take a unit interval. Phases from one unit before to one unit after
+    that span are scanned, so an error in first_s does not cut the eye. Height is the
+    largest, over phases, of the lowest one minus the highest zero. Width is the longest
+    run of phases at which every one lies above the threshold and every zero below it.
     """
     time, values = _checked(time, values)
     bits = np.asarray(bits)
@@ -150,27 +151,25 @@ def eye(time, values, bits, unit_s, first_s, threshold, steps=100):
         raise MeasurementError("eye needs at least 8 bits holding both values")
     if unit_s <= 0 or steps < 8:
         raise MeasurementError("bad unit interval or step count")
-    ones = bits == 1
-    phases = np.arange(steps) / steps
-    heights = np.empty(steps)
-    open_at = np.empty(steps, dtype=bool)
+
+    # One bit either side is dropped so that every scanned phase stays inside the waveform
+    inner = bits[1:-1]
+    ones = inner == 1
+    phases = np.arange(-steps, 2 * steps) / steps
+    heights = np.empty(phases.size)
+    open_at = np.empty(phases.size, dtype=bool)
     for index, phase in enumerate(phases):
-        instants = first_s + (np.arange(bits.size) + phase) * unit_s
+        instants = first_s + (np.arange(1, bits.size - 1) + phase) * unit_s
         levels = sample(time, values, instants)
         low_one = levels[ones].min()
         high_zero = levels[~ones].max()
         heights[index] = low_one - high_zero
         open_at[index] = low_one > threshold and high_zero < threshold
-    if open_at.all():
-        run = steps
-    else:
-        doubled = np.concatenate([open_at, open_at])
-        run = longest = 0
-        for flag in doubled:
-            longest = longest + 1 if flag else 0
-            run = max(run, longest)
-        run = min(run, steps)
-    return float(heights.max()), run / steps, float(phases[int(np.argmax(heights))])
+    run = longest = 0
+    for flag in open_at:
+        longest = longest + 1 if flag else 0
+        run = max(run, longest)
+    return float(heights.max()), min(run, steps) / steps, float(phases[int(np.argmax(heights))] % 1.0)
 
 
 # ENERGY

@@ -124,6 +124,16 @@ def test_eye_of_clean_nrz_is_full_height_and_width():
     assert 0.1 <= phase <= 0.9
 
 
+def test_eye_does_not_depend_on_where_the_bits_are_assumed_to_start():
+    bits = prbs7(127)
+    time, wave = nrz(bits, edge=100e-12, jitter=50e-12)
+    first = measure.eye(time, wave, bits, UNIT, 1e-9, 0.25)
+    for offset in (-0.3 * UNIT, 0.3 * UNIT, 0.45 * UNIT):
+        moved = measure.eye(time, wave, bits, UNIT, 1e-9 + offset, 0.25)
+        assert moved[0] == pytest.approx(first[0], abs=0.005)
+        assert moved[1] == pytest.approx(first[1], abs=0.02)
+
+
 def test_eye_width_shrinks_by_edge_spread():
     bits = prbs7(127)
     time, wave = nrz(bits, edge=100e-12, jitter=50e-12)
