@@ -61,13 +61,18 @@ Deskew
 Benches
 -------
 
-- A top-level node named like a ``.param`` (the header's ``vdd``, or code bits named like
-  their parameters) was silently replaced in subcircuit calls, and the Vref ladder drew no
-  current or the operating point failed. Bench nodes never share a name with a parameter:
-  supplies are ``vdda`` or ``vdd_lane`` and code parameters are ``bit_code0`` and so on.
+- A net named like a ``.param`` (the header's ``vdd``) on a long subcircuit call with
+  continuation lines was silently cut off from its net: the Vref ladder drew no current in the
+  first clock-path deck, and inside ``lane_rx`` the two Vref multiplexers lost their supply,
+  so the inverted top select bit sat at 0.2 V and the multiplexer output floated (0.566 V for
+  sampler 0 at tt, which kept all its decisions at 0). Short calls and the same cells on a net
+  of another name were not affected. Bench nets never share a name with a parameter
+  (``vdda``, ``vdd_lane``, ``bit_code0``), and an operating point of the whole lane with the
+  supply of ``lane_rx`` renamed gives both multiplexers their tap (284 mV at code 63). That
+  rename is not in the lane yet, because the lane runs that set the pending list were made
+  before it; it is the first change of the next lane run.
 - The first clock-path deck failed its operating point with the ``vdd`` node and converged at
   once after the rename.
-
 - The first eye measurement scanned one unit interval from an assumed bit start and joined its
   two ends. The assumed start came from a correlation whose flat top ISI tilts, so the eye was
   cut at a misjudged boundary and the tt lane read 0.72 UI. The scan now covers a unit either

@@ -122,7 +122,7 @@ class Run:
             shutil.rmtree(lane)
         shutil.copytree(ROOT / "lane", lane)
 
-    def simulate(self, deck, params=None, extra="", may_fail=(), timeout=3600, name=None):
+    def simulate(self, deck, params=None, extra="", may_fail=(), timeout=3600, name=None, niceness=0):
         """Run a deck from benches/ with params.spice written from params; return its measures."""
         deck = Path(deck)
         if not deck.is_absolute():
@@ -138,7 +138,8 @@ class Run:
         log = self.folder / f"{name}.log"
         environment = dict(os.environ, PDK=KIT)
         try:
-            result = subprocess.run(["ngspice", "-b", local.name], cwd=self.folder, env=environment,
+            command = ["nice", "-n", str(niceness)] if niceness else []
+            result = subprocess.run(command + ["ngspice", "-b", local.name], cwd=self.folder, env=environment,
                                     capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error

@@ -66,16 +66,16 @@ def code_params(prefix, code, vdd):
 
 WORKERS = 4
 WARMUP_BITS = 32  # reset, divider start and Vref settling before any bit counts
-LATENCY_S = 20e-9  # TX serializer to RX demultiplexer outputs, with margin
+LATENCY_S = 10e-9  # after the warm-up, so outputs are compared from 26 ns after the first word
 CHUNK = 32
 
 
-def _deskew_runs(context, ranges):
+def _deskew_runs(context, ranges, niceness=0):
     """Deskew delays (ps) over (first, count) ranges, one worker and run folder a range."""
     def one(span):
         first, count = span
         run = context.run(f"deskew_{first}_{count}")
-        return run.simulate("benches/deskew.sp", {"first": first, "count": count})
+        return run.simulate("benches/deskew.sp", {"first": first, "count": count}, niceness=niceness)
 
     delays, duty = {}, {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -94,7 +94,8 @@ def _deskew_runs(context, ranges):
 
 def deskew_table(context):
     """Delay of every code, the rows' step and range, and the duty change across codes."""
-    delays, duty = _deskew_runs(context, [(first, CHUNK) for first in range(0, CODES, CHUNK)])
+    # The full sweep yields the processor to the lane runs, which are the longest benches
+    delays, duty = _deskew_runs(context, [(first, CHUNK) for first in range(0, CODES, CHUNK)], niceness=10)
     table = np.array([delays[code] for code in range(CODES)])
     steps = np.diff(table)
     context.report("deskew_step_ps", float(steps.max()))

@@ -30,27 +30,29 @@ Every figure below comes from the transistor schematic with estimated wire loads
 extracted layout yet), from the run named beside it. The full list of rows and what is
 still open is printed by CI from `signoff/pending`.
 
-The lane figures come from one run of the lane bench at tt (`python3 python/electrolane/lanebench.py lane --corner tt`,
+The lane figures come from one run of the lane bench at each corner (`python3 python/electrolane/lanebench.py lane --corner C`,
 264 bits compared, transistor schematic with estimated wire loads). The deskew figures come
-from the deskew bench over all 128 codes at each corner (schematic). The eye width was read again from that run's
-waveform after the eye measurement was corrected (it had cut the eye at a misjudged bit
+from the deskew bench over all 128 codes at each corner (schematic). The eye widths were read again from those runs'
+waveforms after the eye measurement was corrected (it had cut the eye at a misjudged bit
 boundary and read 0.72 UI). A rate of zero errors over a few hundred simulated bits proves
 no low error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors, lane at typical | 0 | 66 of 264 (not met) | | | schematic, lane bench |
-| pad eye height | at least 150 mV | 415 mV | | | schematic, lane bench |
-| pad eye width | at least 0.7 UI | 0.96 UI | | | schematic, lane bench |
+| PRBS7 errors | 0 | 66 of 264 (not met) | SS_ERR | 0 of 264 | schematic, lane bench |
+| pad eye height | at least 150 mV | 415 mV | SS_H | 426 mV | schematic, lane bench |
+| pad eye width | at least 0.7 UI | 0.96 UI | SS_W | 0.96 UI | schematic, lane bench |
 | deskew step | at most 25 ps | 9.9 ps | 12.9 ps | 8.4 ps | schematic, deskew bench |
 | deskew range | at least 520 ps | 661 ps | 907 ps | 502 ps (not met) | schematic, deskew bench |
 | energy per bit (stretch) | at most 8 pJ/bit | 5.36 pJ/bit | | | schematic, lane bench |
 
-The ss and ff lane runs and the model, logic and layout rows are not in this table yet; CI
+The 66 errors at tt are all on sampler 0, whose Vref multiplexer loses its supply in the lane
+deck (see `doc/design_notes.rst`). The model, logic and layout rows are not in this table yet; CI
 prints every row with its figure, and `signoff/pending` holds each one not met with its
 reason. At tt the lane costs 8.6 CPU seconds for each simulated bit (about 360 bits in 51
 minutes of one core), so a corner of the lane bench takes about an hour. What dominates is written
-in `doc/design_notes.rst`.
+in `doc/design_notes.rst`. No whole CI run has been timed yet: with the three lane corners
+side by side on 8 cores we expect about 75 minutes, above the 60 minutes aimed at.
 
 ## Running it
 
