@@ -65,8 +65,8 @@ def code_params(prefix, code, vdd):
 # BLOCK BENCHES
 
 WORKERS = 4
-WARMUP_BITS = 32  # reset, divider start and Vref settling before any bit counts
-LATENCY_S = 10e-9  # after the warm-up, so outputs are compared from 26 ns after the first word
+WARMUP_BITS = 16  # reset, divider start and Vref settling before any bit counts
+LATENCY_S = 14e-9  # after the warm-up, so outputs are compared from 22 ns after the first word
 CHUNK = 32
 
 
