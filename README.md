@@ -30,18 +30,20 @@ Every figure below comes from the transistor schematic with estimated wire loads
 extracted layout yet), from the run named beside it. The full list of rows and what is
 still open is printed by CI from `signoff/pending`.
 
-The lane figures come from one run of the lane bench at each corner (`python3 python/electrolane/lanebench.py lane --corner C`,
-264 bits compared, transistor schematic with estimated wire loads). The deskew figures come
-from the deskew bench over all 128 codes at each corner (schematic). The eye widths were read again from those runs'
-waveforms after the eye measurement was corrected (it had cut the eye at a misjudged bit
-boundary and read 0.72 UI). A rate of zero errors over a few hundred simulated bits proves
-no low error rate.
+The lane figures come from one run of the lane bench at tt and one at ff
+(`python3 python/electrolane/lanebench.py lane --corner C`), each comparing 264 bits from
+36 ns after the first word, on the transistor schematic with estimated wire loads. The ss run
+had not finished when this table was written, and the bench now compares from 22 ns. The
+deskew figures come from the deskew bench over all 128 codes at each corner. The eye widths
+were read again from the runs' waveforms after the eye measurement was corrected (it had cut
+the eye at a misjudged bit boundary and read 0.72 UI). Zero errors over a few hundred
+simulated bits prove no low error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors | 0 | 66 of 264 (not met) | SS_ERR | 0 of 264 | schematic, lane bench |
-| pad eye height | at least 150 mV | 415 mV | SS_H | 426 mV | schematic, lane bench |
-| pad eye width | at least 0.7 UI | 0.96 UI | SS_W | 0.96 UI | schematic, lane bench |
+| PRBS7 errors | 0 | 66 of 264 (not met) | run not finished | 0 of 264 | schematic, lane bench |
+| pad eye height | at least 150 mV | 415 mV | run not finished | 426 mV | schematic, lane bench |
+| pad eye width | at least 0.7 UI | 0.96 UI | run not finished | 0.96 UI | schematic, lane bench |
 | deskew step | at most 25 ps | 9.9 ps | 12.9 ps | 8.4 ps | schematic, deskew bench |
 | deskew range | at least 520 ps | 661 ps | 907 ps | 502 ps (not met) | schematic, deskew bench |
 | energy per bit (stretch) | at most 8 pJ/bit | 5.36 pJ/bit | | | schematic, lane bench |
