@@ -86,3 +86,7 @@ Simulation cost
   seconds a simulated ns at tt, and KLU made no difference. About 1,100 of the lane's devices
   are static during a lane run (three 254-switch Vref multiplexers and the 300-unit ladder),
   but ngspice evaluates them at every step.
+- The ss lane run had not finished after 100 CPU minutes (tt took 51 and ff 62 for the same
+  bits), so the lane bench stops at 80 minutes and the ss lane rows stand on the pending list.
+  Cutting the static devices (a ladder of fewer, longer resistors) and the deskew cell's fixed
+  delay are the next steps.

@@ -53,8 +53,10 @@ deck (see `doc/design_notes.rst`). The model, logic and layout rows are not in t
 prints every row with its figure, and `signoff/pending` holds each one not met with its
 reason. At tt the lane costs 8.6 CPU seconds for each simulated bit (about 360 bits in 51
 minutes of one core), so a corner of the lane bench takes about an hour. What dominates is written
-in `doc/design_notes.rst`. No whole CI run has been timed yet: with the three lane corners
-side by side on 8 cores we expect about 75 minutes, above the 60 minutes aimed at.
+in `doc/design_notes.rst`. The ss lane run needs more than 100 CPU minutes, past the lane
+bench's 80-minute limit, so CI prints no ss lane figure and those rows stand on the pending
+list. No whole CI run has been timed yet. With the limit we expect about 85 minutes on
+8 cores, above the 60 minutes aimed at.
 
 ## Running it
 
