@@ -134,18 +134,24 @@ def sample_outputs(waves, after_s, supply):
     return streams, edges
 
 
+def _worst_window(edges, moves, setup, hold):
+    """Shortest setup and hold of the moves around each edge, joined with those given."""
+    for edge in edges:
+        before = [move for move in moves if move <= edge]
+        after = [move for move in moves if move > edge]
+        if before and after:
+            setup = edge - before[-1] if setup is None else min(setup, edge - before[-1])
+            hold = after[0] - edge if hold is None else min(hold, after[0] - edge)
+    return setup, hold
+
+
 def window_margins(waves, clock, data, level, direction, after_s):
     """Least time from a data transition to a clock edge (setup) and from the edge to the next one (hold)."""
     edges = [edge for edge in crossings(waves["time"], waves[clock], level, direction) if edge > after_s]
     setup = hold = None
     for name in data:
         moves = crossings(waves["time"], waves[name], level)
-        for edge in edges:
-            before = [move for move in moves if move <= edge]
-            after = [move for move in moves if move > edge]
-            if before and after:
-                setup = edge - before[-1] if setup is None else min(setup, edge - before[-1])
-                hold = after[0] - edge if hold is None else min(hold, after[0] - edge)
+        setup, hold = _worst_window(edges, moves, setup, hold)
     if setup is None:
         raise ValueError(f"no {clock} edge with {', '.join(data)} moving on both sides")
     return setup, hold
@@ -178,13 +184,7 @@ def _pad_margins(waves, clock, clock_level, pad_level, after_s):
     """Margins of the sampling edges (reset falling) against pad crossings of vref."""
     edges = [edge for edge in crossings(waves["time"], waves[clock], clock_level, -1) if edge > after_s]
     moves = crossings(waves["time"], waves["pad"], pad_level)
-    setup = hold = None
-    for edge in edges:
-        before = [move for move in moves if move <= edge]
-        after = [move for move in moves if move > edge]
-        if before and after:
-            setup = edge - before[-1] if setup is None else min(setup, edge - before[-1])
-            hold = after[0] - edge if hold is None else min(hold, after[0] - edge)
+    setup, hold = _worst_window(edges, moves, None, None)
     if setup is None:
         raise ValueError(f"no sampling edge of {clock} between pad transitions")
     return setup, hold
