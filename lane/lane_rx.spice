@@ -1,26 +1,26 @@
-.subckt lane_rx_back din vref0 vref1 ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vdd vss
+.subckt lane_rx_back din vref0 vref1 ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vpwr vss
 
 * SAMPLERS
-Xsampler din vref0 vref1 ck ckb even odd vdd vss sampler_pair
+Xsampler din vref0 vref1 ck ckb even odd vpwr vss sampler_pair
 
 * DIVIDERS
-Xclkdiv ck ckb rstb ck2 ck2b ck4i ck4ib vdd vss rx_clkdiv
+Xclkdiv ck ckb rstb ck2 ck2b ck4i ck4ib vpwr vss rx_clkdiv
 
 * FIRST DEMULTIPLEXER STAGE
-Xfirst0 even ck2 ck2b even0 even1 vdd vss rx_demux2
-Xfirst1 odd ck2 ck2b odd0 odd1 vdd vss rx_demux2
+Xfirst0 even ck2 ck2b even0 even1 vpwr vss rx_demux2
+Xfirst1 odd ck2 ck2b odd0 odd1 vpwr vss rx_demux2
 
 * SECOND DEMULTIPLEXER STAGE
 * Outputs are named by the serial position of their bit in the eight-bit word.
-Xsecond0 even0 ck4i ck4ib q0 q4 vdd vss rx_demux2
-Xsecond1 odd0 ck4i ck4ib q1 q5 vdd vss rx_demux2
-Xsecond2 even1 ck4i ck4ib q2 q6 vdd vss rx_demux2
-Xsecond3 odd1 ck4i ck4ib q3 q7 vdd vss rx_demux2
+Xsecond0 even0 ck4i ck4ib q0 q4 vpwr vss rx_demux2
+Xsecond1 odd0 ck4i ck4ib q1 q5 vpwr vss rx_demux2
+Xsecond2 even1 ck4i ck4ib q2 q6 vpwr vss rx_demux2
+Xsecond3 odd1 ck4i ck4ib q3 q7 vpwr vss rx_demux2
 
 * CK4 BUFFER
-XMck4ap ck4m ck4i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small load on the divider output
+XMck4ap ck4m ck4i vpwr vpwr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small load on the divider output
 XMck4an ck4m ck4i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the PMOS
-XMck4bp ck4 ck4m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 100 um to the logic and its flops
+XMck4bp ck4 ck4m vpwr vpwr sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 100 um to the logic and its flops
 XMck4bn ck4 ck4m vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ half of the PMOS
 
 * WIRES
@@ -60,10 +60,10 @@ XWck4 ck4 vss cparasitic c=15f $ 100 um to the logic
 + tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122
 + tap123 tap124 tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 selb0 selb1 selb2
 + selb3 selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 ck ckb rstb q0 q1 q2 q3 q4 q5 q6
-+ q7 ck4 vdd vss
++ q7 ck4 vpwr vss
 
 * PAD
-Xesd pad vdd vss pad_esd
+Xesd pad vpwr vss pad_esd
 Xterm pad vss rx_term
 
 * VREF SELECTION
@@ -75,7 +75,7 @@ Xmux0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94 tap95 tap96
 + tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
 + tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124
-+ tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 vref0 vdd vss vref_mux
++ tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 vref0 vpwr vss vref_mux
 Xmux1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
@@ -84,13 +84,13 @@ Xmux1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94 tap95 tap96
 + tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
 + tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124
-+ tap125 tap126 tap127 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vref1 vdd vss vref_mux
++ tap125 tap126 tap127 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vref1 vpwr vss vref_mux
 
 * DESKEW
-Xdeskew ck ckb code0 code1 code2 code3 code4 code5 code6 cklane ckblane vdd vss deskew
+Xdeskew ck ckb code0 code1 code2 code3 code4 code5 code6 cklane ckblane vpwr vss deskew
 
 * BACK END
-Xback pad vref0 vref1 cklane ckblane rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vdd vss lane_rx_back
+Xback pad vref0 vref1 cklane ckblane rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vpwr vss lane_rx_back
 
 * WIRES
 * The tap bus and the clock spine pass the lane once, one 60 um pitch each.

@@ -1,8 +1,8 @@
-.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b pad vdd vss
+.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b pad vpwr vss
 
-Xserializer d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b q vdd vss serializer
-Xdriver q pad vdd vss tx_driver
-Xesd pad vdd vss pad_esd
+Xserializer d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b q vpwr vss serializer
+Xdriver q pad vpwr vss tx_driver
+Xesd pad vpwr vss pad_esd
 
 * WIRES
 XWq q vss cparasitic c=3f $ 20 um into the predriver

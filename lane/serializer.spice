@@ -1,19 +1,19 @@
-.subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b q vdd vss
+.subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b q vpwr vss
 
 * 8:4 ON CK4
 * The first input of a mux closes on the rising edge of its clock and the second on the
 * falling edge, so d0 to d3 of a word are taken at ck4 fall and d4 to d7 at the next ck4 rise.
-Xmux84a d6 d2 ck4 ck4b e0 vdd vss tx_mux2
-Xmux84b d4 d0 ck4 ck4b e1 vdd vss tx_mux2
-Xmux84c d7 d3 ck4 ck4b e2 vdd vss tx_mux2
-Xmux84d d5 d1 ck4 ck4b e3 vdd vss tx_mux2
+Xmux84a d6 d2 ck4 ck4b e0 vpwr vss tx_mux2
+Xmux84b d4 d0 ck4 ck4b e1 vpwr vss tx_mux2
+Xmux84c d7 d3 ck4 ck4b e2 vpwr vss tx_mux2
+Xmux84d d5 d1 ck4 ck4b e3 vpwr vss tx_mux2
 
 * 4:2 ON CK2
-Xmux42a e0 e1 ck2 ck2b f0 vdd vss tx_mux2
-Xmux42b e2 e3 ck2 ck2b f1 vdd vss tx_mux2
+Xmux42a e0 e1 ck2 ck2b f0 vpwr vss tx_mux2
+Xmux42b e2 e3 ck2 ck2b f1 vpwr vss tx_mux2
 
 * 2:1 ON CK
-Xmux21 f0 f1 ck ckb q vdd vss tx_mux2_last
+Xmux21 f0 f1 ck ckb q vpwr vss tx_mux2_last
 
 * WIRES
 XWd0 d0 vss cparasitic c=7.5f $ 50 um from the 16:8 flops

@@ -156,6 +156,61 @@ class Run:
         return parse_measures(text, may_fail)
 
 
+ANALYSES = re.compile(r"(?im)^\s*\.(tran|dc|ac|op|noise|pz|sens|tf|disto|four|meas|measure|print|plot|save|probe)\b.*$")
+CONTROL = re.compile(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b[^\n]*$")
+DEVICE = re.compile(r"^\s*\d+\s*:\s*([a-z][^\s]*)\s+(.*)$", re.IGNORECASE)
+
+
+def expansion_deck(text):
+    """The deck with its analyses and control blocks replaced by an expanded listing."""
+    body = CONTROL.sub("", text)
+    body = ANALYSES.sub("", body)
+    lines = body.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SimulationError("deck does not close with .end")
+    return "\n".join(lines[:-1] + [".control", "listing e", ".endc", ".end"]) + "\n"
+
+
+def brace_nodes(listing):
+    """Device lines of an expanded listing whose node names still hold a brace."""
+    found = []
+    devices = 0
+    for line in listing.splitlines():
+        match = DEVICE.match(line)
+        if not match or match.group(1).startswith("."):
+            continue
+        devices += 1
+        nodes = [token for token in match.group(2).split() if "=" not in token]
+        if any("{" in token or "}" in token for token in nodes):
+            found.append(line.strip()[:200])
+    if devices == 0:
+        raise SimulationError("the listing holds no device line")
+    return found
+
+
+def expand(run, deck):
+    """Expanded listing of a bench deck in a run folder, with no analysis."""
+    deck = Path(deck)
+    if not deck.is_absolute():
+        deck = ROOT / deck
+    if not deck.is_file():
+        raise SimulationError(f"no deck {deck}")
+    local = run.folder / f"{deck.stem}_listing.sp"
+    local.write_text(expansion_deck(deck.read_text()))
+    if not (run.folder / "params.spice").exists():
+        (run.folder / "params.spice").write_text("\n")
+    result = subprocess.run(["ngspice", "-b", local.name], cwd=run.folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=KIT), timeout=600)
+    # With no analysis ngspice -b ends on an empty-netlist error after the listing, so other
+    # errors are read from the text and the listing must hold device lines
+    text = result.stdout + result.stderr
+    for line in text.splitlines():
+        lowered = line.lower().strip()
+        if lowered.startswith("error") and "incomplete or empty netlist" not in lowered:
+            raise SimulationError(f"{deck.name}: {line.strip()}")
+    return result.stdout
+
+
 def run_folder(tag):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / tag
     return folder
