@@ -190,17 +190,27 @@ def write(path, figures, step_ps=STEP_PS, res=None, parameters=None):
         "jitter_rms_ps": max(JITTER_FLOOR_PS, values.get("jitter_rms_ps", 0.0)),
         "noise_rms_mv": max(NOISE_FLOOR_MV, values.get("noise_rms_mv", 0.0)),
     }
-    lines = [f"# lane model parameters at {corner}, written by electrolane.modelparams",
-             f"# responses: channel.toml with {PAD_F * 1e15:g} fF pads, {SOURCE_OHM * RESISTOR_RATIO[res]:.1f} ohm "
+    notes = [f"lane model parameters at {corner}, written by electrolane.modelparams",
+             f"responses: channel.toml with {PAD_F * 1e15:g} fF pads, {SOURCE_OHM * RESISTOR_RATIO[res]:.1f} ohm "
              f"source and termination ({res} rppd), {EDGE_2080_S * 1e12:g} ps 20-80 linear driver edge"]
+    return write_table(path, table, notes)
+
+
+def write_table(path, table, notes=()):
+    """Write a complete table as a parameter file and return it as read back, so that a table
+    the reader refuses is never left behind unnoticed."""
+    lines = [f"# {note}" for note in notes]
     for key, _, kind in KEYS:
+        if key not in table:
+            raise ParameterError(f"key {key} is missing")
         value = table[key]
-        if kind == "word":
-            text = value
-        else:
-            text = _format(np.atleast_1d(value))
+        text = str(value) if kind == "word" else _format(np.atleast_1d(np.asarray(value, dtype=float)))
         lines.append(f"{key} = {text}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    unknown = set(table) - set(COUNTS)
+    if unknown:
+        raise ParameterError(f"unknown key {sorted(unknown)[0]}")
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
     return read(path)
 
 
