@@ -1,0 +1,71 @@
+// One RX lane: elastic buffer, 8:16 step with bit slip and the two samplers' checkers.
+module el_rx_lane (
+  input  logic        clk_lane,      // lane's own 250 MHz, after deskew
+  input  logic        rst_n,
+  input  logic [7:0]  rx_byte,       // bit 0 first in time, even bits from sampler 0
+  input  logic        clk_byte,      // shared RX 250 MHz
+  input  logic        rst_byte_n,
+  input  logic        clk_word,      // shared RX 125 MHz
+  input  logic        rst_word_n,
+  input  logic [5:0]  slip,          // lane slip plus common slip, in bits
+  output logic [15:0] word,
+  output logic [3:0]  errors0,       // sampler 0 errors in the previous word
+  output logic [3:0]  errors1
+);
+
+  logic        rst_lane_n;
+  logic [7:0]  buffered;
+  logic [63:0] history;              // bit 0 oldest
+  logic [15:0] newest;
+  logic [7:0]  bits0;
+  logic [7:0]  bits1;
+
+  el_reset_sync lane_reset (.clk(clk_lane), .rst_n(rst_n), .rst_sync_n(rst_lane_n));
+
+  el_elastic_buffer buffer (
+    .clk_write   (clk_lane),
+    .rst_write_n (rst_lane_n),
+    .write_data  (rx_byte),
+    .clk_read    (clk_byte),
+    .rst_read_n  (rst_byte_n),
+    .read_data   (buffered)
+  );
+
+  // HISTORY
+  always_ff @(posedge clk_byte or negedge rst_byte_n)
+    if (!rst_byte_n)
+      history <= '0;
+    else
+      history <= {buffered, history[63:8]};
+
+  // 8:16 STEP WITH SLIP
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n)
+      word <= '0;
+    else
+      word <= 16'(history >> (6'd48 - slip));
+
+  // PER-SAMPLER CHECKERS
+  assign newest = history[63:48];
+
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      bits0[i] = newest[2 * i];
+      bits1[i] = newest[2 * i + 1];
+    end
+
+  el_prbs7_check #(.WIDTH(8)) checker0 (
+    .clk    (clk_word),
+    .rst_n  (rst_word_n),
+    .bits   (bits0),
+    .errors (errors0)
+  );
+
+  el_prbs7_check #(.WIDTH(8)) checker1 (
+    .clk    (clk_word),
+    .rst_n  (rst_word_n),
+    .bits   (bits1),
+    .errors (errors1)
+  );
+
+endmodule

@@ -1,0 +1,565 @@
+// Training sequencer: trains the lanes one at a time, then frames the words.
+module el_train_seq
+  import el_pkg::*;
+#(
+  parameter int SETTLE         = 8,    // word cycles after a code change
+  parameter int DWELL          = 128,  // word cycles a code, 1024 bits of each sampler
+  parameter int PATTERN_SETTLE = 64,   // word cycles for the TX to change its pattern
+  parameter int SLIP_SETTLE    = 16,
+  parameter int SLIP_COMPARE   = 64,
+  parameter int FRAME_COMPARE  = 16
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+
+  input  logic                   train_start,
+  input  logic                   align_start,
+  input  logic                   monitor,
+  input  logic [LANES-1:0][15:0] words,
+  input  logic [LANES-1:0][3:0]  errors0,
+  input  logic [LANES-1:0][3:0]  errors1,
+
+  output logic                   seq_write,
+  output logic [7:0]             seq_address,
+  output logic [15:0]            seq_write_data,
+  output logic [1:0]             pattern_request,
+
+  output logic                   busy,
+  output logic                   done,
+  output logic                   retrain_request,
+  output logic                   clock_vref_failed,
+  output logic                   framing_failed,
+  output logic                   ref_valid,
+  output logic [3:0]             ref_lane,
+  output logic [LANES-1:0]       trained,
+  output logic [LANES-1:0]       no_window,
+  output logic [LANES-1:0]       vref0_failed,
+  output logic [LANES-1:0]       vref1_failed,
+  output logic [LANES-1:0]       align_failed,
+  output logic [LANES-1:0]       timed_out,
+  output logic [LANES-1:0]       errors_seen,
+
+  output logic                   counters_clear,
+  output logic [LANES-1:0]       count_enable,
+  output logic [LANES-1:0][4:0]  count_errors,
+
+  output logic [2:0]             step,
+  output logic [3:0]             lane,
+  output logic                   trace_valid,
+  output logic [7:0]             trace_code,
+  output logic [10:0]            trace_errors0,
+  output logic [10:0]            trace_errors1
+);
+
+  // STEPS
+  localparam logic [2:0] STEP_IDLE       = 3'd0;
+  localparam logic [2:0] STEP_DESKEW1    = 3'd1;
+  localparam logic [2:0] STEP_VREF       = 3'd2;
+  localparam logic [2:0] STEP_DESKEW2    = 3'd3;
+  localparam logic [2:0] STEP_CLOCK_VREF = 3'd4;
+  localparam logic [2:0] STEP_SLIP       = 3'd5;
+  localparam logic [2:0] STEP_FRAMING    = 3'd6;
+
+  localparam logic [7:0] ADDRESS_CLOCK_VREF  = 8'h09;
+  localparam logic [7:0] ADDRESS_COMMON_SLIP = 8'h0a;
+  localparam logic [3:0] PAGE_DESKEW         = 4'h1;
+  localparam logic [3:0] PAGE_VREF           = 4'h2;
+  localparam logic [3:0] PAGE_SLIP           = 4'h3;
+  localparam logic [6:0] VREF_START          = 7'd64;
+  localparam logic [4:0] REF_SLIP            = 5'd16;
+
+  // TIME-OUTS
+  localparam int CODE_CYCLES   = SETTLE + DWELL + 3;
+  localparam int DESKEW_LIMIT  = 256 * CODE_CYCLES + 64;
+  localparam int VREF_LIMIT    = 128 * CODE_CYCLES + 64;
+  localparam int SLIP_LIMIT    = 32 * (SLIP_SETTLE + SLIP_COMPARE + 3) + 64;
+  localparam int FRAMING_LIMIT = PATTERN_SETTLE + 16 * (SLIP_SETTLE + FRAME_COMPARE + 3) + 64;
+  localparam int TIMER_BITS    = $clog2(DESKEW_LIMIT + 1);
+
+  typedef enum logic [4:0] {
+    S_IDLE, S_START, S_PATTERN_WAIT, S_LANE_START, S_CODE_SET, S_SETTLE, S_DWELL, S_EVALUATE,
+    S_SWEEP_END, S_REF_SLIP, S_SLIP_SET, S_SLIP_SETTLE, S_SLIP_COMPARE, S_SLIP_CHECK,
+    S_LANE_DONE, S_LANE_NEXT, S_FRAME_START, S_FRAME_SET, S_FRAME_SETTLE, S_FRAME_COMPARE,
+    S_FRAME_CHECK, S_FINISH, S_DONE
+  } state_t;
+
+  state_t                state;
+  logic [7:0]            code;
+  logic [7:0]            counter;
+  logic [10:0]           sum0;
+  logic [10:0]           sum1;
+  logic [3:0]            selected0;
+  logic [3:0]            selected1;
+  logic [4:0]            slip_try;
+  logic [3:0]            frame_try;
+  logic                  mismatch;
+  logic [LANES-1:0]      lane_mismatch;
+  logic                  align_mode;
+  logic [TIMER_BITS-1:0] step_timer;
+  logic [TIMER_BITS-1:0] step_limit;
+  logic                  timer_restart;
+  logic                  step_expired;
+  logic [7:0]            monitor_timer;
+  logic                  monitor_counting;
+
+  // RUN TRACKERS
+  logic       tracker_clear;
+  logic       tracker_update;
+  logic       deskew_step;
+  logic       last_code;
+  logic       pass_both;
+  logic       pass0;
+  logic       pass1;
+  logic       found_both, found0, found1;
+  logic       range_both, range0, range1;
+  logic [7:0] length0, length1;
+  logic       end_both, end0, end1;
+  logic [6:0] centre_both, centre0, centre1;
+
+  assign deskew_step    = step == STEP_DESKEW1 || step == STEP_DESKEW2;
+  assign last_code      = deskew_step ? code == 8'd255 : code == 8'd127;
+  assign pass_both      = sum0 == '0 && sum1 == '0;
+  assign pass0          = sum0 == '0;
+  assign pass1          = sum1 == '0;
+  assign tracker_update = state == S_EVALUATE;
+  assign tracker_clear  = state == S_LANE_START || state == S_SWEEP_END;
+
+  el_run_tracker both_tracker (
+    .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass_both),
+    .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
+    .found(found_both), .best_range(range_both), .best_length(),
+    .best_at_end(end_both), .best_centre(centre_both)
+  );
+
+  el_run_tracker sampler0_tracker (
+    .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass0),
+    .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
+    .found(found0), .best_range(range0), .best_length(length0),
+    .best_at_end(end0), .best_centre(centre0)
+  );
+
+  el_run_tracker sampler1_tracker (
+    .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass1),
+    .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
+    .found(found1), .best_range(range1), .best_length(length1),
+    .best_at_end(end1), .best_centre(centre1)
+  );
+
+  // STEP TIMER
+  always_comb
+    case (step)
+      STEP_DESKEW1, STEP_DESKEW2:  step_limit = TIMER_BITS'(DESKEW_LIMIT);
+      STEP_VREF, STEP_CLOCK_VREF:  step_limit = TIMER_BITS'(VREF_LIMIT);
+      STEP_SLIP:                   step_limit = TIMER_BITS'(SLIP_LIMIT);
+      default:                     step_limit = TIMER_BITS'(FRAMING_LIMIT);
+    endcase
+
+  assign timer_restart = state == S_START || state == S_LANE_START || state == S_SWEEP_END
+                      || state == S_FRAME_START || state == S_IDLE || state == S_DONE;
+  assign step_expired  = step_timer >= step_limit;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      step_timer <= '0;
+    else if (timer_restart)
+      step_timer <= '0;
+    else if (!step_expired)
+      step_timer <= step_timer + 1'b1;
+
+  // ERROR SELECT
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      selected0 <= '0;
+      selected1 <= '0;
+    end else begin
+      selected0 <= errors0[lane];
+      selected1 <= errors1[lane];
+    end
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state             <= S_IDLE;
+      step              <= STEP_IDLE;
+      lane              <= '0;
+      code              <= '0;
+      counter           <= '0;
+      sum0              <= '0;
+      sum1              <= '0;
+      slip_try          <= '0;
+      frame_try         <= '0;
+      mismatch          <= 1'b0;
+      lane_mismatch     <= '0;
+      align_mode        <= 1'b0;
+      seq_write         <= 1'b0;
+      seq_address       <= '0;
+      seq_write_data    <= '0;
+      pattern_request   <= PATTERN_DATA;
+      clock_vref_failed <= 1'b0;
+      framing_failed    <= 1'b0;
+      ref_valid         <= 1'b0;
+      ref_lane          <= '0;
+      trained           <= '0;
+      no_window         <= '0;
+      vref0_failed      <= '0;
+      vref1_failed      <= '0;
+      align_failed      <= '0;
+      timed_out         <= '0;
+      trace_valid       <= 1'b0;
+      trace_code        <= '0;
+      trace_errors0     <= '0;
+      trace_errors1     <= '0;
+    end else begin
+      seq_write   <= 1'b0;
+      trace_valid <= 1'b0;
+
+      if (busy && step_expired) begin
+        // a step that overran its cycle budget gives up the lane
+        if (step == STEP_FRAMING) begin
+          framing_failed <= 1'b1;
+          timed_out      <= timed_out | trained;
+          trained        <= '0;
+          state          <= S_FINISH;
+        end else begin
+          timed_out[lane] <= 1'b1;
+          trained[lane]   <= 1'b0;
+          state           <= S_LANE_NEXT;
+        end
+      end else
+      case (state)
+        S_IDLE, S_DONE:
+          if (train_start || align_start) begin
+            align_mode <= !train_start && ref_valid;
+            state      <= S_START;
+          end
+
+        S_START: begin
+          if (!align_mode) begin
+            trained           <= '0;
+            no_window         <= '0;
+            vref0_failed      <= '0;
+            vref1_failed      <= '0;
+            ref_valid         <= 1'b0;
+                  clock_vref_failed <= 1'b0;
+          end
+          align_failed    <= '0;
+          timed_out       <= '0;
+          framing_failed  <= 1'b0;
+          lane            <= '0;
+          counter         <= '0;
+          pattern_request <= PATTERN_PRBS;
+          seq_write       <= 1'b1;
+          seq_address     <= ADDRESS_COMMON_SLIP;
+          seq_write_data  <= '0;
+          state           <= S_PATTERN_WAIT;
+        end
+
+        S_PATTERN_WAIT: begin
+          counter <= counter + 8'd1;
+          if (counter == 8'(PATTERN_SETTLE - 1))
+            state <= S_LANE_START;
+        end
+
+        // LANE SWEEPS
+        S_LANE_START:
+          if (align_mode) begin
+            if (!trained[lane])
+              state <= S_LANE_NEXT;
+            else if (lane == ref_lane)
+              state <= S_LANE_DONE;
+            else begin
+              trained[lane] <= 1'b0;
+              step          <= STEP_SLIP;
+              slip_try      <= '0;
+              state         <= S_SLIP_SET;
+            end
+          end else begin
+            seq_write      <= 1'b1;
+            seq_address    <= {PAGE_VREF, lane};
+            seq_write_data <= {1'b0, VREF_START, 1'b0, VREF_START};
+            step           <= STEP_DESKEW1;
+            code           <= '0;
+            state          <= S_CODE_SET;
+          end
+
+        S_CODE_SET: begin
+          seq_write <= 1'b1;
+          case (step)
+            STEP_VREF: begin
+              seq_address    <= {PAGE_VREF, lane};
+              seq_write_data <= {1'b0, code[6:0], 1'b0, code[6:0]};
+            end
+            STEP_CLOCK_VREF: begin
+              seq_address    <= ADDRESS_CLOCK_VREF;
+              seq_write_data <= {9'd0, code[6:0]};
+            end
+            default: begin
+              seq_address    <= {PAGE_DESKEW, lane};
+              seq_write_data <= {8'd0, code};
+            end
+          endcase
+          counter <= '0;
+          state   <= S_SETTLE;
+        end
+
+        S_SETTLE: begin
+          counter <= counter + 8'd1;
+          sum0    <= '0;
+          sum1    <= '0;
+          if (counter == 8'(SETTLE - 1)) begin
+            counter <= '0;
+            state   <= S_DWELL;
+          end
+        end
+
+        S_DWELL: begin
+          counter <= counter + 8'd1;
+          sum0    <= sum0 + 11'(selected0);
+          sum1    <= sum1 + 11'(selected1);
+          if (counter == 8'(DWELL - 1))
+            state <= S_EVALUATE;
+        end
+
+        S_EVALUATE: begin
+          trace_valid   <= 1'b1;
+          trace_code    <= code;
+          trace_errors0 <= sum0;
+          trace_errors1 <= sum1;
+          if (last_code)
+            state <= S_SWEEP_END;
+          else begin
+            code  <= code + 8'd1;
+            state <= S_CODE_SET;
+          end
+        end
+
+        S_SWEEP_END: begin
+          code  <= '0;
+          state <= S_CODE_SET;
+          case (step)
+            STEP_DESKEW1: begin
+              // Either sampler may give the first window, so a sampler with a bad
+              // threshold does not hide the lane's window from the Vref search.
+              seq_address <= {PAGE_DESKEW, lane};
+              if (found_both)
+                seq_write_data <= {8'd0, range_both, centre_both};
+              else if (found0 && (!found1 || length0 >= length1))
+                seq_write_data <= {8'd0, range0, centre0};
+              else
+                seq_write_data <= {8'd0, range1, centre1};
+              if (found_both || found0 || found1) begin
+                seq_write <= 1'b1;
+                step      <= STEP_VREF;
+              end else begin
+                no_window[lane] <= 1'b1;
+                state           <= S_LANE_NEXT;
+              end
+            end
+
+            STEP_VREF: begin
+              seq_write      <= 1'b1;
+              seq_address    <= {PAGE_VREF, lane};
+              seq_write_data <= {1'b0, (found1 && !end1) ? centre1 : VREF_START,
+                                 1'b0, (found0 && !end0) ? centre0 : VREF_START};
+              vref0_failed[lane] <= !found0 || end0;
+              vref1_failed[lane] <= !found1 || end1;
+              if (found0 && !end0 && found1 && !end1)
+                step <= STEP_DESKEW2;
+              else
+                state <= S_LANE_NEXT;
+            end
+
+            STEP_CLOCK_VREF: begin
+              clock_vref_failed <= !found_both || end_both;
+              seq_write         <= 1'b1;
+              seq_address       <= ADDRESS_CLOCK_VREF;
+              seq_write_data    <= {9'd0, (found_both && !end_both) ? centre_both : VREF_START};
+              step              <= STEP_DESKEW2;
+            end
+
+            default: begin  // STEP_DESKEW2
+              seq_address    <= {PAGE_DESKEW, lane};
+              seq_write_data <= {8'd0, range_both, centre_both};
+              if (!found_both) begin
+                no_window[lane] <= 1'b1;
+                state           <= S_LANE_NEXT;
+              end else begin
+                seq_write <= 1'b1;
+                if (!ref_valid) begin
+                  ref_valid <= 1'b1;
+                  ref_lane  <= lane;
+                  state     <= S_REF_SLIP;
+                end else if (lane == ref_lane)
+                  state <= S_LANE_DONE;
+                else begin
+                  step     <= STEP_SLIP;
+                  slip_try <= '0;
+                  state    <= S_SLIP_SET;
+                end
+              end
+            end
+          endcase
+        end
+
+        // The first lane to train keeps slip 16 and carries the clock Vref search
+        S_REF_SLIP: begin
+          seq_write      <= 1'b1;
+          seq_address    <= {PAGE_SLIP, lane};
+          seq_write_data <= {11'd0, REF_SLIP};
+          code           <= '0;
+          step           <= STEP_CLOCK_VREF;
+          state          <= S_CODE_SET;
+        end
+
+        // BIT SLIP AGAINST THE REFERENCE LANE
+        S_SLIP_SET: begin
+          seq_write      <= 1'b1;
+          seq_address    <= {PAGE_SLIP, lane};
+          seq_write_data <= {11'd0, slip_try};
+          counter        <= '0;
+          state          <= S_SLIP_SETTLE;
+        end
+
+        S_SLIP_SETTLE: begin
+          counter  <= counter + 8'd1;
+          mismatch <= 1'b0;
+          if (counter == 8'(SLIP_SETTLE - 1)) begin
+            counter <= '0;
+            state   <= S_SLIP_COMPARE;
+          end
+        end
+
+        S_SLIP_COMPARE: begin
+          counter <= counter + 8'd1;
+          if (words[lane] != words[ref_lane])
+            mismatch <= 1'b1;
+          if (counter == 8'(SLIP_COMPARE - 1))
+            state <= S_SLIP_CHECK;
+        end
+
+        S_SLIP_CHECK:
+          if (!mismatch)
+            state <= S_LANE_DONE;
+          else if (slip_try == 5'd31) begin
+            align_failed[lane] <= 1'b1;
+            state              <= S_LANE_NEXT;
+          end else begin
+            slip_try <= slip_try + 5'd1;
+            state    <= S_SLIP_SET;
+          end
+
+        S_LANE_DONE: begin
+          trained[lane] <= 1'b1;
+          state         <= S_LANE_NEXT;
+        end
+
+        S_LANE_NEXT: begin
+          counter <= '0;
+          if (lane == 4'(LANES - 1))
+            state <= ref_valid ? S_FRAME_START : S_FINISH;
+          else begin
+            lane  <= lane + 4'd1;
+            state <= S_LANE_START;
+          end
+        end
+
+        // FRAMING
+        S_FRAME_START: begin
+          step            <= STEP_FRAMING;
+          pattern_request <= PATTERN_FRAMING;
+          counter         <= counter + 8'd1;
+          frame_try       <= '0;
+          if (counter == 8'(PATTERN_SETTLE - 1))
+            state <= S_FRAME_SET;
+        end
+
+        S_FRAME_SET: begin
+          seq_write      <= 1'b1;
+          seq_address    <= ADDRESS_COMMON_SLIP;
+          seq_write_data <= {12'd0, frame_try};
+          counter        <= '0;
+          state          <= S_FRAME_SETTLE;
+        end
+
+        S_FRAME_SETTLE: begin
+          counter       <= counter + 8'd1;
+          mismatch      <= 1'b0;
+          lane_mismatch <= '0;
+          if (counter == 8'(SLIP_SETTLE - 1)) begin
+            counter <= '0;
+            state   <= S_FRAME_COMPARE;
+          end
+        end
+
+        S_FRAME_COMPARE: begin
+          counter <= counter + 8'd1;
+          if (words[ref_lane] != FRAMING_WORD)
+            mismatch <= 1'b1;
+          for (int i = 0; i < LANES; i++)
+            if (words[i] != FRAMING_WORD)
+              lane_mismatch[i] <= 1'b1;
+          if (counter == 8'(FRAME_COMPARE - 1))
+            state <= S_FRAME_CHECK;
+        end
+
+        S_FRAME_CHECK:
+          if (!mismatch) begin
+            align_failed <= align_failed | (trained & lane_mismatch);
+            trained      <= trained & ~lane_mismatch;
+            state        <= S_FINISH;
+          end else if (frame_try == 4'd15) begin
+            framing_failed <= 1'b1;
+            align_failed   <= align_failed | trained;
+            trained        <= '0;
+            state          <= S_FINISH;
+          end else begin
+            frame_try <= frame_try + 4'd1;
+            state     <= S_FRAME_SET;
+          end
+
+        S_FINISH: begin
+          step  <= STEP_IDLE;
+          state <= S_DONE;
+        end
+
+        default: state <= S_IDLE;
+      endcase
+
+      if (state == S_DONE || state == S_FINISH || state == S_IDLE)
+        pattern_request <= (monitor && state != S_IDLE) ? PATTERN_PRBS : PATTERN_DATA;
+    end
+
+  assign busy = state != S_IDLE && state != S_DONE;
+  assign done = state == S_DONE;
+
+  // MONITOR
+  // After training the host may ask for PRBS7 again, and every trained lane's
+  // errors are then counted once the TX and the checkers have settled.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      monitor_timer <= '0;
+      errors_seen   <= '0;
+    end else if (state == S_START) begin
+      monitor_timer <= '0;
+      errors_seen   <= '0;
+    end else if (!(done && monitor)) begin
+      monitor_timer <= '0;
+    end else if (!monitor_counting) begin
+      monitor_timer <= monitor_timer + 8'd1;
+    end else begin
+      for (int i = 0; i < LANES; i++)
+        if (trained[i] && (errors0[i] != '0 || errors1[i] != '0))
+          errors_seen[i] <= 1'b1;
+    end
+
+  assign monitor_counting = monitor_timer == 8'(PATTERN_SETTLE);
+  assign retrain_request  = |errors_seen;
+  assign counters_clear   = state == S_START;
+
+  always_comb
+    for (int i = 0; i < LANES; i++) begin
+      count_enable[i] = monitor_counting && done && monitor && trained[i];
+      count_errors[i] = 5'(errors0[i]) + 5'(errors1[i]);
+    end
+
+endmodule

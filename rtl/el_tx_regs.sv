@@ -1,0 +1,40 @@
+// TX register block: pattern select and a sticky flag for refused writes.
+module el_tx_regs
+  import el_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        reg_write,
+  input  logic [7:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  output logic [15:0] reg_read_data,
+  output logic [1:0]  pattern
+);
+
+  localparam logic [7:0] ADDRESS_PATTERN = 8'h00;
+  localparam logic [7:0] ADDRESS_STATUS  = 8'h01;
+
+  logic bad_write;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pattern   <= PATTERN_DATA;
+      bad_write <= 1'b0;
+    end else if (reg_write) begin
+      if (reg_address == ADDRESS_PATTERN && reg_write_data <= 16'(PATTERN_FRAMING))
+        pattern <= reg_write_data[1:0];
+      else
+        bad_write <= 1'b1;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reg_read_data <= '0;
+    else
+      case (reg_address)
+        ADDRESS_PATTERN: reg_read_data <= {14'd0, pattern};
+        ADDRESS_STATUS:  reg_read_data <= {15'd0, bad_write};
+        default:         reg_read_data <= '0;
+      endcase
+
+endmodule

@@ -1,0 +1,949 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <deque>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <random>
+#include <sstream>
+#include <string>
+#include <type_traits>
+#include <vector>
+
+#include "Vlogic_bench_top.h"
+#include "lane_model.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr int LANES = 16;
+constexpr double PERIOD_PS = 4000.0;  // 250 MHz
+constexpr int REF_DIVIDE = 5;         // reference clock at 50 MHz
+constexpr double PACKAGE_SKEW_PS = 100.0;
+
+// RX register map
+constexpr int ADDRESS_CONTROL = 0x00;
+constexpr int ADDRESS_STATUS = 0x01;
+constexpr int ADDRESS_TRAINED = 0x02;
+constexpr int ADDRESS_NO_WINDOW = 0x03;
+constexpr int ADDRESS_VREF0_FAILED = 0x04;
+constexpr int ADDRESS_VREF1_FAILED = 0x05;
+constexpr int ADDRESS_ALIGN_FAILED = 0x06;
+constexpr int ADDRESS_TIMED_OUT = 0x07;
+constexpr int ADDRESS_ERRORS_SEEN = 0x08;
+constexpr int ADDRESS_CLOCK_VREF = 0x09;
+constexpr int ADDRESS_REF_LANE = 0x0b;
+constexpr int PAGE_DESKEW = 0x10;
+constexpr int PAGE_ERRORS = 0x40;
+
+constexpr int CONTROL_TRAIN = 1;
+constexpr int CONTROL_MONITOR = 2;
+constexpr int CONTROL_CLEAR_FLAG = 4;
+constexpr int CONTROL_ALIGN = 8;
+
+constexpr int STATUS_BAD_WRITE = 1 << 2;
+constexpr int STATUS_RETRAIN = 1 << 3;
+constexpr int STATUS_CLOCK_VREF_FAILED = 1 << 4;
+constexpr int STATUS_FRAMING_FAILED = 1 << 5;
+
+// Sequencer steps as the RTL numbers them
+enum Step { STEP_IDLE = 0, STEP_DESKEW1, STEP_VREF, STEP_DESKEW2, STEP_CLOCK_VREF, STEP_SLIP, STEP_FRAMING };
+const char *STEP_NAMES[] = {"idle", "deskew1", "vref", "deskew2", "clock_vref", "slip", "framing", "?"};
+
+// Sequencer figures that the time-out checks need (el_train_seq defaults)
+constexpr int SETTLE = 8, DWELL = 128, PATTERN_SETTLE = 64;
+constexpr long DESKEW_LIMIT_WORDS = 256L * (SETTLE + DWELL + 3) + 64;
+
+// Share of the clock pad swing at each end where the clock amplifier is taken not to switch
+constexpr double CLOCK_SWING_MARGIN = 0.15;
+
+struct BenchError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// PARAMETER FILES
+
+std::map<std::string, std::vector<double>> read_numbers(const std::string &path, const std::vector<std::string> &keys) {
+  std::ifstream input(path);
+  if (!input) throw BenchError("cannot read parameter file " + path);
+  std::map<std::string, std::vector<double>> found;
+  std::string line;
+  while (std::getline(input, line)) {
+    auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    auto equals = line.find('=');
+    if (equals == std::string::npos) continue;
+    std::string key = line.substr(0, equals);
+    key.erase(0, key.find_first_not_of(" \t"));
+    key.erase(key.find_last_not_of(" \t") + 1);
+    if (std::find(keys.begin(), keys.end(), key) == keys.end()) continue;
+    std::istringstream words(line.substr(equals + 1));
+    std::string word;
+    std::vector<double> values;
+    while (words >> word) {
+      char *end = nullptr;
+      double value = std::strtod(word.c_str(), &end);
+      if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+        throw BenchError(path + ": key " + key + " holds " + word + ", which is not a number");
+      values.push_back(value);
+    }
+    found[key] = values;
+  }
+  for (const auto &key : keys)
+    if (!found.count(key)) throw BenchError(path + ": key " + key + " is missing");
+  return found;
+}
+
+struct Figures {
+  std::vector<double> deskew_ps;  // coarse * 128 + fine
+  std::vector<double> taps_v;
+  double clock_delay_ps = 0, unit_ps = 0, deskew_supply_ps = 0;
+  double pad_high_v = 0, pad_low_v = 0;  // TX die's pad levels
+  std::vector<double> pulse_v;
+  double pulse_step_ps = 0, pulse_start_ps = 0;
+};
+
+Figures read_figures(const std::string &tx_path, const std::string &rx_path) {
+  Figures figures;
+  auto rx = read_numbers(rx_path, {"deskew_ps", "vref_taps_v", "clock_delay_ps", "unit_ps", "deskew_supply_ps"});
+  auto tx = read_numbers(tx_path, {"pad_high_v", "pad_low_v", "pulse_v", "pulse_step_ps", "pulse_start_ps"});
+  figures.deskew_ps = rx["deskew_ps"];
+  figures.taps_v = rx["vref_taps_v"];
+  if (figures.deskew_ps.size() != 256) throw BenchError(rx_path + ": deskew_ps needs 256 values");
+  if (figures.taps_v.size() != 128) throw BenchError(rx_path + ": vref_taps_v needs 128 values");
+  for (const char *key : {"clock_delay_ps", "unit_ps", "deskew_supply_ps"})
+    if (rx[key].size() != 1) throw BenchError(rx_path + ": key " + key + " needs one value");
+  for (const char *key : {"pad_high_v", "pad_low_v", "pulse_step_ps", "pulse_start_ps"})
+    if (tx[key].size() != 1) throw BenchError(tx_path + ": key " + key + " needs one value");
+  figures.clock_delay_ps = rx["clock_delay_ps"][0];
+  figures.unit_ps = rx["unit_ps"][0];
+  figures.deskew_supply_ps = rx["deskew_supply_ps"][0];
+  figures.pad_high_v = tx["pad_high_v"][0];
+  figures.pad_low_v = tx["pad_low_v"][0];
+  figures.pulse_v = tx["pulse_v"];
+  figures.pulse_step_ps = tx["pulse_step_ps"][0];
+  figures.pulse_start_ps = tx["pulse_start_ps"][0];
+  if (figures.unit_ps <= 0 || figures.pulse_step_ps <= 0 || figures.pulse_v.size() < 2)
+    throw BenchError("unit_ps, pulse_step_ps or pulse_v out of range");
+  return figures;
+}
+
+// MEASUREMENTS
+
+// Spread of phases on a circle of one period: the period less the widest gap between them.
+double circular_spread(std::vector<double> phases, double period) {
+  if (phases.empty() || !(period > 0)) return NAN;
+  for (auto &phase : phases) {
+    if (!std::isfinite(phase)) return NAN;
+    phase = std::fmod(phase, period);
+    if (phase < 0) phase += period;
+  }
+  std::sort(phases.begin(), phases.end());
+  double widest = period - phases.back() + phases.front();
+  for (size_t i = 1; i < phases.size(); i++) widest = std::max(widest, phases[i] - phases[i - 1]);
+  return period - widest;
+}
+
+// Middle of the pulse's span above half its settled swing, from its rising 50% point
+double eye_centre_ps(const Figures &figures) {
+  double half = (figures.pad_high_v - figures.pad_low_v) / 2;
+  int first = -1, last = -1;
+  for (size_t i = 0; i < figures.pulse_v.size(); i++)
+    if (figures.pulse_v[i] >= half) {
+      if (first < 0) first = i;
+      last = i;
+    }
+  if (first < 0) throw BenchError("the pulse never reaches half the swing");
+  return figures.pulse_start_ps + figures.pulse_step_ps * (first + last) / 2.0;
+}
+
+int self_test() {
+  int failures = 0;
+  auto expect = [&](const char *name, double got, double want) {
+    bool good = std::isnan(want) ? std::isnan(got) : std::fabs(got - want) < 1e-9;
+    if (!good) {
+      failures++;
+      std::printf("self test %s: got %g, expected %g\n", name, got, want);
+    }
+  };
+  expect("spread plain", circular_spread({100, 300}, 500), 200);
+  expect("spread plain reversed", circular_spread({300, 100}, 500), 200);
+  expect("spread across the wrap", circular_spread({10, 20, 490}, 500), 30);
+  expect("spread across the wrap reversed", circular_spread({490, 20, 10}, 500), 30);
+  expect("spread of negative phases", circular_spread({-10, 15}, 500), 25);
+  expect("spread of one lane", circular_spread({250}, 500), 0);
+  expect("spread of no lane", circular_spread({}, 500), NAN);
+  expect("spread of a garbled phase", circular_spread({100, NAN}, 500), NAN);
+  std::printf("self_test_failures = %d\n", failures);
+  return failures ? 1 : 0;
+}
+
+// BIT FIELDS OF VERILATED PORTS
+
+template <class T>
+uint32_t field(const T &value, int lsb, int width) {
+  uint64_t mask = (1ull << width) - 1;
+  if constexpr (std::is_integral_v<T>) {
+    return static_cast<uint32_t>((static_cast<uint64_t>(value) >> lsb) & mask);
+  } else {
+    int word = lsb / 32, shift = lsb % 32;
+    uint64_t pair = value[word];
+    if (shift + width > 32) pair |= static_cast<uint64_t>(value[word + 1]) << 32;
+    return static_cast<uint32_t>((pair >> shift) & mask);
+  }
+}
+
+template <class T>
+void set_field(T &value, int lsb, int width, uint32_t data) {
+  uint64_t mask = (1ull << width) - 1;
+  if constexpr (std::is_integral_v<T>) {
+    value = static_cast<T>((value & ~(T(mask) << lsb)) | (T(data & mask) << lsb));
+  } else {
+    for (int i = 0; i < width; i++) {
+      int bit = lsb + i;
+      uint32_t one = (data >> i) & 1u;
+      value[bit / 32] = (value[bit / 32] & ~(1u << (bit % 32))) | (one << (bit % 32));
+    }
+  }
+}
+
+// BENCH
+
+struct TracePoint {
+  int step, code, errors0, errors1;
+};
+
+struct Setup {
+  std::string tx_params, rx_params;
+  int seed = 1;
+  std::vector<double> skew_ps;
+};
+
+class Bench {
+ public:
+  Bench(const Setup &setup, const Figures &figures) : figures_(figures) {
+    if (el_model_open(setup.tx_params.c_str(), setup.rx_params.c_str(), LANES, setup.seed) != 0)
+      throw BenchError("the lane model did not open " + setup.tx_params + " and " + setup.rx_params);
+    for (int lane = 0; lane < LANES; lane++) {
+      skew_[lane] = setup.skew_ps[lane];
+      el_model_set_skew(lane, skew_[lane]);
+      el_model_set_latency(lane, 0);
+      el_model_set_fault(lane, 0);
+    }
+    el_model_set_drift(0);
+    data_random_.seed(setup.seed * 7919u + 17u);
+
+    double swing = figures.pad_high_v - figures.pad_low_v;
+    double low = figures.pad_low_v + CLOCK_SWING_MARGIN * swing, high = figures.pad_high_v - CLOCK_SWING_MARGIN * swing;
+    clock_low_code_ = 128, clock_high_code_ = -1;
+    for (int code = 0; code < 128; code++)
+      if (figures.taps_v[code] >= low && figures.taps_v[code] <= high) {
+        clock_low_code_ = std::min(clock_low_code_, code);
+        clock_high_code_ = std::max(clock_high_code_, code);
+      }
+
+    context_ = std::make_unique<VerilatedContext>();
+    top_ = std::make_unique<Vlogic_bench_top>(context_.get());
+    top_->rst_n = 0;
+    top_->lane_active = 0xffff;
+    for (int lane = 0; lane < LANES; lane++) {
+      delay_[lane] = lane_delay(lane);
+      next_edge_[lane] = delay_[lane];
+      fifo_[lane].assign(2, 0);
+    }
+    run_periods(8);
+    top_->rst_n = 1;
+    run_periods(16);
+  }
+
+  ~Bench() {
+    top_->final();
+    el_model_close();
+  }
+
+  Vlogic_bench_top &top() { return *top_; }
+  long period() const { return period_; }
+  double skew(int lane) const { return skew_[lane]; }
+  const std::vector<TracePoint> &trace(int lane) const { return trace_[lane]; }
+  int clock_low_code() const { return clock_low_code_; }
+  int clock_high_code() const { return clock_high_code_; }
+  std::function<void()> on_word;  // runs after every RX word edge
+
+  void set_drift(double drift_ps) {
+    drift_ps_ = drift_ps;
+    el_model_set_drift(drift_ps);
+  }
+
+  // Moves only the elastic buffer's write edge, not the model's sampling point
+  void set_write_offset(int lane, double offset_ps) { write_offset_[lane] = offset_ps; }
+
+  void run_periods(long count) {
+    for (long i = 0; i < count; i++) step();
+  }
+
+  void run_words(long count) {
+    if (period_ % 2) step();
+    run_periods(2 * count);
+  }
+
+  void write(int address, int data) {
+    top_->rx_reg_write = 1;
+    top_->rx_reg_address = address;
+    top_->rx_reg_write_data = data;
+    run_words(1);
+    top_->rx_reg_write = 0;
+  }
+
+  int read(int address) {
+    top_->rx_reg_address = address;
+    run_words(1);
+    return top_->rx_reg_read_data;
+  }
+
+  void tx_write(int address, int data) {
+    top_->tx_reg_write = 1;
+    top_->tx_reg_address = address;
+    top_->tx_reg_write_data = data;
+    run_words(1);
+    top_->tx_reg_write = 0;
+  }
+
+  int tx_read(int address) {
+    top_->tx_reg_address = address;
+    run_words(1);
+    return top_->tx_reg_read_data;
+  }
+
+  // Starts training (or alignment) and runs until the sequencer is done; false on overrun
+  bool train(int control, long word_limit) {
+    write(ADDRESS_CONTROL, control);
+    run_words(4);
+    for (long words = 0; words < word_limit; words += 64) {
+      if (top_->done && !top_->busy) return true;
+      run_words(64);
+    }
+    return top_->done && !top_->busy;
+  }
+
+  void set_tx_word(int lane, uint16_t word) { set_field(top_->tx_data, 16 * lane, 16, word); }
+  uint16_t rx_word(int lane) { return field(top_->rx_word, 16 * lane, 16); }
+  uint16_t random_word() { return static_cast<uint16_t>(data_random_()); }
+
+  int coarse(int lane) { return field(top_->deskew_coarse, lane, 1); }
+  int fine(int lane) { return field(top_->deskew_fine, 7 * lane, 7); }
+  int vref(int lane, int sampler) { return sampler ? field(top_->vref1, 7 * lane, 7) : field(top_->vref0, 7 * lane, 7); }
+  double deskew_ps(int lane) { return figures_.deskew_ps[coarse(lane) * 128 + fine(lane)]; }
+
+ private:
+  double lane_delay(int lane) {
+    return figures_.clock_delay_ps + figures_.deskew_ps[coarse(lane) * 128 + fine(lane)] + drift_ps_ + write_offset_[lane];
+  }
+
+  uint16_t active_lanes() {
+    if (!top_->busy) return 0xffff;
+    switch (top_->train_step) {
+      case STEP_DESKEW1:
+      case STEP_VREF:
+      case STEP_DESKEW2:
+      case STEP_CLOCK_VREF:
+        // the next lane runs too, so that its model history is whole when its turn comes
+        return (3u << top_->train_lane) & 0xffff;
+      case STEP_SLIP:
+        return (1u << top_->train_lane) | (1u << top_->ref_lane);
+      default:
+        return 0xffff;
+    }
+  }
+
+  void fire_lanes(uint16_t lanes) {
+    for (int lane = 0; lane < LANES; lane++)
+      if (lanes >> lane & 1) {
+        uint8_t byte = 0;
+        if (!fifo_[lane].empty()) {
+          byte = fifo_[lane].front();
+          fifo_[lane].pop_front();
+        }
+        set_field(top_->model_tx_byte, 8 * lane, 8, byte);
+        next_edge_[lane] += PERIOD_PS;
+      }
+    top_->clk_lane = lanes;
+    top_->eval();
+  }
+
+  uint16_t due_lanes(double end) {
+    uint16_t lanes = 0;
+    for (int lane = 0; lane < LANES; lane++)
+      if (next_edge_[lane] < end) lanes |= 1u << lane;
+    return lanes;
+  }
+
+  // One 250 MHz period: shared clocks rise at its start, lane clocks where their delay puts them
+  void step() {
+    bool word_edge = period_ % 2 == 0;
+    bool alive = el_model_clock_alive() != 0;
+    double start = period_ * PERIOD_PS, end = start + PERIOD_PS;
+
+    for (int lane = 0; lane < LANES; lane++) {
+      double delay = lane_delay(lane);
+      if (delay != delay_[lane]) {
+        next_edge_[lane] += delay - delay_[lane];
+        delay_[lane] = delay;
+      }
+    }
+
+    top_->clk_tx_byte = 1;
+    top_->clk_tx_word = word_edge;
+    if (alive) {
+      top_->clk_rx_byte = 1;
+      top_->clk_rx_word = word_edge;
+    }
+    top_->clk_ref = period_ % REF_DIVIDE < REF_DIVIDE / 2 + 1;
+    top_->clk_lane = 0;
+    top_->eval();
+
+    for (int lane = 0; lane < LANES; lane++) fifo_[lane].push_back(field(top_->tx_byte, 8 * lane, 8));
+
+    if (word_edge && alive) after_word_edge();
+
+    top_->clk_tx_byte = 0;
+    top_->clk_rx_byte = 0;
+    top_->eval();
+    if (alive) {
+      uint16_t lanes = due_lanes(end);
+      while (lanes) {
+        fire_lanes(lanes);
+        top_->clk_lane = 0;
+        top_->eval();
+        lanes = due_lanes(end);
+      }
+    } else {
+      for (int lane = 0; lane < LANES; lane++)
+        while (next_edge_[lane] < end) next_edge_[lane] += PERIOD_PS;
+    }
+    period_++;
+  }
+
+  void after_word_edge() {
+    if (top_->trace_valid)
+      trace_[top_->train_lane].push_back({top_->train_step, top_->trace_code, top_->trace_errors0, top_->trace_errors1});
+
+    // The pattern request reaches the TX register block as a sideband write would
+    if (top_->tx_reg_write == 0 && top_->tx_pattern_request != pattern_sent_) {
+      top_->tx_reg_write = 1;
+      top_->tx_reg_address = 0;
+      top_->tx_reg_write_data = top_->tx_pattern_request;
+      pattern_sent_ = top_->tx_pattern_request;
+      sideband_pending_ = true;
+    } else if (sideband_pending_) {
+      top_->tx_reg_write = 0;
+      sideband_pending_ = false;
+    }
+
+    top_->lane_active = active_lanes();
+    int clock_code = top_->clock_vref;
+    top_->invert = clock_code < clock_low_code_ || clock_code > clock_high_code_;
+    if (on_word) on_word();
+  }
+
+  const Figures &figures_;
+  std::unique_ptr<VerilatedContext> context_;
+  std::unique_ptr<Vlogic_bench_top> top_;
+  long period_ = 0;
+  double skew_[LANES] = {};
+  double delay_[LANES] = {};
+  double next_edge_[LANES] = {};
+  double write_offset_[LANES] = {};
+  double drift_ps_ = 0;
+  std::deque<uint8_t> fifo_[LANES];
+  std::vector<TracePoint> trace_[LANES];
+  int pattern_sent_ = 0;
+  bool sideband_pending_ = false;
+  int clock_low_code_ = 0, clock_high_code_ = 127;
+  std::mt19937 data_random_;
+};
+
+// CASES
+
+struct Result {
+  std::vector<std::string> misses;
+  void check(bool good, const std::string &miss) {
+    if (!good) misses.push_back(miss);
+  }
+};
+
+std::string lanes_text(int mask) {
+  std::string text;
+  for (int lane = 0; lane < LANES; lane++)
+    if (mask >> lane & 1) text += (text.empty() ? "" : ",") + std::to_string(lane);
+  return text.empty() ? "none" : text;
+}
+
+constexpr long TRAIN_WORD_LIMIT = 2000000;
+constexpr long ALIGN_WORD_LIMIT = 200000;
+
+struct Context {
+  Setup setup;
+  Figures figures;
+  Figures cross_figures;
+  std::string trace_path;
+  int trace_lane = 0;
+  int lanes_trained = -1;
+  double lane_skew_ui = NAN;
+  int clock_vref_code = -1;
+  int clock_vref_expected = -1;
+};
+
+// Lanes whose words all arrive with one latency over a run of random data words
+void check_data(Bench &bench, int trained, Result &result, const std::string &label) {
+  bench.write(ADDRESS_CONTROL, 0);
+  bench.run_words(PATTERN_SETTLE + 16);
+  constexpr int WORDS = 256, SEARCH = 64;
+  std::vector<std::vector<uint16_t>> sent(WORDS + SEARCH, std::vector<uint16_t>(LANES));
+  std::vector<std::vector<uint16_t>> received(WORDS + SEARCH, std::vector<uint16_t>(LANES));
+  for (int n = 0; n < WORDS + SEARCH; n++) {
+    for (int lane = 0; lane < LANES; lane++) {
+      sent[n][lane] = bench.random_word();
+      bench.set_tx_word(lane, sent[n][lane]);
+    }
+    bench.run_words(1);
+    for (int lane = 0; lane < LANES; lane++) received[n][lane] = bench.rx_word(lane);
+  }
+  int first = -1;
+  for (int lane = 0; lane < LANES && first < 0; lane++)
+    if (trained >> lane & 1) first = lane;
+  if (first < 0) {
+    result.check(false, label + ": no trained lane to check");
+    return;
+  }
+  int latency = -1;
+  for (int k = 0; k < SEARCH && latency < 0; k++) {
+    bool all = true;
+    for (int n = SEARCH; n < WORDS + SEARCH && all; n++) all = received[n][first] == sent[n - k][first];
+    if (all) latency = k;
+  }
+  if (latency < 0) {
+    result.check(false, label + ": lane " + std::to_string(first) + " delivers no sent word sequence");
+    return;
+  }
+  int wrong = 0;
+  for (int lane = 0; lane < LANES; lane++) {
+    if (!(trained >> lane & 1)) continue;
+    for (int n = SEARCH; n < WORDS + SEARCH; n++)
+      if (received[n][lane] != sent[n - latency][lane]) {
+        wrong |= 1 << lane;
+        break;
+      }
+  }
+  result.check(wrong == 0, label + ": lanes " + lanes_text(wrong) + " deliver other words than lane " + std::to_string(first));
+}
+
+// Monitor on for a number of words; returns the summed error counters of the trained lanes
+long monitor_errors(Bench &bench, long words, int &errors_seen) {
+  bench.write(ADDRESS_CONTROL, CONTROL_MONITOR);
+  bench.run_words(words);
+  errors_seen = bench.read(ADDRESS_ERRORS_SEEN);
+  long total = 0;
+  for (int lane = 0; lane < LANES; lane++) total += bench.read(PAGE_ERRORS + lane);
+  return total;
+}
+
+struct Flags {
+  int trained, no_window, vref0_failed, vref1_failed, align_failed, timed_out, status;
+};
+
+Flags read_flags(Bench &bench) {
+  return {bench.read(ADDRESS_TRAINED), bench.read(ADDRESS_NO_WINDOW), bench.read(ADDRESS_VREF0_FAILED),
+          bench.read(ADDRESS_VREF1_FAILED), bench.read(ADDRESS_ALIGN_FAILED), bench.read(ADDRESS_TIMED_OUT),
+          bench.read(ADDRESS_STATUS)};
+}
+
+void check_all_trained(Bench &bench, Result &result, int expect_trained) {
+  Flags flags = read_flags(bench);
+  result.check(flags.trained == expect_trained, "trained lanes " + lanes_text(flags.trained) + ", expected " + lanes_text(expect_trained));
+  const std::pair<const char *, int> named[] = {{"no window", flags.no_window}, {"sampler 0 Vref failed", flags.vref0_failed},
+                                                {"sampler 1 Vref failed", flags.vref1_failed}, {"alignment failed", flags.align_failed},
+                                                {"timed out", flags.timed_out}};
+  for (const auto &[name, mask] : named)
+    result.check((mask & expect_trained) == 0, std::string(name) + " on lanes " + lanes_text(mask & expect_trained));
+}
+
+double lane_skew_ui(Bench &bench, const Figures &figures, int trained) {
+  std::vector<double> phases;
+  for (int lane = 0; lane < LANES; lane++)
+    if (trained >> lane & 1) phases.push_back(figures.clock_delay_ps + bench.deskew_ps(lane) - bench.skew(lane));
+  return circular_spread(phases, figures.unit_ps) / figures.unit_ps;
+}
+
+void write_trace(Bench &bench, int lane, const std::string &path) {
+  std::ofstream output(path);
+  if (!output) throw BenchError("cannot write trace file " + path);
+  output << "# step code errors0 errors1 (errors over 1024 bits of each sampler)\n";
+  for (const auto &point : bench.trace(lane))
+    output << STEP_NAMES[std::min(point.step, 7)] << " " << point.code << " " << point.errors0 << " " << point.errors1 << "\n";
+  output << "chosen lane " << lane << "\n";
+  output << "chosen deskew " << bench.coarse(lane) << " " << bench.fine(lane) << "\n";
+  output << "chosen vref " << bench.vref(lane, 0) << " " << bench.vref(lane, 1) << "\n";
+  output << "chosen clock_vref " << int(bench.top().clock_vref) << "\n";
+}
+
+void case_nominal(Context &context, Bench &bench, Result &result) {
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  check_all_trained(bench, result, 0xffff);
+  int trained = bench.read(ADDRESS_TRAINED);
+  context.lanes_trained = __builtin_popcount(trained);
+  context.lane_skew_ui = lane_skew_ui(bench, context.figures, trained);
+  context.clock_vref_code = bench.read(ADDRESS_CLOCK_VREF);
+  context.clock_vref_expected = (bench.clock_low_code() + bench.clock_high_code()) / 2;
+  int status = bench.read(ADDRESS_STATUS);
+  result.check(!(status & STATUS_CLOCK_VREF_FAILED), "clock Vref search failed");
+  result.check(std::abs(context.clock_vref_code - context.clock_vref_expected) <= 1,
+               "clock Vref code " + std::to_string(context.clock_vref_code) + ", expected " + std::to_string(context.clock_vref_expected));
+  result.check(!bench.top().clock_dead, "clock flagged dead");
+  if (!context.trace_path.empty()) write_trace(bench, context.trace_lane, context.trace_path);
+
+  int seen = 0;
+  long errors = monitor_errors(bench, 2048, seen);
+  result.check(errors == 0 && seen == 0, "monitor counted " + std::to_string(errors) + " errors on lanes " + lanes_text(seen));
+
+  // Write edges moved across the read edge, a quarter of a period at a time
+  for (int step = 1; step <= 16; step++) {
+    for (int lane = 0; lane < LANES; lane++) bench.set_write_offset(lane, step * PERIOD_PS / 16);
+    bench.run_words(64);
+  }
+  errors = 0;
+  for (int lane = 0; lane < LANES; lane++) errors += bench.read(PAGE_ERRORS + lane);
+  seen = bench.read(ADDRESS_ERRORS_SEEN);
+  result.check(errors == 0 && seen == 0, "elastic buffer: " + std::to_string(errors) + " errors while the write edge crossed the read edge");
+
+  check_data(bench, trained, result, "data");
+}
+
+void case_word_boundary(Context &context, Bench &bench, Result &result, bool trained_already) {
+  if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  int trained = bench.read(ADDRESS_TRAINED);
+  for (int phase = 0; phase < 16; phase++) {
+    for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, phase);
+    Result phase_result;
+    phase_result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment did not finish");
+    int now = bench.read(ADDRESS_TRAINED);
+    phase_result.check(now == trained, "aligned lanes " + lanes_text(now));
+    check_data(bench, trained, phase_result, "words");
+    for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
+  }
+  (void)context;
+}
+
+void case_no_window(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 5;
+  el_model_set_fault(LANE, 1);
+  long start_word = -1, end_word = -1;
+  bench.on_word = [&] {
+    if (bench.top().busy && bench.top().train_lane == LANE && start_word < 0) start_word = bench.period() / 2;
+    if (bench.top().busy && bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
+  };
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  bench.on_word = nullptr;
+  check_all_trained(bench, result, 0xffff & ~(1 << LANE));
+  Flags flags = read_flags(bench);
+  result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
+  long spent = end_word - start_word;
+  result.check(start_word >= 0 && end_word > start_word && spent <= DESKEW_LIMIT_WORDS,
+               "lane given up after " + std::to_string(spent) + " words, time-out " + std::to_string(DESKEW_LIMIT_WORDS));
+}
+
+void case_vref_failed(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 9;
+  el_model_set_fault(LANE, 2);
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  check_all_trained(bench, result, 0xffff & ~(1 << LANE));
+  Flags flags = read_flags(bench);
+  result.check(flags.vref1_failed == 1 << LANE, "sampler 1 Vref flags on lanes " + lanes_text(flags.vref1_failed));
+  result.check(flags.vref0_failed == 0, "sampler 0 Vref flags on lanes " + lanes_text(flags.vref0_failed));
+  result.check(flags.no_window == 0, "no-window flags on lanes " + lanes_text(flags.no_window));
+}
+
+void case_dead_lane(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 0;
+  el_model_set_fault(LANE, 3);
+  long start_word = -1, end_word = -1;
+  bench.on_word = [&] {
+    if (bench.top().busy && bench.top().train_lane == LANE && start_word < 0) start_word = bench.period() / 2;
+    if (bench.top().busy && bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
+  };
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  bench.on_word = nullptr;
+  check_all_trained(bench, result, 0xffff & ~(1 << LANE));
+  Flags flags = read_flags(bench);
+  result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
+  long spent = end_word - start_word;
+  result.check(start_word >= 0 && end_word > start_word && spent <= DESKEW_LIMIT_WORDS,
+               "dead lane flagged after " + std::to_string(spent) + " words, time-out " + std::to_string(DESKEW_LIMIT_WORDS));
+  int ref = bench.read(ADDRESS_REF_LANE);
+  result.check((ref & 0x10) && (ref & 0xf) != LANE, "reference lane " + std::to_string(ref & 0xf));
+  check_data(bench, 0xffff & ~(1 << LANE), result, "data");
+}
+
+void case_dead_clock(Context &, Bench &bench, Result &result) {
+  bench.run_words(256);
+  result.check(!bench.top().clock_dead, "live clock flagged dead");
+  el_model_set_fault(0, 4);
+  result.check(el_model_clock_alive() == 0, "model still reports a live clock");
+  bench.run_periods(2000);
+  result.check(bench.top().clock_dead, "dead clock not flagged within 2000 periods");
+  result.check(bench.top().trained == 0, "lanes trained without a clock");
+}
+
+void case_straddle(Context &context, Bench &bench, Result &result, const Setup &setup) {
+  (void)setup;
+  for (int lane : {3, 4}) {
+    const auto &trace = bench.trace(lane);
+    int trained = bench.read(ADDRESS_TRAINED);
+    result.check(trained >> lane & 1, "lane " + std::to_string(lane) + " not trained");
+    // the first sweep must pass at the end code of coarse 0 (lane 3) or at its code 0 (lane 4)
+    int end_code = lane == 3 ? 127 : 0;
+    bool straddled = false;
+    for (const auto &point : trace)
+      if (point.step == STEP_DESKEW1 && point.code == end_code && point.errors0 == 0 && point.errors1 == 0) straddled = true;
+    result.check(straddled, "lane " + std::to_string(lane) + " window does not reach coarse 0 code " + std::to_string(end_code));
+    int fine = bench.fine(lane);
+    result.check(fine > 0 && fine < 127, "lane " + std::to_string(lane) + " chose an end code");
+  }
+  int trained = bench.read(ADDRESS_TRAINED);
+  double spread = lane_skew_ui(bench, context.figures, trained);
+  result.check(spread <= 0.1, "sampling points spread " + std::to_string(spread) + " UI");
+}
+
+void case_cross_corner(Context &context, Bench &bench, Result &result) {
+  result.check(context.setup.tx_params != context.setup.rx_params, "TX and RX parameter files are the same file");
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  check_all_trained(bench, result, 0xffff);
+  int seen = 0;
+  long errors = monitor_errors(bench, 1024, seen);
+  result.check(errors == 0, "monitor counted " + std::to_string(errors) + " errors");
+  check_data(bench, bench.read(ADDRESS_TRAINED), result, "data");
+}
+
+void case_drift(Context &context, Bench &bench, Result &result) {
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training at 1.14 V did not finish");
+  int seen = 0;
+  long errors = monitor_errors(bench, 512, seen);
+  result.check(errors == 0, "errors before the supply change: " + std::to_string(errors));
+
+  // 1.26 V moves the sampling point earlier by the deskew cell's supply figure
+  bench.set_drift(-context.figures.deskew_supply_ps);
+  bench.run_words(2048);
+  errors = 0;
+  for (int lane = 0; lane < LANES; lane++) errors += bench.read(PAGE_ERRORS + lane);
+  seen = bench.read(ADDRESS_ERRORS_SEEN);
+  int status = bench.read(ADDRESS_STATUS);
+  result.check(errors > 0, "no errors counted at 1.26 V");
+  result.check(seen != 0, "no lane flagged at 1.26 V");
+  result.check(status & STATUS_RETRAIN, "no retrain request at 1.26 V");
+  result.check(bench.top().retrain_request, "retrain request output low at 1.26 V");
+
+  result.check(bench.train(CONTROL_TRAIN | CONTROL_MONITOR, TRAIN_WORD_LIMIT), "retraining did not finish");
+  check_all_trained(bench, result, 0xffff);
+  bench.run_words(2048);
+  errors = 0;
+  for (int lane = 0; lane < LANES; lane++) errors += bench.read(PAGE_ERRORS + lane);
+  status = bench.read(ADDRESS_STATUS);
+  result.check(errors == 0, "errors after retraining: " + std::to_string(errors));
+  result.check(!(status & STATUS_RETRAIN), "retrain request still set after retraining");
+}
+
+void case_register(Context &, Bench &bench, Result &result) {
+  auto status = [&] { return bench.read(ADDRESS_STATUS); };
+  result.check(!(status() & STATUS_BAD_WRITE), "flag set after reset");
+
+  bench.write(PAGE_DESKEW + 3, 0x0085);
+  result.check(bench.read(PAGE_DESKEW + 3) == 0x85, "valid deskew write not taken");
+  result.check(!(status() & STATUS_BAD_WRITE), "valid write flagged");
+
+  bench.write(PAGE_DESKEW + 3, 0x0155);
+  result.check(bench.read(PAGE_DESKEW + 3) == 0x85, "deskew value above its field taken");
+  result.check(status() & STATUS_BAD_WRITE, "deskew value above its field not flagged");
+
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
+  result.check(!(status() & STATUS_BAD_WRITE), "flag not cleared");
+  bench.write(0x7f, 1);
+  result.check(status() & STATUS_BAD_WRITE, "write to an unmapped address not flagged");
+
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
+  bench.write(ADDRESS_TRAINED, 0xffff);
+  result.check(bench.read(ADDRESS_TRAINED) == 0, "read-only register taken");
+  result.check(status() & STATUS_BAD_WRITE, "write to a read-only register not flagged");
+
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
+  bench.write(ADDRESS_CLOCK_VREF, 0x80);
+  result.check(bench.read(ADDRESS_CLOCK_VREF) == 64, "clock Vref above its field taken");
+  result.check(status() & STATUS_BAD_WRITE, "clock Vref above its field not flagged");
+
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
+  bench.write(ADDRESS_CONTROL, CONTROL_TRAIN);
+  bench.run_words(4);
+  bench.write(PAGE_DESKEW + 7, 0x0010);
+  result.check(status() & STATUS_BAD_WRITE, "code write during training not flagged");
+
+  result.check((bench.tx_read(1) & 1) == 0, "TX flag set after reset");
+  bench.tx_write(0, 3);
+  result.check(bench.tx_read(0) != 3, "TX pattern 3 taken");
+  result.check(bench.tx_read(1) & 1, "TX pattern 3 not flagged");
+}
+
+std::vector<double> package_skews(int seed) {
+  std::mt19937 random(seed);
+  std::uniform_real_distribution<double> uniform(-PACKAGE_SKEW_PS, PACKAGE_SKEW_PS);
+  std::vector<double> skews(LANES);
+  for (auto &skew : skews) skew = uniform(random);
+  // both ends of the package skew are always present
+  auto low = std::min_element(skews.begin(), skews.end()) - skews.begin();
+  auto high = std::max_element(skews.begin(), skews.end()) - skews.begin();
+  skews[low] = -PACKAGE_SKEW_PS;
+  skews[high] = PACKAGE_SKEW_PS;
+  return skews;
+}
+
+// Skew that puts a lane's eye centre on the given coarse 0 fine code, within half a UI of zero
+double straddle_skew(const Figures &figures, int fine) {
+  double skew = figures.clock_delay_ps + figures.deskew_ps[fine] - eye_centre_ps(figures);
+  skew = std::fmod(skew, figures.unit_ps);
+  if (skew < -figures.unit_ps / 2) skew += figures.unit_ps;
+  if (skew >= figures.unit_ps / 2) skew -= figures.unit_ps;
+  return skew;
+}
+
+void usage() {
+  std::fprintf(stderr,
+               "usage: logic_bench --params-tx FILE --params-rx FILE [--seed N] [--case NAME]... "
+               "[--trace FILE] [--trace-lane N] | --self-test\n");
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  Context context;
+  std::vector<std::string> chosen;
+  for (int i = 1; i < argc; i++) {
+    std::string option = argv[i];
+    auto value = [&]() -> std::string {
+      if (i + 1 >= argc) {
+        usage();
+        std::exit(2);
+      }
+      return argv[++i];
+    };
+    if (option == "--params-tx") context.setup.tx_params = value();
+    else if (option == "--params-rx") context.setup.rx_params = value();
+    else if (option == "--seed") context.setup.seed = std::atoi(value().c_str());
+    else if (option == "--case") chosen.push_back(value());
+    else if (option == "--trace") context.trace_path = value();
+    else if (option == "--trace-lane") context.trace_lane = std::atoi(value().c_str());
+    else if (option == "--self-test") return self_test();
+    else {
+      usage();
+      return 2;
+    }
+  }
+  if (context.setup.tx_params.empty() || context.setup.rx_params.empty() || context.trace_lane < 0 || context.trace_lane >= LANES) {
+    usage();
+    return 2;
+  }
+
+  const std::vector<std::string> names = {"nominal", "word_boundary", "no_window", "vref_failed", "dead_lane",
+                                          "dead_clock", "straddle", "cross_corner", "drift", "register"};
+  if (chosen.empty()) chosen = names;
+  for (const auto &name : chosen)
+    if (std::find(names.begin(), names.end(), name) == names.end()) {
+      std::fprintf(stderr, "unknown case %s\n", name.c_str());
+      return 2;
+    }
+
+  try {
+    context.figures = read_figures(context.setup.rx_params, context.setup.rx_params);
+    context.cross_figures = read_figures(context.setup.tx_params, context.setup.rx_params);
+    context.setup.skew_ps = package_skews(context.setup.seed);
+    // Both files must load into the model before any case runs
+    if (el_model_open(context.setup.tx_params.c_str(), context.setup.rx_params.c_str(), LANES, context.setup.seed) != 0) {
+      std::fprintf(stderr, "logic_bench: the lane model did not load the parameter files\n");
+      return 2;
+    }
+    el_model_close();
+  } catch (const BenchError &error) {
+    std::fprintf(stderr, "logic_bench: %s\n", error.what());
+    return 2;
+  }
+
+  int failures = 0, cases = 0;
+  std::unique_ptr<Bench> nominal;
+  auto report = [&](const std::string &name, const Result &result) {
+    cases++;
+    failures += result.misses.size();
+    if (result.misses.empty()) {
+      std::printf("case %s: pass\n", name.c_str());
+    } else {
+      std::printf("case %s: miss", name.c_str());
+      for (size_t i = 0; i < result.misses.size(); i++) std::printf("%s %s", i ? ";" : "", result.misses[i].c_str());
+      std::printf("\n");
+    }
+    std::fflush(stdout);
+  };
+
+  try {
+    for (const auto &name : chosen) {
+      Result result;
+      Setup same = context.setup;
+      same.tx_params = context.setup.rx_params;
+      if (name == "nominal") {
+        nominal.reset();
+        nominal = std::make_unique<Bench>(same, context.figures);
+        case_nominal(context, *nominal, result);
+      } else if (name == "word_boundary") {
+        bool trained_already = nominal != nullptr;
+        if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
+        case_word_boundary(context, *nominal, result, trained_already);
+        nominal.reset();
+      } else if (name == "straddle") {
+        nominal.reset();
+        Setup setup = same;
+        setup.skew_ps[3] = straddle_skew(context.figures, 127);
+        setup.skew_ps[4] = straddle_skew(context.figures, 0);
+        Bench bench(setup, context.figures);
+        result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+        case_straddle(context, bench, result, setup);
+      } else if (name == "cross_corner") {
+        nominal.reset();
+        Bench bench(context.setup, context.cross_figures);
+        case_cross_corner(context, bench, result);
+      } else {
+        nominal.reset();
+        Bench bench(same, context.figures);
+        if (name == "no_window") case_no_window(context, bench, result);
+        else if (name == "vref_failed") case_vref_failed(context, bench, result);
+        else if (name == "dead_lane") case_dead_lane(context, bench, result);
+        else if (name == "dead_clock") case_dead_clock(context, bench, result);
+        else if (name == "drift") case_drift(context, bench, result);
+        else if (name == "register") case_register(context, bench, result);
+      }
+      report(name, result);
+    }
+  } catch (const BenchError &error) {
+    std::fprintf(stderr, "logic_bench: %s\n", error.what());
+    return 2;
+  }
+  nominal.reset();
+
+  std::printf("cases = %d\n", cases);
+  std::printf("failures = %d\n", failures);
+  if (context.lanes_trained >= 0) {
+    std::printf("lanes_trained = %d\n", context.lanes_trained);
+    std::printf("lane_skew_ui = %.4f\n", context.lane_skew_ui);
+    std::printf("clock_vref_code = %d\n", context.clock_vref_code);
+    std::printf("clock_vref_expected = %d\n", context.clock_vref_expected);
+  }
+  return 0;
+}
