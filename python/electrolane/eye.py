@@ -250,8 +250,8 @@ class PhaseMargin:
     notes: list = field(default_factory=list)
 
     def text(self):
-        head = (f"phase_margin_deg = {self.margin_deg:.1f} (estimate from the lane model's statistical eye, "
-                f"BER at most {self.target_ber:.0e}, Q = {q_of_ber(self.target_ber):.2f})")
+        head = (f"Phase margin {self.margin_deg:.1f} deg, an estimate from the lane model's statistical eye "
+                f"at a BER of at most {self.target_ber:.0e} (Q = {q_of_ber(self.target_ber):.2f}), assuming:")
         assumptions = [
             f"Gaussian random jitter {self.jitter_ps:g} ps rms on the sampling clock and Gaussian noise "
             f"{self.noise_mv:g} mV rms at the sampler input",
@@ -421,3 +421,27 @@ def plot_bathtub(path, table, margin=None, eye=None):
     figure.savefig(path)
     pyplot.close(figure)
     return Path(path)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="phase margin estimate and bathtub plot of a lane model parameter file")
+    parser.add_argument("params", help="parameter file written by electrolane.modelparams")
+    parser.add_argument("--vref", type=int, nargs=2, metavar=("CODE0", "CODE1"),
+                        help="trained Vref codes; training is followed on the eye without them")
+    parser.add_argument("--skew", type=float, default=0.0, help="lane skew in ps")
+    parser.add_argument("--plot", help="bathtub PNG to write")
+    arguments = parser.parse_args(argv)
+
+    table = modelparams.read(arguments.params)
+    statistical = StatisticalEye(table)
+    result = phase_margin(table, arguments.vref, arguments.skew, eye=statistical)
+    print(result.text())
+    if arguments.plot:
+        print(plot_bathtub(arguments.plot, table, result, statistical))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -212,7 +212,7 @@ def test_trained_margin_of_the_test_case(table, statistical):
         assert abs(threshold - middle) < 0.02
     assert 180 < result.margin_deg < 300
     text = result.text()
-    for words in ("estimate", "8 ps rms", "2 mV rms", "1e-12", "aperture"):
+    for words in ("Phase margin", "estimate", "8 ps rms", "2 mV rms", "1e-12", "aperture"):
         assert words in text
 
 
@@ -227,3 +227,12 @@ def test_bathtub_plot_is_a_small_png(table, statistical, tmp_path):
     data = path.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert len(data) < 150_000
+
+
+def test_command_prints_the_estimate_and_draws_the_plot(table, tmp_path, capsys):
+    path = tmp_path / "tt.params"
+    modelparams.write_table(path, table)
+    assert eye.main([str(path), "--vref", "61", "62", "--plot", str(tmp_path / "bathtub.png")]) == 0
+    printed = capsys.readouterr().out
+    assert "Phase margin" in printed and "estimate" in printed and "Vref codes 61 and 62" in printed
+    assert (tmp_path / "bathtub.png").stat().st_size > 1000

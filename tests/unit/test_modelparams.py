@@ -88,6 +88,19 @@ def test_lossless_line_without_pads_gives_the_source_pulse():
     assert np.abs(volts["left"]).max() < 1e-6
 
 
+def test_slow_corner_uses_the_slow_resistors(tmp_path):
+    figures = dict(case_figures(), corner="ss")
+    slow = modelparams.write(tmp_path / "ss.params", figures)
+    typical = modelparams.write(tmp_path / "tt.params", dict(figures, corner="tt"))
+    assert slow["corner"] == "ss"
+    assert not np.allclose(slow["pulse_v"], typical["pulse_v"], atol=1e-4)
+    assert slow["pulse_v"].sum() == pytest.approx(typical["pulse_v"].sum(), rel=0.01)
+    with pytest.raises(modelparams.ParameterError, match="not a kit corner"):
+        modelparams.write(tmp_path / "x.params", dict(figures, corner="tt_hot"))
+    crossed = modelparams.write(tmp_path / "x.params", dict(figures, corner="tt_hot"), res="typ")
+    assert np.allclose(crossed["pulse_v"], typical["pulse_v"])
+
+
 def test_driver_edge_is_60ps_between_20_and_80_percent():
     edge = modelparams.EDGE_S
     assert 0.6 * edge == pytest.approx(60e-12)
