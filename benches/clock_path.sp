@@ -6,6 +6,7 @@ sampler clock against the data edges at the pad
 .param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0
 .param spine_load=150f
 .include params.spice
+.option klu
 .include lane/tx_clocks.spice
 .include lane/clock_tx.spice
 .include lane/clock_rx.spice
@@ -92,4 +93,6 @@ xright_term right_rx_pad 0 rx_term
 .meas tran tnext when v(xsampler.reset0)={vdd/2} fall=2 td=18n
 .meas tran sample_after_edge_ps param='(tsample-tedge)*1e12'
 .meas tran clock_period_ps param='(tnext-tsample)*1e12'
+.meas tran tsample1 when v(xsampler.reset1)={vdd/2} fall=1 td=18n
+.meas tran sample1_after_edge_ps param='(tsample1-tedge)*1e12'
 .end

@@ -7,6 +7,7 @@ electrolane lane on transistors, PRBS7 with odd-mode neighbours
 .param bit_vclk0=0 bit_vclk1=0 bit_vclk2=0 bit_vclk3=0 bit_vclk4=0 bit_vclk5=0 bit_vclk6=0
 .param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0
 .include params.spice
+.option klu
 .include lane/tx_clocks.spice
 .include lane/serializer.spice
 .include lane/lane_tx.spice
@@ -33,12 +34,13 @@ rref vdd_shared iref 1meg
 
 * TX CLOCKS, SHARED BY 17 LANES
 xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clocks
-xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clock_load last=13 lanes=13
+xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clock_load last=13 lanes=15
 
 * VICTIM AND NEIGHBOURS
 xvictim_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b victim_tx_pad vdd_lane 0 lane_tx
-xleft_tx a0 a1 a2 a3 a4 a5 a6 a7 ck ckb ck2 ck2b ck4 ck4b left_tx_pad vdd_neighbour 0 lane_tx
-xright_tx b0 b1 b2 b3 b4 b5 b6 b7 ck ckb ck2 ck2b ck4 ck4b right_tx_pad vdd_neighbour 0 lane_tx
+* The neighbours send the inverted victim bits from their last stages (odd mode).
+xleft_tx a0 a1 ck ckb left_tx_pad vdd_neighbour 0 aggressor_tx
+xright_tx b0 b1 ck ckb right_tx_pad vdd_neighbour 0 aggressor_tx
 xline victim_tx_pad left_tx_pad right_tx_pad victim_rx_pad left_rx_pad right_rx_pad 0 channel_data
 xleft_pad left_rx_pad vdd_neighbour 0 pad_esd
 xleft_term left_rx_pad 0 rx_term
@@ -120,6 +122,6 @@ vcode6 code6 0 {bit_code6}
 run
 let ilane = -i(vlane)
 let ishared = -i(vshared)
-wrdata lane.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) ilane ishared
+wrdata lane.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) ilane ishared v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
 .endc
 .end

@@ -106,15 +106,6 @@ def deskew_table(context):
     return table - table[0]
 
 
-def deskew_coarse(context, stride=8):
-    """Delay table from every stride-th code and the last, filled in linearly for code choice."""
-    codes = sorted(set(range(0, CODES, stride)) | {CODES - 1})
-    delays, _ = _deskew_runs(context, [(code, 1) for code in codes])
-    measured = np.array([delays[code] for code in codes])
-    table = np.interp(np.arange(CODES), codes, measured)
-    return table - table[0]
-
-
 def ladder_taps(context):
     values = context.run("vref_ladder").simulate("benches/vref_ladder.sp")
     taps = np.array([values[f"tap_{index}"] for index in range(TAPS)])
@@ -156,21 +147,20 @@ def clock_path(context, clock_code, data_mid):
 
 
 def choose_deskew(table, sample_after_edge_ps):
-    """Lowest code that puts both samplers' clocks at the centre of their bits.
+    """Code that puts both samplers' clocks nearest the centre of their bits.
 
     CK and CKB each land half a UI after a data edge when the delay from a data edge at
     the pad to the sampler's clock is a quarter of the clock period modulo half of it.
-    The lowest such code is kept so that the least CMOS delay sits in the clock path.
     """
-    target = UNIT_S * 1e12 / 2
-    phase = (sample_after_edge_ps + table - target) % (UNIT_S * 1e12)
-    error = np.minimum(phase, UNIT_S * 1e12 - phase)
-    good = np.nonzero(error <= error.min() + 20.0)[0]
-    return int(good[0]), float(error[good[0]])
+    unit = UNIT_S * 1e12
+    phase = (sample_after_edge_ps + np.asarray(table) - unit / 2) % unit
+    error = np.minimum(phase, unit - phase)
+    code = int(np.argmin(error))
+    return code, float(error[code])
 
 
-def blocks(context, full_table=True):
-    table = deskew_table(context) if full_table else deskew_coarse(context)
+def blocks(context):
+    table = deskew_table(context)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         taps = pool.submit(ladder_taps, context)
         levels = pool.submit(pad_levels, context)
@@ -205,18 +195,35 @@ def ck4_rise(context):
     return values["ck4_rise_ns"] * 1e-9
 
 
+# The 4:2 outputs that the last stage takes at a ck rising edge change half a clock before
+# it. Serial bits 0 and 1 are taken at the ck rising edge this long after the ck4 rising edge
+# that first applies the words, from a tx_lane run at tt (f0 and f1 against ck).
+FIRST_PAIR_S = 3.405e-9
+AGGRESSOR_EDGE_S = 80e-12
+AGGRESSOR_SOURCE_OHM = 200.0
+
+
+def aggressor_sources(serial, ck4_rise_s, vdd, prefix):
+    """1 Gb/s f0 and f1 sources of a neighbour's last stage, sending the inverted serial bits."""
+    if len(serial) < 2 or len(serial) % 2:
+        raise ValueError("the neighbour needs an even, non-zero count of serial bits")
+    inverted = [1 - int(bit) for bit in serial]
+    start = ck4_rise_s + FIRST_PAIR_S - CLOCK_S / 2
+    return "".join(pwl_source(f"{prefix}{index}", f"{prefix}{index}", inverted[index::2], CLOCK_S, start,
+                              AGGRESSOR_EDGE_S, vdd, 0.0, AGGRESSOR_SOURCE_OHM)
+                   for index in range(2))
+
+
 def lane_stimulus(context, serial, ck4_rise_s):
-    """Eight 250 Mb/s streams of the victim and the odd-mode (inverted) streams of both neighbours."""
-    streams = txbench.split(serial)
-    inverted = [[1 - bit for bit in stream] for stream in streams]
-    return (txbench.data_sources(streams, ck4_rise_s, context.vdd, "d")
-            + txbench.data_sources(inverted, ck4_rise_s, context.vdd, "a")
-            + txbench.data_sources(inverted, ck4_rise_s, context.vdd, "b"))
+    """Eight 250 Mb/s streams of the victim and the odd-mode last-stage inputs of both neighbours."""
+    return (txbench.data_sources(txbench.split(serial), ck4_rise_s, context.vdd, "d")
+            + aggressor_sources(serial, ck4_rise_s, context.vdd, "a")
+            + aggressor_sources(serial, ck4_rise_s, context.vdd, "b"))
 
 
 def lane(context, bits, codes=None, levels=None):
     if codes is None:
-        codes, levels = blocks(context, full_table=False)
+        codes, levels = blocks(context)
     ck4_rise_s = ck4_rise(context)
     first_word_s = ck4_rise_s + txbench.DATA_DELAY_S
     compare_from_s = first_word_s + WARMUP_BITS * UNIT_S + LATENCY_S
@@ -237,7 +244,7 @@ def lane(context, bits, codes=None, levels=None):
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
-    names = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared"]
+    names = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared", "reset0", "reset1"]
     sampled, columns = measure.read_wrdata(run.folder / "lane.txt", names)
     vdd = context.vdd
     edges = measure.crossings(sampled, columns["ck4"], vdd / 2, -1)
@@ -247,9 +254,10 @@ def lane(context, bits, codes=None, levels=None):
     for index in range(8):
         levels_at = measure.sample(sampled, columns[f"q{index}"], edges)
         streams.append(measure.decide(levels_at, 0.3 * vdd, 0.7 * vdd))
-    errors, compared, _ = measure.align_words(streams, prbs7(127), rxbench.RX_BIT_ORDER)
+    errors, compared, phase = measure.align_words(streams, prbs7(127), rxbench.RX_BIT_ORDER)
     if compared < bits:
         raise kit.SimulationError(f"only {compared} bits compared, {bits} asked")
+    pairs = len(measure.sampler_coverage([(phase, compared)]))
 
     # Pad eye over the compared span
     pad_start = first_word_s + WARMUP_BITS * UNIT_S
@@ -264,8 +272,19 @@ def lane(context, bits, codes=None, levels=None):
     lane_energy = measure.energy_per_bit(sampled[span], columns["ilane"][span], vdd, bits)
     shared_energy = measure.energy_per_bit(sampled[span], columns["ishared"][span], vdd, bits)
 
+    # Sampling edges against the data edges at the pad
+    compared_span = (pad_start + delay, pad_start + delay + bits * UNIT_S)
+    for index in range(2):
+        instants = measure.crossings(sampled, columns[f"reset{index}"], vdd / 2, -1)
+        instants = instants[(instants > compared_span[0]) & (instants < compared_span[1])]
+        mean, earliest, latest = measure.sampling_position(sampled, columns["pad"], threshold, instants, UNIT_S)
+        context.report(f"sampler{index}_after_edge_ps", mean * 1e12)
+        context.report(f"sampler{index}_after_edge_min_ps", earliest * 1e12)
+        context.report(f"sampler{index}_after_edge_max_ps", latest * 1e12)
+
     context.report("prbs_errors", errors)
     context.report("prbs_bits", compared)
+    context.report("prbs_sampler_pairs", pairs)
     context.report("pad_eye_height_mv", height * 1e3)
     context.report("pad_eye_width_ui", width)
     context.report("energy_pj_per_bit", (lane_energy + shared_energy / 16) * 1e12)

@@ -184,3 +184,49 @@ def energy_per_bit(time, current, supply_v, bits):
     if not math.isfinite(energy):
         raise MeasurementError("energy is not finite")
     return energy
+
+
+# SAMPLING POSITION
+
+def _circular_phase(instants, unit_s):
+    angle = 2 * np.pi * (np.asarray(instants, dtype=float) % unit_s) / unit_s
+    vector = np.exp(1j * angle).mean()
+    if abs(vector) < 0.5:
+        raise MeasurementError("instants hold no common phase within a unit")
+    return (np.angle(vector) % (2 * np.pi)) / (2 * np.pi) * unit_s
+
+
+def sampling_position(time, pad, threshold, instants, unit_s):
+    """Sampling edge against the data edges at the pad: time after the mean edge (s).
+
+    Returns the mean position of the instants after the edges, and the earliest and latest
+    single instant, all folded into one unit. A centred sampler reads half a unit.
+    """
+    time, pad = _checked(time, pad)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size < 4:
+        raise MeasurementError("too few sampling instants")
+    edges = np.concatenate([crossings(time, pad, threshold, 1), crossings(time, pad, threshold, -1)])
+    if edges.size < 8:
+        raise MeasurementError("too few data edges at the pad")
+    edge = _circular_phase(edges, unit_s)
+    offsets = (instants - edge) % unit_s
+    mean = (_circular_phase(instants, unit_s) - edge) % unit_s
+    # Fold single instants about the mean so that a spread across the unit's end reads true
+    spread = (offsets - mean + unit_s / 2) % unit_s - unit_s / 2
+    return mean, mean + spread.min(), mean + spread.max()
+
+
+def sampler_coverage(segments, period=127, samplers=2):
+    """(sequence position, sampler) pairs met by compared runs of consecutive bits.
+
+    Each segment is (phase, count): its compared bit i sits at position (phase + i) of the
+    periodic sequence and meets sampler i modulo the number of samplers, counted from the
+    segment's first compared bit, which must fall on sampler 0.
+    """
+    pairs = set()
+    for phase, count in segments:
+        if count < 0 or not 0 <= phase < period:
+            raise MeasurementError(f"segment ({phase}, {count}) is not a phase and a count")
+        pairs.update(((phase + index) % period, index % samplers) for index in range(count))
+    return pairs

@@ -188,3 +188,79 @@ def test_energy_rejects_bad_input():
         measure.energy_per_bit(time, np.ones(10), 1.2, 2)
     with pytest.raises(measure.MeasurementError):
         measure.energy_per_bit(time, np.ones(11), 1.2, 0)
+
+
+# SAMPLING POSITION
+
+def _nrz(bits, unit, start):
+    grid = np.arange(0, start + (len(bits) + 1) * unit, 2e-12)
+    points = pwl_points(bits, unit, start, 40e-12, 0.5)
+    return grid, np.interp(grid, [t for t, _ in points], [v for _, v in points])
+
+
+def test_sampling_position_reads_a_centred_sampler():
+    unit = 500e-12
+    time, pad = _nrz(prbs7(64), unit, 100e-12)
+    instants = 100e-12 + 250e-12 + np.arange(4, 60, 2) * unit
+    mean, earliest, latest = measure.sampling_position(time, pad, 0.25, instants, unit)
+    assert mean == pytest.approx(250e-12, abs=3e-12)
+    assert earliest == pytest.approx(mean, abs=1e-12) and latest == pytest.approx(mean, abs=1e-12)
+
+
+def test_sampling_position_tells_early_from_late():
+    unit = 500e-12
+    time, pad = _nrz(prbs7(64), unit, 100e-12)
+    early = 100e-12 + 70e-12 + np.arange(4, 60, 2) * unit
+    late = 100e-12 + 430e-12 + np.arange(4, 60, 2) * unit
+    assert measure.sampling_position(time, pad, 0.25, early, unit)[0] == pytest.approx(70e-12, abs=3e-12)
+    assert measure.sampling_position(time, pad, 0.25, late, unit)[0] == pytest.approx(430e-12, abs=3e-12)
+
+
+def test_sampling_position_spread_in_both_orders():
+    unit = 500e-12
+    time, pad = _nrz(prbs7(64), unit, 100e-12)
+    base = 100e-12 + np.arange(4, 60, 2) * unit
+    for first, second in ((200e-12, 300e-12), (300e-12, 200e-12)):
+        instants = base + np.where(np.arange(base.size) % 2, first, second)
+        mean, earliest, latest = measure.sampling_position(time, pad, 0.25, instants, unit)
+        assert earliest == pytest.approx(200e-12, abs=3e-12)
+        assert latest == pytest.approx(300e-12, abs=3e-12)
+        assert mean == pytest.approx(250e-12, abs=3e-12)
+
+
+def test_sampling_position_refuses_a_flat_pad():
+    time = np.arange(0, 20e-9, 2e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.sampling_position(time, np.zeros_like(time), 0.25, np.arange(1, 30) * 500e-12, 500e-12)
+
+
+def test_sampling_position_refuses_scattered_instants():
+    unit = 500e-12
+    time, pad = _nrz(prbs7(64), unit, 100e-12)
+    instants = np.arange(4, 60) * unit + np.tile([0, 125e-12, 250e-12, 375e-12], 14)
+    with pytest.raises(measure.MeasurementError):
+        measure.sampling_position(time, pad, 0.25, instants, unit)
+
+
+# SEQUENCE COVERAGE
+
+def test_two_periods_meet_both_samplers_everywhere():
+    assert len(measure.sampler_coverage([(5, 254)])) == 254
+
+
+def test_split_runs_on_one_sampler_phase_miss_half_the_pairs():
+    # Two runs of 127 that each start at the same sequence position and sampler
+    pairs = measure.sampler_coverage([(0, 127), (0, 127)])
+    assert len(pairs) == 127
+
+
+def test_consecutive_segments_cover_every_pair():
+    pairs = measure.sampler_coverage([(0, 128), (128 % 127, 126)])
+    assert len(pairs) == 254
+
+
+def test_coverage_refuses_a_garbled_segment():
+    with pytest.raises(measure.MeasurementError):
+        measure.sampler_coverage([(200, 10)])
+    with pytest.raises(measure.MeasurementError):
+        measure.sampler_coverage([(0, -1)])
