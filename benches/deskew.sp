@@ -1,14 +1,18 @@
-deskew delay over a chunk of codes
-* stages counts the loaded nodes s1 to sN of the cell, which the edge trace follows.
-.param first=0 count=128 drift=0 stages=32
+deskew delay and CK to CKB spacing over a chunk of fine codes
+* stages counts the loaded nodes a1 to aN (b1 to bN) of each path, and taps the coarse stages
+* e1 to eK, which the edge trace follows. shift moves the ckb source against ck, in seconds.
+.param first=0 count=128 coarse=0 drift=0 stages=24 taps=6 shift=0
 .include header.spice
 .include cells.spice
 .include params.spice
 .csparam first={first}
 .csparam count={count}
+.csparam coarse={coarse}
 .csparam drift={drift}
 .csparam stages={stages}
+.csparam taps={taps}
 .csparam level={vdd}
+.csparam start={0.1n + shift}
 
 * FIFTEEN OTHER LANES
 * Each lane's front end is one inverter a phase into the first loaded stage, so one inverter at
@@ -21,7 +25,7 @@ XMNin f ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMPinb fb ckb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u m={lanes}
 XMNinb fb ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m={lanes}
 XWf f vss cparasitic c={8f*lanes} $ first loaded stage gate and wire per lane
-XWfb fb vss cparasitic c={8f*lanes} $ dummy load per lane
+XWfb fb vss cparasitic c={8f*lanes} $ first loaded stage gate and wire per lane
 .ends deskew_inputs
 
 * SAMPLER PAIR AND DIVIDER INPUTS
@@ -35,17 +39,17 @@ XWq q vss cparasitic c=10f
 .ends clock_loads
 
 * SUPPLY
-Vsupply vdd 0 {vdd}
+Vsupply vdda 0 {vdd}
 
 * CLOCK AMPLIFIER THROUGH THE SPINE
 Vck src 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n)
-Vckb srcb 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n)
+Vckb srcb 0 pulse({vdd} 0 {0.1n + shift} 60p 60p 440p 1n)
 Rck src in 50
 Rckb srcb inb 50
-Xspine in inb ck ckb vdd 0 rx_clkdist
-Xothers ck ckb vdd 0 deskew_inputs lanes=15
+Xspine in inb ck ckb vdda 0 rx_clkdist
+Xothers ck ckb vdda 0 deskew_inputs lanes=15
 
-* CODE FROM THE LOGIC
+* REGISTER BITS FROM THE LOGIC
 Vcode0 cs0 0 0
 Vcode1 cs1 0 0
 Vcode2 cs2 0 0
@@ -53,6 +57,7 @@ Vcode3 cs3 0 0
 Vcode4 cs4 0 0
 Vcode5 cs5 0 0
 Vcode6 cs6 0 0
+Vcoarse csc 0 0
 Rcode0 cs0 code0 1k
 Rcode1 cs1 code1 1k
 Rcode2 cs2 code2 1k
@@ -60,166 +65,229 @@ Rcode3 cs3 code3 1k
 Rcode4 cs4 code4 1k
 Rcode5 cs5 code5 1k
 Rcode6 cs6 code6 1k
+Rcoarse csc coarsebit 1k
 
-Xdeskew ck ckb code0 code1 code2 code3 code4 code5 code6 cko ckob vdd 0 deskew
-Xloadp cko vdd 0 clock_loads
-Xloadn ckob vdd 0 clock_loads
+Xdeskew ck ckb code0 code1 code2 code3 code4 code5 code6 coarsebit cko ckob vdda 0 deskew
+Xloadp cko vdda 0 clock_loads
+Xloadn ckob vdda 0 clock_loads
 
 .control
 set noaskquit
 let delays = vector(128)
-let duties = vector(128)
+let spacings = vector(128)
+let valid = vector(128)
 let last = first + count - 1
+let lost = 0
+let supply = level
 
-* CODE SWEEP
-* Every code starts from its own operating point and is timed on the fourth rising edge of ck, three
-* full cycles after the start. That edge is followed node by node down the chain to cko, so a
-* pulse lost on the way shows as a stage slower than 400 ps and fails the code instead of
-* reading one period off. The cko edge must also follow a full-swing cycle of 1 ns.
+* ONE CODE AT THE PRESENT SUPPLY
+* Every run starts from its own operating point. The fourth rising edge of ck, three cycles after
+* the start, and the next rising edge of ckb are followed node by node down their paths to cko
+* and ckob, so a pulse lost on the way shows as a stage slower than 400 ps and fails the code
+* instead of reading one period off. Both outputs must also close a full-swing cycle of 1 ns.
 let code = first
-let reach = 8e-9
-while code le last
-  let rest = code
-  let bit = 0
-  while bit lt 7
-    let value = (rest - 2 * floor(rest / 2)) * level
-    alter vcode$&bit dc = $&value
-    let rest = floor(rest / 2)
-    let bit = bit + 1
+let reach = 9e-9 + 2e-9 * coarse
+let repeat = 1
+let pass = 0
+while pass lt repeat
+  if drift = 1
+    let repeat = 2
+    if pass = 0
+      let supply = 1.14
+    else
+      let supply = 1.26
+    end
+    alter vsupply dc = $&supply
+    alter @vck[pulse] = [ 0 $&supply 0.1n 60p 60p 440p 1n ]
+    alter @vckb[pulse] = [ $&supply 0 $&start 60p 60p 440p 1n ]
+    let last = first
+    let reach = 9e-9 + 2e-9 * coarse
   end
-  destroy all
-  tran 10p $&reach
-  let half = 0.5 * level
-  meas tran tin3 when v(ck)=$&half rise=4
-  meas tran tinf2 when v(ck)=$&half fall=3
+  let code = first
+  while code le last
+    let rest = code
+    let bit = 0
+    while bit lt 7
+      let value = (rest - 2 * floor(rest / 2)) * supply
+      alter vcode$&bit dc = $&value
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    let value = coarse * supply
+    alter vcoarse dc = $&value
+    destroy all
+    tran 10p $&reach
+    let half = 0.5 * supply
+    let slowest = 0
+    let loaded = 0
+    let good = 1
 
-  let from = tin3
-  let slowest = 0
-  let stage = 0
-  while stage le stages
-    meas tran cross when v(xdeskew.s$&stage)=$&half cross=1 td=$&from
-    if stage gt 0
-      if cross - from gt slowest
-        let slowest = cross - from
+    meas tran tin when v(ck)=$&half rise=4
+    meas tran tinb when v(ckb)=$&half rise=1 td=$&tin
+    meas tran tinfall when v(ck)=$&half fall=1 td=$&tin
+    let path = 0
+    while path lt 2
+      if path = 0
+        let from = tin
+        let prefix = 0
+      else
+        let from = tinb
+        let prefix = 1
       end
-    end
-    let from = cross
-    let stage = stage + 1
-  end
-  meas tran tout when v(cko)=$&half rise=1 td=$&from
-
-  let from = tout - 1.2e-9
-  meas tran tprevious when v(cko)=$&half rise=1 td=$&from
-  meas tran tfall when v(cko)=$&half fall=1 td=$&tprevious
-  meas tran top max v(cko) from=$&tprevious to=$&tfall
-  meas tran bottom min v(cko) from=$&tfall to=$&tout
-  let delay = tout - tin3
-  let period = tout - tprevious
-  let full = (top gt 0.95 * level) and (bottom lt 0.05 * level)
-  if (abs(period - 1e-9) lt 30e-12) and (slowest lt 400e-12) and full
-    let delays[$&code] = delay
-    let duties[$&code] = (tin3 - tinf2) - (tout - tfall)
-    let delay_ps = 1e12 * delay
-    let duty_ps = 1e12 * duties[$&code]
-    echo "delay_$&code = $&delay_ps"
-    echo "duty_ps_$&code = $&duty_ps"
-  else
-    echo "delay_$&code = failed"
-  end
-
-  if code = 127
-    let stage_ps = 1e12 * slowest
-    echo "stage_delay_max_ps = $&stage_ps"
-    let low = 0.2 * level
-    let high = 0.8 * level
-    let from = tout - 300e-12
-    meas tran t20 when v(cko)=$&low rise=1 td=$&from
-    meas tran t80 when v(cko)=$&high rise=1 td=$&from
-    let rise_ps = 1e12 * (t80 - t20)
-    echo "cko_rise_2080_ps = $&rise_ps"
-  end
-  let reach = tin3 + delay + 300e-12
-  let code = code + 1
-end
-
-* FIGURES OVER ALL CODES
-if (first eq 0) and (count eq 128)
-  let largest = 0
-  let smallest = 1
-  let index = 1
-  while index lt 128
-    let stepsize = delays[$&index] - delays[$&index - 1]
-    if stepsize gt largest
-      let largest = stepsize
-    end
-    if stepsize lt smallest
-      let smallest = stepsize
-    end
-    let index = index + 1
-  end
-  let deskew_step_ps = 1e12 * largest
-  let deskew_min_step_ps = 1e12 * smallest
-  let deskew_range_ps = 1e12 * (delays[127] - delays[0])
-  let duty_change_ps = 1e12 * (vecmax(duties) - vecmin(duties))
-  echo "deskew_step_ps = $&deskew_step_ps"
-  echo "deskew_min_step_ps = $&deskew_min_step_ps"
-  echo "deskew_range_ps = $&deskew_range_ps"
-  echo "duty_change_ps = $&duty_change_ps"
-end
-
-* SUPPLY DRIFT AFTER TRAINING
-* Delay at 1.14 V less delay at 1.26 V for the same code, clock and code levels following the supply.
-if drift = 1
-  let drift_codes = vector(3)
-  let drift_codes[1] = 64
-  let drift_codes[2] = 127
-  let supplies = vector(2)
-  let slot = 0
-  while slot lt 3
-    let code = drift_codes[$&slot]
-    let supply = 1.14
-    let pass = 0
-    while pass lt 2
-      alter vsupply dc = $&supply
-      alter @vck[pulse] = [ 0 $&supply 0.1n 60p 60p 440p 1n ]
-      alter @vckb[pulse] = [ $&supply 0 0.1n 60p 60p 440p 1n ]
-      let rest = code
-      let bit = 0
-      while bit lt 7
-        let value = (rest - 2 * floor(rest / 2)) * supply
-        alter vcode$&bit dc = $&value
-        let rest = floor(rest / 2)
-        let bit = bit + 1
-      end
-      destroy all
-      tran 10p 8n
-      let half = 0.5 * supply
-      meas tran tin3 when v(ck)=$&half rise=4
-      let from = tin3
-      let slowest = 0
       let stage = 0
-      while stage le stages
-        meas tran cross when v(xdeskew.s$&stage)=$&half cross=1 td=$&from
+      let total = stages
+      while stage le total
+        if path = 0
+          meas tran cross when v(xdeskew.a$&stage)=$&half cross=1 td=$&from
+        else
+          meas tran cross when v(xdeskew.b$&stage)=$&half cross=1 td=$&from
+        end
         if stage gt 0
           if cross - from gt slowest
             let slowest = cross - from
+          end
+          if cross - from gt loaded
+            let loaded = cross - from
           end
         end
         let from = cross
         let stage = stage + 1
       end
-      meas tran tout when v(cko)=$&half rise=1 td=$&from
-      let delay = tout - tin3
-      if slowest gt 400e-12
-        echo "delay_drift_ps_code$&code = failed"
+      if coarse = 1
+        let stage = 1
+        while stage le taps
+          if path = 0
+            meas tran cross when v(xdeskew.ae$&stage)=$&half cross=1 td=$&from
+          else
+            meas tran cross when v(xdeskew.be$&stage)=$&half cross=1 td=$&from
+          end
+          if cross - from gt slowest
+            let slowest = cross - from
+          end
+          let from = cross
+          let stage = stage + 1
+        end
       end
-      let supplies[$&pass] = delay
-      let supply = 1.26
-      let pass = pass + 1
+      if path = 0
+        meas tran cross when v(xdeskew.am)=$&half cross=1 td=$&from
+        meas tran tout when v(cko)=$&half rise=1 td=$&cross
+        if cross - from gt slowest
+          let slowest = cross - from
+        end
+        if tout - cross gt slowest
+          let slowest = tout - cross
+        end
+        let from = tout - 1.2e-9
+        meas tran tprevious when v(cko)=$&half rise=1 td=$&from
+        meas tran tfall when v(cko)=$&half fall=1 td=$&tprevious
+        meas tran top max v(cko) from=$&tprevious to=$&tfall
+        meas tran bottom min v(cko) from=$&tfall to=$&tout
+        let period = tout - tprevious
+        let high = tfall - tprevious
+      else
+        meas tran cross when v(xdeskew.bm)=$&half cross=1 td=$&from
+        meas tran toutb when v(ckob)=$&half rise=1 td=$&cross
+        if cross - from gt slowest
+          let slowest = cross - from
+        end
+        if toutb - cross gt slowest
+          let slowest = toutb - cross
+        end
+        let from = toutb - 1.2e-9
+        meas tran tprevious when v(ckob)=$&half rise=1 td=$&from
+        meas tran tfall when v(ckob)=$&half fall=1 td=$&tprevious
+        meas tran top max v(ckob) from=$&tprevious to=$&tfall
+        meas tran bottom min v(ckob) from=$&tfall to=$&toutb
+        let period = toutb - tprevious
+      end
+      let full = (top gt 0.95 * supply) and (bottom lt 0.05 * supply)
+      if (abs(period - 1e-9) gt 30e-12) or (full = 0)
+        let good = 0
+      end
+      let path = path + 1
     end
-    let drift_ps = 1e12 * (supplies[0] - supplies[1])
-    echo "delay_drift_ps_code$&code = $&drift_ps"
-    let slot = slot + 1
+    if slowest gt 400e-12
+      let good = 0
+    end
+
+    let delay = tout - tin
+    let spacing = toutb - tout
+    let spacing_in = tinb - tin
+    let delay_ps = 1e12 * delay
+    let spacing_ps = 1e12 * spacing
+    let error_ps = 1e12 * (spacing - spacing_in)
+    let duty_ps = 1e12 * (high - (tinfall - tin))
+    if drift = 1
+      if good = 1
+        let delays[$&pass] = delay
+      else
+        let lost = 1
+      end
+    else
+      if good = 1
+        let delays[$&code] = delay
+        let spacings[$&code] = spacing - spacing_in
+        let valid[$&code] = 1
+        echo "delay_$&code = $&delay_ps"
+        echo "spacing_ps_$&code = $&spacing_ps"
+        echo "spacing_error_ps_$&code = $&error_ps"
+        echo "duty_ps_$&code = $&duty_ps"
+      else
+        let lost = 1
+        echo "delay_$&code = failed"
+      end
+      if code = 127
+        let stage_ps = 1e12 * loaded
+        echo "stage_delay_max_ps = $&stage_ps"
+      end
+    end
+    let reach = tin + delay + 1.2e-9
+    let code = code + 1
+  end
+  let pass = pass + 1
+end
+
+* FIGURES OVER THE CHUNK
+if drift = 1
+  if lost = 0
+    let supply_ps = 1e12 * (delays[0] - delays[1])
+    echo "deskew_supply_ps = $&supply_ps"
+  else
+    echo "deskew_supply_ps = failed"
+  end
+else
+  if lost = 0
+    let worst = 0
+    let index = first
+    while index le last
+      if abs(spacings[$&index]) gt abs(worst)
+        let worst = spacings[$&index]
+      end
+      let index = index + 1
+    end
+    let worst_ps = 1e12 * worst
+    echo "spacing_error_ps = $&worst_ps"
+  end
+  if (first eq 0) and (count eq 128) and (lost = 0)
+    let largest = 0
+    let smallest = 1
+    let index = 1
+    while index lt 128
+      let stepsize = delays[$&index] - delays[$&index - 1]
+      if stepsize gt largest
+        let largest = stepsize
+      end
+      if stepsize lt smallest
+        let smallest = stepsize
+      end
+      let index = index + 1
+    end
+    let deskew_step_ps = 1e12 * largest
+    let deskew_min_step_ps = 1e12 * smallest
+    let deskew_range_ps = 1e12 * (delays[127] - delays[0])
+    echo "deskew_step_ps = $&deskew_step_ps"
+    echo "deskew_min_step_ps = $&deskew_min_step_ps"
+    echo "deskew_range_ps = $&deskew_range_ps"
   end
 end
 .endc
