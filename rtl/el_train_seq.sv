@@ -2,7 +2,7 @@
 module el_train_seq
   import el_pkg::*;
 #(
-  parameter int SETTLE         = 8,    // word cycles after a code change
+  parameter int SETTLE         = 16,   // word cycles after a code change
   parameter int DWELL          = 128,  // word cycles a code, 1024 bits of each sampler
   parameter int PATTERN_SETTLE = 64,   // word cycles for the TX to change its pattern
   parameter int SLIP_SETTLE    = 16,
@@ -455,8 +455,10 @@ module el_train_seq
 
         S_LANE_NEXT: begin
           counter <= '0;
-          if (lane == 4'(LANES - 1))
-            state <= ref_valid ? S_FRAME_START : S_FINISH;
+          if (lane == 4'(LANES - 1) && ref_valid)
+            state <= S_FRAME_START;
+          else if (lane == 4'(LANES - 1))
+            state <= S_FINISH;
           else begin
             lane  <= lane + 4'd1;
             state <= S_LANE_START;

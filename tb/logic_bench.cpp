@@ -56,7 +56,7 @@ enum Step { STEP_IDLE = 0, STEP_DESKEW1, STEP_VREF, STEP_DESKEW2, STEP_CLOCK_VRE
 const char *STEP_NAMES[] = {"idle", "deskew1", "vref", "deskew2", "clock_vref", "slip", "framing", "?"};
 
 // Sequencer figures that the time-out checks need (el_train_seq defaults)
-constexpr int SETTLE = 8, DWELL = 128, PATTERN_SETTLE = 64;
+constexpr int SETTLE = 16, DWELL = 128, PATTERN_SETTLE = 64;
 constexpr long DESKEW_LIMIT_WORDS = 256L * (SETTLE + DWELL + 3) + 64;
 
 // Share of the clock pad swing at each end where the clock amplifier is taken not to switch

@@ -1,32 +1,34 @@
+PYTHON ?= python3
 VERILATOR ?= verilator
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
 MODEL_LIB ?= build/model/libelectrolane_model.a
 MODEL_INCLUDE ?= model
-PARAMS_TX ?= tests/cases/model_params_test.txt
+PARAMS_TX ?= tests/cases/model_params_test_slow.txt
 PARAMS_RX ?= tests/cases/model_params_test.txt
 LOGIC_SEED ?= 1
 LOGIC_OUT ?= build/tb/logic
 
 RTL_SOURCES := rtl/el_pkg.sv $(filter-out rtl/el_pkg.sv,$(sort $(wildcard rtl/*.sv)))
-BENCH_BINARY := build/tb/logic_bench
+BENCH_BINARY ?= build/tb/logic_bench
+BENCH_OBJ ?= build/tb/obj
 
 .PHONY: logic logic-bench reset-test rtl-check training-plot
 
 logic-bench: $(BENCH_BINARY)
 
 $(BENCH_BINARY): $(RTL_SOURCES) tb/logic_bench_top.sv tb/logic_bench.cpp $(MODEL_LIB)
-	mkdir -p build/tb/obj
+	mkdir -p $(BENCH_OBJ)
 	$(VERILATOR) --cc --exe --build -O3 -j 2 -Wno-fatal -Wno-lint -Wno-style \
-	  --top-module logic_bench_top -Mdir build/tb/obj \
+	  --top-module logic_bench_top -Mdir $(BENCH_OBJ) \
 	  -CFLAGS "-O2 -std=c++17 -I$(abspath $(MODEL_INCLUDE))" \
 	  -LDFLAGS "$(abspath $(MODEL_LIB)) -lm" \
 	  $(RTL_SOURCES) tb/logic_bench_top.sv tb/logic_bench.cpp -o logic_bench
-	cp build/tb/obj/logic_bench $@
+	cp $(BENCH_OBJ)/logic_bench $@
 
-$(MODEL_LIB):
-	$(MAKE) model
+$(MODEL_LIB): $(wildcard model/*.cpp model/*.h)
+	$(MAKE) -f model/model.mk model
 
 reset-test:
 	mkdir -p build/tb

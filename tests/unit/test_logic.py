@@ -1,0 +1,171 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "build" / "tb" / "logic_bench"
+PARAMS = ROOT / "tests" / "cases" / "model_params_test.txt"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+sys.path.insert(0, str(ROOT / "tb"))
+import training_plot  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def bench():
+    subprocess.run(["make", "-f", "tb/tb.mk", "logic-bench"], cwd=ROOT, check=True, capture_output=True)
+    assert BENCH.exists()
+    return BENCH
+
+
+def run_bench(bench, *arguments):
+    return subprocess.run([str(bench), *map(str, arguments)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+# BENCH
+
+def test_measurement_self_test(bench):
+    result = run_bench(bench, "--self-test")
+    assert result.returncode == 0, result.stdout
+    assert "self_test_failures = 0" in result.stdout
+
+
+def test_nominal_and_register_cases(bench):
+    result = run_bench(bench, "--params-tx", PARAMS, "--params-rx", PARAMS, "--seed", 1,
+                       "--case", "nominal", "--case", "register")
+    assert result.returncode == 0, result.stderr
+    assert "case nominal: pass" in result.stdout
+    assert "case register: pass" in result.stdout
+    values = figures(result.stdout)
+    assert values["cases"] == 2
+    assert values["failures"] == 0
+    assert values["lanes_trained"] == 16
+    # one fine step is 7.5 ps here, so a spread below a few steps is expected
+    assert 0 < values["lane_skew_ui"] <= 0.1
+    assert abs(values["clock_vref_code"] - values["clock_vref_expected"]) <= 1
+
+
+def test_fault_case_flags_lane(bench):
+    result = run_bench(bench, "--params-tx", PARAMS, "--params-rx", PARAMS, "--case", "vref_failed")
+    assert result.returncode == 0, result.stderr
+    assert "case vref_failed: pass" in result.stdout
+    assert figures(result.stdout)["failures"] == 0
+
+
+def test_missing_parameter_file_fails(bench, tmp_path):
+    missing = tmp_path / "absent.txt"
+    for arguments in (("--params-tx", missing, "--params-rx", PARAMS), ("--params-tx", PARAMS, "--params-rx", missing)):
+        result = run_bench(bench, *arguments, "--case", "register")
+        assert result.returncode != 0
+        assert "failures" not in result.stdout
+
+
+@pytest.mark.parametrize("change", ["garble", "drop"])
+def test_bad_parameter_file_fails(bench, tmp_path, change):
+    lines = PARAMS.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("deskew_ps"))
+    if change == "garble":
+        lines[index] = lines[index].replace(" 0 ", " zero ", 1) if " 0 " in lines[index] else lines[index] + " x"
+    else:
+        del lines[index]
+    broken = tmp_path / "broken.txt"
+    broken.write_text("\n".join(lines) + "\n")
+    result = run_bench(bench, "--params-tx", broken, "--params-rx", broken, "--case", "register")
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+def test_unknown_case_fails(bench):
+    result = run_bench(bench, "--params-tx", PARAMS, "--params-rx", PARAMS, "--case", "nocase")
+    assert result.returncode != 0
+
+
+# RESET TEST
+
+def run_reset_test(rtl_dir, work):
+    sources = [rtl_dir / "el_pkg.sv"] + sorted(path for path in rtl_dir.glob("*.sv") if path.name != "el_pkg.sv")
+    binary = work / "reset_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(ROOT / "tb" / "reset_test.sv")],
+                   check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    return figures(result.stdout)["reset_unknown_outputs"]
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert run_reset_test(ROOT / "rtl", tmp_path) == 0
+
+
+def test_reset_test_sees_an_unreset_register(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    lane = rtl / "el_tx_lane.sv"
+    text = lane.read_text()
+    planted = text.replace("      word_toggle <= 1'b0;\n", "", 1)
+    assert planted != text
+    lane.write_text(planted)
+    assert run_reset_test(rtl, tmp_path) >= 16
+
+
+# TRAINING TRACE
+
+TRACE = """# step code errors0 errors1
+deskew1 0 5 7
+deskew1 1 0 0
+deskew1 2 0 0
+vref 0 9 9
+vref 1 0 0
+deskew2 0 1 0
+deskew2 1 0 0
+clock_vref 0 0 0
+deskew2 0 3 0
+deskew2 1 0 0
+chosen lane 4
+chosen deskew 0 1
+chosen vref 1 1
+chosen clock_vref 0
+"""
+
+
+def test_trace_reads_known_sweeps(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE)
+    sweeps, chosen = training_plot.read_trace(path)
+    assert [len(run) for run in sweeps["deskew1"]] == [3]
+    assert [len(run) for run in sweeps["deskew2"]] == [2, 2]
+    assert sweeps["deskew1"][0][0] == (0, 5, 7)
+    assert sweeps["deskew2"][1][0] == (0, 3, 0)
+    assert chosen == {"lane": [4], "deskew": [0, 1], "vref": [1, 1], "clock_vref": [0]}
+    png = tmp_path / "trace.png"
+    training_plot.plot(path, png)
+    assert png.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("bad", [
+    TRACE.replace("deskew1 1 0 0", "deskew1 1 zero 0"),
+    TRACE.replace("vref 1 0 0", "vref 1 0"),
+    TRACE.replace("deskew1 2 0 0", "sweep 2 0 0"),
+    TRACE.replace("chosen vref 1 1\n", ""),
+    "",
+])
+def test_trace_refuses_garbled_input(tmp_path, bad):
+    path = tmp_path / "trace.txt"
+    path.write_text(bad)
+    with pytest.raises(training_plot.TraceError):
+        training_plot.read_trace(path)
+
+
+def test_trace_plot_fails_on_missing_file(tmp_path):
+    assert training_plot.main([str(tmp_path / "absent.txt"), str(tmp_path / "out.png")]) != 0
