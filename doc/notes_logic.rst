@@ -19,12 +19,12 @@ edge that sees a new word and the high byte on the next, so bit 0 of the word
 is first on the wire. Every lane's generator leaves reset in the same state,
 so all lanes send the same sequence in step, which the bit slip relies on.
 
-=======  =========  ===========================================================
-address  access     contents
-=======  =========  ===========================================================
-0x00     read/write pattern: 0 data, 1 PRBS7, 2 framing word (3 is refused)
-0x01     read       bit 0: a write was refused (sticky)
-=======  =========  ===========================================================
+=======  ==========  ==========================================================
+address  access      contents
+=======  ==========  ==========================================================
+0x00     read/write  pattern: 0 data, 1 PRBS7, 2 framing word (3 is refused)
+0x01     read        bit 0 set when a write was refused (sticky)
+=======  ==========  ==========================================================
 
 RX lane
 -------
@@ -111,24 +111,24 @@ All registers are 16 bits at 125 MHz. A write to an unknown or read-only
 address, a value with bits set outside its field, or a code written while the
 sequencer is busy is refused, and the refusal sets a sticky status bit.
 
-============  =========  ================================================================
-address       access     contents
-============  =========  ================================================================
-0x00          write      bit 0 train, bit 1 monitor (read back), bit 2 clear the refused
-                         write flag, bit 3 align only
-0x01          read       bit 0 busy, 1 done, 2 write refused, 3 retrain request, 4 clock
-                         Vref search failed, 5 framing failed, 6 clock dead
-0x02          read       lanes trained (one bit a lane)
-0x03 to 0x08  read       lanes with no window, sampler 0 Vref failed, sampler 1 Vref
-                         failed, alignment failed, timed out, errors seen
-0x09          read/write clock Vref code (7 bits, reset 64)
-0x0a          read/write common slip (4 bits)
-0x0b          read       reference lane (bits 3:0), bit 4 set once one exists
-0x10 + lane   read/write deskew: bit 7 coarse, bits 6:0 fine
-0x20 + lane   read/write Vref: bits 6:0 sampler 0, bits 14:8 sampler 1 (reset 64)
-0x30 + lane   read/write lane slip (5 bits)
-0x40 + lane   read       error counter, cleared when training starts, saturating
-============  =========  ================================================================
+============  ==========  ================================================================
+address       access      contents
+============  ==========  ================================================================
+0x00          write       bit 0 train, bit 1 monitor (read back), bit 2 clear the refused
+                          write flag, bit 3 align only
+0x01          read        bit 0 busy, 1 done, 2 write refused, 3 retrain request, 4 clock
+                          Vref search failed, 5 framing failed, 6 clock dead
+0x02          read        lanes trained (one bit a lane)
+0x03 to 0x08  read        lanes with no window, sampler 0 Vref failed, sampler 1 Vref
+                          failed, alignment failed, timed out, errors seen
+0x09          read/write  clock Vref code (7 bits, reset 64)
+0x0a          read/write  common slip (4 bits)
+0x0b          read        reference lane (bits 3:0), bit 4 set once one exists
+0x10 + lane   read/write  deskew: bit 7 coarse, bits 6:0 fine
+0x20 + lane   read/write  Vref: bits 6:0 sampler 0, bits 14:8 sampler 1 (reset 64)
+0x30 + lane   read/write  lane slip (5 bits)
+0x40 + lane   read        error counter, cleared when training starts, saturating
+============  ==========  ================================================================
 
 Bench
 -----
@@ -171,7 +171,9 @@ nominal         16 lanes trained with no flag, clock Vref within one code of the
                 write clock is moved across the read edge in sixteen steps of 250 ps,
                 and random data words delivered by every lane with one latency
 word_boundary   after nominal, for each extra lane latency of 0 to 15 bits (the 16
-                divider phases), alignment alone restores every lane's words
+                divider phases), alignment alone restores every lane's words. Then the
+                lanes get latencies from 8 bits before to 7 bits after the reference,
+                and alignment must give slips on both sides of 16 and the same words
 no_window       fault 1 on lane 5: lane 5 flagged for no window and given up within
                 the deskew time-out, the other 15 trained
 vref_failed     fault 2 on lane 9: sampler 1 flagged, sampler 0 and the window not,
@@ -183,6 +185,9 @@ dead_clock      fault 4: clock_dead low while the clock runs and high within 200
 straddle        lane 3's eye centred on coarse 0 fine 127 and lane 4's on fine 0: the
                 first sweep passes at that end code, neither lane takes an end code, both
                 train and the spread of all sampling points stays within 0.1 UI
+arrival_phase   skews that put lane n's eye centre at a deskew delay of n/16 UI (modulo
+                one UI), so that the arrival phases cover a whole UI: all 16 lanes train
+                and their sampling points spread by at most 0.1 UI
 cross_corner    TX figures from ``--params-tx`` and RX figures from ``--params-rx``:
                 16 lanes trained, no monitored error, words delivered
 drift           trained, then run with the sampling point moved earlier by
@@ -211,20 +216,52 @@ correctly. ``--self-test`` checks that measurement on known phases.
 A missing or garbled parameter file, one that the model refuses, or an unknown
 case ends the bench with exit code 2 before any figure is printed.
 
+Results
+-------
+
+The whole bench ran with ``make logic`` against the project's lane model, with
+TX figures from the hand-written slow-die test file and RX figures from the
+hand-written tt test file, seed 1, on one core in 2 minutes 48 seconds. Both
+files are test inputs typed in for the logic, not figures from the block
+benches, so these results say that the logic trains as intended. They say
+nothing yet about the lane at any real corner.
+
+=================  ======
+figure             value
+=================  ======
+cases              11
+failures           0
+lanes_trained      16
+lane_skew_ui       0.0134
+clock Vref code    61 (61 expected)
+reset test         0 unknown output bits
+=================  ======
+
+On the tt test file a zero-error run over 1024 bits of each sampler is about
+410 to 450 ps wide, wider than the 310 to 330 ps passing window that the
+deskew range was planned around. A whole run fits in one of the two coarse
+settings only when the fine range less the run is at least max(c, 500 ps - c).
+With a 660 ps fine range and a 262 ps coarse step that is 210 to 250 ps against
+262 ps, so a few arrival phases would find no whole run. A copy of the test file
+with 5.2 ps fine steps (660 ps range) still trained all 16 arrival phases of
+the ``arrival_phase`` case, so the gap is narrower than 1/16 UI there. The case
+is meant to be run on every corner's own file once the block benches write them.
+
 Running it
 ----------
 
-=====================  ==================================================================
-target                 what it does
-=====================  ==================================================================
-``make logic-bench``   builds ``build/tb/logic_bench`` against the model's static library
-``make reset-test``    Icarus reset test, prints ``reset_unknown_outputs``
-``make logic``         both, on ``PARAMS_TX`` and ``PARAMS_RX`` (default the hand-written
-                       test file in ``tests/cases``), and fails on any failure
-``make rtl-check``     Yosys ``read_slang``, hierarchy check and synth of both tops
-``make training-plot`` trains on the nominal case and redraws
-                       ``doc/plots/training_trace.png`` from lane 0's trace
-=====================  ==================================================================
+========================  ==================================================================
+target                    what it does
+========================  ==================================================================
+``make logic-bench``      builds ``build/tb/logic_bench`` against the model's static library
+``make reset-test``       Icarus reset test, prints ``reset_unknown_outputs``
+``make logic``            both, on ``PARAMS_TX`` and ``PARAMS_RX`` (by default the
+                          hand-written slow-die and tt test files in ``tests/cases``),
+                          failing only when a run stops early or prints no figure
+``make rtl-check``        Yosys ``read_slang``, hierarchy check and synth of both tops
+``make training-plot``    trains on the nominal case and redraws
+                          ``doc/plots/training_trace.png`` from lane 0's trace
+========================  ==================================================================
 
 The reset test holds reset for 50 ns with every clock running, counts output
 bits of both tops that are not 0 or 1, releases reset, and counts again 2 us

@@ -39,6 +39,7 @@ constexpr int ADDRESS_ERRORS_SEEN = 0x08;
 constexpr int ADDRESS_CLOCK_VREF = 0x09;
 constexpr int ADDRESS_REF_LANE = 0x0b;
 constexpr int PAGE_DESKEW = 0x10;
+constexpr int PAGE_SLIP = 0x30;
 constexpr int PAGE_ERRORS = 0x40;
 
 constexpr int CONTROL_TRAIN = 1;
@@ -623,7 +624,7 @@ void case_nominal(Context &context, Bench &bench, Result &result) {
   check_data(bench, trained, result, "data");
 }
 
-void case_word_boundary(Context &context, Bench &bench, Result &result, bool trained_already) {
+void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
   if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   int trained = bench.read(ADDRESS_TRAINED);
   for (int phase = 0; phase < 16; phase++) {
@@ -635,7 +636,21 @@ void case_word_boundary(Context &context, Bench &bench, Result &result, bool tra
     check_data(bench, trained, phase_result, "words");
     for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
   }
-  (void)context;
+
+  // Lanes up to 8 bits before and 7 bits after the reference, which keeps slip 16
+  int ref = bench.read(ADDRESS_REF_LANE) & 0xf;
+  for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, (8 + 5 * (lane - ref) + 5 * LANES) % 16);
+  result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "mixed phases: alignment did not finish");
+  int now = bench.read(ADDRESS_TRAINED);
+  result.check(now == trained, "mixed phases: aligned lanes " + lanes_text(now));
+  int below = 0, above = 0;
+  for (int lane = 0; lane < LANES; lane++) {
+    int slip = bench.read(PAGE_SLIP + lane);
+    below += slip < 16;
+    above += slip > 16;
+  }
+  result.check(below > 0 && above > 0, "mixed phases: slips not on both sides of the reference");
+  check_data(bench, trained, result, "mixed phases: words");
 }
 
 void case_no_window(Context &, Bench &bench, Result &result) {
@@ -698,8 +713,7 @@ void case_dead_clock(Context &, Bench &bench, Result &result) {
   result.check(bench.top().trained == 0, "lanes trained without a clock");
 }
 
-void case_straddle(Context &context, Bench &bench, Result &result, const Setup &setup) {
-  (void)setup;
+void case_straddle(Context &context, Bench &bench, Result &result) {
   for (int lane : {3, 4}) {
     const auto &trace = bench.trace(lane);
     int trained = bench.read(ADDRESS_TRAINED);
@@ -715,6 +729,14 @@ void case_straddle(Context &context, Bench &bench, Result &result, const Setup &
   }
   int trained = bench.read(ADDRESS_TRAINED);
   double spread = lane_skew_ui(bench, context.figures, trained);
+  result.check(spread <= 0.1, "sampling points spread " + std::to_string(spread) + " UI");
+}
+
+void case_arrival_phase(Context &context, Bench &bench, Result &result) {
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  Flags flags = read_flags(bench);
+  result.check(flags.trained == 0xffff, "untrained arrival phases (lane n at n/16 UI): lanes " + lanes_text(0xffff & ~flags.trained));
+  double spread = lane_skew_ui(bench, context.figures, flags.trained);
   result.check(spread <= 0.1, "sampling points spread " + std::to_string(spread) + " UI");
 }
 
@@ -808,9 +830,9 @@ std::vector<double> package_skews(int seed) {
   return skews;
 }
 
-// Skew that puts a lane's eye centre on the given coarse 0 fine code, within half a UI of zero
-double straddle_skew(const Figures &figures, int fine) {
-  double skew = figures.clock_delay_ps + figures.deskew_ps[fine] - eye_centre_ps(figures);
+// Skew that puts a lane's eye centre at the given deskew delay, within half a UI of zero
+double centring_skew(const Figures &figures, double deskew_ps) {
+  double skew = figures.clock_delay_ps + deskew_ps - eye_centre_ps(figures);
   skew = std::fmod(skew, figures.unit_ps);
   if (skew < -figures.unit_ps / 2) skew += figures.unit_ps;
   if (skew >= figures.unit_ps / 2) skew -= figures.unit_ps;
@@ -855,7 +877,7 @@ int main(int argc, char **argv) {
   }
 
   const std::vector<std::string> names = {"nominal", "word_boundary", "no_window", "vref_failed", "dead_lane",
-                                          "dead_clock", "straddle", "cross_corner", "drift", "register"};
+                                          "dead_clock", "straddle", "arrival_phase", "cross_corner", "drift", "register"};
   if (chosen.empty()) chosen = names;
   for (const auto &name : chosen)
     if (std::find(names.begin(), names.end(), name) == names.end()) {
@@ -905,16 +927,23 @@ int main(int argc, char **argv) {
       } else if (name == "word_boundary") {
         bool trained_already = nominal != nullptr;
         if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
-        case_word_boundary(context, *nominal, result, trained_already);
+        case_word_boundary(*nominal, result, trained_already);
         nominal.reset();
       } else if (name == "straddle") {
         nominal.reset();
         Setup setup = same;
-        setup.skew_ps[3] = straddle_skew(context.figures, 127);
-        setup.skew_ps[4] = straddle_skew(context.figures, 0);
+        setup.skew_ps[3] = centring_skew(context.figures, context.figures.deskew_ps[127]);
+        setup.skew_ps[4] = centring_skew(context.figures, context.figures.deskew_ps[0]);
         Bench bench(setup, context.figures);
         result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
-        case_straddle(context, bench, result, setup);
+        case_straddle(context, bench, result);
+      } else if (name == "arrival_phase") {
+        nominal.reset();
+        Setup setup = same;
+        for (int lane = 0; lane < LANES; lane++)
+          setup.skew_ps[lane] = centring_skew(context.figures, lane * context.figures.unit_ps / LANES);
+        Bench bench(setup, context.figures);
+        case_arrival_phase(context, bench, result);
       } else if (name == "cross_corner") {
         nominal.reset();
         Bench bench(context.setup, context.cross_figures);
