@@ -152,7 +152,8 @@ property of the bench, not of the logic:
 
 - while a lane is swept, the model is called only for that lane and the next
   one (and the reference lane during bit slip). The other lanes' inputs hold
-  zero, which no step reads.
+  zero, which no step reads. With ``--all-lanes`` every lane is called on every
+  cycle, and the nominal case then takes about five times as long.
 - the model has no clock Vref input, so the bench stands in for the clock
   amplifier: when the clock Vref tap lies in the outer 15% of the TX die's pad
   swing at either end, every decision is inverted, which the checkers count as
@@ -198,7 +199,10 @@ register        valid writes taken, a deskew value above its field, an unknown a
                 training refused and flagged, and TX pattern 3 refused and flagged
 ==============  =======================================================================
 
-A case that misses prints its misses on its line and stays counted.
+A case that misses prints its misses on its line and stays counted. No case
+reaches a step's time-out, because every sweep, slip search and framing search
+ends on its own after a fixed number of tries. The time-outs guard against a
+step that hangs.
 
 Figures
 ~~~~~~~
@@ -236,6 +240,9 @@ lane_skew_ui       0.0134
 clock Vref code    61 (61 expected)
 reset test         0 unknown output bits
 =================  ======
+
+With ``--all-lanes`` the nominal case also passed (16 lanes, lane_skew_ui
+0.0207) in 91 seconds.
 
 On the tt test file a zero-error run over 1024 bits of each sampler is about
 410 to 450 ps wide, wider than the 310 to 330 ps passing window that the

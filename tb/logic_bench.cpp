@@ -222,12 +222,13 @@ struct TracePoint {
 struct Setup {
   std::string tx_params, rx_params;
   int seed = 1;
+  bool all_lanes = false;  // call the model for every lane on every cycle
   std::vector<double> skew_ps;
 };
 
 class Bench {
  public:
-  Bench(const Setup &setup, const Figures &figures) : figures_(figures) {
+  Bench(const Setup &setup, const Figures &figures) : figures_(figures), all_lanes_(setup.all_lanes) {
     if (el_model_open(setup.tx_params.c_str(), setup.rx_params.c_str(), LANES, setup.seed) != 0)
       throw BenchError("the lane model did not open " + setup.tx_params + " and " + setup.rx_params);
     for (int lane = 0; lane < LANES; lane++) {
@@ -346,7 +347,7 @@ class Bench {
   }
 
   uint16_t active_lanes() {
-    if (!top_->busy) return 0xffff;
+    if (all_lanes_ || !top_->busy) return 0xffff;
     switch (top_->train_step) {
       case STEP_DESKEW1:
       case STEP_VREF:
@@ -452,6 +453,7 @@ class Bench {
   }
 
   const Figures &figures_;
+  bool all_lanes_;
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vlogic_bench_top> top_;
   long period_ = 0;
@@ -842,7 +844,7 @@ double centring_skew(const Figures &figures, double deskew_ps) {
 void usage() {
   std::fprintf(stderr,
                "usage: logic_bench --params-tx FILE --params-rx FILE [--seed N] [--case NAME]... "
-               "[--trace FILE] [--trace-lane N] | --self-test\n");
+               "[--trace FILE] [--trace-lane N] [--all-lanes] | --self-test\n");
 }
 
 }  // namespace
@@ -865,6 +867,7 @@ int main(int argc, char **argv) {
     else if (option == "--case") chosen.push_back(value());
     else if (option == "--trace") context.trace_path = value();
     else if (option == "--trace-lane") context.trace_lane = std::atoi(value().c_str());
+    else if (option == "--all-lanes") context.setup.all_lanes = true;
     else if (option == "--self-test") return self_test();
     else {
       usage();
