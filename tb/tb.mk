@@ -27,8 +27,11 @@ $(BENCH_BINARY): $(RTL_SOURCES) tb/logic_bench_top.sv tb/logic_bench.cpp $(MODEL
 	  $(RTL_SOURCES) tb/logic_bench_top.sv tb/logic_bench.cpp -o logic_bench
 	cp $(BENCH_OBJ)/logic_bench $@
 
+# model/model.mk has the rule when the top Makefile includes it
+ifndef MODEL_LANE
 $(MODEL_LIB): $(wildcard model/*.cpp model/*.h)
 	$(MAKE) -f model/model.mk model
+endif
 
 # A run that stops early or prints no figure fails; the figures themselves are judged elsewhere
 reset-test:
