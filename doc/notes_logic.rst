@@ -265,6 +265,9 @@ target                    what it does
 ``make logic``            both, on ``PARAMS_TX`` and ``PARAMS_RX`` (by default the
                           hand-written slow-die and tt test files in ``tests/cases``),
                           failing only when a run stops early or prints no figure
+``make logic-unit``       Icarus known-answer tests of the run tracker (centring, ties, end
+                          codes, two coarse settings) and of the PRBS7 checkers (both
+                          samplers in step, stuck low, inverted, one flipped bit)
 ``make rtl-check``        Yosys ``read_slang``, hierarchy check and synth of both tops
 ``make training-plot``    trains on the nominal case and redraws
                           ``doc/plots/training_trace.png`` from lane 0's trace

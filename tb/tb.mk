@@ -14,7 +14,7 @@ RTL_SOURCES := rtl/el_pkg.sv $(filter-out rtl/el_pkg.sv,$(sort $(wildcard rtl/*.
 BENCH_BINARY ?= build/tb/logic_bench
 BENCH_OBJ ?= build/tb/obj
 
-.PHONY: logic logic-bench reset-test rtl-check training-plot
+.PHONY: logic logic-bench logic-unit reset-test rtl-check training-plot
 
 logic-bench: $(BENCH_BINARY)
 
@@ -40,6 +40,13 @@ reset-test:
 	  || { cat build/tb/reset_test_build.log; exit 1; }
 	@$(VVP) -n build/tb/reset_test.vvp > build/tb/reset_test.log; status=$$?; cat build/tb/reset_test.log; exit $$status
 	@grep -q '^reset_unknown_outputs = [0-9][0-9]*$$' build/tb/reset_test.log
+
+logic-unit:
+	@mkdir -p build/tb
+	@$(IVERILOG) -g2012 -o build/tb/unit_test.vvp $(RTL_SOURCES) tb/unit_test.sv 2> build/tb/unit_test_build.log \
+	  || { cat build/tb/unit_test_build.log; exit 1; }
+	@$(VVP) -n build/tb/unit_test.vvp > build/tb/unit_test.log; status=$$?; cat build/tb/unit_test.log; exit $$status
+	@grep -q '^unit_test_failures = 0$$' build/tb/unit_test.log
 
 logic: $(BENCH_BINARY) reset-test
 	@mkdir -p $(LOGIC_OUT)

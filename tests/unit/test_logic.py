@@ -119,6 +119,37 @@ def test_reset_test_sees_an_unreset_register(tmp_path):
     assert run_reset_test(rtl, tmp_path) >= 16
 
 
+# RUN TRACKER AND CHECKERS
+
+def run_unit_test(rtl_dir, work):
+    sources = [rtl_dir / "el_pkg.sv"] + sorted(path for path in rtl_dir.glob("*.sv") if path.name != "el_pkg.sv")
+    binary = work / "unit_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(ROOT / "tb" / "unit_test.sv")],
+                   check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    return figures(result.stdout)["unit_test_failures"]
+
+
+def test_tracker_and_checkers_give_known_answers(tmp_path):
+    assert run_unit_test(ROOT / "rtl", tmp_path) == 0
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("el_run_tracker.sv", "7'((best_length - 8'd1) >> 1)", "7'(best_length >> 1)"),
+    ("el_run_tracker.sv", "length > best_length", "length >= best_length"),
+    ("el_prbs7_check.sv", " || (stream[i +: 7] == 7'd0)", ""),
+    ("el_prbs7_check.sv", "(stream[i + 1] ^ stream[i])", "(stream[i + 2] ^ stream[i])"),
+])
+def test_unit_test_sees_planted_bugs(tmp_path, name, old, new):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    path = rtl / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    assert run_unit_test(rtl, tmp_path) > 0
+
+
 # TRAINING TRACE
 
 TRACE = """# step code errors0 errors1
