@@ -217,6 +217,11 @@ package skew, taken modulo one UI. The spread is the UI less the widest gap
 between those phases, so lanes on either side of a bit boundary count
 correctly. ``--self-test`` checks that measurement on known phases.
 
+``--trace FILE`` writes one lane's training trace (``--trace-lane``, lane 0
+by default) and ``--codes FILE`` writes every lane's trained codes, slip and
+package skew, both from the nominal case. The lane bench can take its codes
+from the latter.
+
 A missing or garbled parameter file, one that the model refuses, or an unknown
 case ends the bench with exit code 2 before any figure is printed.
 

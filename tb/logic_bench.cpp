@@ -494,6 +494,7 @@ struct Context {
   Figures figures;
   Figures cross_figures;
   std::string trace_path;
+  std::string codes_path;
   int trace_lane = 0;
   int lanes_trained = -1;
   double lane_skew_ui = NAN;
@@ -594,6 +595,18 @@ void write_trace(Bench &bench, int lane, const std::string &path) {
   output << "chosen clock_vref " << int(bench.top().clock_vref) << "\n";
 }
 
+void write_codes(Bench &bench, const std::string &path) {
+  std::ofstream output(path);
+  if (!output) throw BenchError("cannot write codes file " + path);
+  int trained = bench.read(ADDRESS_TRAINED);
+  output << "# lane trained coarse fine vref0 vref1 slip skew_ps\n";
+  for (int lane = 0; lane < LANES; lane++)
+    output << "lane " << lane << " " << (trained >> lane & 1) << " " << bench.coarse(lane) << " " << bench.fine(lane) << " "
+           << bench.vref(lane, 0) << " " << bench.vref(lane, 1) << " " << bench.read(PAGE_SLIP + lane) << " "
+           << bench.skew(lane) << "\n";
+  output << "clock_vref " << int(bench.top().clock_vref) << "\n";
+}
+
 void case_nominal(Context &context, Bench &bench, Result &result) {
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   check_all_trained(bench, result, 0xffff);
@@ -608,6 +621,7 @@ void case_nominal(Context &context, Bench &bench, Result &result) {
                "clock Vref code " + std::to_string(context.clock_vref_code) + ", expected " + std::to_string(context.clock_vref_expected));
   result.check(!bench.top().clock_dead, "clock flagged dead");
   if (!context.trace_path.empty()) write_trace(bench, context.trace_lane, context.trace_path);
+  if (!context.codes_path.empty()) write_codes(bench, context.codes_path);
 
   int seen = 0;
   long errors = monitor_errors(bench, 2048, seen);
@@ -844,7 +858,7 @@ double centring_skew(const Figures &figures, double deskew_ps) {
 void usage() {
   std::fprintf(stderr,
                "usage: logic_bench --params-tx FILE --params-rx FILE [--seed N] [--case NAME]... "
-               "[--trace FILE] [--trace-lane N] [--all-lanes] | --self-test\n");
+               "[--trace FILE] [--trace-lane N] [--codes FILE] [--all-lanes] | --self-test\n");
 }
 
 }  // namespace
@@ -866,6 +880,7 @@ int main(int argc, char **argv) {
     else if (option == "--seed") context.setup.seed = std::atoi(value().c_str());
     else if (option == "--case") chosen.push_back(value());
     else if (option == "--trace") context.trace_path = value();
+    else if (option == "--codes") context.codes_path = value();
     else if (option == "--trace-lane") context.trace_lane = std::atoi(value().c_str());
     else if (option == "--all-lanes") context.setup.all_lanes = true;
     else if (option == "--self-test") return self_test();
