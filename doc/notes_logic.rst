@@ -78,7 +78,7 @@ framing      after the last lane, the TX is asked for the framing word, and one 
              words. A trained lane that does not deliver it at that slip is flagged.
 ===========  ==========================================================================
 
-Each step has a cycle budget of its nominal length plus 64 words (35,904 word
+Each step has a cycle budget of its nominal length plus 64 words (37,696 word
 cycles for a deskew sweep). A step that overruns gives up its lane with the
 timed-out flag, and an overrun of framing sets the framing-failed status.
 The sequencer asks for the TX pattern on ``tx_pattern_request`` (PRBS7 while
@@ -99,7 +99,7 @@ Dead forwarded clock
 All of the RX logic runs on clocks taken from the forwarded clock, so it stops
 when that clock dies and can flag nothing itself. ``el_clock_monitor`` toggles
 a bit every eight RX words, and a detector clocked by a local reference clock
-(any clock above 20 MHz that runs without the forwarded clock) raises
+(any clock from 20 to 500 MHz that runs without the forwarded clock) raises
 ``clock_dead`` after 32 reference cycles without a toggle. The flag is an
 output of ``el_rx_top`` and is also readable in the status register while the
 clock runs.
@@ -189,11 +189,12 @@ straddle        lane 3's eye centred on coarse 0 fine 127 and lane 4's on fine 0
 arrival_phase   skews that put lane n's eye centre at a deskew delay of n/16 UI (modulo
                 one UI), so that the arrival phases cover a whole UI: all 16 lanes train
                 and their sampling points spread by at most 0.1 UI
-cross_corner    TX figures from ``--params-tx`` and RX figures from ``--params-rx``:
-                16 lanes trained, no monitored error, words delivered
+cross_corner    TX figures from ``--params-tx`` and RX figures from ``--params-rx``
+                (every other case takes both dies' figures from the RX file): 16 lanes
+                trained, no monitored error, words delivered
 drift           trained, then run with the sampling point moved earlier by
                 ``deskew_supply_ps`` (1.14 V to 1.26 V): errors counted, lanes flagged,
-                retrain request set; a retrain clears it with 16 lanes and no error
+                retrain request set. A retrain clears it with 16 lanes and no error
 register        valid writes taken, a deskew value above its field, an unknown address,
                 a read-only register, an oversized clock code and a code written during
                 training refused and flagged, and TX pattern 3 refused and flagged
@@ -230,7 +231,7 @@ Results
 
 The whole bench ran with ``make logic`` against the project's lane model, with
 TX figures from the hand-written slow-die test file and RX figures from the
-hand-written tt test file, seed 1, on one core in 2 minutes 48 seconds. Both
+hand-written tt test file, seed 1, on one core in 2 min 48 s to 3 min 25 s. Both
 files are test inputs typed in for the logic, not figures from the block
 benches, so these results say that the logic trains as intended. They say
 nothing yet about the lane at any real corner.

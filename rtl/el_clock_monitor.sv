@@ -16,7 +16,7 @@ module el_clock_monitor #(
   logic                       rst_ref_n;
 
   // BEAT
-  // A toggle every eight forwarded words is slow enough for any reference above 20 MHz.
+  // A toggle every eight forwarded words (64 ns) suits any reference from 20 to 500 MHz.
   always_ff @(posedge clk_word or negedge rst_word_n)
     if (!rst_word_n) begin
       divider <= '0;
