@@ -1,13 +1,22 @@
-sampler pair systematic offset, din ramped slowly through vref
-.param vref_level=0.278
+sampler pair systematic offset, din ramped through vref at the pad mid level
 .param span=20m
-.param ramp_start=10n
-.param ramp_time=200n
-.param rvref=10k
+.param fine_span=1.5m
+.param ramp_start=4n
+.param coarse_rate=1m
+.param fine_rate=0.15m
+.param rvref=4k
 .param tck=1.1n
+.param low=-20m
+.param high=20m
+.param ramp_time=40n
+.param pad_mid=-1
 .include header.spice
 .include cells.spice
 .include params.spice
+
+* pad_mid must come from the caller, which measures the settled pad levels in
+* its own run. The default only lets the deck be listed, and a run left with it
+* refuses both figures before simulating.
 
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the deskew output stage, so ck and ckb reach the
@@ -33,18 +42,19 @@ Xckbbuf ckbin ckb vddb 0 bench_clkbuf
 
 * PAD
 * The 50 ohm line and the 50 ohm termination in parallel give 25 ohm.
-Vdin dinsrc 0 pwl(0 {vref_level-span} {ramp_start} {vref_level-span} {ramp_start+ramp_time} {vref_level+span})
+Vdin dinsrc 0 pwl(0 {pad_mid+low} {ramp_start} {pad_mid+low} {ramp_start+ramp_time} {pad_mid+high})
 Rdin dinsrc din 25
 Xpad din vdd 0 pad_esd
 
 * VREF
-* rvref stands in for the mux tree and ladder, the 2 pF for the mux hold capacitor.
-Vvref0 vref0src 0 {vref_level}
+* Each tap sits at the pad mid level behind the ladder and mux at mid code
+* (3.3 kohm at ff to 4.7 kohm at ss) and the mux's own 4.1 pF hold capacitor.
+Vvref0 vref0src 0 {pad_mid}
 Rvref0 vref0src vref0 {rvref}
-XChold0 vref0 0 cap_cmim w=36.5u l=36.5u
-Vvref1 vref1src 0 {vref_level}
+XChold0 vref0 0 cap_cmim w=52u l=52u
+Vvref1 vref1src 0 {pad_mid}
 Rvref1 vref1src vref1 {rvref}
-XChold1 vref1 0 cap_cmim w=36.5u l=36.5u
+XChold1 vref1 0 cap_cmim w=52u l=52u
 
 * DEVICE UNDER TEST
 Xdut din vref0 vref1 ck ckb q0 q1 vdd 0 sampler_pair
@@ -58,28 +68,127 @@ XMload0n 0 q0 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u 
 XMload1p vddb q1 vddb vddb sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMload1n 0 q1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-.tran 5p {ramp_start+ramp_time+2n}
 .option method=gear maxstep=20p
+.csparam tck={tck}
+.csparam supply={vdd}
+.csparam pad_mid={pad_mid}
+.csparam span={span}
+.csparam fine_span={fine_span}
+.csparam ramp_start={ramp_start}
+.csparam coarse_rate={coarse_rate}
+.csparam fine_rate={fine_rate}
 
 .control
-run
-let vhalf = v(vdd)[0] / 2
-meas tran tflip0 when v(q0)=$&vhalf rise=last
-meas tran tflip1 when v(q1)=$&vhalf rise=last
 
-* Sampler 0 decided on the ck edge 0.5 ns before the ckb edge that moved q0,
-* sampler 1 on the ckb edge just before q1 moved. The ramp moves 0.2 mV a ns.
-* Vref is taken as its mean over 10 ns, the level that the mux delivers.
-let tsample0 = tflip0 - 0.8n
-let tsample1 = tflip1 - 0.3n
-meas tran din0 find v(din) at=$&tsample0
-let tbefore0 = tsample0 - 10n
-meas tran ref0 avg v(vref0) from=$&tbefore0 to=$&tsample0
-meas tran din1 find v(din) at=$&tsample1
-let tbefore1 = tsample1 - 10n
-meas tran ref1 avg v(vref1) from=$&tbefore1 to=$&tsample1
-let offset0_mv = (din0 - ref0) * 1e3
-let offset1_mv = (din1 - ref1) * 1e3
-print offset0_mv offset1_mv
+if pad_mid lt 0
+  echo no pad_mid given
+  echo offset0_mv failed
+  echo offset1_mv failed
+  quit
+end
+
+* The offset is din at the sampling edge that first decides 1, less half a ramp
+* step, against the mean of the sampler's vref over the two clock periods
+* before it. The ramp source is read rather than the pad, so the sampler's own
+* kick on din counts as it does in the lane. The mean of vref is taken because
+* the hold capacitor starts from an operating point with sampler 1 evaluating
+* and settles over about 60 ns, where a settled tap sits at its mean. Sampler 0
+* samples at the fall of reset0 after each rising ck source edge, sampler 1 at
+* the fall of reset1 after ckb.
+let offsets = vector(2)
+let coarse = vector(2)
+let vhalf = supply / 2
+let k = 0
+let step_v = coarse_rate
+let ramp_time = 2 * span / coarse_rate * 1n
+let lower = -span
+let upper = span
+let stop = ramp_start + ramp_time + 2n
+
+* COARSE RAMP, BOTH SAMPLERS
+alterparam low = $&lower
+alterparam high = $&upper
+alterparam ramp_time = $&ramp_time
+reset
+tran 5p $&stop
+while k < 2
+  if k = 0
+    meas tran tdecide when v(xdut.dec0)=$&vhalf rise=last
+    meas tran tphase when v(xdut.reset0)=$&vhalf fall=2
+  else
+    meas tran tdecide when v(xdut.dec1)=$&vhalf rise=last
+    meas tran tphase when v(xdut.reset1)=$&vhalf fall=2
+  end
+  let tsample = tphase + floor((tdecide - tphase) / 1n) * 1n
+  let tbefore = tsample - 2n
+  meas tran dinsample find v(dinsrc) at=$&tsample
+  if k = 0
+    meas tran vrefmean avg v(vref0) from=$&tbefore to=$&tsample
+  else
+    meas tran vrefmean avg v(vref1) from=$&tbefore to=$&tsample
+  end
+  let coarse[k] = dinsample - vrefmean - step_v / 2
+  let k = k + 1
+end
+
+* FINE RAMPS, ONE A SAMPLER
+let step_v = fine_rate
+let ramp_time = 2 * fine_span / fine_rate * 1n
+alterparam ramp_time = $&ramp_time
+let k = 0
+while k < 2
+  let centre = coarse[k]
+  let lower = centre - fine_span
+  let upper = centre + fine_span
+  alterparam low = $&lower
+  alterparam high = $&upper
+  reset
+  let stop = ramp_start + ramp_time + 2n
+  tran 5p $&stop
+  let tstart = ramp_start
+  let tend = ramp_start + ramp_time
+  if k = 0
+    meas tran tdecide when v(xdut.dec0)=$&vhalf rise=last
+    meas tran tphase when v(xdut.reset0)=$&vhalf fall=2
+    meas tran dec_start find v(xdut.dec0) at=$&tstart
+    meas tran dec_end find v(xdut.dec0) at=$&tend
+  else
+    meas tran tdecide when v(xdut.dec1)=$&vhalf rise=last
+    meas tran tphase when v(xdut.reset1)=$&vhalf fall=2
+    meas tran dec_start find v(xdut.dec1) at=$&tstart
+    meas tran dec_end find v(xdut.dec1) at=$&tend
+  end
+  let tsample = tphase + floor((tdecide - tphase) / 1n) * 1n
+  let tbefore = tsample - 2n
+  meas tran dinsample find v(dinsrc) at=$&tsample
+  if k = 0
+    meas tran vrefmean avg v(vref0) from=$&tbefore to=$&tsample
+  else
+    meas tran vrefmean avg v(vref1) from=$&tbefore to=$&tsample
+  end
+  let offsets[k] = dinsample - vrefmean - step_v / 2
+  if dec_start gt vhalf
+    let offsets[k] = 1
+  end
+  if dec_end lt vhalf
+    let offsets[k] = 1
+  end
+  let k = k + 1
+end
+
+* A decision already 1 at the start of its fine ramp, or still 0 at its end,
+* leaves the offset outside the ramp, and the figure is refused.
+let offset0_mv = offsets[0] * 1e3
+let offset1_mv = offsets[1] * 1e3
+if offsets[0] = 1
+  echo offset0_mv failed
+else
+  print offset0_mv
+end
+if offsets[1] = 1
+  echo offset1_mv failed
+else
+  print offset1_mv
+end
 .endc
 .end
