@@ -3,10 +3,10 @@
 * PREDRIVER
 XMpre1N p1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ light load on the last mux stage
 XMpre1P p1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMpre2N p2 p1 vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=8.36u pd=0.76u $ fanout 3.5
-XMpre2P p2 p1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=15.36u pd=0.76u
-XMpre3N g p2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=12.12u pd=1.52u $ fanout 3.8
-XMpre3P g p2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=22.88u pd=2.28u $ p/n 3 evens the pad edges, the pull-up has four times the gate
+XMpre2N p2 p1 vss vss sg13_lv_nmos w=10.5u l=0.13u ng=2 as=3.57p ad=1.995p ps=11.86u pd=0.76u $ fanout 5, scaled with the last stage
+XMpre2P p2 p1 vdd vdd sg13_lv_pmos w=21u l=0.13u ng=2 as=7.14p ad=3.99p ps=22.36u pd=0.76u
+XMpre3N g p2 vss vss sg13_lv_nmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=17.12u pd=1.52u $ fanout 3 into the switches, fast g edges keep the pad duty within 5 ps at every corner
+XMpre3P g p2 vdd vdd sg13_lv_pmos w=90u l=0.13u ng=6 as=21.6p ad=17.1p ps=32.88u pd=2.28u $ p/n 3 evens the pad edges, the pull-up has four times the gate
 XWg g vss cparasitic c=6f $ 40 um gate strap
 
 * OUTPUT SWITCHES

@@ -28,7 +28,8 @@ at 2 Gb/s through a source-series-terminated driver. One ``tx_clocks`` block ser
   each with four rppd segments of 165 ohm in parallel (41 ohm, 83% of the output
   resistance). The switches are 288 um of pmos and 72 um of nmos because the lv pmos
   needs about 2.2 kohm um and the nmos 0.62 kohm um at low drain voltage. The last
-  predriver has a p/n ratio of 3, which sets the duty cycle at the pad.
+  predriver (90 um pmos, 30 um nmos) drives the common gate of both switches at a fanout
+  of 3, and its p/n ratio of 3 sets the duty cycle at the pad.
 - ``pad_esd`` is the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` and 147 fF of
   ``cparasitic`` for the pad metal, 199.5 fF in all at 0.28 V and 1 GHz (typical).
 - ``clock_tx`` is ``tx_mux2_last`` with ``d0`` on vdd and ``d1`` on vss, then the same
@@ -162,8 +163,8 @@ not after the 12 mm channel.
 figure                          tt       ss       ff
 =============================== ======== ======== ========
 tx_errors (133 bits)            0        0        0
-pad eye height (mV)             608      567      650
-pad eye width (UI)              0.96     0.92     0.97
+pad eye height (mV)             608      567      649
+pad eye width (UI)              0.97     0.95     0.99
 rout_high_ohm                   49.2     57.1     42.7
 rout_low_ohm                    49.7     57.2     44.5
 pad_high_v (into 50 ohm rppd)   0.608    0.568    0.650
@@ -173,29 +174,32 @@ ck duty_error_ps                0.3      0.7      0.3
 ckb duty error (ps)             2.6      3.3      0.2
 ck to ck2 delay (ps)            390      555      280
 ck2 to ck4 delay (ps)           207      288      150
-clock lane pad duty error (ps)  3.9      15.8     4.2
-1010 lane pad duty error (ps)   3.5      15.2     3.9
+clock lane pad duty error (ps)  3.6      5.0      0.0
+1010 lane pad duty error (ps)   4.0      4.4      0.3
 clock to data skew (ps)         -0.4     -0.6     -0.3
 =============================== ======== ======== ========
+
+The pad rows (errors, eye, duty, skew) and the driver rows come from runs after the
+predriver was widened: ``build/run/st-txlane-{tt,ss,ff}-v1`` (``python3 -m
+electrolane.txbench --corner C --tag TAG``), ``build/run/st-txclock-{tt,ss,ff}-v1`` and
+``build/run/st-txdriver-{tt,ss,ff}-v1`` (``python3 python/electrolane/kit.py DECK --corner
+C --tag TAG``). The clock buffer and divider rows come from the earlier
+``tx_clkbuf.sp`` runs, whose deck holds no driver. Before the change the clock lane pad
+showed 3.9, 15.8 and 4.2 ps of duty error.
 
 The termination in ``tx_driver.sp`` is itself rppd, so the pad levels move with the
 resistor corner at both ends (55 ohm at slow, 45 ohm at fast).
 
-Supply current at typical: ``lane_tx`` 7.3 mA with PRBS7 (4.4 pJ/bit, most of it the
-termination), ``clock_tx`` 7.3 mA, and ``tx_clocks`` 3.4 mA with the load of 17 lanes.
+Supply current at typical: ``lane_tx`` 7.4 mA with PRBS7 (4.4 pJ/bit, most of it the
+termination), ``clock_tx`` 7.5 mA, and ``tx_clocks`` 3.4 mA with the load of 17 lanes. The
+wider predriver added 0.2 mA at typical and 0.23 to 0.27 mA at fast and slow to the clock
+lane, which sends a transition every bit.
 The lane bench simulates 86 ns (160 bits) in 260 s at typical and slow and 370 s at fast,
 plus about 30 s for the short ``tx_clocks`` run, on one thread of a shared machine.
 
 Open items
 ----------
 
-- The pad duty error at the slow corner is 15.8 ps on the clock lane and 15.2 ps on a data
-  lane sending 1010, against 10 ps budgeted for the transmitter. ``ck`` itself is within
-  0.8 ps at every corner, so the error comes from the predriver and the output switches,
-  whose rising and falling delays track differently from typical to slow (the pad high
-  time is 496 ps at typical and 484 ps at slow). Clock and data lanes move together
-  (skew under 1 ps), which keeps the sampling phase, but the shorter bit loses 16 ps.
-  A split predriver with its own edge balance for each switch is the next step.
 - The latches' own setup and hold times were not characterized.
 
 Failures met
@@ -216,6 +220,16 @@ Failures met
   switches down faster than up. A p/n ratio of 3 brought the pad to 496 ps at typical.
   The pad duty cycle moves by several ps for a few um in that stage, so it was tuned in
   ``tx_clock.sp`` rather than estimated.
+- The pad duty error at the slow corner was then 15.8 ps on the clock lane and 15.2 ps on
+  a data lane sending 1010, against 10 ps budgeted for the transmitter. The high time of
+  every node of the clock lane showed that ``ck``, the last stage and the predriver were
+  the same at typical and slow within 2 ps, and that the output switches alone shortened
+  the pad's high time by 14 ps at typical and 28 ps at slow. Both switches share one gate,
+  whose edges were slow, so the instant at which the pad crosses its mid level followed
+  the ratio of pull-up to pull-down strength, and that ratio moves with the corner. The
+  last two predriver stages are now 1.5 times wider, which makes the gate edges faster and
+  that instant less dependent on the ratio. The pad duty error is now 3.6 ps at typical,
+  5.0 ps at slow and 0.0 ps at fast, and the clock lane takes 0.2 to 0.27 mA more.
 - ngspice takes steps of up to 30 ps between edges unless a maximum step is given. The
   clock benches limit it to 2 ps and the lane bench to 5 ps. Repeating the typical clock
   lane run at 2 ps moved its duty error by 0.1 ps.
