@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from electrolane import rxbench
+from electrolane import kit, rxbench
 from electrolane.stimulus import prbs7
 
 SUPPLY = 1.2
@@ -307,3 +307,56 @@ def test_margins_of_each_stage_on_its_own_edge():
 def test_margins_reject_a_pad_that_does_not_cross_vref():
     with pytest.raises(ValueError):
         rxbench.margins(stage_waves(pad_high=0.2), SUPPLY, 0.275, 0.5e-9)
+
+
+# SAMPLER BENCHES ON A PAIR OF KNOWN BEHAVIOUR
+STUB = kit.ROOT / "tests" / "cases" / "sampler_pair_stub.spice"
+
+
+def stub_run(tag, **values):
+    text = STUB.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=0\b", f"{name}={value}", text, count=1)
+        assert count == 1, name
+    names = [path.stem for path in (kit.ROOT / "cells").glob("*.spice") if path.stem != "sampler_pair"]
+    folder = kit.ROOT / "build" / "run" / "tests" / tag
+    return kit.Run(folder, kit.header("tt"), kit.cell_netlist(names) + text)
+
+
+@pytest.mark.parametrize("first,second", [(3.0, -2.0), (-2.0, 3.0)])
+def test_offset_bench_reads_each_sampler_offset(first, second):
+    run = stub_run(f"offset_{first}_{second}", offset0=f"{first}m", offset1=f"{second}m")
+    values = run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
+    assert values["offset0_mv"] == pytest.approx(first, abs=0.1)
+    assert values["offset1_mv"] == pytest.approx(second, abs=0.1)
+
+
+def test_offset_bench_needs_the_pad_mid_level():
+    run = stub_run("offset_no_mid")
+    with pytest.raises(kit.SimulationError):
+        run.simulate("benches/sampler_offset.sp")
+
+
+def test_offset_bench_refuses_an_offset_beyond_its_ramp():
+    run = stub_run("offset_beyond", offset0="30m")
+    with pytest.raises(kit.SimulationError):
+        run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
+
+
+@pytest.mark.parametrize("first,second", [(2.9, 1.1), (1.1, 2.9)])
+def test_resolution_is_set_by_the_larger_carry_over(first, second):
+    run = stub_run(f"resolve_{first}_{second}", memory0=f"{first}m", memory1=f"{second}m")
+    values = run.simulate("benches/sampler.sp")
+    assert 2.9 < values["resolve_mv"] <= 2.9 + 0.25
+
+
+def test_resolution_counts_an_offset_of_either_sign():
+    run = stub_run("resolve_offset", offset1="-1.3m")
+    values = run.simulate("benches/sampler.sp")
+    assert 1.3 < values["resolve_mv"] <= 1.3 + 0.25
+
+
+def test_resolution_refuses_a_pair_that_never_resolves():
+    run = stub_run("resolve_never", memory0="20m")
+    with pytest.raises(kit.SimulationError):
+        run.simulate("benches/sampler.sp")
