@@ -17,8 +17,14 @@ Transmit side
   PMOS was scaled from its measured on-resistance.
 - The clock lane pad showed 16.5 ps of duty error at tt while ``ck`` was within 0.5 ps,
   because the last predriver pulled the output gates down faster than up. A p/n ratio of 3
-  fixed tt. At ss the pad still shows 15.8 ps against the 10 ps that the TX may take, and
-  this stays open (listed on ``signoff/pending``).
+  fixed tt. At ss the pad still showed 15.8 ps against the 10 ps that the TX may take.
+- Probing each node of the clock lane at tt and ss showed that ``ck``, the last stage and the
+  predriver keep the same duty cycle at both corners, and the output switches alone cut the
+  pad's high time by 14 ps at tt and 28 ps at ss. The common gate ``g`` of the two switches
+  had slow edges, so the time the pad takes to cross its mid level followed the ratio of the
+  pull-up and pull-down strengths, which moves with the corner. The last two predriver stages
+  are now 1.5 times wider, and the pad duty error is 3.6 ps at tt, 5.0 ps at ss and 0.0 ps at
+  ff, for about 0.25 mA more per lane.
 - With ``rstb`` released at 4.29 ns, ``ck`` was still high at ss and ``ck2`` rose from the
   release itself, so the divider phase moved between runs. The release now sits in the
   middle of the low phase at every corner, and the bench prints both margins.
@@ -32,8 +38,20 @@ Receive side
 - With a 50% evaluation phase a 5 mV decision took 440 ps at tt and up to 680 ps at ss,
   longer than the 500 ps before reset. The reset is now a pulse made from a delayed copy of
   the sampler's own clock, and the retiming moved one clock period later.
-- At ss a 5 mV input is not resolved in every case: the previous decision carries over by
-  about 4 to 5 mV. The cause is not found yet. Full-swing PRBS passes at ss.
+- At ss a 5 mV input was not resolved in every case, because the previous decision carried
+  over by about 4 to 5 mV. The reset left at ss (about 200 ps) was too short for the output
+  that had been high to discharge through its own switch, and 4.5 mV of difference between
+  the outputs remained at the next sampling edge, always in favour of the last decision. An
+  NMOS that shorts the two outputs during reset removes it. With the input pair widened from
+  3 to 3.5 um, so that a small input is decided before the next bit reaches the pad at ss, the
+  pair resolves 1.25 mV at tt, 1.75 mV at ss and 2.0 mV at ff (it was 6.75 mV at ss). A wider
+  pair resolves faster at ss but adds kickback, whose offset then costs more at ff.
+- The sampler bench now measures that resolution at 2 Gb/s. Each sampler takes a small step
+  after its own full-swing decision of the other sign, with a full swing of the other sign as
+  the next bit on the pad, and the bench finds the smallest step that both decide by bisection.
+  The bits must be centred on the measured sampling edge (146 ps after the clock source edge at
+  ss, not the 100 ps assumed first), or the next bit reaches the pad while the sampler is still
+  deciding.
 - With the plan's 2 pF Vref hold capacitor the StrongARM-like kick gave 3.15 mV of ripple at
   tt. The capacitor is 4.1 pF, which doubles the settling after a large code change (293 ns
   from code 0 to 127 at ss).
@@ -73,6 +91,15 @@ Benches
   before it; it is the first change of the next lane run.
 - The first clock-path deck failed its operating point with the ``vdd`` node and converged at
   once after the rename.
+- The sampler offset bench used a fixed 0.278 V reference and a 2 pF hold capacitor, while the
+  pad mid level in the lane runs from 0.266 V (ss) to 0.297 V (ff) and the multiplexer holds
+  4.1 pF. It now takes the pad mid level from its caller and drives each vref through 4 kohm
+  into 4.1 pF. The hold capacitor starts from an operating point with sampler 1 evaluating and
+  takes about 60 ns to settle, which moved the vref seen by the samplers by up to 0.9 mV during
+  a short run, so offsets and small steps are taken against the mean of the sampler's own vref
+  over the clock periods before the decision. The same pair with a 25 ohm source and a pad on
+  both inputs shows under 0.2 mV of offset at tt, so its systematic offset (-1.3 mV) comes from
+  the different source impedances of din and vref, which training removes.
 - The first eye measurement scanned one unit interval from an assumed bit start and joined its
   two ends. The assumed start came from a correlation whose flat top ISI tilts, so the eye was
   cut at a misjudged boundary and the tt lane read 0.72 UI. The scan now covers a unit either
