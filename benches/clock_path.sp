@@ -1,12 +1,13 @@
 sampler clock against the data edges at the pad
 .include header.spice
 .include cells.spice
-.param vmid=0.28
+.param mode=1 vmid=0.28
 .param bit_vclk0=0 bit_vclk1=0 bit_vclk2=0 bit_vclk3=0 bit_vclk4=0 bit_vclk5=0 bit_vclk6=0
-.param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0
+.param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0 bit_coarse=0
 .param spine_load=150f
 .include params.spice
-.option klu
+.csparam mode={mode}
+.include nodeset.spice
 .include lane/tx_clocks.spice
 .include lane/clock_tx.spice
 .include lane/clock_rx.spice
@@ -62,7 +63,7 @@ vvclk6 vclk6 0 {bit_vclk6}
 xspine rx_ck rx_ckb spine_ck spine_ckb vdda 0 rx_clkdist
 xspine_load spine_ck 0 cparasitic c={spine_load}
 xspine_loadb spine_ckb 0 cparasitic c={spine_load}
-xdeskew spine_ck spine_ckb code0 code1 code2 code3 code4 code5 code6 lane_ck lane_ckb vdda 0 deskew
+xdeskew spine_ck spine_ckb code0 code1 code2 code3 code4 code5 code6 coarse lane_ck lane_ckb vdda 0 deskew
 vcode0 code0 0 {bit_code0}
 vcode1 code1 0 {bit_code1}
 vcode2 code2 0 {bit_code2}
@@ -70,6 +71,7 @@ vcode3 code3 0 {bit_code3}
 vcode4 code4 0 {bit_code4}
 vcode5 code5 0 {bit_code5}
 vcode6 code6 0 {bit_code6}
+vcoarse coarse 0 {bit_coarse}
 xsampler data_rx_pad vrefclk vrefclk lane_ck lane_ckb q0 q1 vdda 0 sampler_pair
 xdivider lane_ck lane_ckb rstb ck2_rx ck2b_rx ck4_rx ck4b_rx vdda 0 rx_clkdiv
 
@@ -95,4 +97,16 @@ xright_term right_rx_pad 0 rx_term
 .meas tran clock_period_ps param='(tnext-tsample)*1e12'
 .meas tran tsample1 when v(xsampler.reset1)={vdd/2} fall=1 td=18n
 .meas tran sample1_after_edge_ps param='(tsample1-tedge)*1e12'
+
+.control
+* Mode 0 finds the operating point with the default solver for the KLU run, whose own
+* start-up does not converge with the channel and Vref ladders in the deck.
+if mode = 0
+  op
+  wrnodev clock_path_op.txt
+  quit
+end
+option klu
+run
+.endc
 .end

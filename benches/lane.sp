@@ -1,13 +1,14 @@
 electrolane lane on transistors, PRBS7 with odd-mode neighbours
 .include header.spice
 .include cells.spice
-.param trelease=4.25n tstop=200n spine_load=145f
+.param mode=1 trelease=4.25n tstop=200n spine_load=145f
 .param bit_sela0=0 bit_sela1=0 bit_sela2=0 bit_sela3=0 bit_sela4=0 bit_sela5=0 bit_sela6=0
 .param bit_selb0=0 bit_selb1=0 bit_selb2=0 bit_selb3=0 bit_selb4=0 bit_selb5=0 bit_selb6=0
 .param bit_vclk0=0 bit_vclk1=0 bit_vclk2=0 bit_vclk3=0 bit_vclk4=0 bit_vclk5=0 bit_vclk6=0
-.param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0
+.param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0 bit_coarse=0
 .include params.spice
-.option klu
+.csparam mode={mode}
+.include nodeset.spice
 .include lane/tx_clocks.spice
 .include lane/serializer.spice
 .include lane/lane_tx.spice
@@ -93,8 +94,8 @@ xvictim_rx victim_rx_pad tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap94 tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108
 + tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122
 + tap123 tap124 tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 selb0 selb1 selb2
-+ selb3 selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 spine_ck spine_ckb rstb q0 q1 q2
-+ q3 q4 q5 q6 q7 rx_ck4 vdd_lane 0 lane_rx
++ selb3 selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 coarse spine_ck spine_ckb rstb q0 q1
++ q2 q3 q4 q5 q6 q7 rx_ck4 vdd_lane 0 lane_rx
 vsela0 sela0 0 {bit_sela0}
 vsela1 sela1 0 {bit_sela1}
 vsela2 sela2 0 {bit_sela2}
@@ -116,9 +117,18 @@ vcode3 code3 0 {bit_code3}
 vcode4 code4 0 {bit_code4}
 vcode5 code5 0 {bit_code5}
 vcode6 code6 0 {bit_code6}
+vcoarse coarse 0 {bit_coarse}
 
 .tran 5p {tstop} 0 20p
 .control
+* Mode 0 finds the operating point with the default solver and writes it for the KLU run,
+* because KLU's own gmin and source stepping do not converge on the whole lane.
+if mode = 0
+  op
+  wrnodev lane_op.txt
+  quit
+end
+option klu
 run
 let ilane = -i(vlane)
 let ishared = -i(vshared)

@@ -8,19 +8,20 @@ lane RX with pad, vref muxes, deskew, samplers and demultiplexers on a 2 Gb/s PR
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .include lane/lane_rx.spice
 
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the end of the RX clock spine.
-.subckt bench_clkbuf in out vdd vss
-XMap mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt bench_clkbuf in out supply vss
+XMap mid in supply supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMan mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbp out mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMbp out mid supply supply sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMbn out mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ends bench_clkbuf
 
 * SUPPLIES
-Vdut vdd 0 {vdd}
+Vdut supply 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * CLOCKS
@@ -78,6 +79,7 @@ Rcode3 sc3 code3 1k
 Rcode4 sc4 code4 1k
 Rcode5 sc5 code5 1k
 Rcode6 sc6 code6 1k
+Rcoarse 0 coarse 1k
 
 * VREF LADDER
 Xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
@@ -88,7 +90,7 @@ Xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94 tap95 tap96
 + tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
 + tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124
-+ tap125 tap126 tap127 vdd 0 vref_ladder
++ tap125 tap126 tap127 supply 0 vref_ladder
 
 * PAD
 * The PRBS source with its 50 ohm comes in through params.spice.
@@ -103,8 +105,8 @@ Xlane pad tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ta
 + tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109
 + tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123
 + tap124 tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 selb0 selb1 selb2 selb3
-+ selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7
-+ ck4 vdd 0 lane_rx
++ selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 coarse ck ckb rstb q0 q1 q2 q3 q4 q5 q6
++ q7 ck4 supply 0 lane_rx
 
 * LOADS
 * Gate equivalents of a flop input in the logic.
@@ -135,6 +137,6 @@ run
 meas tran iavg avg i(vdut) from=20n to=60n
 let lane_supply_ua = -iavg * 1e6
 print lane_supply_ua
-wrdata lane_rx_waves.txt v(ck4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(pad) v(xlane.cklane) v(xlane.ckblane) v(xlane.xback.xsampler.reset0) v(xlane.xback.xsampler.reset1) v(xlane.xback.xsampler.dec0) v(xlane.xback.xsampler.dec1) v(xlane.xback.even) v(xlane.xback.odd) v(xlane.xback.ck2) v(xlane.xback.ck4i) v(xlane.xback.even0) v(xlane.xback.even1) v(xlane.xback.odd0) v(xlane.xback.odd1) v(vdd) v(xlane.vref0) v(xlane.vref1)
+wrdata lane_rx_waves.txt v(ck4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(pad) v(xlane.cklane) v(xlane.ckblane) v(xlane.xback.xsampler.reset0) v(xlane.xback.xsampler.reset1) v(xlane.xback.xsampler.dec0) v(xlane.xback.xsampler.dec1) v(xlane.xback.even) v(xlane.xback.odd) v(xlane.xback.ck2) v(xlane.xback.ck4i) v(xlane.xback.even0) v(xlane.xback.even1) v(xlane.xback.odd0) v(xlane.xback.odd1) v(supply) v(xlane.vref0) v(xlane.vref1)
 .endc
 .end

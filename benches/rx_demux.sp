@@ -7,19 +7,20 @@ sampler pair, dividers and demultiplexer tree on a 2 Gb/s PRBS7
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .include lane/lane_rx.spice
 
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the deskew output stage.
-.subckt bench_clkbuf in out vdd vss
-XMap mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt bench_clkbuf in out supply vss
+XMap mid in supply supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMan mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbp out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMbp out mid supply supply sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMbn out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bench_clkbuf
 
 * SUPPLIES
-Vdut vdd 0 {vdd}
+Vdut supply 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * CLOCKS
@@ -37,7 +38,7 @@ Rrstb rstbsrc rstb 1k
 
 * PAD
 * The PRBS source with its 50 ohm comes in through params.spice.
-Xesd pad vdd 0 pad_esd
+Xesd pad supply 0 pad_esd
 Xterm pad 0 rx_term
 
 * VREF
@@ -49,7 +50,7 @@ Rvref1 vref1src vref1 {rvref}
 XChold1 vref1 0 cap_cmim w=36.5u l=36.5u
 
 * DEVICE UNDER TEST
-Xback pad vref0 vref1 ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vdd 0 lane_rx_back
+Xback pad vref0 vref1 ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 supply 0 lane_rx_back
 
 * LOADS
 * Gate equivalents of a flop input in the logic.
@@ -80,6 +81,6 @@ run
 meas tran iavg avg i(vdut) from=20n to=60n
 let back_supply_ua = -iavg * 1e6
 print back_supply_ua
-wrdata rx_demux_waves.txt v(ck4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(pad) v(ck) v(ckb) v(xback.xsampler.reset0) v(xback.xsampler.reset1) v(xback.xsampler.dec0) v(xback.xsampler.dec1) v(xback.even) v(xback.odd) v(xback.ck2) v(xback.ck4i) v(xback.even0) v(xback.even1) v(xback.odd0) v(xback.odd1) v(vdd)
+wrdata rx_demux_waves.txt v(ck4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(pad) v(ck) v(ckb) v(xback.xsampler.reset0) v(xback.xsampler.reset1) v(xback.xsampler.dec0) v(xback.xsampler.dec1) v(xback.even) v(xback.odd) v(xback.ck2) v(xback.ck4i) v(xback.even0) v(xback.even1) v(xback.odd0) v(xback.odd1) v(supply)
 .endc
 .end

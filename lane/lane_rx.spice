@@ -59,8 +59,8 @@ XWck4 ck4 vss cparasitic c=15f $ 100 um to the logic
 + tap95 tap96 tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108
 + tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122
 + tap123 tap124 tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 selb0 selb1 selb2
-+ selb3 selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 ck ckb rstb q0 q1 q2 q3 q4 q5 q6
-+ q7 ck4 vpwr vss
++ selb3 selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 coarse ck ckb rstb q0 q1 q2 q3 q4
++ q5 q6 q7 ck4 vpwr vss
 
 * PAD
 Xesd pad vpwr vss pad_esd
@@ -87,7 +87,7 @@ Xmux1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 
 + tap125 tap126 tap127 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vref1 vpwr vss vref_mux
 
 * DESKEW
-Xdeskew ck ckb code0 code1 code2 code3 code4 code5 code6 cklane ckblane vpwr vss deskew
+Xdeskew ck ckb code0 code1 code2 code3 code4 code5 code6 coarse cklane ckblane vpwr vss deskew
 
 * BACK END
 Xback pad vref0 vref1 cklane ckblane rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vpwr vss lane_rx_back

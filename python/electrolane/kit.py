@@ -122,6 +122,23 @@ class Run:
             shutil.rmtree(lane)
         shutil.copytree(ROOT / "lane", lane)
 
+    def simulate_from_op(self, deck, params=None, extra="", skip=(), **options):
+        """Operating point with the default solver (mode 0), then the deck's KLU run from it (mode 1).
+
+        KLU's own start-up (gmin and source stepping) does not converge on decks that hold the
+        channel ladders and the Vref ladder, so the deck writes its operating point with wrnodev
+        in mode 0 and includes nodeset.spice in mode 1.
+        """
+        (self.folder / "nodeset.spice").write_text("* operating point not found yet\n")
+        name = Path(deck).stem
+        self.simulate(deck, dict(params or {}, mode=0), extra, name=f"{name}_op",
+                      timeout=options.get("timeout", 3600), niceness=options.get("niceness", 0))
+        found = self.folder / f"{name}_op.txt"
+        if not found.is_file():
+            raise SimulationError(f"{name}: the operating point run wrote no {found.name}")
+        (self.folder / "nodeset.spice").write_text(nodeset(found.read_text(), skip))
+        return self.simulate(deck, dict(params or {}, mode=1), extra, **options)
+
     def simulate(self, deck, params=None, extra="", may_fail=(), timeout=3600, name=None, niceness=0):
         """Run a deck from benches/ with params.spice written from params; return its measures."""
         deck = Path(deck)
@@ -197,8 +214,9 @@ def expand(run, deck):
         raise SimulationError(f"no deck {deck}")
     local = run.folder / f"{deck.stem}_listing.sp"
     local.write_text(expansion_deck(deck.read_text()))
-    if not (run.folder / "params.spice").exists():
-        (run.folder / "params.spice").write_text("\n")
+    for name in ("params.spice", "nodeset.spice"):
+        if not (run.folder / name).exists():
+            (run.folder / name).write_text("\n")
     result = subprocess.run(["ngspice", "-b", local.name], cwd=run.folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK=KIT), timeout=600)
     # With no analysis ngspice -b ends on an empty-netlist error after the listing, so other
@@ -209,6 +227,31 @@ def expand(run, deck):
         if lowered.startswith("error") and "incomplete or empty netlist" not in lowered:
             raise SimulationError(f"{deck.name}: {line.strip()}")
     return result.stdout
+
+
+NODE_VOLTAGE = re.compile(r"^\s*\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+# KLU places a nodeset only on a node whose matrix row already holds an element of its own,
+# which the inductor-only nodes of the channel ladders, the ladder's rppd-only nodes and the
+# rppd thermal nodes lack.
+KLU_SKIP_SUFFIX = (".dt",)
+
+
+def nodeset(text, skip=()):
+    """.nodeset lines from a wrnodev file, without the nodes that KLU can't hold."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line)
+        if not match:
+            raise SimulationError(f"unreadable operating point line: {line.strip()[:80]}")
+        node, value = match.group(1).lower(), float(match.group(2))
+        if node.endswith(KLU_SKIP_SUFFIX) or any(node.startswith(prefix) for prefix in skip):
+            continue
+        lines.append(f".nodeset v({node})={value:.9g}")
+    if not lines:
+        raise SimulationError("the operating point file holds no node")
+    return "\n".join(lines) + "\n"
 
 
 def run_folder(tag):

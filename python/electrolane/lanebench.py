@@ -19,6 +19,7 @@ UNIT_S = 500e-12
 CLOCK_S = 1e-9
 TAPS = 128
 CODES = 128
+LADDERS = ("xline.", "xclock_line.", "xladder.")  # nodes that KLU can't hold a nodeset on
 
 
 class Context:
@@ -139,7 +140,7 @@ def clock_path(context, clock_code, data_mid):
     """Sampler clock timing against the data edges at the pad, deskew at code 0."""
     params = code_params("vclk", clock_code, context.vdd)
     params["vmid"] = data_mid
-    values = context.run("clock_path").simulate("benches/clock_path.sp", params)
+    values = context.run("clock_path").simulate_from_op("benches/clock_path.sp", params, skip=LADDERS)
     for key in ("sample_after_edge_ps", "clock_period_ps"):
         if key not in values:
             raise kit.SimulationError(f"clock path bench printed no {key}")
@@ -239,8 +240,8 @@ def lane(context, bits, codes=None, levels=None):
     run = context.run("lane")
     before = os.times()
     wall = time.time()
-    run.simulate("benches/lane.sp", params, extra=lane_stimulus(context, serial, ck4_rise_s),
-                 timeout=6 * 3600)
+    run.simulate_from_op("benches/lane.sp", params, extra=lane_stimulus(context, serial, ck4_rise_s),
+                         skip=LADDERS, timeout=6 * 3600)
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 

@@ -76,3 +76,13 @@ def test_garbled_listing_fails():
 def test_deck_without_end_fails():
     with pytest.raises(kit.SimulationError):
         kit.expansion_deck("title\nR1 a 0 1k\n")
+
+
+TRANSIENT = [deck for deck in DECKS if "\n.tran" in deck.read_text().lower()]
+
+
+@pytest.mark.parametrize("deck", TRANSIENT, ids=[deck.stem for deck in TRANSIENT])
+def test_transient_decks_use_klu(deck):
+    text = deck.read_text().lower()
+    assert ".option klu" in text or "\noption klu" in text or "option klu\n" in text
+    assert ".noise" not in text and "\nnoise " not in text
