@@ -44,7 +44,7 @@ Receive side
   the outputs remained at the next sampling edge, always in favour of the last decision. An
   NMOS that shorts the two outputs during reset removes it. With the input pair widened from
   3 to 3.5 um, so that a small input is decided before the next bit reaches the pad at ss, the
-  pair resolves 1.25 mV at tt, 1.75 mV at ss and 2.0 mV at ff (it was 6.75 mV at ss). A wider
+  pair resolves 1.25 mV at tt, 1.75 mV at ss and 2.0 mV at ff (5.75 mV at ss before). A wider
   pair resolves faster at ss but adds kickback, whose offset then costs more at ff.
 - The sampler bench now measures that resolution at 2 Gb/s. Each sampler takes a small step
   after its own full-swing decision of the other sign, with a full swing of the other sign as

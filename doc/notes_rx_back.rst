@@ -15,9 +15,10 @@ Sampler pair
 Each sampler is a PMOS-input StrongARM, because the pad sits about 0.28 V
 above ground. A PMOS tail switch feeds the input pair (din against the
 sampler's own vref), a PMOS and an NMOS cross-coupled pair regenerate, and
-four NMOS switches discharge the internal and output nodes during reset. The
-outputs go through two inverters into a NAND SR latch, which holds the
-decision through the next reset.
+four NMOS switches discharge the internal and output nodes during reset. A
+fifth NMOS shorts the two outputs during reset. The outputs go through two
+inverters into a NAND SR latch, which holds the decision through the next
+reset.
 
 The regeneration is the slow part in this kit. Both outputs first rise to
 about 0.5 V, where the cross-coupled inverters run from the 1.08 V left above
@@ -27,9 +28,10 @@ more than half a period at ss. The evaluation phase is therefore stretched.
 Sampler 0 is reset by NOR(ck, ck delayed), so it evaluates from the rising
 edge of ck until ck has been low for a four-stage delay line, and ck alone
 sets the sampling instant through the NOR's NMOS. Sampler 1 is the mirror on
-ckb. The evaluation window is 715 ps at tt, 800 ps at ss and 650 ps at ff, and
-the reset that remains, about 200 ps at ss, brings the outputs to within a few
-mV of ground.
+ckb. The evaluation window is 715 ps at tt, 800 ps at ss and 650 ps at ff. The
+reset that remains is about 200 ps at ss, too short for the output that was
+high to reach ground on its own switch (4.5 mV remained), so the equalizing
+switch takes the difference between the outputs to below 0.1 mV.
 
 Each decision is retimed by a flop on the next edge of its own clock (ck for
 sampler 0, ckb for sampler 1), after the slowest decision and before the
@@ -45,10 +47,11 @@ Main sizes (W/L in um):
 device                         size         reason
 =============================  ===========  ==========================================
 tail switch                    4 / 0.13     wider than the pair, so the pair sets the current
-input pair                     3 / 0.13     kickback on the 2 pF vref against gain
+input pair                     3.5 / 0.13   decision before the next bit at ss against kickback offset
 PMOS cross pair                3 / 0.13     regeneration from the input pair drains
 NMOS cross pair                2 / 0.13     regeneration at the 0.5 V output common mode
 reset switches                 0.5 and 0.7  outputs cleared within the short reset at ss
+output equalizer               1 / 0.13     removes the last decision from the outputs
 latch buffers                  P 1, N 0.5   isolate the comparator from the SR latch
 reset NOR                      P 4+4, N 2   drives the tail and four switches, 20 um of wire
 delay line                     4 stages     two at L = 0.2 um, about 215 ps at tt with the NOR
@@ -117,8 +120,8 @@ bench clock was placed rather than a property of the cells.
 ================================  ===========  ===========  ===========
 stage (window)                    tt           ss           ff
 ================================  ===========  ===========  ===========
-pad at the samplers (500)         260 / 238    302 / 191    227 / 262
-retiming of each decision (1000)  704 / 274    581 / 393    788 / 189
+pad at the samplers (500)         261 / 235    303 / 188    228 / 261
+retiming of each decision (1000)  704 / 272    585 / 389    787 / 189
 first demultiplexer (1000)        546 / 424    559 / 398    536 / 441
 second demultiplexer (2000)       1087 / 824   1123 / 757   1066 / 870
 outputs at ck4 falling (4000)     1946 / 2011  1922 / 2024  1962 / 2008
@@ -142,38 +145,66 @@ released, and the logic's bit slip takes it up.
 Figures
 -------
 
-Sampler bench (``benches/sampler.sp``) with a 5 mV input held for a whole
-period around each sample, the pad as 25 ohm (line and termination in
-parallel) with its ESD cell, and each vref behind 10 kohm and 2 pF. Offset
-bench (``benches/sampler_offset.sp``) with din ramped upward through vref at
-0.2 mV a ns. Demultiplexer bench (``benches/rx_demux.sp``, run by
-``python -m electrolane.rxbench rx_demux``) with PRBS7 at 0 to 0.55 V on the
-pad through 50 ohm and ``rx_term``, 150 ps edges.
+Sampler bench (``benches/sampler.sp``), the pad as 25 ohm (line and
+termination in parallel) with its ESD cell, and each vref behind 4 kohm and
+4.1 pF (the ladder and multiplexer at mid code, 3.3 kohm at ff to 4.7 kohm at
+ss, and the multiplexer's hold capacitor). The delays come from a 5 mV input
+held for a whole period around each sample. The resolution comes from 2 Gb/s
+bits with 150 ps edges, each centred on its sampler's measured sampling edge.
+Each sampler takes a small step above vref after its own full-swing 0 and a
+small step below it after its own full-swing 1, and the next bit on the pad
+is a full swing of the other sign. ``resolve_mv`` is the smallest step that
+both samplers decide correctly, found by bisection to 0.25 mV, and every
+full-swing bit must be right in every trial. Offset bench
+(``benches/sampler_offset.sp``) with vref at the pad mid level of the corner
+from the pad level bench (0.2815 V at tt, 0.2657 V at ss, 0.2970 V at ff) and
+din ramped upward through it, first at 1 mV a ns over 40 mV for both samplers,
+then at 0.15 mV a ns over 3 mV about each sampler's first result.
+Demultiplexer bench (``benches/rx_demux.sp``, run by ``python -m
+electrolane.rxbench rx_demux``) with PRBS7 at 0 to 0.55 V on the pad through
+50 ohm and ``rx_term``, 150 ps edges.
 
 ==============================  ============  ============  ============
 figure                          tt            ss            ff
 ==============================  ============  ============  ============
-clk_to_q0_ps (ck to decision)   438           710           310
-clk_to_q1_ps (ckb to decision)  444           no decision   316
-resolve margin, sampler 0 (ps)  277           91            344
-resolve margin, sampler 1 (ps)  271           none          338
-ckb_to_q0_ps, ckb_to_q1_ps      166, 168      239, none     118, 119
-kick_vref_mv (peak to peak)     1.77          1.42          2.25
-kick_din_mv (peak to peak)      2.66          1.66          4.12
-sampler pair supply (uA)        319           274           314
-offset0_mv                      -1.21         3.00          -1.87
-offset1_mv                      -1.10         3.00          -1.70
+resolve_mv                      1.25          1.75          2.0
+sampling edge after ck (ps)     107           146           81
+clk_to_q0_ps (ck to decision)   441           617           313
+clk_to_q1_ps (ckb to decision)  444           620           316
+resolve margin, sampler 0 (ps)  276           187           342
+resolve margin, sampler 1 (ps)  273           184           340
+ckb_to_q0_ps, ckb_to_q1_ps      166, 168      236, 239      118, 119
+kick_vref_mv (peak to peak)     1.02          0.82          1.30
+kick_din_mv (peak to peak)      2.99          1.86          4.66
+sampler pair supply (uA)        332           310           328
+offset0_mv                      -1.34         -0.75         -1.90
+offset1_mv                      -1.25         -0.87         -1.91
+==============================  ============  ============  ============
+
+Runs: ``build/run/st-sampler-{tt,ss,ff}-v3`` and
+``build/run/st-offset-{tt,ss,ff}-v3``, made with ``python3
+python/electrolane/kit.py DECK --corner C --tag TAG`` (the offset bench with
+``--param pad_mid=V``). The same bench on the pair as it was before these
+changes gave 5.75 mV at ss (``build/run/st-resolve-ss-orig``).
+
+==============================  ============  ============  ============
+figure                          tt            ss            ff
+==============================  ============  ============  ============
 demux_errors                    0             0             0
 bits compared                   136           128           136
-back end supply (uA)            504           472           542
+back end supply (uA)            516           483           554
 ==============================  ============  ============  ============
+
+Demultiplexer runs: ``build/run/st-demux-{tt,ss,ff}-v1``, made with ``python3 -m
+electrolane.rxbench rx_demux --corner C --tag TAG``.
 
 The resolve margin is the time from the decision reaching the SR latch to the
 start of the sampler's reset. The supply figures are averages at 1 GHz from
-the block's own supply, the back end being ``lane_rx_back`` on PRBS7 (0.61 mW
-at tt, 0.30 pJ a bit). Simulation times on one thread: sampler bench 80 s,
-offset bench 230 s, demultiplexer bench 360 s (tt) to 420 s (ss) for 160
-bits.
+the block's own supply, the back end being ``lane_rx_back`` on PRBS7. The
+1 um equalizer and the 0.5 um added to each input device cost 13 uA at tt
+(4%) and no measurable area. Simulation times on one thread: sampler bench 113 to
+138 s, offset bench 66 to 74 s (it took 230 s with a single slow ramp),
+demultiplexer bench 228 s (ff) to 284 s (ss) for 160 bits.
 
 The lane bench (``benches/lane_rx.sp``, run by ``python -m electrolane.rxbench
 lane_rx --clock-delay 1.06e-9``) drives the same PRBS7 through ``pad_esd`` and
@@ -208,25 +239,35 @@ Failures met
 * An attempt to raise the threshold of the latch buffers, to keep them quiet
   while both outputs pause at 0.5 V, slowed the ss decision to 870 ps and was
   reverted.
+* At ss the previous decision carried over by 4 to 5 mV. Probing the
+  StrongARM at each sampling edge showed the outputs 4.5 mV apart in favour
+  of the last decision, while the internal nodes matched within 0.6 mV. The
+  reset of about 200 ps at ss lets the output that was high fall with a time
+  constant near 25 ps from 1.14 V, which is not enough. An NMOS between the
+  outputs, on during reset, leaves under 0.1 mV. An equalizer on the
+  internal nodes changed nothing and was not kept.
+* With the carry-over gone, a small input followed 250 ps later by a full
+  swing of the other sign still failed at ss below 2.25 mV, because the
+  sampler is still deciding when the next bit reaches the pad. A 3.5 um input
+  pair decides faster (1.75 mV at ss). At 4 um ss reached 1.5 mV but ff rose
+  to 2.25 mV, because the larger kick on the 25 ohm pad moves the systematic
+  offset to -2.3 mV there. A wider tail (6 um) gave 1.75 mV at ss with the 3 um
+  pair.
 
 Open items
 ----------
 
-* At ss a 5 mV input is not resolved in every case. Sampler 0 decides in
-  710 ps with 91 ps to spare, but sampler 1 misses a -5 mV sample that follows
-  a +5 mV one. The ramp gives +3.0 mV of offset at ss for both samplers, and
-  centring the test on +3.6 mV makes sampler 0 miss the other polarity, so
-  the ss behaviour is a memory of about 4 to 5 mV of the previous decision
-  rather than a fixed offset. Its source is not found yet. The candidates are
-  the state-dependent load of the SR latch seen through the buffer inverters,
-  whose threshold sits at the 0.5 V pause of the outputs, and residual charge
-  after the shorter ss reset.
-* The vref kickback is 2.25 mV at ff against the 2 mV of the budget. The din
-  kickback is 4.1 mV at ff on the 25 ohm of the terminated pad, a short spike
-  at the start of each evaluation.
+* ``resolve_mv`` is 2.0 mV at ff, on the limit that the schematic aims at.
+  The systematic offset there is -1.9 mV, from the different source
+  impedances of din and vref, so the steps below vref are the ones closest to
+  failing. The trained Vref code removes that offset in the lane, but the
+  figure is taken around vref.
+* The din kickback is 4.7 mV at ff on the 25 ohm of the terminated pad, a
+  short spike at the start of each evaluation.
 * The sampler stays sensitive to its input for more than 200 ps after the
-  sampling edge at ss with a 5 mV input, which the 30 ps aperture of the
-  timing budget does not cover for small signals.
+  sampling edge at ss with a small input, which the 30 ps aperture of the
+  timing budget does not cover for small signals. The resolution figure
+  includes this, because the next bit always moves the pad the wrong way.
 * Each ck input of the pair loads the deskew output with about 6.5 um of PMOS
   gate and 3.3 um of NMOS gate, and ``rx_clkdiv`` adds about 2.3 um more, a
   little above the two 4/2 um inverters that the deskew bench assumes.
