@@ -4,9 +4,11 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: test unit signoff lane blocks channel-plot eye clean
+.PHONY: test build unit signoff lane blocks channel-plot eye clean
 
-test: unit signoff
+test: build unit signoff
+
+build: model logic-bench
 
 unit:
 	$(PYTHON) -m pytest -q tests/unit
@@ -30,3 +32,6 @@ channel-plot:
 
 clean:
 	rm -rf build
+
+include model/model.mk
+include tb/tb.mk

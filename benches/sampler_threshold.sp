@@ -1,5 +1,5 @@
 sampler threshold through the Vref ladder and multiplexers at trained codes
-.param mode=0 vmid=0.28 span=16m ramp_start=12n ramp_time=80n
+.param mode=0 vmid=0.28 span=16m ramp_start=6n ramp_time=80n
 .csparam mode={mode}
 .param bit_sela0=0 bit_sela1=0 bit_sela2=0 bit_sela3=0 bit_sela4=0 bit_sela5=0 bit_sela6=0
 .param bit_selb0=0 bit_selb1=0 bit_selb2=0 bit_selb3=0 bit_selb4=0 bit_selb5=0 bit_selb6=0

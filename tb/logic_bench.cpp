@@ -858,7 +858,7 @@ double centring_skew(const Figures &figures, double deskew_ps) {
 void usage() {
   std::fprintf(stderr,
                "usage: logic_bench --params-tx FILE --params-rx FILE [--seed N] [--case NAME]... "
-               "[--trace FILE] [--trace-lane N] [--codes FILE] [--all-lanes] | --self-test\n");
+               "[--trace FILE] [--trace-lane N] [--codes FILE] [--all-lanes] [--aligned-lane N] | --self-test\n");
 }
 
 }  // namespace
@@ -866,6 +866,7 @@ void usage() {
 int main(int argc, char **argv) {
   Context context;
   std::vector<std::string> chosen;
+  int aligned_lane = -1;
   for (int i = 1; i < argc; i++) {
     std::string option = argv[i];
     auto value = [&]() -> std::string {
@@ -883,13 +884,15 @@ int main(int argc, char **argv) {
     else if (option == "--codes") context.codes_path = value();
     else if (option == "--trace-lane") context.trace_lane = std::atoi(value().c_str());
     else if (option == "--all-lanes") context.setup.all_lanes = true;
+    else if (option == "--aligned-lane") aligned_lane = std::atoi(value().c_str());
     else if (option == "--self-test") return self_test();
     else {
       usage();
       return 2;
     }
   }
-  if (context.setup.tx_params.empty() || context.setup.rx_params.empty() || context.trace_lane < 0 || context.trace_lane >= LANES) {
+  if (context.setup.tx_params.empty() || context.setup.rx_params.empty() || context.trace_lane < 0 || context.trace_lane >= LANES ||
+      aligned_lane >= LANES) {
     usage();
     return 2;
   }
@@ -907,6 +910,8 @@ int main(int argc, char **argv) {
     context.figures = read_figures(context.setup.rx_params, context.setup.rx_params);
     context.cross_figures = read_figures(context.setup.tx_params, context.setup.rx_params);
     context.setup.skew_ps = package_skews(context.setup.seed);
+    // The transistor lane bench has no package skew, so one lane can be given none
+    if (aligned_lane >= 0) context.setup.skew_ps[aligned_lane] = 0.0;
     // Both files must load into the model before any case runs
     if (el_model_open(context.setup.tx_params.c_str(), context.setup.rx_params.c_str(), LANES, context.setup.seed) != 0) {
       std::fprintf(stderr, "logic_bench: the lane model did not load the parameter files\n");

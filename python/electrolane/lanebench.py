@@ -12,7 +12,7 @@ if __package__ in (None, ""):
 
 import numpy as np
 
-from electrolane import channel, kit, measure, rxbench, txbench
+from electrolane import aperture, channel, eye, kit, measure, modelparams, rxbench, training, txbench
 from electrolane.stimulus import prbs7, pwl_source
 
 UNIT_S = 500e-12
@@ -39,7 +39,7 @@ class Context:
             self.vdd = float(kit.corner(self.corner)["vdd"])
             self.header = kit.header(self.corner, seed)
             self.netlist = kit.cell_netlist()
-            self.folder = kit.ROOT / "build" / "lanebench" / self.corner
+            self.folder = kit.ROOT / "build" / "lanebench" / (self.corner + (f"_seed{seed}" if seed else ""))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.figures = {}
 
@@ -71,40 +71,68 @@ LATENCY_S = 14e-9  # after the warm-up, so outputs are compared from 22 ns after
 CHUNK = 32
 
 
-def _deskew_runs(context, ranges, niceness=0):
-    """Deskew delays (ps) over (first, count) ranges, one worker and run folder a range."""
+def _deskew_runs(context, spans, niceness=0):
+    """Deskew delays and CK to CKB spacing errors (ps) over (coarse, first, count) spans."""
     def one(span):
-        first, count = span
-        run = context.run(f"deskew_{first}_{count}")
-        return run.simulate("benches/deskew.sp", {"first": first, "count": count}, niceness=niceness)
+        coarse, first, count = span
+        run = context.run(f"deskew_c{coarse}_{first}_{count}")
+        return coarse, run.simulate("benches/deskew.sp", {"first": first, "count": count, "coarse": coarse},
+                                    niceness=niceness)
 
-    delays, duty = {}, {}
+    delays, spacing = {}, {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for values in pool.map(one, ranges):
+        for coarse, values in pool.map(one, spans):
             for key, value in values.items():
                 if key.startswith("delay_") and key[6:].isdigit():
-                    delays[int(key[6:])] = value
-                elif key.startswith("duty_ps_") and key[8:].isdigit():
-                    duty[int(key[8:])] = value
-    wanted = {code for first, count in ranges for code in range(first, first + count)}
-    missing = wanted - set(delays)
-    if missing:
-        raise kit.SimulationError(f"deskew bench printed no delay for codes {sorted(missing)[:8]}")
-    return delays, duty
+                    delays[coarse, int(key[6:])] = value
+                elif key.startswith("spacing_error_ps_") and key[17:].isdigit():
+                    spacing[coarse, int(key[17:])] = value
+    wanted = {(coarse, code) for coarse, first, count in spans for code in range(first, first + count)}
+    missing = sorted(wanted - set(delays))
+    if missing or wanted - set(spacing):
+        raise kit.SimulationError(f"deskew bench printed no delay or spacing for {(missing or sorted(wanted - set(spacing)))[:4]}")
+    return delays, spacing
 
 
 def deskew_table(context):
-    """Delay of every code, the rows' step and range, and the duty change across codes."""
+    """Delay of every fine code at both coarse settings, relative to coarse 0 code 0, and the rows.
+
+    Step and range read adjacent fine codes at each coarse setting, the worst of the two.
+    """
     # The full sweep yields the processor to the lane runs, which are the longest benches
-    delays, duty = _deskew_runs(context, [(first, CHUNK) for first in range(0, CODES, CHUNK)], niceness=10)
-    table = np.array([delays[code] for code in range(CODES)])
-    steps = np.diff(table)
+    spans = [(coarse, first, CHUNK) for coarse in (0, 1) for first in range(0, CODES, CHUNK)]
+    delays, spacing = _deskew_runs(context, spans, niceness=10)
+    table = np.array([[delays[coarse, code] for code in range(CODES)] for coarse in (0, 1)])
+    steps = np.diff(table, axis=1)
+    errors = np.array([[spacing[coarse, code] for code in range(CODES)] for coarse in (0, 1)])
     context.report("deskew_step_ps", float(steps.max()))
-    context.report("deskew_range_ps", float(table[-1] - table[0]))
+    context.report("deskew_range_ps", float((table[:, -1] - table[:, 0]).min()))
     context.report("deskew_min_step_ps", float(steps.min()))
-    if len(duty) == CODES:
-        context.report("deskew_duty_change_ps", float(max(duty.values()) - min(duty.values())))
-    return table - table[0]
+    context.report("deskew_coarse_ps", float(table[1, 0] - table[0, 0]))
+    context.report("deskew_spacing_error_ps", float(errors[np.unravel_index(np.abs(errors).argmax(), errors.shape)]))
+    return (table - table[0, 0]).ravel()
+
+
+def deskew_ends(context):
+    """Delay of the end codes at both coarse settings, filled in linearly between them.
+
+    The sampler bench reads the deskew only through the sampling phase that training puts at
+    the eye centre, so it takes four codes instead of the whole sweep.
+    """
+    spans = [(coarse, code, 1) for coarse in (0, 1) for code in (0, CODES - 1)]
+    delays, _ = _deskew_runs(context, spans)
+    table = np.array([np.interp(np.arange(CODES), [0, CODES - 1], [delays[coarse, 0], delays[coarse, CODES - 1]])
+                      for coarse in (0, 1)])
+    return (table - table[0, 0]).ravel()
+
+
+def deskew_supply(context, coarse, code):
+    """Delay change of one code between 1.14 and 1.26 V at this corner's process and temperature."""
+    run = context.run(f"deskew_drift_c{coarse}_{code}")
+    values = run.simulate("benches/deskew.sp", {"first": code, "count": 1, "coarse": coarse, "drift": 1})
+    if "deskew_supply_ps" not in values:
+        raise kit.SimulationError("deskew drift run printed no deskew_supply_ps")
+    return values["deskew_supply_ps"]
 
 
 def ladder_taps(context):
@@ -115,8 +143,11 @@ def ladder_taps(context):
     return taps
 
 
-def sampler_offsets(context):
-    values = context.run("sampler_offset").simulate("benches/sampler_offset.sp")
+def sampler_offsets(context, data_mid):
+    values = context.run("sampler_offset").simulate("benches/sampler_offset.sp", {"pad_mid": data_mid})
+    for key in ("offset0_mv", "offset1_mv"):
+        if key not in values:
+            raise kit.SimulationError(f"offset bench printed no {key}")
     return values["offset0_mv"] * 1e-3, values["offset1_mv"] * 1e-3
 
 
@@ -137,11 +168,11 @@ def pad_levels(context):
 
 
 def clock_path(context, clock_code, data_mid):
-    """Sampler clock timing against the data edges at the pad, deskew at code 0."""
+    """Sampler clocks against the data edges at the pad, deskew at coarse 0 code 0."""
     params = code_params("vclk", clock_code, context.vdd)
     params["vmid"] = data_mid
     values = context.run("clock_path").simulate_from_op("benches/clock_path.sp", params, skip=LADDERS)
-    for key in ("sample_after_edge_ps", "clock_period_ps"):
+    for key in ("sample_after_edge_ps", "sample1_after_edge_ps", "clock_period_ps"):
         if key not in values:
             raise kit.SimulationError(f"clock path bench printed no {key}")
     return values
@@ -160,29 +191,137 @@ def choose_deskew(table, sample_after_edge_ps):
     return code, float(error[code])
 
 
-def blocks(context):
-    table = deskew_table(context)
+def model_figures(context, table, whole=True):
+    """Block benches for the lane model at this corner; returns the figures and the pad levels."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         taps = pool.submit(ladder_taps, context)
         levels = pool.submit(pad_levels, context)
-        offsets = pool.submit(sampler_offsets, context)
-        taps, levels, offsets = taps.result(), levels.result(), offsets.result()
+        taps, levels = taps.result(), levels.result()
     data_mid = (levels["data_high_v"] + levels["data_low_v"]) / 2
     clock_mid = (levels["clock_high_v"] + levels["clock_low_v"]) / 2
-    codes = {
-        "sampler0": nearest_code(taps, data_mid - offsets[0]),
-        "sampler1": nearest_code(taps, data_mid - offsets[1]),
-        "clock": nearest_code(taps, clock_mid),
+    clock_code = nearest_code(taps, clock_mid)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        offsets = pool.submit(sampler_offsets, context, data_mid)
+        window = pool.submit(aperture.run, context.run("sampler_aperture"), data_mid)
+        timing = pool.submit(clock_path, context, clock_code, data_mid)
+        offsets, window, timing = offsets.result(), window.result(), timing.result()
+
+    # The sampler decides inside its aperture, later than the reset edge that the clock bench times
+    decision_ps = (window["th_ps"] - window["ts_ps"]) / 2
+    clock_delay = timing["sample_after_edge_ps"] + decision_ps
+    spacing = (timing["sample1_after_edge_ps"] - timing["sample_after_edge_ps"]) % (2 * UNIT_S * 1e12)
+    own_code, _ = choose_deskew(table[:CODES], clock_delay)
+    supply = deskew_supply(context, 0, own_code)
+    figures = {
+        "corner": context.corner, "pad_high_v": levels["data_high_v"], "pad_low_v": levels["data_low_v"],
+        "vref_taps_v": taps, "offset0_mv": offsets[0] * 1e3, "offset1_mv": offsets[1] * 1e3,
+        "aperture_ps": window["aperture_ps"], "deskew_ps": table, "clock_delay_ps": clock_delay,
+        "ckb_spacing_ps": spacing, "deskew_supply_ps": supply,
     }
-    timing = clock_path(context, codes["clock"], data_mid)
-    codes["deskew"], error = choose_deskew(table, timing["sample_after_edge_ps"])
     context.report("pad_mid_mv", data_mid * 1e3)
-    context.report("vref_code_sampler0", codes["sampler0"])
-    context.report("vref_code_sampler1", codes["sampler1"])
-    context.report("vref_code_clock", codes["clock"])
-    context.report("deskew_code", codes["deskew"])
-    context.report("deskew_centre_error_ps", error)
-    return codes, levels
+    context.report("sampler_offset0_mv", offsets[0] * 1e3)
+    context.report("sampler_offset1_mv", offsets[1] * 1e3)
+    context.report("aperture_ps", window["aperture_ps"])
+    context.report("clock_delay_ps", clock_delay)
+    context.report("ckb_spacing_ps", spacing)
+    context.report("deskew_supply_ps", supply)
+    return figures, levels, clock_code
+
+
+def blocks(context):
+    """Block benches, the lane model at this corner, its phase margin and the logic's training."""
+    table = deskew_table(context)
+    figures, levels, clock_code = model_figures(context, table)
+    params_path = context.folder / "model_params.txt"
+    params = modelparams.write(params_path, figures)
+
+    margin = eye.phase_margin(params)
+    (context.folder / "phase_margin.txt").write_text(margin.text() + "\n")
+    context.report("phase_margin_deg", margin.margin_deg)
+
+    results, lanes, clock = training.train(params_path, context.folder / "training")
+    context.report("lanes_trained", results["lanes_trained"])
+    context.report("lane_skew_ui", results["lane_skew_ui"])
+    context.report("training_failures", results["failures"])
+    lane = lanes[0]
+    if not lane["trained"]:
+        raise kit.SimulationError("the lane with no package skew did not train on the model")
+    codes = {"coarse": lane["coarse"], "deskew": lane["fine"], "sampler0": lane["vref0"],
+             "sampler1": lane["vref1"], "clock": clock}
+    for name, value in codes.items():
+        context.report(f"trained_{name}", value)
+    context.report("clock_vref_bench_code", clock_code)
+    return codes, levels, params
+
+
+# SAMPLER THRESHOLD
+
+# The Vref search depends on the timing only through the eye centre that training finds, so the
+# sampler bench's model takes nominal timing in place of the deskew, clock and aperture benches.
+NOMINAL_TIMING = {"aperture_ps": 5.0, "clock_delay_ps": 0.0, "ckb_spacing_ps": 500.0, "deskew_supply_ps": 0.0}
+NOMINAL_FINE_PS = 5.0
+NOMINAL_COARSE_PS = 250.0
+OFFSET_SPAN_V = 30e-3  # wider than any offset of the pair, 8 mismatch seeds included
+OFFSET_RAMP_S = 30e-9
+THRESHOLD_SPAN_V = 16e-3  # wider than the threshold error row
+THRESHOLD_RAMP_S = 48e-9
+
+
+def nominal_deskew():
+    fine = NOMINAL_FINE_PS * np.arange(CODES)
+    return np.concatenate([fine, fine + NOMINAL_COARSE_PS])
+
+
+def sampler(context):
+    """Threshold of both samplers at the Vref codes that the logic trains on the model.
+
+    Every run uses the same deck, so one mismatch sample draws the same devices throughout:
+    pad levels and taps at the operating point, the offsets at the tap nearest the mid level,
+    then the thresholds at the trained codes.
+    """
+    deck = "benches/sampler_threshold.sp"
+    run = context.run("sampler_threshold")
+    levels = run.simulate(deck, {"mode": 0}, name="sampler_levels")
+    for key in ["data_high_v", "data_low_v"] + [f"tap_{index}" for index in range(TAPS)]:
+        if key not in levels:
+            raise kit.SimulationError(f"sampler threshold bench printed no {key}")
+    taps = np.array([levels[f"tap_{index}"] for index in range(TAPS)])
+    mid = (levels["data_high_v"] + levels["data_low_v"]) / 2
+
+    def thresholds(code0, code1, centre, span, ramp, name):
+        params = {"mode": 1, "vmid": centre, "span": span, "ramp_time": ramp}
+        params.update(code_params("sela", code0, context.vdd))
+        params.update(code_params("selb", code1, context.vdd))
+        values = run.simulate(deck, params, name=name)
+        for key in ("threshold0_v", "threshold1_v", "vref0_v", "vref1_v"):
+            if key not in values:
+                raise kit.SimulationError(f"sampler threshold bench printed no {key}")
+        return values
+
+    start = nearest_code(taps, mid)
+    first = thresholds(start, start, taps[start], OFFSET_SPAN_V, OFFSET_RAMP_S, "sampler_offsets")
+    offsets = [first[f"threshold{index}_v"] - first[f"vref{index}_v"] for index in (0, 1)]
+
+    figures = dict(NOMINAL_TIMING, corner=context.corner, pad_high_v=levels["data_high_v"],
+                   pad_low_v=levels["data_low_v"], vref_taps_v=taps, offset0_mv=offsets[0] * 1e3,
+                   offset1_mv=offsets[1] * 1e3, deskew_ps=nominal_deskew())
+    params_path = context.folder / "sampler_model_params.txt"
+    modelparams.write(params_path, figures)
+    _, lanes, _ = training.train(params_path, context.folder / "sampler_training")
+    lane = lanes[0]
+    if not lane["trained"]:
+        raise kit.SimulationError("the lane with no package skew did not train on the model")
+
+    second = thresholds(lane["vref0"], lane["vref1"], mid, THRESHOLD_SPAN_V, THRESHOLD_RAMP_S, "sampler_trained")
+    errors = [second[f"threshold{index}_v"] - mid for index in (0, 1)]
+    context.report("pad_mid_mv", mid * 1e3)
+    context.report("offset0_mv", offsets[0] * 1e3)
+    context.report("offset1_mv", offsets[1] * 1e3)
+    context.report("vref_code_sampler0", lane["vref0"])
+    context.report("vref_code_sampler1", lane["vref1"])
+    context.report("threshold0_error_mv", errors[0] * 1e3)
+    context.report("threshold1_error_mv", errors[1] * 1e3)
+    context.report("threshold_error_mv", max(abs(error) for error in errors) * 1e3)
 
 
 # TRANSISTOR LANE
@@ -222,9 +361,8 @@ def lane_stimulus(context, serial, ck4_rise_s):
             + aggressor_sources(serial, ck4_rise_s, context.vdd, "b"))
 
 
-def lane(context, bits, codes=None, levels=None):
-    if codes is None:
-        codes, levels = blocks(context)
+def lane(context, bits):
+    codes, levels, model = blocks(context)
     ck4_rise_s = ck4_rise(context)
     first_word_s = ck4_rise_s + txbench.DATA_DELAY_S
     compare_from_s = first_word_s + WARMUP_BITS * UNIT_S + LATENCY_S
@@ -237,6 +375,7 @@ def lane(context, bits, codes=None, levels=None):
     params.update(code_params("selb", codes["sampler1"], context.vdd))
     params.update(code_params("vclk", codes["clock"], context.vdd))
     params.update(code_params("code", codes["deskew"], context.vdd))
+    params["bit_coarse"] = context.vdd * codes["coarse"]
     run = context.run("lane")
     before = os.times()
     wall = time.time()
@@ -283,6 +422,14 @@ def lane(context, bits, codes=None, levels=None):
         context.report(f"sampler{index}_after_edge_min_ps", earliest * 1e12)
         context.report(f"sampler{index}_after_edge_max_ps", latest * 1e12)
 
+    # Deterministic model eye on the same bits, against the pad eye
+    model_height, model_width = eye.deterministic_eye(model, serial, first=WARMUP_BITS, count=bits,
+                                                      threshold_v=threshold)
+    context.report("model_eye_height_mv", model_height * 1e3)
+    context.report("model_eye_width_ui", model_width)
+    context.report("model_eye_height_error_pct", eye.eye_error_pct(model_height, height))
+    context.report("model_eye_width_error_pct", eye.eye_error_pct(model_width, width))
+
     context.report("prbs_errors", errors)
     context.report("prbs_bits", compared)
     context.report("prbs_sampler_pairs", pairs)
@@ -296,17 +443,20 @@ def lane(context, bits, codes=None, levels=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="lane command benches")
-    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("bench", choices=["blocks", "lane", "sampler"])
+    parser.add_argument("--seed", type=int, help="mismatch sample when run by hand")
     parser.add_argument("--corner", help="corner when run by hand (signoff sets its own)")
     parser.add_argument("--bits", type=int, default=256)
     arguments = parser.parse_args(argv)
     try:
-        context = Context(arguments.corner)
+        context = Context(arguments.corner, arguments.seed)
         if arguments.bench == "blocks":
             blocks(context)
+        elif arguments.bench == "sampler":
+            sampler(context)
         else:
             lane(context, arguments.bits)
-    except (kit.SimulationError, measure.MeasurementError, KeyError, ValueError) as error:
+    except (kit.SimulationError, measure.MeasurementError, training.TrainingError, KeyError, ValueError) as error:
         print(f"lanebench {arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0
