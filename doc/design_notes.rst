@@ -24,7 +24,7 @@ Transmit side
   had slow edges, so the time the pad takes to cross its mid level followed the ratio of the
   pull-up and pull-down strengths, which moves with the corner. The last two predriver stages
   are now 1.5 times wider, and the pad duty error is 3.6 ps at tt, 5.0 ps at ss and 0.0 ps at
-  ff, for about 0.25 mA more per lane.
+  ff, for 0.2 to 0.27 mA more on the clock lane.
 - With ``rstb`` released at 4.29 ns, ``ck`` was still high at ss and ``ck2`` rose from the
   release itself, so the divider phase moved between runs. The release now sits in the
   middle of the low phase at every corner, and the bench prints both margins.
