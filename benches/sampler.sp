@@ -14,20 +14,21 @@ sampler pair resolution, delay, kickback and supply current at 1 GHz
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .param tedge={tck+lead-250p}
 
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the deskew output stage, so ck and ckb reach the
 * pair with CMOS edges and drive strength.
-.subckt bench_clkbuf in out vdd vss
-XMap mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt bench_clkbuf in out supply vss
+XMap mid in supply supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMan mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbp out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMbp out mid supply supply sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMbn out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bench_clkbuf
 
 * SUPPLIES
-Vdut vdd 0 {vdd}
+Vdut supply 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * CLOCKS
@@ -46,7 +47,7 @@ Xckbbuf ckbin ckb vddb 0 bench_clkbuf
 * for a whole period and the delay measures resolution alone.
 Vdin dinsrc dinpat pulse({vref_level+center+amp} {vref_level+center-amp} {tck+11n+dphase-25p} 50p 50p 950p 2n)
 Rdin dinsrc din 25
-Xpad din vdd 0 pad_esd
+Xpad din supply 0 pad_esd
 
 * RESOLUTION PATTERN
 * With pattern=1 and amp=0 the pad carries 2 Gb/s bits about vref + center,
@@ -81,7 +82,7 @@ Rvref1 vref1src vref1 {rvref}
 XChold1 vref1 0 cap_cmim w=52u l=52u
 
 * DEVICE UNDER TEST
-Xdut din vref0 vref1 ck ckb q0 q1 vdd 0 sampler_pair
+Xdut din vref0 vref1 ck ckb q0 q1 supply 0 sampler_pair
 
 * LOADS
 * Gate equivalents of a demultiplexer input, two clocked inverter data pairs.
@@ -122,7 +123,7 @@ let broken = 0
 alterparam step=16m
 reset
 tran 5p 11.5n
-let vhalf = v(vdd)[0] / 2
+let vhalf = v(supply)[0] / 2
 let tsource0 = tck + 4n
 let tsource1 = tck + 4.5n
 let tafter0 = tsource0 - 50p
@@ -149,7 +150,7 @@ while round < 7
   alterparam step = $&trial
   reset
   tran 5p 13.5n
-  let vhalf = v(vdd)[0] / 2
+  let vhalf = v(supply)[0] / 2
   let step_errors = 0
   let swing_errors = 0
   let j = 0
@@ -203,7 +204,7 @@ alterparam amp=5m
 alterparam dphase=0.6n
 reset
 run
-let vhalf = v(vdd)[0] / 2
+let vhalf = v(supply)[0] / 2
 
 * KICKBACK, DIN HELD
 meas tran dinmax max v(din) from=8n to=12n
@@ -245,7 +246,7 @@ print clk_to_q0_ps resolve_margin0_ps ckb_to_q0_ps kick_vref_mv kick_din_mv supp
 alterparam dphase=0.1n
 reset
 run
-let vhalf = v(vdd)[0] / 2
+let vhalf = v(supply)[0] / 2
 let tfirstb = tck + 19.5n - 100p
 let tsecondb = tck + 20.5n - 100p
 meas tran s1a trig v(ckb) val=$&vhalf rise=1 td=$&tfirstb targ v(xdut.dec1) val=$&vhalf cross=1 td=$&tfirstb

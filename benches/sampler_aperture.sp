@@ -22,15 +22,15 @@ sampler pair aperture, full-swing din steps swept across each sampling edge
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the deskew output stage, so ck and ckb reach the
 * pair with CMOS edges and drive strength.
-.subckt bench_clkbuf in out vdd vss
-XMap mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt bench_clkbuf in out supply vss
+XMap mid in supply supply sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMan mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbp out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMbp out mid supply supply sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMbn out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bench_clkbuf
 
 * SUPPLIES
-Vdut vdd 0 {vdd}
+Vdut supply 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * CLOCKS
@@ -50,7 +50,7 @@ Xckbbuf ckbin ckb vddb 0 bench_clkbuf
 Vdin dinsrc 0 pulse({first_level} {second_level} {tck+warmup*1n-lead0-edge/2} {edge} {edge}
 + {500p+lead0-lead1-edge} {1n+slide})
 Rdin dinsrc din 25
-Xpad din vdd 0 pad_esd
+Xpad din supply 0 pad_esd
 
 * VREF
 * Each tap sits at the pad mid level behind the ladder and mux at mid code
@@ -63,7 +63,7 @@ Rvref1 vref1src vref1 {rvref}
 XChold1 vref1 0 cap_cmim w=52u l=52u
 
 * DEVICE UNDER TEST
-Xdut din vref0 vref1 ck ckb q0 q1 vdd 0 sampler_pair
+Xdut din vref0 vref1 ck ckb q0 q1 supply 0 sampler_pair
 
 * LOADS
 XWq0 q0 0 cparasitic c=3f

@@ -4,10 +4,11 @@ tx_clocks with the clock load of 17 lanes, duty error and divider phases
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .include lane/tx_clocks.spice
 
 * SUPPLY
-Vdd vdd 0 {vdd}
+Vdd supply 0 {vdd}
 
 * STIMULUS
 * ckin crosses mid level rising at n + 0.5 ns, 50 ps edges behind 50 ohm.
@@ -17,16 +18,16 @@ Vrstb rstb_src 0 PWL(0 0 {trelease} 0 {trelease+80p} {vdd})
 Rrstb rstb_src rstb 200
 
 * CLOCKS AND LOAD
-Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdd 0 tx_clocks
-Xload ck ckb ck2 ck2b ck4 ck4b ck8 vdd 0 tx_clock_load last=17 lanes=16
+Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clocks
+Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=17 lanes=16
 
 .tran 2p {tstop} 0 2p
 
 .control
 run
-let vmid = v(vdd)[0] / 2
-let vlow = v(vdd)[0] * 0.2
-let vhigh = v(vdd)[0] * 0.8
+let vmid = v(supply)[0] / 2
+let vlow = v(supply)[0] * 0.2
+let vhigh = v(supply)[0] * 0.8
 
 * DUTY AND CROSSINGS, SIXTH CYCLE
 meas tran ck_first when v(ck)=$&vmid rise=1

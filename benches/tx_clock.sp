@@ -4,13 +4,14 @@ tx_clock: clock lane duty cycle and edge alignment with a data lane sending 1010
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .include lane/tx_clocks.spice
 .include lane/serializer.spice
 .include lane/lane_tx.spice
 .include lane/clock_tx.spice
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+Vdd supply 0 {vdd}
 Vddclock vddclock 0 {vdd}
 Vddlane vddlane 0 {vdd}
 
@@ -21,12 +22,12 @@ Vrstb rstb_src 0 PWL(0 0 {trelease} 0 {trelease+80p} {vdd})
 Rrstb rstb_src rstb 200
 
 * CLOCKS, OTHER LANES AS LOAD
-Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdd 0 tx_clocks
-Xload ck ckb ck2 ck2b ck4 ck4b ck8 vdd 0 tx_clock_load last=15 lanes=15
+Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clocks
+Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=15 lanes=15
 
 * CLOCK LANE
 Xclock ck ckb pclock vddclock 0 clock_tx
-Xesdclock pclock vdd 0 pad_esd
+Xesdclock pclock supply 0 pad_esd
 XRclock pclock 0 0 rppd w=20u l=3.58u
 
 * DATA LANE SENDING 1010
@@ -41,7 +42,7 @@ Rd3 0 d3 200
 Rd5 0 d5 200
 Rd7 0 d7 200
 Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b pdata vddlane 0 lane_tx
-Xesddata pdata vdd 0 pad_esd
+Xesddata pdata supply 0 pad_esd
 XRdata pdata 0 0 rppd w=20u l=3.58u
 
 .tran 2p {tstop} 0 2p

@@ -6,21 +6,21 @@ tx_driver output resistance, pad levels and pad capacitance
 .include params.spice
 
 * SUPPLY
-Vdd vdd 0 {vdd}
+Vdd supply 0 {vdd}
 
 * DRIVER UNDER TEST
 * The input is held by a source behind 200 ohm, the settled output of the last mux stage.
 Vin in_src 0 {level*vdd}
 Rin in_src in 200
-Xdriver in pad vdd 0 tx_driver
-Xesd pad vdd 0 pad_esd
+Xdriver in pad supply 0 tx_driver
+Xesd pad supply 0 pad_esd
 XRterm pad term 0 rppd w=20u l=3.58u
 Vterm term 0 0
 
 * PAD CAPACITANCE, SEPARATE PAD
 Vbias padc_src 0 0.28 ac 1
 Rbias padc_src padc 1
-Xesdc padc vdd 0 pad_esd
+Xesdc padc supply 0 pad_esd
 
 .control
 * settled levels and output resistance, far end stepped by 0.1 V

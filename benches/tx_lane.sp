@@ -4,12 +4,13 @@ tx_lane: PRBS7 through tx_clocks and lane_tx into a terminated far pad
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .include lane/tx_clocks.spice
 .include lane/serializer.spice
 .include lane/lane_tx.spice
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+Vdd supply 0 {vdd}
 Vddlane vddlane 0 {vdd}
 
 * CLOCK AND RESET
@@ -19,8 +20,8 @@ Vrstb rstb_src 0 PWL(0 0 {trelease} 0 {trelease+80p} {vdd})
 Rrstb rstb_src rstb 200
 
 * CLOCKS, OTHER LANES AS LOAD
-Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdd 0 tx_clocks
-Xload ck ckb ck2 ck2b ck4 ck4b ck8 vdd 0 tx_clock_load last=16 lanes=15
+Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clocks
+Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=16 lanes=15
 
 * LANE UNDER TEST
 * d0 to d7 come from the PWL sources that txbench appends to params.spice.
@@ -36,14 +37,14 @@ L3 n2 n3 0.25n
 C3 n3 0 0.1p
 L4 n3 far 0.25n
 C4 far 0 0.1p
-Xesdfar far vdd 0 pad_esd
+Xesdfar far supply 0 pad_esd
 XRterm far 0 0 rppd w=20u l=3.58u
 
 .tran 5p {tstop} 0 5p
 
 .control
 run
-let vmid = v(vdd)[0] / 2
+let vmid = v(supply)[0] / 2
 meas tran ck4_first when v(ck4)=$&vmid rise=1
 let ck4_rise_ns = ck4_first * 1e9
 print ck4_rise_ns
