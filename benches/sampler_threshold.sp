@@ -1,8 +1,7 @@
-sampler threshold through the Vref ladder and multiplexers at trained codes
+sampler threshold at the tap voltages of trained Vref codes
 .param mode=0 vmid=0.28 span=16m ramp_start=6n ramp_time=80n
 .csparam mode={mode}
-.param bit_sela0=0 bit_sela1=0 bit_sela2=0 bit_sela3=0 bit_sela4=0 bit_sela5=0 bit_sela6=0
-.param bit_selb0=0 bit_selb1=0 bit_selb2=0 bit_selb3=0 bit_selb4=0 bit_selb5=0 bit_selb6=0
+.param vref0_level=0.28 vref1_level=0.28 rvref=4k
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -39,7 +38,7 @@ xterm_dl dl_rx 0 rx_term
 xterm_ll ll_rx 0 rx_term
 xterm_rl rl_rx 0 rx_term
 
-* VREF LADDER AND THE TWO SAMPLER MULTIPLEXERS
+* VREF LADDER
 xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
@@ -49,38 +48,19 @@ xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
 + tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124
 + tap125 tap126 tap127 supply_rx 0 vref_ladder
-xmux0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
-+ tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
-+ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64
-+ tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75 tap76 tap77 tap78 tap79 tap80
-+ tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94 tap95 tap96
-+ tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
-+ tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124
-+ tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 vref0 supply_rx 0 vref_mux
-xmux1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
-+ tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48
-+ tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 tap64
-+ tap65 tap66 tap67 tap68 tap69 tap70 tap71 tap72 tap73 tap74 tap75 tap76 tap77 tap78 tap79 tap80
-+ tap81 tap82 tap83 tap84 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 tap93 tap94 tap95 tap96
-+ tap97 tap98 tap99 tap100 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 tap109 tap110
-+ tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124
-+ tap125 tap126 tap127 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vref1 supply_rx 0 vref_mux
-vsela0 sela0 0 {bit_sela0}
-vsela1 sela1 0 {bit_sela1}
-vsela2 sela2 0 {bit_sela2}
-vsela3 sela3 0 {bit_sela3}
-vsela4 sela4 0 {bit_sela4}
-vsela5 sela5 0 {bit_sela5}
-vsela6 sela6 0 {bit_sela6}
-vselb0 selb0 0 {bit_selb0}
-vselb1 selb1 0 {bit_selb1}
-vselb2 selb2 0 {bit_selb2}
-vselb3 selb3 0 {bit_selb3}
-vselb4 selb4 0 {bit_selb4}
-vselb5 selb5 0 {bit_selb5}
-vselb6 selb6 0 {bit_selb6}
+
+* VREF OF EACH SAMPLER
+* A multiplexer passes its tap's DC level exactly, so each sampler's Vref comes from a source at
+* the tap voltage that mode 0 read, through the 4 k of ladder and switch tree (3.3 k at ff to
+* 4.7 k at ss) onto the multiplexer's own 4.1 pF hold capacitor.
+vvref0 vref0src 0 {vref0_level}
+rvref0 vref0src vref0 {rvref}
+xchold0 vref0 0 cap_cmim w=52u l=52u
+vvref1 vref1src 0 {vref1_level}
+rvref1 vref1src vref1 {rvref}
+xchold1 vref1 0 cap_cmim w=52u l=52u
+xwvref0 vref0 0 cparasitic c=4.5f $ 30 um from the multiplexer
+xwvref1 vref1 0 cparasitic c=4.5f
 
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the deskew output stage, so ck and ckb reach the pair

@@ -259,12 +259,12 @@ def blocks(context):
 # The Vref search depends on the timing only through the eye centre that training finds, so the
 # sampler bench's model takes nominal timing in place of the deskew, clock and aperture benches.
 NOMINAL_TIMING = {"aperture_ps": 5.0, "clock_delay_ps": 0.0, "ckb_spacing_ps": 500.0, "deskew_supply_ps": 0.0}
-NOMINAL_FINE_PS = 5.0
+NOMINAL_FINE_PS = 6.5
 NOMINAL_COARSE_PS = 250.0
 OFFSET_SPAN_V = 30e-3  # wider than any offset of the pair, 8 mismatch seeds included
 OFFSET_RAMP_S = 30e-9
-THRESHOLD_SPAN_V = 16e-3  # wider than the threshold error row
-THRESHOLD_RAMP_S = 48e-9
+THRESHOLD_SPAN_V = 12e-3  # as wide as the threshold error row
+THRESHOLD_RAMP_S = 32e-9
 
 
 def nominal_deskew():
@@ -277,7 +277,7 @@ def sampler(context):
 
     Every run uses the same deck, so one mismatch sample draws the same devices throughout:
     pad levels and taps at the operating point, the offsets at the tap nearest the mid level,
-    then the thresholds at the trained codes.
+    then the thresholds at the tap voltages of the trained codes.
     """
     deck = "benches/sampler_threshold.sp"
     run = context.run("sampler_threshold")
@@ -289,9 +289,8 @@ def sampler(context):
     mid = (levels["data_high_v"] + levels["data_low_v"]) / 2
 
     def thresholds(code0, code1, centre, span, ramp, name):
-        params = {"mode": 1, "vmid": centre, "span": span, "ramp_time": ramp}
-        params.update(code_params("sela", code0, context.vdd))
-        params.update(code_params("selb", code1, context.vdd))
+        params = {"mode": 1, "vmid": centre, "span": span, "ramp_time": ramp,
+                  "vref0_level": taps[code0], "vref1_level": taps[code1]}
         values = run.simulate(deck, params, name=name)
         for key in ("threshold0_v", "threshold1_v", "vref0_v", "vref1_v"):
             if key not in values:
