@@ -153,19 +153,29 @@ def run_plain(deck, params=None):
 
 def run_deskew(bench, ranges=((0, 4), (124, 4))):
     """Delays of a few codes at both ends of the code range, one chunk a run."""
-    delays, extra = {}, {}
+    chunks = []
     for first, count in ranges:
         codes = range(first, first + count)
-        values = bench.simulate("benches/deskew.sp", {"first": first, "count": count},
-                                may_fail=[f"delay_{code}" for code in codes], tag=f"chunk_{first}_{count}")
-        for key, value in values.items():
-            if key.startswith("delay_") and key[6:].isdigit():
-                delays[int(key[6:])] = value
-            elif key in ("stage_delay_max_ps", "cko_rise_2080_ps"):
-                extra[key] = value
+        chunks.append(bench.simulate("benches/deskew.sp", {"first": first, "count": count},
+                                     may_fail=[f"delay_{code}" for code in codes], tag=f"chunk_{first}_{count}"))
+    delays, extra = merge_chunks(chunks)
     figures = deskew_figures(delays, [code for first, count in ranges for code in range(first, first + count)])
     figures.update(extra)
     return figures
+
+
+def merge_chunks(chunks):
+    """Delays by code over the chunks' printouts, the slowest stage and the CK to CKB spacing error of largest size."""
+    delays, extra = {}, {}
+    for values in chunks:
+        for key, value in values.items():
+            if key.startswith("delay_") and key[6:].isdigit():
+                delays[int(key[6:])] = value
+            elif key == "stage_delay_max_ps":
+                extra[key] = max(extra.get(key, value), value)
+            elif key == "spacing_error_ps":
+                extra[key] = max(extra.get(key, value), value, key=abs)
+    return delays, extra
 
 
 def deskew_figures(delays, codes):
@@ -262,8 +272,10 @@ BENCHES = {
         ("deskew_lost_codes", "max", 0, None, "every code passes 1 GHz"),
         ("deskew_step_ps", "max", 25, None, "specification, deskew step"),
         ("deskew_range_ps", "min", 520, ("ff",), "specification, deskew range at fast"),
+        ("spacing_error_ps", "absmax", 15, None, "RX duty share"),
         ("stage_delay_max_ps", "report", None, None, "no budget")]),
     "sampler": (("sampler_pair",), run_plain("benches/sampler.sp"), [
+        ("resolve_mv", "max", 5, None, "sampler pair's resolution row"),
         ("resolve_margin0_ps", "min", 0, None, "5 mV resolved before reset"),
         ("resolve_margin1_ps", "min", 0, None, "5 mV resolved before reset"),
         ("clk_to_q0_ps", "report", None, None, "no budget"),
@@ -394,12 +406,29 @@ def collected(root=FOLDER):
     return [json.loads(path.read_text()) for path in sorted(Path(root).glob("*/*/result.json"))]
 
 
+def rejudge(crossings, benches, root=FOLDER):
+    """Checks of stored runs under the present budgets, without simulating again."""
+    records = []
+    for crossing in crossings:
+        for bench_name in benches:
+            path = Path(root) / crossing / bench_name / "result.json"
+            if not path.is_file():
+                continue
+            record = json.loads(path.read_text())
+            record["checks"] = judge(record["figures"], limits_of(bench_name, parse(crossing)), parse(crossing))
+            record["verdict"] = verdict(record["checks"], record["error"])
+            path.write_text(json.dumps(record, indent=1, default=float))
+            records.append(record)
+    return records
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at crossed corners, one ngspice run at a time")
     parser.add_argument("--crossing", action="append", help="for example ss-wcs-1.14v-m40c; default all four")
     parser.add_argument("--bench", action="append", choices=ORDER, help="default every block bench")
     parser.add_argument("--header", metavar="CROSSING", help="print the model header of a crossing and stop")
     parser.add_argument("--summary", action="store_true", help="print the results already in build/crossed")
+    parser.add_argument("--rejudge", action="store_true", help="judge stored runs again under the present budgets")
     parser.add_argument("--commit", help="run the cells, lane levels and decks of this commit, not the working tree")
     arguments = parser.parse_args(argv)
     try:
@@ -413,6 +442,10 @@ def main(argv=None):
                 print(summary(record))
             return 0
         crossings = arguments.crossing or list(CROSSINGS)
+        if arguments.rejudge:
+            for record in rejudge(crossings, arguments.bench or ORDER):
+                print(summary(record))
+            return 0
         for crossing in crossings:
             parse(crossing)
         failed = False

@@ -163,8 +163,9 @@ def test_a_failed_run_fails_whatever_its_figures():
 
 def test_range_is_judged_at_fast_transistors_only():
     limits = crossed.limits_of("deskew", FAST)
-    at_fast = crossed.judge({"deskew_lost_codes": 0, "deskew_step_ps": 9.0, "deskew_range_ps": 500.0}, limits, FAST)
-    at_slow = crossed.judge({"deskew_lost_codes": 0, "deskew_step_ps": 9.0, "deskew_range_ps": 500.0}, limits, SLOW)
+    figures = {"deskew_lost_codes": 0, "deskew_step_ps": 9.0, "deskew_range_ps": 500.0, "spacing_error_ps": -3.0}
+    at_fast = crossed.judge(figures, limits, FAST)
+    at_slow = crossed.judge(figures, limits, SLOW)
     assert "deskew_range_ps" in {check["figure"] for check in at_fast if check["passed"] is False}
     assert "deskew_range_ps" not in {check["figure"] for check in at_slow}
     assert crossed.verdict(at_slow) == "pass"
@@ -185,3 +186,30 @@ def test_ladder_limits_follow_the_supply():
 def test_unknown_bench_fails():
     with pytest.raises(KeyError):
         crossed.limits_of("nobench", SLOW)
+
+
+@pytest.mark.parametrize("errors", [(-12.0, 3.0), (3.0, -12.0)])
+def test_merge_keeps_the_spacing_error_of_largest_size(errors):
+    chunks = [{"delay_0": 1000.0, "spacing_error_ps": errors[0]},
+              {"delay_127": 1600.0, "spacing_error_ps": errors[1], "stage_delay_max_ps": 61.0}]
+    delays, extra = crossed.merge_chunks(chunks)
+    assert delays == {0: 1000.0, 127: 1600.0}
+    assert extra["spacing_error_ps"] == -12.0
+    assert extra["stage_delay_max_ps"] == 61.0
+
+
+def test_merge_ignores_other_figures():
+    delays, extra = crossed.merge_chunks([{"duty_ps_3": 4.0, "spacing_ps_3": 500.0, "delay_drift": 1.0}])
+    assert delays == {} and extra == {}
+
+
+def test_rejudge_applies_present_budgets_to_a_stored_run(tmp_path):
+    folder = tmp_path / "ss-wcs-1.14v-m40c" / "sampler"
+    folder.mkdir(parents=True)
+    stored = {"figures": {"resolve_mv": 14.5, "resolve_margin0_ps": 59.6, "resolve_margin1_ps": 54.4},
+              "error": None, "checks": [], "verdict": "pass"}
+    (folder / "result.json").write_text(crossed.json.dumps(stored))
+    records = crossed.rejudge(["ss-wcs-1.14v-m40c"], ["sampler"], root=tmp_path)
+    assert records[0]["verdict"] == "fail"
+    failed = [check["figure"] for check in records[0]["checks"] if check["passed"] is False]
+    assert failed == ["resolve_mv"]
