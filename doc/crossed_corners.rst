@@ -46,9 +46,12 @@ The shortest bench of each block, and its length here:
 - ``tx_lane`` ran with 10 words instead of 20, which compares 53 bits at the short line's
   two pads.
 - ``rx_demux`` ran with 96 bits instead of 160, which compares 64 to 72 bits.
-- ``deskew`` ran two chunks, codes 0 to 3 and 124 to 127, at coarse setting 0. The step is
+- ``deskew`` ran two chunks, codes 0 to 3 and 124 to 127 (the third cut at its deck's
+  default coarse setting of 0). The step is
   the largest one inside the chunks and the range is code 127 less code 0.
-- ``sampler`` is ``benches/sampler.sp``, a 5 mV input of both signs at each sampler.
+- ``sampler`` is ``benches/sampler.sp``, a 5 mV input of both signs at each sampler. On
+  b3f3273 the same deck also searches for the smallest step that both samplers decide
+  after an opposite full-swing decision (``resolve_mv``).
 - Every other bench ran as it stands.
 
 Budgets
@@ -77,7 +80,8 @@ to the specification's row where the bench prints one:
   transistors are ff (the specification's row), and the CK to CKB spacing error within
   the receiver's 15 ps share.
 - ``sampler_pair``: a 5 mV input of either sign decided before the sampler's reset starts
-  (resolve margin positive) on both samplers.
+  (resolve margin positive) on both samplers, and ``resolve_mv`` at most 5 mV, the row of
+  the drawn pair.
 - ``rx_clkdiv`` and ``rx_demux2``: no bit errors and no undecided output in the
   demultiplexer bench, and every retiming and demultiplexer window open.
 
