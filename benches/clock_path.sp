@@ -93,10 +93,7 @@ xright_term right_rx_pad 0 rx_term
 .meas tran tedge when v(data_rx_pad)={vmid} rise=1 td=18n
 .meas tran tsample when v(xsampler.reset0)={vdd/2} fall=1 td=18n
 .meas tran tnext when v(xsampler.reset0)={vdd/2} fall=2 td=18n
-.meas tran sample_after_edge_ps param='(tsample-tedge)*1e12'
-.meas tran clock_period_ps param='(tnext-tsample)*1e12'
 .meas tran tsample1 when v(xsampler.reset1)={vdd/2} fall=1 td=18n
-.meas tran sample1_after_edge_ps param='(tsample1-tedge)*1e12'
 
 .control
 * Mode 0 finds the operating point with the default solver for the KLU run, whose own

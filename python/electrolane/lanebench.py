@@ -172,10 +172,12 @@ def clock_path(context, clock_code, data_mid):
     params = code_params("vclk", clock_code, context.vdd)
     params["vmid"] = data_mid
     values = context.run("clock_path").simulate_from_op("benches/clock_path.sp", params, skip=LADDERS)
-    for key in ("sample_after_edge_ps", "sample1_after_edge_ps", "clock_period_ps"):
+    for key in ("tedge", "tsample", "tnext", "tsample1"):
         if key not in values:
             raise kit.SimulationError(f"clock path bench printed no {key}")
-    return values
+    return {"sample_after_edge_ps": (values["tsample"] - values["tedge"]) * 1e12,
+            "sample1_after_edge_ps": (values["tsample1"] - values["tedge"]) * 1e12,
+            "clock_period_ps": (values["tnext"] - values["tsample"]) * 1e12}
 
 
 def choose_deskew(table, sample_after_edge_ps):
