@@ -3,9 +3,11 @@
 * CODE BUFFERS
 * A bank is one NMOS with its gate on the select line and source and drain on the clock node. Its
 * channel forms while the node is below sel - Vt, so a bank loads the node only when its bit is set.
+* Each path has its own select drivers. A select line shared by both paths couples them whenever
+* ck and ckb are not exactly complementary, which moved the spacing by up to 22 ps at ss.
 XMPinv0 codeb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the logic
 XMNinv0 codeb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPsel0a sel0a codeb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 1 units of gate
+XMPsel0a sel0a codeb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 1 unit of gate, one driver a path
 XMNsel0a sel0a codeb0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XWsel0a sel0a vss cparasitic c=3f $ 20 um along one path
 XMPsel0b sel0b codeb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -117,3 +117,38 @@ Simulation cost
   bits), so the lane bench stops at 80 minutes and the ss lane rows stand on the pending list.
   Cutting the static devices (a ladder of fewer, longer resistors) and the deskew cell's fixed
   delay are the next steps.
+
+Deskew, third cut
+-----------------
+
+- The second cut made ``ckb`` from the delayed ``ck`` with a phase splitter, so the CK to CKB
+  spacing at its outputs was the high time of one path. At ss the path shortened the high
+  phase, and in the lane ``ckb`` rose 407 ps after ``ck`` against 481 ps at the cell's inputs.
+  The third cut carries CK and CKB through two identical paths and uses only rising edges, so
+  the spacing follows the inputs (under 0.2 ps of error over all codes and corners, with 500 ps
+  at the inputs).
+- With a bank of an NMOS switch and an NMOS capacitor, a test chain at ss with six units a
+  node (stages of 100 ps) no longer gave regular 20 to 80 percent edges. A single NMOS with its
+  gate on the select line and its source and drain on the node gave regular edges up to stages
+  of 138 ps at ss, and for the same slowest stage at ss it gives about as much range at ff.
+  With a 1.44 um channel its fixed load is about 13 percent of its switched load. The third
+  cut uses it, one device a bank.
+- The coarse stages were first loaded by 2/1 um MOS gates and gave 646 ps at ff against the
+  250 ps aimed at. Gates of 0.9/0.5 um give 249 ps.
+- With the coarse select driven by the last loaded node, the coarse delay moved by up to 4 ps
+  over the codes at tt, and the step from code 95 to 96, where bit 5 switches on that node,
+  fell to -0.2 ps with coarse set (1.5 ps with coarse clear). An unloaded inverter now drives
+  the select, and the coarse delay moves by under 1 ps over all codes at every corner.
+- The first edge trace of the new bench reused its time variable for the previous output cycle
+  before checking the last stage, so every code read as a stage of over 1 ns and failed. The
+  trace now checks each stage before the variable is reused.
+- The first coarse runs at ss stopped with a measure out of interval, because the first code's
+  transient (9 ns) was shorter than the coarse delay needed. Runs with coarse set now start
+  2 ns longer.
+- The first third-cut cell drove both paths from one select line a bit and joined cko and ckob
+  with a weak cross-coupled pair. With 481 ps between the inputs (the ckb source moved by
+  -38 ps at ss), the pair added about 5 ps of spacing error at code 127 (13 ps with it, 7.8 ps
+  without). Without the pair the error still grew with the lower code bits, to 22 ps at codes
+  56 to 63 with coarse set. One select driver a path brought the same case under 6 ps at every
+  code, so the paths had been coupled through the shared select lines. The pair is gone and
+  each path has its own select drivers.

@@ -4,109 +4,198 @@ Deskew cell and RX clock spine
 Design
 ------
 
-The deskew cell delays CK in one chain of 32 loaded inverters and makes CKB at its end, so the
-CKB input drives only a dummy inverter that keeps the spine's two phases equally loaded. The
-input inverter (2.4/1 um) puts about 10 fF on the spine. Every chain stage is an inverter of
-4.5/1.7 um driving its own node, and an even count keeps every node's rising and falling edges
-in the path of both output edges. An unloaded inverter of the same size restores the last node,
-and a phase splitter (an inverter of 2/1 um beside a transmission gate of the same size, then
-6/3 um drivers and a 1.2/0.6 um cross-coupled keeper) gives cko and ckob.
+The deskew cell carries CK and CKB through two identical paths, so the rising edges of cko and
+ckob see the same delay at every code and corner, and the CK to CKB spacing at the outputs is
+the spacing at the inputs. Each path has an input inverter (2.4/1 um, about 10 fF on the spine),
+25 loaded inverters and one unloaded inverter of 4.5/1.7 um, a coarse select and an output
+inverter of 6/3 um. Each path has its own select drivers, and the two outputs are not tied
+together, because either kind of link moves one path's edges with the other's (see the failures
+below).
 
-A unit load is an NMOS switch (0.6/0.13 um) in series with the gate of an NMOS capacitor
-(2.4/0.6 um, source, drain and bulk at vss). The switch passes up to about vdd - Vt and the
-capacitor inverts above Vt, so the load is felt around mid-swing. Code bit k switches
-2^k units in all, so one code step adds exactly one unit to the chain:
+A bank is a single NMOS with its gate on the select line of its bit and its source and drain on
+the clock node (L = 1.44 um). Its channel forms while the node is below sel - Vt, so the bank
+loads the node only while its bit is set. The long channel keeps the junctions and overlaps,
+which load the node whatever the code, near 13 percent of the switched load. One unit is 0.37 um
+of width, about 5 ps at ff and 9 ps at ss, and bit k switches 2^k units in each path:
 
-- every node carries a two-unit bank of bit 6;
-- every node also carries a two-unit bank of one lower bit, bit 5 on 16 nodes, bit 4 on 8,
-  bit 3 on 4 and bit 2 on 2;
-- bits 1 and 0 share the two middle nodes (s16 and s17) with one unit and a half unit each.
+- nodes 1 to 25 carry 2.56 units of bit 6 each;
+- nodes 2 to 25 carry 2.67 units of bit 5 (12 nodes) or bit 4 (6 nodes), or 2 units of bit 3
+  (4 nodes), except nodes 14 and 15, which carry bit 2 and bit 1 between them;
+- bit 0 sits on node 1.
 
-The lower bits alternate along the chain and each bit sits on as many odd as even nodes. Both
-rules come from measurements on earlier placements, described under failures below. Each code
-bit is buffered by two inverters, the second sized in proportion to the switch gates it drives
-(4.8/2 um for bit 6). The cell has 242 MOSFET instances.
+So codes 63 and 64 (or 31 and 32) load the chain almost equally, and a code step adds one unit.
+A unit slows a rising node edge more than a falling one, so bits 1 to 5 sit on as many odd as
+even nodes. Node 26 carries no bank and gives the coarse select the same edge at every code.
 
-At code 127 a node carries four units. The slowest stage then takes 90 ps at ss, and the
-clock still passes at full swing at every code.
+The coarse bit selects between two NAND paths at the end of each chain. The direct path is one
+NAND. The delayed path starts with a NAND gated by coarse, so it idles while coarse is low, and
+runs through five small inverters (1/0.4 um), each loaded by a 0.9/0.5 um MOS gate, and one
+inverter of 2/0.8 um. A NAND of 4/3 um joins the two paths. The coarse delay sits outside the
+7-bit code, so the delay rises with the fine code at either coarse setting.
 
-The spine (rx_clkdist) is a four-stage differential taper (input 2/1.2 um, then 9/2 um, 16/6 um
-and a 44/16 um line driver) with cross-coupled keepers on the second and last stages. The line
-carries 150 fF of wire per phase, written as two 75 fF halves either side of the clock lane,
-and the 16 deskew inputs.
+Each code bit is buffered by one inverter for the logic and then one select driver a path,
+sized for its gate load (4.8/2 um for bits 4 to 6). The cell has 318 MOSFET instances (242
+before), 104 of them banks.
+
+Ports
+-----
+
+==========  =========  ==========================================================
+port        direction  use
+==========  =========  ==========================================================
+ck, ckb     in         the two spine phases
+code0-6     in         fine code, code6 the most significant bit
+coarse      in         coarse delay, a register bit of its own
+cko, ckob   out        deskewed phases to the sampler pair and rx_clkdiv
+vdd, vss    supply
+==========  =========  ==========================================================
+
+Estimated wire loads
+--------------------
+
+=======================  ========  ===============================
+net                      load      length
+=======================  ========  ===============================
+ck, ckb pin              3 fF      20 um to the input gate
+a0, b0                   2 fF      12 um to the first stage
+a1-a25, b1-b25           3 fF      20 um across the banks
+a26, b26                 2 fF      12 um to the coarse select
+am, bm                   2 fF      12 um to the output driver
+sel6a-sel5b              22 fF     150 um along one path
+sel4a-sel3b              16 fF     110 um along one path
+sel2a-sel0b              3 fF      20 um
+coarse, coarseb          3 fF      20 um
+=======================  ========  ===============================
 
 Benches
 -------
 
 benches/deskew.sp drives the cell through the real spine from a 50 ohm source with 60 ps
-edges. The other 15 lanes are one input inverter a phase at m=15 with the gate load of the
+edges. The other 15 lanes are one input inverter a phase at m=15 with the gate load of a
 first stage on its output. Each output is loaded by an inverter of 4/2 um at m=2 (sampler pair
-clock buffer and rx_clkdiv) and 20 fF of wire. The code bits come from sources through 1 kohm.
+clock buffer and rx_clkdiv) and 20 fF of wire. The code and coarse bits come from sources
+through 1 kohm, and the supply net is vdda.
 
-The deck sweeps codes ``first`` to ``first + count - 1`` in one ngspice session. Each code
-starts from its own operating point and is timed from the fourth rising edge of ck, three
-cycles after the start, to the matching rising edge of cko at vdd/2. That edge is followed
-node by node down the chain, so a pulse lost on the way fails the code (a stage slower than
-400 ps) instead of reading one period off. The cko edge must also close a full-swing cycle of
-1 ns. Each code prints delay_<code> and duty_ps_<code> (the change of the high time from ck to
-cko), so a script can run chunks of 32 codes in parallel and merge them. With ``first=0`` and
-``count=128`` the deck also prints deskew_step_ps, deskew_min_step_ps, deskew_range_ps and
-duty_change_ps. The chunk holding code 127 prints stage_delay_max_ps and cko_rise_2080_ps. With
-``drift=1`` it prints delay_drift_ps_code0, delay_drift_ps_code64 and delay_drift_ps_code127
-(delay at 1.14 V less delay at 1.26 V, clock and code levels following the supply). The
-parameter ``stages`` must equal the number of loaded nodes in the cell.
+The deck sweeps fine codes ``first`` to ``first + count - 1`` in one ngspice session, at the
+coarse setting ``coarse``. Each code starts from its own operating point. The fourth rising edge
+of ck and the next rising edge of ckb are followed node by node down their own paths (and
+through the coarse stages when coarse is set) to cko and ckob, so a pulse lost on the way
+fails the code (a stage slower than 400 ps) instead of reading one period off. Both outputs
+must also close a full-swing cycle of 1 ns. ``stages`` must equal the number of chain nodes of
+a path (26) and ``taps`` the number of coarse stages (6). ``shift`` moves the ckb source
+against ck (in seconds) to try a spacing other than 500 ps.
+
+=========================  ====================================================================
+printed name               meaning
+=========================  ====================================================================
+delay_N                    ck rising to cko rising at vdd/2 at fine code N (ps), or ``failed``
+spacing_ps_N               cko rising to the next ckob rising (ps)
+spacing_error_ps_N         spacing_ps_N less the ck to ckb spacing at the cell's inputs (ps)
+duty_ps_N                  high time of cko less the high time of ck (ps)
+spacing_error_ps           the largest spacing error of the chunk, with its sign
+stage_delay_max_ps         slowest loaded chain stage at code 127 (chunk holding 127)
+deskew_step_ps             largest adjacent step (first=0, count=128)
+deskew_min_step_ps         smallest adjacent step (first=0, count=128)
+deskew_range_ps            delay_127 less delay_0 (first=0, count=128)
+deskew_supply_ps           with drift=1, delay at code ``first`` at 1.14 V less that at 1.26 V
+=========================  ====================================================================
+
+With ``drift=1`` the deck times code ``first`` at 1.14 V and then at 1.26 V, with the clock and
+code levels following the supply, and prints only deskew_supply_ps (``failed`` if a pulse is
+lost). It is meant for the tt models.
 
 The transient runs with a 10 ps print step. A 2 ps step limits ngspice's largest time step to
 2 ps and costs five times the CPU, and it moved delays by under 2 ps and steps by under 0.2 ps
-in a check at ff on an earlier version of this cell.
+in a check at ff on the second cut of this cell.
 
 benches/clkdist.sp loads the spine with one real deskew and 15 input equivalents (the m=15 input
 stage) and prints clkdist_delay_ps, clkdist_duty_error_ps, clkdist_phase_skew_ps and
 deskew_cin_ff. The input capacitance is the charge drawn through 1 kohm by one deskew input stage
 over a rising edge, divided by vdd, so it includes the Miller charge. Its 15 input
-equivalents still model the first cut's front end (the input inverter and a 4.8/2 um buffer),
-which differs from the new one only behind the input inverter.
+equivalents still model the first cut's front end (the input inverter and a 4.8/2 um buffer).
+The input inverter of a path is unchanged, so each spine phase still sees one inverter of
+2.4/1 um a lane.
 
 Figures
 -------
 
-All figures are from the schematic with estimated wire loads, over all 128 codes.
+All figures are from the schematic with estimated wire loads. Each sweep covers all 128 fine
+codes in chunks of 32 (runs v5_<corner>_<setting>_<first> under build/dsk/runs). At ss and at
+ff with coarse set, the ckb source was moved by -38 ps (``shift=-38p``), which puts 481 to
+482 ps between ck and ckb at the cell's inputs, as in the lane at ss. The other sweeps have
+500 ps there.
 
-==============================  ==========  ==========  ==========
-figure                          tt          ss          ff
-==============================  ==========  ==========  ==========
-delay at code 0 (ps)            1336        1933        956
-delay at code 127 (ps)          1997        2840        1458
-deskew_range_ps                 661         907         502
-mean step (ps)                  5.2         7.1         4.0
-deskew_step_ps                  9.9         12.9        8.4
-smallest step (ps)              1.6         2.4         -0.8
-duty_change_ps                  9.0         32.0        8.3
-slowest stage at code 127 (ps)  63          90          45
-cko rise 20-80% at 127 (ps)     51          72          37
-CPU a code (s)                  12.6-14.9   12.5-13.1   11.4-14.5
-==============================  ==========  ==========  ==========
+====================================  ============  ============  ============  ============
+figure                                tt, clear     ss, set       ff, clear     ff, set
+====================================  ============  ============  ============  ============
+input spacing (ps)                    500           481           500           482
+delay at code 0 (ps)                  1173          2176          838           1086
+delay at code 127 (ps)                1992          3314          1471          1719
+deskew_range_ps                       820           1138          633           633
+mean step (ps)                        6.5           9.0           5.0           5.0
+deskew_step_ps                        14.7 (64)     21.7 (64)     8.8 (64)      9.0 (64)
+smallest step (ps)                    4.2           6.1           3.4           3.3
+worst spacing error (ps)              0.04          5.7           0.03          6.6
+slowest loaded stage (ps)             84            120           61            61
+====================================  ============  ============  ============  ============
 
-Each corner was swept as four chunks of 32 codes, two at a time. A chunk took 6.7 to 7.9 CPU
-minutes, against an aim of 2 minutes at ss. The supply drift at tt is 271 ps at code 0, 308 ps
-at code 64 and 335 ps at code 127.
+The step column gives the code where the largest step ends. Every code passes the 1 GHz clock,
+and the delay rises with the fine code in every sweep. The largest step is always the one
+from code 63 to 64. It is 1.8 mean steps at ff and 2.4 at ss where one is ideal, so bit 6
+weighs 0.8 to 1.4 units more than it should, and at ss the step leaves 3.3 ps to the 25 ps
+row. Trimming bit 6 by one unit would even the margins (about 13 ps at ss and 4 ps at ff from
+code 63 to 64), but it has not been tried.
 
-Three rows are missed:
+The coarse delay is 248 ps at ff, 340 ps at tt and 479 ps at ss (fine code 0). It moves by
+under 1 ps over the fine codes. With the window taken as 330 ps at ff and tt and 290 ps at ss,
+the fine range less the window against max(c, 500 ps - c) is:
 
-- At ff the range is 502 ps, short of the 520 ps row and of the 830 ps that holds one UI plus
-  the widest window. The cause is the slew limit at ss. A node at code 127 already takes
-  90 ps there, and the delay a unit adds is 1.8 times larger at ss than at ff, so a larger
-  unit loses pulses at ss before it reaches 520 ps at ff. Meeting the row needs more loaded
-  nodes at the same load each (six instances a node) or a unit with a smaller ss/ff ratio.
-- At ff the step from code 95 to 96 is -0.8 ps, so the delay is not monotonic there. At ss and
-  tt the same step is 6.7 and 1.6 ps. Bit 5 alone sits on the end nodes s1 and s32, whose
-  neighbours (the weaker input inverter and the unloaded restoring inverter) differ from all
-  others, which is the likely cause but has not been tested.
-- The duty change at ss is 32 ps, mostly in steps when bits 4 and 5 switch, against 8 to 9 ps
-  at tt and ff.
+========  ==========  ===========  ==================  ======
+corner    range (ps)  range - W    max(c, 500 - c)     margin
+========  ==========  ===========  ==================  ======
+tt        820         490          340                 150
+ss        1138        848          479                 369
+ff        633         303          252                 51
+========  ==========  ===========  ==================  ======
 
-The spine figures below were measured with the first cut of the deskew cell as its load and
-have not been rerun. The input inverter that the spine sees is unchanged.
+With 500 ps at the inputs the spacing error stays under 0.1 ps. With 481 ps it is 4 to 7 ps at
+every code. The two paths are identical, so the likely cause is that the spine's two output
+edges differ in shape when they are not complementary, but this has not been traced.
+
+Each path shortens its high phase, by 15 to 32 ps at ff and by 54 to 88 ps at ss with coarse
+set, so cko falls before ckob rises and both are low for up to about 75 ps at ss. The sampler
+pair times its decisions from rising edges. The clocked inverters of rx_clkdiv have the PMOS
+halves of both latches on while both clocks are low, so the divider must be checked with this
+gap in the lane.
+
+The delay at code 0 with coarse clear is 1697 ps at ss. The supply drift at tt (``drift=1``,
+code 64, coarse clear) is 305 ps between 1.14 and 1.26 V.
+
+A chunk of 32 codes took 268 to 373 s at ff, 362 to 422 s at ss and 309 to 454 s at tt, with
+three runs side by side on a busy shared machine (8 to 14 s a code). A full sweep of 2 x 128
+codes on 4 runs of 64 codes each would take about 12 minutes at ff, 14 at ss and 15 at tt,
+estimated from those chunk times. It was not timed on 4 runs.
+
+Open items
+----------
+
+- The lane has not been run with this cell. lane/lane_rx.spice and benches/clkdist.sp still
+  call the cell with the second cut's port list and need the coarse pin.
+- The step from code 63 to 64 is 21.7 ps at ss, 3.3 ps inside the row. No mismatch run has been
+  made on the cell.
+- Only one coarse setting was swept in full at each corner (clear at tt, set at ss, both at ff).
+- The supply drift at tt (305 ps between 1.14 and 1.26 V) comes from the fixed delay and is
+  left to the logic, which counts the errors and retrains.
+- Both outputs are low together for up to about 75 ps at ss. The divider has not been run with it.
+
+Spine
+-----
+
+The spine (rx_clkdist) is a four-stage differential taper (input 2/1.2 um, then 9/2 um, 16/6 um
+and a 44/16 um line driver) with cross-coupled keepers on the second and last stages. The line
+carries 150 fF of wire per phase, written as two 75 fF halves either side of the clock lane,
+and the 16 deskew inputs. The figures below were measured with the first cut of the deskew cell
+as its load and have not been rerun. The input inverter that the spine sees is unchanged.
 
 ============================  ==========  ==========  ==========
 figure                        tt          ss          ff
@@ -151,3 +240,6 @@ History and failures met
 - The spine first had a duty error of -33 ps at tt (-53 ps at ss), because the thin input NMOS
   and the second-stage PMOS were slow. Widening them (1.2 um and 9 um) brought it to -9 ps at
   tt, still -22 ps at ss.
+- The third cut carries CK and CKB through matched paths of 25 loaded nodes with one-device
+  banks, each path with its own select drivers, and a coarse bit of its own. Its failures on
+  the way are in the design notes under "Deskew, third cut".
