@@ -59,6 +59,15 @@ Receive side
   because each output followed one push-pull node against a fixed threshold. A weak latch
   across the two push-pull nodes and cross-coupled inverters make both phases switch on the
   difference.
+- The clock spine had -31.7 ps of duty error at ss-wcs-1.14v-m40c and -16.5 ps at
+  ss-bcs-1.14v-125c. Its line driver's PMOS was one 44 um finger and the third stage's one
+  16 um finger. In the kit's model a PMOS finger wider than about 12 um loses drive (a 44 um
+  finger gives 42 uA per um at ss and -40 °C, an 11 um finger 122 uA per um), so the spine's
+  rise was twice as slow as its fall and slowest when cold. The second stage had been skewed
+  the other way to cancel it, which held only at one temperature. Both PMOS are now drawn in
+  fingers of at most 8 um and every stage has its rise matched to its fall (first stage
+  2.2/1.1 um, second 6/3 um). The duty error is within 1 ps at tt, ss, ff and the four
+  crossings, and the delay is 248 ps at ss-wcs-1.14v-m40c instead of 336 ps.
 
 Deskew
 ------
