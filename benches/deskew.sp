@@ -1,11 +1,13 @@
 deskew delay and CK to CKB spacing over a chunk of fine codes
 * stages counts the loaded nodes a1 to aN (b1 to bN) of each path, and taps the coarse stages
 * e1 to eK, which the edge trace follows. shift moves the ckb source against ck, in seconds.
-.param first=0 count=128 coarse=0 drift=0 stages=26 taps=6 shift=0
+.param first=0 count=128 coarse=0 drift=0 stages=26 taps=6 shift=0 edge=2
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 .csparam first={first}
+.csparam edge={edge}
 .csparam count={count}
 .csparam coarse={coarse}
 .csparam drift={drift}
@@ -81,12 +83,12 @@ let lost = 0
 let supply = level
 
 * ONE CODE AT THE PRESENT SUPPLY
-* Every run starts from its own operating point. The fourth rising edge of ck, three cycles after
-* the start, and the next rising edge of ckb are followed node by node down their paths to cko
+* Every run starts from its own operating point. The rising edge of ck numbered edge (the second
+* by default) and the next rising edge of ckb are followed node by node down their paths to cko
 * and ckob, so a pulse lost on the way shows as a stage slower than 400 ps and fails the code
 * instead of reading one period off. Both outputs must also close a full-swing cycle of 1 ns.
 let code = first
-let reach = 9e-9 + 2e-9 * coarse
+let reach = (edge + 5) * 1e-9 + 2e-9 * coarse
 let repeat = 1
 let pass = 0
 while pass lt repeat
@@ -101,7 +103,7 @@ while pass lt repeat
     alter @vck[pulse] = [ 0 $&supply 0.1n 60p 60p 440p 1n ]
     alter @vckb[pulse] = [ $&supply 0 $&start 60p 60p 440p 1n ]
     let last = first
-    let reach = 9e-9 + 2e-9 * coarse
+    let reach = (edge + 5) * 1e-9 + 2e-9 * coarse
   end
   let code = first
   while code le last
@@ -122,7 +124,7 @@ while pass lt repeat
     let loaded = 0
     let good = 1
 
-    meas tran tin when v(ck)=$&half rise=4
+    meas tran tin when v(ck)=$&half rise=$&edge
     meas tran tinb when v(ckb)=$&half rise=1 td=$&tin
     meas tran tinfall when v(ck)=$&half fall=1 td=$&tin
     let path = 0

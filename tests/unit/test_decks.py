@@ -78,7 +78,9 @@ def test_deck_without_end_fails():
         kit.expansion_deck("title\nR1 a 0 1k\n")
 
 
-TRANSIENT = [deck for deck in DECKS if "\n.tran" in deck.read_text().lower()]
+TRANSIENT = [deck for deck in DECKS
+             if "\n.tran" in deck.read_text().lower() or "\n    tran " in deck.read_text().lower()
+             or "\ntran " in deck.read_text().lower()]
 
 
 @pytest.mark.parametrize("deck", TRANSIENT, ids=[deck.stem for deck in TRANSIENT])
