@@ -4,6 +4,7 @@ Forwarded clock amplifier against a trained vrefclk
 .param voc={vdd*50/108} clock_amplitude=0.35
 .param sel0v=0 sel1v=0 sel2v=0 sel3v=0 sel4v=0 sel5v=0 sel6v=0
 .include params.spice
+.option klu
 .include lane/clock_rx.spice
 
 * SUPPLIES

@@ -13,6 +13,7 @@ sampler pair systematic offset, din ramped through vref at the pad mid level
 .include header.spice
 .include cells.spice
 .include params.spice
+.option klu
 
 * pad_mid must come from the caller, which measures the settled pad levels in
 * its own run. The default only lets the deck be listed, and a run left with it

@@ -3,6 +3,7 @@ Vref multiplexer settling and kickback
 .include cells.spice
 .param kick_cap=5f
 .include params.spice
+.option klu
 
 Vsupply supply 0 {vdd}
 
