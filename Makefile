@@ -4,9 +4,9 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: test build unit signoff lane blocks channel-plot eye clean
+.PHONY: test build unit deskew-check signoff lane blocks sampler channel-plot eye clean
 
-test: build unit signoff
+test: build unit deskew-check signoff
 
 build: model logic-bench
 
@@ -23,6 +23,12 @@ blocks:
 
 lane:
 	$(PYTHON) python/electrolane/lanebench.py lane --corner $(CORNER)
+
+sampler:
+	$(PYTHON) python/electrolane/lanebench.py sampler --corner $(CORNER)
+
+deskew-check:
+	$(PYTHON) python/electrolane/deskewcheck.py --corner tt
 
 eye: lane
 	$(PYTHON) -m electrolane.plots eye build/lanebench/$(CORNER)/lane doc/plots/eye_$(CORNER).png
