@@ -96,8 +96,8 @@ Benches
   of another name were not affected. Bench nets never share a name with a parameter
   (``vdda``, ``vdd_lane``, ``bit_code0``), and an operating point of the whole lane with the
   supply of ``lane_rx`` renamed gives both multiplexers their tap (284 mV at code 63). That
-  rename is not in the lane yet, because the lane runs that set the pending list were made
-  before it; it is the first change of the next lane run.
+  rename is now in the lane (``vpwr`` inside the lane levels), and every deck is expanded by a
+  unit test that refuses a node name with a brace.
 - The first clock-path deck failed its operating point with the ``vdd`` node and converged at
   once after the rename.
 - The sampler offset bench used a fixed 0.278 V reference and a 2 pF hold capacitor, while the
@@ -114,6 +114,22 @@ Benches
   cut at a misjudged boundary and the tt lane read 0.72 UI. The scan now covers a unit either
   side and takes the longest open run without joining the ends, and the same waveform reads
   0.96 UI. A unit test moves the assumed start by up to 0.45 UI.
+
+- With the supplies fixed, KLU could not find the operating point of the lane or the clock
+  path deck (gmin and source stepping both failed), while Sparse 1.3 found it with source
+  stepping. Those decks now run in two steps: an operating point with the default solver,
+  written by ``wrnodev``, then the KLU transient with it as a nodeset. KLU refuses a nodeset on
+  a node whose matrix row holds no element of its own, which the inductor-only nodes of the
+  channel ladders, the Vref ladder's rppd-only nodes and the rppd thermal nodes lack, so those
+  are left out.
+- A ``.meas`` with ``param=`` on other measures reads "failed" when the analysis runs from a
+  ``.control`` block, so the clock-path deck prints the raw edge times and Python takes their
+  differences.
+- The sampler threshold bench first drove each Vref through a full multiplexer. The two
+  254-switch trees made one mismatch sample cost about nine CPU minutes, and the row needs 27
+  samples. A multiplexer passes its tap's DC level exactly, so each Vref now comes from a
+  source at the tap voltage read in the same netlist, through the 4 kohm of ladder and tree onto
+  the real 4.1 pF hold capacitor, about 3.5 CPU minutes a sample.
 
 Simulation cost
 ---------------

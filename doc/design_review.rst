@@ -147,3 +147,90 @@ Second round
        way: about 70 ps at every corner, which confirms the case. The lane bench sets the
        clock's own code from the clock pad's settled levels. A run with TX and RX at opposite
        supply and resistor corners is not built yet, listed on ``signoff/pending``.
+
+Third round
+-----------
+
+The third round was held on the first landed lane and on the plan's revision after it. The
+lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The expanded lane deck held 14 lines with a node named ``{vdd}``, because the supply of
+       ``lane_rx`` shared its name with the ``vdd`` parameter far down a long call. Both Vref
+       multiplexers floated with no error.
+     - breaks every lane row
+     - The supplies of the lane levels are ``vpwr`` and the bench supplies are named apart from
+       every parameter.
+     - ``tests/unit/test_decks.py`` expands every deck with ngspice and refuses a node name with a
+       brace, and finds the 14 lines when the old ``lane_rx`` is put back (checked by hand once).
+       The lane rows at three corners.
+   * - L2
+     - With Sparse 1.3 the lane cost 8.6 CPU s a bit and ss did not finish.
+     - misses the CI limit
+     - KLU in every transient deck. KLU's own start-up does not converge on the lane and clock
+       path decks, so those find their operating point with the default solver first and run
+       KLU from it. The neighbours are last stages and drivers.
+     - ``test_transient_decks_use_klu``; ``cpu_s_per_bit`` printed at every corner; CI time in
+       the README.
+   * - L3
+     - At ss sampler 1 sampled 72 ps after the data edge, because the deskew cell added 74 ps of
+       CK to CKB error.
+     - breaks prbs_errors at ss
+     - CK and CKB go through two matched paths with their own select drivers.
+     - The blocks bench prints ``deskew_spacing_error_ps`` over both coarse settings and all
+       codes. The lane bench prints each sampler's edge against the pad's data edges.
+   * - L4
+     - The cell reached 502 ps at ff, so most arrival phases had no whole window in range.
+     - breaks deskew_range, lanes_trained, lane_skew at ff
+     - A coarse bit on its own register pin, and training sweeps the fine code at each setting.
+     - Rows deskew_step and deskew_range over both settings at every corner; the logic bench's
+       straddle and arrival phase cases.
+   * - L5
+     - The lane's codes came from the bench, not from the logic.
+     - costs margin
+     - The lane bench runs the logic's training on the model at its corner and uses the codes
+       of the lane with no package skew.
+     - The lane bench prints the trained codes.
+   * - L6
+     - The offset bench used 0.278 V and 2 pF.
+     - costs threshold accuracy
+     - The offset bench takes the pad mid level of its run and 4.1 pF. The sampler bench reads
+       pad levels, taps, offsets and thresholds on one netlist per seed.
+     - Rows threshold_error and threshold_error_mismatch.
+   * - L7
+     - Split runs could leave every PRBS7 position on one sampler while counting 254 bits.
+     - breaks prbs_bits' meaning
+     - The lane is not split. A split would use consecutive segments of one stream.
+     - ``measure.sampler_coverage`` with its unit tests; the lane bench prints
+       ``prbs_sampler_pairs``.
+   * - L8
+     - A lane trained at 1.14 V and run at 1.26 V moves by about 300 ps.
+     - errors after drift
+     - The logic counts the errors, flags the lane and retrains on request.
+     - The logic bench's drift case, with ``deskew_supply_ps`` from the blocks bench.
+   * - L9
+     - The sampler, logic and model waited on each other through the deskew code map.
+     - costs time
+     - The code map (coarse pin plus 7-bit fine code) was settled first.
+     - Work order only.
+   * - L10
+     - At ss the previous decision carried over by 4 to 5 mV.
+     - costs threshold margin
+     - Outputs equalised during reset and a wider input pair.
+     - ``resolve_mv`` from ``benches/sampler.sp`` at every corner; the drawn pair's row waits
+       for the layout.
+   * - L11
+     - The CI count left out the blocks rerun inside the lane bench and faults on model rows.
+     - misses the 60-minute keep
+     - The deskew sweep is timed on the second clock edge with KLU, faults are aimed at a
+       short deskew check, the logic bench and one blocks row.
+     - CI wall time recorded in the README.
