@@ -226,8 +226,12 @@ let tfirst = tck + 19n - 100p
 let tsecond = tck + 20n - 100p
 meas tran s0a trig v(ck) val=$&vhalf rise=1 td=$&tfirst targ v(xdut.dec0) val=$&vhalf cross=1 td=$&tfirst
 meas tran s0b trig v(ck) val=$&vhalf rise=1 td=$&tsecond targ v(xdut.dec0) val=$&vhalf cross=1 td=$&tsecond
-meas tran end0a when v(xdut.reset0)=$&vhalf rise=1 td=$&tfirst
-meas tran end0b when v(xdut.reset0)=$&vhalf rise=1 td=$&tsecond
+* The reset of the cycle before can rise less than 100 ps before the clock source edge,
+* so the end of this evaluation is looked for from the source edge on.
+let tfirstedge = tfirst + 100p
+let tsecondedge = tsecond + 100p
+meas tran end0a when v(xdut.reset0)=$&vhalf rise=1 td=$&tfirstedge
+meas tran end0b when v(xdut.reset0)=$&vhalf rise=1 td=$&tsecondedge
 meas tran at0a when v(xdut.dec0)=$&vhalf cross=1 td=$&tfirst
 meas tran at0b when v(xdut.dec0)=$&vhalf cross=1 td=$&tsecond
 let clk_to_q0_ps = max(s0a, s0b) * 1e12
@@ -251,8 +255,10 @@ let tfirstb = tck + 19.5n - 100p
 let tsecondb = tck + 20.5n - 100p
 meas tran s1a trig v(ckb) val=$&vhalf rise=1 td=$&tfirstb targ v(xdut.dec1) val=$&vhalf cross=1 td=$&tfirstb
 meas tran s1b trig v(ckb) val=$&vhalf rise=1 td=$&tsecondb targ v(xdut.dec1) val=$&vhalf cross=1 td=$&tsecondb
-meas tran end1a when v(xdut.reset1)=$&vhalf rise=1 td=$&tfirstb
-meas tran end1b when v(xdut.reset1)=$&vhalf rise=1 td=$&tsecondb
+let tfirstbedge = tfirstb + 100p
+let tsecondbedge = tsecondb + 100p
+meas tran end1a when v(xdut.reset1)=$&vhalf rise=1 td=$&tfirstbedge
+meas tran end1b when v(xdut.reset1)=$&vhalf rise=1 td=$&tsecondbedge
 meas tran at1a when v(xdut.dec1)=$&vhalf cross=1 td=$&tfirstb
 meas tran at1b when v(xdut.dec1)=$&vhalf cross=1 td=$&tsecondb
 let clk_to_q1_ps = max(s1a, s1b) * 1e12

@@ -46,13 +46,18 @@ XWphaseb phaseb vss cparasitic c=4f $ 25 um across the retiming latches
 XWdin din vss cparasitic c=3f $ 20 um to both input pairs
 
 * SAMPLER 0 STRONGARM
-XMtail0 tail0 reset0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ tail wider than the input pair so the pair sets the current
+XMtail0 tail0 reset0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ small drop, leaves headroom for the latch at ss and -40 C
 XMinp0 midp0 din tail0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ 3.5 um resolves 2 mV before the next bit at ss, wider adds kickback offset at ff
 XMinn0 midn0 vref0 tail0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ matched to the din device
 XMlatp0 outp0 outn0 midp0 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ PMOS regeneration pair
 XMlatn0 outn0 outp0 midn0 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ PMOS regeneration pair
 XMregp0 outp0 outn0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS regeneration pair, gm at the 0.5 V output common mode
 XMregn0 outn0 outp0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS regeneration pair, gm at the 0.5 V output common mode
+* The next bit turns the winning side's input device off while a small decision is still
+* regenerating, and cold transistors then leave that output below the latch buffer's
+* threshold. A weak PMOS pair from the tail to the outputs lets it rise all the same.
+XMbyp0 outp0 outn0 tail0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a ninth of the input device, so the input still sets the decision
+XMbyn0 outn0 outp0 tail0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a ninth of the input device, so the input still sets the decision
 XMrsmp0 midp0 reset0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset discharges the internal nodes
 XMrsmn0 midn0 reset0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset discharges the internal nodes
 XMrsop0 outp0 reset0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ clears the outputs within the short reset at ss
@@ -76,13 +81,15 @@ XMsrgn0 dec0 highb0 srgn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XMsrhn0 srgn0 decb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked NMOS at twice the inverter width
 
 * SAMPLER 1 STRONGARM
-XMtail1 tail1 reset1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mirror of sampler 0
+XMtail1 tail1 reset1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ mirror of sampler 0
 XMinp1 midp1 din tail1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ mirror of sampler 0
 XMinn1 midn1 vref1 tail1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ mirror of sampler 0
 XMlatp1 outp1 outn1 midp1 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ mirror of sampler 0
 XMlatn1 outn1 outp1 midn1 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ mirror of sampler 0
 XMregp1 outp1 outn1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
 XMregn1 outn1 outp1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
+XMbyp1 outp1 outn1 tail1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of sampler 0
+XMbyn1 outn1 outp1 tail1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of sampler 0
 XMrsmp1 midp1 reset1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
 XMrsmn1 midn1 reset1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
 XMrsop1 outp1 reset1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ mirror of sampler 0
