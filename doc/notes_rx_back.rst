@@ -46,12 +46,13 @@ Main sizes (W/L in um):
 =============================  ===========  ==========================================
 device                         size         reason
 =============================  ===========  ==========================================
-tail switch                    4 / 0.13     wider than the pair, so the pair sets the current
+tail switch                    12 / 0.13    small drop, leaves headroom for the latch at ss and -40 °C
 input pair                     3.5 / 0.13   decision before the next bit at ss against kickback offset
 PMOS cross pair                3 / 0.13     regeneration from the input pair drains
 NMOS cross pair                2 / 0.13     regeneration at the 0.5 V output common mode
 reset switches                 0.5 and 0.7  outputs cleared within the short reset at ss
 output equalizer               1 / 0.13     removes the last decision from the outputs
+tail-to-output pair            0.4 / 0.13   lets the winning output rise once the next bit turns its input off
 latch buffers                  P 1, N 0.5   isolate the comparator from the SR latch
 reset NOR                      P 4+4, N 2   drives the tail and four switches, 20 um of wire
 delay line                     4 stages     two at L = 0.2 um, about 215 ps at tt with the NOR
@@ -181,6 +182,24 @@ offset0_mv                      -1.34         -0.75         -1.90
 offset1_mv                      -1.25         -0.87         -1.91
 ==============================  ============  ============  ============
 
+The tail switch and the tail-to-output pair changed after these runs. The sampler bench
+on the pair as it is now gives:
+
+==============================  ============  ============  ============
+figure                          tt            ss            ff
+==============================  ============  ============  ============
+resolve_mv                      1.75          1.5           2.75
+sampling edge after ck (ps)     113           152           86
+clk_to_q0_ps (ck to decision)   425           586           304
+resolve margin, sampler 0 (ps)  311           243           366
+resolve margin, sampler 1 (ps)  308           240           363
+kick_din_mv (peak to peak)      3.16          1.90          4.95
+sampler pair supply (uA)        379           348           382
+==============================  ============  ============  ============
+
+Those runs are ``build/run/mend-sampler-{tt,ff}`` and ``build/run/mend-sampler-ss-b``. The
+offset bench and the demultiplexer bench were not run again on this pair.
+
 Runs: ``build/run/st-sampler-{tt,ss,ff}-v3`` and
 ``build/run/st-offset-{tt,ss,ff}-v3``, made with ``python3
 python/electrolane/kit.py DECK --corner C --tag TAG`` (the offset bench with
@@ -254,16 +273,35 @@ Failures met
   offset to -2.3 mV there. A wider tail (6 um) gave 1.75 mV at ss with the 3 um
   pair.
 
+* At ss-wcs-1.14v-m40c (ss, 1.14 V, -40 °C, wcs passives) ``resolve_mv`` was 14.5 mV. The
+  outputs were equal to 0.05 mV at every sampling edge, so the reset was not the cause.
+  The small decision was still regenerating when the next bit, a full swing of the other
+  sign, reached the pad and turned off the input device on the winning side. That side's
+  internal node then fell to 0.8 V, and the winning output stayed near 0.6 V, at the
+  threshold of its latch buffer, until after the reset began. A 12 um tail switch leaves
+  more headroom for the latch (10.5 mV alone), and a 0.4 um PMOS pair from the tail node
+  to the outputs, gated by the opposite output, lets the winning output rise whatever the
+  input does (4.0 mV with both). At 0.5 um and a 4 um tail the pair alone gave 7 mV but
+  held a 5 mV input past the start of reset. A wider NMOS regeneration pair (3 um) made it
+  worse, and a longer delay line (L = 0.3 um) gained only 0.75 mV. The cost is 14% more
+  supply current at tt (379 against 332 uA), tt moving from 1.25 to 1.75 mV and ff from
+  2.0 to 2.75 mV, where the larger tail adds kick on the 25 ohm pad. The heavier tail gate
+  also delays the rise of the reset node, so the reset at ss is about 20 ps shorter
+  (about 230 ps).
+* With the reset rising later, the sampler bench found the previous cycle's reset as the
+  end of evaluation and printed a margin of -757 ps at ss. The bench now looks for it from
+  the clock source edge on.
+
 Open items
 ----------
 
-* ``resolve_mv`` is 2.0 mV at ff, on the limit that the schematic aims at.
-  The systematic offset there is -1.9 mV, from the different source
-  impedances of din and vref, so the steps below vref are the ones closest to
-  failing. The trained Vref code removes that offset in the lane, but the
-  figure is taken around vref.
-* The din kickback is 4.7 mV at ff on the 25 ohm of the terminated pad, a
-  short spike at the start of each evaluation.
+* ``resolve_mv`` is 2.75 mV at ff, past the 2 mV that the schematic aims at (2.0 mV
+  before the tail grew). The systematic offset there was -1.9 mV with the 4 um tail,
+  from the different source impedances of din and vref, so the steps below vref are
+  the ones closest to failing. The trained Vref code removes that offset in the lane,
+  but the figure is taken around vref.
+* The din kickback is 5.0 mV at ff (4.7 mV with the 4 um tail) on the 25 ohm of the
+  terminated pad, a short spike at the start of each evaluation.
 * The sampler stays sensitive to its input for more than 200 ps after the
   sampling edge at ss with a small input, which the 30 ps aperture of the
   timing budget does not cover for small signals. The resolution figure

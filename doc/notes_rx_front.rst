@@ -71,6 +71,37 @@ ff     0.7 kohm    1.2 kohm    3.2 kohm
 
 The top taps are the slowest because the nmos has the least overdrive there.
 
+Clock spine
+~~~~~~~~~~~
+
+``rx_clkdist`` takes ``ck`` and ``ckb`` from the amplifier to the 16 deskew inputs. Each
+phase is four inverters (2.2/1.1, 6/3, 16/6 and 44/16 um) with cross-coupled keepers on the
+second and last stages, and 150 fF of line. The PMOS of the last two stages are drawn in
+fingers of at most 8 um (two for 16 um, six for 44 um). In the kit's model a wider single
+PMOS finger loses drive, most at ss and -40 °C (42 uA per um for one 44 um finger against
+122 uA per um for an 11 um one, at 0.57 V drain to source), which made the spine's rise
+slow and cold. Every stage has its rise matched to its fall, so no stage cancels another
+and the duty error does not move with temperature.
+
+``benches/clkdist.sp`` (one real deskew and 15 input equivalents as load) gives:
+
+=================== ============ ================ =============
+corner              duty (ps)    delay (ps)       before (ps)
+=================== ============ ================ =============
+tt                  0.8          189              -9.0
+ss                  0.8          262              -21.8
+ff                  -0.3         142              -3.7
+ss-wcs-1.14v-m40c   0.7          248              -31.7
+ss-bcs-1.14v-125c   0.0          257              -16.5
+ff-bcs-1.14v-125c   -0.3         176              -4.9
+ff-wcs-1.26v-m40c   0.2          144              -5.8
+=================== ============ ================ =============
+
+The locked corners are ``build/run/mend-clkdist-{tt,ss,ff}`` and the crossings
+``build/crossed/<crossing>/clkdist``. The gate width of a phase went from 105 to 103 um, so
+the spine's power and area are unchanged to within a few percent, and its delay at the slow
+crossing fell from 336 to 248 ps.
+
 Ports
 -----
 
@@ -83,6 +114,7 @@ vref_ladder  tap0 ... tap127 vdd vss
 vref_mux     tap0 ... tap127 sel0 sel1 sel2 sel3 sel4 sel5 sel6 vref vdd vss
 rx_clkamp    in vrefclk pbias ck ckb vdd vss
 clock_rx     pad vrefclk pbias ck ckb vdd vss
+rx_clkdist   in inb out outb vdd vss
 ============ ==================================================================
 
 Benches
@@ -187,3 +219,18 @@ Open items
 - The termination's own capacitance (about 20 fF of rppd) adds to the pad's 200 fF and
   is not yet in the channel budget.
 - No mismatch run has been made of the ladder or the amplifier.
+- The amplifier's ``ck`` has -15.3 ps of duty error at ss-wcs-1.14v-m40c (``ckb`` 8.1 ps)
+  and +11.8 ps at ff-bcs-1.14v-125c. With the spine now within 1 ps, the clock path of the
+  receiver stays inside its 15 ps share at every crossing, but the amplifier alone is 0.3 ps
+  past its own budget there. The wave of that run shows two parts. The difference of the
+  push-pull nodes crosses zero with a high time 10 ps shorter than the pad's, and the two
+  inverters after it take 10 ps more at -40 °C while they add 6 ps at 125 °C, because the
+  push-pull nodes swing slowly through the first inverter's threshold. The trained
+  ``vrefclk`` sits 1.6 mV below the pad mid level at that crossing, which is worth about
+  +4 ps, so the amplifier itself is near -20 ps there. Two changes were tried at
+  ss-wcs-1.14v-m40c and ff-bcs-1.14v-125c and not kept. A first inverter with a 2.6 um PMOS
+  moved both corners by -6 to -10 ps (-25.9 and +5.7 ps), and output cross-coupling at two
+  thirds of the last inverter gave -17.3 ps. The spread between cold slow and hot fast needs
+  faster push-pull nodes or a threshold that follows the two nodes' crossing.
+- ``clkamp.sp`` loads ``ck`` and ``ckb`` with an 8/4 um inverter, while the spine's first
+  stage is 2.2/1.1 um. The bench load is the heavier one.
