@@ -68,6 +68,14 @@ Receive side
   fingers of at most 8 um and every stage has its rise matched to its fall (first stage
   2.2/1.1 um, second 6/3 um). The duty error is within 1 ps at tt, ss, ff and the four
   crossings, and the delay is 248 ps at ss-wcs-1.14v-m40c instead of 336 ps.
+- The sampler pair resolved only 14.5 mV at ss-wcs-1.14v-m40c against 5 mV. Its reset
+  was not the cause (outputs equal to 0.05 mV at each sampling edge). At -40 °C a small
+  decision is still regenerating when the next bit, a full swing of the other sign, turns
+  off the input device on the winning side, and the winning output then stalls near its
+  latch buffer's threshold until the reset. A 12 um tail switch (4 um before) and a 0.4 um
+  PMOS pair from the tail node to the outputs, each gated by the opposite output, let that
+  output rise whatever the input does. The cost is 14% more supply current at tt, and
+  ``resolve_mv`` moves from 1.25 to 1.75 mV at tt and from 2.0 to 2.75 mV at ff.
 
 Deskew
 ------
