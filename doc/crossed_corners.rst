@@ -39,7 +39,11 @@ The whole set ran on commit 72a7585. The deskew cell (third cut), ``sampler_pair
 ``tx_driver`` changed after it, so the benches of those blocks and of the spine were run
 again on commit b3f3273. The earlier runs of those benches are kept in folders named
 ``<bench>-72a758524c82``. ``tx_lane`` and ``rx_demux`` (which hold ``tx_driver`` and
-``sampler_pair``) were not run again on b3f3273.
+``sampler_pair``) were not run again on b3f3273. After that the spine and the sampler pair
+were mended for the failures below, and their benches were run again on the cells of
+7a0701f (spine) and 426b71d (sampler pair). The sampler runs of b3f3273 are kept as
+``sampler-b3f327392b3e``. The spine runs of b3f3273 were overwritten by the new ones, so
+their rows below give no folder.
 
 The shortest bench of each block, and its length here:
 
@@ -132,10 +136,14 @@ rx_clkamp, rx_bias      clkamp      ss-wcs-1.14v-m40c 72a7585 duty -15.3 / 8.1 p
 rx_clkamp, rx_bias      clkamp      ff-bcs-1.14v-125c 72a7585 duty 11.8 / 3.1 ps                               pass        ff-bcs-1.14v-125c/clkamp
 rx_clkamp, rx_bias      clkamp      ss-bcs-1.14v-125c 72a7585 duty -0.6 / -1.1 ps                              pass        ss-bcs-1.14v-125c/clkamp
 rx_clkamp, rx_bias      clkamp      ff-wcs-1.26v-m40c 72a7585 duty 0.5 / 8.4 ps                                pass        ff-wcs-1.26v-m40c/clkamp
-rx_clkdist              clkdist     ss-wcs-1.14v-m40c b3f3273 duty -31.7 ps                                    fail        ss-wcs-1.14v-m40c/clkdist
-rx_clkdist              clkdist     ff-bcs-1.14v-125c b3f3273 duty -4.9 ps                                     pass        ff-bcs-1.14v-125c/clkdist
-rx_clkdist              clkdist     ss-bcs-1.14v-125c b3f3273 duty -16.5 ps                                    fail        ss-bcs-1.14v-125c/clkdist
-rx_clkdist              clkdist     ff-wcs-1.26v-m40c b3f3273 duty -5.8 ps                                     pass        ff-wcs-1.26v-m40c/clkdist
+rx_clkdist              clkdist     ss-wcs-1.14v-m40c 7a0701f duty 0.7 ps                                      pass        ss-wcs-1.14v-m40c/clkdist
+rx_clkdist              clkdist     ff-bcs-1.14v-125c 7a0701f duty -0.3 ps                                     pass        ff-bcs-1.14v-125c/clkdist
+rx_clkdist              clkdist     ss-bcs-1.14v-125c 7a0701f duty 0.0 ps                                      pass        ss-bcs-1.14v-125c/clkdist
+rx_clkdist              clkdist     ff-wcs-1.26v-m40c 7a0701f duty 0.2 ps                                      pass        ff-wcs-1.26v-m40c/clkdist
+rx_clkdist              clkdist     ss-wcs-1.14v-m40c b3f3273 duty -31.7 ps                                    fail        overwritten
+rx_clkdist              clkdist     ff-bcs-1.14v-125c b3f3273 duty -4.9 ps                                     pass        overwritten
+rx_clkdist              clkdist     ss-bcs-1.14v-125c b3f3273 duty -16.5 ps                                    fail        overwritten
+rx_clkdist              clkdist     ff-wcs-1.26v-m40c b3f3273 duty -5.8 ps                                     pass        overwritten
 rx_clkdist              clkdist     ss-wcs-1.14v-m40c 72a7585 no operating point                               fail        ss-wcs-1.14v-m40c/clkdist-72a758524c82
 rx_clkdist              clkdist     ff-bcs-1.14v-125c 72a7585 duty -4.9 ps                                     pass        ff-bcs-1.14v-125c/clkdist-72a758524c82
 rx_clkdist              clkdist     ss-bcs-1.14v-125c 72a7585 duty -16.5 ps                                    fail        ss-bcs-1.14v-125c/clkdist-72a758524c82
@@ -148,10 +156,14 @@ deskew                  deskew      ss-wcs-1.14v-m40c 72a7585 no operating point
 deskew                  deskew      ff-bcs-1.14v-125c 72a7585 step 7.5 ps, range 718 ps                        pass        ff-bcs-1.14v-125c/deskew-72a758524c82
 deskew                  deskew      ss-bcs-1.14v-125c 72a7585 step 9.2 ps, range 896 ps                        pass        ss-bcs-1.14v-125c/deskew-72a758524c82
 deskew                  deskew      ff-wcs-1.26v-m40c 72a7585 step 4.8 ps, range 507 ps                        fail        ff-wcs-1.26v-m40c/deskew-72a758524c82
-sampler_pair            sampler     ss-wcs-1.14v-m40c b3f3273 resolve 14.5 mV, margin 60 / 54 ps               fail        ss-wcs-1.14v-m40c/sampler
-sampler_pair            sampler     ff-bcs-1.14v-125c b3f3273 resolve 1.5 mV, margin 321 / 319 ps              pass        ff-bcs-1.14v-125c/sampler
-sampler_pair            sampler     ss-bcs-1.14v-125c b3f3273 resolve 1.8 mV, margin 186 / 183 ps              pass        ss-bcs-1.14v-125c/sampler
-sampler_pair            sampler     ff-wcs-1.26v-m40c b3f3273 resolve 2.0 mV, margin 343 / 340 ps              pass        ff-wcs-1.26v-m40c/sampler
+sampler_pair            sampler     ss-wcs-1.14v-m40c 426b71d resolve 4.0 mV, margin 62 / 56 ps                pass        ss-wcs-1.14v-m40c/sampler
+sampler_pair            sampler     ff-bcs-1.14v-125c 426b71d resolve 1.75 mV, margin 359 / 357 ps             pass        ff-bcs-1.14v-125c/sampler
+sampler_pair            sampler     ss-bcs-1.14v-125c 426b71d resolve 1.5 mV, margin 242 / 239 ps              pass        ss-bcs-1.14v-125c/sampler
+sampler_pair            sampler     ff-wcs-1.26v-m40c 426b71d resolve 2.5 mV, margin 367 / 364 ps              pass        ff-wcs-1.26v-m40c/sampler
+sampler_pair            sampler     ss-wcs-1.14v-m40c b3f3273 resolve 14.5 mV, margin 60 / 54 ps               fail        ss-wcs-1.14v-m40c/sampler-b3f327392b3e
+sampler_pair            sampler     ff-bcs-1.14v-125c b3f3273 resolve 1.5 mV, margin 321 / 319 ps              pass        ff-bcs-1.14v-125c/sampler-b3f327392b3e
+sampler_pair            sampler     ss-bcs-1.14v-125c b3f3273 resolve 1.8 mV, margin 186 / 183 ps              pass        ss-bcs-1.14v-125c/sampler-b3f327392b3e
+sampler_pair            sampler     ff-wcs-1.26v-m40c b3f3273 resolve 2.0 mV, margin 343 / 340 ps              pass        ff-wcs-1.26v-m40c/sampler-b3f327392b3e
 rx_clkdiv, rx_demux2    rx_demux    ss-wcs-1.14v-m40c 72a7585 0 errors in 64 bits, least window 402 ps         pass        ss-wcs-1.14v-m40c/rx_demux
 rx_clkdiv, rx_demux2    rx_demux    ff-bcs-1.14v-125c 72a7585 0 errors in 72 bits, least window 231 ps         pass        ff-bcs-1.14v-125c/rx_demux
 rx_clkdiv, rx_demux2    rx_demux    ss-bcs-1.14v-125c 72a7585 0 errors in 64 bits, least window 390 ps         pass        ss-bcs-1.14v-125c/rx_demux
@@ -165,19 +177,29 @@ With the cells of b3f3273, three blocks miss a budget:
 
 - ``sampler_pair`` at ss-wcs-1.14v-m40c. The resolution search of ``benches/sampler.sp``
   needs 14.5 mV, against the 5 mV of the pair's resolution row. It failed at every trial
-  from 8 to 14.25 mV and passed at 14.5 mV. Each trial step follows an opposite
-  full-swing decision, so this is the carry-over of the previous decision, which grows
-  at slow transistors and -40 °C. The other three crossings need 1.5 to 2 mV, and the
-  5 mV check of the same bench, with the level held for a whole period, passes with
-  54 ps of margin. The row is written for the extracted pair, so this schematic figure
-  is an early warning for it.
+  from 8 to 14.25 mV and passed at 14.5 mV. The other three crossings need 1.5 to 2 mV,
+  and the 5 mV check of the same bench, with the level held for a whole period, passes
+  with 54 ps of margin. Probing the pair showed its outputs equal to 0.05 mV at every
+  sampling edge, so this was not carry-over from the reset. The next bit, a full swing of
+  the other sign, turns off the winning side's input device while a small decision is
+  still regenerating, and at -40 °C the winning output then stalls near its latch
+  buffer's threshold until the reset begins. With a 12 um tail switch and a 0.4 um PMOS
+  pair from the tail to the outputs (426b71d) the pair needs 4.0 mV at this crossing and
+  1.5 to 2.5 mV at the other three. The row is written for the extracted pair, so this
+  schematic figure is an early warning for it.
 - ``rx_clkdist`` at both ss crossings. The spine's duty error is -31.7 ps at
   ss-wcs-1.14v-m40c and -16.5 ps at ss-bcs-1.14v-125c, against the receiver's 15 ps
   share. The block notes already give -21.8 ps at the locked slow corner, so the spine
   misses the share with slow transistors at either end of temperature, and by most at
-  -40 °C.
+  -40 °C. The cause was the kit's PMOS model, which gives a single finger wider than
+  about 12 um much less drive per um, most when cold. The line driver's PMOS was one 44 um
+  finger. With every wide PMOS in fingers of at most 8 um and each stage's rise matched to
+  its fall (7a0701f), the duty error is within 1 ps at all four crossings and at tt, ss
+  and ff.
 - ``rx_clkamp`` at ss-wcs-1.14v-m40c. ``ck`` has -15.3 ps of duty error, 0.3 ps past the
-  15 ps budget, and ``ckb`` has 8.1 ps. The amplifier did not change after 72a7585.
+  15 ps budget, and ``ckb`` has 8.1 ps. The amplifier did not change after 72a7585. It is
+  still open. With the mended spine, the amplifier and the spine together stay within the
+  receiver's 15 ps share at every crossing (-14.6 ps at ss-wcs-1.14v-m40c).
 
 Two failures of 72a7585 are gone with the cells of b3f3273:
 
@@ -208,7 +230,9 @@ What was not run
 ----------------
 
 - ``tx_lane`` and ``rx_demux`` were not run again with the ``tx_driver`` and
-  ``sampler_pair`` of commit b3f3273.
+  ``sampler_pair`` of commit b3f3273, nor ``rx_demux`` with the ``sampler_pair`` of 426b71d.
+- ``deskew`` was not run again with the spine of 7a0701f, so its CK to CKB spacing error
+  at the crossings is from the old spine.
 - The deskew cell changed again in 67215e9 (25 loaded nodes and an unloaded one in each
   path), and the sampler and TX decks moved to KLU in 9d609c5. Neither was run at the
   crossings. ``crossed.py --commit HEAD --bench deskew`` repeats the deskew runs.
