@@ -185,3 +185,18 @@ Deskew, third cut
   56 to 63 with coarse set. One select driver a path brought the same case under 6 ps at every
   code, so the paths had been coupled through the shared select lines. The pair is gone and
   each path has its own select drivers.
+
+Training at ff
+--------------
+
+- The logic's training on the ff lane model left five of 16 lanes with no window. At ff the
+  zero-error run over 1024 bits is about 435 ps (87 fine codes), wider than the 330 ps that
+  sized the cell, and the fine range is 633 ps with a 250 ps coarse delay. A whole window lies
+  in one of the two sweeps only when the fine range less the window reaches max(c, 500 ps - c),
+  here 250 ps against 198 ps, so arrival phases about 50 ps early find runs that touch an end
+  code in both sweeps. The fix is about 700 ps of fine range at ff (two or three more loaded
+  nodes a path), which was not made in this round; ``lanes_trained`` and the logic bench's ff
+  cases stand on the pending list with these figures.
+- On the same file lane 10 trained at coarse 0 fine 31 and then delivered other words than
+  the reference lane, with errors counted while its write edge crossed the elastic buffer's
+  read edge. Its cause was not traced in this round.
