@@ -263,8 +263,10 @@ def blocks(context):
 NOMINAL_TIMING = {"aperture_ps": 5.0, "clock_delay_ps": 0.0, "ckb_spacing_ps": 500.0, "deskew_supply_ps": 0.0}
 NOMINAL_FINE_PS = 6.5
 NOMINAL_COARSE_PS = 250.0
-OFFSET_SPAN_V = 30e-3  # wider than any offset of the pair, 8 mismatch seeds included
-OFFSET_RAMP_S = 30e-9
+COARSE_SPAN_V = 64e-3  # mismatch samples reach 30 mV of offset
+COARSE_RAMP_S = 16e-9
+FINE_SPAN_V = 10e-3  # wider than the coarse pass's 8 mV a decision
+FINE_RAMP_S = 24e-9
 THRESHOLD_SPAN_V = 12e-3  # as wide as the threshold error row
 THRESHOLD_RAMP_S = 32e-9
 
@@ -290,18 +292,22 @@ def sampler(context):
     taps = np.array([levels[f"tap_{index}"] for index in range(TAPS)])
     mid = (levels["data_high_v"] + levels["data_low_v"]) / 2
 
-    def thresholds(code0, code1, centre, span, ramp, name):
+    def thresholds(levels, centre, span, ramp, name):
         params = {"mode": 1, "vmid": centre, "span": span, "ramp_time": ramp,
-                  "vref0_level": taps[code0], "vref1_level": taps[code1]}
+                  "vref0_level": levels[0], "vref1_level": levels[1]}
         values = run.simulate(deck, params, name=name)
         for key in ("threshold0_v", "threshold1_v", "vref0_v", "vref1_v"):
             if key not in values:
                 raise kit.SimulationError(f"sampler threshold bench printed no {key}")
         return values
 
-    start = nearest_code(taps, mid)
-    first = thresholds(start, start, taps[start], OFFSET_SPAN_V, OFFSET_RAMP_S, "sampler_offsets")
-    offsets = [first[f"threshold{index}_v"] - first[f"vref{index}_v"] for index in (0, 1)]
+    # Offsets in two passes: a fast ramp over any mismatch, then each Vref moved by its coarse
+    # offset so that both thresholds sit in one slow ramp around the tap nearest the mid level
+    start = taps[nearest_code(taps, mid)]
+    coarse = thresholds((start, start), start, COARSE_SPAN_V, COARSE_RAMP_S, "sampler_offsets_coarse")
+    moved = [start - (coarse[f"threshold{index}_v"] - coarse[f"vref{index}_v"]) for index in (0, 1)]
+    fine = thresholds(moved, start, FINE_SPAN_V, FINE_RAMP_S, "sampler_offsets")
+    offsets = [fine[f"threshold{index}_v"] - fine[f"vref{index}_v"] for index in (0, 1)]
 
     figures = dict(NOMINAL_TIMING, corner=context.corner, pad_high_v=levels["data_high_v"],
                    pad_low_v=levels["data_low_v"], vref_taps_v=taps, offset0_mv=offsets[0] * 1e3,
@@ -313,7 +319,8 @@ def sampler(context):
     if not lane["trained"]:
         raise kit.SimulationError("the lane with no package skew did not train on the model")
 
-    second = thresholds(lane["vref0"], lane["vref1"], mid, THRESHOLD_SPAN_V, THRESHOLD_RAMP_S, "sampler_trained")
+    second = thresholds((taps[lane["vref0"]], taps[lane["vref1"]]), mid, THRESHOLD_SPAN_V, THRESHOLD_RAMP_S,
+                        "sampler_trained")
     errors = [second[f"threshold{index}_v"] - mid for index in (0, 1)]
     context.report("pad_mid_mv", mid * 1e3)
     context.report("offset0_mv", offsets[0] * 1e3)
