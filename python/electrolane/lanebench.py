@@ -263,9 +263,9 @@ def blocks(context):
 NOMINAL_TIMING = {"aperture_ps": 5.0, "clock_delay_ps": 0.0, "ckb_spacing_ps": 500.0, "deskew_supply_ps": 0.0}
 NOMINAL_FINE_PS = 6.5
 NOMINAL_COARSE_PS = 250.0
-COARSE_SPAN_V = 64e-3  # mismatch samples reach 30 mV of offset
-COARSE_RAMP_S = 16e-9
-FINE_SPAN_V = 10e-3  # wider than the coarse pass's 8 mV a decision
+COARSE_SPAN_V = 64e-3  # mismatch samples reach 35 mV of offset
+COARSE_RAMP_S = 32e-9
+FINE_SPAN_V = 12e-3  # wider than the coarse pass's 4 mV a decision and its timing
 FINE_RAMP_S = 24e-9
 THRESHOLD_SPAN_V = 12e-3  # as wide as the threshold error row
 THRESHOLD_RAMP_S = 32e-9
