@@ -3,8 +3,8 @@
 electrolane is a 2 Gb/s single-ended die-to-die data slice for IHP SG13G2 1.2 V CMOS. Sixteen
 data lanes and one forwarded 1 GHz clock lane link a processor chiplet to a companion chiplet
 across a 12 mm organic-package microstrip. Each lane takes a 16-bit word at 125 MHz and
-delivers it at the far die. There is no equaliser. Training sets each lane's deskew code, each
-sampler's Vref code and each lane's bit slip.
+delivers it at the far die. There is no equaliser. Training sets each lane's deskew code,
+each sampler's Vref code and each lane's bit slip.
 
 The transmitter uses the two-stage bit-interleaving multiplexer of the SDH MUX/DEMUX
 (A High Speed MUX/DEMUX Chip using ECL Macrocell Array, Lee and Kim, Journal of the
@@ -14,7 +14,8 @@ the other while it is low. The receiver mirrors it with master-slave and
 master-slave-master 1:2 demultiplexers. The forwarded clock goes through the same last
 stage, driver and channel as the data, so it leaves edge-aligned with the data by
 construction, and each lane moves its own copy of the clock onto the eye centre with a
-switched-load deskew cell.
+switched-load deskew cell whose CK and CKB paths are matched and whose coarse bit sits on a
+register pin of its own.
 
 ```
  TX die                                                             RX die
@@ -24,66 +25,72 @@ switched-load deskew cell.
  clock lane: [2:1 last, inputs 1/0] -> [SST] -> pad ~ 12 mm ~ pad -> [PMOS amplifier vs trained Vref] -> [spine] -> [deskew] x16
 ```
 
+The training logic (`rtl/`) sweeps the fine deskew code at both coarse settings, searches each
+sampler's Vref, sweeps again, slips every lane against the first that trained and frames the
+words. Its Verilator bench (`tb/`) closes the loop around the C++ lane model (`model/`), which
+is also built as an IBIS-AMI receiver that pyibis-ami loads.
+
 ## Results
 
-Every figure below comes from the transistor schematic with estimated wire loads (no
-extracted layout yet), from the run named beside it. The full list of rows and what is
-still open is printed by CI from `signoff/pending`.
+Every figure below comes from one run of `signoff run signoff/electrolane.toml` in CI_RUN.
+Transistor figures are from the schematic with estimated wire loads (no extracted layout
+yet). Model figures come from the lane model built in the same bench run from that corner's
+block benches. CI prints every row, and `signoff/pending` holds each one not met with its
+reason.
 
-The lane figures come from one run of the lane bench at tt and one at ff
-(`python3 python/electrolane/lanebench.py lane --corner C`), each comparing 264 bits from
-36 ns after the first word, on the transistor schematic with estimated wire loads. The ss run
-had not finished when this table was written, and the bench now compares from 22 ns. The
-deskew figures come from the deskew bench over all 128 codes at each corner. The eye widths
-were read again from the runs' waveforms after the eye measurement was corrected (it had cut
-the eye at a misjudged bit boundary and read 0.72 UI). Zero errors over a few hundred
-simulated bits prove no low error rate.
+RESULTS_TABLE
 
-| row | limit | tt | ss | ff | source |
-|---|---|---|---|---|---|
-| PRBS7 errors | 0 | 66 of 264 (not met) | run not finished | 0 of 264 | schematic, lane bench |
-| pad eye height | at least 150 mV | 415 mV | run not finished | 426 mV | schematic, lane bench |
-| pad eye width | at least 0.7 UI | 0.96 UI | run not finished | 0.96 UI | schematic, lane bench |
-| deskew step | at most 25 ps | 9.9 ps | 12.9 ps | 8.4 ps | schematic, deskew bench |
-| deskew range | at least 520 ps | 661 ps | 907 ps | 502 ps (not met) | schematic, deskew bench |
-| energy per bit (stretch) | at most 8 pJ/bit | 5.36 pJ/bit | | | schematic, lane bench |
+- The transistor lane compares PRBS_BITS bits at each corner, every PRBS7 position on both
+  samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred simulated bits prove no
+  low error rate.
+- The phase margin is an estimate of the lane model at a BER of 1e-12 (Q = 7.03), assuming
+  8 ps rms random jitter on the sampling clock and 2 mV rms noise at the sampler input, with
+  ISI from the whole pulse response and both neighbours in odd mode. The window is the span
+  of deskew codes that pass on both samplers, read through the deskew table, less the
+  sampler aperture.
+- The lane runs with the codes that the logic trained on the lane model at its own corner
+  (lane 0 of the bench given no package skew).
+- The sampler bench measures each sampler's threshold at the Vref codes that the logic's
+  search chose on the model, against the mid level of the settled pad levels, all on one
+  netlist per mismatch sample.
 
-The 66 errors at tt are all on sampler 0, whose Vref multiplexer loses its supply in the lane
-deck (see `doc/design_notes.rst`). The model, logic and layout rows are not in this table yet; CI
-prints every row with its figure, and `signoff/pending` holds each one not met with its
-reason. At tt the lane costs 8.6 CPU seconds for each simulated bit (about 360 bits in 51
-minutes of one core), so a corner of the lane bench takes about an hour. What dominates is written
-in `doc/design_notes.rst`. The ss lane run needs more than 100 CPU minutes, past the lane
-bench's 80-minute limit, so CI prints no ss lane figure and those rows stand on the pending
-list. No whole CI run has been timed yet. With the limit we expect about 85 minutes on
-8 cores, above the 60 minutes aimed at.
+CI_TIME
 
 ## Running it
 
-On a fresh machine of this kind (ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and
-`signoff` installed):
+On a fresh machine of this kind (ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator,
+Icarus Verilog and `signoff` installed):
 
 ```
-bash .ci/run                       # installs the Python packages, runs the unit tests and signoff
-make eye CORNER=tt                 # the transistor lane at typical, and its pad eye in doc/plots/eye_tt.png
+bash .ci/run                 # installs the packages, builds, runs the unit tests and signoff
+make build                   # the lane model, the AMI receiver and the Verilator logic bench
+make blocks CORNER=ss        # block benches, lane model, phase margin and training at one corner
+make lane CORNER=tt          # the same, then the whole transistor lane
+make sampler CORNER=ff       # sampler threshold at the trained Vref codes
+make logic                   # every logic bench case on the committed corner files, and the reset test
+make deskew-check            # deskew steps across every code-bit boundary at tt
 ```
 
-`make test` is the test command: the unit tests, then `signoff run` on every configuration
-in `signoff/`. The project needs `signoff`, the sign-off tool installed on the machine. Its
-last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands on `signoff/pending` with its reason.
+`make test` is the test command: the build, the unit tests, the deskew step check, then
+`signoff run` on every configuration in `signoff/`. The project needs `signoff`, the sign-off
+tool installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
+reason.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file |
-| `lane/` | levels above the leaf blocks (serializer, lane TX and RX, clock lane) |
+| `lane/` | levels above the leaf blocks (serializer, lane TX and RX, clock lane, neighbour drivers) |
 | `benches/` | ngspice decks of the block benches and the lane |
-| `python/electrolane/` | channel model, lane benches, measurements, stimulus |
-| `signoff/` | configuration, the copy of the locked limits, the pending list |
-| `tests/` | unit tests, test inputs (`cases/`), files from elsewhere (`fixtures/`) |
-| `doc/` | design review, design notes, block notes, plots |
+| `python/electrolane/` | channel, lane benches, measurements, lane model parameters, statistical eye |
+| `model/` | C++ lane model and IBIS-AMI receiver, its `.ami` file |
+| `rtl/` | training logic, PRBS7, elastic buffer, registers |
+| `tb/` | Verilator logic bench, Icarus reset test |
+| `signoff/` | configurations, copies of the locked limits, the pending list |
+| `tests/` | unit tests, test inputs (`cases/`), planted faults (`faults/`) |
+| `doc/` | design review, design notes, block notes, crossed corners, plots |
 
 The Python packages come from PyPI through `requirements.txt`. scikit-rf 2.3 gives the
-channel's analytic S-parameters.
+channel's analytic S-parameters and pyibis-ami 10.1 loads the AMI receiver in the tests.
