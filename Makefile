@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: test build unit deskew-check logic-dead-lane signoff lane blocks sampler channel-plot eye clean
+.PHONY: test build unit deskew-check logic-case signoff lane blocks sampler channel-plot eye clean
 
 test: build unit deskew-check signoff
 
@@ -30,12 +30,13 @@ sampler:
 deskew-check:
 	$(PYTHON) python/electrolane/deskewcheck.py --corner tt
 
-# The dead-lane case alone on the tt corner file, failing on any miss
-logic-dead-lane: logic-bench
+# One logic bench case on the tt corner file, failing on any miss
+CASE ?= nominal
+logic-case: logic-bench
 	@mkdir -p build/tb
 	@build/tb/logic_bench --params-tx tests/cases/model_params_tt.txt --params-rx tests/cases/model_params_tt.txt \
-	  --seed 1 --case dead_lane > build/tb/dead_lane.log; status=$$?; cat build/tb/dead_lane.log; exit $$status
-	@grep -q '^failures = 0$$' build/tb/dead_lane.log
+	  --seed 1 --case $(CASE) > build/tb/case_$(CASE).log; status=$$?; cat build/tb/case_$(CASE).log; exit $$status
+	@grep -q '^failures = 0$$' build/tb/case_$(CASE).log
 
 eye: lane
 	$(PYTHON) -m electrolane.plots eye build/lanebench/$(CORNER)/lane doc/plots/eye_$(CORNER).png
