@@ -200,3 +200,15 @@ Training at ff
 - On the same file lane 10 trained at coarse 0 fine 31 and then delivered other words than
   the reference lane, with errors counted while its write edge crossed the elastic buffer's
   read edge. Its cause was not traced in this round.
+
+Planted faults
+--------------
+
+- The first logic fault removed the checker's all-zero rule, aiming at the dead-lane case. The
+  bench still flagged the stuck lane, because an all-zero stream passes every deskew code and
+  its run touches both end codes, so the end-code rule reports no window. The fault now leaves
+  the reference lane's slip at 0, which the word boundary case catches with lanes arriving on
+  both sides of the reference.
+- The deskew slips are aimed at a short check of every code-bit boundary at tt (about a
+  minute) and at the model's phase margin, which falls from 262 to 76 degrees at ff when the
+  CK path's bit 6 follows bit 5 (blocks bench run by hand on the patched copy).
