@@ -32,15 +32,45 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/electrolane.toml` in CI_RUN.
+Every figure below comes from one run of `signoff run signoff/electrolane.toml` in
+a clean clone of commit 9f56196 (`bash .ci/run`, 2026-12-21, 8 cores); the sampler rows also name the hand runs of the sampler bench as changed after that run.
 Transistor figures are from the schematic with estimated wire loads (no extracted layout
 yet). Model figures come from the lane model built in the same bench run from that corner's
 block benches. CI prints every row, and `signoff/pending` holds each one not met with its
 reason.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 of 264 | 0 of 272 | 0 of 272 | schematic, lane bench |
+| pad eye height | at least 150 mV | 419 mV | 403 mV | 428 mV | schematic, lane bench |
+| pad eye width | at least 0.7 UI | 0.95 UI | 0.94 UI | 0.96 UI | schematic, lane bench |
+| model eye height error | at most 20% | 1.2% | 2.1% | 0.9% | model against schematic, lane bench |
+| model eye width error | at most 20% | 2.1% | 3.2% | 0% | model against schematic, lane bench |
+| energy per bit (stretch) | at most 8 pJ/bit | 6.12 pJ/bit | 5.22 pJ/bit | 6.99 pJ/bit | schematic, lane bench |
+| deskew step | at most 25 ps | 16.5 ps | 23.3 ps | 10.3 ps | schematic, blocks bench, both coarse settings |
+| deskew range | at least 520 ps | 822 ps | 1144 ps | 633 ps | schematic, blocks bench, worse coarse setting |
+| phase margin (estimate) | at least 126 deg | 265 deg | 261 deg | 262 deg | model, blocks bench |
+| lanes trained | 16 | 16 | 16 | 10 (not met) | RTL on the model, blocks bench |
+| lane-to-lane skew | at most 0.1 UI | 0.043 UI | 0.052 UI | 0.025 UI | RTL on the model, blocks bench |
+| sampler threshold error | at most 12 mV | 6.4 mV (2.8 mV) | 0.4 mV | 5.0 mV | schematic, sampler bench |
+| threshold error, 8 seeds | at most 12 mV | see below | see below | see below | schematic, sampler bench |
+| logic bench failures | 0 | 60 (not met, all on the ff file) | | | RTL on the model, logic bench |
+| logic bench cases | at least 3 | 33 | | | logic bench (11 cases on each corner file) |
+| unknown outputs after reset | 0 | 0 | | | Icarus reset test |
+| CPU s a simulated bit | | 4.9 | 3.9 | 5.5 | lane bench, one thread |
 
-- The transistor lane compares PRBS_BITS bits at each corner, every PRBS7 position on both
+- In that run the sampler bench's first offset pass (a 30 mV ramp) missed the offset of 10 of
+  the 24 mismatch samples, which reach 35 mV, and printed nothing for them. The bench now
+  finds each offset in a 64 mV pass and a slow pass around it. Run by hand with the changed
+  bench (`python3 python/electrolane/lanebench.py sampler --corner C --seed N`), the samples
+  that had failed gave 1.3 to 3.5 mV (tt 1 and 3, ss 3 and 8, ff 2, 3, 4 and 6), and tt
+  gave 2.8 mV (the figure in brackets). The 14 samples that printed in the CI run gave 0.8
+  to 5.0 mV with the first bench.
+- The lanes compare from 22 ns after the first word. Each sampler's clock edge falls 189 to
+  221 ps after the pad's data edges, and the sampler decides about 45 ps after its edge, so
+  both decide near the bit centre at every corner.
+
+- The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
   samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred simulated bits prove no
   low error rate.
 - The phase margin is an estimate of the lane model at a BER of 1e-12 (Q = 7.03), assuming
@@ -54,7 +84,11 @@ RESULTS_TABLE
   search chose on the model, against the mid level of the settled pad levels, all on one
   netlist per mismatch sample.
 
-CI_TIME
+The whole `.ci/run` of that commit took TIME_MINUTES minutes on 8 cores, above the 60 minutes
+aimed at: the signoff benches alone took 57 minutes, of which the three lanes (21 to 30
+minutes of transistor simulation each, after their own block runs) are the longest chain,
+and the 27 sampler runs and the planted fault on the phase margin (three blocks runs) take
+most of the rest.
 
 ## Running it
 
