@@ -138,6 +138,11 @@ Benches
   samples. A multiplexer passes its tap's DC level exactly, so each Vref now comes from a
   source at the tap voltage read in the same netlist, through the 4 kohm of ladder and tree onto
   the real 4.1 pF hold capacitor, about 3.5 CPU minutes a sample.
+- The first offset pass of the sampler bench ramped din over 30 mV either side of the tap. With
+  the kit's mismatch models the pair's offsets reach 35 mV, so 10 of the 24 samples of the CI
+  run found no flip and printed nothing. The offset is now found by a 64 mV pass at 4 mV a
+  decision, then a slow 12 mV pass with each Vref moved by its coarse offset so that both
+  thresholds sit in one ramp.
 
 Simulation cost
 ---------------

@@ -32,8 +32,9 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/electrolane.toml` in
-a clean clone of commit 9f56196 (`bash .ci/run`, 2026-12-21, 8 cores); the sampler rows also name the hand runs of the sampler bench as changed after that run.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 9f56196
+(2026-12-21, 8 cores), which ran `signoff run signoff/electrolane.toml`, except where a row
+names hand runs of the sampler bench as changed after that run.
 Transistor figures are from the schematic with estimated wire loads (no extracted layout
 yet). Model figures come from the lane model built in the same bench run from that corner's
 block benches. CI prints every row, and `signoff/pending` holds each one not met with its
@@ -69,7 +70,6 @@ reason.
 - The lanes compare from 22 ns after the first word. Each sampler's clock edge falls 189 to
   221 ps after the pad's data edges, and the sampler decides about 45 ps after its edge, so
   both decide near the bit centre at every corner.
-
 - The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
   samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred simulated bits prove no
   low error rate.
