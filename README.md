@@ -62,11 +62,12 @@ reason.
 
 - In that run the sampler bench's first offset pass (a 30 mV ramp) missed the offset of 10 of
   the 24 mismatch samples, which reach 35 mV, and printed nothing for them. The bench now
-  finds each offset in a 64 mV pass and a slow pass around it. Run by hand with the changed
-  bench (`python3 python/electrolane/lanebench.py sampler --corner C --seed N`), the samples
-  that had failed gave 1.3 to 3.5 mV (tt 1 and 3, ss 3 and 8, ff 2, 3, 4 and 6), and tt
-  gave 2.8 mV (the figure in brackets). The 14 samples that printed in the CI run gave 0.8
-  to 5.0 mV with the first bench.
+  finds each offset in a 64 mV pass and a slow pass around it. The 14 samples that printed in
+  the CI run gave 0.8 to 5.0 mV with the first bench. Run by hand with the changed bench
+  (`python3 python/electrolane/lanebench.py sampler --corner C --seed N`), tt, ss and ff gave
+  2.8, 3.7 and 3.2 mV (the figure in brackets is tt), and samples 1 to 8 at tt, 3 and 8 at ss
+  and 1, 2, 3, 4 and 6 at ff gave 0.9 to 4.9 mV. The other nine samples were not rerun with
+  the changed bench before this was written.
 - The lanes compare from 22 ns after the first word. Each sampler's clock edge falls 189 to
   221 ps after the pad's data edges, and the sampler decides about 45 ps after its edge, so
   both decide near the bit centre at every corner.
