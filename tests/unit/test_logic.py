@@ -95,13 +95,18 @@ def test_unknown_case_fails(bench):
 
 # RESET TEST
 
-def run_reset_test(rtl_dir, work):
+def run_icarus(rtl_dir, work, bench, figure):
+    """Compile the RTL with one Icarus bench from tb/ and return the figure it prints."""
     sources = [rtl_dir / "el_pkg.sv"] + sorted(path for path in rtl_dir.glob("*.sv") if path.name != "el_pkg.sv")
-    binary = work / "reset_test.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(ROOT / "tb" / "reset_test.sv")],
+    binary = work / f"{bench}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(ROOT / "tb" / f"{bench}.sv")],
                    check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
-    return figures(result.stdout)["reset_unknown_outputs"]
+    return figures(result.stdout)[figure]
+
+
+def run_reset_test(rtl_dir, work):
+    return run_icarus(rtl_dir, work, "reset_test", "reset_unknown_outputs")
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -122,12 +127,7 @@ def test_reset_test_sees_an_unreset_register(tmp_path):
 # RUN TRACKER AND CHECKERS
 
 def run_unit_test(rtl_dir, work):
-    sources = [rtl_dir / "el_pkg.sv"] + sorted(path for path in rtl_dir.glob("*.sv") if path.name != "el_pkg.sv")
-    binary = work / "unit_test.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(ROOT / "tb" / "unit_test.sv")],
-                   check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
-    return figures(result.stdout)["unit_test_failures"]
+    return run_icarus(rtl_dir, work, "unit_test", "unit_test_failures")
 
 
 def test_tracker_and_checkers_give_known_answers(tmp_path):
