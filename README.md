@@ -66,7 +66,8 @@ reason.
   the CI run gave 0.8 to 5.0 mV with the first bench. Run by hand with the changed bench
   (`python3 python/electrolane/lanebench.py sampler --corner C --seed N`), tt, ss and ff gave
   2.8, 3.7 and 3.2 mV (the figure in brackets is tt), and all 24 samples (1 to 8 at each corner)
-  gave 0.8 to 4.9 mV.
+  gave 0.8 to 4.9 mV. `signoff sim signoff/electrolane.toml sampler --corner ff` on the final
+  commit agreed (3.2 mV, eight samples 1.7 to 4.9 mV, offsets from -37 to +41 mV).
 - The lanes compare from 22 ns after the first word. Each sampler's clock edge falls 189 to
   221 ps after the pad's data edges, and the sampler decides about 45 ps after its edge, so
   both decide near the bit centre at every corner.
@@ -92,6 +93,8 @@ it the phase-margin fault's three blocks runs. That run ended in SIGNOFF FAIL fo
 mended since and not yet seen in a whole CI run: the sampler bench's missed offsets (above),
 and a planted checker fault aimed at a row that already failed on the ff corner file, which is
 replaced by the reference-slip fault caught by the word boundary case on the tt file.
+No whole `.ci/run` of the final commit was timed before this was written, because one takes
+about 90 minutes.
 
 ## Running it
 
