@@ -1,7 +1,7 @@
 deskew delay and CK to CKB spacing over a chunk of fine codes
 * stages counts the loaded nodes a1 to aN (b1 to bN) of each path, and taps the coarse stages
 * e1 to eK, which the edge trace follows. shift moves the ckb source against ck, in seconds.
-.param first=0 count=128 coarse=0 drift=0 stages=26 taps=6 shift=0 edge=2
+.param first=0 count=128 coarse=0 drift=0 stages=30 taps=6 shift=0 edge=2
 .include header.spice
 .include cells.spice
 .include params.spice
