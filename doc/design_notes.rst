@@ -217,3 +217,24 @@ Planted faults
 - The deskew slips are aimed at a short check of every code-bit boundary at tt (about a
   minute) and at the model's phase margin, which falls from 262 to 76 degrees at ff when the
   CK path's bit 6 follows bit 5 (blocks bench run by hand on the patched copy).
+
+Deskew, fine range at ff
+------------------------
+
+- The third cut gave 633 ps of fine range at ff, short of the 685 ps that a 435 ps window needs
+  with the 250 ps coarse delay. Each path now has 29 loaded nodes (25 before) and a 0.44 um
+  unit (0.37 um before), so a node carries about the load it had and the slowest stage at ss
+  stays near 120 ps.
+- The first cell of this kind, with bit 6 cut to 63 units, gave 746 ps at ff but 29.7 ps from
+  code 63 to 64 at ss (8.0 ps at ff). Bits 0 to 5 together weighed 61.1 mean steps at ss and
+  62.5 at ff. A select line with few banks follows the clock edges of its own banks through
+  their channels, because one bank is a large part of the line's capacitance, and its bit then
+  weighs less than its width, most at ss. A trial with 1 pF on every select line moved code 63
+  by 32 ps at ss and code 64 by under 1 ps. The lines of bits 0 to 5 now carry MIM capacitors of
+  0.18 to 0.38 pF, so each holds about 25 of its banks, as the 29 banks of bit 6 do alone. The
+  step from code 63 to 64 became 15.1 ps at ss, 4.4 ps at tt and 5.0 ps at ff.
+- On that first cell the bench's second clock edge read code 63 at ss 9 ps slower than the
+  fourth and sixth edges, which agreed within 0.2 ps, and gave 9.7 ps of CK to CKB spacing error
+  against 0.2 ps at the fourth edge. The select lines were still settling from the operating
+  point. With the MIM capacitors the second and fourth edges read codes 63 and 64 within 2.6 ps
+  of each other and their step within 0.3 ps, so the bench keeps the second edge.
