@@ -233,8 +233,8 @@ Deskew, fine range at ff
   by 32 ps at ss and code 64 by under 1 ps. The lines of bits 0 to 5 now carry MIM capacitors of
   0.18 to 0.38 pF, so each holds about 25 of its banks, as the 29 banks of bit 6 do alone. The
   step from code 63 to 64 became 15.1 ps at ss, 4.4 ps at tt and 5.0 ps at ff.
-- On that first cell the bench's second clock edge read code 63 at ss 9 ps slower than the
-  fourth and sixth edges, which agreed within 0.2 ps, and gave 9.7 ps of CK to CKB spacing error
+- Without the MIM capacitors the bench's second clock edge read code 63 at ss 9 ps slower than
+  the fourth and sixth edges, which agreed within 0.2 ps, and gave 9.7 ps of CK to CKB spacing error
   against 0.2 ps at the fourth edge. The select lines were still settling from the operating
   point. With the MIM capacitors the second and fourth edges read codes 63 and 64 within 2.6 ps
   of each other and their step within 0.3 ps, so the bench keeps the second edge.
