@@ -4,9 +4,11 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: test build unit deskew-check logic-case signoff lane blocks sampler channel-plot eye clean
+.PHONY: test build unit deskew-check logic-case signoff lane blocks model-corners sampler channel-plot eye clean
 
-test: build unit deskew-check signoff
+# The unit tests and the deskew check run beside sign-off, whose benches hold the cores longest
+test: build
+	$(MAKE) --no-print-directory -j3 --output-sync=target unit deskew-check signoff
 
 build: model logic-bench
 
@@ -18,8 +20,14 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-blocks:
+blocks: logic-bench
 	$(PYTHON) python/electrolane/lanebench.py blocks --corner $(CORNER)
+
+# The lane bench trains on these; the blocks bench fails while they differ from its figures
+model-corners: logic-bench
+	for corner in tt ss ff; do \
+	  $(PYTHON) python/electrolane/lanebench.py blocks --corner $$corner --update || exit 1; \
+	done
 
 lane:
 	$(PYTHON) python/electrolane/lanebench.py lane --corner $(CORNER)
@@ -34,7 +42,7 @@ deskew-check:
 CASE ?= nominal
 logic-case: logic-bench
 	@mkdir -p build/tb
-	@build/tb/logic_bench --params-tx tests/cases/model_params_tt.txt --params-rx tests/cases/model_params_tt.txt \
+	@build/tb/logic_bench --params-tx model/corners/model_params_tt.txt --params-rx model/corners/model_params_tt.txt \
 	  --seed 1 --case $(CASE) > build/tb/case_$(CASE).log; status=$$?; cat build/tb/case_$(CASE).log; exit $$status
 	@grep -q '^failures = 0$$' build/tb/case_$(CASE).log
 

@@ -10,7 +10,7 @@ if __package__ in (None, ""):
 
 from electrolane import kit, training
 
-CASES = kit.ROOT / "tests" / "cases"
+CORNERS = kit.ROOT / "model" / "corners"
 # RX die's parameters, and the TX die's at the opposite supply and resistor corner
 RUNS = [
     ("model_params_tt.txt", "model_params_ss.txt"),
@@ -73,7 +73,7 @@ def main():
         unknown = reset_test(folder)
         failures = cases = 0
         for rx, tx in RUNS:
-            figures, misses = run_cases(CASES / rx, CASES / tx, folder)
+            figures, misses = run_cases(CORNERS / rx, CORNERS / tx, folder)
             failures += figures["failures"]
             cases += figures["cases"]
             for miss in misses:

@@ -290,3 +290,34 @@ def deskew_delay(table, coarse, fine):
     if coarse not in (0, 1) or not 0 <= fine < TAPS:
         raise ParameterError(f"deskew code {coarse}/{fine} outside coarse 0..1, fine 0..127")
     return float(table["deskew_ps"][coarse * TAPS + fine])
+
+
+# COMPARISON
+
+# Differences that a rerun of the same benches may show on another machine
+TOLERANCES = {"_ps": 0.05, "_mv": 0.01, "_v": 2e-5}
+
+
+def tolerance(key):
+    for suffix, limit in TOLERANCES.items():
+        if key.endswith(suffix):
+            return limit
+    return 0.0
+
+
+def differences(fresh, committed):
+    """(key, index, fresh, committed) for every value of two tables that differs beyond its tolerance."""
+    found = []
+    for key, _, kind in KEYS:
+        if kind == "word":
+            if fresh[key] != committed[key]:
+                found.append((key, 0, fresh[key], committed[key]))
+            continue
+        new = np.atleast_1d(fresh[key])
+        old = np.atleast_1d(committed[key])
+        if new.size != old.size:
+            found.append((key, min(new.size, old.size), float(new.size), float(old.size)))
+            continue
+        for index in np.flatnonzero(np.abs(new - old) > tolerance(key)):
+            found.append((key, int(index), float(new[index]), float(old[index])))
+    return found

@@ -273,3 +273,39 @@ def test_code_lookups(table):
         modelparams.tap_threshold(table, 128, 0)
     with pytest.raises(modelparams.ParameterError):
         modelparams.deskew_delay(table, 2, 0)
+
+
+# COMPARISON WITH THE COMMITTED MODEL
+def test_same_table_has_no_differences(table):
+    assert modelparams.differences(table, dict(table)) == []
+
+
+@pytest.mark.parametrize("key, index, change, found", [
+    ("deskew_ps", 200, 0.04, False),  # inside 0.05 ps
+    ("deskew_ps", 200, 0.5, True),
+    ("deskew_ps", 5, -0.5, True),
+    ("offset1_mv", 0, 0.02, True),
+    ("vref_taps_v", 64, 1e-5, False),
+    ("vref_taps_v", 64, -1e-4, True),
+    ("clock_delay_ps", 0, 3.0, True),
+])
+def test_a_changed_value_is_found_in_both_orders(table, key, index, change, found):
+    changed = {name: (np.array(value, dtype=float) if isinstance(value, np.ndarray) else value)
+               for name, value in table.items()}
+    if isinstance(changed[key], np.ndarray):
+        changed[key][index] += change
+    else:
+        changed[key] += change
+    for fresh, committed in ((changed, table), (table, changed)):
+        result = modelparams.differences(fresh, committed)
+        assert bool(result) == found
+        if found:
+            assert [(entry[0], entry[1]) for entry in result] == [(key, index)]
+            assert result[0][2] == pytest.approx(float(np.atleast_1d(fresh[key])[index]))
+
+
+def test_another_corner_or_table_length_differs(table):
+    other = dict(table, corner="ss")
+    assert modelparams.differences(other, table)[0][0] == "corner"
+    shorter = dict(table, pulse_v=table["pulse_v"][:-1])
+    assert modelparams.differences(shorter, table)[0][0] == "pulse_v"
