@@ -155,6 +155,20 @@ Simulation cost
   bits), so the lane bench stops at 80 minutes and the ss lane rows stand on the pending list.
   Cutting the static devices (a ladder of fewer, longer resistors) and the deskew cell's fixed
   delay are the next steps.
+- A whole CI run of the first trained lane took 103 minutes on 8 cores. The lane bench ran
+  the whole blocks bench (the full deskew sweep among it, about 40 CPU minutes a corner) before
+  its transistor lane, and the planted deskew fault ran the blocks bench again at every corner.
+  The lane bench now trains on the committed model of its corner (``model/corners``), and the
+  blocks bench fails while that file differs from the model it has just measured, by more than
+  0.05 ps, 0.01 mV or 20 uV a value. Its first run found the committed tt file behind the cells
+  in 251 values (aperture 5.2 against 1.2 ps, clock delay 807 against 733 ps), so the logic
+  bench had been training on stale corner files. ``make model-corners`` regenerates them.
+- The sampler bench's threshold deck carried the six drivers, both channel ladders and the Vref
+  ladder through every transient, only to read settled levels; they were 60 percent of its
+  time. The levels and taps now come from their own operating-point decks, and a nominal
+  sample takes 1.8 minutes at tt against about 5 before, with the same 2.8 mV threshold error.
+- The blocks bench starts the clock-path run beside the deskew sweep, which brings it from
+  15 to 11 minutes at tt on four workers (36 CPU minutes).
 
 Deskew, third cut
 -----------------
