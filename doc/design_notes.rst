@@ -252,3 +252,23 @@ Deskew, fine range at ff
   against 0.2 ps at the fourth edge. The select lines were still settling from the operating
   point. With the MIM capacitors the second and fourth edges read codes 63 and 64 within 2.6 ps
   of each other and their step within 0.3 ps, so the bench keeps the second edge.
+
+Elastic buffer crossing at ff
+-----------------------------
+
+- Lane 10 of the ff nominal case trained at coarse 0 fine 31 and then counted errors, also
+  while its write clock crossed the elastic buffer's read edge. It had trained on a gap in a
+  bit edge, not in an eye. Its arrival phase leaves no whole window in either coarse setting,
+  as for lanes 4, 5, 6, 12 and 13, and the run tracker kept the only interior runs left, one
+  code (coarse 1 fine 81) in the first sweep and codes 31 and 32 in the second, with 3 and 12
+  errors at the codes beside them. About 10 ps from a bit edge, with 8 ps rms of jitter, the
+  lane made errors, failed its bit slip and delivered other words in every word_boundary phase.
+- The crossing was not at fault. Write edge k fills the entry that read edge k + 4 empties at
+  any phase, and the ten lanes trained on real windows crossed with no error. The bench's
+  crossing check had also counted the errors of the monitored words before it, and now counts
+  only what each lane's counter gains during the crossing.
+- The deskew sweeps now drop runs shorter than 8 fine codes, against real windows of about 48
+  codes at ss and 87 at ff. Lane 10 is flagged for no window, and the ff file gives 10 trained
+  lanes and 17 failures (56 before), all from the lanes with no window. A copy of the ff file
+  with 746 ps of fine range trained all 16 lanes (lane 10 at coarse 0 fine 74), with no error
+  while crossing and in every word_boundary phase.

@@ -36,7 +36,11 @@ RX lane
   come from the forwarded clock, so there is no full or empty gating. The write
   pointer leaves reset at 4 and the read pointer at 0, and each is released by
   its own reset synchroniser, so the read side runs three to five entries
-  behind.
+  behind. Write edge k always fills the entry that read edge k + 4 empties, so
+  a write clock that a deskew code or a supply change moves across the read
+  edge changes neither the pairing nor the words. The deskew range and the
+  drift together stay well under one 4 ns period, so the two sides never come
+  closer than two entries, whatever the phase.
 - a 64-bit history in the shared 250 MHz domain and the 8:16 step at 125 MHz,
   which takes 16 bits at an offset of the lane slip (0 to 31) plus the common
   slip (0 to 15).
@@ -56,13 +60,20 @@ Each code is held for 16 word cycles to settle and then for 128 word cycles
 tracker (``el_run_tracker``) keeps the widest run of passing codes and its
 centre, rounded down.
 
+In the deskew sweeps a run shorter than 8 fine codes (``MIN_WINDOW``) is
+dropped. Jitter scatters the errors near a bit edge, so one or two codes can
+pass between failing ones there, and such a run lies on the edge rather than
+in an eye. The narrowest windows on the corner files are about 48 codes (ss)
+and 87 codes (ff) wide.
+
 ===========  ==========================================================================
 step         what it does
 ===========  ==========================================================================
 deskew 1     Vref codes at 64, fine codes 0 to 127 at coarse 0 and then at coarse 1. A
-             run that touches fine code 0 or 127 is dropped. The widest run on which both
-             samplers pass is taken, and if there is none, the wider run of either
-             sampler alone, so a sampler with a bad threshold does not hide the window.
+             run that touches fine code 0 or 127 is dropped, and so is a run shorter
+             than 8 codes. The widest run on which both samplers pass is taken, and if
+             there is none, the wider run of either sampler alone, so a sampler with a
+             bad threshold does not hide the window.
 Vref         at the centre of that run, both samplers' codes swept 0 to 127 side by
              side, each judged on its own errors. A sampler whose widest run touches
              code 0 or 127, or that has no run, is flagged and the lane is given up.
@@ -169,8 +180,9 @@ case            what passes
 ==============  =======================================================================
 nominal         16 lanes trained with no flag, clock Vref within one code of the
                 expected one, no error in 2048 monitored words, none while every
-                write clock is moved across the read edge in sixteen steps of 250 ps,
-                and random data words delivered by every lane with one latency
+                write clock is moved across the read edge in sixteen steps of 250 ps
+                (counted as what each lane's counter gains during those steps), and
+                random data words delivered by every lane with one latency
 word_boundary   after nominal, for each extra lane latency of 0 to 15 bits (the 16
                 divider phases), alignment alone restores every lane's words. Then the
                 lanes get latencies from 8 bits before to 7 bits after the reference,
@@ -260,6 +272,40 @@ with 5.2 ps fine steps (660 ps range) still trained all 16 arrival phases of
 the ``arrival_phase`` case, so the gap is narrower than 1/16 UI there. The case
 is meant to be run on every corner's own file once the block benches write them.
 
+Corner files
+~~~~~~~~~~~~
+
+We ran the whole bench on the committed corner files (``model/corners``), each
+RX file with the TX file of the opposite corner, seed 1, one core a run.
+
+=======  =======  =====  ========  =============  ============  ==========
+RX file  TX file  cases  failures  lanes_trained  lane_skew_ui  time
+=======  =======  =====  ========  =============  ============  ==========
+tt       ss       11     0         16             0.0427        3 min 5 s
+ss       ff       11     0         16             0.0302        3 min 4 s
+ff       ss       11     17        10             0.0256        2 min 8 s
+=======  =======  =====  ========  =============  ============  ==========
+
+Every miss on the ff file comes from lanes with no whole window in reach (4,
+5, 6, 10, 12 and 13 in the nominal case), which is the deskew cell's fine
+range at ff and not the logic. The trained lanes count no monitored error in
+any case, cross the read edge with no error, and deliver the reference lane's
+words in all 16 word_boundary phases and with mixed phases.
+
+Before the 8-code minimum, lane 10 of the ff nominal case trained at coarse 0
+fine 31. No whole window lay in either coarse setting at its arrival phase,
+and the tracker kept the only interior runs left, a single code at coarse 1
+fine 81 in the first sweep and codes 31 and 32 in the second, with 3 and 12
+errors at the codes beside them. Sampling about 10 ps from a bit edge, the
+lane counted 33 errors in 2048 monitored words and 21 more while the write
+clocks crossed the read edge, failed its bit slip, and delivered other words
+than lane 0 in every word_boundary phase. The same RTL gave 56 failures on the
+ff file, among them monitored errors in the cross_corner and drift cases from
+lanes trained the same way. The crossing was not at fault, because the other
+ten lanes crossed with no error. A copy of the ff file with its fine range
+stretched to 746 ps trained all 16 lanes (lane 10 at coarse 0 fine 74) and
+passed the nominal and word_boundary cases with either RTL.
+
 Running it
 ----------
 
@@ -272,8 +318,8 @@ target                    what it does
                           hand-written slow-die and tt test files in ``tests/cases``),
                           failing only when a run stops early or prints no figure
 ``make logic-unit``       Icarus known-answer tests of the run tracker (centring, ties, end
-                          codes, two coarse settings) and of the PRBS7 checkers (both
-                          samplers in step, stuck low, inverted, one flipped bit)
+                          codes, two coarse settings, short runs) and of the PRBS7 checkers
+                          (both samplers in step, stuck low, inverted, one flipped bit)
 ``make rtl-check``        Yosys ``read_slang``, hierarchy check and synth of both tops
 ``make training-plot``    trains on the nominal case and redraws
                           ``doc/plots/training_trace.png`` from lane 0's trace

@@ -8,6 +8,7 @@ module el_run_tracker (
   input  logic       range,          // coarse setting of the code
   input  logic [6:0] code,
   input  logic       skip_end_runs,  // drop runs that touch code 0 or 127
+  input  logic [7:0] min_length,     // shortest run kept
   output logic       found,
   output logic       best_range,
   output logic [7:0] best_length,
@@ -56,7 +57,7 @@ module el_run_tracker (
     end else if (update) begin
       in_run    <= pass && code != 7'd127;
       run_start <= start;
-      if (closing && !(skip_end_runs && at_end) && length > best_length) begin
+      if (closing && !(skip_end_runs && at_end) && length >= min_length && length > best_length) begin
         found       <= 1'b1;
         best_range  <= range;
         best_start  <= start;

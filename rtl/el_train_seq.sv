@@ -7,7 +7,8 @@ module el_train_seq
   parameter int PATTERN_SETTLE = 64,   // word cycles for the TX to change its pattern
   parameter int SLIP_SETTLE    = 16,
   parameter int SLIP_COMPARE   = 64,
-  parameter int FRAME_COMPARE  = 16
+  parameter int FRAME_COMPARE  = 16,
+  parameter int MIN_WINDOW     = 8     // fine codes in the narrowest deskew run kept
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -115,6 +116,7 @@ module el_train_seq
   logic [7:0] length0, length1;
   logic       end_both, end0, end1;
   logic [6:0] centre_both, centre0, centre1;
+  logic [7:0] min_length;
 
   assign deskew_step    = step == STEP_DESKEW1 || step == STEP_DESKEW2;
   assign last_code      = deskew_step ? code == 8'd255 : code == 8'd127;
@@ -124,24 +126,28 @@ module el_train_seq
   assign tracker_update = state == S_EVALUATE;
   assign tracker_clear  = state == S_LANE_START || state == S_SWEEP_END;
 
+  // Deskew runs under MIN_WINDOW codes are dropped, because a few passing codes
+  // between failing ones lie in the scatter of a bit edge, not in an eye.
+  assign min_length     = deskew_step ? 8'(MIN_WINDOW) : 8'd1;
+
   el_run_tracker both_tracker (
     .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass_both),
     .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
-    .found(found_both), .best_range(range_both), .best_length(),
+    .min_length(min_length), .found(found_both), .best_range(range_both), .best_length(),
     .best_at_end(end_both), .best_centre(centre_both)
   );
 
   el_run_tracker sampler0_tracker (
     .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass0),
     .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
-    .found(found0), .best_range(range0), .best_length(length0),
+    .min_length(min_length), .found(found0), .best_range(range0), .best_length(length0),
     .best_at_end(end0), .best_centre(centre0)
   );
 
   el_run_tracker sampler1_tracker (
     .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass1),
     .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
-    .found(found1), .best_range(range1), .best_length(length1),
+    .min_length(min_length), .found(found1), .best_range(range1), .best_length(length1),
     .best_at_end(end1), .best_centre(centre1)
   );
 

@@ -627,15 +627,23 @@ void case_nominal(Context &context, Bench &bench, Result &result) {
   long errors = monitor_errors(bench, 2048, seen);
   result.check(errors == 0 && seen == 0, "monitor counted " + std::to_string(errors) + " errors on lanes " + lanes_text(seen));
 
-  // Write edges moved across the read edge, a quarter of a period at a time
+  // Write edges moved across the read edge, a sixteenth of a period at a time.
+  // The counters run on from the monitored words, so only what they gain here counts.
+  int before[LANES];
+  for (int lane = 0; lane < LANES; lane++) before[lane] = bench.read(PAGE_ERRORS + lane);
   for (int step = 1; step <= 16; step++) {
     for (int lane = 0; lane < LANES; lane++) bench.set_write_offset(lane, step * PERIOD_PS / 16);
     bench.run_words(64);
   }
   errors = 0;
-  for (int lane = 0; lane < LANES; lane++) errors += bench.read(PAGE_ERRORS + lane);
-  seen = bench.read(ADDRESS_ERRORS_SEEN);
-  result.check(errors == 0 && seen == 0, "elastic buffer: " + std::to_string(errors) + " errors while the write edge crossed the read edge");
+  int erring = 0;
+  for (int lane = 0; lane < LANES; lane++) {
+    int after = bench.read(PAGE_ERRORS + lane);
+    errors += after - before[lane];
+    if (after != before[lane] || after == 0xffff) erring |= 1 << lane;
+  }
+  result.check(erring == 0, "elastic buffer: " + std::to_string(errors) + " errors on lanes " + lanes_text(erring) +
+                                " while the write edge crossed the read edge");
 
   check_data(bench, trained, result, "data");
 }

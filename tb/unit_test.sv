@@ -11,14 +11,15 @@ module unit_test;
   // RUN TRACKER
   logic       clear, update, pass, range, skip_end_runs;
   logic [6:0] code;
+  logic [7:0] min_length;
   logic       found, best_range, best_at_end;
   logic [7:0] best_length;
   logic [6:0] best_centre;
 
   el_run_tracker tracker (
     .clk(clk), .rst_n(rst_n), .clear(clear), .update(update), .pass(pass), .range(range), .code(code),
-    .skip_end_runs(skip_end_runs), .found(found), .best_range(best_range), .best_length(best_length),
-    .best_at_end(best_at_end), .best_centre(best_centre)
+    .skip_end_runs(skip_end_runs), .min_length(min_length), .found(found), .best_range(best_range),
+    .best_length(best_length), .best_at_end(best_at_end), .best_centre(best_centre)
   );
 
   // Sweeps one or two ranges; pass_mask holds the passing codes of range 0 then range 1
@@ -104,7 +105,7 @@ module unit_test;
   endtask
 
   initial begin
-    clear = 0; update = 0; pass = 0; range = 0; code = 0; skip_end_runs = 0;
+    clear = 0; update = 0; pass = 0; range = 0; code = 0; skip_end_runs = 0; min_length = 1;
     mode = 0; flip_now = 0; counting = 0;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
@@ -142,6 +143,23 @@ module unit_test;
     expect_run("second coarse setting", 1, 1, 45, 31, 0);
     sweep(codes(10, 40) | codes(128 + 0, 128 + 70), 2, 1'b1);
     expect_run("first coarse setting", 1, 0, 25, 31, 0);
+
+    // short deskew runs dropped, in either coarse setting and either order
+    min_length = 8;
+    sweep(codes(20, 27), 1, 1'b1);
+    expect_run("run of the shortest length", 1, 0, 23, 8, 0);
+    sweep(codes(20, 26), 1, 1'b1);
+    expect_run("run one code short", 0, 0, 0, 0, 0);
+    sweep(codes(0, 29) | codes(31, 32) | codes(44, 127) | codes(128 + 0, 128 + 80) | codes(128 + 82, 128 + 82)
+          | codes(128 + 95, 255), 2, 1'b1);
+    expect_run("only end runs and gaps in edges", 0, 0, 0, 0, 0);
+    sweep(codes(31, 32) | codes(50, 70), 1, 1'b1);
+    expect_run("gap in an edge before a window", 1, 0, 60, 21, 0);
+    sweep(codes(50, 70) | codes(90, 92), 1, 1'b1);
+    expect_run("gap in an edge after a window", 1, 0, 60, 21, 0);
+    sweep(codes(0, 29) | codes(31, 32) | codes(128 + 40, 128 + 69), 2, 1'b1);
+    expect_run("window in the second coarse setting", 1, 1, 54, 30, 0);
+    min_length = 1;
 
     // every other bit of PRBS7 is PRBS7, so both checkers pass
     mode = 0;
