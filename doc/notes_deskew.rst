@@ -7,7 +7,7 @@ Design
 The deskew cell carries CK and CKB through two identical paths, so the rising edges of cko and
 ckob see the same delay at every code and corner, and the CK to CKB spacing at the outputs is
 the spacing at the inputs. Each path has an input inverter (2.4/1 um, about 10 fF on the spine),
-25 loaded inverters and one unloaded inverter of 4.5/1.7 um, a coarse select and an output
+29 loaded inverters and one unloaded inverter of 4.5/1.7 um, a coarse select and an output
 inverter of 6/3 um. Each path has its own select drivers, and the two outputs are not tied
 together, because either kind of link moves one path's edges with the other's (see the failures
 below).
@@ -15,17 +15,39 @@ below).
 A bank is a single NMOS with its gate on the select line of its bit and its source and drain on
 the clock node (L = 1.44 um). Its channel forms while the node is below sel - Vt, so the bank
 loads the node only while its bit is set. The long channel keeps the junctions and overlaps,
-which load the node whatever the code, near 13 percent of the switched load. One unit is 0.37 um
-of width, about 5 ps at ff and 9 ps at ss, and bit k switches 2^k units in each path:
+which load the node whatever the code, near 13 percent of the switched load. One unit is 0.44 um
+of width, about 5.9 ps at ff, 7.7 ps at tt and 10.6 ps at ss. Bit k switches 2^k units in each
+path, except bit 6:
 
-- nodes 1 to 25 carry 2.56 units of bit 6 each;
-- nodes 2 to 25 carry 2.67 units of bit 5 (12 nodes) or bit 4 (6 nodes), or 2 units of bit 3
-  (4 nodes), except nodes 14 and 15, which carry bit 2 and bit 1 between them;
+- nodes 1 to 29 carry 2.17 units of bit 6 each, 63 units in all;
+- nodes 2 to 29 carry one lower bit each, in neighbouring pairs: 2.29 units of bit 5
+  (14 nodes), 2.67 units of bit 4 (6 nodes), 2 units of bit 3 (4 nodes) or bit 2 (2 nodes), and
+  1 unit of bit 1 (2 nodes);
 - bit 0 sits on node 1.
 
-So codes 63 and 64 (or 31 and 32) load the chain almost equally, and a code step adds one unit.
-A unit slows a rising node edge more than a falling one, so bits 1 to 5 sit on as many odd as
-even nodes. Node 26 carries no bank and gives the coarse select the same edge at every code.
+Bit 6 has one unit less than binary because with 64 units it outweighed bits 0 to 5 together by
+about one unit at every corner. A unit slows a rising node edge more than a falling one, so
+every pair of nodes holds one odd and one even node. Node 30 carries no bank and gives the
+coarse select the same edge at every code.
+
+A select line follows the clock edges of its own banks through their channels, by the ratio of
+one bank to the whole line. A line with few banks then lets its bit weigh less than its width,
+most at ss. The lines of bits 0 to 5 each carry a MIM capacitor, so that every line holds about
+25 of its banks, as the 29 banks of bit 6 do alone:
+
+===========  ===========  ============  ===============
+bit          banks        cap_cmim (um) capacitance
+===========  ===========  ============  ===============
+0            1 x 1 unit   11.5 x 11.5   0.2 pF
+1            2 x 1 unit   11.5 x 11.5   0.2 pF
+2            2 x 2 units  16 x 16       0.38 pF
+3            4 x 2 units  15 x 15       0.34 pF
+4            6 x 2.67     16 x 16       0.38 pF
+5            14 x 2.29    11 x 11       0.18 pF
+6            29 x 2.17    none
+===========  ===========  ============  ===============
+
+The table gives one path. The capacitors hold 3.4 pF a cell, about 2250 um2 of MIM.
 
 The coarse bit selects between two NAND paths at the end of each chain. The direct path is one
 NAND. The delayed path starts with a NAND gated by coarse, so it idles while coarse is low, and
@@ -34,8 +56,8 @@ inverter of 2/0.8 um. A NAND of 4/3 um joins the two paths. The coarse delay sit
 7-bit code, so the delay rises with the fine code at either coarse setting.
 
 Each code bit is buffered by one inverter for the logic and then one select driver a path,
-sized for its gate load (4.8/2 um for bits 4 to 6). The cell has 318 MOSFET instances (242
-before), 104 of them banks.
+sized for its gate load (4.8/2 um for bits 4 to 6). The cell has 346 MOSFET instances (318 in
+the third cut), 116 of them banks, and 12 MIM capacitors.
 
 Ports
 -----
@@ -58,11 +80,11 @@ net                      load      length
 =======================  ========  ===============================
 ck, ckb pin              3 fF      20 um to the input gate
 a0, b0                   2 fF      12 um to the first stage
-a1-a25, b1-b25           3 fF      20 um across the banks
-a26, b26                 2 fF      12 um to the coarse select
+a1-a29, b1-b29           3 fF      20 um across the banks
+a30, b30                 2 fF      12 um to the coarse select
 am, bm                   2 fF      12 um to the output driver
-sel6a-sel5b              22 fF     150 um along one path
-sel4a-sel3b              16 fF     110 um along one path
+sel6a-sel5b              26 fF     175 um along one path
+sel4a-sel3b              19 fF     130 um along one path
 sel2a-sel0b              3 fF      20 um
 coarse, coarseb          3 fF      20 um
 =======================  ========  ===============================
@@ -77,13 +99,13 @@ clock buffer and rx_clkdiv) and 20 fF of wire. The code and coarse bits come fro
 through 1 kohm, and the supply net is vdda.
 
 The deck sweeps fine codes ``first`` to ``first + count - 1`` in one ngspice session, at the
-coarse setting ``coarse``. Each code starts from its own operating point. The fourth rising edge
-of ck and the next rising edge of ckb are followed node by node down their own paths (and
-through the coarse stages when coarse is set) to cko and ckob, so a pulse lost on the way
-fails the code (a stage slower than 400 ps) instead of reading one period off. Both outputs
-must also close a full-swing cycle of 1 ns. ``stages`` must equal the number of chain nodes of
-a path (26) and ``taps`` the number of coarse stages (6). ``shift`` moves the ckb source
-against ck (in seconds) to try a spacing other than 500 ps.
+coarse setting ``coarse``. Each code starts from its own operating point. The rising edge of ck
+numbered ``edge`` (the second by default) and the next rising edge of ckb are followed node by
+node down their own paths (and through the coarse stages when coarse is set) to cko and ckob,
+so a pulse lost on the way fails the code (a stage slower than 400 ps) instead of reading one
+period off. Both outputs must also close a full-swing cycle of 1 ns. ``stages`` must equal the
+number of chain nodes of a path (30) and ``taps`` the number of coarse stages (6). ``shift``
+moves the ckb source against ck (in seconds) to try a spacing other than 500 ps.
 
 =========================  ====================================================================
 printed name               meaning
@@ -108,6 +130,12 @@ The transient runs with a 10 ps print step. A 2 ps step limits ngspice's largest
 2 ps and costs five times the CPU, and it moved delays by under 2 ps and steps by under 0.2 ps
 in a check at ff on the second cut of this cell.
 
+The second edge still carries some of the start-up. At ss on this cell it reads delays up to
+2.9 ps longer than the fourth edge (codes 0, 31, 32, 63 and 64, and 126 and 127 with coarse
+set), steps within 0.3 ps, and spacing errors up to -2.6 ps on those codes where the fourth
+edge gives under 0.2 ps. Without the select-line capacitors code 63 read 9 ps long, so a change
+to the select lines needs the check again with ``edge=4``.
+
 benches/clkdist.sp loads the spine with one real deskew and 15 input equivalents (the m=15 input
 stage) and prints clkdist_delay_ps, clkdist_duty_error_ps, clkdist_phase_skew_ps and
 deskew_cin_ff. The input capacitance is the charge drawn through 1 kohm by one deskew input stage
@@ -119,74 +147,82 @@ The input inverter of a path is unchanged, so each spine phase still sees one in
 Figures
 -------
 
-All figures are from the schematic with estimated wire loads. Each sweep covers all 128 fine
-codes in chunks of 32 (runs v5_<corner>_<setting>_<first> under build/dsk/runs). At ss and at
-ff with coarse set, the ckb source was moved by -38 ps (``shift=-38p``), which puts 481 to
-482 ps between ck and ckb at the cell's inputs, as in the lane at ss. The other sweeps have
-500 ps there.
+All figures are from the schematic with estimated wire loads, with 500 ps between ck and ckb
+at the cell's inputs. Each sweep covers all 128 fine codes at both coarse settings in chunks of
+32, as the blocks bench runs them (``lanebench.py blocks``, runs deskew_c<coarse>_<first>_32
+under build/lanebench/<corner>).
 
-====================================  ============  ============  ============  ============
-figure                                tt, clear     ss, set       ff, clear     ff, set
-====================================  ============  ============  ============  ============
-input spacing (ps)                    500           481           500           482
-delay at code 0 (ps)                  1173          2176          838           1086
-delay at code 127 (ps)                1992          3314          1471          1719
-deskew_range_ps                       820           1138          633           633
-mean step (ps)                        6.5           9.0           5.0           5.0
-deskew_step_ps                        14.7 (64)     21.7 (64)     8.8 (64)      9.0 (64)
-smallest step (ps)                    4.2           6.1           3.4           3.3
-worst spacing error (ps)              0.04          5.7           0.03          6.6
-slowest loaded stage (ps)             84            120           61            61
-====================================  ============  ============  ============  ============
+====================================  ============  ============  ============
+figure                                tt            ss            ff
+====================================  ============  ============  ============
+delay at code 0, coarse clear (ps)    1303          1883          932
+delay at code 127, coarse clear (ps)  2276          3230          1680
+coarse delay at code 0 (ps)           340           481           251
+deskew_range_ps                       974           1347          748
+mean step (ps)                        7.7           10.6          5.9
+deskew_step_ps                        10.9 (56)     15.2 (104)    7.4 (34)
+step from code 63 to 64 (ps)          4.4           15.1          5.0
+smallest step (ps)                    3.6           3.5           3.7
+worst spacing error (ps)              -2.7          -4.8          -1.5
+duty_ps, coarse clear (ps)            -20 to -8     -29 to -12    -17 to -5
+duty_ps, coarse set (ps)              -28 to -16    -44 to -26    -24 to -12
+slowest loaded stage (ps)             87            122           63
+====================================  ============  ============  ============
 
-The step column gives the code where the largest step ends. Every code passes the 1 GHz clock,
-and the delay rises with the fine code in every sweep. The largest step is always the one
-from code 63 to 64. It is 1.8 mean steps at ff and 2.4 at ss where one is ideal, so bit 6
-weighs 0.8 to 1.4 units more than it should, and at ss the step leaves 3.3 ps to the 25 ps
-row. Trimming bit 6 by one unit would even the margins (about 13 ps at ss and 4 ps at ff from
-code 63 to 64), but it has not been tried.
+Range, steps and spacing are the worse of the two coarse settings, which differ by under
+0.4 ps in range and step. The step column gives the code where the largest step ends. Every
+code passes the 1 GHz clock, and the delay rises with the fine code in every sweep. The coarse
+delay moves by under 1.5 ps over the fine codes.
 
-The coarse delay is 248 ps at ff, 340 ps at tt and 479 ps at ss (fine code 0). It moves by
-under 1 ps over the fine codes. With the window taken as 330 ps at ff and tt and 290 ps at ss,
-the fine range less the window against max(c, 500 ps - c) is:
+With the window taken as 435 ps at ff, 380 ps at tt and 400 ps at ss, the fine range less the
+window against max(c, 500 ps - c) is:
 
 ========  ==========  ===========  ==================  ======
 corner    range (ps)  range - W    max(c, 500 - c)     margin
 ========  ==========  ===========  ==================  ======
-tt        820         490          340                 150
-ss        1138        848          479                 369
-ff        633         303          252                 51
+tt        974         594          340                 254
+ss        1347        947          481                 466
+ff        748         313          251                 62
 ========  ==========  ===========  ==================  ======
 
-With 500 ps at the inputs the spacing error stays under 0.1 ps. With 481 ps it is 4 to 7 ps at
-every code. The two paths are identical, so the likely cause is that the spine's two output
-edges differ in shape when they are not complementary, but this has not been traced.
+Each path shortens its high phase, by 5 to 24 ps at ff and by 12 to 44 ps at ss, so cko falls
+before ckob rises and both are low for up to about 44 ps at ss. The sampler pair times its
+decisions from rising edges. The clocked inverters of rx_clkdiv have the PMOS halves of both
+latches on while both clocks are low, so the divider must be checked with this gap in the lane.
 
-Each path shortens its high phase, by 15 to 32 ps at ff and by 54 to 88 ps at ss with coarse
-set, so cko falls before ckob rises and both are low for up to about 75 ps at ss. The sampler
-pair times its decisions from rising edges. The clocked inverters of rx_clkdiv have the PMOS
-halves of both latches on while both clocks are low, so the divider must be checked with this
-gap in the lane.
+The blocks bench built the lane model from these sweeps at each corner and trained 16 lanes on
+it (the logic's training on the model, with the package skew of the bench):
 
-The delay at code 0 with coarse clear is 1697 ps at ss. The supply drift at tt (``drift=1``,
-code 64, coarse clear) is 305 ps between 1.14 and 1.26 V.
+=====================  ============  ============  ============
+figure                 tt            ss            ff
+=====================  ============  ============  ============
+lanes_trained          16            16            16
+lane_skew_ui           0.0307        0.0357        0.0262
+phase_margin_deg       264.5         265.0         263.1
+deskew_supply_ps       393.5         397.9         263.3
+=====================  ============  ============  ============
 
-A chunk of 32 codes took 268 to 373 s at ff, 362 to 422 s at ss and 309 to 454 s at tt, with
-three runs side by side on a busy shared machine (8 to 14 s a code). A full sweep of 2 x 128
-codes on 4 runs of 64 codes each would take about 12 minutes at ff, 14 at ss and 15 at tt,
-estimated from those chunk times. It was not timed on 4 runs.
+deskew_supply_ps is the delay change between 1.14 and 1.26 V at the code that the blocks bench
+picks for its own lane (59 at ss, 60 at ff, 113 at tt), with that corner's models.
+
+A sweep of 2 x 128 codes in 8 runs, 4 side by side, took 7.5 minutes at ff and 9.0 at ss
+inside the blocks bench, with three or four other ngspice runs on the machine, and 5.9 minutes
+at tt on a quieter machine. The whole blocks bench took 13.6 minutes at ff and 12.8 at ss. At
+tt it stopped after 6.3 minutes, once every figure was printed, because the committed tt model
+no longer matches the new deskew table.
 
 Open items
 ----------
 
-- The lane has not been run with this cell. lane/lane_rx.spice and benches/clkdist.sp still
-  call the cell with the second cut's port list and need the coarse pin.
-- The step from code 63 to 64 is 21.7 ps at ss, 3.3 ps inside the row. No mismatch run has been
-  made on the cell.
-- Only one coarse setting was swept in full at each corner (clear at tt, set at ss, both at ff).
-- The supply drift at tt (305 ps between 1.14 and 1.26 V) comes from the fixed delay and is
-  left to the logic, which counts the errors and retrains.
-- Both outputs are low together for up to about 75 ps at ss. The divider has not been run with it.
+- The lane has not been run with this cell. It has 28 more MOSFETs than the third cut, against
+  about 2,300 in the first lane's deck.
+- No mismatch run has been made on the cell. The smallest step (3.5 ps at ss, 3.7 ps at ff) is
+  the margin that mismatch has before the delay falls.
+- The supply drift at tt (393 ps at code 113 between 1.14 and 1.26 V) is left to the logic,
+  which counts the errors and retrains.
+- Both outputs are low together for up to about 44 ps at ss. The divider has not been run with
+  it.
+- The MIM capacitors of the select lines have not been placed in a floor plan.
 
 Spine
 -----
@@ -243,3 +279,7 @@ History and failures met
 - The third cut carries CK and CKB through matched paths of 25 loaded nodes with one-device
   banks, each path with its own select drivers, and a coarse bit of its own. Its failures on
   the way are in the design notes under "Deskew, third cut".
+- The third cut gave 633 ps of fine range at ff, too little for a 435 ps window with 250 ps of
+  coarse delay. The present cell has 29 loaded nodes a path, a 0.44 um unit, bit 6 at 63 units
+  and MIM capacitors on the select lines of bits 0 to 5. Its failures on the way are in the
+  design notes under "Deskew, fine range at ff".
