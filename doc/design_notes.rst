@@ -238,7 +238,8 @@ Deskew, fine range at ff
 - The third cut gave 633 ps of fine range at ff, short of the 685 ps that a 435 ps window needs
   with the 250 ps coarse delay. Each path now has 29 loaded nodes (25 before) and a 0.44 um
   unit (0.37 um before), so a node carries about the load it had and the slowest stage at ss
-  stays near 120 ps.
+  stays near 120 ps. The fine range is now 748 ps at ff, and the blocks bench trains all 16
+  lanes on the ff model.
 - The first cell of this kind, with bit 6 cut to 63 units, gave 746 ps at ff but 29.7 ps from
   code 63 to 64 at ss (8.0 ps at ff). Bits 0 to 5 together weighed 61.1 mean steps at ss and
   62.5 at ff. A select line with few banks follows the clock edges of its own banks through
