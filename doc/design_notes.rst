@@ -213,12 +213,12 @@ Training at ff
   sized the cell, and the fine range is 633 ps with a 250 ps coarse delay. A whole window lies
   in one of the two sweeps only when the fine range less the window reaches max(c, 500 ps - c),
   here 250 ps against 198 ps, so arrival phases about 50 ps early find runs that touch an end
-  code in both sweeps. The fix is about 700 ps of fine range at ff (two or three more loaded
-  nodes a path), which was not made in this round; ``lanes_trained`` and the logic bench's ff
-  cases stand on the pending list with these figures.
+  code in both sweeps. The fix is about 700 ps of fine range at ff, which the fourth cut gives
+  (748 ps, see "Deskew, fine range at ff").
 - On the same file lane 10 trained at coarse 0 fine 31 and then delivered other words than
   the reference lane, with errors counted while its write edge crossed the elastic buffer's
-  read edge. Its cause was not traced in this round.
+  read edge. The cause was a window of one or two codes inside a bit edge (see "Elastic buffer
+  crossing at ff").
 
 Planted faults
 --------------
