@@ -148,10 +148,14 @@ rx_clkdist              clkdist     ss-wcs-1.14v-m40c 72a7585 no operating point
 rx_clkdist              clkdist     ff-bcs-1.14v-125c 72a7585 duty -4.9 ps                                     pass        ff-bcs-1.14v-125c/clkdist-72a758524c82
 rx_clkdist              clkdist     ss-bcs-1.14v-125c 72a7585 duty -16.5 ps                                    fail        ss-bcs-1.14v-125c/clkdist-72a758524c82
 rx_clkdist              clkdist     ff-wcs-1.26v-m40c 72a7585 duty -5.8 ps                                     pass        ff-wcs-1.26v-m40c/clkdist-72a758524c82
-deskew                  deskew      ss-wcs-1.14v-m40c b3f3273 step 8.3 ps, range 962 ps, spacing 0.0 ps        pass        ss-wcs-1.14v-m40c/deskew
-deskew                  deskew      ff-bcs-1.14v-125c b3f3273 step 6.9 ps, range 853 ps, spacing 0.0 ps        pass        ff-bcs-1.14v-125c/deskew
-deskew                  deskew      ss-bcs-1.14v-125c b3f3273 step 9.5 ps, range 1137 ps, spacing -0.1 ps      pass        ss-bcs-1.14v-125c/deskew
-deskew                  deskew      ff-wcs-1.26v-m40c b3f3273 step 5.5 ps, range 635 ps, spacing 0.0 ps        pass        ff-wcs-1.26v-m40c/deskew
+deskew                  deskew      ss-wcs-1.14v-m40c 1e595e3 step 9.6 ps, range 1140 ps, spacing -1.0 ps      pass        ss-wcs-1.14v-m40c/deskew
+deskew                  deskew      ff-bcs-1.14v-125c 1e595e3 step 8.1 ps, range 1000 ps, spacing -1.2 ps      pass        ff-bcs-1.14v-125c/deskew
+deskew                  deskew      ss-bcs-1.14v-125c 1e595e3 step 12.0 ps, range 1344 ps, spacing -4.4 ps     pass        ss-bcs-1.14v-125c/deskew
+deskew                  deskew      ff-wcs-1.26v-m40c 1e595e3 step 6.3 ps, range 748 ps, spacing -1.3 ps      pass        ff-wcs-1.26v-m40c/deskew
+deskew                  deskew      ss-wcs-1.14v-m40c b3f3273 step 8.3 ps, range 962 ps, spacing 0.0 ps        pass        overwritten
+deskew                  deskew      ff-bcs-1.14v-125c b3f3273 step 6.9 ps, range 853 ps, spacing 0.0 ps        pass        overwritten
+deskew                  deskew      ss-bcs-1.14v-125c b3f3273 step 9.5 ps, range 1137 ps, spacing -0.1 ps      pass        overwritten
+deskew                  deskew      ff-wcs-1.26v-m40c b3f3273 step 5.5 ps, range 635 ps, spacing 0.0 ps        pass        overwritten
 deskew                  deskew      ss-wcs-1.14v-m40c 72a7585 no operating point                               fail        ss-wcs-1.14v-m40c/deskew-72a758524c82
 deskew                  deskew      ff-bcs-1.14v-125c 72a7585 step 7.5 ps, range 718 ps                        pass        ff-bcs-1.14v-125c/deskew-72a758524c82
 deskew                  deskew      ss-bcs-1.14v-125c 72a7585 step 9.2 ps, range 896 ps                        pass        ss-bcs-1.14v-125c/deskew-72a758524c82
@@ -231,11 +235,12 @@ What was not run
 
 - ``tx_lane`` and ``rx_demux`` were not run again with the ``tx_driver`` and
   ``sampler_pair`` of commit b3f3273, nor ``rx_demux`` with the ``sampler_pair`` of 426b71d.
-- ``deskew`` was not run again with the spine of 7a0701f, so its CK to CKB spacing error
-  at the crossings is from the old spine.
-- The deskew cell changed again in 67215e9 (25 loaded nodes and an unloaded one in each
-  path), and the sampler and TX decks moved to KLU in 9d609c5. Neither was run at the
-  crossings. ``crossed.py --commit HEAD --bench deskew`` repeats the deskew runs.
+- The sampler and TX decks moved to KLU in 9d609c5 and were not run again at the crossings.
+  The fourth-cut deskew cell of 1e595e3 (29 loaded nodes a path, MIM capacitors on the lower
+  select lines) was run at all four crossings from the working tree with that cell, codes 0
+  to 3 and 124 to 127 (``crossed.py --bench deskew``). It passed every deskew budget there:
+  steps of at most 12.0 ps, ranges of 748 to 1344 ps and a CK to CKB spacing error within
+  4.4 ps.
 - No mismatch sample was run at any crossing.
 - The lane bench and the model were not run at the crossings. A lane trained at one end
   of supply and temperature and run at the other stays on the pending list.
