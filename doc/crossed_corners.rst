@@ -151,7 +151,7 @@ rx_clkdist              clkdist     ff-wcs-1.26v-m40c 72a7585 duty -5.8 ps      
 deskew                  deskew      ss-wcs-1.14v-m40c 1e595e3 step 9.6 ps, range 1140 ps, spacing -1.0 ps      pass        ss-wcs-1.14v-m40c/deskew
 deskew                  deskew      ff-bcs-1.14v-125c 1e595e3 step 8.1 ps, range 1000 ps, spacing -1.2 ps      pass        ff-bcs-1.14v-125c/deskew
 deskew                  deskew      ss-bcs-1.14v-125c 1e595e3 step 12.0 ps, range 1344 ps, spacing -4.4 ps     pass        ss-bcs-1.14v-125c/deskew
-deskew                  deskew      ff-wcs-1.26v-m40c 1e595e3 step 6.3 ps, range 748 ps, spacing -1.3 ps      pass        ff-wcs-1.26v-m40c/deskew
+deskew                  deskew      ff-wcs-1.26v-m40c 1e595e3 step 6.3 ps, range 748 ps, spacing -1.3 ps       pass        ff-wcs-1.26v-m40c/deskew
 deskew                  deskew      ss-wcs-1.14v-m40c b3f3273 step 8.3 ps, range 962 ps, spacing 0.0 ps        pass        overwritten
 deskew                  deskew      ff-bcs-1.14v-125c b3f3273 step 6.9 ps, range 853 ps, spacing 0.0 ps        pass        overwritten
 deskew                  deskew      ss-bcs-1.14v-125c b3f3273 step 9.5 ps, range 1137 ps, spacing -0.1 ps      pass        overwritten
