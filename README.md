@@ -105,14 +105,15 @@ Icarus Verilog and `signoff` installed):
 bash .ci/run                 # installs the packages, builds, runs the unit tests and signoff
 make build                   # the lane model, the AMI receiver and the Verilator logic bench
 make blocks CORNER=ss        # block benches, lane model, phase margin and training at one corner
-make lane CORNER=tt          # the same, then the whole transistor lane
+make model-corners           # the same at tt, ss and ff, writing model/corners
+make lane CORNER=tt          # training on the committed corner model, then the whole transistor lane
 make sampler CORNER=ff       # sampler threshold at the trained Vref codes
 make logic                   # every logic bench case on the committed corner files, and the reset test
 make deskew-check            # deskew steps across every code-bit boundary at tt
 ```
 
-`make test` is the test command: the build, the unit tests, the deskew step check, then
-`signoff run` on every configuration in `signoff/`. The project needs `signoff`, the sign-off
+`make test` is the test command: the build, then the unit tests, the deskew step check and
+`signoff run` on every configuration in `signoff/` side by side. The project needs `signoff`, the sign-off
 tool installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
 reason.
@@ -125,7 +126,7 @@ reason.
 | `lane/` | levels above the leaf blocks (serializer, lane TX and RX, clock lane, neighbour drivers) |
 | `benches/` | ngspice decks of the block benches and the lane |
 | `python/electrolane/` | channel, lane benches, measurements, lane model parameters, statistical eye |
-| `model/` | C++ lane model and IBIS-AMI receiver, its `.ami` file |
+| `model/` | C++ lane model and IBIS-AMI receiver, its `.ami` file, the corner models (`corners/`) |
 | `rtl/` | training logic, PRBS7, elastic buffer, registers |
 | `tb/` | Verilator logic bench, Icarus reset test |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
