@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: test build unit deskew-check logic-case signoff lane blocks model-corners sampler channel-plot eye clean
+.PHONY: test build unit deskew-check logic-case signoff lane blocks model-corners sampler bathtub channel-plot eye clean
 
 # The unit tests and the deskew check run beside sign-off, whose benches hold the cores longest
 test: build
@@ -48,6 +48,9 @@ logic-case: logic-bench
 
 eye: lane
 	$(PYTHON) -m electrolane.plots eye build/lanebench/$(CORNER)/lane doc/plots/eye_$(CORNER).png
+
+bathtub:
+	$(PYTHON) python/electrolane/eye.py model/corners/model_params_ss.txt --plot doc/plots/bathtub_ss.png
 
 channel-plot:
 	$(PYTHON) -c "from electrolane import channel; channel.plot('doc/plots/channel.png')"
