@@ -167,6 +167,12 @@ Simulation cost
   ladder through every transient, only to read settled levels; they were 60 percent of its
   time. The levels and taps now come from their own operating-point decks, and a nominal
   sample takes 1.8 minutes at tt against about 5 before, with the same 2.8 mV threshold error.
+- With the levels and taps in decks of their own, each mismatch sample's threshold netlist
+  holds fewer devices, so the same seed draws other values for the sampler pair. Sampler 0 of
+  ff sample 4 then had an offset of -65 mV, beyond the coarse pass's 64 mV ramp, and the CI run
+  of 47ab29f printed no threshold for it. The coarse pass now ramps 128 mV either side at the
+  same slope (64 ns), well inside the ladder's reach, and that sample gives 0.6 mV after
+  training.
 - The blocks bench starts the clock-path run beside the deskew sweep, which brings it from
   15 to 11 minutes at tt on four workers (36 CPU minutes).
 

@@ -300,8 +300,8 @@ def corner_codes(context):
 NOMINAL_TIMING = {"aperture_ps": 5.0, "clock_delay_ps": 0.0, "ckb_spacing_ps": 500.0, "deskew_supply_ps": 0.0}
 NOMINAL_FINE_PS = 6.5
 NOMINAL_COARSE_PS = 250.0
-COARSE_SPAN_V = 64e-3  # mismatch samples reach 35 mV of offset
-COARSE_RAMP_S = 32e-9
+COARSE_SPAN_V = 128e-3  # mismatch samples reach 69 mV of offset, and the ladder reaches far beyond
+COARSE_RAMP_S = 64e-9
 FINE_SPAN_V = 12e-3  # wider than the coarse pass's 4 mV a decision and its timing
 FINE_RAMP_S = 24e-9
 THRESHOLD_SPAN_V = 12e-3  # as wide as the threshold error row
