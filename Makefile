@@ -4,11 +4,16 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: test build unit deskew-check logic-case signoff lane blocks model-corners sampler bathtub channel-plot eye clean
+.PHONY: test build unit deskew-check logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
 
 # The unit tests and the deskew check run beside sign-off, whose benches hold the cores longest
 test: build
 	$(MAKE) --no-print-directory -j3 --output-sync=target unit deskew-check signoff
+	$(MAKE) --no-print-directory model-check
+
+# The lane bench trains on the committed corner models, which must match the blocks runs
+model-check:
+	$(PYTHON) python/electrolane/modelcheck.py build/signoff/electrolane/spec/blocks
 
 build: model logic-bench
 
@@ -23,7 +28,7 @@ signoff:
 blocks: logic-bench
 	$(PYTHON) python/electrolane/lanebench.py blocks --corner $(CORNER)
 
-# The lane bench trains on these; the blocks bench fails while they differ from its figures
+# The lane bench trains on these, and model-check compares them with a signoff run's blocks
 model-corners: logic-bench
 	for corner in tt ss ff; do \
 	  $(PYTHON) python/electrolane/lanebench.py blocks --corner $$corner --update || exit 1; \

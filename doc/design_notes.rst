@@ -158,11 +158,19 @@ Simulation cost
 - A whole CI run of the first trained lane took 103 minutes on 8 cores. The lane bench ran
   the whole blocks bench (the full deskew sweep among it, about 40 CPU minutes a corner) before
   its transistor lane, and the planted deskew fault ran the blocks bench again at every corner.
-  The lane bench now trains on the committed model of its corner (``model/corners``), and the
-  blocks bench fails while that file differs from the model it has just measured, by more than
-  0.05 ps, 0.01 mV or 20 uV a value. Its first run found the committed tt file behind the cells
-  in 251 values (aperture 5.2 against 1.2 ps, clock delay 807 against 733 ps), so the logic
-  bench had been training on stale corner files. ``make model-corners`` regenerates them.
+  The lane bench now trains on the committed model of its corner (``model/corners``). The
+  blocks bench prints how many values of that file differ from the model it has just measured
+  (by more than 0.05 ps, 0.01 mV or 20 uV), and ``make test`` ends with ``make model-check``,
+  which fails while any corner differs. Its first run found the committed tt file behind the
+  cells in 251 values (aperture 5.2 against 1.2 ps, clock delay 807 against 733 ps), so the
+  logic bench had been training on stale corner files. ``make model-corners`` regenerates them.
+- The comparison first failed the blocks bench itself. Under the planted deskew fault the
+  bench then exited with an error after printing a phase margin of 0 at tt and ff, and the CI
+  run of 47ab29f counted that as no value, so the fault was not caught. The bench now only
+  prints the count, and the check runs once after sign-off on the spec runs' models.
+- The deskew sweep runs in chunks of 16 codes on six workers, because signoff counts a bench
+  as one core and ran the planted fault's ff blocks run alone on an otherwise idle machine.
+  The chunking does not move any delay (codes 48 to 63 at tt agree to 0.001 ps).
 - The sampler bench's threshold deck carried the six drivers, both channel ladders and the Vref
   ladder through every transient, only to read settled levels; they were 60 percent of its
   time. The levels and taps now come from their own operating-point decks, and a nominal
