@@ -113,7 +113,9 @@ make deskew-check            # deskew steps across every code-bit boundary at tt
 ```
 
 `make test` is the test command: the build, then the unit tests, the deskew step check and
-`signoff run` on every configuration in `signoff/` side by side. The project needs `signoff`, the sign-off
+`signoff run` on every configuration in `signoff/` side by side, and last `make model-check`,
+which fails while a committed corner model differs from the one that the blocks bench measured
+in that signoff run. The project needs `signoff`, the sign-off
 tool installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
 reason.
