@@ -192,8 +192,9 @@ lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
      - The cell reached 502 ps at ff, so most arrival phases had no whole window in range.
      - breaks deskew_range, lanes_trained, lane_skew at ff
      - A coarse bit on its own register pin, and training sweeps the fine code at each setting.
-     - Rows deskew_step and deskew_range over both settings at every corner; the logic bench's
-       straddle and arrival phase cases.
+       The fourth cut gives 748 ps of fine range at ff, enough for the 435 ps window there.
+     - Rows deskew_step and deskew_range over both settings at every corner; lanes_trained at
+       every corner; the logic bench's straddle and arrival phase cases.
    * - L5
      - The lane's codes came from the bench, not from the logic.
      - costs margin
@@ -204,7 +205,8 @@ lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
      - The offset bench used 0.278 V and 2 pF.
      - costs threshold accuracy
      - The offset bench takes the pad mid level of its run and 4.1 pF. The sampler bench reads
-       pad levels, taps, offsets and thresholds on one netlist per seed.
+       offsets and thresholds on one netlist per seed, and the pad levels and taps from their
+       own decks at the same seed.
      - Rows threshold_error and threshold_error_mismatch.
    * - L7
      - Split runs could leave every PRBS7 position on one sampler while counting 254 bits.
@@ -232,5 +234,7 @@ lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
      - The CI count left out the blocks rerun inside the lane bench and faults on model rows.
      - misses the 60-minute keep
      - The deskew sweep is timed on the second clock edge with KLU, faults are aimed at a
-       short deskew check, the logic bench and one blocks row.
+       short deskew check, the logic bench and one blocks row. The lane bench trains on the
+       committed corner models, which ``make model-check`` holds to the blocks bench's run,
+       and the sampler bench's threshold deck carries only the pair.
      - CI wall time recorded in the README.
