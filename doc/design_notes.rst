@@ -168,9 +168,12 @@ Simulation cost
   bench then exited with an error after printing a phase margin of 0 at tt and ff, and the CI
   run of 47ab29f counted that as no value, so the fault was not caught. The bench now only
   prints the count, and the check runs once after sign-off on the spec runs' models.
-- The deskew sweep runs in chunks of 16 codes on six workers, because signoff counts a bench
-  as one core and ran the planted fault's ff blocks run alone on an otherwise idle machine.
-  The chunking does not move any delay (codes 48 to 63 at tt agree to 0.001 ps).
+- The deskew sweep runs on six workers, because signoff counts a bench as one core and ran
+  the planted fault's ff blocks run alone on an otherwise idle machine. Chunks of 16 codes
+  were tried and left at 32: in the CI run of 8af0c8d the chunk from code 112 stopped after
+  code 125 at every corner with no error (after 126 in a rerun by hand), so the blocks bench
+  printed no delay for code 127. The chunks of 32 codes have given every code in every run so
+  far. The cause in the deck's control loop is not found yet.
 - The sampler bench's threshold deck carried the six drivers, both channel ladders and the Vref
   ladder through every transient, only to read settled levels; they were 60 percent of its
   time. The levels and taps now come from their own operating-point decks, and a nominal

@@ -70,7 +70,7 @@ def code_params(prefix, code, vdd):
 WORKERS = 6  # signoff counts a bench as one core, so the sweep takes what the lanes leave
 WARMUP_BITS = 16  # reset, divider start and Vref settling before any bit counts
 LATENCY_S = 14e-9  # after the warm-up, so outputs are compared from 22 ns after the first word
-CHUNK = 16
+CHUNK = 32
 
 
 def _deskew_run(context, span, niceness=0):
