@@ -168,6 +168,13 @@ Simulation cost
   bench then exited with an error after printing a phase margin of 0 at tt and ff, and the CI
   run of 47ab29f counted that as no value, so the fault was not caught. The bench now only
   prints the count, and the check runs once after sign-off on the spec runs' models.
+- In the CI run of a13dc04 the same fault made the ss blocks run exit with an error, because
+  the lane with no package skew did not train on the faulty model there (10 lanes trained,
+  lane skew 0.71 UI), and signoff again found the fault not caught although the phase margin
+  fell to 0 at tt and ff. The blocks bench now reports that lane's codes only when it trains;
+  only the lane bench, which needs them, fails without them. Replayed on that run's ss model
+  by hand, the bench's tail prints a phase margin of 229 deg and lane skew of 0.71 UI and exits
+  normally. No whole CI run followed this change.
 - The deskew sweep runs on six workers, because signoff counts a bench as one core and ran
   the planted fault's ff blocks run alone on an otherwise idle machine. Chunks of 16 codes
   were tried and left at 32: in the CI run of 8af0c8d the chunk from code 112 stopped after

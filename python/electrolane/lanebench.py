@@ -230,14 +230,21 @@ def corner_model(corner):
     return modelcheck.corner_model(corner)
 
 
-def train_aligned_lane(context, params_path, folder):
-    """Training on the model at this corner; the codes of the lane with no package skew."""
+def train_aligned_lane(context, params_path, folder, require=True):
+    """Training on the model at this corner; the codes of the lane with no package skew.
+
+    The lane bench needs those codes. The blocks bench only reports them, so a lane that does
+    not train there is a figure (lanes_trained) and not a failed run.
+    """
     results, lanes, clock = training.train(params_path, folder)
     context.report("lanes_trained", results["lanes_trained"])
     context.report("lane_skew_ui", results["lane_skew_ui"])
     context.report("training_failures", results["failures"])
     lane = lanes[0]
     if not lane["trained"]:
+        if not require:
+            print("the lane with no package skew did not train on the model", file=sys.stderr)
+            return None
         raise kit.SimulationError("the lane with no package skew did not train on the model")
     codes = {"coarse": lane["coarse"], "deskew": lane["fine"], "sampler0": lane["vref0"],
              "sampler1": lane["vref1"], "clock": clock}
@@ -273,7 +280,7 @@ def blocks(context, update=False):
     (context.folder / "phase_margin.txt").write_text(margin.text() + "\n")
     context.report("phase_margin_deg", margin.margin_deg)
 
-    train_aligned_lane(context, params_path, context.folder / "training")
+    train_aligned_lane(context, params_path, context.folder / "training", require=False)
     context.report("clock_vref_bench_code", clock_code)
     compare_with_corner_model(context, params_path, update)
 
