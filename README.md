@@ -32,45 +32,36 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 9f56196
-(2026-12-21, 8 cores), which ran `signoff run signoff/electrolane.toml`, except where a row
-names hand runs of the sampler bench as changed after that run.
-Transistor figures are from the schematic with estimated wire loads (no extracted layout
-yet). Model figures come from the lane model built in the same bench run from that corner's
-block benches. CI prints every row, and `signoff/pending` holds each one not met with its
-reason.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit a13dc04
+(2026-12-21, 8 cores), which ran `signoff run` on both configurations and then the model check.
+Transistor figures are from the schematic with estimated wire loads (no extracted layout yet).
+Model figures come from the lane model of each corner, which the blocks bench measured in the
+same run and which matched the committed corner model (`make model-check`). CI prints every
+row, and `signoff/pending` holds each one not met with its reason.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors | 0 | 0 of 264 | 0 of 272 | 0 of 272 | schematic, lane bench |
 | pad eye height | at least 150 mV | 419 mV | 403 mV | 428 mV | schematic, lane bench |
 | pad eye width | at least 0.7 UI | 0.95 UI | 0.94 UI | 0.96 UI | schematic, lane bench |
-| model eye height error | at most 20% | 1.2% | 2.1% | 0.9% | model against schematic, lane bench |
+| model eye height error | at most 20% | 1.1% | 2.1% | 0.9% | model against schematic, lane bench |
 | model eye width error | at most 20% | 2.1% | 3.2% | 0% | model against schematic, lane bench |
-| energy per bit (stretch) | at most 8 pJ/bit | 6.12 pJ/bit | 5.22 pJ/bit | 6.99 pJ/bit | schematic, lane bench |
-| deskew step | at most 25 ps | 16.5 ps | 23.3 ps | 10.3 ps | schematic, blocks bench, both coarse settings |
-| deskew range | at least 520 ps | 822 ps | 1144 ps | 633 ps | schematic, blocks bench, worse coarse setting |
-| phase margin (estimate) | at least 126 deg | 265 deg | 261 deg | 262 deg | model, blocks bench |
-| lanes trained | 16 | 16 | 16 | 10 (not met) | RTL on the model, blocks bench |
-| lane-to-lane skew | at most 0.1 UI | 0.043 UI | 0.052 UI | 0.025 UI | RTL on the model, blocks bench |
-| sampler threshold error | at most 12 mV | 6.4 mV (2.8 mV) | 0.4 mV | 5.0 mV | schematic, sampler bench |
-| threshold error, 8 seeds | at most 12 mV | see below | see below | see below | schematic, sampler bench |
-| logic bench failures | 0 | 60 (not met, all on the ff file) | | | RTL on the model, logic bench |
-| logic bench cases | at least 3 | 33 | | | logic bench (11 cases on each corner file) |
+| energy per bit (stretch) | at most 8 pJ/bit | 6.11 pJ/bit | 5.30 pJ/bit | 7.30 pJ/bit | schematic, lane bench |
+| deskew step | at most 25 ps | 10.9 ps | 15.2 ps | 7.4 ps | schematic, blocks bench, both coarse settings |
+| deskew range | at least 520 ps | 974 ps | 1347 ps | 748 ps | schematic, blocks bench, worse coarse setting |
+| phase margin (estimate) | at least 126 deg | 265 deg | 265 deg | 263 deg | model, blocks bench |
+| lanes trained | 16 | 16 | 16 | 16 | RTL on the model, blocks bench |
+| lane-to-lane skew | at most 0.1 UI | 0.031 UI | 0.036 UI | 0.026 UI | RTL on the model, blocks bench |
+| sampler threshold error | at most 12 mV | 2.8 mV | 0.4 mV | 0.5 mV | schematic, sampler bench |
+| threshold error, 8 seeds | at most 12 mV | 0.6 to 5.6 mV | 0.7 to 3.5 mV | 0.6 to 3.1 mV | schematic, sampler bench |
+| logic bench failures | 0 | 0 | | | RTL on the model, logic bench |
+| logic bench cases | at least 3 | 33 | | | logic bench (11 cases on each corner model) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
-| CPU s a simulated bit | | 4.9 | 3.9 | 5.5 | lane bench, one thread |
+| CPU s a simulated bit | | 5.0 | 4.3 | 5.3 | lane bench, one thread, on a loaded machine |
 
-- In that run the sampler bench's first offset pass (a 30 mV ramp) missed the offset of 10 of
-  the 24 mismatch samples, which reach 35 mV, and printed nothing for them. The bench now
-  finds each offset in a 64 mV pass and a slow pass around it. The 14 samples that printed in
-  the CI run gave 0.8 to 5.0 mV with the first bench. Run by hand with the changed bench
-  (`python3 python/electrolane/lanebench.py sampler --corner C --seed N`), tt, ss and ff gave
-  2.8, 3.7 and 3.2 mV (the figure in brackets is tt), and all 24 samples (1 to 8 at each corner)
-  gave 0.8 to 4.9 mV. `signoff sim signoff/electrolane.toml sampler --corner ff` on the final
-  commit agreed (3.2 mV, eight samples 1.7 to 4.9 mV, offsets from -37 to +41 mV).
-- The lanes compare from 22 ns after the first word. Each sampler's clock edge falls 189 to
-  221 ps after the pad's data edges, and the sampler decides about 45 ps after its edge, so
-  both decide near the bit centre at every corner.
+- The lane runs with the codes that the logic trained on the committed corner model (lane 0
+  of the bench given no package skew). Each sampler's clock edge falls 189 to 217 ps after the
+  pad's data edges, and the sampler decides near the bit centre at every corner.
 - The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
   samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred simulated bits prove no
   low error rate.
@@ -78,23 +69,27 @@ reason.
   8 ps rms random jitter on the sampling clock and 2 mV rms noise at the sampler input, with
   ISI from the whole pulse response and both neighbours in odd mode. The window is the span
   of deskew codes that pass on both samplers, read through the deskew table, less the
-  sampler aperture.
-- The lane runs with the codes that the logic trained on the lane model at its own corner
-  (lane 0 of the bench given no package skew).
+  sampler aperture. `doc/plots/bathtub_ss.png` is the bathtub of the ss corner model
+  (`make bathtub`).
 - The sampler bench measures each sampler's threshold at the Vref codes that the logic's
-  search chose on the model, against the mid level of the settled pad levels, all on one
-  netlist per mismatch sample.
+  search chose on the model, against the mid level of the settled pad levels. The mismatch
+  samples' offsets reach -65 mV (ff sample 4), which training takes out.
+- The deskew cell gives 340, 481 and 251 ps of coarse delay, a CK to CKB spacing error within
+  4.8 ps over all codes, and moves by 393 ps at its trained code between 1.14 and 1.26 V at tt
+  (`deskew_supply_ps`, the logic bench's drift case).
+- Planted faults: the deskew bit 3 slip was caught by the deskew step check (the delay falls
+  54 ps from code 7 to 8) and the reference lane's slip left at 0 by the word boundary case.
+  The deskew bit 6 slip took the phase margin to 0 deg at tt and ff, but at ss the blocks bench
+  exited with an error because the lane with no package skew did not train on the faulty
+  model, and signoff counted the fault as not caught. That run therefore ended in SIGNOFF FAIL
+  on the faults alone. The blocks bench now reports a lane that does not train as a figure;
+  the change was replayed by hand on that run's ss model and not in a whole CI run.
 
-The whole `.ci/run` of that commit took 90 minutes (5,428 s) on 8 cores, above the 60
-minutes aimed at and within CI's 120: the build and unit tests about 4 minutes, the signoff
-benches 57 minutes, of which the three lanes (21 to 30 minutes of transistor simulation each,
-after their own block runs) are the longest chain, and the planted faults 30 minutes, most of
-it the phase-margin fault's three blocks runs. That run ended in SIGNOFF FAIL for two reasons
-mended since and not yet seen in a whole CI run: the sampler bench's missed offsets (above),
-and a planted checker fault aimed at a row that already failed on the ff corner file, which is
-replaced by the reference-slip fault caught by the word boundary case on the tt file.
-No whole `.ci/run` of the final commit was timed before this was written, because one takes
-about 90 minutes.
+The whole `.ci/run` of a13dc04 took 3,443 s (57 minutes) on 8 cores, against 103 minutes for
+the first trained lane: the build about 1 minute, the signoff benches 37 minutes (the unit
+tests and the deskew check beside them), of which the three lanes (21 to 27 minutes of
+transistor simulation each) and the three blocks runs are the longest, and the planted faults
+20 minutes, most of it the bit 6 fault's blocks runs, which signoff ran two corners at a time.
 
 ## Running it
 
