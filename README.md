@@ -33,11 +33,12 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit a13dc04
-(2026-12-21, 8 cores), which ran `signoff run` on both configurations and then the model check.
-Transistor figures are from the schematic with estimated wire loads (no extracted layout yet).
-Model figures come from the lane model of each corner, which the blocks bench measured in the
-same run and which matched the committed corner model (`make model-check`). CI prints every
-row, and `signoff/pending` holds each one not met with its reason.
+(2026-12-21, 8 cores), which ran `signoff run` on both configurations. The model check did not
+run after it, because signoff failed (below), but the blocks bench printed no difference from
+the committed corner model at any corner. Transistor figures are from the schematic with
+estimated wire loads (no extracted layout yet). Model figures come from the lane model of each
+corner, which the blocks bench measured in the same run. CI prints every row, and
+`signoff/pending` holds each one not met with its reason.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
