@@ -226,26 +226,17 @@ def model_figures(context):
     return figures, levels, clock_code
 
 
-def corner_model(corner):
-    return modelcheck.corner_model(corner)
-
-
-def train_aligned_lane(context, params_path, folder, require=True):
-    """Training on the model at this corner; the codes of the lane with no package skew.
-
-    The lane bench needs those codes. The blocks bench only reports them, so a lane that does
-    not train there is a figure (lanes_trained) and not a failed run.
-    """
+def train_aligned_lane(context, params_path, folder):
+    """Training on the model at this corner; the codes of the lane with no package skew, or None
+    when that lane does not train."""
     results, lanes, clock = training.train(params_path, folder)
     context.report("lanes_trained", results["lanes_trained"])
     context.report("lane_skew_ui", results["lane_skew_ui"])
     context.report("training_failures", results["failures"])
     lane = lanes[0]
     if not lane["trained"]:
-        if not require:
-            print("the lane with no package skew did not train on the model", file=sys.stderr)
-            return None
-        raise kit.SimulationError("the lane with no package skew did not train on the model")
+        print("the lane with no package skew did not train on the model", file=sys.stderr)
+        return None
     codes = {"coarse": lane["coarse"], "deskew": lane["fine"], "sampler0": lane["vref0"],
              "sampler1": lane["vref1"], "clock": clock}
     for name, value in codes.items():
@@ -253,45 +244,43 @@ def train_aligned_lane(context, params_path, folder, require=True):
     return codes
 
 
-def compare_with_corner_model(context, params_path, update=False):
-    """The committed model of this corner against the one these benches just measured.
+def blocks(context, update=False):
+    """Block benches, the lane model at this corner, its phase margin and the logic's training.
 
-    The lane bench trains on the committed model. The count of values that differ is a figure
-    here, and modelcheck.py fails the test run on it, so that a planted circuit fault still
-    reaches the rows of this bench. With update, the measured model replaces the committed one.
+    A lane that does not train is a figure here (lanes_trained), not a failed run, so that a
+    planted circuit fault reaches this bench's rows. The count of values that differ from the
+    committed corner model is printed, and make model-check fails on it. With update, the
+    measured model replaces the committed one.
     """
-    committed = corner_model(context.corner)
+    figures, levels, clock_code = model_figures(context)
+    params_path = context.folder / "model_params.txt"
+    params = modelparams.write(params_path, figures)
+
+    margin = eye.phase_margin(params)
+    (context.folder / "phase_margin.txt").write_text(margin.text() + "\n")
+    context.report("phase_margin_deg", margin.margin_deg)
+
+    train_aligned_lane(context, params_path, context.folder / "training")
+    context.report("clock_vref_bench_code", clock_code)
+
+    committed = modelcheck.corner_model(context.corner)
     if update:
-        header = MODEL_HEADER.format(corner=context.corner)
-        committed.write_text(f"# {header}\n" + Path(params_path).read_text())
-    found = modelparams.differences(modelparams.read(params_path), modelparams.read(committed))
+        committed.write_text(f"# {MODEL_HEADER.format(corner=context.corner)}\n" + params_path.read_text())
+    found = modelcheck.compare(params, committed)
     context.report("model_differences", len(found))
     if found:
         print(modelcheck.describe(committed, found, context.corner), file=sys.stderr)
 
 
-def blocks(context, update=False):
-    """Block benches, the lane model at this corner, its phase margin and the logic's training."""
-    figures, levels, clock_code = model_figures(context)
-    params_path = context.folder / "model_params.txt"
-    modelparams.write(params_path, figures)
-
-    margin = eye.phase_margin(modelparams.read(params_path))
-    (context.folder / "phase_margin.txt").write_text(margin.text() + "\n")
-    context.report("phase_margin_deg", margin.margin_deg)
-
-    train_aligned_lane(context, params_path, context.folder / "training", require=False)
-    context.report("clock_vref_bench_code", clock_code)
-    compare_with_corner_model(context, params_path, update)
-
-
 def corner_codes(context):
     """Codes that the logic trains on the committed model of this corner, its pad levels and the model."""
-    path = corner_model(context.corner)
+    path = modelcheck.corner_model(context.corner)
     params = modelparams.read(path)
     if params["corner"] != context.corner:
         raise kit.SimulationError(f"{path.name} holds corner {params['corner']}, not {context.corner}")
     codes = train_aligned_lane(context, path, context.folder / "training")
+    if codes is None:
+        raise kit.SimulationError("the lane with no package skew did not train on the model")
     levels = {"data_high_v": params["pad_high_v"], "data_low_v": params["pad_low_v"]}
     return codes, levels, params
 

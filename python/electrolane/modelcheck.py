@@ -13,8 +13,13 @@ CORNERS = ("tt", "ss", "ff")
 CORNER_MODELS = kit.ROOT / "model" / "corners"
 
 
-def corner_model(corner):
-    return CORNER_MODELS / f"model_params_{corner}.txt"
+def corner_model(corner, models=CORNER_MODELS):
+    return Path(models) / f"model_params_{corner}.txt"
+
+
+def compare(measured, committed):
+    """Differences of a measured model table from a committed model file."""
+    return modelparams.differences(measured, modelparams.read(committed))
 
 
 def describe(committed, found, corner):
@@ -28,10 +33,9 @@ def check(runs, corners=CORNERS, models=CORNER_MODELS):
     """Messages for every corner whose measured model is missing or differs from the committed one."""
     problems = []
     for corner in corners:
-        measured = Path(runs) / corner / "model_params.txt"
-        committed = Path(models) / f"model_params_{corner}.txt"
+        committed = corner_model(corner, models)
         try:
-            found = modelparams.differences(modelparams.read(measured), modelparams.read(committed))
+            found = compare(modelparams.read(Path(runs) / corner / "model_params.txt"), committed)
         except (OSError, modelparams.ParameterError) as error:
             problems.append(f"{corner}: {error}")
             continue
