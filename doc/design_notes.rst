@@ -297,3 +297,15 @@ Elastic buffer crossing at ff
   lanes and 17 failures (56 before), all from the lanes with no window. A copy of the ff file
   with 746 ps of fine range trained all 16 lanes (lane 10 at coarse 0 fine 74), with no error
   while crossing and in every word_boundary phase.
+
+Sampler pair resolution bench
+-----------------------------
+
+- The pair's own resolution bench is a deck that signoff runs itself, so it includes nothing.
+  signoff refuses an include of a file that is not there, such as the model header that the
+  command benches write. The pad ESD and the demultiplexer inputs are written in the deck as
+  bench subcircuits because this configuration's library holds the pair alone.
+- Its first run stopped with ngspice errors after the first trial. The search state (trial
+  step, bounds, expected bits) had been made after the run that finds the sampling instants, so
+  it lived in that run's plot, which the later runs could not see. The state is now made before
+  the first run, in the constant plot, as in the sampler bench.
