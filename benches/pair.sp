@@ -7,8 +7,13 @@ sampler pair resolution at 2 Gb/s, loaded by its demultiplexers
 .param edge=150p
 .param lead=100p
 .param shift10=0 shift13=0 shift17=0 shift20=0
+.param ramp_span=64m
+.param coarse_rate=16m medium_rate=2m fine_rate=0.25m
+.param ramp_centre=0 threshold_gap=0
+.param ramp_low=0 up_from=0 up_to=0 down_from=0 down_to=0 up_time=8n down_time=8n
 .option klu
 .param tedge={tck+lead-250p}
+.param ramp_start={tck+2n}
 
 * BENCH CLOCK DRIVER
 * Two inverters stand in for the deskew output stage, so ck and ckb reach the
@@ -57,10 +62,10 @@ XWckb ckb 0 cparasitic c=6f $ 40 um from the deskew cell
 * The 25 ohm source is the 50 ohm line in parallel with the 50 ohm termination.
 * Bit b is centred lead after its sampler's clock source edge at tck + b/2 ns.
 * Eight full-swing bits of warm-up come first, then fourteen checked bits. Each
-* sampler takes +step after its own full-swing 0 and -step after its own
-* full-swing 1, and the next bit on the pad is always a full swing of the
-* opposite sign.
-Vpat dinsrc 0 pwl(
+* sampler takes its own threshold plus step after its own full-swing 0 and its
+* threshold less step after its own full-swing 1, and the next bit on the pad
+* is always a full swing of the opposite sign.
+Vpat dinsrc dinramp pwl(
 + 0 {vref_level-swing}
 + {tedge+1n-edge/2} {vref_level-swing} {tedge+1n+edge/2} {vref_level+swing}
 + {tedge+2n-edge/2} {vref_level+swing} {tedge+2n+edge/2} {vref_level-swing}
@@ -75,6 +80,18 @@ Vpat dinsrc 0 pwl(
 + {tedge+9n-edge/2} {vref_level+shift17-step} {tedge+9n+edge/2} {vref_level+swing}
 + {tedge+10n-edge/2} {vref_level+swing} {tedge+10n+edge/2} {vref_level+shift20-step}
 + {tedge+10.5n-edge/2} {vref_level+shift20-step} {tedge+10.5n+edge/2} {vref_level+swing})
+
+* For the threshold runs din holds low, ramps up through a window about the up
+* thresholds, steps down and ramps down through a window about the down
+* thresholds. Vsplit adds the gap between the two samplers' thresholds on the
+* odd bits, so one narrow window serves both samplers. Both sources are zero
+* in the resolution runs.
+Vramp dinramp dinsplit pwl(0 {ramp_centre+ramp_low} {ramp_start-edge} {ramp_centre+ramp_low}
++ {ramp_start} {ramp_centre+up_from} {ramp_start+up_time} {ramp_centre+up_to}
++ {ramp_start+up_time+edge} {ramp_centre+down_from}
++ {ramp_start+up_time+edge+down_time} {ramp_centre+down_to})
+Vsplit dinsplit 0 pulse(0 {threshold_gap} {tedge+0.5n-edge/2} {edge} {edge} {0.5n-edge} 1n)
+
 Rdin dinsrc din 25
 Xpad din supply 0 bench_pad
 XWdin din 0 cparasitic c=15f $ 100 um from the pad to the samplers
@@ -102,6 +119,13 @@ Xload1 q1 vddb 0 bench_demux_input
 .option method=gear maxstep=20p
 .csparam tck={tck}
 .csparam vref_level={vref_level}
+.csparam swing={swing}
+.csparam ramp_span={ramp_span}
+.csparam coarse_rate={coarse_rate}
+.csparam medium_rate={medium_rate}
+.csparam fine_rate={fine_rate}
+.csparam edge={edge}
+.csparam ramp_start={ramp_start}
 
 .control
 
@@ -114,6 +138,29 @@ let high = 0
 let low = 0
 let round = 0
 let broken = 0
+let drift = vector(4)
+let upper = vector(2)
+let lower = vector(2)
+let offsets = vector(2)
+let hysteresis = vector(2)
+let pass = 0
+let rate = coarse_rate
+let margin = 0
+let centre = 0
+let gap = 0
+let half = vector(2)
+let up_from = 0
+let up_to = 0
+let down_from = 0
+let down_to = 0
+let up_time = 0
+let down_time = 0
+let tup = 0
+let tdown = 0
+let tend = 0
+let tstop = 0
+let tlast = 0
+let swing_level = swing
 
 * SAMPLING INSTANTS
 * Each bit is centred on its sampler's sampling edge, the fall of its reset
@@ -142,6 +189,7 @@ let sample_delay = (sample0 - tsource0 + sample1 - tsource1) / 2
 let sample_delay_ps = sample_delay * 1e12
 print sample_delay_ps
 alterparam lead = $&sample_delay
+let j = 0
 foreach bit 10 13 17 20
   let tto = tck + $bit * 0.5n + sample_delay
   let tfrom = tto - 1n
@@ -154,9 +202,167 @@ foreach bit 10 13 17 20
   if vrefmean lt 0
     let broken = 1
   end
-  let shift = vrefmean - vref_level
-  alterparam shift$bit = $&shift
+  let drift[j] = vrefmean - vref_level
+  let j = j + 1
 end
+
+* STATIC THRESHOLDS
+* A threshold lies half a ramp step back from din at the sample that first
+* decides the new sign, against the mean of vref over the clock period before
+* it. The source is read rather than the pad, so the sampler's own kick on din counts
+* as it does in the lane. Three passes narrow the windows, from 16 mV a clock
+* period over +-64 mV to 0.25 mV a period. The margin about each window covers
+* half a step of the pass before and 1 mV of vref drift between runs. The up
+* and down thresholds differ by the carry-over of the previous decision, and
+* their mean is the centre that a trained Vref would find.
+alterparam swing = 0
+alterparam step = 0
+while pass < 3
+  if broken gt 0
+    break
+  end
+  if pass = 0
+    let rate = coarse_rate
+    let centre = 0
+    let gap = 0
+    let up_from = -ramp_span
+    let up_to = ramp_span
+    let down_from = ramp_span
+    let down_to = -ramp_span
+  else
+    let margin = rate / 2 + 1m
+    if pass = 1
+      let rate = medium_rate
+    else
+      let rate = fine_rate
+    end
+    let centre = (upper[0] + lower[0]) / 2
+    let gap = (upper[1] + lower[1]) / 2 - centre
+    let half = (upper - lower) / 2
+    let up_from = vecmin(half) - margin
+    let up_to = vecmax(half) + margin
+    let down_from = margin - vecmin(half)
+    let down_to = -vecmax(half) - margin
+  end
+  let up_time = (up_to - up_from) / rate * 1n
+  let down_time = (down_from - down_to) / rate * 1n
+  alterparam ramp_centre = $&centre
+  alterparam threshold_gap = $&gap
+  alterparam ramp_low = $&down_to
+  alterparam up_from = $&up_from
+  alterparam up_to = $&up_to
+  alterparam down_from = $&down_from
+  alterparam down_to = $&down_to
+  alterparam up_time = $&up_time
+  alterparam down_time = $&down_time
+  reset
+  let tup = ramp_start + up_time
+  let tdown = tup + edge
+  let tend = tdown + down_time
+  let tstop = tend + 1n
+  let tlast = tstop + 50p
+  tran 5p $&tlast
+  let vhalf = v(supply)[0] / 2
+
+  let k = 0
+  while k < 2
+    let tphase = -1
+    let trise = -1
+    let tfall = -1
+    let dec_start = -10
+    let dec_top = -10
+    let dec_stop = -10
+    if k = 0
+      meas tran tphase when v(xdut.reset0)=$&vhalf fall=2
+      meas tran trise when v(xdut.dec0)=$&vhalf rise=last from=$&ramp_start to=$&tup
+      meas tran tfall when v(xdut.dec0)=$&vhalf fall=last from=$&tup to=$&tstop
+      meas tran dec_start find v(xdut.dec0) at=$&ramp_start
+      meas tran dec_top find v(xdut.dec0) at=$&tup
+      meas tran dec_stop find v(xdut.dec0) at=$&tstop
+    else
+      meas tran tphase when v(xdut.reset1)=$&vhalf fall=2
+      meas tran trise when v(xdut.dec1)=$&vhalf rise=last from=$&ramp_start to=$&tup
+      meas tran tfall when v(xdut.dec1)=$&vhalf fall=last from=$&tup to=$&tstop
+      meas tran dec_start find v(xdut.dec1) at=$&ramp_start
+      meas tran dec_top find v(xdut.dec1) at=$&tup
+      meas tran dec_stop find v(xdut.dec1) at=$&tstop
+    end
+
+    * The decision must be 0 before the up window, 1 at its top and 0 again
+    * after the down window, and each flip must have the sample before it on
+    * the same ramp, or the threshold is not bracketed.
+    let bracketed = 1
+    if dec_start lt -5 or dec_start gt vhalf or dec_top lt vhalf or dec_stop lt -5 or dec_stop gt vhalf
+      let bracketed = 0
+    end
+    if tphase lt 0 or trise lt 0 or tfall lt 0
+      let bracketed = 0
+    end
+    let tsample_up = tphase + floor((trise - tphase) / 1n) * 1n
+    let tsample_down = tphase + floor((tfall - tphase) / 1n) * 1n
+    if tsample_up - 1n lt ramp_start or tsample_down - 1n lt tdown or tsample_down gt tend
+      let bracketed = 0
+    end
+    if bracketed = 0
+      echo threshold pass $&pass sampler $&k finds no flip inside its window
+      let broken = 1
+      break
+    end
+
+    let tbefore = tsample_up - 1n
+    meas tran din_up find v(dinsrc) at=$&tsample_up
+    if k = 0
+      meas tran vref_up avg v(vref0) from=$&tbefore to=$&tsample_up
+    else
+      meas tran vref_up avg v(vref1) from=$&tbefore to=$&tsample_up
+    end
+    let tbefore = tsample_down - 1n
+    meas tran din_down find v(dinsrc) at=$&tsample_down
+    if k = 0
+      meas tran vref_down avg v(vref0) from=$&tbefore to=$&tsample_down
+    else
+      meas tran vref_down avg v(vref1) from=$&tbefore to=$&tsample_down
+    end
+    let upper[k] = din_up - vref_up - rate / 2
+    let lower[k] = din_down - vref_down + rate / 2
+    let up_mv = upper[k] * 1e3
+    let down_mv = lower[k] * 1e3
+    echo threshold pass $&pass sampler $&k up $&up_mv mV down $&down_mv mV
+    let k = k + 1
+  end
+  let pass = pass + 1
+end
+
+* Every bit sits about its own sampler's threshold, as after Vref training.
+if broken gt 0
+  echo offset0_mv failed
+  echo offset1_mv failed
+  echo hysteresis0_mv failed
+  echo hysteresis1_mv failed
+else
+  let offsets = (upper + lower) / 2
+  let hysteresis = upper - lower
+  let offset0_mv = offsets[0] * 1e3
+  let offset1_mv = offsets[1] * 1e3
+  let hysteresis0_mv = hysteresis[0] * 1e3
+  let hysteresis1_mv = hysteresis[1] * 1e3
+  print offset0_mv offset1_mv hysteresis0_mv hysteresis1_mv
+end
+let j = 0
+foreach bit 10 13 17 20
+  let sampler = $bit % 2
+  let shift = drift[j] + offsets[sampler]
+  alterparam shift$bit = $&shift
+  let j = j + 1
+end
+alterparam swing = $&swing_level
+alterparam ramp_centre = 0
+alterparam threshold_gap = 0
+alterparam ramp_low = 0
+alterparam up_from = 0
+alterparam up_to = 0
+alterparam down_from = 0
+alterparam down_to = 0
 
 * RESOLUTION SEARCH
 * Bisection of the step from 16 mV down to 0.25 mV, a fresh run for each trial.
