@@ -3,8 +3,9 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: test build unit deskew-check logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
+.PHONY: test build layout extract layout-plot unit deskew-check logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
 
 # The unit tests and the deskew check run beside sign-off, whose benches hold the cores longest
 test: build
@@ -15,7 +16,17 @@ test: build
 model-check:
 	$(PYTHON) python/electrolane/modelcheck.py build/signoff/electrolane/spec/blocks
 
-build: model logic-bench
+build: model logic-bench extract
+
+layout:
+	$(KLAYOUT_PYTHON) layout/sampler_pair.py --out build/layout/sampler_pair.gds
+
+# Hand runs simulate a drawn block's extracted netlist, as signoff does
+extract: layout
+	signoff extract signoff/electrolane.toml sampler_pair
+
+layout-plot:
+	$(KLAYOUT_PYTHON) layout/sampler_pair.py --out build/layout/sampler_pair.gds --plot doc/plots/sampler_pair_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests/unit
@@ -29,7 +40,7 @@ blocks: logic-bench
 	$(PYTHON) python/electrolane/lanebench.py blocks --corner $(CORNER)
 
 # The lane bench trains on these, and model-check compares them with a signoff run's blocks
-model-corners: logic-bench
+model-corners: logic-bench extract
 	for corner in tt ss ff; do \
 	  $(PYTHON) python/electrolane/lanebench.py blocks --corner $$corner --update || exit 1; \
 	done

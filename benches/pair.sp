@@ -133,7 +133,7 @@ Xload1 q1 vddb 0 bench_demux_input
 * Made before the first run, in the constant plot, so that every later run sees it.
 compose expect values 0 0 1 0 0 1 0 1 1 0 1 1 0 1
 compose small values 0 0 1 0 0 1 0 0 0 1 0 0 1 0
-let trial = 16m
+let trial = 64m
 let high = 0
 let low = 0
 let round = 0
@@ -365,10 +365,11 @@ alterparam down_from = 0
 alterparam down_to = 0
 
 * RESOLUTION SEARCH
-* Bisection of the step from 16 mV down to 0.25 mV, a fresh run for each trial.
+* Bisection of the step from 64 mV down to 0.25 mV, a fresh run for each trial, so
+* that a pair that misses the row still prints its figure.
 * q0 holds an even bit 2.2 ns after its clock source edge and q1 an odd bit
 * 1.7 ns after it. Every full-swing bit must be right in every trial.
-while round < 7
+while round < 9
   if broken gt 0
     break
   end

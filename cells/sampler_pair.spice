@@ -5,29 +5,21 @@
 * delay line, so it has more than half a period to regenerate at the slow corner.
 * Its reset is NOR(ck, delayed ck), and ck alone sets the sampling edge through
 * the NOR's NMOS. Sampler 1 is the mirror on ckb.
-XMla0ap lag0a ck vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay line, long channel for a slow stage
-XMla0an lag0a ck vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay line
-XMla0bp lag0b lag0a vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay line
-XMla0bn lag0b lag0a vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay line
-XMla0cp lag0c lag0b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ tapers up to the last stage
-XMla0cn lag0c lag0b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ tapers up to the last stage
-XMla0dp lag0d lag0c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ last stage drives the NOR
-XMla0dn lag0d lag0c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the PMOS
-XMrs0ap rs0p ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ stacked pull-up, starts the reset
-XMrs0bp reset0 lag0d rs0p vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ late input next to the output
-XMrs0cn reset0 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sampling edge, drives the tail and four reset switches
+XMla0ap lag0a ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two stages with their drawn wiring, so the reset lasts about 300 ps at ss
+XMla0an lag0a ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of the PMOS
+XMla0dp lag0d lag0a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ last stage drives the NOR
+XMla0dn lag0d lag0a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the PMOS
+XMrs0ap rs0p ck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ stacked pull-up, starts the reset
+XMrs0bp reset0 lag0d rs0p vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ late input next to the output
+XMrs0cn reset0 ck vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sampling edge, drives the tail and four reset switches
 XMrs0dn reset0 lag0d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ only holds the node while ck is low
-XMla1ap lag1a ckb vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
-XMla1an lag1a ckb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of sampler 0
-XMla1bp lag1b lag1a vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
-XMla1bn lag1b lag1a vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of sampler 0
-XMla1cp lag1c lag1b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ mirror of sampler 0
-XMla1cn lag1c lag1b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of sampler 0
-XMla1dp lag1d lag1c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
-XMla1dn lag1d lag1c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0
-XMrs1ap rs1p ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mirror of sampler 0
-XMrs1bp reset1 lag1d rs1p vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mirror of sampler 0
-XMrs1cn reset1 ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
+XMla1ap lag1a ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0
+XMla1an lag1a ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
+XMla1dp lag1d lag1a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
+XMla1dn lag1d lag1a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0
+XMrs1ap rs1p ckb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ mirror of sampler 0
+XMrs1bp reset1 lag1d rs1p vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ mirror of sampler 0
+XMrs1cn reset1 ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ mirror of sampler 0
 XMrs1dn reset1 lag1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
 
 * RETIMING CLOCKS
@@ -36,33 +28,24 @@ XMpan phasea ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMpbp phaseb ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ high while ck is high, five latches
 XMpbn phaseb ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the PMOS
 
-* WIRES
-XWck ck vss cparasitic c=1.5f $ 10 um input stub
-XWckb ckb vss cparasitic c=1.5f $ 10 um input stub
-XWreset0 reset0 vss cparasitic c=3f $ 20 um to the sampler 0 core
-XWreset1 reset1 vss cparasitic c=3f $ 20 um to the sampler 1 core
-XWphasea phasea vss cparasitic c=4f $ 25 um across the retiming latches
-XWphaseb phaseb vss cparasitic c=4f $ 25 um across the retiming latches
-XWdin din vss cparasitic c=3f $ 20 um to both input pairs
-
 * SAMPLER 0 STRONGARM
-XMtail0 tail0 reset0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ small drop, leaves headroom for the latch at ss and -40 C
-XMinp0 midp0 din tail0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ 3.5 um resolves 2 mV before the next bit at ss, wider adds kickback offset at ff
-XMinn0 midn0 vref0 tail0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ matched to the din device
+XMtail0 tail0 reset0 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ charges the outputs and their drawn wiring within the bit at ss
+XMinp0 midp0 din tail0 vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ with the tail, charges the drawn outputs before the next bit arrives at ss
+XMinn0 midn0 vref0 tail0 vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matched to the din device
 XMlatp0 outp0 outn0 midp0 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ PMOS regeneration pair
 XMlatn0 outn0 outp0 midn0 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ PMOS regeneration pair
-XMregp0 outp0 outn0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS regeneration pair, gm at the 0.5 V output common mode
-XMregn0 outn0 outp0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS regeneration pair, gm at the 0.5 V output common mode
+XMregp0 outp0 outn0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ NMOS regeneration pair, gm at the 0.5 V output common mode against the drawn wiring
+XMregn0 outn0 outp0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ NMOS regeneration pair, gm at the 0.5 V output common mode against the drawn wiring
 * The next bit turns the winning side's input device off while a small decision is still
 * regenerating, and cold transistors then leave that output below the latch buffer's
 * threshold. A weak PMOS pair from the tail to the outputs lets it rise all the same.
 XMbyp0 outp0 outn0 tail0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a ninth of the input device, so the input still sets the decision
 XMbyn0 outn0 outp0 tail0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a ninth of the input device, so the input still sets the decision
-XMrsmp0 midp0 reset0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset discharges the internal nodes
-XMrsmn0 midn0 reset0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset discharges the internal nodes
-XMrsop0 outp0 reset0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ clears the outputs within the short reset at ss
-XMrson0 outn0 reset0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ clears the outputs within the short reset at ss
-XMeq0 outp0 reset0 outn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equalizes the outputs, whose residual after the ss reset repeats the last decision
+XMrsmp0 midp0 reset0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset discharges the internal nodes
+XMrsmn0 midn0 reset0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset discharges the internal nodes
+XMrsop0 outp0 reset0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ clears the outputs within the short reset at ss
+XMrson0 outn0 reset0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ clears the outputs within the short reset at ss
+XMeq0 outp0 reset0 outn0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equalizes the outputs, whose residual after the ss reset repeats the last decision
 
 * SAMPLER 0 SR LATCH
 * Inverters isolate the comparator from the latch, whose gate capacitance
@@ -81,20 +64,20 @@ XMsrgn0 dec0 highb0 srgn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XMsrhn0 srgn0 decb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked NMOS at twice the inverter width
 
 * SAMPLER 1 STRONGARM
-XMtail1 tail1 reset1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ mirror of sampler 0
-XMinp1 midp1 din tail1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ mirror of sampler 0
-XMinn1 midn1 vref1 tail1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u $ mirror of sampler 0
+XMtail1 tail1 reset1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ mirror of sampler 0
+XMinp1 midp1 din tail1 vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ mirror of sampler 0
+XMinn1 midn1 vref1 tail1 vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ mirror of sampler 0
 XMlatp1 outp1 outn1 midp1 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ mirror of sampler 0
 XMlatn1 outn1 outp1 midn1 vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ mirror of sampler 0
-XMregp1 outp1 outn1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
-XMregn1 outn1 outp1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
+XMregp1 outp1 outn1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mirror of sampler 0
+XMregn1 outn1 outp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mirror of sampler 0
 XMbyp1 outp1 outn1 tail1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of sampler 0
 XMbyn1 outn1 outp1 tail1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ mirror of sampler 0
-XMrsmp1 midp1 reset1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
-XMrsmn1 midn1 reset1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of sampler 0
-XMrsop1 outp1 reset1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ mirror of sampler 0
-XMrson1 outn1 reset1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ mirror of sampler 0
-XMeq1 outp1 reset1 outn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0
+XMrsmp1 midp1 reset1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0
+XMrsmn1 midn1 reset1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0
+XMrsop1 outp1 reset1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ mirror of sampler 0
+XMrson1 outn1 reset1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ mirror of sampler 0
+XMeq1 outp1 reset1 outn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of sampler 0
 
 * SAMPLER 1 SR LATCH
 XMbfpp1 lowb1 outp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of sampler 0

@@ -67,9 +67,26 @@ def header(name, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def drawn_cells():
+    """Extracted netlist of each cell that signoff/electrolane.toml gives a layout."""
+    with open(ROOT / "signoff" / "electrolane.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: ROOT / "build" / "extracted" / f"{entry['name']}.spice"
+            for entry in table.get("cell", []) if entry.get("layout")}
+
+
 def cell_netlist(names=None):
-    """Concatenated leaf cells, as signoff hands them to a command bench."""
-    paths = sorted((ROOT / "cells").glob("*.spice"))
+    """Concatenated leaf cells, as signoff hands them to a command bench.
+
+    A drawn cell comes from its extracted netlist (make extract), as in signoff's runs."""
+    drawn = drawn_cells()
+    paths = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        if path.stem in drawn:
+            path = drawn[path.stem]
+            if not path.is_file():
+                raise SimulationError(f"no extracted netlist {path}; run make extract")
+        paths.append(path)
     if names is not None:
         wanted = set(names)
         paths = [path for path in paths if path.stem in wanted]

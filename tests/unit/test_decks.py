@@ -11,9 +11,14 @@ DECKS = sorted((kit.ROOT / "benches").glob("*.sp"))
 def listing_of(deck, text=None):
     run = kit.Run(FOLDER / deck.stem, kit.header("tt"), kit.cell_netlist())
     channel.write(run.folder)
-    if text is not None:
-        deck = run.folder / "planted.sp"
-        deck.write_text(text)
+    if text is None:
+        text = deck.read_text()
+    # A deck that signoff runs itself includes nothing, so it gets the header and cells here
+    if ".include header.spice" not in text:
+        title, _, body = text.partition("\n")
+        text = f"{title}\n.include header.spice\n.include cells.spice\n{body}"
+    deck = run.folder / f"{deck.stem}_local.sp"
+    deck.write_text(text)
     return kit.expand(run, deck)
 
 
