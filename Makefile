@@ -31,9 +31,15 @@ layout-plot:
 unit:
 	$(PYTHON) -m pytest -q tests/unit
 
+# The configurations run side by side, each into its own log, printed in turn
 signoff:
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 blocks: logic-bench

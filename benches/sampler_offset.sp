@@ -1,6 +1,6 @@
 sampler pair systematic offset, din ramped through vref at the pad mid level
 .param span=20m
-.param fine_span=1.5m
+.param fine_span=5m
 .param ramp_start=4n
 .param coarse_rate=1m
 .param fine_rate=0.15m
@@ -133,6 +133,9 @@ while k < 2
 end
 
 * FINE RAMPS, ONE A SAMPLER
+* Each starts 5 mV below the coarse threshold, so a sampler that holds a 1 from
+* the operating point lets go of it first although the drawn pair's decisions
+* carry over by up to 4 mV at ss.
 let step_v = fine_rate
 let ramp_time = 2 * fine_span / fine_rate * 1n
 alterparam ramp_time = $&ramp_time

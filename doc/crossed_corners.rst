@@ -85,7 +85,9 @@ to the specification's row where the bench prints one:
   the receiver's 15 ps share.
 - ``sampler_pair``: a 5 mV input of either sign decided before the sampler's reset starts
   (resolve margin positive) on both samplers, and ``resolve_mv`` at most 5 mV, the row of
-  the drawn pair.
+  the drawn pair. The sampler figures below are from the schematic before it was drawn and
+  resized for its wiring (see "Sampler pair layout" in the design notes). The crossings were
+  not run again on the drawn pair.
 - ``rx_clkdiv`` and ``rx_demux2``: no bit errors and no undecided output in the
   demultiplexer bench, and every retiming and demultiplexer window open.
 

@@ -309,3 +309,68 @@ Sampler pair resolution bench
   step, bounds, expected bits) had been made after the run that finds the sampling instants, so
   it lived in that run's plot, which the later runs could not see. The state is now made before
   the first run, in the constant plot, as in the sampler bench.
+
+Sampler pair layout
+-------------------
+
+The pair is drawn by ``layout/sampler_pair.py`` (``make layout``, picture by ``make
+layout-plot``). Each device is a kit PCell at the schematic's size with its source and drain
+strips tied by first-metal straps and a poly strap with one or more contacts. Every terminal
+rises on second metal in a column of its own (NMOS on even columns, PMOS on odd ones, 420 nm
+apart) to a third-metal track of its net in the channel between the two rows. Sampler 1 is the
+mirror of sampler 0 about the din column, and each StrongARM is itself mirrored about the
+middle of its tail. The figures below are hand runs on the extracted netlist
+(``signoff extract``, Magic with capacitance only) unless a CI run is named.
+
+- The first drawing put the phase clocks in the channel beside the latch outputs. Each phase
+  line carried 68 fF, 28 fF of it to the other phase, and 4.2 fF coupled from ``phasea`` into
+  ``outn0`` alone. The phase lines now run below the NMOS rail with a grounded track between
+  them, away from the latch nodes.
+- In the same drawing the delay line's long-channel stages drove about 4 fF of wiring each, so
+  ``reset0`` rose 388 ps after the fall of ``ck`` at tt (232 ps on the schematic) and the reset
+  lasted 157 ps. The outputs were not cleared and no 16 mV step resolved. The line is now two
+  stages at minimum length (1/0.5 um, then 2/1 um).
+- Track order set the offset. With ``midn0`` beside ``outp0`` and nothing beside ``outn0`` the
+  pair had a -19 mV offset at tt. Every coupling to one side needs its twin on the other, so
+  the core is mirrored about its tail, the two outputs and the two internal nodes run on
+  tracks of equal length mirrored about an empty track, and the tail, whose level before a
+  decision follows the bits before it, runs over the PMOS row rather than in the channel.
+  Grounded tracks beside the latch nodes were tried and removed, because each added as much
+  load as a signal (7 fF on ``outp0``). A systematic offset of -11 to -16 mV remains (two
+  risers of a side reach tracks at different heights), which training takes out with the
+  mismatch offsets.
+- Aligning every gate pad of a row with the channel's edge, and moving din and vref over the
+  PMOS row between tracks tied to vdd, cut the wiring from 402 to 336 fF and ``outp0`` from
+  17.6 to 13.0 fF.
+- With 13 fF of wiring on each output against about 10 fF of devices, the schematic's sizes
+  neither cleared the outputs within the reset at ss (0.19 V left on the last winner) nor
+  decided small inputs within the bit. The reset switches grew (outputs 1.5 um, equaliser
+  2 um, internal nodes 1 um, NOR 6/3 um), and so did the regeneration pair (4 um), the tail
+  (24 um) and the input pair (5 um). The pair's hysteresis at ss fell from 19.5 to 3.5 mV
+  (pair bench, ``hysteresis0_mv``).
+- At tt the drawn pair decides a 5 mV input 614 ps after ``ck`` (412 ps on the schematic with
+  its wire estimates), 63 ps before its reset rises (324 ps before), and kicks vref by 1.2 mV
+  and din by 3.1 mV (1.1 and 3.2 mV). It draws 779 uA against 378 uA (``benches/sampler.sp``
+  at tt, centred on each pair's offset, both runs by hand).
+- Short risers next to their own track fell under the second metal's least area (0.144 um2)
+  in the kit's DRC deck, and the first lengthening was off the 5 nm grid. Risers are now at
+  least 760 nm long in whole grid steps.
+- The pair bench first stepped about ``vref_level`` itself, and the drawn pair's offset made
+  every step of 16 mV fail. It now centres each sampler's steps on that sampler's static
+  threshold, the mean of an up and a down ramp, as a trained Vref is.
+- The row of the drawn pair is met at tt and ff and missed at ss. Recorded attempts on the
+  extracted pair at ss (pair bench, hand runs):
+
+  1. Reset path and delay line resized for the wiring (reset switches, NOR, two-stage delay):
+     hysteresis 19.5 mV, no 16 mV step resolved.
+  2. A longer evaluation (first delay stage 0.6/0.3 um at 0.25 um length, 810 ps window):
+     hysteresis 20.7 mV, no 16 mV step resolved, so the change was reverted.
+  3. Tail 24 um, input pair 5 um and regeneration pair 4 um: hysteresis 3.5 mV, but steps
+     under 52.5 mV still failed with the bits centred on the reset's fall. At ss the outputs
+     are 50 mV apart 200 ps after that fall, while the next bit's opposite full swing reaches
+     din from 175 ps. With the bits placed on the pair's own decision instant (found by a phase
+     search, 175 ps after the reset's fall) the pair resolves 29 mV.
+
+  The cause is the 13 fF of drawn wiring on each output, about as much as its devices, with
+  the channel style of this layout (every terminal rises through the channel). A compact
+  core, wired locally in first and second metal, is the next step.

@@ -228,8 +228,8 @@ lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
      - At ss the previous decision carried over by 4 to 5 mV.
      - costs threshold margin
      - Outputs equalised during reset and a wider input pair.
-     - ``resolve_mv`` from ``benches/sampler.sp`` at every corner; the drawn pair's row waits
-       for the layout.
+     - ``pair.resolve_mv`` of ``benches/pair.sp`` on the extracted pair at every corner
+       (``signoff/sampler_pair.toml``), each sampler's steps centred on its own threshold.
    * - L11
      - The CI count left out the blocks rerun inside the lane bench and faults on model rows.
      - misses the 60-minute keep

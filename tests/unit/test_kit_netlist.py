@@ -1,0 +1,25 @@
+import pytest
+
+from electrolane import kit
+
+
+def test_drawn_cell_comes_from_its_extracted_netlist(monkeypatch, tmp_path):
+    extracted = tmp_path / "sampler_pair.spice"
+    extracted.write_text(".subckt sampler_pair din vref0 vref1 ck ckb q0 q1 vdd vss\n* extracted by Magic\n.ends\n")
+    monkeypatch.setattr(kit, "drawn_cells", lambda: {"sampler_pair": extracted})
+    text = kit.cell_netlist(["sampler_pair", "deskew"])
+    assert "extracted by Magic" in text
+    assert "XMinp0" not in text
+    assert ".subckt deskew" in text
+
+
+def test_missing_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "drawn_cells", lambda: {"sampler_pair": tmp_path / "none.spice"})
+    with pytest.raises(kit.SimulationError, match="make extract"):
+        kit.cell_netlist(["sampler_pair"])
+
+
+def test_configuration_names_the_drawn_pair():
+    drawn = kit.drawn_cells()
+    assert set(drawn) == {"sampler_pair"}
+    assert drawn["sampler_pair"].name == "sampler_pair.spice"

@@ -106,6 +106,7 @@ make lane CORNER=tt          # training on the committed corner model, then the 
 make sampler CORNER=ff       # sampler threshold at the trained Vref codes
 make logic                   # every logic bench case on the committed corner files, and the reset test
 make deskew-check            # deskew steps across every code-bit boundary at tt
+make extract                 # draws the sampler pair and extracts it, for hand runs of the benches
 ```
 
 `make test` is the test command: the build, then the unit tests, the deskew step check and
@@ -121,6 +122,7 @@ reason.
 | folder | contents |
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file |
+| `layout/` | klayout.db script of the drawn sampler pair (`make layout`, `make layout-plot`) |
 | `lane/` | levels above the leaf blocks (serializer, lane TX and RX, clock lane, neighbour drivers) |
 | `benches/` | ngspice decks of the block benches and the lane |
 | `python/electrolane/` | channel, lane benches, measurements, lane model parameters, statistical eye |
