@@ -6,6 +6,7 @@ sampler pair resolution at 2 Gb/s, loaded by its demultiplexers
 .param swing=0.27
 .param edge=150p
 .param lead=100p
+.param lead_step=0
 .param shift10=0 shift13=0 shift17=0 shift20=0
 .param ramp_span=64m
 .param coarse_rate=16m medium_rate=2m fine_rate=0.25m
@@ -65,12 +66,16 @@ XWckb ckb 0 cparasitic c=6f $ 40 um from the deskew cell
 * sampler takes its own threshold plus step after its own full-swing 0 and its
 * threshold less step after its own full-swing 1, and the next bit on the pad
 * is always a full swing of the opposite sign.
+* From 5.5 ns the checked bits repeat as blocks, 7 ns plus lead_step apart, the
+* last bit of each block stretched by lead_step, so a phase sweep puts one lead
+* on each block of a single run. The repeat point must be a literal time and
+* lies inside bits 8 and 9 only for a first lead of -275 to 575 ps.
 Vpat dinsrc dinramp pwl(
 + 0 {vref_level-swing}
 + {tedge+1n-edge/2} {vref_level-swing} {tedge+1n+edge/2} {vref_level+swing}
 + {tedge+2n-edge/2} {vref_level+swing} {tedge+2n+edge/2} {vref_level-swing}
 + {tedge+3n-edge/2} {vref_level-swing} {tedge+3n+edge/2} {vref_level+swing}
-+ {tedge+4n-edge/2} {vref_level+swing} {tedge+4n+edge/2} {vref_level-swing}
++ {tedge+4n-edge/2} {vref_level+swing} {tedge+4n+edge/2} {vref_level-swing} 5.5n {vref_level-swing}
 + {tedge+5n-edge/2} {vref_level-swing} {tedge+5n+edge/2} {vref_level+shift10+step}
 + {tedge+5.5n-edge/2} {vref_level+shift10+step} {tedge+5.5n+edge/2} {vref_level-swing}
 + {tedge+6.5n-edge/2} {vref_level-swing} {tedge+6.5n+edge/2} {vref_level+shift13+step}
@@ -79,7 +84,9 @@ Vpat dinsrc dinramp pwl(
 + {tedge+8.5n-edge/2} {vref_level+swing} {tedge+8.5n+edge/2} {vref_level+shift17-step}
 + {tedge+9n-edge/2} {vref_level+shift17-step} {tedge+9n+edge/2} {vref_level+swing}
 + {tedge+10n-edge/2} {vref_level+swing} {tedge+10n+edge/2} {vref_level+shift20-step}
-+ {tedge+10.5n-edge/2} {vref_level+shift20-step} {tedge+10.5n+edge/2} {vref_level+swing})
++ {tedge+10.5n-edge/2} {vref_level+shift20-step} {tedge+10.5n+edge/2} {vref_level+swing}
++ {tedge+11n+lead_step-edge/2} {vref_level+swing} {tedge+11n+lead_step+edge/2} {vref_level-swing}
++ {12.5n+lead_step} {vref_level-swing}) r=5.5n
 
 * For the threshold runs din holds low, ramps up through a window about the up
 * thresholds, steps down and ramps down through a window about the down
@@ -133,11 +140,12 @@ Xload1 q1 vddb 0 bench_demux_input
 * Made before the first run, in the constant plot, so that every later run sees it.
 compose expect values 0 0 1 0 0 1 0 1 1 0 1 1 0 1
 compose small values 0 0 1 0 0 1 0 0 0 1 0 0 1 0
-let trial = 64m
+let trial = 0
 let high = 0
 let low = 0
 let round = 0
 let broken = 0
+let sample_delay = 0
 let drift = vector(4)
 let upper = vector(2)
 let lower = vector(2)
@@ -161,15 +169,47 @@ let tend = 0
 let tstop = 0
 let tlast = 0
 let swing_level = swing
+let first_step = 8m
+let last_step = 32m
+let test_step = 0
+let repeat_point = 5.5n
+* first leads that keep the repeat point inside bits 8 and 9
+let lead_low = repeat_point - tck - 4.75n + edge / 2
+let lead_high = repeat_point - tck - 3.75n - edge / 2
+let slot_pitch = 100p
+let slot_first = -350p
+let slot_pass = vector(9) * 0
+let slot_low = 0
+let slot_high = 0
+let block_pass = vector(9) * 0
+let first_slot = 0
+let blocks = 0
+let first_lead = 0
+let lead_pitch = 0
+let refining = 0
+let run_first = 0
+let run_last = 0
+let run_length = 0
+let probe_early = 0
+let probe_late = 0
+let edge_early = 0
+let edge_late = 0
+let chosen = 0
+let found = 0
+let stage = 0
+let top_first = 0
+let top_last = 0
 
 * SAMPLING INSTANTS
-* Each bit is centred on its sampler's sampling edge, the fall of its reset
-* after the clock source edge, measured first at this corner. The vref nodes
+* The fall of each sampler's reset after its clock source edge is measured
+* first at this corner, and the data phase search starts from it. The vref nodes
 * start from an operating point with sampler 1 evaluating and sampler 0 in
 * reset and take about 60 ns (four times 4 kohm and 4.1 pF) to settle, so each
 * small bit is placed about the mean of its own vref over the clock period
-* before it, as a settled tap would be.
+* before it, as a settled tap would be. This run is kept, and the means are
+* taken again before the chosen lead once the search has found it.
 tran 5p 11.5n
+set instants_plot = $curplot
 let vhalf = v(supply)[0] / 2
 let tsource0 = tck + 4n
 let tsource1 = tck + 4.5n
@@ -364,12 +404,256 @@ alterparam up_to = 0
 alterparam down_from = 0
 alterparam down_to = 0
 
+* DATA PHASE
+* A small step decides later than the reset fall, and at ss later than the
+* full-swing aperture centre, so the bits are centred on the middle of the
+* widest run of leads at which every bit of both samplers is right with an
+* 8 mV step. Leads 100 ps apart from 150 ps before the reset fall to 250 ps
+* after it go one a block into a single run, with one more lead beyond any end
+* that the run reaches, and a run of two blocks then halves the bracket of each
+* edge to 25 ps.
+* Where no lead passes 8 mV, 32 mV is swept and 16 mV is tried on the leads of
+* the 32 mV run alone, because a lead that fails 32 mV fails 16 mV too. This
+* saves a full 16 mV sweep.
+* Later blocks of a run keep the drift correction of the first, which is up to
+* 0.5 mV too much at ss as the start-up drift of vref decays.
+let stage = 0
+while found = 0
+  if broken gt 0
+    break
+  end
+  if stage = 0
+    let test_step = first_step
+  else
+    if stage = 2
+      let test_step = last_step / 2
+    else
+      let test_step = last_step
+    end
+  end
+  alterparam step = $&test_step
+  let slot_pass = vector(9) * 0
+  let refining = 0
+  if stage lt 2
+    let slot_low = 2
+    let slot_high = 6
+  end
+  if stage = 2
+    let slot_low = top_first
+    let slot_high = top_last
+  end
+  let first_slot = slot_low
+  let blocks = slot_high - slot_low + 1
+  if stage = 3
+    let run_first = top_first
+    let run_last = top_last
+    let probe_early = sample_delay + slot_first + (run_first - 0.5) * slot_pitch
+    let probe_late = sample_delay + slot_first + (run_last + 0.5) * slot_pitch
+    let refining = 1
+  end
+  let run_length = 0
+  while found = 0
+
+    * SWEEP RUN
+    if refining = 0
+      let first_lead = sample_delay + slot_first + first_slot * slot_pitch
+      let lead_pitch = slot_pitch
+    else
+      let first_lead = probe_early
+      let lead_pitch = probe_late - probe_early
+      let blocks = 2
+    end
+    alterparam lead = $&first_lead
+    alterparam lead_step = $&lead_pitch
+    reset
+    let tstop = 13.5n + (blocks - 1) * (7n + lead_pitch)
+    tran 5p $&tstop
+    let vhalf = v(supply)[0] / 2
+    let b = 0
+    while b < blocks
+      let step_errors = 0
+      let swing_errors = 0
+      let j = 0
+      while j < 14
+        let tread = tck + (j + 8 + 14 * b) * 0.5n + 2.2n
+        let level = -10
+        if j % 2 = 0
+          meas tran level find v(q0) at=$&tread
+        else
+          let tread = tread - 0.5n
+          meas tran level find v(q1) at=$&tread
+        end
+        if level lt -5
+          let broken = 1
+        end
+        let decided = level gt vhalf
+        if decided ne expect[j]
+          if small[j] gt 0.5
+            let step_errors = step_errors + 1
+          else
+            let swing_errors = swing_errors + 1
+          end
+        end
+        let j = j + 1
+      end
+      let errors = step_errors + swing_errors
+      let block_pass[b] = errors eq 0
+      let block_mv = test_step * 1e3
+      let block_ps = floor((first_lead + b * lead_pitch - sample_delay) * 1e12 + 0.5)
+      echo phase step $&block_mv mV lead $&block_ps ps after the reset fall step errors $&step_errors swing errors $&swing_errors
+      let b = b + 1
+    end
+    if broken gt 0
+      break
+    end
+
+    * EDGES FROM THE REFINING RUN
+    if refining gt 0
+      if block_pass[0] gt 0.5
+        let edge_early = probe_early - slot_pitch / 4
+      else
+        let edge_early = probe_early + slot_pitch / 4
+      end
+      if block_pass[1] gt 0.5
+        let edge_late = probe_late + slot_pitch / 4
+      else
+        let edge_late = probe_late - slot_pitch / 4
+      end
+      let chosen = (edge_early + edge_late) / 2
+      let found = 1
+      break
+    end
+
+    * WIDEST RUN OF THE COARSE SWEEP
+    * Ties go to the earlier run.
+    let b = 0
+    while b < blocks
+      let slot_pass[first_slot + b] = block_pass[b]
+      let b = b + 1
+    end
+    let run_length = 0
+    let streak = 0
+    let i = slot_low
+    while i <= slot_high
+      if slot_pass[i] gt 0.5
+        let streak = streak + 1
+        if streak gt run_length
+          let run_length = streak
+          let run_last = i
+        end
+      else
+        let streak = 0
+      end
+      let i = i + 1
+    end
+    if run_length = 0
+      break
+    end
+    let run_first = run_last - run_length + 1
+
+    * A run that reaches an end of a full sweep has an unknown edge there. The
+    * 16 mV run is bounded by leads that failed 32 mV.
+    let reaches = 0
+    if stage lt 2
+      if run_first = slot_low
+        let reaches = 1
+        let first_slot = slot_low - 1
+        let first_lead = sample_delay + slot_first + first_slot * slot_pitch
+        if first_slot lt 0 or first_lead lt lead_low
+          echo the passing run reaches the earliest lead that the pattern allows
+          let broken = 1
+          break
+        end
+        let slot_low = first_slot
+        let blocks = 1
+      else
+        if run_last = slot_high
+          let reaches = 1
+          let first_slot = slot_high + 1
+          let first_lead = sample_delay + slot_first + first_slot * slot_pitch
+          if first_slot gt 8 or first_lead gt lead_high
+            echo the passing run reaches the latest lead that the pattern allows
+            let broken = 1
+            break
+          end
+          let slot_high = first_slot
+          let blocks = 1
+        end
+      end
+    end
+    if reaches = 0
+      if stage = 1
+        let top_first = run_first
+        let top_last = run_last
+        break
+      end
+      let probe_early = sample_delay + slot_first + (run_first - 0.5) * slot_pitch
+      let probe_late = sample_delay + slot_first + (run_last + 0.5) * slot_pitch
+      let refining = 1
+    end
+  end
+
+  * NEXT STAGE
+  if found = 0 and broken = 0
+    if stage = 1 and run_length = 0
+      echo no lead passes with a step of up to 32 mV
+      let broken = 1
+    end
+    let stage = stage + 1
+  end
+end
+
+* DRIFT BEFORE THE CHOSEN LEAD
+if broken = 0
+  setplot $instants_plot
+  let j = 0
+  foreach bit 10 13 17 20
+    let tto = tck + $bit * 0.5n + chosen
+    let tfrom = tto - 1n
+    let vrefmean = -1
+    if $bit % 2 = 0
+      meas tran vrefmean avg v(vref0) from=$&tfrom to=$&tto
+    else
+      meas tran vrefmean avg v(vref1) from=$&tfrom to=$&tto
+    end
+    if vrefmean lt 0
+      let broken = 1
+    end
+    let drift[j] = vrefmean - vref_level
+    let drift_mv = drift[j] * 1e3
+    echo bit $bit vref drift $&drift_mv mV before the chosen lead
+    let sampler = $bit % 2
+    let shift = drift[j] + offsets[sampler]
+    alterparam shift$bit = $&shift
+    let j = j + 1
+  end
+end
+
+* The lead is printed from the clock source edge, and the span between the two edges.
+if broken gt 0
+  echo lead_ps failed
+  echo span_ps failed
+  echo test_step_mv failed
+else
+  let lead_ps = chosen * 1e12
+  let span_ps = (edge_late - edge_early) * 1e12
+  let test_step_mv = test_step * 1e3
+  print lead_ps span_ps test_step_mv
+end
+alterparam lead = $&chosen
+alterparam lead_step = 0
+
 * RESOLUTION SEARCH
-* Bisection of the step from 64 mV down to 0.25 mV, a fresh run for each trial, so
-* that a pair that misses the row still prints its figure.
+* Bisection of the step below the test step in five halvings, to 0.25 mV from
+* 8 mV, a fresh run for each trial, so that a pair that misses the row still
+* prints its figure. The test step itself passed at leads on both sides of the
+* chosen one, no more than 100 ps apart.
 * q0 holds an even bit 2.2 ns after its clock source edge and q1 an odd bit
 * 1.7 ns after it. Every full-swing bit must be right in every trial.
-while round < 9
+let high = test_step
+let low = 0
+let trial = test_step / 2
+while round < 5
   if broken gt 0
     break
   end
@@ -407,16 +691,13 @@ while round < 9
   if swing_errors gt 0
     let broken = 1
   end
+  if broken gt 0
+    break
+  end
   if step_errors = 0
     let high = trial
   else
     let low = trial
-  end
-  if high = 0
-    let broken = 1
-  end
-  if broken gt 0
-    break
   end
   let trial = (low + high) / 2
   let round = round + 1
