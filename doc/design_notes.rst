@@ -357,7 +357,12 @@ middle of its tail. The figures below are hand runs on the extracted netlist
   least 760 nm long in whole grid steps.
 - The pair bench first stepped about ``vref_level`` itself, and the drawn pair's offset made
   every step of 16 mV fail. It now centres each sampler's steps on that sampler's static
-  threshold, the mean of an up and a down ramp, as a trained Vref is.
+  threshold, the mean of an up and a down ramp, as a trained Vref is, and places the bits on
+  the pair's decision instant, the middle of the widest run of data phases that pass an 8 mV
+  step (32 mV where none does), as the deskew training places the clock.
+- The lane model's aperture comes from full-swing decisions, about 65 ps after the reset's
+  fall at ss, while a small step decides best about 175 ps after it. The lane at ss made no
+  error, but the model may place the clock early for small margins there.
 - The row of the drawn pair is met at tt and ff and missed at ss. Recorded attempts on the
   extracted pair at ss (pair bench, hand runs):
 
@@ -374,3 +379,11 @@ middle of its tail. The figures below are hand runs on the extracted netlist
   The cause is the 13 fF of drawn wiring on each output, about as much as its devices, with
   the channel style of this layout (every terminal rises through the channel). A compact
   core, wired locally in first and second metal, is the next step.
+- In the CI run of c780b09 two ss mismatch samples of the sampler bench (4 and 6) printed no
+  threshold: the slow pass, 12 mV either side of the coarse threshold, saw no rise of q0. On
+  sample 4 the coarse pass read sampler 0 at -23 mV and the slow pass, rerun by hand at 24 mV
+  either side and the same slope, at -30 mV. The slow pass now spans 24 mV, and samples 4 and
+  6 give 3.3 and 2.3 mV of threshold error (hand runs of the lane bench's sampler at ss).
+- The offset bench of the blocks bench had the same fault at ss on the first drawn pair
+  (sampler 1 held a 1 through its whole 1.5 mV slow ramp), and its slow ramps now start 5 mV
+  below the coarse threshold.

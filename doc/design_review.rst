@@ -229,7 +229,8 @@ lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
      - costs threshold margin
      - Outputs equalised during reset and a wider input pair.
      - ``pair.resolve_mv`` of ``benches/pair.sp`` on the extracted pair at every corner
-       (``signoff/sampler_pair.toml``), each sampler's steps centred on its own threshold.
+       (``signoff/sampler_pair.toml``), each sampler's steps centred on its own threshold and
+       placed on its decision instant by a phase search.
    * - L11
      - The CI count left out the blocks rerun inside the lane bench and faults on model rows.
      - misses the 60-minute keep

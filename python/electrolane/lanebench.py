@@ -294,8 +294,8 @@ NOMINAL_FINE_PS = 6.5
 NOMINAL_COARSE_PS = 250.0
 COARSE_SPAN_V = 128e-3  # mismatch samples reach 69 mV of offset, and the ladder reaches far beyond
 COARSE_RAMP_S = 64e-9
-FINE_SPAN_V = 12e-3  # wider than the coarse pass's 4 mV a decision and its timing
-FINE_RAMP_S = 24e-9
+FINE_SPAN_V = 24e-3  # a sampler holding a 1 from the operating point must let go first; 12 mV failed twice at ss
+FINE_RAMP_S = 48e-9
 THRESHOLD_SPAN_V = 12e-3  # as wide as the threshold error row
 THRESHOLD_RAMP_S = 32e-9
 
