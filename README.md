@@ -32,65 +32,73 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit a13dc04
-(2026-12-21, 8 cores), which ran `signoff run` on both configurations. The model check did not
-run after it, because signoff failed (below), but the blocks bench printed no difference from
-the committed corner model at any corner. Transistor figures are from the schematic with
-estimated wire loads (no extracted layout yet). Model figures come from the lane model of each
-corner, which the blocks bench measured in the same run. CI prints every row, and
-`signoff/pending` holds each one not met with its reason.
+Unless a hand run is named, every figure below comes from one run of `bash .ci/run` on a clean
+clone of commit c780b09 (2026-12-21, 8 cores), which ran `signoff run` on both configurations
+side by side. Transistor figures are from the schematic with estimated wire loads, except the
+sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance
+only) in every bench. Model figures come from the lane model of each corner, which the blocks
+bench measured in the same run (no difference from the committed corner models at any
+corner). CI prints every row, and `signoff/pending` holds each one not met with its reason.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors | 0 | 0 of 264 | 0 of 272 | 0 of 272 | schematic, lane bench |
-| pad eye height | at least 150 mV | 419 mV | 403 mV | 428 mV | schematic, lane bench |
-| pad eye width | at least 0.7 UI | 0.95 UI | 0.94 UI | 0.96 UI | schematic, lane bench |
-| model eye height error | at most 20% | 1.1% | 2.1% | 0.9% | model against schematic, lane bench |
-| model eye width error | at most 20% | 2.1% | 3.2% | 0% | model against schematic, lane bench |
-| energy per bit (stretch) | at most 8 pJ/bit | 6.11 pJ/bit | 5.30 pJ/bit | 7.30 pJ/bit | schematic, lane bench |
+| PRBS7 errors | 0 | 0 of 264 | 0 of 264 | 0 of 272 | extracted pair in the schematic lane, lane bench |
+| pad eye height | at least 150 mV | 419 mV | 403 mV | 428 mV | lane bench |
+| pad eye width | at least 0.7 UI | 0.95 UI | 0.95 UI | 0.96 UI | lane bench |
+| model eye height error | at most 20% | 1.0% | 2.1% | 0.8% | model against the lane, lane bench |
+| model eye width error | at most 20% | 2.1% | 2.1% | 0% | model against the lane, lane bench |
+| energy per bit (stretch) | at most 8 pJ/bit | 6.32 pJ/bit | 5.40 pJ/bit | 7.54 pJ/bit | lane bench |
 | deskew step | at most 25 ps | 10.9 ps | 15.2 ps | 7.4 ps | schematic, blocks bench, both coarse settings |
 | deskew range | at least 520 ps | 974 ps | 1347 ps | 748 ps | schematic, blocks bench, worse coarse setting |
-| phase margin (estimate) | at least 126 deg | 265 deg | 265 deg | 263 deg | model, blocks bench |
+| phase margin (estimate) | at least 126 deg | 260 deg | 259 deg | 253 deg | model, blocks bench |
 | lanes trained | 16 | 16 | 16 | 16 | RTL on the model, blocks bench |
-| lane-to-lane skew | at most 0.1 UI | 0.031 UI | 0.036 UI | 0.026 UI | RTL on the model, blocks bench |
-| sampler threshold error | at most 12 mV | 2.8 mV | 0.4 mV | 0.5 mV | schematic, sampler bench |
-| threshold error, 8 seeds | at most 12 mV | 0.6 to 5.6 mV | 0.7 to 3.5 mV | 0.6 to 3.1 mV | schematic, sampler bench |
+| lane-to-lane skew | at most 0.1 UI | 0.023 UI | 0.038 UI | 0.025 UI | RTL on the model, blocks bench |
+| sampler threshold error | at most 12 mV | 3.3 mV | 1.0 mV | 3.7 mV | extracted pair, sampler bench |
+| threshold error, 8 seeds | at most 12 mV | 0.8 to 2.8 mV | 1.2 to 4.8 mV (6 seeds) | 0.7 to 3.4 mV | extracted pair, sampler bench |
+| pair resolution | at most 5 mV | 0.75 mV | 52.5 mV | 0.25 mV | extracted pair, pair bench |
+| sampler pair area | | 2,564 um2 | | | drawn layout, signoff lvs |
+| sampler pair wiring | | 336 fF | | | extracted layout, signoff pex |
 | logic bench failures | 0 | 0 | | | RTL on the model, logic bench |
 | logic bench cases | at least 3 | 33 | | | logic bench (11 cases on each corner model) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
-| CPU s a simulated bit | | 5.0 | 4.3 | 5.3 | lane bench, one thread, on a loaded machine |
+| CPU s a simulated bit | | 5.5 | 4.1 | 5.4 | lane bench, one thread, on a loaded machine |
 
+- The sampler pair is drawn by `layout/sampler_pair.py` (`doc/plots/sampler_pair_layout.png`).
+  It measures 135.9 by 18.9 um, 2,564 um2 (`sampler_pair.area_um2`), and carries 336 fF of
+  wiring (`sampler_pair.wiring_fF`), 13 fF on each latch output. DRC and LVS are clean, and
+  the planted swap of the vref labels was caught by LVS (CI run of c780b09).
+- The drawn pair has a systematic offset of -10 to -16 mV (blocks bench), which Vref training
+  takes out with the mismatch offsets. In two ss mismatch samples of that run (4 and 6) the
+  sampler bench found no threshold, because its slow pass spanned too little for the drawn
+  pair. With the span doubled, hand runs of those two samples give 3.3 and 2.3 mV. The next
+  whole CI run carries that change.
+- The pair's resolution is missed at ss and stands on the pending list. In that run the bench
+  placed the bits on the fall of the reset. It now places them on the pair's decision instant
+  (a phase search), which gives 0.5, 29 and 0.25 mV at tt, ss and ff (hand runs on commit
+  568db76). The pair's hysteresis at ss is 3.5 mV, but its outputs still integrate when the
+  next bit arrives. See "Sampler pair layout" in `doc/design_notes.rst`.
 - The lane runs with the codes that the logic trained on the committed corner model (lane 0
-  of the bench given no package skew). Each sampler's clock edge falls 189 to 217 ps after the
-  pad's data edges, and the sampler decides near the bit centre at every corner.
-- The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
-  samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred simulated bits prove no
-  low error rate.
+  of the bench given no package skew). Each sampler's clock edge falls 172 to 216 ps after the
+  pad's data edges. The transistor lane compares 264 to 272 bits at each corner, every PRBS7
+  position on both samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred
+  simulated bits prove no low error rate.
 - The phase margin is an estimate of the lane model at a BER of 1e-12 (Q = 7.03), assuming
   8 ps rms random jitter on the sampling clock and 2 mV rms noise at the sampler input, with
-  ISI from the whole pulse response and both neighbours in odd mode. The window is the span
-  of deskew codes that pass on both samplers, read through the deskew table, less the
-  sampler aperture. `doc/plots/bathtub_ss.png` is the bathtub of the ss corner model
-  (`make bathtub`).
-- The sampler bench measures each sampler's threshold at the Vref codes that the logic's
-  search chose on the model, against the mid level of the settled pad levels. The mismatch
-  samples' offsets reach -65 mV (ff sample 4), which training takes out.
+  ISI from the whole pulse response and both neighbours in odd mode. `doc/plots/bathtub_ss.png`
+  is the bathtub of the ss corner model (`make bathtub`).
 - The deskew cell gives 340, 481 and 251 ps of coarse delay, a CK to CKB spacing error within
-  4.8 ps over all codes, and moves by 393 ps at its trained code between 1.14 and 1.26 V at tt
+  4.8 ps over all codes, and moves by 320 ps at its trained code between 1.14 and 1.26 V at tt
   (`deskew_supply_ps`, the logic bench's drift case).
-- Planted faults: the deskew bit 3 slip was caught by the deskew step check (the delay falls
-  54 ps from code 7 to 8) and the reference lane's slip left at 0 by the word boundary case.
-  The deskew bit 6 slip took the phase margin to 0 deg at tt and ff, but at ss the blocks bench
-  exited with an error because the lane with no package skew did not train on the faulty
-  model, and signoff counted the fault as not caught. That run therefore ended in SIGNOFF FAIL
-  on the faults alone. The blocks bench now reports a lane that does not train as a figure;
-  the change was replayed by hand on that run's ss model and not in a whole CI run.
 
-The whole `.ci/run` of a13dc04 took 3,443 s (57 minutes) on 8 cores, against 103 minutes for
-the first trained lane: the build about 1 minute, the signoff benches 37 minutes (the unit
-tests and the deskew check beside them), of which the three lanes (21 to 27 minutes of
-transistor simulation each) and the three blocks runs are the longest, and the planted faults
-20 minutes, most of it the bit 6 fault's blocks runs, which signoff ran two corners at a time.
+That run took 3,501 s (58 minutes) on 8 cores, while hand runs of the pair bench used about
+two more cores for part of it. The build took about a minute, the spec benches of the lane
+configuration 43 minutes (the unit tests and the deskew check beside them), and the planted
+faults 15 minutes. The three lanes took 21 to 27 minutes of transistor simulation each, and
+the sampler pair's own configuration ran beside them in 7 minutes. The run ended in SIGNOFF
+FAIL on one row only, the threshold error over mismatch samples, because of the two ss
+samples above, so `make model-check` did not run after it (the blocks bench printed no model
+difference at any corner). Both later changes were checked by hand runs only, and no whole CI
+run has been made of the final commit.
 
 ## Running it
 
