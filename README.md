@@ -70,8 +70,9 @@ corner). CI prints every row, and `signoff/pending` holds each one not met with 
 - The drawn pair has a systematic offset of -10 to -16 mV (blocks bench), which Vref training
   takes out with the mismatch offsets. In two ss mismatch samples of that run (4 and 6) the
   sampler bench found no threshold, because its slow pass spanned too little for the drawn
-  pair. With the span doubled, hand runs of those two samples give 3.3 and 2.3 mV. The next
-  whole CI run carries that change.
+  pair. With the span doubled, hand runs of the sampler bench on commit f9ed442 (nominal and
+  the 8 seeds at each corner, 27 runs) give 0.4 to 5.1 mV at tt, 1.2 to 6.1 mV at ss and 0.7 to
+  4.5 mV at ff. The next whole CI run carries that change.
 - The pair's resolution is missed at ss and stands on the pending list. In that run the bench
   placed the bits on the fall of the reset. It now places them on the pair's decision instant
   (a phase search), which gives 0.5, 29 and 0.25 mV at tt, ss and ff (hand runs on commit
