@@ -142,9 +142,8 @@ class Block:
         self.fingers = fingers
         self.terminals = {}   # net -> list of (x, y, row)
         self.extent = {"n": [0, 0], "p": [0, 0]}
-        self.heights = {}
+        self.rail_y = {}
         self.tracks_drawn = {}
-        self.slots = {}
 
     def layer(self, pair):
         return self.layout.layer(*pair)
@@ -249,7 +248,6 @@ class Block:
             device = self.devices[name]
             drop = self.fingers[kind] - microns(device["w"]) // device["ng"]
             cell, width, finger, terminals = self.device_cell(name, drop)
-            self.heights[name] = finger
             left = edge - width if side < 0 else edge
             edge = left if side < 0 else left + width
             flip_x = mirrored != (side > 0)
@@ -266,7 +264,6 @@ class Block:
             else:
                 trans = db.Trans(db.Vector(left, base))
             self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-            self.slots[name] = (left, left + width)
             for net, x, y in terminals:
                 self.terminals.setdefault(net, []).append((x_of(x), y_of(y), kind))
             span = self.extent[kind]
@@ -287,12 +284,9 @@ class Block:
                 tap = self.layout.create_cell("ntap1", "SG13_dev", {"w": f"{length / 1000}u", "l": f"{tap_height / 1000}u"})
                 self.top.insert(db.CellInstArray(tap.cell_index(), db.Trans(low - 300, rail[1] - tap_height)))
             self.box(self.top, METAL1, low - 300, rail[0], high + 300, rail[1])
-            self.rail_y = getattr(self, "rail_y", {})
             self.rail_y[kind] = rail
         low, high = self.extent["p"]
-        deepest = max(height for name, height in self.heights.items() if self.devices[name]["kind"] == "p")
-        self.box(self.top, NWELL, low - 600, pmos_y - deepest - 400, high + 600, self.rail_y["p"][1] + 300)
-
+        self.box(self.top, NWELL, low - 600, pmos_y - self.fingers["p"] - 400, high + 600, self.rail_y["p"][1] + 300)
 
     # CHANNEL
     # Every terminal rises on second metal to its net's third-metal track.
