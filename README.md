@@ -33,12 +33,13 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 ## Results
 
 Unless a hand run is named, every figure below comes from one run of `bash .ci/run` on a clean
-clone of commit c780b09 (2026-12-21, 8 cores), which ran `signoff run` on both configurations
-side by side. Transistor figures are from the schematic with estimated wire loads, except the
-sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance
-only) in every bench. Model figures come from the lane model of each corner, which the blocks
-bench measured in the same run (no difference from the committed corner models at any
-corner). CI prints every row, and `signoff/pending` holds each one not met with its reason.
+clone of commit daade46 (2026-12-21, 8 cores), which ran `signoff run` on both configurations
+side by side and ended in SIGNOFF OPEN on both, with `make model-check` passing after them.
+Transistor figures are from the schematic with estimated wire loads, except the sampler pair,
+which is drawn and simulated from its extracted netlist (Magic, capacitance only) in every
+bench. Model figures come from the lane model of each corner, which the blocks bench measured
+in the same run. CI prints every row, and `signoff/pending` holds each one not met with its
+reason.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -53,31 +54,26 @@ corner). CI prints every row, and `signoff/pending` holds each one not met with 
 | phase margin (estimate) | at least 126 deg | 260 deg | 259 deg | 253 deg | model, blocks bench |
 | lanes trained | 16 | 16 | 16 | 16 | RTL on the model, blocks bench |
 | lane-to-lane skew | at most 0.1 UI | 0.023 UI | 0.038 UI | 0.025 UI | RTL on the model, blocks bench |
-| sampler threshold error | at most 12 mV | 3.3 mV | 1.0 mV | 3.7 mV | extracted pair, sampler bench |
-| threshold error, 8 seeds | at most 12 mV | 0.8 to 2.8 mV | 1.2 to 4.8 mV (6 seeds) | 0.7 to 3.4 mV | extracted pair, sampler bench |
-| pair resolution | at most 5 mV | 0.75 mV | 52.5 mV | 0.25 mV | extracted pair, pair bench |
+| sampler threshold error | at most 12 mV | 0.4 mV | 3.2 mV | 4.5 mV | extracted pair, sampler bench |
+| threshold error, 8 seeds | at most 12 mV | 0.8 to 5.1 mV | 1.2 to 6.1 mV | 0.7 to 3.4 mV | extracted pair, sampler bench |
+| pair resolution | at most 5 mV | 0.5 mV | 29 mV | 0.25 mV | extracted pair, pair bench |
 | sampler pair area | | 2,564 um2 | | | drawn layout, signoff lvs |
 | sampler pair wiring | | 336 fF | | | extracted layout, signoff pex |
 | logic bench failures | 0 | 0 | | | RTL on the model, logic bench |
 | logic bench cases | at least 3 | 33 | | | logic bench (11 cases on each corner model) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
-| CPU s a simulated bit | | 5.5 | 4.1 | 5.4 | lane bench, one thread, on a loaded machine |
+| CPU s a simulated bit | | 3.6 | 2.6 | 3.7 | lane bench, one thread |
 
 - The sampler pair is drawn by `layout/sampler_pair.py` (`doc/plots/sampler_pair_layout.png`).
   It measures 135.9 by 18.9 um, 2,564 um2 (`sampler_pair.area_um2`), and carries 336 fF of
   wiring (`sampler_pair.wiring_fF`), 13 fF on each latch output. DRC and LVS are clean, and
-  the planted swap of the vref labels was caught by LVS (CI run of c780b09).
+  the planted swap of the vref labels was caught by LVS.
 - The drawn pair has a systematic offset of -10 to -16 mV (blocks bench), which Vref training
-  takes out with the mismatch offsets. In two ss mismatch samples of that run (4 and 6) the
-  sampler bench found no threshold, because its slow pass spanned too little for the drawn
-  pair. With the span doubled, hand runs of the sampler bench on commit f9ed442 (nominal and
-  the 8 seeds at each corner, 27 runs) give 0.4 to 5.1 mV at tt, 1.2 to 6.1 mV at ss and 0.7 to
-  4.5 mV at ff. The next whole CI run carries that change.
-- The pair's resolution is missed at ss and stands on the pending list. In that run the bench
-  placed the bits on the fall of the reset. It now places them on the pair's decision instant
-  (a phase search), which gives 0.5, 29 and 0.25 mV at tt, ss and ff (hand runs on commit
-  568db76). The pair's hysteresis at ss is 3.5 mV, but its outputs still integrate when the
-  next bit arrives. See "Sampler pair layout" in `doc/design_notes.rst`.
+  takes out with the mismatch offsets.
+- The pair's resolution is missed at ss and stands on the pending list. The bench centres each
+  sampler's steps on its own threshold and places the bits on the pair's decision instant
+  (a phase search). The pair's hysteresis at ss is 3.6 mV, but its outputs still integrate
+  when the next bit arrives. See "Sampler pair layout" in `doc/design_notes.rst`.
 - The lane runs with the codes that the logic trained on the committed corner model (lane 0
   of the bench given no package skew). Each sampler's clock edge falls 172 to 216 ps after the
   pad's data edges. The transistor lane compares 264 to 272 bits at each corner, every PRBS7
@@ -91,15 +87,11 @@ corner). CI prints every row, and `signoff/pending` holds each one not met with 
   4.8 ps over all codes, and moves by 320 ps at its trained code between 1.14 and 1.26 V at tt
   (`deskew_supply_ps`, the logic bench's drift case).
 
-That run took 3,501 s (58 minutes) on 8 cores, while hand runs of the pair bench used about
-two more cores for part of it. The build took about a minute, the spec benches of the lane
-configuration 43 minutes (the unit tests and the deskew check beside them), and the planted
-faults 15 minutes. The three lanes took 21 to 27 minutes of transistor simulation each, and
-the sampler pair's own configuration ran beside them in 7 minutes. The run ended in SIGNOFF
-FAIL on one row only, the threshold error over mismatch samples, because of the two ss
-samples above, so `make model-check` did not run after it (the blocks bench printed no model
-difference at any corner). Both later changes were checked by hand runs only, and no whole CI
-run has been made of the final commit.
+That run took 2,249 s (37 minutes) on 8 cores: the build about a minute, the spec benches of
+the lane configuration 26 minutes (the unit tests, the deskew check and the sampler pair's own
+configuration beside them), and the planted faults 11 minutes. The run before it, of c780b09,
+took 58 minutes while hand runs shared the machine, and failed on two ss mismatch samples of
+the sampler bench whose slow pass was too narrow for the drawn pair (fixed since).
 
 ## Running it
 
