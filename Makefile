@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: test build layout extract layout-plot unit deskew-check logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
+.PHONY: test build layout extract layout-plot unit deskew-check deskew-margin logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
 
 # The unit tests and the deskew check run beside sign-off, whose benches hold the cores longest
 test: build
@@ -59,6 +59,10 @@ sampler:
 
 deskew-check:
 	$(PYTHON) python/electrolane/deskewcheck.py --corner tt
+
+# The model's phase margin on a deskew table rebuilt from bit weights, as the planted bit 6 slip is judged
+deskew-margin:
+	$(PYTHON) python/electrolane/deskewcheck.py --corner $(CORNER) --margin
 
 # One logic bench case on the tt corner file, failing on any miss
 CASE ?= nominal

@@ -8,10 +8,15 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from electrolane import kit
+import numpy as np
+
+from electrolane import eye, kit, modelcheck, modelparams
 
 STEP_LIMIT_PS = 25.0  # the specification's deskew step
-BOUNDARIES = [1 << bit for bit in range(7)]
+MARGIN_LIMIT_DEG = 126.0  # the specification's phase margin
+BITS = 7
+CODES = 1 << BITS
+BOUNDARIES = [1 << bit for bit in range(BITS)]
 
 
 class StepError(ValueError):
@@ -33,6 +38,32 @@ def judge(delays, limit=STEP_LIMIT_PS):
     return steps
 
 
+def bit_weight_table(coarse0, coarse1):
+    """Deskew table of both coarse settings (ps from coarse 0 code 0), each code the sum of its bits' weights.
+
+    A bit's weight is the delay of the code holding that bit alone less that of code 0, at each
+    coarse setting. The loaded nodes add their delays nearly linearly (within 15 ps of the full
+    sweep on the committed corner models), so a slip in a bit's wiring shows as it would in the sweep.
+    """
+    rows = []
+    for delays in (coarse0, coarse1):
+        for code in [0] + BOUNDARIES:
+            if code not in delays:
+                raise StepError(f"no delay for code {code}")
+        weights = [delays[1 << bit] - delays[0] for bit in range(BITS)]
+        codes = np.arange(CODES)
+        rows.append(delays[0] + sum(weights[bit] * ((codes >> bit) & 1) for bit in range(BITS)))
+    table = np.concatenate(rows)
+    return table - table[0]
+
+
+def bit_weight_margin(corner, coarse0, coarse1, models=modelcheck.CORNER_MODELS):
+    """Phase margin of the committed corner model with its deskew table rebuilt from bit weights."""
+    table = dict(modelparams.read(modelcheck.corner_model(corner, models)))
+    table["deskew_ps"] = bit_weight_table(coarse0, coarse1)
+    return eye.phase_margin(table)
+
+
 def measure(corner, coarse=0, folder=None):
     folder = Path(folder or kit.ROOT / "build" / "deskewcheck" / corner)
 
@@ -52,7 +83,22 @@ def measure(corner, coarse=0, folder=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="deskew steps across every code-bit boundary")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--margin", action="store_true",
+                        help="judge the committed model's phase margin on a table rebuilt from bit weights, not the steps")
     arguments = parser.parse_args(argv)
+    if arguments.margin:
+        try:
+            delays = [measure(arguments.corner, coarse) for coarse in (0, 1)]
+            margin = bit_weight_margin(arguments.corner, *delays)
+        except (StepError, kit.SimulationError, modelparams.ParameterError, OSError) as error:
+            print(f"deskew margin check: {error}")
+            return 1
+        print(f"phase_margin_bit_weights_deg = {margin.margin_deg:.2f}")
+        if margin.margin_deg < MARGIN_LIMIT_DEG:
+            print(f"deskew margin check: phase margin {margin.margin_deg:.1f} deg below {MARGIN_LIMIT_DEG:g} deg")
+            return 1
+        print("deskew margin check: pass")
+        return 0
     try:
         steps = judge(measure(arguments.corner))
     except (StepError, kit.SimulationError) as error:

@@ -1,6 +1,11 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from electrolane import deskewcheck
+
+PARAMS = Path(__file__).resolve().parents[1] / "cases" / "model_params_test.txt"
 
 
 def rising(step=7.0):
@@ -33,3 +38,60 @@ def test_a_missing_code_fails():
     del delays[64]
     with pytest.raises(deskewcheck.StepError):
         deskewcheck.judge(delays)
+
+
+# BIT-WEIGHT TABLE
+
+WEIGHTS = [7.0, 14.5, 29.0, 58.5, 116.0, 233.0, 466.0]
+
+
+def linear_cell(offset=1000.0, weights=WEIGHTS):
+    return {code: offset + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+            for code in range(128)}
+
+
+def test_bit_weights_rebuild_a_linear_cell():
+    table = deskewcheck.bit_weight_table(linear_cell(), linear_cell(1340.0))
+    assert table[:128] == pytest.approx([linear_cell()[code] - 1000.0 for code in range(128)])
+    assert table[128] == pytest.approx(340.0)
+    assert table[255] == pytest.approx(340.0 + sum(WEIGHTS))
+
+
+def test_coarse_settings_keep_their_order():
+    table = deskewcheck.bit_weight_table(linear_cell(1340.0), linear_cell())
+    assert table[128] == pytest.approx(-340.0)
+
+
+def test_a_bit_wired_from_its_neighbour_folds_the_table():
+    slipped = {code: linear_cell()[(code & 63) | ((code >> 5 & 1) << 6)] + (WEIGHTS[5] if code >> 5 & 1 else 0)
+               for code in range(128)}
+    table = deskewcheck.bit_weight_table(slipped, linear_cell(1340.0))
+    assert table[64] == pytest.approx(0.0)
+    assert table[32] == pytest.approx(WEIGHTS[5] * 2 + WEIGHTS[6])
+    assert np.any(np.diff(table[:128]) < 0)
+
+
+def test_bit_weights_need_every_single_bit_code():
+    delays = linear_cell()
+    del delays[16]
+    with pytest.raises(deskewcheck.StepError, match="code 16"):
+        deskewcheck.bit_weight_table(delays, linear_cell(1340.0))
+
+
+def test_margin_falls_on_a_folded_table(tmp_path):
+    models = tmp_path / "corners"
+    models.mkdir()
+    (models / "model_params_tt.txt").write_text(PARAMS.read_text())
+    step = 7.4
+    even = {code: 1000.0 + step * code for code in range(128)}
+    coarse = {code: 1250.0 + step * code for code in range(128)}
+    good = deskewcheck.bit_weight_margin("tt", even, coarse, models)
+    folded = {code: even[code & 63] for code in range(128)}
+    bad = deskewcheck.bit_weight_margin("tt", folded, {code: coarse[code & 63] for code in range(128)}, models)
+    assert good.margin_deg > deskewcheck.MARGIN_LIMIT_DEG
+    assert bad.margin_deg < deskewcheck.MARGIN_LIMIT_DEG
+
+
+def test_margin_refuses_a_missing_model(tmp_path):
+    with pytest.raises(OSError):
+        deskewcheck.bit_weight_margin("tt", linear_cell(), linear_cell(1340.0), tmp_path)
