@@ -7,9 +7,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: test build layout extract layout-plot unit deskew-check deskew-margin logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
 
-# The unit tests and the deskew check run beside sign-off, whose benches hold the cores longest
+# The unit tests run beside sign-off, whose benches hold the cores longest. The deskew step and
+# margin checks run inside sign-off's fault runs, on a clean copy and on the planted one.
 test: build
-	$(MAKE) --no-print-directory -j3 --output-sync=target unit deskew-check signoff
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
 	$(MAKE) --no-print-directory model-check
 
 # The lane bench trains on the committed corner models, which must match the blocks runs
