@@ -255,6 +255,14 @@ Planted faults
 - The deskew slips are aimed at a short check of every code-bit boundary at tt (about a
   minute) and at the model's phase margin, which falls from 262 to 76 degrees at ff when the
   CK path's bit 6 follows bit 5 (blocks bench run by hand on the patched copy).
+- Aimed at the phase margin row, the bit 6 slip reran the whole blocks bench at tt, ss and ff,
+  three full deskew sweeps of 256 codes. One code costs 11 to 14 CPU seconds at tt on this
+  machine (a 32-code chunk 395 to 486 s while other work shared it), so the fault alone took
+  more CPU than the lane bench. It is now judged by the model's phase margin at tt on a deskew
+  table rebuilt from the seven bit weights of each coarse setting (``deskewcheck.py --margin``,
+  28 code runs, 6.3 CPU minutes a copy). On the committed corner models such a table lies
+  within 9, 15 and 4 ps of the full sweep at tt, ss and ff and moves the margin by at most
+  4 degrees. Run by hand, the clean tree gives 259.8 degrees and the planted copy 0 degrees.
 
 Deskew, fine range at ff
 ------------------------
