@@ -239,3 +239,91 @@ lanes were rerun with the supply net of ``lane_rx`` renamed and KLU in the deck.
        committed corner models, which ``make model-check`` holds to the blocks bench's run,
        and the sampler bench's threshold deck carries only the pair.
      - CI wall time recorded in the README.
+
+Fourth round
+------------
+
+The fourth round was held on the trained lane, the drawn sampler pair and the plan's second
+revision. The logic bench was run with forced cases (a stand-in that stops the clock, a lane
+killed during training, a forced time-out). The rows below are the round's findings on the
+training logic. Each case was first run on the logic before its fix and printed a miss, which
+is kept in the logic notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The clock Vref search started at code 0 (32 mV) and swept up, but the RX logic runs on
+       the clock amplifier's output, which compares the clock pad (about 0.10 to 0.46 V) with
+       that Vref. The forwarded clock stopped at code 0 and training halted until a reset. The
+       bench inverted the decisions for codes off the swing and kept the clocks running, so no
+       case saw it.
+     - training hangs on silicon
+     - The search steps down from the reset code and then up from the code above it, stopping
+       at the first failing code on each side. A watchdog on the local reference clock drives
+       the last passing code when the clock stops during the search, and the code under test
+       counts as failing. The bench stops every clock taken from the forwarded clock while the
+       code lies off the pad's swing.
+     - ``clock_vref_search`` on every corner pair: one stop below and one above the swing,
+       each restarted within 400 periods, and a running clock within one code of the middle.
+   * - T2
+     - The reference lane fails its second deskew sweep after the clock Vref step. Its
+       no-window flag is set, but the reference stays, so every other lane slips and frames
+       against a dead stream (lane 0 stuck low from the clock Vref step: trained 0000,
+       align_failed fffe).
+     - one lane takes the link down
+     - A reference that fails a later step, or overruns one, hands the role back, and the clock
+       code returns to the one in use before its search. The next lane that passes deskew 2
+       becomes the reference and searches the clock Vref again.
+     - ``reference_lost``: lane 0 sticks low from its clock Vref search on, and 15 lanes train,
+       frame and deliver words.
+   * - T3
+     - An overrun moved to S_LANE_NEXT, which did not restart the step timer. The timer stayed
+       at its limit and the overrun branch won on every later cycle, so training never ended.
+     - training hangs
+     - The timer restarts on every step change, in S_LANE_NEXT and on the overrun itself. A
+       short time-out register divides one lane's budgets by eight, so a testbench can force
+       an overrun.
+     - ``timeout``: lane 6 with the short time-out is flagged timed out 4,712 words into its
+       first sweep, the other 15 train and training ends.
+   * - T4
+     - Align-only cleared align_failed and timed_out and skipped untrained lanes, so a lane
+       that failed its alignment earlier read clean (lane 7 noisy, then aligned again: trained
+       ff7f, every flag 0000, status done).
+     - a failed lane unflagged
+     - Align-only retries the lanes that are trained or failed only their alignment, since both
+       hold trained codes. Every other lane keeps its flags until the next full training.
+     - ``align_retry``: with lane 7 still noisy its flag stays, and once it heals alignment
+       alone trains all 16 lanes.
+
+Checks that could not fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same round found checks in the logic bench and its make targets that passed whatever the
+logic did. Each now has a way to fail:
+
+- The no_window and dead_lane cases compared the words spent on the lane with the deskew
+  time-out (37,696 words), which one sweep (37,376 words) never reaches. They now require the
+  lane to be given up after exactly one sweep, no sooner and at most 16 words later, and the
+  ``timeout`` case reaches a real time-out.
+- The straddle case checked that the chosen fine code was not 0 or 127, which the centre of
+  any run with at least one code on each side can never be. It now finds the passing run of the
+  last deskew sweep that holds the chosen code, and requires that run to touch neither end of its
+  coarse setting and the code to be its centre.
+- The dead_clock case checked that no lane trained without a clock, but never started a
+  training. It now stops the clock during a training, requires clock_dead to rise and then to
+  clear once the clock returns, and requires the training to finish with 16 lanes.
+- A train request while busy was ignored, and an align request before any reference turned
+  into a full training, with no trace either way. Both now set the start-refused status bit,
+  which the register case checks.
+- The TX refused-write flag could not be cleared, so no check could see it set a second time.
+  Writing 1 to the TX status register clears it now, and the register case clears it and sets
+  it again.
+- ``make logic`` and ``make reset-test`` passed whenever a figure was printed. They now exit
+  non-zero on any failed case or any unknown output bit.

@@ -1,17 +1,22 @@
-// Dead forwarded clock detector, timed by the local reference clock.
+// Dead forwarded clock detector and clock Vref watchdog, timed by the local reference clock.
 module el_clock_monitor #(
   parameter int LIMIT = 32  // reference cycles without a beat
 ) (
   input  logic clk_word,    // forwarded 125 MHz
   input  logic rst_word_n,
+  input  logic guard,       // clock Vref search running, clk_word domain
+  input  logic restored,    // register holds the last good code again, clk_word domain
   input  logic clk_ref,     // local reference, always running
   input  logic rst_n,
-  output logic clock_dead
+  output logic clock_dead,
+  output logic restore      // drive the last good clock Vref code
 );
 
   logic [2:0]                 divider;
   logic                       beat;
   logic [2:0]                 beat_sync;
+  logic [1:0]                 guard_sync;
+  logic [1:0]                 restored_sync;
   logic [$clog2(LIMIT+1)-1:0] quiet;
   logic                       rst_ref_n;
 
@@ -45,6 +50,24 @@ module el_clock_monitor #(
       end else begin
         quiet <= quiet + 1'b1;
       end
+    end
+
+  // WATCHDOG
+  // guard and restored come from the stopped domain while they matter, so two flops
+  // suffice. restore holds until the sequencer acknowledges, because the clock that
+  // comes back would otherwise clear clock_dead before the register is rewritten.
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      guard_sync    <= '0;
+      restored_sync <= '0;
+      restore       <= 1'b0;
+    end else begin
+      guard_sync    <= {guard_sync[0], guard};
+      restored_sync <= {restored_sync[0], restored};
+      if (restored_sync[1])
+        restore <= 1'b0;
+      else if (clock_dead && guard_sync[1])
+        restore <= 1'b1;
     end
 
 endmodule

@@ -19,6 +19,7 @@ module el_rx_regs
   // status from the sequencer and the clock monitor
   input  logic                   busy,
   input  logic                   done,
+  input  logic                   start_refused,
   input  logic                   retrain_request,
   input  logic                   clock_vref_failed,
   input  logic                   framing_failed,
@@ -42,6 +43,8 @@ module el_rx_regs
   output logic                   train_start,
   output logic                   align_start,
   output logic                   monitor,
+  output logic                   short_timeout,
+  output logic [4:0]             short_timeout_lane,
 
   // codes
   output logic [LANES-1:0]       deskew_coarse,
@@ -54,34 +57,36 @@ module el_rx_regs
 );
 
   // ADDRESS MAP
-  localparam logic [7:0] ADDRESS_CONTROL      = 8'h00;
-  localparam logic [7:0] ADDRESS_STATUS       = 8'h01;
-  localparam logic [7:0] ADDRESS_TRAINED      = 8'h02;
-  localparam logic [7:0] ADDRESS_NO_WINDOW    = 8'h03;
-  localparam logic [7:0] ADDRESS_VREF0_FAILED = 8'h04;
-  localparam logic [7:0] ADDRESS_VREF1_FAILED = 8'h05;
-  localparam logic [7:0] ADDRESS_ALIGN_FAILED = 8'h06;
-  localparam logic [7:0] ADDRESS_TIMED_OUT    = 8'h07;
-  localparam logic [7:0] ADDRESS_ERRORS_SEEN  = 8'h08;
-  localparam logic [7:0] ADDRESS_CLOCK_VREF   = 8'h09;
-  localparam logic [7:0] ADDRESS_COMMON_SLIP  = 8'h0a;
-  localparam logic [7:0] ADDRESS_REF_LANE     = 8'h0b;
-  localparam logic [3:0] PAGE_DESKEW          = 4'h1;
-  localparam logic [3:0] PAGE_VREF            = 4'h2;
-  localparam logic [3:0] PAGE_SLIP            = 4'h3;
-  localparam logic [3:0] PAGE_ERRORS          = 4'h4;
+  localparam logic [7:0] ADDRESS_CONTROL       = 8'h00;
+  localparam logic [7:0] ADDRESS_STATUS        = 8'h01;
+  localparam logic [7:0] ADDRESS_TRAINED       = 8'h02;
+  localparam logic [7:0] ADDRESS_NO_WINDOW     = 8'h03;
+  localparam logic [7:0] ADDRESS_VREF0_FAILED  = 8'h04;
+  localparam logic [7:0] ADDRESS_VREF1_FAILED  = 8'h05;
+  localparam logic [7:0] ADDRESS_ALIGN_FAILED  = 8'h06;
+  localparam logic [7:0] ADDRESS_TIMED_OUT     = 8'h07;
+  localparam logic [7:0] ADDRESS_ERRORS_SEEN   = 8'h08;
+  localparam logic [7:0] ADDRESS_CLOCK_VREF    = 8'h09;
+  localparam logic [7:0] ADDRESS_COMMON_SLIP   = 8'h0a;
+  localparam logic [7:0] ADDRESS_REF_LANE      = 8'h0b;
+  localparam logic [7:0] ADDRESS_SHORT_TIMEOUT = 8'h0c;
+  localparam logic [3:0] PAGE_DESKEW           = 4'h1;
+  localparam logic [3:0] PAGE_VREF             = 4'h2;
+  localparam logic [3:0] PAGE_SLIP             = 4'h3;
+  localparam logic [3:0] PAGE_ERRORS           = 4'h4;
 
   localparam logic [6:0] VREF_START = 7'd64;
 
-  logic               bad_write;
+  logic                   bad_write;
+  logic                   refused_start;
   logic [LANES-1:0][15:0] error_count;
-  logic               host_accept;
-  logic               host_control;
-  logic               write;
-  logic [7:0]         address;
-  logic [15:0]        write_data;
-  logic [3:0]         page;
-  logic [3:0]         lane;
+  logic                   host_accept;
+  logic                   host_control;
+  logic                   write;
+  logic [7:0]             address;
+  logic [15:0]            write_data;
+  logic [3:0]             page;
+  logic [3:0]             lane;
 
   // HOST WRITE CHECK
   // A write to an unknown or read-only address, a value wider than its field, or a
@@ -95,8 +100,10 @@ module el_rx_regs
       host_accept = 1'b1;
     else if (!busy)
       case (page)
-        4'h0: host_accept = (reg_address == ADDRESS_CLOCK_VREF  && reg_write_data[15:7] == '0)
-                         || (reg_address == ADDRESS_COMMON_SLIP && reg_write_data[15:4] == '0);
+        4'h0: host_accept = (reg_address == ADDRESS_CLOCK_VREF    && reg_write_data[15:7] == '0)
+                         || (reg_address == ADDRESS_COMMON_SLIP   && reg_write_data[15:4] == '0)
+                         || (reg_address == ADDRESS_SHORT_TIMEOUT && reg_write_data[15:9] == '0
+                             && reg_write_data[7:0] < 8'(LANES));
         PAGE_DESKEW: host_accept = reg_write_data[15:8] == '0;
         PAGE_VREF:   host_accept = reg_write_data[15] == 1'b0 && reg_write_data[7] == 1'b0;
         PAGE_SLIP:   host_accept = reg_write_data[15:5] == '0;
@@ -114,10 +121,11 @@ module el_rx_regs
   // CONTROL
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      train_start <= 1'b0;
-      align_start <= 1'b0;
-      monitor     <= 1'b0;
-      bad_write   <= 1'b0;
+      train_start   <= 1'b0;
+      align_start   <= 1'b0;
+      monitor       <= 1'b0;
+      bad_write     <= 1'b0;
+      refused_start <= 1'b0;
     end else begin
       train_start <= reg_write && host_control && reg_write_data[0];
       align_start <= reg_write && host_control && reg_write_data[3];
@@ -127,18 +135,24 @@ module el_rx_regs
         bad_write <= 1'b1;
       else if (reg_write && host_control && reg_write_data[2])
         bad_write <= 1'b0;
+      if (start_refused)
+        refused_start <= 1'b1;
+      else if (reg_write && host_control && reg_write_data[2])
+        refused_start <= 1'b0;
     end
 
   // CODES
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      deskew_coarse <= '0;
-      deskew_fine   <= '0;
-      vref0         <= {LANES{VREF_START}};
-      vref1         <= {LANES{VREF_START}};
-      slip          <= '0;
-      common_slip   <= '0;
-      clock_vref    <= VREF_START;
+      deskew_coarse      <= '0;
+      deskew_fine        <= '0;
+      vref0              <= {LANES{VREF_START}};
+      vref1              <= {LANES{VREF_START}};
+      slip               <= '0;
+      common_slip        <= '0;
+      clock_vref         <= VREF_START;
+      short_timeout      <= 1'b0;
+      short_timeout_lane <= '0;
     end else if (write) begin
       case (address[7:4])
         4'h0: begin
@@ -146,6 +160,8 @@ module el_rx_regs
             clock_vref <= write_data[6:0];
           if (address == ADDRESS_COMMON_SLIP)
             common_slip <= write_data[3:0];
+          if (address == ADDRESS_SHORT_TIMEOUT)
+            {short_timeout, short_timeout_lane} <= {write_data[8], write_data[4:0]};
         end
         PAGE_DESKEW: {deskew_coarse[address[3:0]], deskew_fine[address[3:0]]} <= write_data[7:0];
         PAGE_VREF: begin
@@ -181,20 +197,22 @@ module el_rx_regs
       case (page)
         4'h0:
           case (reg_address)
-            ADDRESS_CONTROL:      reg_read_data <= {14'd0, monitor, 1'b0};
-            ADDRESS_STATUS:       reg_read_data <= {9'd0, clock_dead, framing_failed, clock_vref_failed,
-                                                    retrain_request, bad_write, done, busy};
-            ADDRESS_TRAINED:      reg_read_data <= trained;
-            ADDRESS_NO_WINDOW:    reg_read_data <= no_window;
-            ADDRESS_VREF0_FAILED: reg_read_data <= vref0_failed;
-            ADDRESS_VREF1_FAILED: reg_read_data <= vref1_failed;
-            ADDRESS_ALIGN_FAILED: reg_read_data <= align_failed;
-            ADDRESS_TIMED_OUT:    reg_read_data <= timed_out;
-            ADDRESS_ERRORS_SEEN:  reg_read_data <= errors_seen;
-            ADDRESS_CLOCK_VREF:   reg_read_data <= {9'd0, clock_vref};
-            ADDRESS_COMMON_SLIP:  reg_read_data <= {12'd0, common_slip};
-            ADDRESS_REF_LANE:     reg_read_data <= {11'd0, ref_valid, ref_lane};
-            default:              reg_read_data <= '0;
+            ADDRESS_CONTROL:       reg_read_data <= {14'd0, monitor, 1'b0};
+            ADDRESS_STATUS:        reg_read_data <= {8'd0, refused_start, clock_dead, framing_failed,
+                                                     clock_vref_failed, retrain_request, bad_write, done,
+                                                     busy};
+            ADDRESS_TRAINED:       reg_read_data <= trained;
+            ADDRESS_NO_WINDOW:     reg_read_data <= no_window;
+            ADDRESS_VREF0_FAILED:  reg_read_data <= vref0_failed;
+            ADDRESS_VREF1_FAILED:  reg_read_data <= vref1_failed;
+            ADDRESS_ALIGN_FAILED:  reg_read_data <= align_failed;
+            ADDRESS_TIMED_OUT:     reg_read_data <= timed_out;
+            ADDRESS_ERRORS_SEEN:   reg_read_data <= errors_seen;
+            ADDRESS_CLOCK_VREF:    reg_read_data <= {9'd0, clock_vref};
+            ADDRESS_COMMON_SLIP:   reg_read_data <= {12'd0, common_slip};
+            ADDRESS_REF_LANE:      reg_read_data <= {11'd0, ref_valid, ref_lane};
+            ADDRESS_SHORT_TIMEOUT: reg_read_data <= {7'd0, short_timeout, 3'd0, short_timeout_lane};
+            default:               reg_read_data <= '0;
           endcase
         PAGE_DESKEW: reg_read_data <= {8'd0, deskew_coarse[lane], deskew_fine[lane]};
         PAGE_VREF:   reg_read_data <= {1'b0, vref1[lane], 1'b0, vref0[lane]};

@@ -46,6 +46,12 @@ module el_rx_top
   logic [LANES-1:0][4:0]  slip;
   logic [3:0]             common_slip;
   logic [1:0]             clock_dead_sync;
+  logic                   clock_restore;
+  logic [1:0]             clock_restore_sync;
+  logic                   clock_guard;
+  logic                   clock_restored;
+  logic [6:0]             clock_vref_good;
+  logic [6:0]             clock_vref_register;
 
   logic                   seq_write;
   logic [7:0]             seq_address;
@@ -53,6 +59,9 @@ module el_rx_top
   logic                   train_start;
   logic                   align_start;
   logic                   monitor;
+  logic                   start_refused;
+  logic                   short_timeout;
+  logic [4:0]             short_timeout_lane;
   logic                   clock_vref_failed;
   logic                   framing_failed;
   logic                   ref_valid;
@@ -90,16 +99,26 @@ module el_rx_top
   el_clock_monitor clock_monitor (
     .clk_word   (clk_word),
     .rst_word_n (rst_word_n),
+    .guard      (clock_guard),
+    .restored   (clock_restored),
     .clk_ref    (clk_ref),
     .rst_n      (rst_n),
-    .clock_dead (clock_dead)
+    .clock_dead (clock_dead),
+    .restore    (clock_restore)
   );
 
   always_ff @(posedge clk_word or negedge rst_word_n)
-    if (!rst_word_n)
-      clock_dead_sync <= '0;
-    else
-      clock_dead_sync <= {clock_dead_sync[0], clock_dead};
+    if (!rst_word_n) begin
+      clock_dead_sync    <= '0;
+      clock_restore_sync <= '0;
+    end else begin
+      clock_dead_sync    <= {clock_dead_sync[0], clock_dead};
+      clock_restore_sync <= {clock_restore_sync[0], clock_restore};
+    end
+
+  // The clock Vref code is a static level into the clock amplifier's ladder tap, so the
+  // watchdog may switch it from the reference domain. Both inputs hold still while it does.
+  assign clock_vref = clock_restore ? clock_vref_good : clock_vref_register;
 
   // TRAINING
   el_train_seq #(.DWELL(DWELL)) sequencer (
@@ -111,12 +130,21 @@ module el_rx_top
     .words             (rx_word),
     .errors0           (errors0),
     .errors1           (errors1),
+    .clock_vref_code   (clock_vref_register),
+    .clock_restore     (clock_restore_sync[1]),
+    .clock_dead        (clock_dead_sync[1]),
+    .short_timeout     (short_timeout),
+    .short_timeout_lane (short_timeout_lane),
     .seq_write         (seq_write),
     .seq_address       (seq_address),
     .seq_write_data    (seq_write_data),
     .pattern_request   (tx_pattern_request),
+    .clock_guard       (clock_guard),
+    .clock_restored    (clock_restored),
+    .clock_vref_good   (clock_vref_good),
     .busy              (busy),
     .done              (done),
+    .start_refused     (start_refused),
     .retrain_request   (retrain_request),
     .clock_vref_failed (clock_vref_failed),
     .framing_failed    (framing_failed),
@@ -153,6 +181,7 @@ module el_rx_top
     .seq_write_data    (seq_write_data),
     .busy              (busy),
     .done              (done),
+    .start_refused     (start_refused),
     .retrain_request   (retrain_request),
     .clock_vref_failed (clock_vref_failed),
     .framing_failed    (framing_failed),
@@ -172,13 +201,15 @@ module el_rx_top
     .train_start       (train_start),
     .align_start       (align_start),
     .monitor           (monitor),
+    .short_timeout     (short_timeout),
+    .short_timeout_lane (short_timeout_lane),
     .deskew_coarse     (deskew_coarse),
     .deskew_fine       (deskew_fine),
     .vref0             (vref0),
     .vref1             (vref1),
     .slip              (slip),
     .common_slip       (common_slip),
-    .clock_vref        (clock_vref)
+    .clock_vref        (clock_vref_register)
   );
 
 endmodule

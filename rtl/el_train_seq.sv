@@ -8,7 +8,8 @@ module el_train_seq
   parameter int SLIP_SETTLE    = 16,
   parameter int SLIP_COMPARE   = 64,
   parameter int FRAME_COMPARE  = 16,
-  parameter int MIN_WINDOW     = 8     // fine codes in the narrowest deskew run kept
+  parameter int MIN_WINDOW     = 8,    // fine codes in the narrowest deskew run kept
+  parameter int RESTORE_WAIT   = 64    // word cycles allowed for each clock restore
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -19,14 +20,23 @@ module el_train_seq
   input  logic [LANES-1:0][15:0] words,
   input  logic [LANES-1:0][3:0]  errors0,
   input  logic [LANES-1:0][3:0]  errors1,
+  input  logic [6:0]             clock_vref_code,   // clock Vref register
+  input  logic                   clock_restore,     // watchdog holds the last good clock code
+  input  logic                   clock_dead,
+  input  logic                   short_timeout,
+  input  logic [4:0]             short_timeout_lane,
 
   output logic                   seq_write,
   output logic [7:0]             seq_address,
   output logic [15:0]            seq_write_data,
   output logic [1:0]             pattern_request,
+  output logic                   clock_guard,       // clock Vref search running
+  output logic                   clock_restored,    // register holds the last good code again
+  output logic [6:0]             clock_vref_good,
 
   output logic                   busy,
   output logic                   done,
+  output logic                   start_refused,
   output logic                   retrain_request,
   output logic                   clock_vref_failed,
   output logic                   framing_failed,
@@ -73,6 +83,7 @@ module el_train_seq
   localparam int CODE_CYCLES   = SETTLE + DWELL + 3;
   localparam int DESKEW_LIMIT  = 256 * CODE_CYCLES + 64;
   localparam int VREF_LIMIT    = 128 * CODE_CYCLES + 64;
+  localparam int CLOCK_LIMIT   = 128 * CODE_CYCLES + 2 * RESTORE_WAIT + 64;
   localparam int SLIP_LIMIT    = 32 * (SLIP_SETTLE + SLIP_COMPARE + 3) + 64;
   localparam int FRAMING_LIMIT = PATTERN_SETTLE + 16 * (SLIP_SETTLE + FRAME_COMPARE + 3) + 64;
   localparam int TIMER_BITS    = $clog2(DESKEW_LIMIT + 1);
@@ -81,7 +92,7 @@ module el_train_seq
     S_IDLE, S_START, S_PATTERN_WAIT, S_LANE_START, S_CODE_SET, S_SETTLE, S_DWELL, S_EVALUATE,
     S_SWEEP_END, S_REF_SLIP, S_SLIP_SET, S_SLIP_SETTLE, S_SLIP_COMPARE, S_SLIP_CHECK,
     S_LANE_DONE, S_LANE_NEXT, S_FRAME_START, S_FRAME_SET, S_FRAME_SETTLE, S_FRAME_COMPARE,
-    S_FRAME_CHECK, S_FINISH, S_DONE
+    S_FRAME_CHECK, S_FINISH, S_DONE, S_CLOCK_LOST
   } state_t;
 
   state_t                state;
@@ -96,10 +107,14 @@ module el_train_seq
   logic                  mismatch;
   logic [LANES-1:0]      lane_mismatch;
   logic                  align_mode;
+  logic [LANES-1:0]      realign;
   logic [TIMER_BITS-1:0] step_timer;
   logic [TIMER_BITS-1:0] step_limit;
+  logic [2:0]            timed_step;
   logic                  timer_restart;
   logic                  step_expired;
+  logic                  overrun;
+  logic                  ref_lost;
   logic [7:0]            monitor_timer;
   logic                  monitor_counting;
 
@@ -114,9 +129,21 @@ module el_train_seq
   logic       found_both, found0, found1;
   logic       range_both, range0, range1;
   logic [7:0] length0, length1;
-  logic       end_both, end0, end1;
+  logic       end0, end1;
   logic [6:0] centre_both, centre0, centre1;
   logic [7:0] min_length;
+
+  // CLOCK VREF SEARCH
+  logic       clock_up;       // stepping above the start code
+  logic       clock_lost;     // the forwarded clock stopped at the code under test
+  logic       clock_pass;
+  logic       clock_found;
+  logic       clock_at_end;
+  logic [6:0] clock_entry;    // code in use when the search started
+  logic [6:0] clock_low;
+  logic [6:0] clock_high;
+  logic [6:0] clock_centre;
+  logic [6:0] clock_end;
 
   assign deskew_step    = step == STEP_DESKEW1 || step == STEP_DESKEW2;
   assign last_code      = deskew_step ? code == 8'd255 : code == 8'd127;
@@ -134,7 +161,7 @@ module el_train_seq
     .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .update(tracker_update), .pass(pass_both),
     .range(code[7] && deskew_step), .code(code[6:0]), .skip_end_runs(deskew_step),
     .min_length(min_length), .found(found_both), .best_range(range_both), .best_length(),
-    .best_at_end(end_both), .best_centre(centre_both)
+    .best_at_end(), .best_centre(centre_both)
   );
 
   el_run_tracker sampler0_tracker (
@@ -152,25 +179,37 @@ module el_train_seq
   );
 
   // STEP TIMER
-  always_comb
+  // The short time-out divides one lane's limits by eight, so that a bench can
+  // force an overrun on that lane alone.
+  always_comb begin
     case (step)
-      STEP_DESKEW1, STEP_DESKEW2:  step_limit = TIMER_BITS'(DESKEW_LIMIT);
-      STEP_VREF, STEP_CLOCK_VREF:  step_limit = TIMER_BITS'(VREF_LIMIT);
-      STEP_SLIP:                   step_limit = TIMER_BITS'(SLIP_LIMIT);
-      default:                     step_limit = TIMER_BITS'(FRAMING_LIMIT);
+      STEP_DESKEW1, STEP_DESKEW2: step_limit = TIMER_BITS'(DESKEW_LIMIT);
+      STEP_VREF:                  step_limit = TIMER_BITS'(VREF_LIMIT);
+      STEP_CLOCK_VREF:            step_limit = TIMER_BITS'(CLOCK_LIMIT);
+      STEP_SLIP:                  step_limit = TIMER_BITS'(SLIP_LIMIT);
+      default:                    step_limit = TIMER_BITS'(FRAMING_LIMIT);
     endcase
+    if (short_timeout && 5'(lane) == short_timeout_lane && step != STEP_FRAMING)
+      step_limit = step_limit >> 3;
+  end
 
-  assign timer_restart = state == S_START || state == S_LANE_START || state == S_SWEEP_END
-                      || state == S_FRAME_START || state == S_IDLE || state == S_DONE;
   assign step_expired  = step_timer >= step_limit;
+  assign overrun       = busy && step_expired;
+  assign timer_restart = overrun || step != timed_step || state == S_START || state == S_LANE_START
+                      || state == S_SWEEP_END || state == S_LANE_NEXT || state == S_FRAME_START
+                      || state == S_IDLE || state == S_DONE;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+    if (!rst_n) begin
       step_timer <= '0;
-    else if (timer_restart)
-      step_timer <= '0;
-    else if (!step_expired)
-      step_timer <= step_timer + 1'b1;
+      timed_step <= STEP_IDLE;
+    end else begin
+      timed_step <= step;
+      if (timer_restart)
+        step_timer <= '0;
+      else if (!step_expired)
+        step_timer <= step_timer + 1'b1;
+    end
 
   // ERROR SELECT
   always_ff @(posedge clk or negedge rst_n)
@@ -181,6 +220,16 @@ module el_train_seq
       selected0 <= errors0[lane];
       selected1 <= errors1[lane];
     end
+
+  // CLOCK VREF SEARCH
+  // The search steps down from the reset code, then up from the code above it, and each
+  // direction stops at its first failing code. A code outside the clock pad's swing stops
+  // the forwarded clock, and the watchdog in el_clock_monitor puts the last good code back.
+  assign clock_guard  = step == STEP_CLOCK_VREF;
+  assign clock_pass   = pass_both && !clock_lost;
+  assign clock_end    = clock_up ? 7'd127 : 7'd0;
+  assign clock_centre = clock_low + ((clock_high - clock_low) >> 1);
+  assign ref_lost     = ref_valid && lane == ref_lane;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
@@ -197,10 +246,12 @@ module el_train_seq
       mismatch          <= 1'b0;
       lane_mismatch     <= '0;
       align_mode        <= 1'b0;
+      realign           <= '0;
       seq_write         <= 1'b0;
       seq_address       <= '0;
       seq_write_data    <= '0;
       pattern_request   <= PATTERN_DATA;
+      start_refused     <= 1'b0;
       clock_vref_failed <= 1'b0;
       framing_failed    <= 1'b0;
       ref_valid         <= 1'b0;
@@ -211,15 +262,26 @@ module el_train_seq
       vref1_failed      <= '0;
       align_failed      <= '0;
       timed_out         <= '0;
+      clock_up          <= 1'b0;
+      clock_lost        <= 1'b0;
+      clock_found       <= 1'b0;
+      clock_at_end      <= 1'b0;
+      clock_entry       <= VREF_START;
+      clock_vref_good   <= VREF_START;
+      clock_low         <= VREF_START;
+      clock_high        <= VREF_START;
+      clock_restored    <= 1'b0;
       trace_valid       <= 1'b0;
       trace_code        <= '0;
       trace_errors0     <= '0;
       trace_errors1     <= '0;
     end else begin
-      seq_write   <= 1'b0;
-      trace_valid <= 1'b0;
+      seq_write      <= 1'b0;
+      trace_valid    <= 1'b0;
+      start_refused  <= (train_start || align_start) && (busy || (!train_start && !ref_valid));
+      clock_restored <= state == S_CLOCK_LOST;
 
-      if (busy && step_expired) begin
+      if (overrun) begin
         // a step that overran its cycle budget gives up the lane
         if (step == STEP_FRAMING) begin
           framing_failed <= 1'b1;
@@ -229,13 +291,26 @@ module el_train_seq
         end else begin
           timed_out[lane] <= 1'b1;
           trained[lane]   <= 1'b0;
-          state           <= S_LANE_NEXT;
+          if (ref_lost) begin
+            ref_valid      <= 1'b0;
+            seq_write      <= 1'b1;
+            seq_address    <= ADDRESS_CLOCK_VREF;
+            seq_write_data <= {9'd0, clock_entry};
+          end
+          state <= S_LANE_NEXT;
         end
+      end else if (clock_guard && clock_restore && (state == S_SETTLE || state == S_DWELL)) begin
+        // The register takes the code that the watchdog put back before the watchdog lets go
+        seq_write      <= 1'b1;
+        seq_address    <= ADDRESS_CLOCK_VREF;
+        seq_write_data <= {9'd0, clock_vref_good};
+        clock_lost     <= 1'b1;
+        state          <= S_CLOCK_LOST;
       end else
       case (state)
         S_IDLE, S_DONE:
-          if (train_start || align_start) begin
-            align_mode <= !train_start && ref_valid;
+          if (train_start || (align_start && ref_valid)) begin
+            align_mode <= !train_start;
             state      <= S_START;
           end
 
@@ -245,11 +320,16 @@ module el_train_seq
             no_window         <= '0;
             vref0_failed      <= '0;
             vref1_failed      <= '0;
+            align_failed      <= '0;
+            timed_out         <= '0;
             ref_valid         <= 1'b0;
-                  clock_vref_failed <= 1'b0;
+            clock_vref_failed <= 1'b0;
+          end else begin
+            // A lane that failed only its alignment keeps its codes and is aligned again
+            realign      <= trained | align_failed;
+            align_failed <= '0;
+            timed_out    <= timed_out & ~(trained | align_failed);
           end
-          align_failed    <= '0;
-          timed_out       <= '0;
           framing_failed  <= 1'b0;
           lane            <= '0;
           counter         <= '0;
@@ -269,7 +349,7 @@ module el_train_seq
         // LANE SWEEPS
         S_LANE_START:
           if (align_mode) begin
-            if (!trained[lane])
+            if (!realign[lane])
               state <= S_LANE_NEXT;
             else if (lane == ref_lane)
               state <= S_LANE_DONE;
@@ -304,8 +384,9 @@ module el_train_seq
               seq_write_data <= {8'd0, code};
             end
           endcase
-          counter <= '0;
-          state   <= S_SETTLE;
+          clock_lost <= 1'b0;
+          counter    <= '0;
+          state      <= S_SETTLE;
         end
 
         S_SETTLE: begin
@@ -326,12 +407,39 @@ module el_train_seq
             state <= S_EVALUATE;
         end
 
+        // The clock monitor must see the clock again before the next code, so that
+        // a second stop raises clock_dead afresh
+        S_CLOCK_LOST:
+          if (!clock_restore && !clock_dead)
+            state <= S_EVALUATE;
+
         S_EVALUATE: begin
+          // a code that stopped the clock is traced as failing on every bit
           trace_valid   <= 1'b1;
           trace_code    <= code;
-          trace_errors0 <= sum0;
-          trace_errors1 <= sum1;
-          if (last_code)
+          trace_errors0 <= clock_lost ? '1 : sum0;
+          trace_errors1 <= clock_lost ? '1 : sum1;
+          if (step == STEP_CLOCK_VREF) begin
+            if (clock_pass) begin
+              clock_vref_good <= code[6:0];
+              clock_found     <= 1'b1;
+              if (clock_up)
+                clock_high <= code[6:0];
+              else
+                clock_low <= code[6:0];
+            end
+            if (clock_pass && code[6:0] != clock_end) begin
+              code  <= clock_up ? code + 8'd1 : code - 8'd1;
+              state <= S_CODE_SET;
+            end else if (!clock_up && !clock_pass && clock_found) begin
+              clock_up <= 1'b1;
+              code     <= {1'b0, VREF_START} + 8'd1;
+              state    <= S_CODE_SET;
+            end else begin
+              clock_at_end <= clock_pass;
+              state        <= S_SWEEP_END;
+            end
+          end else if (last_code)
             state <= S_SWEEP_END;
           else begin
             code  <= code + 8'd1;
@@ -375,11 +483,12 @@ module el_train_seq
                 state <= S_LANE_NEXT;
             end
 
+            // A run that reaches code 0 or 127 fails the search, and the last good code stays
             STEP_CLOCK_VREF: begin
-              clock_vref_failed <= !found_both || end_both;
+              clock_vref_failed <= !clock_found || clock_at_end;
               seq_write         <= 1'b1;
               seq_address       <= ADDRESS_CLOCK_VREF;
-              seq_write_data    <= {9'd0, (found_both && !end_both) ? centre_both : VREF_START};
+              seq_write_data    <= {9'd0, (clock_found && !clock_at_end) ? clock_centre : clock_vref_good};
               step              <= STEP_DESKEW2;
             end
 
@@ -388,7 +497,14 @@ module el_train_seq
               seq_write_data <= {8'd0, range_both, centre_both};
               if (!found_both) begin
                 no_window[lane] <= 1'b1;
-                state           <= S_LANE_NEXT;
+                if (ref_lost) begin
+                  // the reference hands back its role and the clock code it had found
+                  ref_valid      <= 1'b0;
+                  seq_write      <= 1'b1;
+                  seq_address    <= ADDRESS_CLOCK_VREF;
+                  seq_write_data <= {9'd0, clock_entry};
+                end
+                state <= S_LANE_NEXT;
               end else begin
                 seq_write <= 1'b1;
                 if (!ref_valid) begin
@@ -409,12 +525,19 @@ module el_train_seq
 
         // The first lane to train keeps slip 16 and carries the clock Vref search
         S_REF_SLIP: begin
-          seq_write      <= 1'b1;
-          seq_address    <= {PAGE_SLIP, lane};
-          seq_write_data <= {11'd0, REF_SLIP};
-          code           <= '0;
-          step           <= STEP_CLOCK_VREF;
-          state          <= S_CODE_SET;
+          seq_write       <= 1'b1;
+          seq_address     <= {PAGE_SLIP, lane};
+          seq_write_data  <= {11'd0, REF_SLIP};
+          code            <= {1'b0, VREF_START};
+          clock_entry     <= clock_vref_code;
+          clock_vref_good <= clock_vref_code;
+          clock_low       <= VREF_START;
+          clock_high      <= VREF_START;
+          clock_up        <= 1'b0;
+          clock_found     <= 1'b0;
+          clock_at_end    <= 1'b0;
+          step            <= STEP_CLOCK_VREF;
+          state           <= S_CODE_SET;
         end
 
         // BIT SLIP AGAINST THE REFERENCE LANE

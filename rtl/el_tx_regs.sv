@@ -23,6 +23,8 @@ module el_tx_regs
     end else if (reg_write) begin
       if (reg_address == ADDRESS_PATTERN && reg_write_data <= 16'(PATTERN_FRAMING))
         pattern <= reg_write_data[1:0];
+      else if (reg_address == ADDRESS_STATUS && reg_write_data == 16'd1)
+        bad_write <= 1'b0;
       else
         bad_write <= 1'b1;
     end

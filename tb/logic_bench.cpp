@@ -22,6 +22,7 @@
 namespace {
 
 constexpr int LANES = 16;
+constexpr int ALL_LANES = (1 << LANES) - 1;
 constexpr double PERIOD_PS = 4000.0;  // 250 MHz
 constexpr int REF_DIVIDE = 5;         // reference clock at 50 MHz
 constexpr double PACKAGE_SKEW_PS = 100.0;
@@ -38,9 +39,12 @@ constexpr int ADDRESS_TIMED_OUT = 0x07;
 constexpr int ADDRESS_ERRORS_SEEN = 0x08;
 constexpr int ADDRESS_CLOCK_VREF = 0x09;
 constexpr int ADDRESS_REF_LANE = 0x0b;
+constexpr int ADDRESS_SHORT_TIMEOUT = 0x0c;
 constexpr int PAGE_DESKEW = 0x10;
 constexpr int PAGE_SLIP = 0x30;
 constexpr int PAGE_ERRORS = 0x40;
+
+constexpr int CLOCK_VREF_RESET = 64;
 
 constexpr int CONTROL_TRAIN = 1;
 constexpr int CONTROL_MONITOR = 2;
@@ -51,6 +55,14 @@ constexpr int STATUS_BAD_WRITE = 1 << 2;
 constexpr int STATUS_RETRAIN = 1 << 3;
 constexpr int STATUS_CLOCK_VREF_FAILED = 1 << 4;
 constexpr int STATUS_FRAMING_FAILED = 1 << 5;
+constexpr int STATUS_CLOCK_DEAD = 1 << 6;
+constexpr int STATUS_START_REFUSED = 1 << 7;
+
+constexpr int SHORT_TIMEOUT_ON = 1 << 8;
+
+// TX register map
+constexpr int TX_ADDRESS_PATTERN = 0x00;
+constexpr int TX_ADDRESS_STATUS = 0x01;
 
 // Sequencer steps as the RTL numbers them
 enum Step { STEP_IDLE = 0, STEP_DESKEW1, STEP_VREF, STEP_DESKEW2, STEP_CLOCK_VREF, STEP_SLIP, STEP_FRAMING };
@@ -58,7 +70,13 @@ const char *STEP_NAMES[] = {"idle", "deskew1", "vref", "deskew2", "clock_vref", 
 
 // Sequencer figures that the time-out checks need (el_train_seq defaults)
 constexpr int SETTLE = 16, DWELL = 128, PATTERN_SETTLE = 64;
+constexpr long SWEEP_WORDS = 256L * (SETTLE + DWELL + 2);  // one deskew sweep, code set and evaluation included
 constexpr long DESKEW_LIMIT_WORDS = 256L * (SETTLE + DWELL + 3) + 64;
+constexpr long SHORT_DESKEW_LIMIT_WORDS = DESKEW_LIMIT_WORDS >> 3;
+
+// The clock monitor's 32 reference cycles, its synchronisers and the handshake take about
+// 200 periods, so a clock that the watchdog restarts is back well within this.
+constexpr long RESTART_PERIODS = 400;
 
 // Share of the clock pad swing at each end where the clock amplifier is taken not to switch
 constexpr double CLOCK_SWING_MARGIN = 0.15;
@@ -204,6 +222,9 @@ void set_field(T &value, int lsb, int width, uint32_t data) {
   uint64_t mask = (1ull << width) - 1;
   if constexpr (std::is_integral_v<T>) {
     value = static_cast<T>((value & ~(T(mask) << lsb)) | (T(data & mask) << lsb));
+  } else if (lsb % 32 + width <= 32) {
+    uint32_t word_mask = static_cast<uint32_t>(mask) << (lsb % 32);
+    value[lsb / 32] = (value[lsb / 32] & ~word_mask) | ((data << (lsb % 32)) & word_mask);
   } else {
     for (int i = 0; i < width; i++) {
       int bit = lsb + i;
@@ -217,6 +238,12 @@ void set_field(T &value, int lsb, int width, uint32_t data) {
 
 struct TracePoint {
   int step, code, errors0, errors1;
+};
+
+struct ClockStop {
+  int code;      // clock Vref code when the forwarded clock stopped
+  long period;
+  long periods;  // until it ran again, -1 while stopped
 };
 
 struct Setup {
@@ -274,6 +301,8 @@ class Bench {
   const std::vector<TracePoint> &trace(int lane) const { return trace_[lane]; }
   int clock_low_code() const { return clock_low_code_; }
   int clock_high_code() const { return clock_high_code_; }
+  bool clock_alive() const { return alive_; }
+  const std::vector<ClockStop> &clock_stops() const { return stops_; }
   std::function<void()> on_word;  // runs after every RX word edge
 
   void set_drift(double drift_ps) {
@@ -325,6 +354,10 @@ class Bench {
   bool train(int control, long word_limit) {
     write(ADDRESS_CONTROL, control);
     run_words(4);
+    return finish(word_limit);
+  }
+
+  bool finish(long word_limit) {
     for (long words = 0; words < word_limit; words += 64) {
       if (top_->done && !top_->busy) return true;
       run_words(64);
@@ -351,12 +384,13 @@ class Bench {
     switch (top_->train_step) {
       case STEP_DESKEW1:
       case STEP_VREF:
-      case STEP_DESKEW2:
       case STEP_CLOCK_VREF:
+        return 1u << top_->train_lane;
+      case STEP_DESKEW2:
         // the next lane runs too, so that its model history is whole when its turn comes
-        return (3u << top_->train_lane) & 0xffff;
+        return (3u << top_->train_lane) & ALL_LANES;
       case STEP_SLIP:
-        return (1u << top_->train_lane) | (1u << top_->ref_lane);
+        return ((3u << top_->train_lane) | (1u << top_->ref_lane)) & ALL_LANES;
       default:
         return 0xffff;
     }
@@ -384,11 +418,29 @@ class Bench {
     return lanes;
   }
 
-  // One 250 MHz period: shared clocks rise at its start, lane clocks where their delay puts them
+  // The clock amplifier toggles only while the clock Vref tap lies inside the clock pad's swing.
+  // The register's asynchronous reset holds the reset code from power-up, which Verilator's
+  // edge-triggered resets do not model until a clock has run.
+  bool clock_running() {
+    int code = top_->rst_n ? top_->clock_vref : CLOCK_VREF_RESET;
+    return el_model_clock_alive() != 0 && code >= clock_low_code_ && code <= clock_high_code_;
+  }
+
+  // One 250 MHz period: shared clocks rise at its start, lane clocks where their delay puts them.
+  // Only rising edges clock the RTL, so a falling edge shares its eval with the next rising one.
   void step() {
-    bool word_edge = period_ % 2 == 0;
-    bool alive = el_model_clock_alive() != 0;
+    bool alive = clock_running();
+    bool tx_word_edge = period_ % 2 == 0;
+    bool rx_word_edge = alive && rx_divider_ == 0;
     double start = period_ * PERIOD_PS, end = start + PERIOD_PS;
+
+    if (alive != alive_) {
+      if (!alive)
+        stops_.push_back({top_->rst_n ? int(top_->clock_vref) : CLOCK_VREF_RESET, period_, -1});
+      else if (!stops_.empty())
+        stops_.back().periods = period_ - stops_.back().period;
+      alive_ = alive;
+    }
 
     for (int lane = 0; lane < LANES; lane++) {
       double delay = lane_delay(lane);
@@ -399,10 +451,11 @@ class Bench {
     }
 
     top_->clk_tx_byte = 1;
-    top_->clk_tx_word = word_edge;
+    top_->clk_tx_word = tx_word_edge;
     if (alive) {
       top_->clk_rx_byte = 1;
-      top_->clk_rx_word = word_edge;
+      top_->clk_rx_word = rx_word_edge;
+      rx_divider_ ^= 1;
     }
     top_->clk_ref = period_ % REF_DIVIDE < REF_DIVIDE / 2 + 1;
     top_->clk_lane = 0;
@@ -410,22 +463,33 @@ class Bench {
 
     for (int lane = 0; lane < LANES; lane++) fifo_[lane].push_back(field(top_->tx_byte, 8 * lane, 8));
 
-    if (word_edge && alive) after_word_edge();
+    if (rx_word_edge) after_word_edge();
 
     top_->clk_tx_byte = 0;
     top_->clk_rx_byte = 0;
-    top_->eval();
     if (alive) {
       uint16_t lanes = due_lanes(end);
+      fire_lanes(lanes);
+      lanes = due_lanes(end);
       while (lanes) {
-        fire_lanes(lanes);
         top_->clk_lane = 0;
         top_->eval();
+        fire_lanes(lanes);
         lanes = due_lanes(end);
       }
     } else {
+      // The data keep arriving while the RX clocks stand still, and those bits are lost
       for (int lane = 0; lane < LANES; lane++)
-        while (next_edge_[lane] < end) next_edge_[lane] += PERIOD_PS;
+        while (next_edge_[lane] < end) {
+          uint8_t byte = 0;
+          if (!fifo_[lane].empty()) {
+            byte = fifo_[lane].front();
+            fifo_[lane].pop_front();
+          }
+          if (top_->lane_active >> lane & 1) el_model_word(lane, byte);
+          next_edge_[lane] += PERIOD_PS;
+        }
+      top_->eval();
     }
     period_++;
   }
@@ -447,8 +511,6 @@ class Bench {
     }
 
     top_->lane_active = active_lanes();
-    int clock_code = top_->clock_vref;
-    top_->invert = clock_code < clock_low_code_ || clock_code > clock_high_code_;
     if (on_word) on_word();
   }
 
@@ -467,6 +529,9 @@ class Bench {
   int pattern_sent_ = 0;
   bool sideband_pending_ = false;
   int clock_low_code_ = 0, clock_high_code_ = 127;
+  int rx_divider_ = 0;  // RX word clock, divided from the forwarded clock
+  bool alive_ = true;
+  std::vector<ClockStop> stops_;
   std::mt19937 data_random_;
 };
 
@@ -677,22 +742,28 @@ void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
   check_data(bench, trained, result, "mixed phases: words");
 }
 
+// A lane with no window is given up after its first deskew sweep, neither sooner nor later
+void check_one_sweep(Result &result, const std::string &label, long start_word, long end_word) {
+  long spent = end_word - start_word;
+  result.check(start_word >= 0 && end_word > start_word && spent >= SWEEP_WORDS && spent <= SWEEP_WORDS + 16,
+               label + " given up after " + std::to_string(spent) + " words, one sweep is " + std::to_string(SWEEP_WORDS));
+}
+
 void case_no_window(Context &, Bench &bench, Result &result) {
   constexpr int LANE = 5;
   el_model_set_fault(LANE, 1);
   long start_word = -1, end_word = -1;
   bench.on_word = [&] {
-    if (bench.top().busy && bench.top().train_lane == LANE && start_word < 0) start_word = bench.period() / 2;
-    if (bench.top().busy && bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
+    if (!bench.top().busy) return;
+    if (bench.top().train_lane == LANE && bench.top().train_step == STEP_DESKEW1 && start_word < 0) start_word = bench.period() / 2;
+    if (bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
   };
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   bench.on_word = nullptr;
   check_all_trained(bench, result, 0xffff & ~(1 << LANE));
   Flags flags = read_flags(bench);
   result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
-  long spent = end_word - start_word;
-  result.check(start_word >= 0 && end_word > start_word && spent <= DESKEW_LIMIT_WORDS,
-               "lane given up after " + std::to_string(spent) + " words, time-out " + std::to_string(DESKEW_LIMIT_WORDS));
+  check_one_sweep(result, "lane", start_word, end_word);
 }
 
 void case_vref_failed(Context &, Bench &bench, Result &result) {
@@ -711,17 +782,16 @@ void case_dead_lane(Context &, Bench &bench, Result &result) {
   el_model_set_fault(LANE, 3);
   long start_word = -1, end_word = -1;
   bench.on_word = [&] {
-    if (bench.top().busy && bench.top().train_lane == LANE && start_word < 0) start_word = bench.period() / 2;
-    if (bench.top().busy && bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
+    if (!bench.top().busy) return;
+    if (bench.top().train_lane == LANE && bench.top().train_step == STEP_DESKEW1 && start_word < 0) start_word = bench.period() / 2;
+    if (bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
   };
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   bench.on_word = nullptr;
   check_all_trained(bench, result, 0xffff & ~(1 << LANE));
   Flags flags = read_flags(bench);
   result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
-  long spent = end_word - start_word;
-  result.check(start_word >= 0 && end_word > start_word && spent <= DESKEW_LIMIT_WORDS,
-               "dead lane flagged after " + std::to_string(spent) + " words, time-out " + std::to_string(DESKEW_LIMIT_WORDS));
+  check_one_sweep(result, "dead lane", start_word, end_word);
   int ref = bench.read(ADDRESS_REF_LANE);
   result.check((ref & 0x10) && (ref & 0xf) != LANE, "reference lane " + std::to_string(ref & 0xf));
   check_data(bench, 0xffff & ~(1 << LANE), result, "data");
@@ -730,11 +800,45 @@ void case_dead_lane(Context &, Bench &bench, Result &result) {
 void case_dead_clock(Context &, Bench &bench, Result &result) {
   bench.run_words(256);
   result.check(!bench.top().clock_dead, "live clock flagged dead");
+
+  // stopped while the sequencer waits for the TX pattern
+  bench.write(ADDRESS_CONTROL, CONTROL_TRAIN);
+  bench.run_words(16);
+  result.check(bench.top().busy, "training did not start");
   el_model_set_fault(0, 4);
   result.check(el_model_clock_alive() == 0, "model still reports a live clock");
   bench.run_periods(2000);
   result.check(bench.top().clock_dead, "dead clock not flagged within 2000 periods");
-  result.check(bench.top().trained == 0, "lanes trained without a clock");
+  result.check(bench.top().busy && bench.top().trained == 0, "sequencer moved on without a clock");
+
+  el_model_set_fault(0, 0);
+  bench.run_periods(RESTART_PERIODS);
+  result.check(!bench.top().clock_dead, "clock_dead still set after the clock returned");
+  result.check(!(bench.read(ADDRESS_STATUS) & STATUS_CLOCK_DEAD), "clock dead status still set after the clock returned");
+  result.check(bench.finish(TRAIN_WORD_LIMIT), "training did not finish after the clock returned");
+  check_all_trained(bench, result, ALL_LANES);
+  check_data(bench, ALL_LANES, result, "data");
+}
+
+// The chosen code must be the centre of a passing run of the last deskew sweep that touches
+// neither end of its coarse setting, since a run cut by an end code is centred off the eye
+void check_chosen_run(Bench &bench, Result &result, int lane) {
+  std::string name = "lane " + std::to_string(lane);
+  std::vector<int> pass(256, -1);
+  for (const auto &point : bench.trace(lane))
+    if (point.step == STEP_DESKEW2 && point.code >= 0 && point.code < 256) pass[point.code] = point.errors0 == 0 && point.errors1 == 0;
+  int chosen = bench.coarse(lane) * 128 + bench.fine(lane);
+  if (pass[chosen] != 1) {
+    result.check(false, name + " chose code " + std::to_string(chosen) + ", which failed its last sweep");
+    return;
+  }
+  int low = chosen, high = chosen;
+  while (low % 128 > 0 && pass[low - 1] == 1) low--;
+  while (high % 128 < 127 && pass[high + 1] == 1) high++;
+  result.check(low % 128 > 0 && high % 128 < 127,
+               name + " chose a run from fine " + std::to_string(low % 128) + " to " + std::to_string(high % 128) + ", which touches an end code");
+  result.check(chosen == low + (high - low) / 2, name + " chose fine " + std::to_string(chosen % 128) + ", not the centre of its run from " +
+                                                     std::to_string(low % 128) + " to " + std::to_string(high % 128));
 }
 
 void case_straddle(Context &context, Bench &bench, Result &result) {
@@ -748,8 +852,7 @@ void case_straddle(Context &context, Bench &bench, Result &result) {
     for (const auto &point : trace)
       if (point.step == STEP_DESKEW1 && point.code == end_code && point.errors0 == 0 && point.errors1 == 0) straddled = true;
     result.check(straddled, "lane " + std::to_string(lane) + " window does not reach coarse 0 code " + std::to_string(end_code));
-    int fine = bench.fine(lane);
-    result.check(fine > 0 && fine < 127, "lane " + std::to_string(lane) + " chose an end code");
+    check_chosen_run(bench, result, lane);
   }
   int trained = bench.read(ADDRESS_TRAINED);
   double spread = lane_skew_ui(bench, context.figures, trained);
@@ -805,6 +908,23 @@ void case_drift(Context &context, Bench &bench, Result &result) {
 void case_register(Context &, Bench &bench, Result &result) {
   auto status = [&] { return bench.read(ADDRESS_STATUS); };
   result.check(!(status() & STATUS_BAD_WRITE), "flag set after reset");
+  result.check(!(status() & STATUS_START_REFUSED), "start refused flag set after reset");
+
+  // alignment needs a reference lane, and must not turn into a full training
+  bench.write(ADDRESS_CONTROL, CONTROL_ALIGN);
+  bench.run_words(4);
+  result.check(!bench.top().busy, "align request before any reference started the sequencer");
+  result.check(status() & STATUS_START_REFUSED, "align request before any reference not flagged");
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
+  result.check(!(status() & STATUS_START_REFUSED), "start refused flag not cleared");
+
+  bench.write(ADDRESS_SHORT_TIMEOUT, SHORT_TIMEOUT_ON | 6);
+  result.check(bench.read(ADDRESS_SHORT_TIMEOUT) == (SHORT_TIMEOUT_ON | 6), "short time-out register not taken");
+  bench.write(ADDRESS_SHORT_TIMEOUT, SHORT_TIMEOUT_ON | LANES);
+  result.check(bench.read(ADDRESS_SHORT_TIMEOUT) == (SHORT_TIMEOUT_ON | 6), "short time-out for a lane beyond the last taken");
+  result.check(status() & STATUS_BAD_WRITE, "short time-out for a lane beyond the last not flagged");
+  bench.write(ADDRESS_SHORT_TIMEOUT, 0);
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
 
   bench.write(PAGE_DESKEW + 3, 0x0085);
   result.check(bench.read(PAGE_DESKEW + 3) == 0x85, "valid deskew write not taken");
@@ -834,11 +954,124 @@ void case_register(Context &, Bench &bench, Result &result) {
   bench.run_words(4);
   bench.write(PAGE_DESKEW + 7, 0x0010);
   result.check(status() & STATUS_BAD_WRITE, "code write during training not flagged");
+  bench.write(ADDRESS_CONTROL, CONTROL_TRAIN);
+  bench.run_words(2);
+  result.check(status() & STATUS_START_REFUSED, "train request during training not flagged");
 
-  result.check((bench.tx_read(1) & 1) == 0, "TX flag set after reset");
-  bench.tx_write(0, 3);
-  result.check(bench.tx_read(0) != 3, "TX pattern 3 taken");
-  result.check(bench.tx_read(1) & 1, "TX pattern 3 not flagged");
+  result.check((bench.tx_read(TX_ADDRESS_STATUS) & 1) == 0, "TX flag set after reset");
+  bench.tx_write(TX_ADDRESS_PATTERN, 3);
+  result.check(bench.tx_read(TX_ADDRESS_PATTERN) != 3, "TX pattern 3 taken");
+  result.check(bench.tx_read(TX_ADDRESS_STATUS) & 1, "TX pattern 3 not flagged");
+  bench.tx_write(TX_ADDRESS_STATUS, 1);
+  result.check((bench.tx_read(TX_ADDRESS_STATUS) & 1) == 0, "TX flag not cleared");
+  bench.tx_write(TX_ADDRESS_STATUS, 2);
+  result.check(bench.tx_read(TX_ADDRESS_STATUS) & 1, "TX status write with bit 1 set not flagged");
+}
+
+// CLOCK VREF SEARCH, REFERENCE LOSS, TIME-OUT AND ALIGNMENT RETRY
+
+// Every stop of the forwarded clock lies outside the clock pad's swing and ends within the
+// watchdog's time, and the search leaves a running clock at the middle of the swing
+void case_clock_vref_search(Bench &bench, Result &result, bool trained_already) {
+  if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  int low = bench.clock_low_code(), high = bench.clock_high_code();
+  int below = 0, above = 0;
+  for (const auto &stop : bench.clock_stops()) {
+    std::string name = "clock stop at code " + std::to_string(stop.code);
+    result.check(stop.code < low || stop.code > high, name + " inside the swing (codes " + std::to_string(low) + " to " + std::to_string(high) + ")");
+    result.check(stop.periods >= 0 && stop.periods <= RESTART_PERIODS,
+                 name + (stop.periods < 0 ? " never restarted" : " restarted after " + std::to_string(stop.periods) + " periods"));
+    below += stop.code < low;
+    above += stop.code > high;
+  }
+  result.check(below == 1 && above == 1, "clock stopped " + std::to_string(below) + " times below the swing and " + std::to_string(above) +
+                                             " times above, once each expected");
+  int code = bench.top().clock_vref;
+  int expected = (low + high) / 2;
+  result.check(bench.clock_alive() && !bench.top().clock_dead, "clock not running after training");
+  result.check(std::abs(code - expected) <= 1, "clock Vref code " + std::to_string(code) + ", expected " + std::to_string(expected));
+  result.check(!(bench.read(ADDRESS_STATUS) & STATUS_CLOCK_VREF_FAILED), "clock Vref search failed");
+}
+
+// Lane 0 trains, becomes the reference, and then sticks low from its clock Vref search on
+void case_reference_lost(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 0;
+  bool swept = false, stuck = false;
+  bench.on_word = [&] {
+    if (!bench.top().busy || bench.top().train_lane != LANE) return;
+    if (bench.top().train_step == STEP_DESKEW2) swept = true;
+    if (swept && !stuck && bench.top().train_step == STEP_CLOCK_VREF) {
+      el_model_set_fault(LANE, 3);
+      stuck = true;
+    }
+  };
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  bench.on_word = nullptr;
+  result.check(stuck, "lane " + std::to_string(LANE) + " never reached the clock Vref search");
+  check_all_trained(bench, result, ALL_LANES & ~(1 << LANE));
+  Flags flags = read_flags(bench);
+  result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
+  result.check(!(flags.status & STATUS_FRAMING_FAILED), "framing failed");
+  result.check(!(flags.status & STATUS_CLOCK_VREF_FAILED), "clock Vref search failed");
+  int ref = bench.read(ADDRESS_REF_LANE);
+  result.check((ref & 0x10) && (ref & 0xf) != LANE, "reference lane " + std::to_string(ref & 0xf) + (ref & 0x10 ? "" : ", not valid"));
+  int code = bench.read(ADDRESS_CLOCK_VREF);
+  int expected = (bench.clock_low_code() + bench.clock_high_code()) / 2;
+  result.check(std::abs(code - expected) <= 1, "clock Vref code " + std::to_string(code) + ", expected " + std::to_string(expected));
+  check_data(bench, ALL_LANES & ~(1 << LANE), result, "data");
+}
+
+// A short time-out on one lane overruns its first sweep, and the sequencer goes on
+void case_timeout(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 6;
+  bench.write(ADDRESS_SHORT_TIMEOUT, SHORT_TIMEOUT_ON | LANE);
+  result.check(bench.read(ADDRESS_SHORT_TIMEOUT) == (SHORT_TIMEOUT_ON | LANE), "short time-out register not taken");
+  long start_word = -1, end_word = -1;
+  bench.on_word = [&] {
+    if (!bench.top().busy) return;
+    if (bench.top().train_lane == LANE && bench.top().train_step == STEP_DESKEW1 && start_word < 0) start_word = bench.period() / 2;
+    if (bench.top().train_lane == LANE + 1 && end_word < 0) end_word = bench.period() / 2;
+  };
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  bench.on_word = nullptr;
+  check_all_trained(bench, result, ALL_LANES & ~(1 << LANE));
+  Flags flags = read_flags(bench);
+  result.check(flags.timed_out == 1 << LANE, "timed-out flags on lanes " + lanes_text(flags.timed_out));
+  int other = flags.no_window | flags.vref0_failed | flags.vref1_failed | flags.align_failed;
+  result.check(other == 0, "other flags on lanes " + lanes_text(other));
+  long spent = end_word - start_word;
+  result.check(start_word >= 0 && end_word > start_word && spent >= SHORT_DESKEW_LIMIT_WORDS && spent <= SHORT_DESKEW_LIMIT_WORDS + 16,
+               "lane given up after " + std::to_string(spent) + " words, short time-out " + std::to_string(SHORT_DESKEW_LIMIT_WORDS));
+  check_data(bench, ALL_LANES & ~(1 << LANE), result, "data");
+}
+
+// Lane 7 turns noisy at its bit slip, and alignment alone is asked for again
+void case_align_retry(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 7;
+  bool swept = false, noisy = false;
+  bench.on_word = [&] {
+    if (!bench.top().busy || bench.top().train_lane != LANE) return;
+    if (bench.top().train_step == STEP_DESKEW2) swept = true;
+    if (swept && !noisy && bench.top().train_step == STEP_SLIP) {
+      el_model_set_fault(LANE, 1);
+      noisy = true;
+    }
+  };
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  bench.on_word = nullptr;
+  Flags flags = read_flags(bench);
+  result.check(flags.trained == (ALL_LANES & ~(1 << LANE)) && flags.align_failed == 1 << LANE,
+               "after training: trained " + lanes_text(flags.trained) + ", alignment failed " + lanes_text(flags.align_failed));
+
+  result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment with the lane noisy did not finish");
+  flags = read_flags(bench);
+  result.check(flags.trained == (ALL_LANES & ~(1 << LANE)) && flags.align_failed == 1 << LANE,
+               "noisy: trained " + lanes_text(flags.trained) + ", alignment failed " + lanes_text(flags.align_failed));
+
+  el_model_set_fault(LANE, 0);
+  result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment with the lane healthy did not finish");
+  check_all_trained(bench, result, ALL_LANES);
+  check_data(bench, ALL_LANES, result, "data");
 }
 
 std::vector<double> package_skews(int seed) {
@@ -905,8 +1138,9 @@ int main(int argc, char **argv) {
     return 2;
   }
 
-  const std::vector<std::string> names = {"nominal", "word_boundary", "no_window", "vref_failed", "dead_lane",
-                                          "dead_clock", "straddle", "arrival_phase", "cross_corner", "drift", "register"};
+  const std::vector<std::string> names = {"nominal", "clock_vref_search", "word_boundary", "no_window", "vref_failed",
+                                          "dead_lane", "reference_lost", "timeout", "align_retry", "dead_clock",
+                                          "straddle", "arrival_phase", "cross_corner", "drift", "register"};
   if (chosen.empty()) chosen = names;
   for (const auto &name : chosen)
     if (std::find(names.begin(), names.end(), name) == names.end()) {
@@ -955,6 +1189,10 @@ int main(int argc, char **argv) {
         nominal.reset();
         nominal = std::make_unique<Bench>(same, context.figures);
         case_nominal(context, *nominal, result);
+      } else if (name == "clock_vref_search") {
+        bool trained_already = nominal != nullptr;
+        if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
+        case_clock_vref_search(*nominal, result, trained_already);
       } else if (name == "word_boundary") {
         bool trained_already = nominal != nullptr;
         if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
@@ -985,6 +1223,9 @@ int main(int argc, char **argv) {
         if (name == "no_window") case_no_window(context, bench, result);
         else if (name == "vref_failed") case_vref_failed(context, bench, result);
         else if (name == "dead_lane") case_dead_lane(context, bench, result);
+        else if (name == "reference_lost") case_reference_lost(context, bench, result);
+        else if (name == "timeout") case_timeout(context, bench, result);
+        else if (name == "align_retry") case_align_retry(context, bench, result);
         else if (name == "dead_clock") case_dead_clock(context, bench, result);
         else if (name == "drift") case_drift(context, bench, result);
         else if (name == "register") case_register(context, bench, result);

@@ -19,7 +19,6 @@ module logic_bench_top
 
   input  logic [LANES-1:0][7:0]  model_tx_byte,   // TX byte that each lane's next model call takes
   input  logic [LANES-1:0]       lane_active,     // lanes that the model is called for
-  input  logic                   invert,          // stand-in for a clock Vref off the clock swing
 
   input  logic                   rx_reg_write,
   input  logic [7:0]             rx_reg_address,
@@ -71,7 +70,7 @@ module logic_bench_top
   for (genvar i = 0; i < LANES; i++) begin : lanes
     always_ff @(posedge clk_lane[i]) begin
       if (lane_active[i])
-        rx_byte[i] <= 8'(el_model_word(i, int'(model_tx_byte[i]))) ^ {8{invert}};
+        rx_byte[i] <= 8'(el_model_word(i, int'(model_tx_byte[i])));
       else
         rx_byte[i] <= '0;
     end

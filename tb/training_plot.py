@@ -20,7 +20,9 @@ def read_trace(path):
 
     Returns (sweeps, chosen): sweeps maps a step to a list of passes, each a list of
     (code, errors0, errors1); a step that ran twice (the reference lane's second deskew
-    sweep) has two passes. chosen maps lane, deskew, vref and clock_vref to integer lists.
+    sweep) has two passes. The clock Vref search steps down and then up from its start
+    code, so its codes are one pass, sorted. chosen maps lane, deskew, vref and clock_vref
+    to integer lists.
     """
     sweeps = {}
     chosen = {}
@@ -46,10 +48,13 @@ def read_trace(path):
                 raise
             raise TraceError(f"{path}:{number}: {error}") from None
         passes = sweeps.setdefault(words[0], [])
-        if previous != words[0] or (passes and passes[-1] and code <= passes[-1][-1][0]):
+        sweeping = words[0] != "clock_vref"
+        if previous != words[0] or (sweeping and passes and passes[-1] and code <= passes[-1][-1][0]):
             passes.append([])
         passes[-1].append((code, errors0, errors1))
         previous = words[0]
+    for passes in sweeps.get("clock_vref", []):
+        passes.sort()
     missing = [key for key in CHOSEN if key not in chosen]
     if missing:
         raise TraceError(f"{path}: no chosen {', '.join(missing)}")

@@ -1,4 +1,4 @@
-// Known-answer tests of the run tracker and the PRBS7 checkers.
+// Known-answer tests of the run tracker, the PRBS7 checkers and the clock watchdog.
 `timescale 1ns / 1ps
 module unit_test;
 
@@ -104,8 +104,52 @@ module unit_test;
     end
   endtask
 
+  // CLOCK WATCHDOG
+  logic clk_ref = 1'b0;
+  logic word_enable;
+  logic guard, restored;
+  logic clock_dead, restore;
+
+  always #10 clk_ref = ~clk_ref;
+
+  el_clock_monitor monitor (
+    .clk_word(clk & word_enable), .rst_word_n(rst_n), .guard(guard), .restored(restored), .clk_ref(clk_ref),
+    .rst_n(rst_n), .clock_dead(clock_dead), .restore(restore)
+  );
+
+  localparam int DEAD = 0, RESTORE = 1;
+
+  function automatic logic watched(input int which);
+    return which == DEAD ? clock_dead : restore;
+  endfunction
+
+  // Waits up to a number of reference cycles for a level; a miss when it never comes
+  task automatic expect_within(input string name, input int which, input logic level, input int cycles);
+    int waited = 0;
+    while (watched(which) !== level && waited < cycles) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    if (watched(which) !== level) begin
+      failures++;
+      $display("miss %s: still %b after %0d reference cycles", name, watched(which), cycles);
+    end
+  endtask
+
+  task automatic expect_held(input string name, input int which, input logic level, input int cycles);
+    repeat (cycles) begin
+      @(posedge clk_ref);
+      if (watched(which) !== level) begin
+        failures++;
+        $display("miss %s: %b", name, watched(which));
+        return;
+      end
+    end
+  endtask
+
   initial begin
     clear = 0; update = 0; pass = 0; range = 0; code = 0; skip_end_runs = 0; min_length = 1;
+    word_enable = 1; guard = 0; restored = 0;
     mode = 0; flip_now = 0; counting = 0;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
@@ -188,6 +232,29 @@ module unit_test;
     repeat (8) @(negedge clk);
     counting = 1'b0;
     expect_errors("one flipped bit", 3, 0);
+
+    // a stop outside the search is flagged but not restored
+    expect_held("clock_dead while running", DEAD, 1'b0, 40);
+    @(negedge clk) word_enable = 1'b0;
+    expect_within("clock_dead after a stop", DEAD, 1'b1, 40);
+    expect_held("restore outside the search", RESTORE, 1'b0, 10);
+    @(negedge clk) word_enable = 1'b1;
+    expect_within("clock_dead after the clock returned", DEAD, 1'b0, 20);
+
+    // during the search restore rises and holds until acknowledged, after clock_dead clears
+    guard = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    @(negedge clk) word_enable = 1'b0;
+    expect_within("clock_dead in the search", DEAD, 1'b1, 40);
+    expect_within("restore in the search", RESTORE, 1'b1, 3);
+    @(negedge clk) word_enable = 1'b1;
+    expect_within("clock_dead after the restore", DEAD, 1'b0, 20);
+    expect_held("restore before the acknowledge", RESTORE, 1'b1, 10);
+    restored = 1'b1;
+    expect_within("restore after the acknowledge", RESTORE, 1'b0, 4);
+    restored = 1'b0;
+    expect_held("restore once released", RESTORE, 1'b0, 40);
+    guard = 1'b0;
 
     $display("unit_test_failures = %0d", failures);
     $finish;

@@ -139,6 +139,8 @@ def test_tracker_and_checkers_give_known_answers(tmp_path):
     ("el_run_tracker.sv", "length > best_length", "length >= best_length"),
     ("el_prbs7_check.sv", " || (stream[i +: 7] == 7'd0)", ""),
     ("el_prbs7_check.sv", "(stream[i + 1] ^ stream[i])", "(stream[i + 2] ^ stream[i])"),
+    ("el_clock_monitor.sv", "if (restored_sync[1])", "if (restored_sync[1] || !clock_dead)"),
+    ("el_clock_monitor.sv", "else if (clock_dead && guard_sync[1])", "else if (clock_dead)"),
 ])
 def test_unit_test_sees_planted_bugs(tmp_path, name, old, new):
     rtl = tmp_path / "rtl"
@@ -182,6 +184,16 @@ def test_trace_reads_known_sweeps(tmp_path):
     png = tmp_path / "trace.png"
     training_plot.plot(path, png)
     assert png.stat().st_size > 1000
+
+
+def test_clock_search_down_then_up_is_one_sorted_pass(tmp_path):
+    trace = TRACE.replace("clock_vref 0 0 0\n", "clock_vref 64 0 0\nclock_vref 63 0 0\nclock_vref 62 2047 2047\n"
+                                                "clock_vref 65 0 0\nclock_vref 66 2047 2047\n")
+    path = tmp_path / "trace.txt"
+    path.write_text(trace)
+    sweeps, _ = training_plot.read_trace(path)
+    assert sweeps["clock_vref"] == [[(62, 2047, 2047), (63, 0, 0), (64, 0, 0), (65, 0, 0), (66, 2047, 2047)]]
+    assert [len(run) for run in sweeps["deskew2"]] == [2, 2]
 
 
 @pytest.mark.parametrize("bad", [
