@@ -105,15 +105,22 @@ make blocks CORNER=ss        # block benches, lane model, phase margin and train
 make model-corners           # the same at tt, ss and ff, writing model/corners
 make lane CORNER=tt          # training on the committed corner model, then the whole transistor lane
 make sampler CORNER=ff       # sampler threshold at the trained Vref codes
-make logic                   # every logic bench case on the committed corner files, and the reset test
+make logic                   # the reset test, then every logic bench case on the committed corner files
 make deskew-check            # deskew steps across every code-bit boundary at tt
+make deskew-margin           # the model's phase margin on a deskew table rebuilt from bit weights
+make flow                    # both logic tops through the stock OpenROAD flow, slack at slow and fast
 make extract                 # draws the sampler pair and extracts it, for hand runs of the benches
 ```
 
-`make test` is the test command: the build, then the unit tests, the deskew step check and
-`signoff run` on every configuration in `signoff/` side by side, and last `make model-check`,
-which fails while a committed corner model differs from the one that the blocks bench measured
-in that signoff run. The project needs `signoff`, the sign-off
+`make logic` runs the Icarus reset test and then every logic bench case on the committed corner
+files in `model/corners`: RX tt with TX ss, RX ss with TX ff, and RX ff with TX ss, the pairs
+that CI runs. It exits non-zero on any missed case or unknown output bit.
+
+`make test` is the test command: the build, then the unit tests and `signoff run` on every
+configuration in `signoff/` side by side, and last `make model-check`, which fails while a
+committed corner model differs from the one that the blocks bench measured in that signoff run.
+The deskew step check and the bit-weight margin check run inside signoff's planted-fault runs,
+on a clean copy and on the planted one. The project needs `signoff`, the sign-off
 tool installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
 reason.
@@ -124,6 +131,7 @@ reason.
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file |
 | `layout/` | klayout.db script of the drawn sampler pair (`make layout`, `make layout-plot`) |
+| `flow/` | OpenROAD-flow-scripts settings and SDC of the TX and RX logic tops |
 | `lane/` | levels above the leaf blocks (serializer, lane TX and RX, clock lane, neighbour drivers) |
 | `benches/` | ngspice decks of the block benches and the lane |
 | `python/electrolane/` | channel, lane benches, measurements, lane model parameters, statistical eye |
