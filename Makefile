@@ -82,6 +82,11 @@ bathtub:
 channel-plot:
 	$(PYTHON) -c "from electrolane import channel; channel.plot('doc/plots/channel.png')"
 
+# The logic of both tops through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) python/electrolane/flowbench.py
+
 clean:
 	rm -rf build
 

@@ -395,3 +395,114 @@ middle of its tail. The figures below are hand runs on the extracted netlist
 - The offset bench of the blocks bench had the same fault at ss on the first drawn pair
   (sampler 1 held a 1 through its whole 1.5 mV slow ramp), and its slow ramps now start 5 mV
   below the coarse threshold.
+
+Logic flow
+----------
+
+``make flow`` (and the ``flow`` bench of ``signoff/electrolane.toml``, the same script)
+takes ``el_tx_top`` and ``el_rx_top`` through the kit's stock OpenROAD-flow-scripts flow
+for ihp-sg13g2, one design each, with ``flow/el_tx_top`` and ``flow/el_rx_top`` holding
+their ``config.mk`` and SDC and ``flow/common.mk`` the shared settings. The two tops sit on
+different dies and share no clock, so a wrapper would only have mixed their ports and
+trees. Yosys reads whatever ``rtl/*.sv`` holds through ``read_slang``, the package first.
+``python/electrolane/flowbench.py`` runs each top to the final report, then times the
+routed layout in an OpenROAD session of its own. That session extracts the layout with
+OpenRCX, loads the slow and fast Liberty corners with a 5% derate, early and late, and
+writes the reports that the script reads. The kit ships one set of extraction rules, so
+both corners take the nominal parasitics. The session also fails the run when any net
+that drives a load lacks parasitics. Its ``check_setup`` report lists only the ports that
+carry a bound in place of a port delay (``rst_n``, ``clock_dead`` and the analog codes).
+
+The constraints are as follows.
+
+- ``clk_byte`` (4 ns) and ``clk_word`` (8 ns) on each top. The 125 MHz is the divider
+  stage after the 250 MHz, so it carries 0.2 ns of source latency and 0.15 ns of
+  uncertainty on the crossings between the two.
+- Each RX lane clock is a 4 ns clock of its own. Its only path into ``clk_byte`` is an
+  elastic buffer entry read through the read pointer's multiplexer four entries after it
+  was written, so the crossing is bounded to one period of data path, clock latency left
+  out, with no hold check.
+- ``clk_ref`` is timed at 2 ns, the fastest reference allowed. Its crossings with
+  ``clk_word`` (beat, guard and restore synchronisers) are bounded to 2 ns with no hold
+  check, and so is ``rst_n`` into the reset synchronisers.
+- The serializer latches need ``tx_byte`` settled within 1.7 ns of the 250 MHz edge at the
+  port and still for 0.1 ns after it. ``rx_byte`` arrives from the demultiplexers 1.92 ns
+  before the lane clock edge and holds 2.0 ns after it, less 0.1 ns each for wiring.
+- Ports to the core count from the mean clock arrival at the registers once the tree is
+  built (the SDC is read again after clock tree synthesis). Deskew and Vref codes are
+  bounded to 8 ns from their registers, the ``clock_vref`` multiplexer included.
+
+The flow run of 2026-12-22 (the command of ``make flow``, 58.5 minutes wall and 133.6 CPU
+minutes on three threads) routed both tops with no violation and gave the following.
+
+==================================  ==============  ==============
+figure                              ``el_tx_top``   ``el_rx_top``
+==================================  ==============  ==============
+die (um)                            361 x 361       901 x 901
+cells, fill left out                3,121           25,126
+cell area (um2)                     67,554          498,896
+power at slow, 1.08 V, 125 C (mW)   10.1            113
+power at fast, 1.32 V, -40 C (mW)   15.7            178
+worst setup slack, slow (ns)        0.497           0.025
+worst setup slack, fast (ns)        1.160           1.252
+worst hold slack, slow (ns)         0.194           0.198
+worst hold slack, fast (ns)         0.048           0.012
+wall time (min)                     4.5             54.1
+==================================  ==============  ==============
+
+Power is OpenSTA's figure with its default switching activity (no activity file) and the
+clocks at their SDC rates, ``clk_ref`` at 500 MHz. Registers and the clock tree take about
+two thirds of the RX's power and nearly all of the TX's.
+The worst paths of that run are these.
+
+- TX setup at both corners: ``tx_byte[91]`` from its register to the port, against the
+  1.7 ns that the serializer leaves.
+- TX hold at both corners: ``data[184]`` into the word register of lane 11, a core-side
+  input padded by hold buffers.
+- RX setup at slow: ``history[49]`` of lane 14 into ``checker1.errors[2]``, a 4 ns
+  crossing from ``clk_byte`` into ``clk_word`` through the PRBS7 checker's error count.
+  At fast the worst is the bounded crossing of ``step[2]`` into the ``guard`` synchroniser.
+- RX hold at slow: ``read_data[5]`` of lane 7's elastic buffer into ``history[61]``, and at
+  fast ``history[23]`` of lane 15 into ``word[10]``.
+
+The same run checked neither the GDS (no KLayout stream or DRC, and the flow's ``make lvs``
+fails as installed) nor the layout against signoff's own timing, since the logic has no
+block configuration.
+
+Failures met on the way, with their causes and fixes:
+
+- The first TX run stopped in clock tree synthesis with RSZ-0060 (buffer limit) after 587
+  hold buffers. The core-side inputs had a zero minimum delay counted from the clock port,
+  so each needed the whole tree latency as padding. They now count from the mean clock
+  arrival at the registers after the tree is built, and the stage inserts 176.
+- The 125 MHz source latency was first an early and late range of 0.1 to 0.3 ns. Paths
+  within ``clk_word`` then saw the 0.2 ns spread of a latency that both of their edges
+  share, and the TX's tree stage inserted 269 hold buffers. The latency is now 0.2 ns with
+  the spread as uncertainty on the crossings alone.
+- The first RX run spent 17.5 CPU minutes in the global router's pin access (three access
+  points a pin, 13,147 groups) and about 14 CPU minutes in each detailed-routing pass, and
+  was stopped. Pin access now asks for one access point a pin, in both routers, which cut
+  it on the TX from 101 to 21 CPU seconds, and the TX's router still reached 0 violations
+  in its fourth pass. ABC's buffers, a third of the RX cells, are removed before placement, and
+  placement is no longer timing driven.
+- With the platform's own tracks the TX took 8 CPU minutes in pin access and kept 11
+  violations after 27 passes. The tracks on the cells' grid (0.48 um across, 0.42 um up)
+  stay.
+- ABC's area script gave the RX 36,049 cells against 29,117 with the speed script, so the
+  speed script stays.
+- The first timing of the RX read the flow's own SPEF, and the reader found none of the
+  lane clock trees' buffers (over 2,000 warnings, 288 drivers partly annotated). Clock tree
+  synthesis names them after the clock net, so they carry bare brackets
+  (``clkbuf_0_clk_lane[3]``), which the reader takes for bus bits. The timing session now
+  renames them, extracts the layout itself and stops on any unannotated net. The worst
+  slacks of that layout did not move.
+- The RX router left violations between ``clk_lane`` pins on Metal3 at the die edge and
+  ``VDD``, which took until its 26th pass to clear, and the antenna repair after it
+  routed again (15 CPU minutes). Detailed routing took 96 of the RX's 123 CPU minutes, and
+  the whole TX took 8.
+
+The flow's cost stays far above the 10 to 15 CPU minutes that CI can give it. Its routing
+cost follows the cell count, 30 to 35 CPU seconds a thousand cells in each full pass, and
+the RX's 4,080 registers (a 64-bit history and an 8-entry buffer in each lane) set that
+count. A flow that hardens one RX lane and places it 16 times would route about a
+sixteenth of the lane logic, and it was not tried.

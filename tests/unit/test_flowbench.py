@@ -1,0 +1,158 @@
+import itertools
+from pathlib import Path
+
+import pytest
+
+from electrolane import flowbench
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def paths(report):
+    """The report's paths, each with the blank lines that follow it."""
+    blocks = report.split("Startpoint:")
+    return [blocks[0]] + ["Startpoint:" + block for block in blocks[1:]]
+
+
+# ROUTE VIOLATIONS
+
+def test_violations_are_the_report_entries_the_router_counted():
+    assert flowbench.route_violations(case("flow_route_drc.rpt"), case("flow_route.log")) == 3
+
+
+def test_a_clean_route_has_an_empty_report():
+    log = case("flow_route.log").replace("Number of violations = 3.", "Number of violations = 0.")
+    assert flowbench.route_violations("", log) == 0
+
+
+def test_a_report_that_disagrees_with_the_router_fails():
+    log = case("flow_route.log").replace("Number of violations = 3.", "Number of violations = 6.")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.route_violations(case("flow_route_drc.rpt"), log)
+
+
+def test_an_empty_report_after_a_route_with_violations_fails():
+    with pytest.raises(flowbench.FlowError):
+        flowbench.route_violations("", case("flow_route.log"))
+
+
+def test_a_log_without_a_count_fails():
+    log = "\n".join(line for line in case("flow_route.log").splitlines() if "DRT-0199" not in line)
+    with pytest.raises(flowbench.FlowError):
+        flowbench.route_violations(case("flow_route_drc.rpt"), log)
+
+
+def test_a_garbled_report_line_fails():
+    report = case("flow_route_drc.rpt") + "violations truncated here\n"
+    with pytest.raises(flowbench.FlowError):
+        flowbench.route_violations(report, case("flow_route.log"))
+
+
+# SLACK
+
+def test_worst_setup_slack_of_three_groups():
+    assert flowbench.worst_slack(case("flow_setup_slow.rpt"), "max", "slow") == pytest.approx(0.443)
+
+
+def test_worst_hold_slack_of_three_groups():
+    assert flowbench.worst_slack(case("flow_hold_fast.rpt"), "min", "fast") == pytest.approx(0.070)
+
+
+def test_the_worst_is_found_in_any_order():
+    for name, path_type, corner, worst in (("flow_setup_slow.rpt", "max", "slow", 0.443),
+                                           ("flow_hold_fast.rpt", "min", "fast", 0.070)):
+        blocks = paths(case(name))
+        for order in itertools.permutations(blocks[1:]):
+            report = blocks[0] + "".join(order)
+            assert flowbench.worst_slack(report, path_type, corner) == pytest.approx(worst)
+
+
+def test_a_negative_slack_keeps_its_sign():
+    report = case("flow_setup_slow.rpt").replace("1.288   slack (MET)", "-1.288   slack (VIOLATED)")
+    assert flowbench.worst_slack(report, "max", "slow") == pytest.approx(-1.288)
+
+
+def test_a_report_of_the_other_path_type_fails():
+    with pytest.raises(flowbench.FlowError):
+        flowbench.worst_slack(case("flow_hold_fast.rpt"), "max", "fast")
+
+
+def test_a_report_of_the_other_corner_fails():
+    with pytest.raises(flowbench.FlowError):
+        flowbench.worst_slack(case("flow_setup_slow.rpt"), "max", "fast")
+
+
+def test_a_path_without_its_slack_fails():
+    report = case("flow_setup_slow.rpt").replace("0.692   slack (MET)", "")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.worst_slack(report, "max", "slow")
+
+
+def test_a_garbled_slack_fails():
+    report = case("flow_setup_slow.rpt").replace("0.692   slack (MET)", "0.6q2   slack (MET)")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.worst_slack(report, "max", "slow")
+
+
+def test_no_paths_fails():
+    with pytest.raises(flowbench.FlowError):
+        flowbench.worst_slack("No paths found.\n", "max", "slow")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.worst_slack("", "min", "fast")
+
+
+# POWER AND AREA
+
+def test_total_power_in_watts():
+    assert flowbench.total_power(case("flow_power_slow.rpt")) == pytest.approx(1.02e-2)
+
+
+def test_a_power_report_without_its_total_fails():
+    report = "\n".join(line for line in case("flow_power_slow.rpt").splitlines() if not line.startswith("Total"))
+    with pytest.raises(flowbench.FlowError):
+        flowbench.total_power(report)
+
+
+def test_figures_are_read_by_name():
+    values = flowbench.figures("cells = 3467\ncell_area_um2 = 71117.2\n", ["cells", "cell_area_um2"])
+    assert values == {"cells": 3467, "cell_area_um2": 71117.2}
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(flowbench.FlowError):
+        flowbench.figures("cells = 3467\n", ["cells", "cell_area_um2"])
+    with pytest.raises(flowbench.FlowError):
+        flowbench.figures("cells = 3467\ncell_area_um2 = many\n", ["cells", "cell_area_um2"])
+
+
+def test_annotation_passes_only_with_every_net_annotated():
+    flowbench.check_annotation("unannotated_nets = 0\npartially_annotated_drivers = 0\n")
+    for text in ("unannotated_nets = 0\npartially_annotated_drivers = 16\n",
+                 "unannotated_nets = 2\npartially_annotated_drivers = 0\n",
+                 "unannotated_nets = 0\n"):
+        with pytest.raises(flowbench.FlowError):
+            flowbench.check_annotation(text)
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(flowbench.FlowError):
+        flowbench.read(tmp_path / "setup_slow.rpt")
+
+
+# BOTH TOPS
+
+def test_tops_add_violations_and_keep_the_worst_slack_in_either_order():
+    names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in ("slow", "fast")]
+    tx = dict({name: 0.5 for name in names}, route_violations=1)
+    rx = dict({name: 0.2 for name in names}, route_violations=2)
+    rx["hold_slack_fast_ns"] = 0.9
+    for order in ({"tx": tx, "rx": rx}, {"rx": rx, "tx": tx}):
+        combined = flowbench.combine(order)
+        assert combined["route_violations"] == 3
+        assert combined["setup_slack_slow_ns"] == 0.2
+        assert combined["hold_slack_fast_ns"] == 0.5
+        assert combined["derate_pct"] == 5
