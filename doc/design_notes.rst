@@ -432,8 +432,10 @@ The constraints are as follows.
   built (the SDC is read again after clock tree synthesis). Deskew and Vref codes are
   bounded to 8 ns from their registers, the ``clock_vref`` multiplexer included.
 
-The flow run of 2026-12-22 (the command of ``make flow``, 58.5 minutes wall and 133.6 CPU
-minutes on three threads) routed both tops with no violation and gave the following.
+The flow bench's run of 2026-12-22 (``signoff sim signoff/electrolane.toml flow``, 60.6
+minutes wall and 136.5 CPU minutes on three threads) routed both tops with no violation and
+gave the following. ``make flow`` runs the same script and gave the same layout earlier that
+day.
 
 ==================================  ==============  ==============
 figure                              ``el_tx_top``   ``el_rx_top``
@@ -442,12 +444,12 @@ die (um)                            361 x 361       901 x 901
 cells, fill left out                3,121           25,126
 cell area (um2)                     67,554          498,896
 power at slow, 1.08 V, 125 C (mW)   10.1            113
-power at fast, 1.32 V, -40 C (mW)   15.7            178
+power at fast, 1.32 V, -40 C (mW)   15.7            179
 worst setup slack, slow (ns)        0.497           0.025
 worst setup slack, fast (ns)        1.160           1.252
-worst hold slack, slow (ns)         0.194           0.198
-worst hold slack, fast (ns)         0.048           0.012
-wall time (min)                     4.5             54.1
+worst hold slack, slow (ns)         0.191           0.198
+worst hold slack, fast (ns)         0.045           0.012
+wall time (min)                     4.7             55.9
 ==================================  ==============  ==============
 
 Power is OpenSTA's figure with its default switching activity (no activity file) and the
@@ -483,8 +485,8 @@ Failures met on the way, with their causes and fixes:
   points a pin, 13,147 groups) and about 14 CPU minutes in each detailed-routing pass, and
   was stopped. Pin access now asks for one access point a pin, in both routers, which cut
   it on the TX from 101 to 21 CPU seconds, and the TX's router still reached 0 violations
-  in its fourth pass. ABC's buffers, a third of the RX cells, are removed before placement, and
-  placement is no longer timing driven.
+  in its fourth pass. ABC's buffers, a third of the RX cells, are removed before
+  placement, and placement is no longer timing driven.
 - With the platform's own tracks the TX took 8 CPU minutes in pin access and kept 11
   violations after 27 passes. The tracks on the cells' grid (0.48 um across, 0.42 um up)
   stay.
@@ -498,10 +500,10 @@ Failures met on the way, with their causes and fixes:
   slacks of that layout did not move.
 - The RX router left violations between ``clk_lane`` pins on Metal3 at the die edge and
   ``VDD``, which took until its 26th pass to clear, and the antenna repair after it
-  routed again (15 CPU minutes). Detailed routing took 96 of the RX's 123 CPU minutes, and
+  routed again (15 CPU minutes). Detailed routing took 97 of the RX's 125 CPU minutes, and
   the whole TX took 8.
 
-The flow's cost stays far above the 10 to 15 CPU minutes that CI can give it. Its routing
+The flow costs over three times the 40 CPU minutes that CI set aside for it. Its routing
 cost follows the cell count, 30 to 35 CPU seconds a thousand cells in each full pass, and
 the RX's 4,080 registers (a 64-bit history and an 8-entry buffer in each lane) set that
 count. A flow that hardens one RX lane and places it 16 times would route about a
