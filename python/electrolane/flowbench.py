@@ -100,10 +100,21 @@ def read(path):
 
 # RUNS
 
+def flow_environment(**extra):
+    """This process's environment without an outer make's flags.
+
+    Run from make -j (the test target), the flow's make inherits MAKEFLAGS and builds its
+    stages in parallel, and the floorplan step then finds no rule for 2_1_floorplan.sdc.
+    """
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env.update(extra)
+    return env
+
+
 def flow_variables(top, work, names):
     command = ["make", "-s", "-C", os.environ.get("FLOW_HOME", ""), f"DESIGN_CONFIG={FLOW / top / 'config.mk'}",
                f"WORK_HOME={work}"] + [f"print-{name}" for name in names]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120, env=flow_environment())
     values = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(": ")
@@ -135,7 +146,7 @@ def run_top(top, work):
     for name in ("LOG_DIR", "RESULTS_DIR", "REPORTS_DIR", "OBJECTS_DIR"):
         shutil.rmtree(folders[name], ignore_errors=True)
 
-    env = dict(os.environ, TMPDIR="/tmp")
+    env = flow_environment(TMPDIR="/tmp")
     target = f"{folders['LOG_DIR']}/6_report.log"
     run_logged(["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / top / 'config.mk'}", f"WORK_HOME={work}",
                 target], work / f"{top}.flow.log", env, f"the flow of {top}")

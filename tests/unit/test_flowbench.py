@@ -156,3 +156,13 @@ def test_tops_add_violations_and_keep_the_worst_slack_in_either_order():
         assert combined["setup_slack_slow_ns"] == 0.2
         assert combined["hold_slack_fast_ns"] == 0.5
         assert combined["derate_pct"] == 5
+
+
+def test_the_flow_leaves_an_outer_makes_flags(monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --jobserver-auth=fifo:/tmp/x")
+    monkeypatch.setenv("MFLAGS", "-j2")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    env = flowbench.flow_environment(TMPDIR="/tmp")
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(env)
+    assert env["TMPDIR"] == "/tmp"
+    assert env["PATH"]
