@@ -502,6 +502,12 @@ Failures met on the way, with their causes and fixes:
   ``VDD``, which took until its 26th pass to clear, and the antenna repair after it
   routed again (15 CPU minutes). Detailed routing took 97 of the RX's 125 CPU minutes, and
   the whole TX took 8.
+- In the first CI run with the flow bench (of 559dec4) the TX stopped at once with "no rule
+  to make target 2_1_floorplan.sdc". The test target runs sign-off under ``make -j2``, and
+  the flow's make inherited ``MAKEFLAGS`` with its job server and built the flow's stages
+  in parallel, which its makefile does not allow. The script now drops ``MAKEFLAGS``,
+  ``MFLAGS`` and ``MAKELEVEL`` before it calls the flow. With ``MAKEFLAGS=-j2`` set by hand
+  the old script failed the same way, and the new one took the TX through its final timing.
 
 The flow costs over three times the 40 CPU minutes that CI set aside for it. Its routing
 cost follows the cell count, 30 to 35 CPU seconds a thousand cells in each full pass, and
