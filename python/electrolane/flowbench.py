@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -196,17 +197,28 @@ def combine(per_top):
     return combined
 
 
+def timed_top(top, work):
+    start = time.monotonic()
+    values = measure_top(*run_top(top, work))
+    values["minutes"] = (time.monotonic() - start) / 60
+    return values
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    per_top = {}
-    try:
-        for top in TOPS:
-            start = time.monotonic()
-            per_top[top] = measure_top(*run_top(top, work))
-            per_top[top]["minutes"] = (time.monotonic() - start) / 60
-    except (FlowError, subprocess.TimeoutExpired, OSError) as error:
-        print(f"flowbench: {error}", file=sys.stderr)
+    # Both tops run at once, each in its own folders, so the bench takes the RX's time alone
+    with ThreadPoolExecutor(max_workers=len(TOPS)) as pool:
+        runs = {top: pool.submit(timed_top, top, work) for top in TOPS}
+        per_top, errors = {}, []
+        for top, run in runs.items():
+            try:
+                per_top[top] = run.result()
+            except (FlowError, subprocess.TimeoutExpired, OSError) as error:
+                errors.append(str(error))
+    if errors:
+        for error in errors:
+            print(f"flowbench: {error}", file=sys.stderr)
         return 1
 
     lines = []

@@ -166,3 +166,30 @@ def test_the_flow_leaves_an_outer_makes_flags(monkeypatch):
     assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(env)
     assert env["TMPDIR"] == "/tmp"
     assert env["PATH"]
+
+
+def test_a_failed_top_fails_the_bench_whichever_it_is(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in ("slow", "fast")]
+    for failing in flowbench.TOPS:
+        def timed_top(top, work, failing=failing):
+            if top == failing:
+                raise flowbench.FlowError(f"the flow of {top} exited 2")
+            return dict({name: 0.3 for name in names}, route_violations=0)
+        monkeypatch.setattr(flowbench, "timed_top", timed_top)
+        assert flowbench.main() == 1
+        captured = capsys.readouterr()
+        assert f"the flow of {failing} exited 2" in captured.err
+        assert "route_violations =" not in captured.out
+
+
+def test_both_tops_pass_into_the_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in ("slow", "fast")]
+    values = {"el_tx_top": 0.4, "el_rx_top": -0.1}
+    monkeypatch.setattr(flowbench, "timed_top",
+                        lambda top, work: dict({name: values[top] for name in names}, route_violations=1))
+    assert flowbench.main() == 0
+    out = capsys.readouterr().out
+    assert "route_violations = 2" in out
+    assert "setup_slack_slow_ns = -0.100" in out
