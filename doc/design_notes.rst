@@ -514,3 +514,61 @@ cost follows the cell count, 30 to 35 CPU seconds a thousand cells in each full 
 the RX's 4,080 registers (a 64-bit history and an 8-entry buffer in each lane) set that
 count. A flow that hardens one RX lane and places it 16 times would route about a
 sixteenth of the lane logic, and it was not tried.
+
+CI cost
+-------
+
+A whole CI run must fit 60 minutes on 8 cores and 200 CPU minutes, so that a machine of two
+cores still finishes inside CI's 120-minute limit. On this machine it does not. The CI run of
+559dec4 took 62 minutes and 408 CPU minutes with the flow bench stopping at its start, and
+the run of 934cd0c, the first with the whole flow in it, failed after 5,230 s (87 minutes). The
+part of that run's output that was kept ends with the lane configuration's spec check failing
+and does not name the row. Three causes were checked by hand on clean clones of 934cd0c:
+
+- The flow bench under ``signoff sim`` with ``MAKEFLAGS=-j2`` set, as the test target sets
+  it, gave exactly the figures of its earlier runs (0.025 and 1.160 ns of setup slack, 0.191 and
+  0.012 ns of hold slack, no violation), so the flow repeats itself on this machine.
+- The TX top with an empty HOME and no TERM, as CI runs it, gave the same figures again.
+- Two time-outs were close. In the run of 559dec4 the logic bench (16 CPU minutes on one
+  thread) took 14 minutes wall against its 30, and the blocks bench, six workers a corner,
+  took 30 minutes against its 45. The flow's three router threads ran beside both in the later
+  run, and either could have passed its time-out there. The logic bench now has 60 minutes
+  and the blocks bench 75. Which row failed in that run is not known.
+
+The CPU time goes to the blocks bench's deskew sweeps (256 codes at 11 to 14 CPU s a code,
+about 50 CPU minutes a corner), the lanes (about 40 CPU minutes a corner), the RX logic's
+routing (97 CPU minutes) and the 27 sampler runs (about 4 CPU minutes each). The attempts
+to cut it, with what each gave:
+
+- The planted deskew bit 6 fault is judged by the model's phase margin on a deskew table
+  rebuilt from bit weights at tt (6.3 CPU minutes a copy) instead of the whole blocks bench
+  at three corners, and the deskew step check left the test target, since sign-off runs it
+  on a clean copy for the bit 3 fault. Both are kept.
+- The flow runs its two tops side by side, so the bench takes the RX's time alone (the TX
+  took 3.5 to 4.7 minutes). Kept.
+- The RX at 50% utilization and a placement density of 0.60, with 0.2 ns of setup margin and
+  0.1 ns of hold margin in the flow's repair, routed in 52 CPU minutes against 73 and gave
+  0.179 ns of setup slack at slow. Its hold slack fell to -0.180 ns at slow and -0.296 ns at
+  fast, on the crossing from ``history`` (``clk_byte``) into the PRBS7 checkers'
+  ``history`` (``clk_word``). In the larger die the ``clk_word`` tree reached its leaves 0.83
+  ns after its port against 0.51 ns for ``clk_byte``, and with the 0.15 ns inter-clock
+  uncertainty the repair could not add the padding without breaking setup on the same
+  register outputs (RSZ-0064). Not kept, so the RX stays at 65% with its thin 0.012 ns of hold
+  slack at fast. The crossing itself is the weak point: the two trees are built apart and
+  nothing balances them.
+- The sampler bench's coarse offset pass ramped 128 mV either side in 24 ns instead of 64
+  (5.3 mV a decision), which saved 63 CPU s of 228 a sample at tt. At ss the drawn pair's
+  decisions lag a fast ramp (its resolution at ss is 29 mV, on the pending list), so the coarse
+  pass of ss sample 1 read offsets of 35 and 20 mV where the fine pass had read 9.2 and -3.0,
+  and three of the nine ss samples (1, 4 and 5) then found no decision inside the fine pass's
+  24 mV. The tt samples all passed, and the fine offsets of ss sample 3 and ff sample 8 moved
+  by up to 2.9 mV, which shows that the fine pass depends on where the coarse pass leaves the
+  Vref. Not kept.
+- The deskew deck saving only the traced nodes took 41.5 CPU s for four codes against 44.9,
+  too little to change the deck. Of a code's cost about 0.6 s is the operating point (each
+  one ends in gmin stepping) and 1.2 s a simulated ns the transient. From these two figures
+  about a third of the deck's time is left for the control loop and its stage-by-stage
+  measures, which was not profiled further.
+
+The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
+the pending list holds the miss.
