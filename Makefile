@@ -1,6 +1,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
-export PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))

@@ -35,17 +35,17 @@ one bank to the whole line. A line with few banks then lets its bit weigh less t
 most at ss. The lines of bits 0 to 5 each carry a MIM capacitor, so that every line holds about
 25 of its banks, as the 29 banks of bit 6 do alone:
 
-===========  ===========  ============  ===============
-bit          banks        cap_cmim (um) capacitance
-===========  ===========  ============  ===============
-0            1 x 1 unit   11.5 x 11.5   0.2 pF
-1            2 x 1 unit   11.5 x 11.5   0.2 pF
-2            2 x 2 units  16 x 16       0.38 pF
-3            4 x 2 units  15 x 15       0.34 pF
-4            6 x 2.67     16 x 16       0.38 pF
-5            14 x 2.29    11 x 11       0.18 pF
+===========  ===========  ==============  ===============
+bit          banks        cap_cmim (um)   capacitance
+===========  ===========  ==============  ===============
+0            1 x 1 unit   11.5 x 11.5     0.2 pF
+1            2 x 1 unit   11.5 x 11.5     0.2 pF
+2            2 x 2 units  16 x 16         0.38 pF
+3            4 x 2 units  15 x 15         0.34 pF
+4            6 x 2.67     16 x 16         0.38 pF
+5            14 x 2.29    11 x 11         0.18 pF
 6            29 x 2.17    none
-===========  ===========  ============  ===============
+===========  ===========  ==============  ===============
 
 The table gives one path. The capacitors hold 3.4 pF a cell, about 2250 um2 of MIM.
 
@@ -150,98 +150,66 @@ Figures
 All figures are from the schematic with estimated wire loads, with 500 ps between ck and ckb
 at the cell's inputs. Each sweep covers all 128 fine codes at both coarse settings in chunks of
 32, as the blocks bench runs them (``lanebench.py blocks``, runs deskew_c<coarse>_<first>_32
-under build/lanebench/<corner>).
+under build/lanebench/<corner>). The fine range, the largest step, the coarse delay and the CK
+to CKB spacing error are in the README (Results), as the worse of the two coarse settings,
+which differ by under 0.4 ps in range and step. The step from code 63 to 64 is in the design
+notes (Deskew, fine range at ff).
 
 ====================================  ============  ============  ============
 figure                                tt            ss            ff
 ====================================  ============  ============  ============
 delay at code 0, coarse clear (ps)    1303          1883          932
 delay at code 127, coarse clear (ps)  2276          3230          1680
-coarse delay at code 0 (ps)           340           481           251
-deskew_range_ps                       974           1347          748
-mean step (ps)                        7.7           10.6          5.9
-deskew_step_ps                        10.9 (56)     15.2 (104)    7.4 (34)
-step from code 63 to 64 (ps)          4.4           15.1          5.0
+code ending the largest step          56            104           34
 smallest step (ps)                    3.6           3.5           3.7
-worst spacing error (ps)              -2.7          -4.8          -1.5
 duty_ps, coarse clear (ps)            -20 to -8     -29 to -12    -17 to -5
 duty_ps, coarse set (ps)              -28 to -16    -44 to -26    -24 to -12
 slowest loaded stage (ps)             87            122           63
 ====================================  ============  ============  ============
 
-Range, steps and spacing are the worse of the two coarse settings, which differ by under
-0.4 ps in range and step. The step column gives the code where the largest step ends. Every
-code passes the 1 GHz clock, and the delay rises with the fine code in every sweep. The coarse
-delay moves by under 1.5 ps over the fine codes.
+Every code passes the 1 GHz clock, and the delay rises with the fine code in every sweep. The
+coarse delay moves by under 1.5 ps over the fine codes.
 
-With the window taken as 435 ps at ff, 380 ps at tt and 400 ps at ss, the fine range less the
-window against max(c, 500 ps - c) is:
+With the window W taken as 435 ps at ff, 380 ps at tt and 400 ps at ss, the fine range less the
+window against max(c, 500 ps - c), with c the coarse delay, is:
 
-========  ==========  ===========  ==================  ======
-corner    range (ps)  range - W    max(c, 500 - c)     margin
-========  ==========  ===========  ==================  ======
-tt        974         594          340                 254
-ss        1347        947          481                 466
-ff        748         313          251                 62
-========  ==========  ===========  ==================  ======
+========  ===========  ==================  ======
+corner    range - W    max(c, 500 - c)     margin
+========  ===========  ==================  ======
+tt        594          340                 254
+ss        947          481                 466
+ff        313          251                 62
+========  ===========  ==================  ======
 
 Each path shortens its high phase, by 5 to 24 ps at ff and by 12 to 44 ps at ss, so cko falls
 before ckob rises and both are low for up to about 44 ps at ss. The sampler pair times its
 decisions from rising edges. The clocked inverters of rx_clkdiv have the PMOS halves of both
-latches on while both clocks are low, so the divider must be checked with this gap in the lane.
+latches on while both clocks are low, so the divider sees this gap in the lane.
 
-The blocks bench built the lane model from these sweeps at each corner and trained 16 lanes on
-it (the logic's training on the model, with the package skew of the bench):
-
-=====================  ============  ============  ============
-figure                 tt            ss            ff
-=====================  ============  ============  ============
-lanes_trained          16            16            16
-lane_skew_ui           0.0307        0.0357        0.0262
-phase_margin_deg       264.5         265.0         263.1
-deskew_supply_ps       393.5         397.9         263.3
-=====================  ============  ============  ============
-
-deskew_supply_ps is the delay change between 1.14 and 1.26 V at the code that the blocks bench
-picks for its own lane (59 at ss, 60 at ff, 113 at tt), with that corner's models.
-
-A sweep of 2 x 128 codes in 8 runs, 4 side by side, took 7.5 minutes at ff and 9.0 at ss
-inside the blocks bench, with three or four other ngspice runs on the machine, and 5.9 minutes
-at tt on a quieter machine. The whole blocks bench took 13.6 minutes at ff and 12.8 at ss. At
-tt it stopped after 6.3 minutes, once every figure was printed, because the committed tt model
-no longer matches the new deskew table.
+The blocks bench builds the lane model from these sweeps at each corner and trains 16 lanes on
+it (the logic's training on the model, with the package skew of the bench). Its lanes trained,
+lane skew, phase margin and deskew_supply_ps (the delay change between 1.14 and 1.26 V at the
+trained code) are in the README (Results). The cost of the sweeps is in the README (Results)
+and the design notes (Simulation cost).
 
 Open items
 ----------
 
-- The lane has not been run with this cell. It has 28 more MOSFETs than the third cut, against
-  about 2,300 in the first lane's deck.
-- No mismatch run has been made on the cell. The smallest step (3.5 ps at ss, 3.7 ps at ff) is
-  the margin that mismatch has before the delay falls.
-- The supply drift at tt (393 ps at code 113 between 1.14 and 1.26 V) is left to the logic,
-  which counts the errors and retrains.
-- Both outputs are low together for up to about 44 ps at ss. The divider has not been run with
-  it.
+- No mismatch run has been made on the cell. The smallest step (see Figures) is the margin that
+  mismatch has before the delay falls.
+- The supply drift of the delay is left to the logic, which counts the errors and retrains (the
+  logic bench's drift case). The design review (D2) gives its cost under supply noise.
+- Both outputs are low together at ss (see Figures). The lane runs the divider behind this cell
+  at every corner with no error (README, Results), but no bench measures the divider's margin
+  against the gap.
 - The MIM capacitors of the select lines have not been placed in a floor plan.
 
 Spine
 -----
 
-The spine (rx_clkdist) is a four-stage differential taper (input 2/1.2 um, then 9/2 um, 16/6 um
-and a 44/16 um line driver) with cross-coupled keepers on the second and last stages. The line
-carries 150 fF of wire per phase, written as two 75 fF halves either side of the clock lane,
-and the 16 deskew inputs. The figures below were measured with the first cut of the deskew cell
-as its load and have not been rerun. The input inverter that the spine sees is unchanged.
-
-============================  ==========  ==========  ==========
-figure                        tt          ss          ff
-============================  ==========  ==========  ==========
-clkdist_delay_ps              240         343         174
-clkdist_duty_error_ps         -9.0        -21.8       -3.7
-clkdist_phase_skew_ps         9.0         21.9        3.7
-spine rise 20-80% (ps)        92          140         61
-deskew_cin_ff                 9.7         9.7         9.8
-============================  ==========  ==========  ==========
+The spine (rx_clkdist), its sizes and its figures are in the RX front notes (Clock spine). The
+figures that stood here were taken on the first spine (input 2/1.2 um, then 9/2 um), with the
+first cut of the deskew cell as its load.
 
 History and failures met
 ------------------------
@@ -267,15 +235,15 @@ History and failures met
 - Without the restoring inverter the slow last node drove the splitter directly, cko rose in
   104 ps at ss and the duty moved by 42 ps over codes 64 to 127 (26 ps with it).
 - Four units a node with a 2.7/0.6 um capacitor (12 percent more unit load) gave a 99 ps stage at
-  ss and an output that had not settled to a 1 ns period after three cycles, so the range at
-  ff stays short of 520 ps (see Figures).
+  ss and an output that had not settled to a 1 ns period after three cycles, so the second cut
+  stayed short of 520 ps of range at ff.
 - Timing the n-th edge of cko against the n-th edge of ck is wrong whenever a pulse is lost,
   and at ss near code 127 the first pulse after start-up from an operating point can be lost
   while the chain runs correctly afterwards. The bench follows the timed edge down the chain
   instead of counting cko edges.
-- The spine first had a duty error of -33 ps at tt (-53 ps at ss), because the thin input NMOS
-  and the second-stage PMOS were slow. Widening them (1.2 um and 9 um) brought it to -9 ps at
-  tt, still -22 ps at ss.
+- The first spine had a duty error of -33 ps at tt (-53 ps at ss), because the thin input NMOS
+  and the second-stage PMOS were slow. Widening them (1.2 um and 9 um) brought it to the
+  "before" column of the RX front notes (Clock spine). The present spine replaced it.
 - The third cut carries CK and CKB through matched paths of 25 loaded nodes with one-device
   banks, each path with its own select drivers, and a coarse bit of its own. Its failures on
   the way are in the design notes under "Deskew, third cut".

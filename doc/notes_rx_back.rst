@@ -1,10 +1,13 @@
 RX back end: sampler pair, dividers and demultiplexers
 ======================================================
 
-These notes cover the first transistor cut of the per-lane receiver behind the
-pad: ``sampler_pair``, ``rx_clkdiv``, ``rx_demux2`` and the lane level
-``lane_rx`` that joins them to the pad, the Vref multiplexers and the deskew
-cell. Every figure below is from the schematic with estimated wire loads.
+These notes cover the per-lane receiver behind the pad: ``sampler_pair``,
+``rx_clkdiv``, ``rx_demux2`` and the lane level ``lane_rx`` that joins them to
+the pad, the Vref multiplexers and the deskew cell. The sampler pair is now
+drawn, and every bench simulates its extracted netlist. The figures below are
+from the schematic with estimated wire loads, before the pair was drawn. The
+drawn pair's figures are in the README (Results) and the design notes
+(Sampler pair layout).
 
 Design
 ------
@@ -16,22 +19,26 @@ Each sampler is a PMOS-input StrongARM, because the pad sits about 0.28 V
 above ground. A PMOS tail switch feeds the input pair (din against the
 sampler's own vref), a PMOS and an NMOS cross-coupled pair regenerate, and
 four NMOS switches discharge the internal and output nodes during reset. A
-fifth NMOS shorts the two outputs during reset. The outputs go through two
-inverters into a NAND SR latch, which holds the decision through the next
-reset.
+fifth NMOS shorts the two outputs during reset. A weak PMOS pair from the
+tail to the outputs, each gated by the opposite output, lets the winning
+output rise once the next bit turns its input device off. The outputs go
+through two inverters into a NAND SR latch, which holds the decision through
+the next reset.
 
 The regeneration is the slow part in this kit. Both outputs first rise to
 about 0.5 V, where the cross-coupled inverters run from the 1.08 V left above
-the input pair with both devices near threshold. We measured a regeneration
-time constant of about 40 ps at tt and 56 ps at ss, so a 5 mV input needs
-more than half a period at ss. The evaluation phase is therefore stretched.
-Sampler 0 is reset by NOR(ck, ck delayed), so it evaluates from the rising
-edge of ck until ck has been low for a four-stage delay line, and ck alone
-sets the sampling instant through the NOR's NMOS. Sampler 1 is the mirror on
-ckb. The evaluation window is 715 ps at tt, 800 ps at ss and 650 ps at ff. The
-reset that remains is about 200 ps at ss, too short for the output that was
-high to reach ground on its own switch (4.5 mV remained), so the equalizing
-switch takes the difference between the outputs to below 0.1 mV.
+the input pair with both devices near threshold. On the schematic we measured
+a regeneration time constant of about 40 ps at tt and 56 ps at ss, so a 5 mV
+input needs more than half a period at ss. The evaluation phase is therefore
+stretched. Sampler 0 is reset by NOR(ck, ck delayed), so it evaluates from the
+rising edge of ck until ck has been low for a two-stage delay line, and ck
+alone sets the sampling instant through the NOR's NMOS. Sampler 1 is the
+mirror on ckb. The line is sized so that the reset lasts about 300 ps at ss
+with the drawn wiring. The schematic before the drawing had a four-stage
+line, an evaluation window of 715 ps at tt, 800 ps at ss and 650 ps at ff,
+and a reset of about 200 ps at ss, too short for the output that was high to
+reach ground on its own switch. The equalizing switch takes the difference
+between the outputs to below 0.1 mV.
 
 Each decision is retimed by a flop on the next edge of its own clock (ck for
 sampler 0, ckb for sampler 1), after the slowest decision and before the
@@ -41,22 +48,9 @@ is open while ckb is high, so ``q0`` and ``q1`` change together.
 All latches in these cells are C2MOS (clocked inverter, forward inverter,
 clocked keeper) and every one is non-inverting.
 
-Main sizes (W/L in um):
-
-=============================  ===========  ==========================================
-device                         size         reason
-=============================  ===========  ==========================================
-tail switch                    12 / 0.13    small drop, leaves headroom for the latch at ss and -40 °C
-input pair                     3.5 / 0.13   decision before the next bit at ss against kickback offset
-PMOS cross pair                3 / 0.13     regeneration from the input pair drains
-NMOS cross pair                2 / 0.13     regeneration at the 0.5 V output common mode
-reset switches                 0.5 and 0.7  outputs cleared within the short reset at ss
-output equalizer               1 / 0.13     removes the last decision from the outputs
-tail-to-output pair            0.4 / 0.13   lets the winning output rise once the next bit turns its input off
-latch buffers                  P 1, N 0.5   isolate the comparator from the SR latch
-reset NOR                      P 4+4, N 2   drives the tail and four switches, 20 um of wire
-delay line                     4 stages     two at L = 0.2 um, about 215 ps at tt with the NOR
-=============================  ===========  ==========================================
+The device sizes are those of ``cells/sampler_pair.spice``, each with its
+reason in a comment. The design notes (Sampler pair layout) give the devices
+that grew for the drawn wiring, and why.
 
 Dividers
 ~~~~~~~~
@@ -146,17 +140,13 @@ released, and the logic's bit slip takes it up.
 Figures
 -------
 
-Sampler bench (``benches/sampler.sp``), the pad as 25 ohm (line and
-termination in parallel) with its ESD cell, and each vref behind 4 kohm and
-4.1 pF (the ladder and multiplexer at mid code, 3.3 kohm at ff to 4.7 kohm at
-ss, and the multiplexer's hold capacitor). The delays come from a 5 mV input
-held for a whole period around each sample. The resolution comes from 2 Gb/s
-bits with 150 ps edges, each centred on its sampler's measured sampling edge.
-Each sampler takes a small step above vref after its own full-swing 0 and a
-small step below it after its own full-swing 1, and the next bit on the pad
-is a full swing of the other sign. ``resolve_mv`` is the smallest step that
-both samplers decide correctly, found by bisection to 0.25 mV, and every
-full-swing bit must be right in every trial. Offset bench
+These runs were made on the schematic before the pair was drawn, with the
+benches as they were then. The schematic's resolution is in the design notes
+(Receive side). Sampler bench (``benches/sampler.sp``), the pad as 25 ohm
+(line and termination in parallel) with its ESD cell, and each vref behind
+4 kohm and 4.1 pF (the ladder and multiplexer at mid code, 3.3 kohm at ff to
+4.7 kohm at ss, and the multiplexer's hold capacitor). The delays come from a
+5 mV input held for a whole period around each sample. Offset bench
 (``benches/sampler_offset.sp``) with vref at the pad mid level of the corner
 from the pad level bench (0.2815 V at tt, 0.2657 V at ss, 0.2970 V at ff) and
 din ramped upward through it, first at 1 mV a ns over 40 mV for both samplers,
@@ -168,7 +158,6 @@ electrolane.rxbench rx_demux``) with PRBS7 at 0 to 0.55 V on the pad through
 ==============================  ============  ============  ============
 figure                          tt            ss            ff
 ==============================  ============  ============  ============
-resolve_mv                      1.25          1.75          2.0
 sampling edge after ck (ps)     107           146           81
 clk_to_q0_ps (ck to decision)   441           617           313
 clk_to_q1_ps (ckb to decision)  444           620           316
@@ -183,12 +172,11 @@ offset1_mv                      -1.25         -0.87         -1.91
 ==============================  ============  ============  ============
 
 The tail switch and the tail-to-output pair changed after these runs. The sampler bench
-on the pair as it is now gives:
+on the schematic with those changes gave:
 
 ==============================  ============  ============  ============
 figure                          tt            ss            ff
 ==============================  ============  ============  ============
-resolve_mv                      1.75          1.5           2.75
 sampling edge after ck (ps)     113           152           86
 clk_to_q0_ps (ck to decision)   425           586           304
 resolve margin, sampler 0 (ps)  311           243           366
@@ -203,8 +191,7 @@ offset bench and the demultiplexer bench were not run again on this pair.
 Runs: ``build/run/st-sampler-{tt,ss,ff}-v3`` and
 ``build/run/st-offset-{tt,ss,ff}-v3``, made with ``python3
 python/electrolane/kit.py DECK --corner C --tag TAG`` (the offset bench with
-``--param pad_mid=V``). The same bench on the pair as it was before these
-changes gave 5.75 mV at ss (``build/run/st-resolve-ss-orig``).
+``--param pad_mid=V``).
 
 ==============================  ============  ============  ============
 figure                          tt            ss            ff
@@ -225,29 +212,25 @@ the block's own supply, the back end being ``lane_rx_back`` on PRBS7. The
 138 s, offset bench 66 to 74 s (it took 230 s with a single slow ramp),
 demultiplexer bench 228 s (ff) to 284 s (ss) for 160 bits.
 
-The lane bench (``benches/lane_rx.sp``, run by ``python -m electrolane.rxbench
+The RX lane bench (``benches/lane_rx.sp``, run by ``python -m electrolane.rxbench
 lane_rx --clock-delay 1.06e-9``) drives the same PRBS7 through ``pad_esd`` and
 ``rx_term``, takes both vrefs from the real ladder through the real muxes at
-code 62 (0.280 V), and the clock through the deskew cell at code 64. It was
-run at tt only: 0 errors over 112 bits, 2.27 mA from the lane supply (the
-whole ladder's 0.1 mA included, so the deskew cell and both muxes take about
-1.67 mA), and stage margins within 10 ps of the demultiplexer bench. With
-the deskew delay estimated at 1.06 ns the samplers fire 34 ps past the centre
-of the pad eye. It took 1210 s,
-about 9 CPU seconds a bit.
+code 62 (0.280 V), and the clock through the deskew cell at code 64. This
+RX-only bench was run at tt only, on the schematic pair, with 0 errors over
+112 bits, 2.27 mA from the lane supply (the whole ladder's 0.1 mA included,
+so the deskew cell and both muxes take about 1.67 mA), and stage margins
+within 10 ps of the demultiplexer bench. With the deskew delay estimated at
+1.06 ns the samplers fire 34 ps past the centre of the pad eye. It took
+1210 s, about 9 CPU seconds a bit. The whole lane has since run at tt, ss and
+ff on the extracted pair (README, Results).
 
 Failures met
 ------------
 
-* The first SR latch was a NOR pair driven straight from the comparator
-  outputs. The gate capacitance of a NOR input depends on the stored bit, so
-  the comparator favoured its previous decision and showed 37 mV of apparent
-  offset on a slow ramp at tt. Inverters now sit between the comparator and a
-  NAND latch, and the ramp offset at tt is now about 1 mV.
-* With a 50% evaluation phase the 5 mV decision took 440 ps at tt and 600 to
-  680 ps at ss, longer than the 500 ps before reset. The reset is now a pulse
-  built from a delayed copy of the sampler's own clock, and the retiming moved
-  to the next edge of the same clock, one period later.
+The failures that set the SR latch, the stretched evaluation, the output
+equalizer and the tail-to-output pair are in the design notes (Receive side).
+The others, and the trials that were not kept, are these.
+
 * A NAND and inverter in the sampling path added 115 ps between ck and the
   tail switch and a weak delay-line end stage left almost no reset at ss. The
   NOR form puts ck alone on the sampling edge and the delay line ends in a
@@ -258,36 +241,17 @@ Failures met
 * An attempt to raise the threshold of the latch buffers, to keep them quiet
   while both outputs pause at 0.5 V, slowed the ss decision to 870 ps and was
   reverted.
-* At ss the previous decision carried over by 4 to 5 mV. Probing the
-  StrongARM at each sampling edge showed the outputs 4.5 mV apart in favour
-  of the last decision, while the internal nodes matched within 0.6 mV. The
-  reset of about 200 ps at ss lets the output that was high fall with a time
-  constant near 25 ps from 1.14 V, which is not enough. An NMOS between the
-  outputs, on during reset, leaves under 0.1 mV. An equalizer on the
-  internal nodes changed nothing and was not kept.
-* With the carry-over gone, a small input followed 250 ps later by a full
-  swing of the other sign still failed at ss below 2.25 mV, because the
-  sampler is still deciding when the next bit reaches the pad. A 3.5 um input
-  pair decides faster (1.75 mV at ss). At 4 um ss reached 1.5 mV but ff rose
-  to 2.25 mV, because the larger kick on the 25 ohm pad moves the systematic
-  offset to -2.3 mV there. A wider tail (6 um) gave 1.75 mV at ss with the 3 um
-  pair.
-
-* At ss-wcs-1.14v-m40c (ss, 1.14 V, -40 °C, wcs passives) ``resolve_mv`` was 14.5 mV. The
-  outputs were equal to 0.05 mV at every sampling edge, so the reset was not the cause.
-  The small decision was still regenerating when the next bit, a full swing of the other
-  sign, reached the pad and turned off the input device on the winning side. That side's
-  internal node then fell to 0.8 V, and the winning output stayed near 0.6 V, at the
-  threshold of its latch buffer, until after the reset began. A 12 um tail switch leaves
-  more headroom for the latch (10.5 mV alone), and a 0.4 um PMOS pair from the tail node
-  to the outputs, gated by the opposite output, lets the winning output rise whatever the
-  input does (4.0 mV with both). At 0.5 um and a 4 um tail the pair alone gave 7 mV but
-  held a 5 mV input past the start of reset. A wider NMOS regeneration pair (3 um) made it
-  worse, and a longer delay line (L = 0.3 um) gained only 0.75 mV. The cost is 14% more
-  supply current at tt (379 against 332 uA), tt moving from 1.25 to 1.75 mV and ff from
-  2.0 to 2.75 mV, where the larger tail adds kick on the 25 ohm pad. The heavier tail gate
-  also delays the rise of the reset node, so the reset at ss is about 20 ps shorter
-  (about 230 ps).
+* An equalizer on the internal nodes, in place of the one between the
+  outputs, changed nothing and was not kept.
+* With the next bit a full swing of the other sign, a 4 um input pair reached
+  1.5 mV at ss but 2.25 mV at ff, because its larger kick on the 25 ohm pad
+  moved the systematic offset to -2.3 mV there. A 6 um tail with the 3 um pair
+  gave 1.75 mV at ss. The schematic kept a 3.5 um pair.
+* At ss-wcs-1.14v-m40c a 12 um tail switch alone gave 10.5 mV, and 4.0 mV with
+  the tail-to-output pair. That pair at 0.5 um with a 4 um tail gave 7 mV but
+  held a 5 mV input past the start of reset, a 3 um NMOS regeneration pair made
+  it worse, and a longer delay line (L = 0.3 um) gained only 0.75 mV. The
+  heavier tail gate shortened the reset at ss by about 20 ps.
 * With the reset rising later, the sampler bench found the previous cycle's reset as the
   end of evaluation and printed a margin of -757 ps at ss. The bench now looks for it from
   the clock source edge on.
@@ -295,19 +259,16 @@ Failures met
 Open items
 ----------
 
-* ``resolve_mv`` is 2.75 mV at ff, past the 2 mV that the schematic aims at (2.0 mV
-  before the tail grew). The systematic offset there was -1.9 mV with the 4 um tail,
-  from the different source impedances of din and vref, so the steps below vref are
-  the ones closest to failing. The trained Vref code removes that offset in the lane,
-  but the figure is taken around vref.
-* The din kickback is 5.0 mV at ff (4.7 mV with the 4 um tail) on the 25 ohm of the
-  terminated pad, a short spike at the start of each evaluation.
+* The drawn pair misses its resolution row at ss and stands on the pending list.
+  The design review (D1) gives the fix.
+* On the schematic the din kickback was 5.0 mV at ff on the 25 ohm of the terminated
+  pad, a short spike at the start of each evaluation. The design notes (Sampler pair
+  layout) give the drawn pair's kick at tt only.
 * The sampler stays sensitive to its input for more than 200 ps after the
   sampling edge at ss with a small input, which the 30 ps aperture of the
   timing budget does not cover for small signals. The resolution figure
-  includes this, because the next bit always moves the pad the wrong way.
-* Each ck input of the pair loads the deskew output with about 6.5 um of PMOS
-  gate and 3.3 um of NMOS gate, and ``rx_clkdiv`` adds about 2.3 um more, a
-  little above the two 4/2 um inverters that the deskew bench assumes.
-* The lane bench has not been run at ss and ff, and no bench has used
-  mismatch yet.
+  includes this, because the next bit always moves the pad the wrong way. The
+  lane model takes its aperture from full-swing decisions (design review, D4).
+* Each ck input of the drawn pair loads the deskew output with 9 um of PMOS
+  gate and 4.5 um of NMOS gate, and ``rx_clkdiv`` adds about 2.3 um more,
+  above the two 4/2 um inverters that the deskew bench assumes.

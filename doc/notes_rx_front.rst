@@ -36,8 +36,8 @@ areas and estimated wire loads.
   and up by the other. A weak latch across the two nodes (0.3/0.6 um) makes them switch
   on the difference of the currents. Two inverters then drive ``ck`` and ``ckb``, with
   cross-coupled inverters between the middle nodes (half strength) and between the
-  outputs (a third). The last inverter (3/6 um) drives the spine's 8u/4u first stage and
-  50 fF of wire.
+  outputs (a third). The last inverter (3/6 um) drives the spine's first stage
+  (2.2/1.1 um, see Clock spine) and 50 fF of wire.
 - ``clock_rx`` (in ``lane/``) is ``pad_esd``, ``rx_term``, 15 fF for 100 um from the pad
   to the amplifier, and ``rx_clkamp``.
 
@@ -99,8 +99,8 @@ ff-wcs-1.26v-m40c   0.2          144              -5.8
 
 The locked corners are ``build/run/mend-clkdist-{tt,ss,ff}`` and the crossings
 ``build/crossed/<crossing>/clkdist``. The gate width of a phase went from 105 to 103 um, so
-the spine's power and area are unchanged to within a few percent, and its delay at the slow
-crossing fell from 336 to 248 ps.
+the spine's power and area are unchanged to within a few percent. The design notes (Receive
+side) give the slow crossing's delay before the change.
 
 Ports
 -----
@@ -185,20 +185,21 @@ CPU time of one run, single-threaded: ``rx_term`` and ``vref_ladder`` about 1 s,
 Problems met
 ------------
 
-- With the 2 pF hold capacitor of the first plan, the 5 fF kick gave 3.15 mV of ripple at
-  tt, as 6 fC on 2 pF predicts. We raised the capacitor to 4.1 pF so that ff (1.26 V and
-  bcs capacitance) stays under 2 mV. This doubles the settling time (0 to 127 went from
-  127 ns to 215 ns at tt), so the training must wait about 300 ns after a large code
-  change at ss. A step of one code settles in 4 ns. The capacitor scales with the
-  sampler's true kick charge, which the sampler bench should confirm.
-- The first amplifier (16 um pair, 200 uA tail) had -14 ps of duty error at ss and
-  -19 ps at ``ckb``. Its pair needs about 250 mV to steer the tail fully at ss, and
-  each push-pull node rises through two mirrors but falls through one, so both phases
-  rose late. A wider pair and a 300 uA tail fixed ss but left ``ckb`` at +23 ps at ff,
-  because ``ck`` and ``ckb`` each followed one push-pull node against a fixed threshold.
-  The weak latch across the push-pull nodes, together with the cross-coupled inverters
-  at the middle nodes and at the outputs, makes both phases switch on the difference
-  of the two nodes.
+- With the first plan's 2 pF hold capacitor, the 5 fF kick gave the ripple that 6 fC on
+  2 pF predicts (design notes, Receive side). We raised the capacitor to 4.1 pF so that
+  ff (1.26 V and bcs capacitance) stays under 2 mV. This doubles the settling time
+  (``settle_0_127_ns`` in Results, against 127 ns at tt with 2 pF), so the training must
+  wait about 300 ns after a large code change at ss. The capacitor scales with the
+  sampler's true kick charge, which the design notes (Sampler pair layout) give for the
+  drawn pair at tt.
+- The first amplifier (16 um pair, 200 uA tail) had -19 ps of duty error at ``ckb`` at ss
+  (``ck`` in the design notes, Receive side). Its pair needs about 250 mV to steer the
+  tail fully at ss, and each push-pull node rises through two mirrors but falls through
+  one, so both phases rose late. A wider pair and a 300 uA tail fixed ss but left a
+  large duty error on ``ckb`` at ff, because ``ck`` and ``ckb`` each followed one
+  push-pull node against a fixed threshold. The weak latch across the push-pull nodes,
+  together with the cross-coupled inverters at the middle nodes and at the outputs,
+  makes both phases switch on the difference of the two nodes.
 - Smaller mirror devices and larger inverters (for a faster amplifier) made the duty
   error worse (-75 ps at ``ckb`` at ss), and a half-strength latch at the middle nodes
   without the output latch added hysteresis (+67 ps at ``ck`` and -129 ps at ``ckb``
@@ -211,11 +212,11 @@ Problems met
 Open items
 ----------
 
-- The amplifier's delay is long (about 358 ps at tt). It comes mostly from the slope of
-  the 350 mV sine and the mirror poles, and is common to all lanes, so deskew training
-  takes it out. Its spread over corners goes into the model's clock path delay.
-- The multiplexer's settling after a jump from code 0 to 127 is 293 ns at ss. The
-  training sequencer must allow for it.
+- The amplifier's delay is long (``clkamp_delay_ps`` in Results). It comes mostly from
+  the slope of the 350 mV sine and the mirror poles, and is common to all lanes, so
+  deskew training takes it out. Its spread over corners goes into the model's clock path delay.
+- The multiplexer's settling after a jump from code 0 to 127 (``settle_0_127_ns`` in
+  Results) is longest at ss. The training sequencer must allow for it.
 - The termination's own capacitance (about 20 fF of rppd) adds to the pad's 200 fF and
   is not yet in the channel budget.
 - No mismatch run has been made of the ladder or the amplifier.
@@ -231,6 +232,7 @@ Open items
   ss-wcs-1.14v-m40c and ff-bcs-1.14v-125c and not kept. A first inverter with a 2.6 um PMOS
   moved both corners by -6 to -10 ps (-25.9 and +5.7 ps), and output cross-coupling at two
   thirds of the last inverter gave -17.3 ps. The spread between cold slow and hot fast needs
-  faster push-pull nodes or a threshold that follows the two nodes' crossing.
+  faster push-pull nodes or a threshold that follows the two nodes' crossing. The miss
+  stands on the pending list.
 - ``clkamp.sp`` loads ``ck`` and ``ckb`` with an 8/4 um inverter, while the spine's first
   stage is 2.2/1.1 um. The bench load is the heavier one.

@@ -185,7 +185,7 @@ electrolane.txbench --corner C --tag TAG``), ``build/run/st-txclock-{tt,ss,ff}-v
 ``build/run/st-txdriver-{tt,ss,ff}-v1`` (``python3 python/electrolane/kit.py DECK --corner
 C --tag TAG``). The clock buffer and divider rows come from the earlier
 ``tx_clkbuf.sp`` runs, whose deck holds no driver. Before the change the clock lane pad
-showed 3.9, 15.8 and 4.2 ps of duty error.
+showed 3.9 ps of duty error at typical and 4.2 ps at fast.
 
 The termination in ``tx_driver.sp`` is itself rppd, so the pad levels move with the
 resistor corner at both ends (55 ohm at slow, 45 ohm at fast).
@@ -205,36 +205,18 @@ Open items
 Failures met
 ------------
 
-- The first last stage sampled ``d1`` on the falling edge of ``ck``. The 4:2 outputs
-  change 450 ps after the rising edge at typical and about 800 ps at slow, so ``d1``
-  had 50 ps of setup at typical and none at slow. Both inputs are now sampled on the
-  rising edge, and ``d1`` waits in a second latch.
-- The last inverters of ``tx_clkbuf`` with a 2:1 p/n ratio gave ``ck`` a high time of
-  427 ps (73 ps duty error), because the rising edge into the heavy load was slow. The
-  ratio was raised to 2.25 for ``ck`` and set to 1.7 for ``ckb``, whose load carries
-  less pmos gate.
-- The output switches were first sized from a textbook ratio and gave 79 ohm in the high
-  state. The pmos was scaled to 288 um from the measured on-resistance.
-- The clock lane's pad first had a high time of 517 ps (16.5 ps duty error) while ``ck``
-  was within 0.5 ps. The last predriver (p/n 2) pulled the common gate of the output
-  switches down faster than up. A p/n ratio of 3 brought the pad to 496 ps at typical.
-  The pad duty cycle moves by several ps for a few um in that stage, so it was tuned in
-  ``tx_clock.sp`` rather than estimated.
-- The pad duty error at the slow corner was then 15.8 ps on the clock lane and 15.2 ps on
-  a data lane sending 1010, against 10 ps budgeted for the transmitter. The high time of
-  every node of the clock lane showed that ``ck``, the last stage and the predriver were
-  the same at typical and slow within 2 ps, and that the output switches alone shortened
-  the pad's high time by 14 ps at typical and 28 ps at slow. Both switches share one gate,
-  whose edges were slow, so the instant at which the pad crosses its mid level followed
-  the ratio of pull-up to pull-down strength, and that ratio moves with the corner. The
-  last two predriver stages are now 1.5 times wider, which makes the gate edges faster and
-  that instant less dependent on the ratio. The pad duty error is now 3.6 ps at typical,
-  5.0 ps at slow and 0.0 ps at fast, and the clock lane takes 0.2 to 0.27 mA more.
+The failures of the first last stage, the clock buffer's p/n ratio, the output switches, the
+clock lane's pad duty error and the reset release are in the design notes (Transmit side).
+The details that those notes leave out are these.
+
+- The first last stage left ``d1`` 50 ps of setup at typical.
+- The last inverters of ``tx_clkbuf`` now have a p/n ratio of 2.25 for ``ck`` and 1.7 for
+  ``ckb``, whose load carries less pmos gate.
+- The pad duty cycle moves by several ps for a few um in the last predriver, so that stage was
+  tuned in ``tx_clock.sp`` rather than estimated. Before the predriver was widened, a data
+  lane sending 1010 showed 15.2 ps of pad duty error at the slow corner.
+- With the first reset release, ``ck4`` came 34 ps away from the short run and the lane run
+  was refused.
 - ngspice takes steps of up to 30 ps between edges unless a maximum step is given. The
   clock benches limit it to 2 ps and the lane bench to 5 ps. Repeating the typical clock
   lane run at 2 ps moved its duty error by 0.1 ps.
-- With ``rstb`` released at 4.29 ns, ``ck`` was still high at the slow corner, the
-  divider slaves were open and ``ck2`` rose from the release itself. ``ck4`` then came
-  34 ps away from the short run and the lane run was refused. The release moved to
-  4.5 ns, the middle of the low phase, and ``tx_clkbuf.sp`` prints the margin to both
-  edges.

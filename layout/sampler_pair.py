@@ -7,7 +7,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("sampler_pair.py: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+KLAYOUT_TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+if not KLAYOUT_TECH.is_dir():
+    sys.exit(f"sampler_pair.py: no KLayout set-up for ihp-sg13g2 under {os.environ['PDK_ROOT']}")
 sys.path += [str(KLAYOUT_TECH / "python"), str(KLAYOUT_TECH / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402

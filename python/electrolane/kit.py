@@ -97,8 +97,7 @@ def cell_netlist(names=None):
 
 
 def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    osdi = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    osdi = pdk_models().parent / "osdi"
     lines = [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     lines += ["set num_threads=1"]
     return "\n".join(lines) + "\n"

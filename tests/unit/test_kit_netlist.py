@@ -23,3 +23,12 @@ def test_configuration_names_the_drawn_pair():
     drawn = kit.drawn_cells()
     assert set(drawn) == {"sampler_pair"}
     assert drawn["sampler_pair"].name == "sampler_pair.spice"
+
+
+def test_a_missing_or_wrong_kit_folder_is_refused(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.SimulationError, match="PDK_ROOT is not set"):
+        kit.spiceinit()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.SimulationError, match="no ngspice models"):
+        kit.spiceinit()
