@@ -259,8 +259,9 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - hidden timing risk
      - The model takes the sensitivity from the blocks bench and prints the margin with 10 mV
        rms of supply noise, and the datasheet states the tolerated noise.
-     - Stretch row phase_margin_supply. Not built yet (pending ``phase_margin_supply`` and
-       ``datasheet``).
+     - Stretch row phase_margin_supply, printed by the blocks bench at every corner without the
+       clock amplifier's share, and unmet (pending ``phase_margin_supply``). The blocks bench
+       also prints phase_margin_random_deg, with the neighbours sending their own data.
    * - D3, CDM protection
      - ``pad_esd`` holds only the two primary diodes, no netlist has a supply clamp, and the
        receiver gates see the pad with no series resistor or secondary diodes.

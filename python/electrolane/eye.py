@@ -335,6 +335,24 @@ def phase_margin(table, vref_codes=None, skew_ps=0.0, target=TARGET_BER, mode="o
                        eye.jitter_ps, eye.noise_v * 1e3, target, mode, notes)
 
 
+SUPPLY_NOISE_MV = 10.0  # rms RX supply noise of the supply margin
+DRIFT_SPAN_MV = 120.0  # the deskew drift run moves the supply from 1.14 to 1.26 V
+
+
+def supply_margin(table, noise_mv=SUPPLY_NOISE_MV, target=TARGET_BER):
+    """Phase margin with RX supply noise turned into clock jitter by the clock path's sensitivity.
+
+    The sensitivity is the drift run's delay change over its supply span, through the spine and
+    the deskew cell at the lane's code. The clock amplifier's own share is not in it.
+    """
+    sensitivity = abs(float(table["deskew_supply_ps"])) / DRIFT_SPAN_MV
+    jitter = math.hypot(float(table["jitter_rms_ps"]), sensitivity * noise_mv)
+    margin = phase_margin(table, target=target, eye=StatisticalEye(table, jitter_ps=jitter))
+    margin.notes.append(f"of that jitter, {noise_mv:g} mV rms RX supply noise through {sensitivity:.2f} ps/mV "
+                        "of the spine and deskew cell (drift run), the clock amplifier left out")
+    return margin
+
+
 # DETERMINISTIC EYE
 
 def superposed_wave(table, bits, step_ps=1.0, first=0, count=None):

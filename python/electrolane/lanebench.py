@@ -260,6 +260,14 @@ def blocks(context, update=False):
     (context.folder / "phase_margin.txt").write_text(margin.text() + "\n")
     context.report("phase_margin_deg", margin.margin_deg)
 
+    # The same estimate with RX supply noise, and with neighbours sending their own data
+    supply = eye.supply_margin(params)
+    (context.folder / "phase_margin_supply.txt").write_text(supply.text() + "\n")
+    context.report("phase_margin_supply_deg", supply.margin_deg)
+    independent = eye.phase_margin(params, mode="independent")
+    (context.folder / "phase_margin_random.txt").write_text(independent.text() + "\n")
+    context.report("phase_margin_random_deg", independent.margin_deg)
+
     train_aligned_lane(context, params_path, context.folder / "training")
     context.report("clock_vref_bench_code", clock_code)
 

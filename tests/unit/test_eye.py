@@ -236,3 +236,26 @@ def test_command_prints_the_estimate_and_draws_the_plot(table, tmp_path, capsys)
     printed = capsys.readouterr().out
     assert "Phase margin" in printed and "estimate" in printed and "Vref codes 61 and 62" in printed
     assert (tmp_path / "bathtub.png").stat().st_size > 1000
+
+
+def test_supply_noise_becomes_clock_jitter_through_the_drift_run():
+    table = synthetic(rectangle, jitter=8.0, noise=0.0)
+    table["deskew_supply_ps"] = 240.0  # 2 ps/mV over the drift run's 120 mV
+    result = eye.supply_margin(table)
+    jitter = np.hypot(8.0, 20.0)
+    assert result.jitter_ps == pytest.approx(jitter)
+    edge = jitter * eye.q_of_ber(2e-12)
+    span = (499.5 - edge) - (-0.5 + edge)
+    assert span - 2 * 5.0 <= result.span_ps <= span
+    assert result.margin_deg == pytest.approx(360 * (result.span_ps - 30.0) / UNIT)
+
+    table["deskew_supply_ps"] = -240.0
+    assert eye.supply_margin(table).margin_deg == pytest.approx(result.margin_deg)
+
+
+def test_supply_margin_without_sensitivity_is_the_phase_margin():
+    table = synthetic(ramp_pulse(200.0), jitter=8.0, noise=2.0)
+    assert eye.supply_margin(table).margin_deg == pytest.approx(eye.phase_margin(table).margin_deg)
+    del table["deskew_supply_ps"]
+    with pytest.raises(KeyError):
+        eye.supply_margin(table)
