@@ -20,7 +20,7 @@ test: build
 model-check:
 	$(PYTHON) python/electrolane/modelcheck.py build/signoff/electrolane/spec/blocks
 
-build: model logic-bench extract
+build: model package logic-bench extract
 
 layout:
 	$(KLAYOUT_PYTHON) layout/sampler_pair.py --out build/layout/sampler_pair.gds
@@ -84,6 +84,13 @@ bathtub:
 
 channel-plot:
 	$(PYTHON) -c "from electrolane import channel; channel.plot('doc/plots/channel.png')"
+
+# The IBIS file of the TX driver and receiver pads, from DC sweeps and short transients at tt, ss and ff
+.PHONY: ibis package
+ibis:
+	$(PYTHON) -m electrolane.ibis --out build/package/electrolane.ibs
+
+package: ibis
 
 # The logic of both tops through the stock OpenROAD flow, into build/flow
 .PHONY: flow

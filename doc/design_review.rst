@@ -242,9 +242,14 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        ladder's absolute voltage while host tools drive bits centred on zero.
      - the package is unusable as shipped
      - Parameter files beside the model, found from its own location. The receiver trains on
-       stored host samples declared as Ignore_Bits and otherwise falls back with a message.
-     - Not built yet (pending ``ibis_ami_package``). ``test_model_ami.py`` passes a parameter
-       file and absolute levels, so it does not see the case.
+       the first 512 bits of GetWave (Ignore_Bits) by the RTL's rules, returns the wave less its
+       trained threshold, and keeps its starting codes with a message when a search fails.
+     - ``test_model_ami.py``: the package loads from ``build/package`` with the .ami defaults
+       and decides the bits sent at channel gains of 1 and 0.5 through a low-pass channel and
+       through the project's channel, a bare file name resolves beside the library from another
+       folder, and the trained Vref follows a shift of the wave. At gain 1 pyibis-ami's 1 V
+       stimulus is wider than the ladder, so the Vref runs touch both ends and the codes stay
+       at 64, as the silicon's search would, while every bit is still decided right.
    * - D1, drawn pair resolution
      - The drawn pair misses its 5 mV row at ss. The latch and buffers, sized before the drawing
        loaded their nodes, bring a small decision to the retiming latch after it closes.
@@ -310,9 +315,9 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - Training the AMI receiver in real time needs about 1.5 Mbit of host waveform, and
        Ignore_Bits is 0.
      - self-training unusable in a host
-     - Evaluate every code on a few stored PRBS7 periods and declare their length as
-       Ignore_Bits.
-     - Not built yet (pending ``ibis_ami_package``), with T5.
+     - Evaluate every code on the first 512 bits of GetWave, declared as Ignore_Bits.
+     - ``test_model_ami.py::test_training_does_not_depend_on_the_call_size`` and the host
+       tests of T5.
    * - M5, supply noise margin
      - With 10 mV rms of RX supply noise the margin falls well below the 126 deg row.
      - budget

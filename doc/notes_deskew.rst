@@ -151,7 +151,7 @@ All figures are from the schematic with estimated wire loads, with 500 ps betwee
 at the cell's inputs. Each sweep covers all 128 fine codes at both coarse settings in chunks of
 32, as the blocks bench runs them (``lanebench.py blocks``, runs deskew_c<coarse>_<first>_32
 under build/lanebench/<corner>). The fine range, the largest step, the coarse delay and the CK
-to CKB spacing error are in the README (Results), as the worse of the two coarse settings,
+to CKB spacing error are in the electrolane datasheet (Electrical results), as the worse of the two coarse settings,
 which differ by under 0.4 ps in range and step. The step from code 63 to 64 is in the design
 notes (Deskew, fine range at ff).
 
@@ -189,8 +189,8 @@ latches on while both clocks are low, so the divider sees this gap in the lane.
 The blocks bench builds the lane model from these sweeps at each corner and trains 16 lanes on
 it (the logic's training on the model, with the package skew of the bench). Its lanes trained,
 lane skew, phase margin and deskew_supply_ps (the delay change between 1.14 and 1.26 V at the
-trained code) are in the README (Results). The cost of the sweeps is in the README (Results)
-and the design notes (Simulation cost).
+trained code) are in the electrolane datasheet (Electrical results). The cost of the sweeps
+is in the design notes (Simulation cost and CI cost).
 
 Open items
 ----------
@@ -200,7 +200,7 @@ Open items
 - The supply drift of the delay is left to the logic, which counts the errors and retrains (the
   logic bench's drift case). The design review (D2) gives its cost under supply noise.
 - Both outputs are low together at ss (see Figures). The lane runs the divider behind this cell
-  at every corner with no error (README, Results), but no bench measures the divider's margin
+  at every corner with no error (electrolane datasheet, Electrical results), but no bench measures the divider's margin
   against the gap.
 - The MIM capacitors of the select lines have not been placed in a floor plan.
 

@@ -6,7 +6,7 @@ These notes cover the per-lane receiver behind the pad: ``sampler_pair``,
 the pad, the Vref multiplexers and the deskew cell. The sampler pair is now
 drawn, and every bench simulates its extracted netlist. The figures below are
 from the schematic with estimated wire loads, before the pair was drawn. The
-drawn pair's figures are in the README (Results) and the design notes
+drawn pair's figures are in the electrolane datasheet (Electrical results) and the design notes
 (Sampler pair layout).
 
 Design
@@ -222,7 +222,7 @@ so the deskew cell and both muxes take about 1.67 mA), and stage margins
 within 10 ps of the demultiplexer bench. With the deskew delay estimated at
 1.06 ns the samplers fire 34 ps past the centre of the pad eye. It took
 1210 s, about 9 CPU seconds a bit. The whole lane has since run at tt, ss and
-ff on the extracted pair (README, Results).
+ff on the extracted pair (electrolane datasheet, Electrical results).
 
 Failures met
 ------------

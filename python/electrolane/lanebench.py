@@ -406,6 +406,10 @@ def lane_stimulus(context, serial, ck4_rise_s):
             + aggressor_sources(serial, ck4_rise_s, context.vdd, "b"))
 
 
+# Vectors that the lane deck writes, in order
+LANE_COLUMNS = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared", "reset0", "reset1"]
+
+
 def lane(context, bits):
     codes, levels, model = corner_codes(context)
     ck4_rise_s = ck4_rise(context)
@@ -429,7 +433,7 @@ def lane(context, bits):
     after = os.times()
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
-    names = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared", "reset0", "reset1"]
+    names = LANE_COLUMNS
     sampled, columns = measure.read_wrdata(run.folder / "lane.txt", names)
     vdd = context.vdd
     edges = measure.crossings(sampled, columns["ck4"], vdd / 2, -1)

@@ -13,16 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from electrolane import measure
+from electrolane import lanebench, measure
 
 UNIT_S = 500e-12
-LANE_COLUMNS = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared"]
 
 
 def eye(folder, path, title=None):
     """Pad eye of a lane run, folded on two unit intervals from the run's own bit timing."""
     folder = Path(folder)
-    time, columns = measure.read_wrdata(folder / "lane.txt", LANE_COLUMNS)
+    time, columns = measure.read_wrdata(folder / "lane.txt", lanebench.LANE_COLUMNS)
     timing = np.loadtxt(folder / "eye_timing.txt", ndmin=1)
     if timing.size != 3:
         raise measure.MeasurementError(f"{folder / 'eye_timing.txt'} must hold start, stop and threshold")

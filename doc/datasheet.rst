@@ -1,0 +1,954 @@
+electrolane datasheet
+=====================
+
+electrolane is a 2 Gb/s single-ended die-to-die data slice for IHP SG13G2 1.2 V CMOS. Sixteen
+data lanes and one forwarded 1 GHz clock lane link a processor chiplet to a companion chiplet
+across a 12 mm organic-package microstrip. Each lane takes a 16-bit word at 125 MHz on the TX
+die and delivers it at the RX die. There is no equaliser. Training on the RX die sets each
+lane's deskew code, each sampler's Vref code, each lane's bit slip and the clock lane's Vref
+code. The lane model is also built as an IBIS-AMI receiver, while the .ibs file and the package
+around it are not built yet (see "Not covered").
+
+The TX logic (``el_tx_top``) passes each lane's word, or PRBS7, or a framing word, through a
+16:8 step at 250 MHz into a tree of CMOS latch multiplexers. The last stage sends one bit while
+the clock is high and the other while it is low, into a source-series-terminated driver. The
+clock lane is the same last stage with its inputs tied to 1 and 0, so the clock leaves
+edge-aligned with the data. At the RX die a PMOS-input amplifier restores the clock against its
+own Vref, a spine carries it along the lanes, and each lane delays it in a switched-load deskew
+cell onto the eye centre. Two PMOS-input StrongARMs sample each lane on CK and CKB, each
+against its own tap of a shared Vref ladder, and two steps of 1:2 demultiplexers bring the bits
+down to 8 at 250 MHz. The RX logic (``el_rx_top``) moves them into the shared RX clock through
+an elastic buffer, builds 16-bit words with a bit slip and trains every lane against PRBS7.
+
+::
+
+  TX die                                   RX die
+
+  data (16 bits a lane, 125 MHz)           rx_word (16 bits a lane, 125 MHz)
+    |                                        ^
+  [data, PRBS7 or framing word]            [8:16 step, lane slip + common slip]
+    |                                        ^
+  [16:8 step, 250 MHz]                     [history] -> [PRBS7 checkers] -> [sequencer] <-> [registers] <-> host
+    | tx_byte (8 bits a lane)                ^
+  [8:4]-[4:2]-[2:1 last]                   [elastic buffer, 8 entries]
+    | latch muxes on ck4, ck2, ck            ^ rx_byte (8 bits a lane)
+  [SST 50R]                                [1:2]-[1:2] on the lane's ck2, ck4
+    |                                        ^
+  pad ~~~~ 12 mm ~~~~ pad -> [rppd 50R] -> [2 PMOS StrongARMs] <-- Vref taps (a mux a sampler)
+                                             ^ ck, ckb
+  1 GHz -> [clock buffer] -> [/2 /4 /8]    [deskew: coarse bit, 7-bit fine] <-- ck, ckb from the spine
+
+  clock lane: [2:1 last, 1/0] -> [SST] -> pad ~~ 12 mm ~~ pad -> [PMOS amplifier vs clock Vref] -> [spine]
+
+The sequencer writes each lane's deskew, Vref and slip codes and the clock Vref code into the
+RX registers, which drive the deskew cells, the Vref multiplexers and the 8:16 step.
+
+Operating conditions and corners
+--------------------------------
+
+Supply is 1.2 V ±5% and temperature -40 to 125 °C. The electrical results are given at the three
+corners of the specification:
+
+======  ===========  ======  ===========  ==============================
+corner  transistors  supply  temperature  resistors, capacitors and HBTs
+======  ===========  ======  ===========  ==============================
+tt      tt           1.2 V   25 °C        typical
+ss      ss           1.14 V  125 °C       wcs
+ff      ff           1.26 V  -40 °C       bcs
+======  ===========  ======  ===========  ==============================
+
+Ports
+-----
+
+Both tops hold 16 lanes. A port of width 16 x 8 carries 8 bits for each lane, lane 0 in the
+lowest bits. Every register write is one ``clk_word`` cycle with ``reg_write`` asserted, and
+``reg_read_data`` is registered, so it shows the addressed register one ``clk_word`` cycle after
+the address. ``rst_n`` is asynchronous. It resets the logic at once and is released in
+each clock domain on the second edge of that clock.
+
+el_tx_top
+~~~~~~~~~
+
+``clk_word`` is ``clk_byte`` divided by two, and the two share their rising edges, as the TX
+divider gives them. The 16:8 step sends the low byte of a word on the first 250 MHz edge that
+sees it and the high byte on the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 9 14 50
+
+   * - name
+     - direction
+     - width
+     - clock domain
+     - description
+   * - ``clk_word``
+     - in
+     - 1
+     - ``clk_word``
+     - TX 125 MHz word clock from the TX divider
+   * - ``clk_byte``
+     - in
+     - 1
+     - ``clk_byte``
+     - TX 250 MHz clock of the 16:8 step
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous
+     - reset, active low
+   * - ``reg_write``
+     - in
+     - 1
+     - ``clk_word``
+     - register write, one cycle a write
+   * - ``reg_address``
+     - in
+     - 8
+     - ``clk_word``
+     - register address
+   * - ``reg_write_data``
+     - in
+     - 16
+     - ``clk_word``
+     - register write data
+   * - ``reg_read_data``
+     - out
+     - 16
+     - ``clk_word``
+     - contents of the addressed register, 0 for an unknown address
+   * - ``data``
+     - in
+     - 16 x 16
+     - ``clk_word``
+     - each lane's user word, taken on every ``clk_word`` edge while the pattern register
+       selects data
+   * - ``tx_byte``
+     - out
+     - 16 x 8
+     - ``clk_byte``
+     - each lane's byte into its 8:4 latch multiplexers, bit 0 first on the wire and the low
+       byte of a word first
+
+el_rx_top
+~~~~~~~~~
+
+The parameter ``DWELL`` (default 128) sets the word cycles for which each training code is held
+while errors are counted. Every figure of this datasheet is for the default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 9 14 50
+
+   * - name
+     - direction
+     - width
+     - clock domain
+     - description
+   * - ``clk_lane``
+     - in
+     - 16
+     - each lane's own
+     - each lane's deskewed 250 MHz clock, which writes its elastic buffer
+   * - ``clk_byte``
+     - in
+     - 1
+     - ``clk_byte``
+     - shared RX 250 MHz, the forwarded clock divided before deskew
+   * - ``clk_word``
+     - in
+     - 1
+     - ``clk_word``
+     - shared RX 125 MHz of the training logic and the registers
+   * - ``clk_ref``
+     - in
+     - 1
+     - ``clk_ref``
+     - local reference clock for the clock monitor, any clock from 20 to 500 MHz that runs
+       without the forwarded clock
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous
+     - reset, active low
+   * - ``rx_byte``
+     - in
+     - 16 x 8
+     - ``clk_lane`` of its lane
+     - each lane's 8 bits from its demultiplexers, bit 0 first in time, even bits from
+       sampler 0 and odd bits from sampler 1
+   * - ``reg_write``
+     - in
+     - 1
+     - ``clk_word``
+     - register write, one cycle a write
+   * - ``reg_address``
+     - in
+     - 8
+     - ``clk_word``
+     - register address
+   * - ``reg_write_data``
+     - in
+     - 16
+     - ``clk_word``
+     - register write data
+   * - ``reg_read_data``
+     - out
+     - 16
+     - ``clk_word``
+     - contents of the addressed register, 0 for an unknown address
+   * - ``rx_word``
+     - out
+     - 16 x 16
+     - ``clk_word``
+     - each lane's delivered word after its slip
+   * - ``deskew_coarse``
+     - out
+     - 16
+     - ``clk_word``, static
+     - coarse bit of each lane's deskew cell
+   * - ``deskew_fine``
+     - out
+     - 16 x 7
+     - ``clk_word``, static
+     - fine code of each lane's deskew cell
+   * - ``vref0``
+     - out
+     - 16 x 7
+     - ``clk_word``, static
+     - Vref code of each lane's sampler 0 (clocked on CK)
+   * - ``vref1``
+     - out
+     - 16 x 7
+     - ``clk_word``, static
+     - Vref code of each lane's sampler 1 (clocked on CKB)
+   * - ``clock_vref``
+     - out
+     - 7
+     - ``clk_word``, static
+     - Vref code of the clock amplifier. It is the clock Vref register, except while the
+       watchdog drives the last passing code from the ``clk_ref`` domain during the clock Vref
+       search
+   * - ``tx_pattern_request``
+     - out
+     - 2
+     - ``clk_word``
+     - pattern that training needs from the TX die (0 data, 1 PRBS7, 2 framing word), to be
+       written into the TX pattern register
+   * - ``busy``
+     - out
+     - 1
+     - ``clk_word``
+     - training or alignment runs
+   * - ``done``
+     - out
+     - 1
+     - ``clk_word``
+     - training or alignment has finished
+   * - ``retrain_request``
+     - out
+     - 1
+     - ``clk_word``
+     - a trained lane made errors while monitored
+   * - ``clock_dead``
+     - out
+     - 1
+     - ``clk_ref``
+     - the forwarded clock gave no beat for 32 ``clk_ref`` cycles. It clears on the first
+       beat after the clock returns
+   * - ``trained``
+     - out
+     - 16
+     - ``clk_word``
+     - one bit a lane, set when the lane trained
+   * - ``train_step``
+     - out
+     - 3
+     - ``clk_word``
+     - step that runs: 0 idle, 1 deskew 1, 2 Vref, 3 deskew 2, 4 clock Vref, 5 bit slip,
+       6 framing
+   * - ``train_lane``
+     - out
+     - 4
+     - ``clk_word``
+     - lane under training
+   * - ``ref_lane``
+     - out
+     - 4
+     - ``clk_word``
+     - reference lane, valid once register 0x0b bit 4 is set
+   * - ``trace_valid``
+     - out
+     - 1
+     - ``clk_word``
+     - one cycle for each code evaluated
+   * - ``trace_code``
+     - out
+     - 8
+     - ``clk_word``
+     - code evaluated (deskew: bit 7 coarse and bits 6:0 fine, Vref and clock Vref: 7 bits)
+   * - ``trace_errors0``
+     - out
+     - 11
+     - ``clk_word``
+     - sampler 0 errors at that code over 1024 bits, all ones where the forwarded clock
+       stopped
+   * - ``trace_errors1``
+     - out
+     - 11
+     - ``clk_word``
+     - sampler 1 errors, as ``trace_errors0``
+
+Registers
+---------
+
+All registers are 16 bits wide in the ``clk_word`` domain of their die. A refused write changes
+nothing and sets a sticky status bit.
+
+TX die
+~~~~~~
+
+Addresses other than these read 0, and a write to them is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 10 24 12 8 37
+
+   * - address
+     - name
+     - fields
+     - access
+     - reset
+     - description
+   * - 0x00
+     - pattern
+     - 1:0 pattern (0 data, 1 PRBS7, 2 framing word 0xf4c2)
+     - read/write
+     - 0
+     - What every lane sends. A value above 2 is refused. Every lane's PRBS7 generator leaves
+       reset in the same state, so all lanes send the same sequence in step.
+   * - 0x01
+     - status
+     - 0 write refused
+     - read/write
+     - 0
+     - Set by any refused write. Writing 1 clears it, and any other value is refused.
+
+RX die
+~~~~~~
+
+Registers 0x10 to 0x4f hold one register a lane, with the lane number in address bits 3:0.
+A write is refused when it goes to an unknown or read-only address, when it sets bits outside
+its fields, or when it writes anything but the control register while the sequencer is busy.
+The sequencer writes the code registers itself during training, and its write wins over the
+host's in the same cycle. The lane flags (0x02 to 0x08) are cleared when a training starts.
+Register 0x09 reads the clock Vref register, not the watchdog's code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 12 26 11 8 34
+
+   * - address
+     - name
+     - fields
+     - access
+     - reset
+     - description
+   * - 0x00
+     - control
+     - 0 train, 1 monitor, 2 clear flags, 3 align
+     - write, bit 1 reads back
+     - 0
+     - Train starts a full training. Align repeats only bit slip and framing. Clear flags
+       clears the write-refused and start-refused bits. Every write sets monitor to its bit 1.
+       With monitor set after training, the TX is asked for PRBS7 and every trained lane's
+       errors are counted. A write with bits 15:4 set is refused.
+   * - 0x01
+     - status
+     - 0 busy, 1 done, 2 write refused, 3 retrain request, 4 clock Vref search failed,
+       5 framing failed, 6 clock dead, 7 start refused
+     - read
+     - 0
+     - Bits 2 and 7 are sticky. A train or align request while busy, or an align request
+       before any reference lane exists, is not acted on and sets bit 7. Bit 6 is
+       ``clock_dead`` brought into ``clk_word``, so it reads only while the clock runs.
+   * - 0x02
+     - trained
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - Lanes trained.
+   * - 0x03
+     - no window
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - Lanes with no passing deskew run.
+   * - 0x04
+     - Vref 0 failed
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - Lanes whose sampler 0 found no Vref run, or one that touches code 0 or 127.
+   * - 0x05
+     - Vref 1 failed
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - The same for sampler 1.
+   * - 0x06
+     - align failed
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - Lanes that found no bit slip, or did not deliver the framing word at the common slip.
+   * - 0x07
+     - timed out
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - Lanes given up because a step overran its budget.
+   * - 0x08
+     - errors seen
+     - 15:0 one bit a lane
+     - read
+     - 0
+     - Trained lanes that made errors while monitored. Any bit set raises the retrain request.
+   * - 0x09
+     - clock Vref
+     - 6:0 code
+     - read/write
+     - 64
+     - Vref code of the clock amplifier.
+   * - 0x0a
+     - common slip
+     - 3:0 slip
+     - read/write
+     - 0
+     - Slip added to every lane, set by framing.
+   * - 0x0b
+     - reference lane
+     - 3:0 lane, 4 valid
+     - read
+     - 0
+     - The lane that the others slip against.
+   * - 0x0c
+     - short time-out
+     - 4:0 lane, 8 on
+     - read/write
+     - 0
+     - Divides one lane's step budgets by eight, for testbenches only. A lane above 15 is
+       refused.
+   * - 0x10 + lane
+     - deskew
+     - 6:0 fine, 7 coarse
+     - read/write
+     - 0
+     - The lane's deskew code.
+   * - 0x20 + lane
+     - Vref
+     - 6:0 sampler 0, 14:8 sampler 1
+     - read/write
+     - 0x4040
+     - The lane's two Vref codes (64 each at reset).
+   * - 0x30 + lane
+     - slip
+     - 4:0 slip
+     - read/write
+     - 0
+     - The lane's bit slip (0 to 31), 16 on the reference lane.
+   * - 0x40 + lane
+     - errors
+     - 15:0 count
+     - read
+     - 0
+     - Errors of both samplers while monitored, saturating at 0xffff. Cleared when a training
+       or an alignment starts.
+
+Training
+--------
+
+A write of the train bit starts the sequencer. It asks the TX for PRBS7, waits 64 word cycles
+for the pattern, and trains the lanes one at a time from lane 0. Each code is held for 16 word
+cycles to settle and then for 128 word cycles (1024 bits of each sampler), while the errors of
+both samplers' own PRBS7 checkers are summed. Each lane runs these steps in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - step
+     - what it does and what it sets
+   * - deskew 1
+     - With both Vref codes at 64, the fine code is swept from 0 to 127 at coarse 0 and then at
+       coarse 1. Runs that touch fine code 0 or 127, and runs shorter than 8 codes, are
+       dropped. The widest run on which both samplers pass is kept, or else the wider run of
+       either sampler alone. Its centre is written to the lane's deskew register. With no run
+       the lane is flagged for no window and given up.
+   * - Vref
+     - At that deskew code, both samplers' Vref codes are swept from 0 to 127 side by side,
+       each judged on its own errors. Each Vref code is set to the centre of its sampler's
+       zero-error run. A sampler with no run, or with a run that touches code 0 or 127, is
+       flagged, its code returns to 64 and the lane is given up.
+   * - deskew 2
+     - The deskew sweep again with the trained Vref codes, both samplers passing. It sets the
+       lane's deskew register, or flags no window.
+   * - clock Vref
+     - Only on the first lane that passes deskew 2, which becomes the reference lane with
+       slip 16. The clock Vref code steps down from 64 to the first failing code and then up
+       from 65 to the first failing code, and the centre of the passing codes is written to the
+       clock Vref register. A search that passes at code 0 or 127, or fails at 64, is flagged
+       and keeps the last passing code. A code off the clock pad's swing stops the forwarded
+       clock, and a watchdog on ``clk_ref`` puts the last passing code back. The reference lane
+       then runs deskew 2 once more with the new clock code. If it fails there, it gives up the
+       role and the clock code returns to the one in use before the search.
+   * - bit slip
+     - Every other lane tries slips 0 to 31 until its words equal the reference lane's for
+       64 words in a row. It sets the lane's slip register, or flags the lane as align failed.
+   * - framing
+     - After the last lane the TX is asked for the framing word, and the common slip is
+       stepped from 0 to 15 until the reference lane delivers it for 16 words. A trained lane
+       that does not deliver it at that slip is flagged as align failed. If no slip works,
+       framing failed is set and no lane stays trained.
+
+The sequencer then reports done and asks the TX for data, or for PRBS7 while the monitor bit is
+set. Writing the align bit repeats only bit slip and framing, for the lanes that are trained and
+for those that failed only their alignment.
+
+Training time
+~~~~~~~~~~~~~
+
+No run has measured the time of a whole training. The figures below are computed from the RTL's
+loop bounds at 8 ns a word cycle, for a training in which no lane is flagged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - part
+     - ``clk_word`` cycles
+     - time
+   * - one code (write, 16 to settle, 128 to count, evaluate)
+     - 146
+     - 1.17 us
+   * - deskew sweep, 256 codes
+     - 37,376
+     - 299 us
+   * - Vref sweep, 128 codes
+     - 18,688
+     - 150 us
+   * - one lane through deskew 1, Vref and deskew 2
+     - 93,446
+     - 748 us
+   * - clock Vref search, a run of w passing codes
+     - 146 (w + 2), at most 18,688
+     - at most 150 us
+   * - bit slip of one lane, a try
+     - 82, at most 2,624
+     - at most 21 us
+   * - framing, 64 to settle and 34 a try
+     - at most 608
+     - at most 4.9 us
+   * - whole training of 16 lanes
+     - 1.53 to 1.59 million
+     - 12.3 to 12.7 ms
+
+The whole training is the three sweeps of 16 lanes, the reference lane's clock Vref search and
+its second deskew 2, 15 slip searches and framing. Each stop of the forwarded clock during the
+clock Vref search adds time but no word cycles, because ``clk_word`` stops with it. The
+watchdog ends a stop after a little over 32 ``clk_ref`` cycles.
+
+Each step has a budget of one word cycle more than its nominal length for every code or try,
+plus 64 word cycles, and the clock Vref search has room for two restores. The step timer restarts
+whenever the step or the lane changes. A step that overruns gives up its lane with the timed-out
+flag, and an overrun of framing sets framing failed and flags every trained lane as timed out.
+No sweep reaches its budget on its own.
+
+==============================  =============================
+step                            budget (``clk_word`` cycles)
+==============================  =============================
+deskew 1, deskew 2              37,696
+Vref                            18,880
+clock Vref                      19,008
+bit slip                        2,720
+framing                         688
+==============================  =============================
+
+Electrical results
+------------------
+
+Unless a hand run is named, every figure below comes from one run of ``bash .ci/run`` on a clean
+clone of commit 559dec4 (2026-12-22, 8 cores), which ran ``signoff run`` on both configurations
+side by side. The sampler pair's configuration ended in SIGNOFF OPEN. The lane configuration
+ended in SIGNOFF FAIL on the flow bench alone, whose make inherited the test target's ``-j2`` and
+stopped at the floorplan (fixed in 85bc00b), so the flow figures come from
+``signoff sim signoff/electrolane.toml flow`` on the same logic (60.6 minutes, 136.5 CPU
+minutes). Transistor figures are from the schematic with estimated wire loads, except the
+sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance only)
+in every bench. Model figures come from the lane model of each corner, which the blocks bench
+measured in the same run. CI prints every row, and ``signoff/pending`` holds each one not met
+with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 15 11 11 11 33
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - source
+   * - PRBS7 errors
+     - 0, over at least 254 bits
+     - 0 of 272
+     - 0 of 264
+     - 0 of 272
+     - extracted pair in the schematic lane, lane bench
+   * - pad eye height
+     - at least 150 mV
+     - 419 mV
+     - 403 mV
+     - 428 mV
+     - lane bench
+   * - pad eye width
+     - at least 0.7 UI
+     - 0.95 UI
+     - 0.95 UI
+     - 0.96 UI
+     - lane bench
+   * - model eye height error
+     - at most 20% (tt, ss)
+     - 1.0%
+     - 2.1%
+     - 0.8%
+     - model against the lane, lane bench
+   * - model eye width error
+     - at most 20% (tt, ss)
+     - 2.1%
+     - 2.1%
+     - 0%
+     - model against the lane, lane bench
+   * - energy per bit (stretch)
+     - at most 8 pJ/bit (tt)
+     - 6.56 pJ/bit
+     - 5.40 pJ/bit
+     - 7.55 pJ/bit
+     - lane bench
+   * - deskew step
+     - at most 25 ps
+     - 10.9 ps
+     - 15.2 ps
+     - 7.4 ps
+     - schematic, blocks bench, both coarse settings
+   * - deskew range
+     - at least 520 ps
+     - 974 ps
+     - 1347 ps
+     - 748 ps
+     - schematic, blocks bench, worse coarse setting
+   * - phase margin (estimate)
+     - at least 126 deg (stretch 180 deg)
+     - 260 deg
+     - 259 deg
+     - 253 deg
+     - model, blocks bench
+   * - phase margin with RX supply noise (stretch)
+     - at least 126 deg
+     - none
+     - none
+     - none
+     - not printed by any bench yet (pending ``phase_margin_supply``)
+   * - lanes trained
+     - 16
+     - 16
+     - 16
+     - 16
+     - RTL on the model, blocks bench
+   * - lane-to-lane skew
+     - at most 0.1 UI
+     - 0.030 UI
+     - 0.036 UI
+     - 0.028 UI
+     - RTL on the model, blocks bench
+   * - sampler threshold error
+     - at most 12 mV
+     - 0.4 mV
+     - 3.2 mV
+     - 4.5 mV
+     - extracted pair, sampler bench
+   * - threshold error, 8 seeds
+     - at most 12 mV
+     - 0.8 to 5.1 mV
+     - 1.2 to 6.1 mV
+     - 0.7 to 3.4 mV
+     - extracted pair, sampler bench
+   * - pair resolution
+     - at most 5 mV
+     - 0.5 mV
+     - 29 mV
+     - 0.25 mV
+     - extracted pair, pair bench
+   * - sampler pair area
+     -
+     - 2,564 um2
+     -
+     -
+     - drawn layout, signoff lvs
+   * - sampler pair wiring
+     -
+     - 336 fF
+     -
+     -
+     - extracted layout, signoff pex
+
+Transistor lane
+~~~~~~~~~~~~~~~
+
+The lane runs with the codes that the logic trained on the committed corner model (lane 0 of
+the bench given no package skew). Each sampler's clock edge falls 171 to 223 ps after the pad's
+data edges. At tt the lane now trains at coarse 1 (fine code 69), because the repaired clock
+Vref search takes another number of cycles, so the model's seeded noise falls differently and
+tipped the choice between two whole windows of about equal width.
+
+The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
+samplers (``prbs_sampler_pairs`` = 254). Zero errors over a few hundred simulated bits prove no
+low error rate. The devices of ngspice add no noise in a transient run, so the transistor lane
+shows a noise-free eye, and a rate can only come from the model as an estimate (see "Phase
+margin").
+
+Energy per bit is one lane with a sixteenth of the clock lane, on transistors. It is a stretch
+row judged at tt only. The energy includes the deskew cell's coarse stages, which the tt lane
+uses at coarse 1.
+
+Phase margin
+~~~~~~~~~~~~
+
+The phase margin is an estimate of the lane model at a BER of 1e-12 (Q = 7.03), assuming 8 ps
+rms random jitter on the sampling clock and 2 mV rms noise at the sampler input, with ISI from
+the whole pulse response and both neighbours in odd mode. It follows equation (1) of A High
+Speed MUX/DEMUX Chip using ECL Macrocell Array (section III), [1 - (ts + th)/T] x 360 deg, where the passing window T - ts - th is the span of deskew codes
+that pass on both samplers, read through the deskew table, less the sampler aperture.
+
+The blocks bench prints two more estimates at every corner. With the neighbours sending their
+own random data the margin is 227.5, 221.5 and 223.7 deg at tt, ss and ff. With 10 mV rms of RX
+supply noise it is 68.7, 2.1 and 107.2 deg, against the stretch row's 126 deg. There the noise
+reaches the sampling clock through the delay sensitivity of the spine and the deskew cell at the
+lane's code, 2.2 to 3.3 ps/mV from the drift run between 1.14 and 1.26 V, while nothing in the
+data path follows it. The clock amplifier's own share is not in these figures, so they are
+optimistic. All six come from the committed corner models, computed by hand with the blocks
+bench's own functions, and the bench prints the same figures from the models it measures. The
+lane tolerates far less RX supply noise on its clock path than 10 mV rms (pending
+``phase_margin_supply``).
+
+Sampler pair
+~~~~~~~~~~~~
+
+The sampler pair is drawn by ``layout/sampler_pair.py``. It measures 135.9 by 18.9 um. Its area
+(``sampler_pair.area_um2``) and its wiring (``sampler_pair.wiring_fF``) are in the table, and
+13 fF of that wiring sits on each latch output. DRC and LVS are clean, and the planted swap of
+the vref labels was caught by LVS.
+
+The drawn pair has a systematic offset of -10 to -16 mV (blocks bench), which Vref training
+takes out with the mismatch offsets.
+
+The pair's resolution is missed at ss and stands on the pending list. The bench centres each
+sampler's steps on its own threshold and places the bits on the pair's decision instant (a phase
+search). The pair's hysteresis at ss is 3.6 mV, but its outputs still integrate when the next bit
+arrives. The design notes (Sampler pair layout) give the attempts and the next step.
+
+Deskew
+~~~~~~
+
+The deskew cell gives 340, 481 and 251 ps of coarse delay at tt, ss and ff, and a CK to CKB
+spacing error within 4.8 ps over all codes. At its trained code it moves by 320 ps between 1.14
+and 1.26 V at tt (``deskew_supply_ps``, used by the logic bench's drift case). The logic counts
+the errors that such a drift causes, flags the lane and asks for a retrain.
+
+Logic results
+-------------
+
+The logic bench and reset test rows come from the CI run of 559dec4 named under "Electrical
+results". The flow rows come from the flow bench's own run named there
+(``signoff sim signoff/electrolane.toml flow``) and give the worse of the two tops, each routed
+by the kit's stock OpenROAD flow. The design notes (Logic flow) give each top's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 12 43
+
+   * - row
+     - limit
+     - figure
+     - source
+   * - logic bench failures
+     - 0
+     - 0
+     - RTL on the model, logic bench
+   * - logic bench cases
+     - at least 3
+     - 45
+     - logic bench (15 cases on each corner model)
+   * - unknown outputs after reset
+     - 0
+     - 0
+     - Icarus reset test
+   * - route violations
+     - 0
+     - 0
+     - both logic tops, flow bench
+   * - setup slack, slow
+     - at least 0 ns
+     - 0.025 ns
+     - routed logic, OpenRCX parasitics, 5% derate, flow bench
+   * - hold slack, slow
+     - at least 0 ns
+     - 0.191 ns
+     - as above
+   * - setup slack, fast
+     - at least 0 ns
+     - 1.160 ns
+     - as above
+   * - hold slack, fast
+     - at least 0 ns
+     - 0.012 ns
+     - as above
+   * - lanes delivered after repair
+     - 16
+     - none
+     - not built (pending ``electrolane:spec:repair_lanes_delivered``)
+
+Plots
+-----
+
+Each plot is drawn by its make target and committed under ``doc/plots``.
+
+The channel's analytic S-parameters (victim and clock S21, and the far-end crosstalk from one
+neighbour) against the 1 GHz targets of 4 dB loss and -24 dB crosstalk, without pads, drawn by
+``make channel-plot``.
+
+.. image:: plots/channel.png
+   :width: 70%
+
+The receiver pad eye at tt, drawn by ``make eye`` (which runs ``make lane`` at tt first). The
+committed picture dates from commit f939820, a tt lane run with the sampler pair still on the
+schematic before it was drawn. It has not been drawn again since, so it does not show the lane
+of the table above.
+
+.. image:: plots/eye_tt.png
+   :width: 70%
+
+The bathtub of the ss corner model, both samplers' estimated BER against sampling phase with the
+assumptions of "Phase margin", drawn by ``make bathtub`` from the committed ss corner model.
+
+.. image:: plots/bathtub_ss.png
+   :width: 70%
+
+The training trace of lane 0, drawn by ``make training-plot`` (in ``tb/tb.mk``) from the logic
+bench's nominal case on the bench's own test parameter files in ``tests/cases``, not on a corner
+model. It shows the errors at each deskew code of the first sweep and of the reference lane's
+two sweeps with trained Vref codes, the Vref sweep of both samplers and the clock Vref search.
+
+.. image:: plots/training_trace.png
+   :width: 80%
+
+The layout of the sampler pair, drawn by ``make layout-plot``.
+
+.. image:: plots/sampler_pair_layout.png
+   :width: 100%
+
+IBIS-AMI package
+----------------
+
+``make package`` builds ``build/package``: the IBIS file of both dies at tt, ss and ff (typ, min
+and max), the receiver's .ami file, its shared library and its three corner parameter files.
+The package's own README says how a package or board team loads it. The receiver trains its
+deskew and Vref codes on the first 512 bits of GetWave by the logic's rules, then decides with
+those codes, its corner's offsets and aperture, and returns the wave referred to its trained
+threshold, so that a host slicing at zero sees the sampler's decisions. With pyibis-ami's
+stimulus at a channel gain of 1 the eye is wider than the Vref ladder, so both Vref runs touch
+the ladder's ends and the receiver keeps code 64, as the silicon's search would. The bits are
+still decided correctly. A hand run of ``make ibis`` gave the following at tt.
+
+=====================================  ===============================
+figure                                 tt
+=====================================  ===============================
+pull-down current at 0.6 V             11.85 mA
+ramp into 50 ohm, rising and falling   0.365 V in 23.4 and 24.6 ps
+C_comp of a TX and an RX pad           308 fF and 228 fF
+=====================================  ===============================
+
+Not covered
+-----------
+
+Each entry of the pending list (``signoff/pending``) is given here with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - entry
+     - state
+     - what stands
+   * - ``sampler_pair:spec:resolution``
+     - unmet
+     - The drawn pair resolves 29 mV at ss against 5 mV, because of the drawn wiring on its
+       outputs. Three attempts are recorded in the design notes (Sampler pair layout), and a
+       compact core wired locally is next.
+   * - ``lane_repair``
+     - not built
+     - Lane repair with a spare lane follows the specification's order.
+   * - ``electrolane:spec:repair_lanes_delivered``
+     - not built
+     - There is no spare lane or word shift, so the logic bench prints no repair figure.
+   * - ``phase_margin_supply``
+     - not built
+     - The blocks bench does not yet measure the RX clock path's delay sensitivity to its
+       supply, so the stretch row has no figure.
+   * - ``crossed_clkamp_slow_cold``
+     - unmet
+     - The clock amplifier's ck duty error is -15.3 ps at ss, 1.14 V and -40 °C with wcs
+       passives, against the 15 ps that the RX may take (-14.6 ps with the spine). Two changes
+       were tried and not kept.
+   * - ``crossed_sampler_drawn``
+     - not run
+     - The crossed corners of the sampler pair ran on the schematic before it was drawn and
+       resized, and not again on the drawn pair.
+   * - ``ci_time``
+     - unmet
+     - A clean-clone CI run on this machine takes longer than the 60 minutes and 200 CPU
+       minutes aimed at. The README (Results) gives the run's time.
+   * - ``esd_protection``
+     - not built
+     - ``pad_esd`` holds the two primary diodes only. The RC-triggered supply clamp of each die
+       and the series resistor with secondary diodes before every receiver gate do not exist
+       yet.
+   * - ``small_step_aperture``
+     - not built
+     - The lane model takes the sampler's aperture from a full-swing step, while a small input
+       is weighed over a longer window, so the model may place the clock early when the margin
+       is small.
+   * - ``supply_tracking``
+     - not built
+     - The logic counts errors after a supply or temperature drift, flags the lane and asks for
+       a retrain, but does not track the drift.
+
+These checks were not run:
+
+- The routed logic was not streamed to GDS, and neither DRC nor LVS was run on it (the flow's
+  ``make lvs`` fails as installed). The routed logic was not timed by signoff's own timing.
+- Mismatch is drawn only in the sampler bench (8 fixed seeds a corner). No mismatch run was
+  made of the deskew cell, the Vref ladder, the clock amplifier or the spine, and none at the
+  crossed corners.
+- Only the sampler pair is drawn. The deskew cell, the whole clock path (clock buffer, clock
+  amplifier and spine) and every other block are simulated on the schematic with estimated wire
+  loads.
+- The lane bench and the model were not run at the crossed corners, and the two dies were never
+  at opposite corners on transistors. Only the logic bench's cross_corner case pairs the TX
+  figures of one corner with the RX figures of another, on the model.
+- The AMI receiver was loaded only by the unit tests through pyibis-ami, with its parameter file
+  and absolute levels, and not as a host tool drives it with waves centred on zero (design
+  review, T5).
+- The TX latches' own setup and hold times were not characterised, and no bench measures the RX
+  divider's margin against the gap in which both deskew outputs are low at ss.
+- The channel is the project's own model, and no compliance with a standard is claimed.

@@ -32,71 +32,12 @@ is also built as an IBIS-AMI receiver that pyibis-ami loads.
 
 ## Results
 
-Unless a hand run is named, every figure below comes from one run of `bash .ci/run` on a clean
-clone of commit 559dec4 (2026-12-22, 8 cores), which ran `signoff run` on both configurations
-side by side. The sampler pair's configuration ended in SIGNOFF OPEN. The lane configuration
-ended in SIGNOFF FAIL on the flow bench alone, whose make inherited the test target's `-j2` and
-stopped at the floorplan (fixed in 85bc00b), so the flow figures come from
-`signoff sim signoff/electrolane.toml flow` on the same logic (60.6 minutes, 136.5 CPU minutes).
-Transistor figures are from the schematic with estimated wire loads, except the sampler pair,
-which is drawn and simulated from its extracted netlist (Magic, capacitance only) in every
-bench. Model figures come from the lane model of each corner, which the blocks bench measured
-in the same run. CI prints every row, and `signoff/pending` holds each one not met with its
-reason.
-
-| row | limit | tt | ss | ff | source |
-|---|---|---|---|---|---|
-| PRBS7 errors | 0 | 0 of 272 | 0 of 264 | 0 of 272 | extracted pair in the schematic lane, lane bench |
-| pad eye height | at least 150 mV | 419 mV | 403 mV | 428 mV | lane bench |
-| pad eye width | at least 0.7 UI | 0.95 UI | 0.95 UI | 0.96 UI | lane bench |
-| model eye height error | at most 20% | 1.0% | 2.1% | 0.8% | model against the lane, lane bench |
-| model eye width error | at most 20% | 2.1% | 2.1% | 0% | model against the lane, lane bench |
-| energy per bit (stretch) | at most 8 pJ/bit | 6.56 pJ/bit | 5.40 pJ/bit | 7.55 pJ/bit | lane bench |
-| deskew step | at most 25 ps | 10.9 ps | 15.2 ps | 7.4 ps | schematic, blocks bench, both coarse settings |
-| deskew range | at least 520 ps | 974 ps | 1347 ps | 748 ps | schematic, blocks bench, worse coarse setting |
-| phase margin (estimate) | at least 126 deg | 260 deg | 259 deg | 253 deg | model, blocks bench |
-| lanes trained | 16 | 16 | 16 | 16 | RTL on the model, blocks bench |
-| lane-to-lane skew | at most 0.1 UI | 0.030 UI | 0.036 UI | 0.028 UI | RTL on the model, blocks bench |
-| sampler threshold error | at most 12 mV | 0.4 mV | 3.2 mV | 4.5 mV | extracted pair, sampler bench |
-| threshold error, 8 seeds | at most 12 mV | 0.8 to 5.1 mV | 1.2 to 6.1 mV | 0.7 to 3.4 mV | extracted pair, sampler bench |
-| pair resolution | at most 5 mV | 0.5 mV | 29 mV | 0.25 mV | extracted pair, pair bench |
-| sampler pair area | | 2,564 um2 | | | drawn layout, signoff lvs |
-| sampler pair wiring | | 336 fF | | | extracted layout, signoff pex |
-| logic bench failures | 0 | 0 | | | RTL on the model, logic bench |
-| logic bench cases | at least 3 | 45 | | | logic bench (15 cases on each corner model) |
-| unknown outputs after reset | 0 | 0 | | | Icarus reset test |
-| route violations | 0 | 0 | | | both logic tops, flow bench |
-| setup slack, slow | at least 0 ns | 0.025 ns | | | routed logic, OpenRCX parasitics, 5% derate, flow bench |
-| hold slack, slow | at least 0 ns | 0.191 ns | | | as above |
-| setup slack, fast | at least 0 ns | 1.160 ns | | | as above |
-| hold slack, fast | at least 0 ns | 0.012 ns | | | as above |
-| CPU s a simulated bit | | 7.0 | 5.1 | 6.7 | lane bench, one thread |
-
-- The sampler pair is drawn by `layout/sampler_pair.py` (`doc/plots/sampler_pair_layout.png`).
-  It measures 135.9 by 18.9 um, 2,564 um2 (`sampler_pair.area_um2`), and carries 336 fF of
-  wiring (`sampler_pair.wiring_fF`), 13 fF on each latch output. DRC and LVS are clean, and
-  the planted swap of the vref labels was caught by LVS.
-- The drawn pair has a systematic offset of -10 to -16 mV (blocks bench), which Vref training
-  takes out with the mismatch offsets.
-- The pair's resolution is missed at ss and stands on the pending list. The bench centres each
-  sampler's steps on its own threshold and places the bits on the pair's decision instant
-  (a phase search). The pair's hysteresis at ss is 3.6 mV, but its outputs still integrate
-  when the next bit arrives. See "Sampler pair layout" in `doc/design_notes.rst`.
-- The lane runs with the codes that the logic trained on the committed corner model (lane 0
-  of the bench given no package skew). Each sampler's clock edge falls 171 to 223 ps after the
-  pad's data edges. The transistor lane compares 264 to 272 bits at each corner, every PRBS7
-  position on both samplers (`prbs_sampler_pairs` = 254). Zero errors over a few hundred
-  simulated bits prove no low error rate. At tt the lane now trains at coarse 1 (fine code 69),
-  because the repaired clock Vref search takes another number of cycles, so the model's seeded
-  noise falls differently and tipped the choice between two whole windows of about equal width.
-  Its energy includes the coarse stages.
-- The phase margin is an estimate of the lane model at a BER of 1e-12 (Q = 7.03), assuming
-  8 ps rms random jitter on the sampling clock and 2 mV rms noise at the sampler input, with
-  ISI from the whole pulse response and both neighbours in odd mode. `doc/plots/bathtub_ss.png`
-  is the bathtub of the ss corner model (`make bathtub`).
-- The deskew cell gives 340, 481 and 251 ps of coarse delay, a CK to CKB spacing error within
-  4.8 ps over all codes, and moves by 320 ps at its trained code between 1.14 and 1.26 V at tt
-  (`deskew_supply_ps`, the logic bench's drift case).
+The IP's figures at tt, ss and ff are in the electrolane datasheet, section "Electrical
+results", and the logic's in its section "Logic results". Each figure there names the run that
+made it and says whether it comes from the model, the schematic or the extracted layout. They
+come from one run of `bash .ci/run` on a clean clone of commit 559dec4 (2026-12-22, 8 cores),
+with the flow figures from the flow bench's own sign-off run, and `signoff/pending` holds every
+row not met with its reason.
 
 That run took 3,743 s (62 minutes) on 8 cores and 408 CPU minutes (user 24,324 s, system
 153 s, 653% CPU, from `/usr/bin/time`), with the flow bench stopping at its start: the build
@@ -109,16 +50,21 @@ the same tree there would take about half the CPU time. The aim of 60 minutes an
 minutes for a run is not met here, and `signoff/pending` says so. The deskew sweeps of the
 blocks bench (256 codes at 11 to 14 CPU s a code, about 50 CPU minutes a corner), the 27
 sampler runs (about 4 CPU minutes each) and the RX logic's detailed routing (97 CPU minutes)
-take most of it.
+take most of it. The lane bench took 5.1 CPU s a simulated bit at ss and 6.7 at ff, on one
+thread.
 
 ## Running it
 
 On a fresh machine of this kind (ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator,
-Icarus Verilog and `signoff` installed):
+Icarus Verilog and `signoff` installed). `PDK_ROOT` must name the folder that holds
+`ihp-sg13g2`, and make stops without it. `python3 -m pytest tests/unit` runs the unit tests from
+the root without further set-up.
 
 ```
 bash .ci/run                 # installs the packages, builds, runs the unit tests and signoff
-make build                   # the lane model, the AMI receiver and the Verilator logic bench
+make build                   # the lane model, the AMI package and the Verilator logic bench
+make package                 # build/package: the .ibs at tt, ss and ff, the AMI receiver and its corner files
+make eye CORNER=tt           # the tt lane, then its pad eye (doc/plots/eye_tt.png)
 make blocks CORNER=ss        # block benches, lane model, phase margin and training at one corner
 make model-corners           # the same at tt, ss and ff, writing model/corners
 make lane CORNER=tt          # training on the committed corner model, then the whole transistor lane
@@ -158,7 +104,7 @@ reason.
 | `tb/` | Verilator logic bench, Icarus reset test |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
 | `tests/` | unit tests, test inputs (`cases/`), planted faults (`faults/`) |
-| `doc/` | design review, design notes, block notes, crossed corners, plots |
+| `doc/` | datasheet, design review, design notes, block notes, crossed corners, plots |
 
 The Python packages come from PyPI through `requirements.txt`. scikit-rf 2.3 gives the
 channel's analytic S-parameters and pyibis-ami 10.1 loads the AMI receiver in the tests.
