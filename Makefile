@@ -20,7 +20,7 @@ test: build
 model-check:
 	$(PYTHON) python/electrolane/modelcheck.py build/signoff/electrolane/spec/blocks
 
-build: model package logic-bench extract
+build: model logic-bench extract package
 
 layout:
 	$(KLAYOUT_PYTHON) layout/sampler_pair.py --out build/layout/sampler_pair.gds

@@ -80,16 +80,17 @@ def cell_netlist(names=None):
 
     A drawn cell comes from its extracted netlist (make extract), as in signoff's runs."""
     drawn = drawn_cells()
+    wanted = None if names is None else set(names)
     paths = []
     for path in sorted((ROOT / "cells").glob("*.spice")):
+        if wanted is not None and path.stem not in wanted:
+            continue
         if path.stem in drawn:
             path = drawn[path.stem]
             if not path.is_file():
                 raise SimulationError(f"no extracted netlist {path}; run make extract")
         paths.append(path)
-    if names is not None:
-        wanted = set(names)
-        paths = [path for path in paths if path.stem in wanted]
+    if wanted is not None:
         missing = wanted - {path.stem for path in paths}
         if missing:
             raise SimulationError(f"cells not found: {', '.join(sorted(missing))}")

@@ -32,3 +32,12 @@ def test_a_missing_or_wrong_kit_folder_is_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.SimulationError, match="no ngspice models"):
         kit.spiceinit()
+
+
+def test_cells_that_are_not_asked_for_need_no_extracted_netlist(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "drawn_cells", lambda: {"sampler_pair": tmp_path / "missing.spice"})
+    assert ".subckt pad_esd" in kit.cell_netlist(["pad_esd"])
+    with pytest.raises(kit.SimulationError, match="no extracted netlist"):
+        kit.cell_netlist(["pad_esd", "sampler_pair"])
+    with pytest.raises(kit.SimulationError, match="no extracted netlist"):
+        kit.cell_netlist()
