@@ -18,6 +18,7 @@ namespace {
 using electrolane::Parameters;
 
 constexpr int kHistory = 1024;  // bits kept per lane, a power of two far beyond what the responses and latency reach
+constexpr double kNoisyErrorRate = 1e-4;  // a marginal lane, as the slip compare's reference may be
 constexpr int kMaxLatency = 15;
 constexpr double kReachPs = 2000;  // skew, drift and jitter the pipeline allows for
 
@@ -141,7 +142,7 @@ double pad_voltage(const Model &m, const Lane &lane, double x) {
     return sum;
 }
 
-int decide(Model &m, Lane &lane, long long decision) {
+int decide_clean(Model &m, Lane &lane, long long decision) {
     std::normal_distribution<double> &normal = lane.normal;
     std::bernoulli_distribution coin(0.5);
     const Parameters &rx = m.rx;
@@ -169,6 +170,13 @@ int decide(Model &m, Lane &lane, long long decision) {
         int late = pad_voltage(m, lane, x + half) + noise > threshold;
         if (early != bit || late != bit) return coin(lane.random);
     }
+    return bit;
+}
+
+// A marginal lane: each decision flips with a fixed small probability
+int decide(Model &m, Lane &lane, long long decision) {
+    int bit = decide_clean(m, lane, decision);
+    if (lane.fault == 5 && std::bernoulli_distribution(kNoisyErrorRate)(lane.random)) return !bit;
     return bit;
 }
 
@@ -255,7 +263,7 @@ void el_model_set_drift(double drift_ps) {
 }
 
 void el_model_set_fault(int lane, int kind) {
-    if (kind < 0 || kind > 4) fail("fault kind " + std::to_string(kind) + " outside 0..4");
+    if (kind < 0 || kind > 5) fail("fault kind " + std::to_string(kind) + " outside 0..5");
     Model &m = open_model();
     if (kind == 4) {
         m.clock_dead = true;

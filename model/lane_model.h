@@ -21,7 +21,8 @@ void el_model_set_codes(int lane, int coarse, int fine, int vref0, int vref1);
 void el_model_set_drift(double drift_ps); /* every lane's sampling point moves later */
 
 /* 0 none (also revives a dead forwarded clock), 1 closed eye, 2 sampler 1 offset beyond the
-   ladder, 3 pad stuck low, 4 dead forwarded clock (lane ignored) */
+   ladder, 3 pad stuck low, 4 dead forwarded clock (lane ignored), 5 marginal lane (each
+   decision flipped with probability 1e-4) */
 void el_model_set_fault(int lane, int kind);
 int el_model_clock_alive(void);
 

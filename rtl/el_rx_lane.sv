@@ -1,7 +1,7 @@
 // One RX lane: elastic buffer, 8:16 step with bit slip and the two samplers' checkers.
 module el_rx_lane (
   input  logic        clk_lane,      // lane's own 250 MHz, after deskew
-  input  logic        rst_n,
+  input  logic        release_n,     // reset, and low while the forwarded clock is lost
   input  logic [7:0]  rx_byte,       // bit 0 first in time, even bits from sampler 0
   input  logic        clk_byte,      // shared RX 250 MHz
   input  logic        rst_byte_n,
@@ -14,20 +14,26 @@ module el_rx_lane (
 );
 
   logic        rst_lane_n;
+  logic        rst_read_n;
   logic [7:0]  buffered;
   logic [63:0] history;              // bit 0 oldest
   logic [15:0] newest;
   logic [7:0]  bits0;
   logic [7:0]  bits1;
 
-  el_reset_sync lane_reset (.clk(clk_lane), .rst_n(rst_n), .rst_sync_n(rst_lane_n));
+  // BUFFER RELEASE
+  // Runt pulses as the forwarded clock stops and starts can reach the lane clock and the
+  // shared clock in different numbers, so the buffer is held and released again after every
+  // interruption, as at reset, and its lane is then aligned again.
+  el_reset_sync lane_reset (.clk(clk_lane), .rst_n(release_n), .rst_sync_n(rst_lane_n));
+  el_reset_sync read_reset (.clk(clk_byte), .rst_n(release_n), .rst_sync_n(rst_read_n));
 
   el_elastic_buffer buffer (
     .clk_write   (clk_lane),
     .rst_write_n (rst_lane_n),
     .write_data  (rx_byte),
     .clk_read    (clk_byte),
-    .rst_read_n  (rst_byte_n),
+    .rst_read_n  (rst_read_n),
     .read_data   (buffered)
   );
 

@@ -1,4 +1,4 @@
-// Training sequencer: trains the lanes one at a time, then frames the words.
+// Training sequencer: trains the lanes one at a time, frames the words and repairs one lost lane.
 module el_train_seq
   import el_pkg::*;
 #(
@@ -9,7 +9,8 @@ module el_train_seq
   parameter int SLIP_COMPARE   = 64,
   parameter int FRAME_COMPARE  = 16,
   parameter int MIN_WINDOW     = 8,    // fine codes in the narrowest deskew run kept
-  parameter int RESTORE_WAIT   = 64    // word cycles allowed for each clock restore
+  parameter int RESTORE_WAIT   = 64,   // word cycles allowed for each clock restore
+  parameter int QUALIFY_TRIES  = 3     // reference checks a lane may ask for in its slip search
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -17,9 +18,10 @@ module el_train_seq
   input  logic                   train_start,
   input  logic                   align_start,
   input  logic                   monitor,
-  input  logic [LANES-1:0][15:0] words,
-  input  logic [LANES-1:0][3:0]  errors0,
-  input  logic [LANES-1:0][3:0]  errors1,
+  input  logic [PHYS_LANES-1:0][15:0] words,
+  input  logic [LANES-1:0][15:0] logical_words,     // after the word shift
+  input  logic [PHYS_LANES-1:0][3:0] errors0,
+  input  logic [PHYS_LANES-1:0][3:0] errors1,
   input  logic [6:0]             clock_vref_code,   // clock Vref register
   input  logic                   clock_restore,     // watchdog holds the last good clock code
   input  logic                   clock_dead,
@@ -41,21 +43,27 @@ module el_train_seq
   output logic                   clock_vref_failed,
   output logic                   framing_failed,
   output logic                   ref_valid,
-  output logic [3:0]             ref_lane,
-  output logic [LANES-1:0]       trained,
-  output logic [LANES-1:0]       no_window,
-  output logic [LANES-1:0]       vref0_failed,
-  output logic [LANES-1:0]       vref1_failed,
-  output logic [LANES-1:0]       align_failed,
-  output logic [LANES-1:0]       timed_out,
-  output logic [LANES-1:0]       errors_seen,
+  output logic [4:0]             ref_lane,
+  output logic [4:0]             repair,            // first physical lane shifted up
+  output logic                   repair_request,    // the TX repair index must follow, then an alignment
+  output logic                   unrepairable,
+  output logic                   identity_failed,
+  output logic [LANES-1:0]       identity_mismatch,
+  output logic [PHYS_LANES-1:0]  in_use,
+  output logic [PHYS_LANES-1:0]  trained,
+  output logic [PHYS_LANES-1:0]  no_window,
+  output logic [PHYS_LANES-1:0]  vref0_failed,
+  output logic [PHYS_LANES-1:0]  vref1_failed,
+  output logic [PHYS_LANES-1:0]  align_failed,
+  output logic [PHYS_LANES-1:0]  timed_out,
+  output logic [PHYS_LANES-1:0]  errors_seen,
 
   output logic                   counters_clear,
-  output logic [LANES-1:0]       count_enable,
-  output logic [LANES-1:0][4:0]  count_errors,
+  output logic [PHYS_LANES-1:0]  count_enable,
+  output logic [PHYS_LANES-1:0][4:0] count_errors,
 
   output logic [2:0]             step,
-  output logic [3:0]             lane,
+  output logic [4:0]             lane,
   output logic                   trace_valid,
   output logic [7:0]             trace_code,
   output logic [10:0]            trace_errors0,
@@ -70,12 +78,13 @@ module el_train_seq
   localparam logic [2:0] STEP_CLOCK_VREF = 3'd4;
   localparam logic [2:0] STEP_SLIP       = 3'd5;
   localparam logic [2:0] STEP_FRAMING    = 3'd6;
+  localparam logic [2:0] STEP_IDENTITY   = 3'd7;
 
   localparam logic [7:0] ADDRESS_CLOCK_VREF  = 8'h09;
   localparam logic [7:0] ADDRESS_COMMON_SLIP = 8'h0a;
-  localparam logic [3:0] PAGE_DESKEW         = 4'h1;
-  localparam logic [3:0] PAGE_VREF           = 4'h2;
-  localparam logic [3:0] PAGE_SLIP           = 4'h3;
+  localparam logic [2:0] PAGE_DESKEW         = 3'h1;
+  localparam logic [2:0] PAGE_VREF           = 3'h2;
+  localparam logic [2:0] PAGE_SLIP           = 3'h3;
   localparam logic [6:0] VREF_START          = 7'd64;
   localparam logic [4:0] REF_SLIP            = 5'd16;
 
@@ -84,15 +93,18 @@ module el_train_seq
   localparam int DESKEW_LIMIT  = 256 * CODE_CYCLES + 64;
   localparam int VREF_LIMIT    = 128 * CODE_CYCLES + 64;
   localparam int CLOCK_LIMIT   = 128 * CODE_CYCLES + 2 * RESTORE_WAIT + 64;
-  localparam int SLIP_LIMIT    = 32 * (SLIP_SETTLE + SLIP_COMPARE + 3) + 64;
+  localparam int SLIP_LIMIT    = 32 * (SLIP_SETTLE + SLIP_COMPARE + 3)
+                               + QUALIFY_TRIES * (DWELL + SLIP_SETTLE + SLIP_COMPARE + 6) + 64;
   localparam int FRAMING_LIMIT = PATTERN_SETTLE + 16 * (SLIP_SETTLE + FRAME_COMPARE + 3) + 64;
+  localparam int IDENTITY_LIMIT = PATTERN_SETTLE + FRAME_COMPARE + 64;
   localparam int TIMER_BITS    = $clog2(DESKEW_LIMIT + 1);
 
   typedef enum logic [4:0] {
     S_IDLE, S_START, S_PATTERN_WAIT, S_LANE_START, S_CODE_SET, S_SETTLE, S_DWELL, S_EVALUATE,
     S_SWEEP_END, S_REF_SLIP, S_SLIP_SET, S_SLIP_SETTLE, S_SLIP_COMPARE, S_SLIP_CHECK,
     S_LANE_DONE, S_LANE_NEXT, S_FRAME_START, S_FRAME_SET, S_FRAME_SETTLE, S_FRAME_COMPARE,
-    S_FRAME_CHECK, S_FINISH, S_DONE, S_CLOCK_LOST
+    S_FRAME_CHECK, S_FINISH, S_DONE, S_CLOCK_LOST, S_QUALIFY, S_REF_DROP, S_REPAIR,
+    S_IDENTITY_START, S_IDENTITY_COMPARE, S_IDENTITY_CHECK
   } state_t;
 
   state_t                state;
@@ -102,12 +114,13 @@ module el_train_seq
   logic [10:0]           sum1;
   logic [3:0]            selected0;
   logic [3:0]            selected1;
+  logic                  ref_selected;
   logic [4:0]            slip_try;
   logic [3:0]            frame_try;
   logic                  mismatch;
-  logic [LANES-1:0]      lane_mismatch;
+  logic [PHYS_LANES-1:0] lane_mismatch;
   logic                  align_mode;
-  logic [LANES-1:0]      realign;
+  logic [PHYS_LANES-1:0] realign;
   logic [TIMER_BITS-1:0] step_timer;
   logic [TIMER_BITS-1:0] step_limit;
   logic [2:0]            timed_step;
@@ -117,6 +130,20 @@ module el_train_seq
   logic                  ref_lost;
   logic [7:0]            monitor_timer;
   logic                  monitor_counting;
+  logic                  clock_interrupted;
+
+  // REFERENCE CHECK AND REPAIR
+  logic                  ref_erred;         // the reference's own checkers counted errors
+  logic [1:0]            qualify_count;
+  logic [PHYS_LANES-1:0] ref_candidates;
+  logic [4:0]            new_ref;
+  logic [LANES-1:0]      failed;
+  logic [4:0]            failed_count;
+  logic [4:0]            failed_lane;
+  logic [4:0]            repair_next;
+  logic [4:0]            trained_count;
+  logic [4:0]            framed_count;
+  logic [LANES-1:0]      logical_trained;
 
   // RUN TRACKERS
   logic       tracker_clear;
@@ -178,6 +205,38 @@ module el_train_seq
     .best_at_end(end1), .best_centre(centre1)
   );
 
+  // LANE COUNTS
+  always_comb begin
+    failed         = ~trained[LANES-1:0];
+    failed_count   = '0;
+    failed_lane    = NO_REPAIR;
+    trained_count  = '0;
+    framed_count   = '0;
+    new_ref        = '0;
+    ref_candidates = trained & ~(PHYS_LANES'(1) << ref_lane) & ~(PHYS_LANES'(1) << lane);
+    for (int i = LANES - 1; i >= 0; i--)
+      if (failed[i]) begin
+        failed_count = failed_count + 5'd1;
+        failed_lane  = 5'(i);
+      end
+    for (int i = PHYS_LANES - 1; i >= 0; i--) begin
+      trained_count = trained_count + 5'(trained[i]);
+      framed_count  = framed_count + 5'(trained[i] && !lane_mismatch[i]);
+      if (ref_candidates[i])
+        new_ref = 5'(i);
+    end
+    if (failed_count == 5'd0)
+      repair_next = NO_REPAIR;
+    else if (failed_count == 5'd1 && trained[SPARE])
+      repair_next = failed_lane;
+    else
+      repair_next = NO_REPAIR;
+    for (int i = 0; i < LANES; i++)
+      logical_trained[i] = (5'(i) >= repair) ? trained[i + 1] : trained[i];
+    for (int p = 0; p < PHYS_LANES; p++)
+      in_use[p] = (p < LANES) ? 5'(p) != repair : repair != NO_REPAIR;
+  end
+
   // STEP TIMER
   // The short time-out divides one lane's limits by eight, so that a bench can
   // force an overrun on that lane alone.
@@ -187,9 +246,10 @@ module el_train_seq
       STEP_VREF:                  step_limit = TIMER_BITS'(VREF_LIMIT);
       STEP_CLOCK_VREF:            step_limit = TIMER_BITS'(CLOCK_LIMIT);
       STEP_SLIP:                  step_limit = TIMER_BITS'(SLIP_LIMIT);
+      STEP_IDENTITY:              step_limit = TIMER_BITS'(IDENTITY_LIMIT);
       default:                    step_limit = TIMER_BITS'(FRAMING_LIMIT);
     endcase
-    if (short_timeout && 5'(lane) == short_timeout_lane && step != STEP_FRAMING)
+    if (short_timeout && lane == short_timeout_lane && step != STEP_FRAMING && step != STEP_IDENTITY)
       step_limit = step_limit >> 3;
   end
 
@@ -197,7 +257,7 @@ module el_train_seq
   assign overrun       = busy && step_expired;
   assign timer_restart = overrun || step != timed_step || state == S_START || state == S_LANE_START
                       || state == S_SWEEP_END || state == S_LANE_NEXT || state == S_FRAME_START
-                      || state == S_IDLE || state == S_DONE;
+                      || state == S_REF_DROP || state == S_REPAIR || state == S_IDLE || state == S_DONE;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -214,11 +274,13 @@ module el_train_seq
   // ERROR SELECT
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      selected0 <= '0;
-      selected1 <= '0;
+      selected0    <= '0;
+      selected1    <= '0;
+      ref_selected <= 1'b0;
     end else begin
-      selected0 <= errors0[lane];
-      selected1 <= errors1[lane];
+      selected0    <= errors0[lane];
+      selected1    <= errors1[lane];
+      ref_selected <= errors0[ref_lane] != '0 || errors1[ref_lane] != '0;
     end
 
   // CLOCK VREF SEARCH
@@ -262,6 +324,13 @@ module el_train_seq
       vref1_failed      <= '0;
       align_failed      <= '0;
       timed_out         <= '0;
+      repair            <= NO_REPAIR;
+      repair_request    <= 1'b0;
+      unrepairable      <= 1'b0;
+      identity_failed   <= 1'b0;
+      identity_mismatch <= '0;
+      ref_erred         <= 1'b0;
+      qualify_count     <= '0;
       clock_up          <= 1'b0;
       clock_lost        <= 1'b0;
       clock_found       <= 1'b0;
@@ -287,7 +356,10 @@ module el_train_seq
           framing_failed <= 1'b1;
           timed_out      <= timed_out | trained;
           trained        <= '0;
-          state          <= S_FINISH;
+          state          <= S_REPAIR;
+        end else if (step == STEP_IDENTITY) begin
+          identity_failed <= 1'b1;
+          state           <= S_FINISH;
         end else begin
           timed_out[lane] <= 1'b1;
           trained[lane]   <= 1'b0;
@@ -324,13 +396,16 @@ module el_train_seq
             timed_out         <= '0;
             ref_valid         <= 1'b0;
             clock_vref_failed <= 1'b0;
+            unrepairable      <= 1'b0;
           end else begin
             // A lane that failed only its alignment keeps its codes and is aligned again
             realign      <= trained | align_failed;
             align_failed <= '0;
             timed_out    <= timed_out & ~(trained | align_failed);
           end
-          framing_failed  <= 1'b0;
+          framing_failed    <= 1'b0;
+          identity_failed   <= 1'b0;
+          identity_mismatch <= '0;
           lane            <= '0;
           counter         <= '0;
           pattern_request <= PATTERN_PRBS;
@@ -347,7 +422,8 @@ module el_train_seq
         end
 
         // LANE SWEEPS
-        S_LANE_START:
+        S_LANE_START: begin
+          qualify_count <= '0;
           if (align_mode) begin
             if (!realign[lane])
               state <= S_LANE_NEXT;
@@ -367,6 +443,7 @@ module el_train_seq
             code           <= '0;
             state          <= S_CODE_SET;
           end
+        end
 
         S_CODE_SET: begin
           seq_write <= 1'b1;
@@ -550,8 +627,9 @@ module el_train_seq
         end
 
         S_SLIP_SETTLE: begin
-          counter  <= counter + 8'd1;
-          mismatch <= 1'b0;
+          counter   <= counter + 8'd1;
+          mismatch  <= 1'b0;
+          ref_erred <= 1'b0;
           if (counter == 8'(SLIP_SETTLE - 1)) begin
             counter <= '0;
             state   <= S_SLIP_COMPARE;
@@ -562,20 +640,63 @@ module el_train_seq
           counter <= counter + 8'd1;
           if (words[lane] != words[ref_lane])
             mismatch <= 1'b1;
+          if (ref_selected)
+            ref_erred <= 1'b1;
           if (counter == 8'(SLIP_COMPARE - 1))
             state <= S_SLIP_CHECK;
         end
 
+        // A mismatch while the reference itself erred says nothing of this lane, so the
+        // reference is checked over a dwell first, and the same slip is tried again
         S_SLIP_CHECK:
           if (!mismatch)
             state <= S_LANE_DONE;
-          else if (slip_try == 5'd31) begin
+          else if (ref_erred) begin
+            counter   <= '0;
+            ref_erred <= 1'b0;
+            if (qualify_count == 2'(QUALIFY_TRIES))
+              state <= S_REF_DROP;
+            else
+              state <= S_QUALIFY;
+          end else if (slip_try == 5'd31) begin
             align_failed[lane] <= 1'b1;
             state              <= S_LANE_NEXT;
           end else begin
             slip_try <= slip_try + 5'd1;
             state    <= S_SLIP_SET;
           end
+
+        S_QUALIFY: begin
+          counter <= counter + 8'd1;
+          if (ref_selected && counter > 8'd2)
+            ref_erred <= 1'b1;
+          if (counter == 8'(DWELL - 1)) begin
+            qualify_count <= qualify_count + 2'd1;
+            if (ref_erred)
+              state <= S_REF_DROP;
+            else
+              state <= S_SLIP_SET;
+          end
+        end
+
+        // A reference that fails its check gives up its role to the lowest lane already
+        // aligned to it, or to the lane under test when there is none
+        S_REF_DROP: begin
+          trained[ref_lane]      <= 1'b0;
+          align_failed[ref_lane] <= 1'b1;
+          qualify_count          <= '0;
+          if (ref_candidates != '0) begin
+            ref_lane <= new_ref;
+            slip_try <= '0;
+            state    <= S_SLIP_SET;
+          end else begin
+            ref_lane       <= lane;
+            seq_write      <= 1'b1;
+            seq_address    <= {PAGE_SLIP, lane};
+            seq_write_data <= {11'd0, REF_SLIP};
+            state          <= S_LANE_DONE;
+          end
+        end
 
         S_LANE_DONE: begin
           trained[lane] <= 1'b1;
@@ -584,12 +705,12 @@ module el_train_seq
 
         S_LANE_NEXT: begin
           counter <= '0;
-          if (lane == 4'(LANES - 1) && ref_valid)
+          if (lane == 5'(PHYS_LANES - 1) && ref_valid)
             state <= S_FRAME_START;
-          else if (lane == 4'(LANES - 1))
-            state <= S_FINISH;
+          else if (lane == 5'(PHYS_LANES - 1))
+            state <= S_REPAIR;
           else begin
-            lane  <= lane + 4'd1;
+            lane  <= lane + 5'd1;
             state <= S_LANE_START;
           end
         end
@@ -624,29 +745,73 @@ module el_train_seq
 
         S_FRAME_COMPARE: begin
           counter <= counter + 8'd1;
-          if (words[ref_lane] != FRAMING_WORD)
-            mismatch <= 1'b1;
-          for (int i = 0; i < LANES; i++)
+          for (int i = 0; i < PHYS_LANES; i++)
             if (words[i] != FRAMING_WORD)
               lane_mismatch[i] <= 1'b1;
           if (counter == 8'(FRAME_COMPARE - 1))
             state <= S_FRAME_CHECK;
         end
 
+        // Most trained lanes must see the framing word, so that one marginal lane, the
+        // reference among them, neither sets the common slip nor fails the framing
         S_FRAME_CHECK:
-          if (!mismatch) begin
+          if (framed_count > (trained_count >> 1)) begin
             align_failed <= align_failed | (trained & lane_mismatch);
             trained      <= trained & ~lane_mismatch;
-            state        <= S_FINISH;
+            state        <= S_REPAIR;
           end else if (frame_try == 4'd15) begin
             framing_failed <= 1'b1;
             align_failed   <= align_failed | trained;
             trained        <= '0;
-            state          <= S_FINISH;
+            state          <= S_REPAIR;
           end else begin
             frame_try <= frame_try + 4'd1;
             state     <= S_FRAME_SET;
           end
+
+        // REPAIR
+        // One lost data lane with a trained spare moves the words up from it. A new index
+        // waits for the TX to be given the same one and for an alignment, so the identity
+        // check runs only while both dies should agree.
+        S_REPAIR: begin
+          unrepairable <= failed_count > 5'd1 || (failed_count == 5'd1 && !trained[SPARE]);
+          counter      <= '0;
+          if (repair_next != repair) begin
+            repair         <= repair_next;
+            repair_request <= 1'b1;
+            state          <= S_FINISH;
+          end else if (!ref_valid)
+            state <= S_FINISH;
+          else
+            state <= S_IDENTITY_START;
+        end
+
+        S_IDENTITY_START: begin
+          step              <= STEP_IDENTITY;
+          pattern_request   <= PATTERN_IDENTITY;
+          identity_mismatch <= '0;
+          counter           <= counter + 8'd1;
+          if (counter == 8'(PATTERN_SETTLE - 1)) begin
+            counter <= '0;
+            state   <= S_IDENTITY_COMPARE;
+          end
+        end
+
+        S_IDENTITY_COMPARE: begin
+          counter <= counter + 8'd1;
+          for (int i = 0; i < LANES; i++)
+            if (logical_trained[i] && logical_words[i] != identity_word(4'(i)))
+              identity_mismatch[i] <= 1'b1;
+          if (counter == 8'(FRAME_COMPARE - 1))
+            state <= S_IDENTITY_CHECK;
+        end
+
+        S_IDENTITY_CHECK: begin
+          identity_failed <= identity_mismatch != '0;
+          if (identity_mismatch == '0)
+            repair_request <= 1'b0;
+          state <= S_FINISH;
+        end
 
         S_FINISH: begin
           step  <= STEP_IDLE;
@@ -656,8 +821,9 @@ module el_train_seq
         default: state <= S_IDLE;
       endcase
 
+      // A pending repair keeps the TX off mission data, where its repair index is refused
       if (state == S_DONE || state == S_FINISH || state == S_IDLE)
-        pattern_request <= (monitor && state != S_IDLE) ? PATTERN_PRBS : PATTERN_DATA;
+        pattern_request <= (repair_request || (monitor && state != S_IDLE)) ? PATTERN_PRBS : PATTERN_DATA;
     end
 
   assign busy = state != S_IDLE && state != S_DONE;
@@ -666,6 +832,7 @@ module el_train_seq
   // MONITOR
   // After training the host may ask for PRBS7 again, and every trained lane's
   // errors are then counted once the TX and the checkers have settled.
+  // An idle spare and a repaired lane are left out.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       monitor_timer <= '0;
@@ -678,18 +845,28 @@ module el_train_seq
     end else if (!monitor_counting) begin
       monitor_timer <= monitor_timer + 8'd1;
     end else begin
-      for (int i = 0; i < LANES; i++)
-        if (trained[i] && (errors0[i] != '0 || errors1[i] != '0))
+      for (int i = 0; i < PHYS_LANES; i++)
+        if (trained[i] && in_use[i] && (errors0[i] != '0 || errors1[i] != '0))
           errors_seen[i] <= 1'b1;
     end
 
+  // A forwarded clock lost outside training released the elastic buffers, so the lanes
+  // must be aligned again
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      clock_interrupted <= 1'b0;
+    else if (state == S_START)
+      clock_interrupted <= 1'b0;
+    else if (clock_dead && !busy)
+      clock_interrupted <= 1'b1;
+
   assign monitor_counting = monitor_timer == 8'(PATTERN_SETTLE);
-  assign retrain_request  = |errors_seen;
+  assign retrain_request  = |errors_seen || clock_interrupted;
   assign counters_clear   = state == S_START;
 
   always_comb
-    for (int i = 0; i < LANES; i++) begin
-      count_enable[i] = monitor_counting && done && monitor && trained[i];
+    for (int i = 0; i < PHYS_LANES; i++) begin
+      count_enable[i] = monitor_counting && done && monitor && trained[i] && in_use[i];
       count_errors[i] = 5'(errors0[i]) + 5'(errors1[i]);
     end
 

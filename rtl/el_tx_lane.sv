@@ -1,26 +1,16 @@
-// One TX lane: pattern select and the 16:8 step into the latch-mux tree.
-module el_tx_lane
-  import el_pkg::*;
-(
+// One TX lane: word register and the 16:8 step into the latch-mux tree.
+module el_tx_lane (
   input  logic        clk_word,   // 125 MHz
   input  logic        rst_word_n,
   input  logic        clk_byte,   // 250 MHz, rising edges shared with clk_word
   input  logic        rst_byte_n,
-  input  logic [1:0]  pattern,
-  input  logic [15:0] data,
+  input  logic [15:0] word_next,
   output logic [7:0]  tx_byte     // bit 0 first on the wire
 );
 
-  logic [15:0] prbs;
   logic [15:0] word;
   logic        word_toggle;
   logic        toggle_seen;
-
-  el_prbs7_gen #(.WIDTH(16)) generator (
-    .clk   (clk_word),
-    .rst_n (rst_word_n),
-    .bits  (prbs)
-  );
 
   // WORD REGISTER
   always_ff @(posedge clk_word or negedge rst_word_n)
@@ -29,11 +19,7 @@ module el_tx_lane
       word_toggle <= 1'b0;
     end else begin
       word_toggle <= ~word_toggle;
-      case (pattern)
-        PATTERN_PRBS:    word <= prbs;
-        PATTERN_FRAMING: word <= FRAMING_WORD;
-        default:         word <= data;
-      endcase
+      word        <= word_next;
     end
 
   // 16:8 STEP

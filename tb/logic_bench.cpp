@@ -21,8 +21,12 @@
 
 namespace {
 
-constexpr int LANES = 16;
+constexpr int LANES = 17;  // physical lanes, the spare last
+constexpr int LOGICAL_LANES = 16;
+constexpr int SPARE = 16;
+constexpr int NO_REPAIR = 16;
 constexpr int ALL_LANES = (1 << LANES) - 1;
+constexpr int ALL_LOGICAL = (1 << LOGICAL_LANES) - 1;
 constexpr double PERIOD_PS = 4000.0;  // 250 MHz
 constexpr int REF_DIVIDE = 5;         // reference clock at 50 MHz
 constexpr double PACKAGE_SKEW_PS = 100.0;
@@ -40,9 +44,13 @@ constexpr int ADDRESS_ERRORS_SEEN = 0x08;
 constexpr int ADDRESS_CLOCK_VREF = 0x09;
 constexpr int ADDRESS_REF_LANE = 0x0b;
 constexpr int ADDRESS_SHORT_TIMEOUT = 0x0c;
-constexpr int PAGE_DESKEW = 0x10;
-constexpr int PAGE_SLIP = 0x30;
-constexpr int PAGE_ERRORS = 0x40;
+constexpr int ADDRESS_SPARE = 0x0d;
+constexpr int ADDRESS_IDENTITY_FAILED = 0x0e;
+constexpr int PAGE_DESKEW = 0x20;
+constexpr int PAGE_SLIP = 0x60;
+constexpr int PAGE_ERRORS = 0x80;
+constexpr int REF_VALID = 0x20;
+constexpr int REF_LANE_MASK = 0x1f;
 
 constexpr int CLOCK_VREF_RESET = 64;
 
@@ -57,22 +65,35 @@ constexpr int STATUS_CLOCK_VREF_FAILED = 1 << 4;
 constexpr int STATUS_FRAMING_FAILED = 1 << 5;
 constexpr int STATUS_CLOCK_DEAD = 1 << 6;
 constexpr int STATUS_START_REFUSED = 1 << 7;
+constexpr int STATUS_REPAIR_REQUEST = 1 << 8;
+constexpr int STATUS_UNREPAIRABLE = 1 << 9;
+constexpr int STATUS_IDENTITY_FAILED = 1 << 10;
+constexpr int STATUS_REPAIR_SHIFT = 11;
 
 constexpr int SHORT_TIMEOUT_ON = 1 << 8;
 
 // TX register map
 constexpr int TX_ADDRESS_PATTERN = 0x00;
 constexpr int TX_ADDRESS_STATUS = 0x01;
+constexpr int TX_ADDRESS_REPAIR = 0x02;
+constexpr int TX_PATTERN_PRBS = 1;
 
 // Sequencer steps as the RTL numbers them
-enum Step { STEP_IDLE = 0, STEP_DESKEW1, STEP_VREF, STEP_DESKEW2, STEP_CLOCK_VREF, STEP_SLIP, STEP_FRAMING };
-const char *STEP_NAMES[] = {"idle", "deskew1", "vref", "deskew2", "clock_vref", "slip", "framing", "?"};
+enum Step { STEP_IDLE = 0, STEP_DESKEW1, STEP_VREF, STEP_DESKEW2, STEP_CLOCK_VREF, STEP_SLIP, STEP_FRAMING, STEP_IDENTITY };
+const char *STEP_NAMES[] = {"idle", "deskew1", "vref", "deskew2", "clock_vref", "slip", "framing", "identity"};
 
 // Sequencer figures that the time-out checks need (el_train_seq defaults)
-constexpr int SETTLE = 16, DWELL = 128, PATTERN_SETTLE = 64;
+constexpr int SETTLE = 16, DWELL = 128, PATTERN_SETTLE = 64, SLIP_SETTLE = 16, SLIP_COMPARE = 64, FRAME_COMPARE = 16;
+constexpr int RESTORE_WAIT = 64, QUALIFY_TRIES = 3;
 constexpr long SWEEP_WORDS = 256L * (SETTLE + DWELL + 2);  // one deskew sweep, code set and evaluation included
-constexpr long DESKEW_LIMIT_WORDS = 256L * (SETTLE + DWELL + 3) + 64;
+constexpr long CODE_WORDS = SETTLE + DWELL + 3;
+constexpr long DESKEW_LIMIT_WORDS = 256L * CODE_WORDS + 64;
 constexpr long SHORT_DESKEW_LIMIT_WORDS = DESKEW_LIMIT_WORDS >> 3;
+constexpr long VREF_LIMIT_WORDS = 128L * CODE_WORDS + 64;
+constexpr long CLOCK_LIMIT_WORDS = 128L * CODE_WORDS + 2 * RESTORE_WAIT + 64;
+constexpr long SLIP_LIMIT_WORDS = 32L * (SLIP_SETTLE + SLIP_COMPARE + 3) + QUALIFY_TRIES * (DWELL + SLIP_SETTLE + SLIP_COMPARE + 6) + 64;
+constexpr long FRAMING_LIMIT_WORDS = PATTERN_SETTLE + 16L * (SLIP_SETTLE + FRAME_COMPARE + 3) + 64;
+constexpr long IDENTITY_LIMIT_WORDS = PATTERN_SETTLE + FRAME_COMPARE + 64;
 
 // The clock monitor's 32 reference cycles, its synchronisers and the handshake take about
 // 200 periods, so a clock that the watchdog restarts is back well within this.
@@ -266,6 +287,7 @@ class Bench {
     }
     el_model_set_drift(0);
     data_random_.seed(setup.seed * 7919u + 17u);
+    runt_random_.seed(setup.seed * 104729u + 3u);
 
     double swing = figures.pad_high_v - figures.pad_low_v;
     double low = figures.pad_low_v + CLOCK_SWING_MARGIN * swing, high = figures.pad_high_v - CLOCK_SWING_MARGIN * swing;
@@ -279,7 +301,7 @@ class Bench {
     context_ = std::make_unique<VerilatedContext>();
     top_ = std::make_unique<Vlogic_bench_top>(context_.get());
     top_->rst_n = 0;
-    top_->lane_active = 0xffff;
+    top_->lane_active = ALL_LANES;
     for (int lane = 0; lane < LANES; lane++) {
       delay_[lane] = lane_delay(lane);
       next_edge_[lane] = delay_[lane];
@@ -366,7 +388,7 @@ class Bench {
   }
 
   void set_tx_word(int lane, uint16_t word) { set_field(top_->tx_data, 16 * lane, 16, word); }
-  uint16_t rx_word(int lane) { return field(top_->rx_word, 16 * lane, 16); }
+  uint16_t rx_word(int logical) { return field(top_->rx_word, 16 * logical, 16); }
   uint16_t random_word() { return static_cast<uint16_t>(data_random_()); }
 
   int coarse(int lane) { return field(top_->deskew_coarse, lane, 1); }
@@ -379,8 +401,8 @@ class Bench {
     return figures_.clock_delay_ps + figures_.deskew_ps[coarse(lane) * 128 + fine(lane)] + drift_ps_ + write_offset_[lane];
   }
 
-  uint16_t active_lanes() {
-    if (all_lanes_ || !top_->busy) return 0xffff;
+  uint32_t active_lanes() {
+    if (all_lanes_ || !top_->busy) return ALL_LANES;
     switch (top_->train_step) {
       case STEP_DESKEW1:
       case STEP_VREF:
@@ -392,11 +414,12 @@ class Bench {
       case STEP_SLIP:
         return ((3u << top_->train_lane) | (1u << top_->ref_lane)) & ALL_LANES;
       default:
-        return 0xffff;
+        return ALL_LANES;
     }
   }
 
-  void fire_lanes(uint16_t lanes) {
+  void fire_lanes(uint32_t lanes) {
+    uint32_t clocked = lanes;
     for (int lane = 0; lane < LANES; lane++)
       if (lanes >> lane & 1) {
         uint8_t byte = 0;
@@ -404,15 +427,42 @@ class Bench {
           byte = fifo_[lane].front();
           fifo_[lane].pop_front();
         }
-        set_field(top_->model_tx_byte, 8 * lane, 8, byte);
         next_edge_[lane] += PERIOD_PS;
+        if (lost_edge_[lane]) {
+          // the byte arrives but no write edge takes it
+          if (top_->lane_active >> lane & 1) el_model_word(lane, byte);
+          clocked &= ~(1u << lane);
+          lost_edge_[lane] = false;
+        } else {
+          set_field(top_->model_tx_byte, 8 * lane, 8, byte);
+        }
       }
-    top_->clk_lane = lanes;
+    top_->clk_lane = clocked;
     top_->eval();
   }
 
-  uint16_t due_lanes(double end) {
-    uint16_t lanes = 0;
+  // Runt pulses as the clock amplifier stops and starts reach the shared byte divider and each
+  // lane's path in different numbers, so at a restart every lane's write clock gains an edge,
+  // loses one, or neither. A gained edge writes a byte of zeros without a model call.
+  void runts() {
+    std::uniform_int_distribution<int> pick(-1, 1);
+    for (int lane = 0; lane < LANES; lane++) {
+      int runt = pick(runt_random_);
+      if (runt < 0) lost_edge_[lane] = true;
+      if (runt > 0) {
+        auto active = top_->lane_active;
+        top_->lane_active = active & ~(1u << lane);
+        top_->clk_lane = 1u << lane;
+        top_->eval();
+        top_->clk_lane = 0;
+        top_->eval();
+        top_->lane_active = active;
+      }
+    }
+  }
+
+  uint32_t due_lanes(double end) {
+    uint32_t lanes = 0;
     for (int lane = 0; lane < LANES; lane++)
       if (next_edge_[lane] < end) lanes |= 1u << lane;
     return lanes;
@@ -434,6 +484,7 @@ class Bench {
     bool rx_word_edge = alive && rx_divider_ == 0;
     double start = period_ * PERIOD_PS, end = start + PERIOD_PS;
 
+    bool restarted = alive && !alive_;
     if (alive != alive_) {
       if (!alive)
         stops_.push_back({top_->rst_n ? int(top_->clock_vref) : CLOCK_VREF_RESET, period_, -1});
@@ -467,8 +518,9 @@ class Bench {
 
     top_->clk_tx_byte = 0;
     top_->clk_rx_byte = 0;
+    if (restarted) runts();
     if (alive) {
-      uint16_t lanes = due_lanes(end);
+      uint32_t lanes = due_lanes(end);
       fire_lanes(lanes);
       lanes = due_lanes(end);
       while (lanes) {
@@ -533,6 +585,8 @@ class Bench {
   bool alive_ = true;
   std::vector<ClockStop> stops_;
   std::mt19937 data_random_;
+  std::mt19937 runt_random_;
+  bool lost_edge_[LANES] = {};
 };
 
 // CASES
@@ -551,7 +605,10 @@ std::string lanes_text(int mask) {
   return text.empty() ? "none" : text;
 }
 
-constexpr long TRAIN_WORD_LIMIT = 2000000;
+// The longest training that the sequencer's step time-outs allow: every lane run to its limits,
+// each one taking the reference and losing it after its clock Vref search
+constexpr long TRAIN_WORD_LIMIT = (LANES * (3 * DESKEW_LIMIT_WORDS + VREF_LIMIT_WORDS + CLOCK_LIMIT_WORDS + SLIP_LIMIT_WORDS + 8) +
+                                   2 * PATTERN_SETTLE + FRAMING_LIMIT_WORDS + IDENTITY_LIMIT_WORDS) * 101 / 100;
 constexpr long ALIGN_WORD_LIMIT = 200000;
 
 struct Context {
@@ -562,32 +619,38 @@ struct Context {
   std::string codes_path;
   int trace_lane = 0;
   int lanes_trained = -1;
+  int spare_trained = -1;
   double lane_skew_ui = NAN;
   int clock_vref_code = -1;
   int clock_vref_expected = -1;
+  std::map<int, int> repair_delivered;  // lost lane, logical lanes delivering their own words
 };
 
-// Lanes whose words all arrive with one latency over a run of random data words
-void check_data(Bench &bench, int trained, Result &result, const std::string &label) {
+// Physical lane that carries a logical lane under a repair index
+int physical_lane(int logical, int repair) { return logical >= repair ? logical + 1 : logical; }
+
+// Logical lanes whose words all arrive in order over a run of random data words; each
+// logical lane sends its own words, so a lane carrying a neighbour's words is caught
+int check_data(Bench &bench, int logical, Result &result, const std::string &label) {
   bench.write(ADDRESS_CONTROL, 0);
   bench.run_words(PATTERN_SETTLE + 16);
   constexpr int WORDS = 256, SEARCH = 64;
-  std::vector<std::vector<uint16_t>> sent(WORDS + SEARCH, std::vector<uint16_t>(LANES));
-  std::vector<std::vector<uint16_t>> received(WORDS + SEARCH, std::vector<uint16_t>(LANES));
+  std::vector<std::vector<uint16_t>> sent(WORDS + SEARCH, std::vector<uint16_t>(LOGICAL_LANES));
+  std::vector<std::vector<uint16_t>> received(WORDS + SEARCH, std::vector<uint16_t>(LOGICAL_LANES));
   for (int n = 0; n < WORDS + SEARCH; n++) {
-    for (int lane = 0; lane < LANES; lane++) {
+    for (int lane = 0; lane < LOGICAL_LANES; lane++) {
       sent[n][lane] = bench.random_word();
       bench.set_tx_word(lane, sent[n][lane]);
     }
     bench.run_words(1);
-    for (int lane = 0; lane < LANES; lane++) received[n][lane] = bench.rx_word(lane);
+    for (int lane = 0; lane < LOGICAL_LANES; lane++) received[n][lane] = bench.rx_word(lane);
   }
   int first = -1;
-  for (int lane = 0; lane < LANES && first < 0; lane++)
-    if (trained >> lane & 1) first = lane;
+  for (int lane = 0; lane < LOGICAL_LANES && first < 0; lane++)
+    if (logical >> lane & 1) first = lane;
   if (first < 0) {
-    result.check(false, label + ": no trained lane to check");
-    return;
+    result.check(false, label + ": no logical lane to check");
+    return 0;
   }
   int latency = -1;
   for (int k = 0; k < SEARCH && latency < 0; k++) {
@@ -596,26 +659,27 @@ void check_data(Bench &bench, int trained, Result &result, const std::string &la
     if (all) latency = k;
   }
   if (latency < 0) {
-    result.check(false, label + ": lane " + std::to_string(first) + " delivers no sent word sequence");
-    return;
+    result.check(false, label + ": logical lane " + std::to_string(first) + " delivers no sent word sequence");
+    return 0;
   }
   int wrong = 0;
-  for (int lane = 0; lane < LANES; lane++) {
-    if (!(trained >> lane & 1)) continue;
+  for (int lane = 0; lane < LOGICAL_LANES; lane++) {
+    if (!(logical >> lane & 1)) continue;
     for (int n = SEARCH; n < WORDS + SEARCH; n++)
       if (received[n][lane] != sent[n - latency][lane]) {
         wrong |= 1 << lane;
         break;
       }
   }
-  result.check(wrong == 0, label + ": lanes " + lanes_text(wrong) + " deliver other words than lane " + std::to_string(first));
+  result.check(wrong == 0, label + ": logical lanes " + lanes_text(wrong) + " deliver other words than logical lane " + std::to_string(first));
+  return logical & ~wrong;
 }
 
-// Monitor on for a number of words; returns the summed error counters of the trained lanes
+// Monitor on for a number of words; returns the summed error counters of every lane
 long monitor_errors(Bench &bench, long words, int &errors_seen) {
   bench.write(ADDRESS_CONTROL, CONTROL_MONITOR);
   bench.run_words(words);
-  errors_seen = bench.read(ADDRESS_ERRORS_SEEN);
+  errors_seen = bench.read(ADDRESS_ERRORS_SEEN) | (bench.read(ADDRESS_SPARE) >> 6 & 1) << SPARE;
   long total = 0;
   for (int lane = 0; lane < LANES; lane++) total += bench.read(PAGE_ERRORS + lane);
   return total;
@@ -623,11 +687,16 @@ long monitor_errors(Bench &bench, long words, int &errors_seen) {
 
 struct Flags {
   int trained, no_window, vref0_failed, vref1_failed, align_failed, timed_out, status;
+  int repair() const { return status >> STATUS_REPAIR_SHIFT & 0x1f; }
 };
 
+// Lane masks over all 17 lanes, the spare's bits taken from its own register
 Flags read_flags(Bench &bench) {
-  return {bench.read(ADDRESS_TRAINED), bench.read(ADDRESS_NO_WINDOW), bench.read(ADDRESS_VREF0_FAILED),
-          bench.read(ADDRESS_VREF1_FAILED), bench.read(ADDRESS_ALIGN_FAILED), bench.read(ADDRESS_TIMED_OUT),
+  int spare = bench.read(ADDRESS_SPARE);
+  auto with_spare = [&](int mask, int bit) { return mask | (spare >> bit & 1) << SPARE; };
+  return {with_spare(bench.read(ADDRESS_TRAINED), 0), with_spare(bench.read(ADDRESS_NO_WINDOW), 1),
+          with_spare(bench.read(ADDRESS_VREF0_FAILED), 2), with_spare(bench.read(ADDRESS_VREF1_FAILED), 3),
+          with_spare(bench.read(ADDRESS_ALIGN_FAILED), 4), with_spare(bench.read(ADDRESS_TIMED_OUT), 5),
           bench.read(ADDRESS_STATUS)};
 }
 
@@ -639,6 +708,33 @@ void check_all_trained(Bench &bench, Result &result, int expect_trained) {
                                                 {"timed out", flags.timed_out}};
   for (const auto &[name, mask] : named)
     result.check((mask & expect_trained) == 0, std::string(name) + " on lanes " + lanes_text(mask & expect_trained));
+}
+
+// What the host does on a repair request: the TX takes the RX's index, then the lanes are
+// aligned again and the identity check runs. Returns the repair index in use.
+int follow_repair(Bench &bench, Result &result, const std::string &label) {
+  for (int round = 0; round < 2; round++) {
+    int status = bench.read(ADDRESS_STATUS);
+    if (!(status & STATUS_REPAIR_REQUEST)) break;
+    int index = status >> STATUS_REPAIR_SHIFT & 0x1f;
+    bench.tx_write(TX_ADDRESS_REPAIR, index);
+    result.check(bench.tx_read(TX_ADDRESS_REPAIR) == index, label + ": TX repair index " + std::to_string(index) + " not taken");
+    result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), label + ": alignment after the repair did not finish");
+  }
+  int status = bench.read(ADDRESS_STATUS);
+  result.check(!(status & STATUS_REPAIR_REQUEST), label + ": repair request still set");
+  result.check(!(status & STATUS_IDENTITY_FAILED),
+               label + ": identity check failed on logical lanes " + lanes_text(bench.read(ADDRESS_IDENTITY_FAILED)));
+  return status >> STATUS_REPAIR_SHIFT & 0x1f;
+}
+
+// Logical lanes whose physical lane is trained
+int logical_trained(Bench &bench) {
+  Flags flags = read_flags(bench);
+  int logical = 0;
+  for (int lane = 0; lane < LOGICAL_LANES; lane++)
+    if (flags.trained >> physical_lane(lane, flags.repair()) & 1) logical |= 1 << lane;
+  return logical;
 }
 
 double lane_skew_ui(Bench &bench, const Figures &figures, int trained) {
@@ -663,8 +759,8 @@ void write_trace(Bench &bench, int lane, const std::string &path) {
 void write_codes(Bench &bench, const std::string &path) {
   std::ofstream output(path);
   if (!output) throw BenchError("cannot write codes file " + path);
-  int trained = bench.read(ADDRESS_TRAINED);
-  output << "# lane trained coarse fine vref0 vref1 slip skew_ps\n";
+  int trained = read_flags(bench).trained;
+  output << "# lane trained coarse fine vref0 vref1 slip skew_ps (lane 16 is the spare)\n";
   for (int lane = 0; lane < LANES; lane++)
     output << "lane " << lane << " " << (trained >> lane & 1) << " " << bench.coarse(lane) << " " << bench.fine(lane) << " "
            << bench.vref(lane, 0) << " " << bench.vref(lane, 1) << " " << bench.read(PAGE_SLIP + lane) << " "
@@ -674,14 +770,17 @@ void write_codes(Bench &bench, const std::string &path) {
 
 void case_nominal(Context &context, Bench &bench, Result &result) {
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
-  check_all_trained(bench, result, 0xffff);
-  int trained = bench.read(ADDRESS_TRAINED);
-  context.lanes_trained = __builtin_popcount(trained);
+  check_all_trained(bench, result, ALL_LANES);
+  Flags flags = read_flags(bench);
+  int trained = flags.trained;
+  context.lanes_trained = __builtin_popcount(logical_trained(bench));
+  context.spare_trained = trained >> SPARE & 1;
   context.lane_skew_ui = lane_skew_ui(bench, context.figures, trained);
   context.clock_vref_code = bench.read(ADDRESS_CLOCK_VREF);
   context.clock_vref_expected = (bench.clock_low_code() + bench.clock_high_code()) / 2;
-  int status = bench.read(ADDRESS_STATUS);
-  result.check(!(status & STATUS_CLOCK_VREF_FAILED), "clock Vref search failed");
+  result.check(!(flags.status & STATUS_CLOCK_VREF_FAILED), "clock Vref search failed");
+  result.check(!(flags.status & (STATUS_REPAIR_REQUEST | STATUS_UNREPAIRABLE | STATUS_IDENTITY_FAILED)) && flags.repair() == NO_REPAIR,
+               "repair status " + std::to_string(flags.status >> 8) + " with every lane trained");
   result.check(std::abs(context.clock_vref_code - context.clock_vref_expected) <= 1,
                "clock Vref code " + std::to_string(context.clock_vref_code) + ", expected " + std::to_string(context.clock_vref_expected));
   result.check(!bench.top().clock_dead, "clock flagged dead");
@@ -702,7 +801,7 @@ void case_nominal(Context &context, Bench &bench, Result &result) {
   }
   errors = 0;
   int erring = 0;
-  for (int lane = 0; lane < LANES; lane++) {
+  for (int lane = 0; lane < LOGICAL_LANES; lane++) {
     int after = bench.read(PAGE_ERRORS + lane);
     errors += after - before[lane];
     if (after != before[lane] || after == 0xffff) erring |= 1 << lane;
@@ -710,27 +809,27 @@ void case_nominal(Context &context, Bench &bench, Result &result) {
   result.check(erring == 0, "elastic buffer: " + std::to_string(errors) + " errors on lanes " + lanes_text(erring) +
                                 " while the write edge crossed the read edge");
 
-  check_data(bench, trained, result, "data");
+  check_data(bench, ALL_LOGICAL, result, "data");
 }
 
 void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
   if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
-  int trained = bench.read(ADDRESS_TRAINED);
+  int trained = read_flags(bench).trained;
   for (int phase = 0; phase < 16; phase++) {
     for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, phase);
     Result phase_result;
     phase_result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment did not finish");
-    int now = bench.read(ADDRESS_TRAINED);
+    int now = read_flags(bench).trained;
     phase_result.check(now == trained, "aligned lanes " + lanes_text(now));
-    check_data(bench, trained, phase_result, "words");
+    check_data(bench, logical_trained(bench), phase_result, "words");
     for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
   }
 
   // Lanes up to 8 bits before and 7 bits after the reference, which keeps slip 16
-  int ref = bench.read(ADDRESS_REF_LANE) & 0xf;
+  int ref = bench.read(ADDRESS_REF_LANE) & REF_LANE_MASK;
   for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, (8 + 5 * (lane - ref) + 5 * LANES) % 16);
   result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "mixed phases: alignment did not finish");
-  int now = bench.read(ADDRESS_TRAINED);
+  int now = read_flags(bench).trained;
   result.check(now == trained, "mixed phases: aligned lanes " + lanes_text(now));
   int below = 0, above = 0;
   for (int lane = 0; lane < LANES; lane++) {
@@ -739,7 +838,7 @@ void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
     above += slip > 16;
   }
   result.check(below > 0 && above > 0, "mixed phases: slips not on both sides of the reference");
-  check_data(bench, trained, result, "mixed phases: words");
+  check_data(bench, logical_trained(bench), result, "mixed phases: words");
 }
 
 // A lane with no window is given up after its first deskew sweep, neither sooner nor later
@@ -747,6 +846,15 @@ void check_one_sweep(Result &result, const std::string &label, long start_word, 
   long spent = end_word - start_word;
   result.check(start_word >= 0 && end_word > start_word && spent >= SWEEP_WORDS && spent <= SWEEP_WORDS + 16,
                label + " given up after " + std::to_string(spent) + " words, one sweep is " + std::to_string(SWEEP_WORDS));
+}
+
+// A lane that fails training raises a repair request with its own index
+void check_repair_request(Bench &bench, Result &result, int lane) {
+  Flags flags = read_flags(bench);
+  result.check((flags.status & STATUS_REPAIR_REQUEST) && flags.repair() == lane,
+               "repair request " + std::string(flags.status & STATUS_REPAIR_REQUEST ? "for lane " + std::to_string(flags.repair()) : "missing") +
+                   ", lane " + std::to_string(lane) + " expected");
+  result.check(!(flags.status & STATUS_UNREPAIRABLE), "flagged unrepairable with one lane lost");
 }
 
 void case_no_window(Context &, Bench &bench, Result &result) {
@@ -760,21 +868,23 @@ void case_no_window(Context &, Bench &bench, Result &result) {
   };
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   bench.on_word = nullptr;
-  check_all_trained(bench, result, 0xffff & ~(1 << LANE));
+  check_all_trained(bench, result, ALL_LANES & ~(1 << LANE));
   Flags flags = read_flags(bench);
   result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
   check_one_sweep(result, "lane", start_word, end_word);
+  check_repair_request(bench, result, LANE);
 }
 
 void case_vref_failed(Context &, Bench &bench, Result &result) {
   constexpr int LANE = 9;
   el_model_set_fault(LANE, 2);
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
-  check_all_trained(bench, result, 0xffff & ~(1 << LANE));
+  check_all_trained(bench, result, ALL_LANES & ~(1 << LANE));
   Flags flags = read_flags(bench);
   result.check(flags.vref1_failed == 1 << LANE, "sampler 1 Vref flags on lanes " + lanes_text(flags.vref1_failed));
   result.check(flags.vref0_failed == 0, "sampler 0 Vref flags on lanes " + lanes_text(flags.vref0_failed));
   result.check(flags.no_window == 0, "no-window flags on lanes " + lanes_text(flags.no_window));
+  check_repair_request(bench, result, LANE);
 }
 
 void case_dead_lane(Context &, Bench &bench, Result &result) {
@@ -788,13 +898,15 @@ void case_dead_lane(Context &, Bench &bench, Result &result) {
   };
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   bench.on_word = nullptr;
-  check_all_trained(bench, result, 0xffff & ~(1 << LANE));
+  check_all_trained(bench, result, ALL_LANES & ~(1 << LANE));
   Flags flags = read_flags(bench);
   result.check(flags.no_window == 1 << LANE, "no-window flags on lanes " + lanes_text(flags.no_window));
   check_one_sweep(result, "dead lane", start_word, end_word);
   int ref = bench.read(ADDRESS_REF_LANE);
-  result.check((ref & 0x10) && (ref & 0xf) != LANE, "reference lane " + std::to_string(ref & 0xf));
-  check_data(bench, 0xffff & ~(1 << LANE), result, "data");
+  result.check((ref & REF_VALID) && (ref & REF_LANE_MASK) != LANE, "reference lane " + std::to_string(ref & REF_LANE_MASK));
+  check_repair_request(bench, result, LANE);
+  follow_repair(bench, result, "repair");
+  check_data(bench, ALL_LOGICAL, result, "data");
 }
 
 void case_dead_clock(Context &, Bench &bench, Result &result) {
@@ -817,7 +929,7 @@ void case_dead_clock(Context &, Bench &bench, Result &result) {
   result.check(!(bench.read(ADDRESS_STATUS) & STATUS_CLOCK_DEAD), "clock dead status still set after the clock returned");
   result.check(bench.finish(TRAIN_WORD_LIMIT), "training did not finish after the clock returned");
   check_all_trained(bench, result, ALL_LANES);
-  check_data(bench, ALL_LANES, result, "data");
+  check_data(bench, ALL_LOGICAL, result, "data");
 }
 
 // The chosen code must be the centre of a passing run of the last deskew sweep that touches
@@ -844,7 +956,7 @@ void check_chosen_run(Bench &bench, Result &result, int lane) {
 void case_straddle(Context &context, Bench &bench, Result &result) {
   for (int lane : {3, 4}) {
     const auto &trace = bench.trace(lane);
-    int trained = bench.read(ADDRESS_TRAINED);
+    int trained = read_flags(bench).trained;
     result.check(trained >> lane & 1, "lane " + std::to_string(lane) + " not trained");
     // the first sweep must pass at the end code of coarse 0 (lane 3) or at its code 0 (lane 4)
     int end_code = lane == 3 ? 127 : 0;
@@ -854,7 +966,7 @@ void case_straddle(Context &context, Bench &bench, Result &result) {
     result.check(straddled, "lane " + std::to_string(lane) + " window does not reach coarse 0 code " + std::to_string(end_code));
     check_chosen_run(bench, result, lane);
   }
-  int trained = bench.read(ADDRESS_TRAINED);
+  int trained = read_flags(bench).trained;
   double spread = lane_skew_ui(bench, context.figures, trained);
   result.check(spread <= 0.1, "sampling points spread " + std::to_string(spread) + " UI");
 }
@@ -862,7 +974,7 @@ void case_straddle(Context &context, Bench &bench, Result &result) {
 void case_arrival_phase(Context &context, Bench &bench, Result &result) {
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   Flags flags = read_flags(bench);
-  result.check(flags.trained == 0xffff, "untrained arrival phases (lane n at n/16 UI): lanes " + lanes_text(0xffff & ~flags.trained));
+  result.check(flags.trained == ALL_LANES, "untrained arrival phases (lane n at n/17 UI): lanes " + lanes_text(ALL_LANES & ~flags.trained));
   double spread = lane_skew_ui(bench, context.figures, flags.trained);
   result.check(spread <= 0.1, "sampling points spread " + std::to_string(spread) + " UI");
 }
@@ -870,11 +982,11 @@ void case_arrival_phase(Context &context, Bench &bench, Result &result) {
 void case_cross_corner(Context &context, Bench &bench, Result &result) {
   result.check(context.setup.tx_params != context.setup.rx_params, "TX and RX parameter files are the same file");
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
-  check_all_trained(bench, result, 0xffff);
+  check_all_trained(bench, result, ALL_LANES);
   int seen = 0;
   long errors = monitor_errors(bench, 1024, seen);
   result.check(errors == 0, "monitor counted " + std::to_string(errors) + " errors");
-  check_data(bench, bench.read(ADDRESS_TRAINED), result, "data");
+  check_data(bench, ALL_LOGICAL, result, "data");
 }
 
 void case_drift(Context &context, Bench &bench, Result &result) {
@@ -896,7 +1008,7 @@ void case_drift(Context &context, Bench &bench, Result &result) {
   result.check(bench.top().retrain_request, "retrain request output low at 1.26 V");
 
   result.check(bench.train(CONTROL_TRAIN | CONTROL_MONITOR, TRAIN_WORD_LIMIT), "retraining did not finish");
-  check_all_trained(bench, result, 0xffff);
+  check_all_trained(bench, result, ALL_LANES);
   bench.run_words(2048);
   errors = 0;
   for (int lane = 0; lane < LANES; lane++) errors += bench.read(PAGE_ERRORS + lane);
@@ -934,6 +1046,15 @@ void case_register(Context &, Bench &bench, Result &result) {
   result.check(bench.read(PAGE_DESKEW + 3) == 0x85, "deskew value above its field taken");
   result.check(status() & STATUS_BAD_WRITE, "deskew value above its field not flagged");
 
+  // the lane field reaches the spare and no further
+  bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
+  bench.write(PAGE_DESKEW + SPARE, 0x0046);
+  result.check(bench.read(PAGE_DESKEW + SPARE) == 0x46, "spare's deskew write not taken");
+  result.check(!(status() & STATUS_BAD_WRITE), "spare's deskew write flagged");
+  bench.write(PAGE_DESKEW + LANES, 0x0046);
+  result.check(status() & STATUS_BAD_WRITE, "deskew write to lane 17 not flagged");
+  result.check(bench.read(PAGE_DESKEW + LANES) == 0, "deskew of lane 17 reads other than 0");
+
   bench.write(ADDRESS_CONTROL, CONTROL_CLEAR_FLAG);
   result.check(!(status() & STATUS_BAD_WRITE), "flag not cleared");
   bench.write(0x7f, 1);
@@ -959,9 +1080,24 @@ void case_register(Context &, Bench &bench, Result &result) {
   result.check(status() & STATUS_START_REFUSED, "train request during training not flagged");
 
   result.check((bench.tx_read(TX_ADDRESS_STATUS) & 1) == 0, "TX flag set after reset");
-  bench.tx_write(TX_ADDRESS_PATTERN, 3);
-  result.check(bench.tx_read(TX_ADDRESS_PATTERN) != 3, "TX pattern 3 taken");
-  result.check(bench.tx_read(TX_ADDRESS_STATUS) & 1, "TX pattern 3 not flagged");
+  bench.tx_write(TX_ADDRESS_PATTERN, 4);
+  result.check(bench.tx_read(TX_ADDRESS_PATTERN) != 4, "TX pattern 4 taken");
+  result.check(bench.tx_read(TX_ADDRESS_STATUS) & 1, "TX pattern 4 not flagged");
+  bench.tx_write(TX_ADDRESS_STATUS, 1);
+
+  // the repair index is refused while mission data flows
+  bench.tx_write(TX_ADDRESS_PATTERN, 0);
+  bench.tx_write(TX_ADDRESS_REPAIR, 5);
+  result.check(bench.tx_read(TX_ADDRESS_REPAIR) == NO_REPAIR, "TX repair index taken with mission data flowing");
+  result.check(bench.tx_read(TX_ADDRESS_STATUS) & 1, "TX repair write with mission data flowing not flagged");
+  bench.tx_write(TX_ADDRESS_STATUS, 1);
+  bench.tx_write(TX_ADDRESS_PATTERN, TX_PATTERN_PRBS);
+  bench.tx_write(TX_ADDRESS_REPAIR, 5);
+  result.check(bench.tx_read(TX_ADDRESS_REPAIR) == 5, "TX repair index not taken with PRBS flowing");
+  bench.tx_write(TX_ADDRESS_REPAIR, NO_REPAIR + 1);
+  result.check(bench.tx_read(TX_ADDRESS_REPAIR) == 5, "TX repair index beyond the spare taken");
+  result.check(bench.tx_read(TX_ADDRESS_STATUS) & 1, "TX repair index beyond the spare not flagged");
+  bench.tx_write(TX_ADDRESS_REPAIR, NO_REPAIR);
   bench.tx_write(TX_ADDRESS_STATUS, 1);
   result.check((bench.tx_read(TX_ADDRESS_STATUS) & 1) == 0, "TX flag not cleared");
   bench.tx_write(TX_ADDRESS_STATUS, 2);
@@ -1014,11 +1150,14 @@ void case_reference_lost(Context &, Bench &bench, Result &result) {
   result.check(!(flags.status & STATUS_FRAMING_FAILED), "framing failed");
   result.check(!(flags.status & STATUS_CLOCK_VREF_FAILED), "clock Vref search failed");
   int ref = bench.read(ADDRESS_REF_LANE);
-  result.check((ref & 0x10) && (ref & 0xf) != LANE, "reference lane " + std::to_string(ref & 0xf) + (ref & 0x10 ? "" : ", not valid"));
+  result.check((ref & REF_VALID) && (ref & REF_LANE_MASK) != LANE,
+               "reference lane " + std::to_string(ref & REF_LANE_MASK) + (ref & REF_VALID ? "" : ", not valid"));
   int code = bench.read(ADDRESS_CLOCK_VREF);
   int expected = (bench.clock_low_code() + bench.clock_high_code()) / 2;
   result.check(std::abs(code - expected) <= 1, "clock Vref code " + std::to_string(code) + ", expected " + std::to_string(expected));
-  check_data(bench, ALL_LANES & ~(1 << LANE), result, "data");
+  check_repair_request(bench, result, LANE);
+  follow_repair(bench, result, "repair");
+  check_data(bench, ALL_LOGICAL, result, "data");
 }
 
 // A short time-out on one lane overruns its first sweep, and the sequencer goes on
@@ -1042,7 +1181,9 @@ void case_timeout(Context &, Bench &bench, Result &result) {
   long spent = end_word - start_word;
   result.check(start_word >= 0 && end_word > start_word && spent >= SHORT_DESKEW_LIMIT_WORDS && spent <= SHORT_DESKEW_LIMIT_WORDS + 16,
                "lane given up after " + std::to_string(spent) + " words, short time-out " + std::to_string(SHORT_DESKEW_LIMIT_WORDS));
-  check_data(bench, ALL_LANES & ~(1 << LANE), result, "data");
+  check_repair_request(bench, result, LANE);
+  follow_repair(bench, result, "repair");
+  check_data(bench, ALL_LOGICAL, result, "data");
 }
 
 // Lane 7 turns noisy at its bit slip, and alignment alone is asked for again
@@ -1062,16 +1203,184 @@ void case_align_retry(Context &, Bench &bench, Result &result) {
   Flags flags = read_flags(bench);
   result.check(flags.trained == (ALL_LANES & ~(1 << LANE)) && flags.align_failed == 1 << LANE,
                "after training: trained " + lanes_text(flags.trained) + ", alignment failed " + lanes_text(flags.align_failed));
+  check_repair_request(bench, result, LANE);
+  follow_repair(bench, result, "repair");
 
   result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment with the lane noisy did not finish");
   flags = read_flags(bench);
   result.check(flags.trained == (ALL_LANES & ~(1 << LANE)) && flags.align_failed == 1 << LANE,
                "noisy: trained " + lanes_text(flags.trained) + ", alignment failed " + lanes_text(flags.align_failed));
+  result.check(flags.repair() == LANE && !(flags.status & (STATUS_REPAIR_REQUEST | STATUS_IDENTITY_FAILED)),
+               "noisy: repair status " + std::to_string(flags.status >> 8));
 
+  // the lane that aligns again takes its words back from the spare
   el_model_set_fault(LANE, 0);
   result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment with the lane healthy did not finish");
   check_all_trained(bench, result, ALL_LANES);
-  check_data(bench, ALL_LANES, result, "data");
+  result.check(follow_repair(bench, result, "healthy") == NO_REPAIR, "repair kept with every lane aligned");
+  check_data(bench, ALL_LOGICAL, result, "data");
+}
+
+
+// LANE REPAIR
+
+// One data lane dead from the start: repaired onto the spare, and every logical lane then
+// delivers its own identity word and its own data words at each of the 16 word phases.
+// Returns the logical lanes that delivered at every phase.
+int case_repair(Context &, Bench &bench, Result &result, int lost) {
+  el_model_set_fault(lost, 3);
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  check_all_trained(bench, result, ALL_LANES & ~(1 << lost));
+  Flags flags = read_flags(bench);
+  result.check(flags.no_window == 1 << lost, "no-window flags on lanes " + lanes_text(flags.no_window));
+  check_repair_request(bench, result, lost);
+  result.check(follow_repair(bench, result, "repair") == lost, "repair index not lane " + std::to_string(lost));
+  result.check(bench.read(ADDRESS_SPARE) >> 7 & 1, "spare not in use after the repair");
+  int ref = bench.read(ADDRESS_REF_LANE);
+  result.check((ref & REF_VALID) && (ref & REF_LANE_MASK) != lost, "reference lane " + std::to_string(ref & REF_LANE_MASK));
+
+  int delivered = ALL_LOGICAL;
+  for (int phase = 0; phase < 16; phase++) {
+    for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, phase);
+    Result phase_result;
+    phase_result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment did not finish");
+    int status = bench.read(ADDRESS_STATUS);
+    int identity = bench.read(ADDRESS_IDENTITY_FAILED);
+    phase_result.check(!(status & (STATUS_IDENTITY_FAILED | STATUS_REPAIR_REQUEST)) && (status >> STATUS_REPAIR_SHIFT) == lost,
+                       "repair status " + std::to_string(status >> 8) + ", identity failed on logical lanes " + lanes_text(identity));
+    delivered &= ~identity & check_data(bench, ALL_LOGICAL, phase_result, "words");
+    for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
+  }
+  return __builtin_popcount(delivered);
+}
+
+// The spare dead and every data lane healthy: no repair, the spare flagged and idle
+void case_spare_dead(Context &, Bench &bench, Result &result) {
+  el_model_set_fault(SPARE, 3);
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  check_all_trained(bench, result, ALL_LOGICAL);
+  Flags flags = read_flags(bench);
+  result.check(flags.no_window == 1 << SPARE, "no-window flags on lanes " + lanes_text(flags.no_window));
+  result.check(!(flags.status & (STATUS_REPAIR_REQUEST | STATUS_UNREPAIRABLE | STATUS_IDENTITY_FAILED)) && flags.repair() == NO_REPAIR,
+               "repair status " + std::to_string(flags.status >> 8));
+  int seen = 0;
+  long errors = monitor_errors(bench, 1024, seen);
+  result.check(errors == 0 && seen == 0 && !bench.top().retrain_request,
+               "monitor counted " + std::to_string(errors) + " errors on lanes " + lanes_text(seen));
+  check_data(bench, ALL_LOGICAL, result, "data");
+}
+
+// Two lost lanes, or a lost lane and a lost spare: flagged unrepairable, the others running
+void case_unrepairable(Context &, Bench &bench, Result &result, int first, int second) {
+  el_model_set_fault(first, 3);
+  el_model_set_fault(second, 3);
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  int lost = (1 << first) | (1 << second);
+  check_all_trained(bench, result, ALL_LANES & ~lost);
+  Flags flags = read_flags(bench);
+  result.check((flags.status & STATUS_UNREPAIRABLE) && !(flags.status & (STATUS_REPAIR_REQUEST | STATUS_IDENTITY_FAILED)) &&
+                   flags.repair() == NO_REPAIR,
+               "repair status " + std::to_string(flags.status >> 8) + ", unrepairable expected");
+  check_data(bench, ALL_LOGICAL & ~lost, result, "data");
+}
+
+// The TX repair index left unwritten after the RX asked for it: the identity check flags the
+// logical lanes from the lost one up, and the repair completes once the TX takes the index
+void case_repair_unwritten(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 7;
+  el_model_set_fault(LANE, 3);
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  check_repair_request(bench, result, LANE);
+  result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment without the TX index did not finish");
+  int status = bench.read(ADDRESS_STATUS);
+  int identity = bench.read(ADDRESS_IDENTITY_FAILED);
+  int expected = ALL_LOGICAL & ~((1 << LANE) - 1);
+  result.check((status & STATUS_IDENTITY_FAILED) && identity == expected,
+               "identity check flagged logical lanes " + lanes_text(identity) + ", expected " + lanes_text(expected));
+  result.check(status & STATUS_REPAIR_REQUEST, "repair request cleared with the TX index unwritten");
+  follow_repair(bench, result, "repair");
+  check_data(bench, ALL_LOGICAL, result, "data");
+}
+
+// A retrain after supply drift, with a lane lost meanwhile: the spare, whose clocks ran all
+// along, takes its place
+void case_repair_after_drift(Context &context, Bench &bench, Result &result) {
+  constexpr int LANE = 9;
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training at 1.14 V did not finish");
+  int seen = 0;
+  monitor_errors(bench, 512, seen);
+  bench.set_drift(-context.figures.deskew_supply_ps);
+  bench.run_words(2048);
+  result.check(bench.top().retrain_request, "no retrain request at 1.26 V");
+  el_model_set_fault(LANE, 3);
+  result.check(bench.train(CONTROL_TRAIN | CONTROL_MONITOR, TRAIN_WORD_LIMIT), "retraining did not finish");
+  check_all_trained(bench, result, ALL_LANES & ~(1 << LANE));
+  check_repair_request(bench, result, LANE);
+  follow_repair(bench, result, "repair");
+  long errors = monitor_errors(bench, 2048, seen);
+  result.check(errors == 0 && seen == 0, "monitor counted " + std::to_string(errors) + " errors on lanes " + lanes_text(seen));
+  check_data(bench, ALL_LOGICAL, result, "data");
+}
+
+// A marginal reference (each decision flipped with probability 1e-4): no healthy lane is
+// flagged, whether the marginal lane ends trained or repaired
+void case_noisy_reference(Context &, Bench &bench, Result &result) {
+  constexpr int LANE = 0;
+  el_model_set_fault(LANE, 5);
+  int first_ref = -1;
+  bench.on_word = [&] {
+    if (first_ref < 0 && bench.top().busy && bench.top().train_step == STEP_CLOCK_VREF) first_ref = bench.top().ref_lane;
+  };
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  bench.on_word = nullptr;
+  Flags flags = read_flags(bench);
+  int healthy = ALL_LANES & ~(1 << LANE);
+  int flagged = (flags.no_window | flags.vref0_failed | flags.vref1_failed | flags.align_failed | flags.timed_out) & healthy;
+  result.check(flagged == 0, "healthy lanes flagged: " + lanes_text(flagged));
+  result.check((flags.trained & healthy) == healthy, "healthy lanes untrained: " + lanes_text(healthy & ~flags.trained));
+  result.check(!(flags.status & (STATUS_UNREPAIRABLE | STATUS_FRAMING_FAILED)), "status " + std::to_string(flags.status));
+  int repair = follow_repair(bench, result, "repair");
+  result.check(repair == NO_REPAIR || repair == LANE, "repair index " + std::to_string(repair));
+  int logical = ALL_LOGICAL;
+  if (repair == NO_REPAIR) logical &= ~(1 << LANE);
+  check_data(bench, logical, result, "data");
+  if (first_ref != LANE) result.check(false, "the marginal lane never became the reference (first reference " + std::to_string(first_ref) + ")");
+}
+
+// The forwarded clock lost four times in mission mode: each loss releases the elastic buffers
+// again, a retrain request follows, and one alignment brings every logical lane back
+void case_clock_gap(Bench &bench, Result &result, bool trained_already) {
+  if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  follow_repair(bench, result, "before the gaps");
+  int logical = logical_trained(bench);
+  bench.write(ADDRESS_CONTROL, 0);
+  for (int gap = 0; gap < 4; gap++) {
+    el_model_set_fault(0, 4);
+    bench.run_periods(2000);
+    result.check(bench.top().clock_dead, "gap " + std::to_string(gap) + ": dead clock not flagged");
+    el_model_set_fault(0, 0);
+    bench.run_periods(RESTART_PERIODS);
+  }
+  result.check(bench.read(ADDRESS_STATUS) & STATUS_RETRAIN, "no retrain request after the clock gaps");
+  result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment after the gaps did not finish");
+  Flags flags = read_flags(bench);
+  result.check(!(flags.status & (STATUS_IDENTITY_FAILED | STATUS_FRAMING_FAILED | STATUS_RETRAIN)),
+               "status after alignment " + std::to_string(flags.status));
+  result.check(flags.align_failed == 0, "alignment failed on lanes " + lanes_text(flags.align_failed));
+  check_data(bench, logical, result, "data");
+}
+
+// A trained spare that dies while idle: the monitor leaves it out
+void case_spare_idle(Bench &bench, Result &result, bool trained_already) {
+  if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  follow_repair(bench, result, "before the spare dies");
+  result.check(!(bench.read(ADDRESS_SPARE) >> 7 & 1), "spare in use with every lane trained");
+  el_model_set_fault(SPARE, 3);
+  int seen = 0;
+  long errors = monitor_errors(bench, 1024, seen);
+  result.check(errors == 0 && seen == 0, "monitor counted " + std::to_string(errors) + " errors on lanes " + lanes_text(seen));
+  result.check(!bench.top().retrain_request, "retrain request for an idle spare");
+  el_model_set_fault(SPARE, 0);
 }
 
 std::vector<double> package_skews(int seed) {
@@ -1138,9 +1447,12 @@ int main(int argc, char **argv) {
     return 2;
   }
 
-  const std::vector<std::string> names = {"nominal", "clock_vref_search", "word_boundary", "no_window", "vref_failed",
-                                          "dead_lane", "reference_lost", "timeout", "align_retry", "dead_clock",
-                                          "straddle", "arrival_phase", "cross_corner", "drift", "register"};
+  const std::vector<std::string> names = {"nominal", "clock_vref_search", "word_boundary", "clock_gap", "spare_idle",
+                                          "no_window", "vref_failed", "dead_lane", "reference_lost", "timeout",
+                                          "align_retry", "dead_clock", "straddle", "arrival_phase", "cross_corner",
+                                          "drift", "register", "repair_0", "repair_7", "repair_15", "spare_dead",
+                                          "two_dead", "dead_and_spare", "repair_unwritten", "repair_after_drift",
+                                          "noisy_reference"};
   if (chosen.empty()) chosen = names;
   for (const auto &name : chosen)
     if (std::find(names.begin(), names.end(), name) == names.end()) {
@@ -1197,6 +1509,14 @@ int main(int argc, char **argv) {
         bool trained_already = nominal != nullptr;
         if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
         case_word_boundary(*nominal, result, trained_already);
+      } else if (name == "clock_gap") {
+        bool trained_already = nominal != nullptr;
+        if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
+        case_clock_gap(*nominal, result, trained_already);
+      } else if (name == "spare_idle") {
+        bool trained_already = nominal != nullptr;
+        if (!nominal) nominal = std::make_unique<Bench>(same, context.figures);
+        case_spare_idle(*nominal, result, trained_already);
         nominal.reset();
       } else if (name == "straddle") {
         nominal.reset();
@@ -1229,6 +1549,15 @@ int main(int argc, char **argv) {
         else if (name == "dead_clock") case_dead_clock(context, bench, result);
         else if (name == "drift") case_drift(context, bench, result);
         else if (name == "register") case_register(context, bench, result);
+        else if (name == "repair_0") context.repair_delivered[0] = case_repair(context, bench, result, 0);
+        else if (name == "repair_7") context.repair_delivered[7] = case_repair(context, bench, result, 7);
+        else if (name == "repair_15") context.repair_delivered[15] = case_repair(context, bench, result, 15);
+        else if (name == "spare_dead") case_spare_dead(context, bench, result);
+        else if (name == "two_dead") case_unrepairable(context, bench, result, 3, 11);
+        else if (name == "dead_and_spare") case_unrepairable(context, bench, result, 5, SPARE);
+        else if (name == "repair_unwritten") case_repair_unwritten(context, bench, result);
+        else if (name == "repair_after_drift") case_repair_after_drift(context, bench, result);
+        else if (name == "noisy_reference") case_noisy_reference(context, bench, result);
       }
       report(name, result);
     }
@@ -1242,9 +1571,16 @@ int main(int argc, char **argv) {
   std::printf("failures = %d\n", failures);
   if (context.lanes_trained >= 0) {
     std::printf("lanes_trained = %d\n", context.lanes_trained);
+    std::printf("spare_trained = %d\n", context.spare_trained);
     std::printf("lane_skew_ui = %.4f\n", context.lane_skew_ui);
     std::printf("clock_vref_code = %d\n", context.clock_vref_code);
     std::printf("clock_vref_expected = %d\n", context.clock_vref_expected);
+  }
+  // The worst over the lost lane's positions, printed only once all three have run
+  if (context.repair_delivered.size() == 3) {
+    int worst = LOGICAL_LANES;
+    for (const auto &[lost, delivered] : context.repair_delivered) worst = std::min(worst, delivered);
+    std::printf("repair_lanes_delivered = %d\n", worst);
   }
   return 0;
 }

@@ -4,7 +4,7 @@ module logic_bench_top
 (
   input  logic                   clk_tx_word,
   input  logic                   clk_tx_byte,
-  input  logic [LANES-1:0]       clk_lane,
+  input  logic [PHYS_LANES-1:0]  clk_lane,
   input  logic                   clk_rx_byte,
   input  logic                   clk_rx_word,
   input  logic                   clk_ref,
@@ -15,30 +15,32 @@ module logic_bench_top
   input  logic [15:0]            tx_reg_write_data,
   output logic [15:0]            tx_reg_read_data,
   input  logic [LANES-1:0][15:0] tx_data,
-  output logic [LANES-1:0][7:0]  tx_byte,
+  output logic [PHYS_LANES-1:0][7:0] tx_byte,
 
-  input  logic [LANES-1:0][7:0]  model_tx_byte,   // TX byte that each lane's next model call takes
-  input  logic [LANES-1:0]       lane_active,     // lanes that the model is called for
+  input  logic [PHYS_LANES-1:0][7:0] model_tx_byte,   // TX byte that each lane's next model call takes
+  input  logic [PHYS_LANES-1:0]  lane_active,     // lanes that the model is called for
 
   input  logic                   rx_reg_write,
   input  logic [7:0]             rx_reg_address,
   input  logic [15:0]            rx_reg_write_data,
   output logic [15:0]            rx_reg_read_data,
   output logic [LANES-1:0][15:0] rx_word,
-  output logic [LANES-1:0]       deskew_coarse,
-  output logic [LANES-1:0][6:0]  deskew_fine,
-  output logic [LANES-1:0][6:0]  vref0,
-  output logic [LANES-1:0][6:0]  vref1,
+  output logic [PHYS_LANES-1:0]  deskew_coarse,
+  output logic [PHYS_LANES-1:0][6:0] deskew_fine,
+  output logic [PHYS_LANES-1:0][6:0] vref0,
+  output logic [PHYS_LANES-1:0][6:0] vref1,
   output logic [6:0]             clock_vref,
   output logic [1:0]             tx_pattern_request,
   output logic                   busy,
   output logic                   done,
   output logic                   retrain_request,
+  output logic                   repair_request,
+  output logic [4:0]             repair,
   output logic                   clock_dead,
-  output logic [LANES-1:0]       trained,
+  output logic [PHYS_LANES-1:0]  trained,
   output logic [2:0]             train_step,
-  output logic [3:0]             train_lane,
-  output logic [3:0]             ref_lane,
+  output logic [4:0]             train_lane,
+  output logic [4:0]             ref_lane,
   output logic                   trace_valid,
   output logic [7:0]             trace_code,
   output logic [10:0]            trace_errors0,
@@ -49,8 +51,8 @@ module logic_bench_top
   import "DPI-C" function void el_model_set_codes(input int lane, input int coarse, input int fine,
                                                   input int vref0, input int vref1);
 
-  logic [LANES-1:0][7:0]  rx_byte;
-  logic [LANES-1:0][21:0] codes_sent;
+  logic [PHYS_LANES-1:0][7:0]  rx_byte;
+  logic [PHYS_LANES-1:0][21:0] codes_sent;
 
   el_tx_top tx (
     .clk_word       (clk_tx_word),
@@ -67,7 +69,7 @@ module logic_bench_top
   // MODEL CALLS
   // Each lane edge takes one model word, which reaches the elastic buffer on the next edge
   // as the demultiplexer's output register would.
-  for (genvar i = 0; i < LANES; i++) begin : lanes
+  for (genvar i = 0; i < PHYS_LANES; i++) begin : lanes
     always_ff @(posedge clk_lane[i]) begin
       if (lane_active[i])
         rx_byte[i] <= 8'(el_model_word(i, int'(model_tx_byte[i])));
@@ -81,7 +83,7 @@ module logic_bench_top
     if (!rst_n)
       codes_sent <= '1;
     else
-      for (int i = 0; i < LANES; i++)
+      for (int i = 0; i < PHYS_LANES; i++)
         if (codes_sent[i] != {deskew_coarse[i], deskew_fine[i], vref0[i], vref1[i]}) begin
           el_model_set_codes(i, int'(deskew_coarse[i]), int'(deskew_fine[i]), int'(vref0[i]), int'(vref1[i]));
           codes_sent[i] <= {deskew_coarse[i], deskew_fine[i], vref0[i], vref1[i]};
@@ -108,6 +110,8 @@ module logic_bench_top
     .busy               (busy),
     .done               (done),
     .retrain_request    (retrain_request),
+    .repair_request     (repair_request),
+    .repair             (repair),
     .clock_dead         (clock_dead),
     .trained            (trained),
     .train_step         (train_step),

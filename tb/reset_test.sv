@@ -4,30 +4,32 @@ module reset_test;
 
   import el_pkg::*;
 
-  localparam int TX_BITS = 16 + LANES * 8;
-  localparam int RX_BITS = 16 + LANES * 16 + LANES + 3 * LANES * 7 + 7 + 2 + 4 + LANES + 3 + 4 + 4 + 1 + 8 + 11 + 11;
+  localparam int TX_BITS = 16 + PHYS_LANES * 8;
+  localparam int RX_BITS = 16 + LANES * 16 + PHYS_LANES + 3 * PHYS_LANES * 7 + 7 + 2 + 3 + 1 + 5 + 1 + PHYS_LANES
+                           + 3 + 5 + 5 + 1 + 8 + 11 + 11;
 
   logic                   clk_byte = 1'b0;
   logic                   clk_word = 1'b0;
   logic                   clk_ref  = 1'b0;
-  logic [LANES-1:0]       clk_lane = '0;
+  logic [PHYS_LANES-1:0]  clk_lane = '0;
   logic                   rst_n    = 1'b0;
 
   logic [15:0]            tx_read_data;
-  logic [LANES-1:0][7:0]  tx_byte;
+  logic [PHYS_LANES-1:0][7:0] tx_byte;
   logic [15:0]            rx_read_data;
   logic [LANES-1:0][15:0] rx_word;
-  logic [LANES-1:0]       deskew_coarse;
-  logic [LANES-1:0][6:0]  deskew_fine;
-  logic [LANES-1:0][6:0]  vref0;
-  logic [LANES-1:0][6:0]  vref1;
+  logic [PHYS_LANES-1:0]  deskew_coarse;
+  logic [PHYS_LANES-1:0][6:0] deskew_fine;
+  logic [PHYS_LANES-1:0][6:0] vref0;
+  logic [PHYS_LANES-1:0][6:0] vref1;
   logic [6:0]             clock_vref;
   logic [1:0]             tx_pattern_request;
-  logic                   busy, done, retrain_request, clock_dead;
-  logic [LANES-1:0]       trained;
+  logic                   busy, done, retrain_request, repair_request, clock_dead;
+  logic [4:0]             repair;
+  logic [PHYS_LANES-1:0]  trained;
   logic [2:0]             train_step;
-  logic [3:0]             train_lane;
-  logic [3:0]             ref_lane;
+  logic [4:0]             train_lane;
+  logic [4:0]             ref_lane;
   logic                   trace_valid;
   logic [7:0]             trace_code;
   logic [10:0]            trace_errors0;
@@ -38,7 +40,7 @@ module reset_test;
   always #2 clk_byte = ~clk_byte;
   always #4 clk_word = ~clk_word;
   always #10 clk_ref = ~clk_ref;
-  always @(clk_byte) clk_lane <= #1 {LANES{clk_byte}};
+  always @(clk_byte) clk_lane <= #1 {PHYS_LANES{clk_byte}};
 
   el_tx_top tx (
     .clk_word       (clk_word),
@@ -73,6 +75,8 @@ module reset_test;
     .busy               (busy),
     .done               (done),
     .retrain_request    (retrain_request),
+    .repair_request     (repair_request),
+    .repair             (repair),
     .clock_dead         (clock_dead),
     .trained            (trained),
     .train_step         (train_step),
@@ -91,7 +95,8 @@ module reset_test;
 
   assign tx_outputs = {tx_read_data, tx_byte};
   assign rx_outputs = {rx_read_data, rx_word, deskew_coarse, deskew_fine, vref0, vref1, clock_vref,
-                       tx_pattern_request, busy, done, retrain_request, clock_dead, trained, train_step,
+                       tx_pattern_request, busy, done, retrain_request, repair_request, repair, clock_dead,
+                       trained, train_step,
                        train_lane, ref_lane, trace_valid, trace_code, trace_errors0, trace_errors1};
 
   function automatic int count_unknown(input string label);

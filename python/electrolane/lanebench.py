@@ -268,6 +268,7 @@ def train_aligned_lane(context, params_path, folder):
     when that lane does not train."""
     results, lanes, clock = training.train(params_path, folder)
     context.report("lanes_trained", results["lanes_trained"])
+    context.report("spare_trained", results["spare_trained"])
     context.report("lane_skew_ui", results["lane_skew_ui"])
     context.report("training_failures", results["failures"])
     lane = lanes[0]

@@ -37,7 +37,7 @@ def run_cases(rx, tx, folder, seed=1, bench=training.BENCH):
     if result.returncode != 0:
         raise LogicError(f"logic bench on {Path(rx).name} exited {result.returncode}: {result.stderr.strip()[:200]}")
     figures = kit.parse_measures(result.stdout)
-    for name in ("failures", "cases"):
+    for name in ("failures", "cases", "repair_lanes_delivered"):
         if name not in figures:
             raise LogicError(f"logic bench on {Path(rx).name} printed no {name}")
     misses = [line for line in result.stdout.splitlines() if line.startswith("case ") and ": miss" in line]
@@ -45,6 +45,13 @@ def run_cases(rx, tx, folder, seed=1, bench=training.BENCH):
     if figures["failures"] != listed:
         raise LogicError(f"logic bench on {Path(rx).name} counts {figures['failures']:g} failures but lists {listed}")
     return figures, misses
+
+
+def worst_repair(runs):
+    """Fewest logical lanes delivered after a repair, over the corner runs."""
+    if not runs:
+        raise LogicError("no logic bench run to take the repair figure from")
+    return min(figures["repair_lanes_delivered"] for figures in runs)
 
 
 def reset_test(folder):
@@ -72,8 +79,10 @@ def main():
     try:
         unknown = reset_test(folder)
         failures = cases = 0
+        runs = []
         for rx, tx in RUNS:
             figures, misses = run_cases(CORNERS / rx, CORNERS / tx, folder)
+            runs.append(figures)
             failures += figures["failures"]
             cases += figures["cases"]
             for miss in misses:
@@ -84,6 +93,7 @@ def main():
     print(f"reset_unknown_outputs = {unknown:g}")
     print(f"failures = {failures:g}")
     print(f"cases = {cases:g}")
+    print(f"repair_lanes_delivered = {worst_repair(runs):g}")
     return 0
 
 

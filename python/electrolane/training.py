@@ -1,4 +1,4 @@
-"""Training of 16 lanes by the RTL on the lane model, through the Verilator logic bench."""
+"""Training of the 16 data lanes and the spare by the RTL on the lane model, through the Verilator logic bench."""
 
 import subprocess
 from pathlib import Path
@@ -7,6 +7,7 @@ from electrolane import kit
 
 BENCH = kit.ROOT / "build" / "tb" / "logic_bench"
 FIELDS = ("trained", "coarse", "fine", "vref0", "vref1", "slip")
+LANES = 17  # the spare is lane 16
 
 
 class TrainingError(RuntimeError):
@@ -30,8 +31,8 @@ def read_codes(text):
                 raise ValueError
         except ValueError:
             raise TrainingError(f"unreadable codes line: {line.strip()[:80]}") from None
-    if len(lanes) != 16 or sorted(lanes) != list(range(16)) or clock is None:
-        raise TrainingError("the codes file does not hold 16 lanes and the clock Vref code")
+    if sorted(lanes) != list(range(LANES)) or clock is None:
+        raise TrainingError(f"the codes file does not hold {LANES} lanes and the clock Vref code")
     for lane, codes in lanes.items():
         if not (0 <= codes["fine"] < 128 and codes["coarse"] in (0, 1) and 0 <= codes["vref0"] < 128
                 and 0 <= codes["vref1"] < 128 and codes["trained"] in (0, 1)):
@@ -59,7 +60,7 @@ def train(params, folder, seed=1, bench=BENCH, aligned_lane=0):
     if result.returncode != 0:
         raise TrainingError(f"the logic bench exited {result.returncode}: {result.stderr.strip()[:200]}")
     figures = kit.parse_measures(result.stdout)
-    for name in ("lanes_trained", "lane_skew_ui", "failures"):
+    for name in ("lanes_trained", "spare_trained", "lane_skew_ui", "failures"):
         if name not in figures:
             raise TrainingError(f"the logic bench printed no {name}")
     if not codes.is_file():

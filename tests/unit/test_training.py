@@ -3,7 +3,7 @@ import pytest
 from electrolane import training
 
 CODES = "# lane trained coarse fine vref0 vref1 slip skew_ps\n" + "".join(
-    f"lane {lane} 1 {lane % 2} {10 + lane} 60 {61 + lane % 3} 16 {lane * 3.5 - 20}\n" for lane in range(16)
+    f"lane {lane} 1 {lane % 2} {10 + lane} 60 {61 + lane % 3} 16 {lane * 3.5 - 20}\n" for lane in range(17)
 ) + "clock_vref 62\n"
 
 
@@ -16,6 +16,12 @@ def test_codes_are_read_per_lane():
 
 def test_a_missing_lane_fails():
     text = "\n".join(line for line in CODES.splitlines() if not line.startswith("lane 7 "))
+    with pytest.raises(training.TrainingError):
+        training.read_codes(text)
+
+
+def test_a_missing_spare_fails():
+    text = "\n".join(line for line in CODES.splitlines() if not line.startswith("lane 16 "))
     with pytest.raises(training.TrainingError):
         training.read_codes(text)
 
