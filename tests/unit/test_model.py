@@ -178,6 +178,11 @@ def test_faults(lib, case_table, tmp_path):
     assert lib.el_model_clock_alive() == 1
     assert errors_at_lag(run(lib, 0, sent), sent, lag) == 0
 
+    # a marginal lane flips one decision in 10,000: 40 expected in 400,000 bits
+    lib.el_model_set_fault(0, 5)
+    many = random_bits(400000)
+    assert 25 <= errors_at_lag(run(lib, 0, many), many, lag) <= 60
+
 
 # NOISE AND JITTER AGAINST THE STATISTICAL EYE
 def test_error_rates_follow_the_statistical_eye(lib, case_table, tmp_path):
@@ -313,7 +318,7 @@ CALLS = {
     "latency": "lib.el_model_set_latency(0, 16)",
     "lane": "lib.el_model_word(4, 0)",
     "word": "lib.el_model_word(0, 256)",
-    "fault": "lib.el_model_set_fault(0, 5)",
+    "fault": "lib.el_model_set_fault(0, 6)",
     "closed": "lib.el_model_close(); lib.el_model_word(0, 0)",
 }
 
