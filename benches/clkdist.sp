@@ -1,4 +1,4 @@
-rx clock spine with sixteen lanes of load
+rx clock spine with seventeen lanes of load
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -40,10 +40,11 @@ Vckb srcb 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n)
 Rck src in 50
 Rckb srcb inb 50
 
-* SPINE, ONE LANE AND FIFTEEN EQUIVALENTS
+* SPINE, ONE LANE AND SIXTEEN EQUIVALENTS
+* The sixteen are fifteen data lanes and the spare.
 Xspine in inb out outb supply 0 rx_clkdist
 Xdeskew out outb 0 0 0 0 0 0 0 0 cko ckob supply 0 deskew
-Xothers out outb supply 0 deskew_inputs lanes=15
+Xothers out outb supply 0 deskew_inputs lanes=16
 Xloadp cko supply 0 clock_loads
 Xloadn ckob supply 0 clock_loads
 

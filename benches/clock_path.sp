@@ -4,7 +4,7 @@ sampler clock against the data edges at the pad
 .param mode=1 vmid=0.28
 .param bit_vclk0=0 bit_vclk1=0 bit_vclk2=0 bit_vclk3=0 bit_vclk4=0 bit_vclk5=0 bit_vclk6=0
 .param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0 bit_coarse=0
-.param spine_load=150f
+.param spine_load=160f
 .param rx_vdd={vdd}
 .include params.spice
 .csparam mode={mode}
@@ -33,7 +33,8 @@ rref vddr iref 1meg
 
 * TX CLOCKS
 xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdda 0 tx_clocks
-xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdda 0 tx_clock_load last=15 lanes=16
+* The clock lane and the data line are built, the other 15 data lanes and the spare are load.
+xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdda 0 tx_clock_load last=16 lanes=17
 
 * FORWARDED CLOCK
 xclock_tx ck ckb clock_tx_pad vdda 0 clock_tx
@@ -66,7 +67,8 @@ vvclk4 vclk4 0 {bit_vclk4}
 vvclk5 vclk5 0 {bit_vclk5}
 vvclk6 vclk6 0 {bit_vclk6}
 
-* SPINE, 15 OTHER DESKEW INPUTS AND THIS LANE
+* SPINE, 16 OTHER DESKEW INPUTS AND THIS LANE
+* spine_load holds 15 data lanes and the spare, 10 fF of deskew input each.
 xspine rx_ck rx_ckb spine_ck spine_ckb vddr 0 rx_clkdist
 xspine_load spine_ck 0 cparasitic c={spine_load}
 xspine_loadb spine_ckb 0 cparasitic c={spine_load}

@@ -17,10 +17,10 @@ deskew delay and CK to CKB spacing over a chunk of fine codes
 .csparam level={vdd}
 .csparam start={max(shift, 0)}
 
-* FIFTEEN OTHER LANES
+* SIXTEEN OTHER LANES
 * Each lane's front end is one inverter a phase into the first loaded stage, so one inverter at
-* m=15 with fifteen such gates on its output stands for the other lanes.
-.subckt deskew_inputs ck ckb vdd vss lanes=15
+* m=16 with sixteen such gates on its output stands for the other lanes, the spare among them.
+.subckt deskew_inputs ck ckb vdd vss lanes=16
 XWin ck vss cparasitic c={3f*lanes} $ 20 um pin to input gate per lane
 XWinb ckb vss cparasitic c={3f*lanes} $ 20 um pin to input gate per lane
 XMPin f ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u m={lanes}
@@ -50,7 +50,7 @@ Vckb srcb 0 pulse({vdd} 0 {max(shift, 0)} 60p 60p 440p 1n)
 Rck src in 50
 Rckb srcb inb 50
 Xspine in inb ck ckb vdda 0 rx_clkdist
-Xothers ck ckb vdda 0 deskew_inputs lanes=15
+Xothers ck ckb vdda 0 deskew_inputs lanes=16
 
 * REGISTER BITS FROM THE LOGIC
 Vcode0 cs0 0 0

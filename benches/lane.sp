@@ -1,7 +1,7 @@
 electrolane lane on transistors, PRBS7 with odd-mode neighbours
 .include header.spice
 .include cells.spice
-.param mode=1 trelease=4.25n tstop=200n spine_load=145f
+.param mode=1 trelease=4.25n tstop=200n spine_load=155f
 .param bit_sela0=0 bit_sela1=0 bit_sela2=0 bit_sela3=0 bit_sela4=0 bit_sela5=0 bit_sela6=0
 .param bit_selb0=0 bit_selb1=0 bit_selb2=0 bit_selb3=0 bit_selb4=0 bit_selb5=0 bit_selb6=0
 .param bit_vclk0=0 bit_vclk1=0 bit_vclk2=0 bit_vclk3=0 bit_vclk4=0 bit_vclk5=0 bit_vclk6=0
@@ -20,8 +20,10 @@ electrolane lane on transistors, PRBS7 with odd-mode neighbours
 
 * SUPPLIES
 * The victim lane, the shared blocks and the neighbours draw from their own sources, so
-* that energy per bit counts this lane and a sixteenth of the shared blocks.
+* that energy per bit counts this lane and a sixteenth of the shared blocks. The victim's
+* receiver has a source of its own, whose clocked part stands for the spare's receiver.
 vlane vdd_lane 0 {vdd}
+vlane_rx vdd_lane_rx 0 {vdd}
 vshared vdd_shared 0 {vdd}
 vneighbour vdd_neighbour 0 {vdd}
 
@@ -33,9 +35,11 @@ rrstb rstb_source rstb 200
 iref vdd_shared iref 20u
 rref vdd_shared iref 1meg
 
-* TX CLOCKS, SHARED BY 17 LANES
+* TX CLOCKS, SHARED BY 18 LANES
+* 16 data lanes, the spare and the clock lane. The victim, both neighbours' last stages and the
+* clock lane are built, and the load holds the rest, the spare's serializer and last stage among them.
 xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clocks
-xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clock_load last=13 lanes=15
+xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clock_load last=14 lanes=16
 
 * VICTIM AND NEIGHBOURS
 xvictim_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b victim_tx_pad vdd_lane 0 lane_tx
@@ -84,7 +88,8 @@ vvclk4 vclk4 0 {bit_vclk4}
 vvclk5 vclk5 0 {bit_vclk5}
 vvclk6 vclk6 0 {bit_vclk6}
 
-* SPINE WITH THE INPUTS OF 15 OTHER LANES
+* SPINE WITH THE INPUTS OF 16 OTHER LANES
+* spine_load holds 15 data lanes and the spare, 10 fF of deskew input each.
 xspine rx_ck rx_ckb spine_ck spine_ckb vdd_shared 0 rx_clkdist
 xspine_load spine_ck 0 cparasitic c={spine_load}
 xspine_loadb spine_ckb 0 cparasitic c={spine_load}
@@ -100,7 +105,7 @@ xvictim_rx victim_rx_pad tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 tap117 tap118 tap119 tap120 tap121 tap122
 + tap123 tap124 tap125 tap126 tap127 sela0 sela1 sela2 sela3 sela4 sela5 sela6 selb0 selb1 selb2
 + selb3 selb4 selb5 selb6 code0 code1 code2 code3 code4 code5 code6 coarse spine_ck spine_ckb rstb q0 q1
-+ q2 q3 q4 q5 q6 q7 rx_ck4 vdd_lane 0 lane_rx
++ q2 q3 q4 q5 q6 q7 rx_ck4 vdd_lane_rx 0 lane_rx
 vsela0 sela0 0 {bit_sela0}
 vsela1 sela1 0 {bit_sela1}
 vsela2 sela2 0 {bit_sela2}
@@ -136,7 +141,8 @@ end
 option klu
 run
 let ilane = -i(vlane)
+let ilane_rx = -i(vlane_rx)
 let ishared = -i(vshared)
-wrdata lane.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) ilane ishared v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
+wrdata lane.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) ilane ilane_rx ishared v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
 .endc
 .end

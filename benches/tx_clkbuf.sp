@@ -1,4 +1,4 @@
-tx_clocks with the clock load of 17 lanes, duty error and divider phases
+tx_clocks with the clock load of 18 lanes, duty error and divider phases
 
 .param trelease=4.46n tstop=16n
 .include header.spice
@@ -19,7 +19,8 @@ Rrstb rstb_src rstb 200
 
 * CLOCKS AND LOAD
 Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clocks
-Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=17 lanes=16
+* 16 data lanes, the spare and the clock lane
+Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=18 lanes=17
 
 .tran 2p {tstop} 0 2p
 

@@ -23,7 +23,8 @@ Rrstb rstb_src rstb 200
 
 * CLOCKS, OTHER LANES AS LOAD
 Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clocks
-Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=15 lanes=15
+* 15 other data lanes and the spare
+Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=16 lanes=16
 
 * CLOCK LANE
 Xclock ck ckb pclock vddclock 0 clock_tx

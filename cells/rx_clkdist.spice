@@ -31,7 +31,7 @@ XWa3 a3 vss cparasitic c=3f $ 20 um to the line driver
 XWa3b a3b vss cparasitic c=3f $ 20 um to the line driver
 
 * LINE DRIVER
-XMP4 out a3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=6 as=10.56p ad=8.36p ps=61.55u pd=46.28u $ 400 fF of line and 16 lanes, six fingers
+XMP4 out a3 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=6 as=10.56p ad=8.36p ps=61.55u pd=46.28u $ sized for 400 fF of line and 16 lanes before the spare added 19 fF, six fingers
 XMN4 out a3 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XMP4b outb a3b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=6 as=10.56p ad=8.36p ps=61.55u pd=46.28u
 XMN4b outb a3b vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
@@ -42,7 +42,7 @@ XMNk4b out outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 
 * SPINE WIRE
 XWnorth out vss cparasitic c=75f $ 500 um towards lane 0
-XWsouth out vss cparasitic c=75f $ 500 um towards lane 15
+XWsouth out vss cparasitic c=84f $ 560 um past lane 15 to the spare
 XWnorthb outb vss cparasitic c=75f $ 500 um towards lane 0
-XWsouthb outb vss cparasitic c=75f $ 500 um towards lane 15
+XWsouthb outb vss cparasitic c=84f $ 560 um past lane 15 to the spare
 .ends rx_clkdist

@@ -16,7 +16,7 @@ XMa3N a3 a2 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u p
 XMa3P a3 a2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XMb3N b3 b2 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ fanout 3.5
 XMb3P b3 b2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XMa4N ckb a3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=14.12u pd=1.52u $ drives 17 last stages, the divider and 1 mm of spine
+XMa4N ckb a3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=14.12u pd=1.52u $ sized for 17 last stages, the divider and 1 mm of spine, before the spare added an 18th
 XMa4P ckb a3 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=22.12u pd=1.52u $ p/n 1.7, the ckb load has less pmos gate
 XMb4N ck b3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=14.12u pd=1.52u $ same as the other phase
 XMb4P ck b3 vdd vdd sg13_lv_pmos w=54u l=0.13u ng=6 as=12.96p ad=10.26p ps=20.88u pd=2.28u $ p/n 2.25 sets the duty cycle of ck

@@ -315,133 +315,133 @@ XRbottom7 bottom6 bottom7 vss rppd w=8u l=1u $ unit
 XRbottom8 bottom7 vss vss rppd w=8u l=1u $ unit
 
 * TAP BUS
-XWtap0 tap0 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap1 tap1 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap2 tap2 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap3 tap3 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap4 tap4 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap5 tap5 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap6 tap6 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap7 tap7 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap8 tap8 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap9 tap9 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap10 tap10 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap11 tap11 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap12 tap12 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap13 tap13 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap14 tap14 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap15 tap15 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap16 tap16 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap17 tap17 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap18 tap18 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap19 tap19 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap20 tap20 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap21 tap21 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap22 tap22 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap23 tap23 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap24 tap24 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap25 tap25 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap26 tap26 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap27 tap27 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap28 tap28 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap29 tap29 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap30 tap30 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap31 tap31 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap32 tap32 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap33 tap33 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap34 tap34 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap35 tap35 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap36 tap36 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap37 tap37 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap38 tap38 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap39 tap39 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap40 tap40 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap41 tap41 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap42 tap42 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap43 tap43 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap44 tap44 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap45 tap45 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap46 tap46 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap47 tap47 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap48 tap48 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap49 tap49 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap50 tap50 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap51 tap51 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap52 tap52 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap53 tap53 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap54 tap54 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap55 tap55 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap56 tap56 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap57 tap57 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap58 tap58 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap59 tap59 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap60 tap60 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap61 tap61 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap62 tap62 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap63 tap63 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap64 tap64 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap65 tap65 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap66 tap66 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap67 tap67 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap68 tap68 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap69 tap69 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap70 tap70 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap71 tap71 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap72 tap72 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap73 tap73 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap74 tap74 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap75 tap75 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap76 tap76 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap77 tap77 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap78 tap78 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap79 tap79 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap80 tap80 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap81 tap81 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap82 tap82 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap83 tap83 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap84 tap84 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap85 tap85 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap86 tap86 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap87 tap87 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap88 tap88 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap89 tap89 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap90 tap90 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap91 tap91 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap92 tap92 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap93 tap93 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap94 tap94 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap95 tap95 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap96 tap96 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap97 tap97 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap98 tap98 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap99 tap99 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap100 tap100 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap101 tap101 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap102 tap102 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap103 tap103 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap104 tap104 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap105 tap105 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap106 tap106 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap107 tap107 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap108 tap108 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap109 tap109 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap110 tap110 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap111 tap111 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap112 tap112 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap113 tap113 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap114 tap114 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap115 tap115 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap116 tap116 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap117 tap117 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap118 tap118 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap119 tap119 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap120 tap120 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap121 tap121 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap122 tap122 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap123 tap123 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap124 tap124 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap125 tap125 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap126 tap126 vss cparasitic c=150f $ 1 mm along the 16 lanes
-XWtap127 tap127 vss cparasitic c=150f $ 1 mm along the 16 lanes
+XWtap0 tap0 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap1 tap1 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap2 tap2 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap3 tap3 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap4 tap4 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap5 tap5 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap6 tap6 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap7 tap7 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap8 tap8 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap9 tap9 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap10 tap10 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap11 tap11 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap12 tap12 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap13 tap13 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap14 tap14 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap15 tap15 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap16 tap16 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap17 tap17 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap18 tap18 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap19 tap19 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap20 tap20 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap21 tap21 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap22 tap22 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap23 tap23 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap24 tap24 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap25 tap25 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap26 tap26 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap27 tap27 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap28 tap28 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap29 tap29 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap30 tap30 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap31 tap31 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap32 tap32 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap33 tap33 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap34 tap34 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap35 tap35 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap36 tap36 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap37 tap37 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap38 tap38 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap39 tap39 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap40 tap40 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap41 tap41 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap42 tap42 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap43 tap43 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap44 tap44 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap45 tap45 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap46 tap46 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap47 tap47 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap48 tap48 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap49 tap49 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap50 tap50 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap51 tap51 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap52 tap52 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap53 tap53 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap54 tap54 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap55 tap55 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap56 tap56 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap57 tap57 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap58 tap58 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap59 tap59 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap60 tap60 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap61 tap61 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap62 tap62 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap63 tap63 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap64 tap64 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap65 tap65 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap66 tap66 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap67 tap67 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap68 tap68 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap69 tap69 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap70 tap70 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap71 tap71 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap72 tap72 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap73 tap73 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap74 tap74 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap75 tap75 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap76 tap76 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap77 tap77 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap78 tap78 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap79 tap79 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap80 tap80 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap81 tap81 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap82 tap82 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap83 tap83 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap84 tap84 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap85 tap85 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap86 tap86 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap87 tap87 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap88 tap88 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap89 tap89 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap90 tap90 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap91 tap91 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap92 tap92 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap93 tap93 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap94 tap94 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap95 tap95 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap96 tap96 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap97 tap97 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap98 tap98 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap99 tap99 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap100 tap100 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap101 tap101 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap102 tap102 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap103 tap103 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap104 tap104 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap105 tap105 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap106 tap106 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap107 tap107 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap108 tap108 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap109 tap109 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap110 tap110 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap111 tap111 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap112 tap112 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap113 tap113 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap114 tap114 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap115 tap115 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap116 tap116 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap117 tap117 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap118 tap118 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap119 tap119 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap120 tap120 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap121 tap121 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap122 tap122 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap123 tap123 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap124 tap124 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap125 tap125 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap126 tap126 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
+XWtap127 tap127 vss cparasitic c=159f $ 1.06 mm along the 16 lanes and the spare
 
 .ends vref_ladder

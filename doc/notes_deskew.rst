@@ -137,10 +137,10 @@ set), steps within 0.3 ps, and spacing errors up to -2.6 ps on those codes where
 edge gives under 0.2 ps. Without the select-line capacitors code 63 read 9 ps long, so a change
 to the select lines needs the check again with ``edge=4``.
 
-benches/clkdist.sp loads the spine with one real deskew and 15 input equivalents (the m=15 input
-stage) and prints clkdist_delay_ps, clkdist_duty_error_ps, clkdist_phase_skew_ps and
+benches/clkdist.sp loads the spine with one real deskew and 16 input equivalents (the m=16 input
+stage, 15 data lanes and the spare) and prints clkdist_delay_ps, clkdist_duty_error_ps, clkdist_phase_skew_ps and
 deskew_cin_ff. The input capacitance is the charge drawn through 1 kohm by one deskew input stage
-over a rising edge, divided by vdd, so it includes the Miller charge. Its 15 input
+over a rising edge, divided by vdd, so it includes the Miller charge. Its 16 input
 equivalents still model the first cut's front end (the input inverter and a 4.8/2 um buffer).
 The input inverter of a path is unchanged, so each spine phase still sees one inverter of
 2.4/1 um a lane.

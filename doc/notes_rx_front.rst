@@ -22,7 +22,7 @@ areas and estimated wire loads.
   ground: 165 above ``tap127``, one between each pair of taps and eight below ``tap0``.
   Every part of the string is made of the same unit, head resistance included, so the
   taps stay exactly ratiometric (tap k is vdd x (k + 8)/300) at every corner. Each tap
-  carries 150 fF for 1 mm of tap bus along the lanes.
+  carries 159 fF for 1.06 mm of tap bus along the 16 data lanes and the spare.
 - ``vref_mux`` is a 7-level binary tree, ``sel0`` at the taps and ``sel6`` at the output,
   with the select bits inverted inside. We chose the tree over a one-hot bank because it
   needs only seven inverters instead of a 7-to-128 decoder. The switches are nmos alone.
@@ -74,9 +74,10 @@ The top taps are the slowest because the nmos has the least overdrive there.
 Clock spine
 ~~~~~~~~~~~
 
-``rx_clkdist`` takes ``ck`` and ``ckb`` from the amplifier to the 16 deskew inputs. Each
-phase is four inverters (2.2/1.1, 6/3, 16/6 and 44/16 um) with cross-coupled keepers on the
-second and last stages, and 150 fF of line. The PMOS of the last two stages are drawn in
+``rx_clkdist`` takes ``ck`` and ``ckb`` from the amplifier to the 17 deskew inputs (16 data
+lanes and the spare). Each phase is four inverters (2.2/1.1, 6/3, 16/6 and 44/16 um) with
+cross-coupled keepers on the second and last stages, and 159 fF of line, 9 fF of it the pitch
+past lane 15 to the spare. The driver was sized for 16 lanes, before the spare. The PMOS of the last two stages are drawn in
 fingers of at most 8 um (two for 16 um, six for 44 um). In the kit's model a wider single
 PMOS finger loses drive, most at ss and -40 °C (42 uA per um for one 44 um finger against
 122 uA per um for an 11 um one, at 0.57 V drain to source), which made the spine's rise

@@ -26,6 +26,10 @@ SECTION_DELAY = 2e-12
 VICTIM, LEFT, RIGHT = 0, 1, 2
 NEIGHBOURS = np.array([[0, 1, 1], [1, 0, 0], [1, 0, 0]], dtype=float)
 
+# The spare's wire at the edge of the group, with lane 15 its one neighbour
+SPARE, INNER = 0, 1
+EDGE_NEIGHBOURS = np.array([[0, 1], [1, 0]], dtype=float)
+
 # PULSE
 UNIT = 500e-12
 EDGE = 50e-12
@@ -87,6 +91,8 @@ NOTES = {
 
 # With a neighbour on each side the victim keeps a positive ground capacitance only below
 # kC = 1/2, and the inductance matrix stays positive definite only below kL = 1/sqrt(2).
+# Every line keeps the same self capacitance, so a line with one neighbour has C (1 - kC)
+# to ground: the share that a second neighbour would take ends on ground instead.
 COUPLING_LIMIT = {"inductive_coupling": 1 / math.sqrt(2), "capacitive_coupling": 0.5}
 
 
@@ -184,24 +190,26 @@ def skin_impedance(parameters, frequencies):
     return 1 / admittance
 
 
-def inductance_matrix(parameters):
-    return parameters.inductance * (np.eye(3) + parameters.inductive_coupling * NEIGHBOURS)
+def inductance_matrix(parameters, neighbours=NEIGHBOURS):
+    return parameters.inductance * (np.eye(len(neighbours)) + parameters.inductive_coupling * neighbours)
 
 
-def capacitance_matrix(parameters):
-    return parameters.capacitance * (np.eye(3) - parameters.capacitive_coupling * NEIGHBOURS)
+def capacitance_matrix(parameters, neighbours=NEIGHBOURS):
+    return parameters.capacitance * (np.eye(len(neighbours)) - parameters.capacitive_coupling * neighbours)
 
 
-def impedance_matrix(parameters, frequencies, scales=(1.0, 1.0, 1.0)):
+def impedance_matrix(parameters, frequencies, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOURS):
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
     skin = skin_impedance(parameters, frequencies)
-    return skin[:, None, None] * np.diag(scales) + 1j * omega[:, None, None] * inductance_matrix(parameters)
+    inductance = inductance_matrix(parameters, neighbours)
+    return skin[:, None, None] * np.diag(scales) + 1j * omega[:, None, None] * inductance
 
 
-def admittance_matrix(parameters, frequencies):
+def admittance_matrix(parameters, frequencies, neighbours=NEIGHBOURS):
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
     dielectric = 1j * omega * parameters.dielectric_capacitance / (1 + 1j * omega * parameters.dielectric_time)
-    return dielectric[:, None, None] * np.eye(3) + 1j * omega[:, None, None] * capacitance_matrix(parameters)
+    capacitance = capacitance_matrix(parameters, neighbours)
+    return dielectric[:, None, None] * np.eye(len(neighbours)) + 1j * omega[:, None, None] * capacitance
 
 
 def characteristic_impedance(parameters):
@@ -225,10 +233,11 @@ def section_count(parameters):
 
 
 # ANALYTIC S-PARAMETERS
-def line_admittance(parameters, frequencies, scales=(1.0, 1.0, 1.0)):
-    """Admittance matrix of the three coupled lines, near ends then far ends, each as victim, left, right."""
-    impedance = impedance_matrix(parameters, frequencies, scales)
-    admittance = admittance_matrix(parameters, frequencies)
+def line_admittance(parameters, frequencies, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOURS):
+    """Admittance matrix of the coupled lines, near ends then far ends, each in the order of
+    neighbours (victim, left, right by default)."""
+    impedance = impedance_matrix(parameters, frequencies, scales, neighbours)
+    admittance = admittance_matrix(parameters, frequencies, neighbours)
 
     # Chain matrix through the modes of ZY. cosh(g l) and sinh(g l) / g are even in g,
     # so the branch of the square root does not matter, and both stay finite at DC.
@@ -271,6 +280,13 @@ def clock_network(frequencies, parameters=None):
     return _network(frequencies, admittance[:, ports][:, :, ports], "channel_clock")
 
 
+def edge_network(frequencies, parameters=None):
+    """Four-port of the spare's wire and lane 15, ports spare and lane 15 at the near end, then at the far end."""
+    parameters = parameters or load()
+    admittance = line_admittance(parameters, frequencies, (1.0, 1.0), EDGE_NEIGHBOURS)
+    return _network(frequencies, admittance, "channel_edge")
+
+
 def responses(frequencies, parameters=None):
     """Victim through, FEXT and NEXT from the left neighbour, and clock through, as complex S."""
     parameters = parameters or load()
@@ -292,6 +308,22 @@ def figures(parameters=None):
         "clock_insertion_loss_db": -20 * math.log10(abs(values["clock"][0])),
         "fext_db": 20 * math.log10(abs(values["fext"][0])),
         "next_db": 20 * math.log10(abs(values["next"][0])),
+    }
+
+
+def edge_responses(frequencies, parameters=None):
+    """Spare through, and FEXT and NEXT on the spare from lane 15, as complex S."""
+    s = edge_network(frequencies, parameters).s
+    return {"spare": s[:, 2 + SPARE, SPARE], "fext": s[:, 2 + SPARE, INNER], "next": s[:, SPARE, INNER]}
+
+
+def edge_figures(parameters=None):
+    """Insertion loss of the spare and its FEXT and NEXT from lane 15 at 1 GHz, in dB."""
+    values = edge_responses([FREQUENCY], parameters)
+    return {
+        "spare_insertion_loss_db": -20 * math.log10(abs(values["spare"][0])),
+        "spare_fext_db": 20 * math.log10(abs(values["fext"][0])),
+        "spare_next_db": 20 * math.log10(abs(values["next"][0])),
     }
 
 
@@ -341,11 +373,13 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0)):
-    """Coupled three-line ladder. Lines missing from ports are tied to ref at both ends."""
+def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOURS, symbols="vlr"):
+    """Coupled ladder of the lines in neighbours, named by symbols. Lines missing from ports are
+    tied to ref at both ends."""
     sections = section_count(parameters)
     piece = parameters.length / sections
-    symbols = {VICTIM: "v", LEFT: "l", RIGHT: "r"}
+    lines_in = range(len(neighbours))
+    pairs = [(first, second) for first in lines_in for second in lines_in if first < second]
 
     def node(line, index):
         if index in (0, sections) and line not in ports:
@@ -363,26 +397,28 @@ def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0)):
         weight = 0.5 if index in (0, sections) else 1.0
 
         # shunt at each node
-        for line, symbol in symbols.items():
-            here = node(line, index)
+        for line in lines_in:
+            symbol, here = symbols[line], node(line, index)
             if here == "ref":
                 continue
-            neighbours = NEIGHBOURS[line].sum()
-            ground = parameters.capacitance * (1 - parameters.capacitive_coupling * neighbours) * piece * weight
+            ground = parameters.capacitance * (1 - parameters.capacitive_coupling * neighbours[line].sum()) * piece * weight
             dielectric = parameters.dielectric_capacitance * piece * weight
             lines.append(f"C{symbol}{index} {here} ref {_value(ground)}")
             lines.append(f"C{symbol}{index}d {here} {symbol}{index}d {_value(dielectric)}")
             lines.append(f"R{symbol}{index}d {symbol}{index}d ref {_value(parameters.dielectric_time / dielectric)}")
             count += 3
         mutual = parameters.capacitance * parameters.capacitive_coupling * piece * weight
-        for line in (LEFT, RIGHT):
-            lines.append(f"C{symbols[line]}{index}m {node(VICTIM, index)} {node(line, index)} {_value(mutual)}")
-            count += 1
+        for first, second in pairs:
+            if neighbours[first, second]:
+                pair = symbols[first] + symbols[second]
+                lines.append(f"C{pair}{index}m {node(first, index)} {node(second, index)} {_value(mutual)}")
+                count += 1
         if index == sections:
             break
 
         # series into the next node
-        for line, symbol in symbols.items():
+        for line in lines_in:
+            symbol = symbols[line]
             here, there, middle = node(line, index), node(line, index + 1), f"{symbol}{index}s"
             conductor = scales[line] * piece
             lines.append(f"R{symbol}{index} {here} {middle} {_value(parameters.resistance * conductor)}")
@@ -393,14 +429,14 @@ def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0)):
                 lines.append(f"L{inner} {inner} {middle} {_value(inductance * conductor)}")
             lines.append(f"L{symbol}{index} {middle} {there} {_value(parameters.inductance * piece)}")
             count += 2 + 2 * len(parameters.skin_resistance)
-        for line in (LEFT, RIGHT):
-            lines.append(f"K{symbols[line]}{index} Lv{index} L{symbols[line]}{index} "
-                         f"{_value(parameters.inductive_coupling)}")
 
-        # Left and right get an explicit zero coupling, because ngspice reports every
-        # section's group of inductors as an incomplete set of couplings otherwise.
-        lines.append(f"Klr{index} Ll{index} Lr{index} 0")
-        count += 3
+        # Lines that are not neighbours get an explicit zero coupling, because ngspice reports
+        # every section's group of inductors as an incomplete set of couplings otherwise.
+        for first, second in pairs:
+            coupling = parameters.inductive_coupling if neighbours[first, second] else 0
+            pair = symbols[first] + symbols[second]
+            lines.append(f"K{pair}{index} L{symbols[first]}{index} L{symbols[second]}{index} {_value(coupling)}")
+            count += 1
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", count, sections
 
@@ -418,6 +454,12 @@ def clock_subckt(parameters=None):
     return _ladder(parameters, "channel_clock", {VICTIM: ("clock_near", "clock_far")}, scales)
 
 
+def edge_subckt(parameters=None):
+    """SPICE text of channel_edge, the spare's wire at the edge of the group beside lane 15."""
+    ports = {SPARE: ("spare_near", "spare_far"), INNER: ("inner_near", "inner_far")}
+    return _ladder(parameters or load(), "channel_edge", ports, (1.0, 1.0), EDGE_NEIGHBOURS, "si")
+
+
 def write_data(path, parameters=None):
     text, count, sections = data_subckt(parameters)
     Path(path).write_text(f"* package channel, three coupled data lines, {sections} sections, {count} elements\n" + text)
@@ -430,12 +472,20 @@ def write_clock(path, parameters=None):
     return Path(path)
 
 
+def write_edge(path, parameters=None):
+    text, count, sections = edge_subckt(parameters)
+    Path(path).write_text(f"* package channel, spare line and lane 15 at the edge, {sections} sections, "
+                          f"{count} elements\n" + text)
+    return Path(path)
+
+
 def write(folder, parameters=None):
-    """channel_data.spice and channel_clock.spice in folder."""
+    """channel_data.spice, channel_clock.spice and channel_edge.spice in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters = parameters or load()
-    return write_data(folder / "channel_data.spice", parameters), write_clock(folder / "channel_clock.spice", parameters)
+    return (write_data(folder / "channel_data.spice", parameters), write_clock(folder / "channel_clock.spice", parameters),
+            write_edge(folder / "channel_edge.spice", parameters))
 
 
 # LADDER IN NGSPICE
@@ -660,7 +710,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="package channel netlists, figures, plot and fit")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("write", help="write channel_data.spice and channel_clock.spice").add_argument("folder")
+    commands.add_parser("write", help="write channel_data.spice, channel_clock.spice and channel_edge.spice").add_argument("folder")
     commands.add_parser("plot", help="draw the channel plot").add_argument("path")
     commands.add_parser("figures", help="print the 1 GHz figures of the stored parameters")
     commands.add_parser("fit", help="print channel.toml text fitted afresh")
@@ -673,7 +723,7 @@ def main(argv=None):
         print(plot(arguments.path))
     elif arguments.command == "figures":
         parameters = load()
-        for key, value in figures(parameters).items():
+        for key, value in (figures(parameters) | edge_figures(parameters)).items():
             print(f"{key} = {value:.3f}")
         print(f"sections = {section_count(parameters)}")
         print(f"mode_delays_ps = {', '.join(f'{delay * 1e12:.2f}' for delay in modal_delays(parameters))}")

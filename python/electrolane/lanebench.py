@@ -444,7 +444,30 @@ def lane_stimulus(context, serial, ck4_rise_s):
 
 
 # Vectors that the lane deck writes, in order
-LANE_COLUMNS = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ishared", "reset0", "reset1"]
+LANE_COLUMNS = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ilane_rx", "ishared", "reset0", "reset1"]
+
+# Words around an RX word window whose bit changes may land in it: the samplers decide the
+# later words' bits while the demultiplexers pass the earlier ones on.
+SPARE_LAGS = (-1, 0, 1, 2)
+
+
+def spare_receiver_energy(time, current, vdd, edges, sent):
+    """Energy per bit time of a receiver whose samplers decide a static 0, from the victim's.
+
+    sent holds the serial bits of the words read at edges. Each window between two edges is
+    fitted against the bit changes of the words around it, and the fit's constant over the
+    word's eight bits is returned with the victim's own mean per bit.
+    """
+    energies = measure.window_energies(time, current, vdd, edges)
+    toggles = measure.word_toggles(sent)
+    if len(toggles) != len(energies):
+        raise measure.MeasurementError(f"{len(toggles) + 1} words for {len(energies)} windows")
+
+    # toggles[k] is word k + 1, read at the edge that closes window k
+    first, last = -min(SPARE_LAGS), len(energies) - max(SPARE_LAGS)
+    activity = [[toggles[window + lag] for lag in SPARE_LAGS] for window in range(first, last)]
+    clocked, mean = measure.clocked_energy(energies[first:last], activity)
+    return clocked / 8, mean / 8
 
 
 def lane(context, bits):
@@ -481,6 +504,7 @@ def lane(context, bits):
         levels_at = measure.sample(sampled, columns[f"q{index}"], edges)
         streams.append(measure.decide(levels_at, 0.3 * vdd, 0.7 * vdd))
     errors, compared, phase = measure.align_words(streams, prbs7(127), rxbench.RX_BIT_ORDER)
+    sent = np.array(prbs7(127))[(np.arange(compared) + phase) % 127]
     if compared < bits:
         raise kit.SimulationError(f"only {compared} bits compared, {bits} asked")
     pairs = len(measure.sampler_coverage([(phase, compared)]))
@@ -493,10 +517,17 @@ def lane(context, bits):
     height, width, _ = measure.eye(sampled, columns["pad"], eye_bits, UNIT_S, pad_start + delay, threshold)
     np.savetxt(run.folder / "eye_timing.txt", [pad_start + delay, pad_start + delay + bits * UNIT_S, threshold])
 
-    # Energy over the same span, shared blocks split over 16 lanes
+    # ENERGY
+    # Over the same span, with the shared blocks and the spare split over the 16 data lanes.
+    # The spare's TX holds a static 0, so its serializer and driver draw only leakage, and the
+    # clock gates of its serializer and last stage are in the shared load. Its receiver runs on
+    # with its samplers deciding 0, which we estimate as the clocked part of the victim's
+    # receiver. Its spine input is in the shared load, and its Vref multiplexers are static.
     span = (sampled >= pad_start) & (sampled <= pad_start + bits * UNIT_S)
-    lane_energy = measure.energy_per_bit(sampled[span], columns["ilane"][span], vdd, bits)
+    lane_energy = sum(measure.energy_per_bit(sampled[span], columns[name][span], vdd, bits)
+                      for name in ("ilane", "ilane_rx"))
     shared_energy = measure.energy_per_bit(sampled[span], columns["ishared"][span], vdd, bits)
+    spare_energy, receiver_energy = spare_receiver_energy(sampled, columns["ilane_rx"], vdd, edges, sent)
 
     # Sampling edges against the data edges at the pad
     compared_span = (pad_start + delay, pad_start + delay + bits * UNIT_S)
@@ -521,7 +552,9 @@ def lane(context, bits):
     context.report("prbs_sampler_pairs", pairs)
     context.report("pad_eye_height_mv", height * 1e3)
     context.report("pad_eye_width_ui", width)
-    context.report("energy_pj_per_bit", (lane_energy + shared_energy / 16) * 1e12)
+    context.report("lane_rx_pj_per_bit", receiver_energy * 1e12)
+    context.report("spare_rx_pj_per_bit", spare_energy * 1e12)
+    context.report("energy_pj_per_bit", (lane_energy + shared_energy / 16 + spare_energy / 16) * 1e12)
     context.report("cpu_s_per_bit", cpu / (len(serial)))
     context.report("lane_wall_s", time.time() - wall)
     return run

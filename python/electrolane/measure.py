@@ -186,6 +186,62 @@ def energy_per_bit(time, current, supply_v, bits):
     return energy
 
 
+def window_energies(time, current, supply_v, edges):
+    """Supply energy in each window between successive edges, in joules."""
+    time, current = _checked(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if not supply_v > 0:
+        raise MeasurementError("supply must be positive")
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0) or not np.all(np.isfinite(edges)):
+        raise MeasurementError("window edges must be at least two rising instants")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("window edge outside the waveform")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return np.diff(np.interp(edges, time, charge)) * supply_v
+
+
+def word_toggles(bits, width=8):
+    """Bit changes into each word of a serial stream, from the last bit of the word before.
+
+    The first word has no word before it, so the result starts at the second word.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 * width or bits.size % width:
+        raise MeasurementError(f"the stream must hold at least two whole words of {width} bits")
+    if not set(np.unique(bits)) <= {0, 1}:
+        raise MeasurementError("the stream holds values other than 0 and 1")
+    changes = np.concatenate([[0], (np.diff(bits) != 0).astype(int)])
+    return changes.reshape(-1, width).sum(axis=1)[1:]
+
+
+def clocked_energy(energies, activity):
+    """Energy per window that does not follow the data, and the mean energy per window.
+
+    Each window's energy is fitted by least squares as a constant plus a weight times each
+    column of activity (one row a window, for example the bit changes of the words whose
+    decisions fall in or near it). The constant is the clocked part: what the window costs
+    when no bit changes.
+    """
+    energies = np.asarray(energies, dtype=float)
+    activity = np.asarray(activity, dtype=float)
+    if activity.ndim == 1:
+        activity = activity[:, None]
+    if energies.ndim != 1 or activity.ndim != 2 or activity.shape[0] != energies.size:
+        raise MeasurementError("one row of activity is needed for each window energy")
+    if not (np.all(np.isfinite(energies)) and np.all(np.isfinite(activity))):
+        raise MeasurementError("window energies or activity are not finite")
+    if energies.size < 3 * (activity.shape[1] + 1):
+        raise MeasurementError(f"{energies.size} windows are too few to fit {activity.shape[1] + 1} terms")
+    design = np.column_stack([np.ones(energies.size), activity])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the activity does not vary independently across the windows")
+    solution = np.linalg.lstsq(design, energies, rcond=None)[0]
+    clocked, mean = float(solution[0]), float(energies.mean())
+    if not 0 < clocked <= mean:
+        raise MeasurementError(f"clocked energy {clocked:.3e} J lies outside 0 to the mean {mean:.3e} J")
+    return clocked, mean
+
+
 # SAMPLING POSITION
 
 def _circular_phase(instants, unit_s):

@@ -147,16 +147,74 @@ def test_ladder_ac_matches_analytic(ladder, parameters, key):
 
 
 def test_netlists_have_the_stated_ports(tmp_path, parameters):
-    data, clock = channel.write(tmp_path, parameters)
-    data_text, clock_text = data.read_text(), clock.read_text()
+    data, clock, edge = channel.write(tmp_path, parameters)
+    data_text, clock_text, edge_text = data.read_text(), clock.read_text(), edge.read_text()
     assert ".subckt channel_data victim_near left_near right_near victim_far left_far right_far ref\n" in data_text
     assert ".subckt channel_clock clock_near clock_far ref\n" in clock_text
-    for text in (data_text, clock_text):
+    assert ".subckt channel_edge spare_near inner_near spare_far inner_far ref\n" in edge_text
+    for text in (data_text, clock_text, edge_text):
         elements = [line.split() for line in text.splitlines() if line[:1] in "RLCK"]
         names = [fields[0].lower() for fields in elements]
         assert len(names) == len(set(names))
         assert all(float(fields[-1]) >= 0 for fields in elements)
         assert f"{len(elements)} elements" in text.splitlines()[0]
+
+
+# SPARE LINE AT THE EDGE
+EDGE_LOSS_DB = 0.3  # spare through loss against a middle line's, 1 GHz
+EDGE_FEXT_DB = 0.5  # spare FEXT from lane 15 against a middle line's from one neighbour
+
+
+def test_edge_capacitance_matrix_has_one_neighbour(parameters):
+    own, coupling = parameters.capacitance, parameters.capacitive_coupling
+    expected = own * np.array([[1, -coupling], [-coupling, 1]])
+    matrix = channel.capacitance_matrix(parameters, channel.EDGE_NEIGHBOURS)
+    assert np.allclose(matrix, expected, rtol=1e-12)
+    assert matrix[channel.SPARE].sum() == pytest.approx(own * (1 - coupling), rel=1e-12)
+    middle = channel.capacitance_matrix(parameters)
+    assert middle[channel.VICTIM].sum() == pytest.approx(own * (1 - 2 * coupling), rel=1e-12)
+    assert matrix[channel.SPARE].sum() > middle[channel.VICTIM].sum() + 0.3 * own
+
+
+def test_edge_netlist_totals(tmp_path, parameters):
+    text = channel.write_edge(tmp_path / "channel_edge.spice", parameters).read_text()
+    elements = [line.split() for line in text.splitlines() if line[:1] in "CLK"]
+    ground = sum(float(fields[3]) for fields in elements
+                 if fields[0].startswith("Cs") and not fields[0].endswith(("d", "m")))
+    mutual = [fields for fields in elements if fields[0].endswith("m")]
+    length = parameters.length
+    assert ground == pytest.approx(parameters.capacitance * (1 - parameters.capacitive_coupling) * length, rel=1e-4)
+    assert {(fields[1][0], fields[2][0]) for fields in mutual} == {("s", "i")}
+    assert sum(float(fields[3]) for fields in mutual) == pytest.approx(
+        parameters.capacitance * parameters.capacitive_coupling * length, rel=1e-4)
+    own = [fields for fields in elements if fields[0].startswith("Ls") and "b" not in fields[0]]
+    assert sum(float(fields[3]) for fields in own) == pytest.approx(parameters.inductance * length, rel=1e-4)
+    couplings = [float(fields[3]) for fields in elements if fields[0].startswith("K")]
+    assert len(couplings) == channel.section_count(parameters)
+    assert couplings == pytest.approx([parameters.inductive_coupling] * len(couplings), rel=1e-5)
+
+
+def test_edge_through_and_fext_match_a_middle_line(parameters):
+    middle, edge = channel.figures(parameters), channel.edge_figures(parameters)
+    assert edge["spare_insertion_loss_db"] == pytest.approx(middle["insertion_loss_db"], abs=EDGE_LOSS_DB)
+    assert edge["spare_fext_db"] == pytest.approx(middle["fext_db"], abs=EDGE_FEXT_DB)
+
+    # Both neighbours of a middle line in odd mode give twice one neighbour's FEXT, the spare's
+    # one neighbour about half of that
+    values = channel.responses([channel.FREQUENCY], parameters)
+    s = channel.data_network([channel.FREQUENCY], parameters).s[0]
+    both = abs(s[3 + channel.VICTIM, channel.LEFT] + s[3 + channel.VICTIM, channel.RIGHT])
+    assert both == pytest.approx(2 * abs(values["fext"][0]), rel=1e-9)
+    spare = abs(channel.edge_responses([channel.FREQUENCY], parameters)["fext"][0])
+    assert 20 * math.log10(both / spare) == pytest.approx(6.0, abs=EDGE_FEXT_DB)
+
+
+def test_edge_without_coupling_has_no_fext(parameters):
+    apart = dataclasses.replace(parameters, inductive_coupling=1e-12, capacitive_coupling=1e-12)
+    values = channel.edge_responses([0.3e9, 1e9, 3e9], apart)
+    assert np.all(np.abs(values["fext"]) < 1e-9)
+    middle = channel.responses([0.3e9, 1e9, 3e9], apart)["victim"]
+    assert np.allclose(values["spare"], middle, rtol=1e-9)
 
 
 # PARAMETER FILE

@@ -1,8 +1,10 @@
 import threading
 
+import numpy as np
 import pytest
 
-from electrolane import kit, lanebench
+from electrolane import kit, lanebench, measure
+from electrolane.stimulus import prbs7
 
 
 class FakeRun:
@@ -122,3 +124,39 @@ def test_after_edge_folds_a_sampling_edge_a_period_late():
 def test_after_edge_is_not_symmetric_in_its_edges():
     assert lanebench.after_edge_ps(20e-9, 20.3e-9) == pytest.approx(700.0)
     assert lanebench.after_edge_ps(20.3e-9, 20e-9) == pytest.approx(300.0)
+
+
+# SPARE RECEIVER ENERGY
+def _receiver(clocked_w, toggle_j, lag, words=40, vdd=1.2):
+    """Supply current of a receiver drawing clocked_w steadily and toggle_j for every bit change
+    of a word, spread over the word window lag windows before the edge that reads the word."""
+    word_s = 8 * lanebench.UNIT_S
+    edges = 10e-9 + word_s * np.arange(words)
+    sent = np.array(prbs7(8 * words))
+    toggles = measure.word_toggles(sent)
+    time = np.linspace(edges[0] - word_s, edges[-1] + word_s, 40 * (words + 2) + 1)
+    current = np.full_like(time, clocked_w / vdd)
+    for word, count in enumerate(toggles, 1):
+        start = edges[word] - (lag + 1) * word_s
+        inside = (time >= start) & (time < start + word_s)
+        current[inside] += count * toggle_j / word_s / vdd
+    return time, current, vdd, edges, sent
+
+
+@pytest.mark.parametrize("lag", [-1, 0, 2])
+def test_spare_receiver_energy_is_the_clocked_part(lag):
+    time, current, vdd, edges, sent = _receiver(2e-3, 0.2e-12, lag)
+    spare, own = lanebench.spare_receiver_energy(time, current, vdd, edges, sent)
+    assert spare == pytest.approx(2e-3 * lanebench.UNIT_S, rel=0.02)
+    assert own == pytest.approx(2e-3 * lanebench.UNIT_S + 0.2e-12 * 4.0 / 8, rel=0.02)
+    assert own > spare * 1.05
+
+
+def test_spare_receiver_energy_rejects_a_wrong_stream():
+    time, current, vdd, edges, sent = _receiver(2e-3, 0.2e-12, 0)
+    with pytest.raises(measure.MeasurementError):
+        lanebench.spare_receiver_energy(time, current, vdd, edges, sent[:-8])
+    with pytest.raises(measure.MeasurementError):
+        lanebench.spare_receiver_energy(time, current, vdd, edges, np.zeros_like(sent))
+    with pytest.raises(measure.MeasurementError):
+        lanebench.spare_receiver_energy(time, -current, vdd, edges, sent)

@@ -190,6 +190,69 @@ def test_energy_rejects_bad_input():
         measure.energy_per_bit(time, np.ones(11), 1.2, 0)
 
 
+def test_window_energies_of_a_steady_and_a_stepped_current():
+    time = np.linspace(0, 8e-9, 8001)
+    current = np.where(time < 4e-9, 1e-3, 3e-3)
+    energies = measure.window_energies(time, current, 1.2, [0, 2e-9, 4e-9, 8e-9])
+    assert energies == pytest.approx([2.4e-12, 2.4e-12, 14.4e-12], rel=1e-3)
+
+
+def test_window_energies_reject_bad_edges():
+    time = np.linspace(0, 8e-9, 81)
+    current = np.ones_like(time)
+    for edges in ([1e-9], [2e-9, 1e-9], [0, 9e-9], [0, np.nan]):
+        with pytest.raises(measure.MeasurementError):
+            measure.window_energies(time, current, 1.2, edges)
+
+
+def test_word_toggles_count_changes_into_each_word():
+    bits = [0, 0, 0, 0, 1, 1, 1, 1] + [0, 1, 0, 1, 0, 1, 0, 1] + [1] * 8
+    assert list(measure.word_toggles(bits)) == [8, 0]
+    assert list(measure.word_toggles([0, 0, 1, 1, 1, 0], width=2)) == [1, 1]
+    for garbled in ([0, 1, 0, 1, 0, 1, 0, 1], [0, 1] * 7, [0, 2] * 8, [0, -1] * 8):
+        with pytest.raises(measure.MeasurementError):
+            measure.word_toggles(garbled)
+
+
+def _windows(clocked, weights, seed=0):
+    """Window energies of a PRBS7 stream: clocked plus each weight times the toggles of the word
+    at its lag, as the lane bench builds them."""
+    toggles = measure.word_toggles(prbs7(8 * 40))
+    lags = sorted(weights)
+    rows = range(-min(lags + [0]), len(toggles) - max(lags + [0]))
+    activity = np.array([[toggles[row + lag] for lag in lags] for row in rows])
+    energies = clocked + activity @ np.array([weights[lag] for lag in lags])
+    return energies, activity
+
+
+def test_clocked_energy_is_the_part_without_data():
+    energies, activity = _windows(10e-12, {0: 0.3e-12})
+    clocked, mean = measure.clocked_energy(energies, activity)
+    assert clocked == pytest.approx(10e-12, rel=1e-9)
+    assert mean == pytest.approx(10e-12 + 0.3e-12 * activity.mean(), rel=1e-9)
+
+    # the data's energy in a window after its word or before it
+    for lag in (-1, 2):
+        energies, activity = _windows(10e-12, {-1: 0.0, 0: 0.0, 1: 0.0, 2: 0.0} | {lag: 0.5e-12})
+        assert measure.clocked_energy(energies, activity)[0] == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_clocked_energy_rejects_bad_fits():
+    energies, activity = _windows(10e-12, {0: 0.3e-12, 1: 0.1e-12})
+    with pytest.raises(measure.MeasurementError, match="one row"):
+        measure.clocked_energy(energies[:-1], activity)
+    with pytest.raises(measure.MeasurementError, match="too few"):
+        measure.clocked_energy(energies[:8], activity[:8])
+    with pytest.raises(measure.MeasurementError, match="independently"):
+        measure.clocked_energy(energies, np.column_stack([activity[:, 0], activity[:, 0]]))
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        measure.clocked_energy(np.where(np.arange(energies.size) == 3, np.nan, energies), activity)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.clocked_energy(-energies, activity)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.clocked_energy(5e-12 - 1e-12 * activity[:, 0], activity)
+
+
 # SAMPLING POSITION
 
 def _nrz(bits, unit, start):
