@@ -884,3 +884,79 @@ a run two to three times the CPU time of a quiet one.
 
 The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
 the pending list holds the miss.
+
+Spare lane, analog side
+-----------------------
+
+The spare (lane 16) is a copy of a data lane with its own wire at the edge of the group,
+beside lane 15. Its analog side adds the following.
+
+- ``channel.py`` also writes ``channel_edge.spice``, the spare's line coupled to lane 15
+  alone. Every line keeps the same self capacitance, so the spare has C (1 - kC) to ground
+  where a middle line has C (1 - 2 kC). At 1 GHz the spare loses 3.86 dB against 4.00 dB for
+  a middle line, and its FEXT from lane 15 is -23.8 dB against -24.0 dB from one neighbour of
+  a middle line. Its crosstalk is therefore about 6 dB below that of a middle line with both
+  neighbours in odd mode. A hand AC run of the written ladder in ngspice (2026-12-22) gives
+  the same two figures. No bench uses the edge line yet.
+- The RX spine drives 17 deskew cells. ``rx_clkdist`` gets 60 um more line past lane 15
+  (84 fF in place of 75 fF on that side of each phase), ``benches/clkdist.sp`` and
+  ``benches/deskew.sp`` load the spine with 16 input equivalents, and ``spine_load`` grows by
+  a sixteenth in the lane and clock path decks (145 to 155 fF and 150 to 160 fF).
+- The TX clocks serve 16 data lanes, the spare and the clock lane, so ``tx_clock_load``
+  counts one more last stage and one more serializer in every deck that uses it.
+- The Vref tap bus runs one lane pitch further, 159 fF a tap in place of 150 fF.
+- The spine driver and the TX clock buffer keep the sizes they were given before the spare.
+
+In mission mode the spare's TX holds a static 0, so its serializer and driver draw only
+leakage, which we leave out. The clock gates of its serializer and last stage, and its deskew
+input on the spine, sit in the shared load of the lane bench. Its receiver keeps running with
+both samplers deciding 0. We do not simulate that receiver. The victim's receiver now draws
+from a source of its own, and ``lanebench.spare_receiver_energy`` fits the energy of each 4 ns
+word window against the bit changes of the word read at its end, the word before and the two
+after. The fit's constant, the receiver's cost with no bit change, stands for the spare's
+receiver, and a sixteenth of it goes into the energy per bit. The data part is small at tt
+(0.05 of 2.22 pJ a bit), and fits over other sets of words give 2.16 to 2.23 pJ a bit, which
+moves the energy per bit by at most 0.004 pJ. The lane deck gains no device for this.
+
+The figures below are at tt, from the schematic with the extracted sampler pair. The "after"
+column comes from ``signoff sim signoff/electrolane.toml blocks --corner tt`` and ``signoff sim
+signoff/electrolane.toml lane --corner tt`` at 65de16b on 2026-12-22, and from hand runs of
+``benches/clkdist.sp`` and ``benches/tx_clkbuf.sp`` (``python3 python/electrolane/kit.py``) and
+of ``lanebench.clock_supply`` at code 112 on the same day. The "before" column takes the same
+hand runs on 5b04859, the committed tt model for the clock delay, the table of "Small-step
+aperture and clock supply sensitivity" above for code 112, and the CI run of ec26266 for the
+block rows and the energy.
+
+==================================================  ==============  ==============
+figure (tt)                                         before          after
+==================================================  ==============  ==============
+spine delay, ``clkdist.sp`` (ps)                    189.1           190.5
+spine duty error, ``clkdist.sp`` (ps)               0.77            0.93
+spine rise 20-80%, ``clkdist.sp`` (ps)              43.2            45.0
+TX ck and ckb duty error, ``tx_clkbuf.sp`` (ps)     0.31, 2.56      0.47, 3.29
+``clock_delay_ps``, code 0 (ps)                     892.7           895.3
+clock pad to sampler 0 reset, code 112, 1.14 V      2941.6          2944.1
+clock pad to sampler 0 reset, code 112, 1.26 V      2504.5          2506.9
+``deskew_supply_ps`` at code 112 (ps)               488.9           489.1
+``deskew_supply_ps`` at the trained code (ps)       488.9 (112)     418.3 (46)
+deskew step and range (ps)                          10.9, 974       10.8, 974
+phase margin (deg)                                  229             229
+victim receiver (pJ/bit)                            not split       2.22
+spare receiver, fitted (pJ/bit)                     none            2.17
+energy per bit (pJ/bit)                             6.33            6.47
+lane run (CPU s a simulated bit)                    3.5 to 4.2 (*)  3.64
+==================================================  ==============  ==============
+
+(*) all three corners of that run. The fit's standard error on the spare receiver is
+0.015 pJ a bit. The lane bench now prints it as ``spare_rx_error_pj_per_bit``. The run at
+65de16b did not, so we computed it from that run's waveforms, where the same fit gives the
+same 2.17 pJ a bit.
+
+The spare adds 1.4 ps to the spine and 2.6 ps to the clock delay at tt. The blocks bench's
+code for the supply runs moved from 112 to 46, half a clock period of deskew less, because
+``choose_deskew`` takes the code nearest the bit centre modulo half a period and the longer
+clock delay tipped it to the lower of the two candidates. The smaller ``deskew_supply_ps``
+comes from that code alone. At code 112 the spare's load changes it by 0.2 ps. The energy
+per bit grows by 0.14 pJ, nearly all of it the spare's receiver. The committed corner models
+are not regenerated here, so the blocks bench reports 174 values that differ from the tt
+model, and ``make model-check`` fails until they are.

@@ -455,8 +455,9 @@ def spare_receiver_energy(time, current, vdd, edges, sent):
     """Energy per bit time of a receiver whose samplers decide a static 0, from the victim's.
 
     sent holds the serial bits of the words read at edges. Each window between two edges is
-    fitted against the bit changes of the words around it, and the fit's constant over the
-    word's eight bits is returned with the victim's own mean per bit.
+    fitted against the bit changes of the words around it. Returns the fit's constant, its
+    standard error and the victim's own mean, each over the word's eight bits. The constant
+    is kept at most the mean, as a fit of a small data part can land just above it.
     """
     energies = measure.window_energies(time, current, vdd, edges)
     toggles = measure.word_toggles(sent)
@@ -466,8 +467,8 @@ def spare_receiver_energy(time, current, vdd, edges, sent):
     # toggles[k] is word k + 1, read at the edge that closes window k
     first, last = -min(SPARE_LAGS), len(energies) - max(SPARE_LAGS)
     activity = [[toggles[window + lag] for lag in SPARE_LAGS] for window in range(first, last)]
-    clocked, mean = measure.clocked_energy(energies[first:last], activity)
-    return clocked / 8, mean / 8
+    clocked, error, mean = measure.clocked_energy(energies[first:last], activity)
+    return min(clocked, mean) / 8, error / 8, mean / 8
 
 
 def lane(context, bits):
@@ -527,7 +528,8 @@ def lane(context, bits):
     lane_energy = sum(measure.energy_per_bit(sampled[span], columns[name][span], vdd, bits)
                       for name in ("ilane", "ilane_rx"))
     shared_energy = measure.energy_per_bit(sampled[span], columns["ishared"][span], vdd, bits)
-    spare_energy, receiver_energy = spare_receiver_energy(sampled, columns["ilane_rx"], vdd, edges, sent)
+    spare_energy, spare_error, receiver_energy = spare_receiver_energy(sampled, columns["ilane_rx"], vdd, edges,
+                                                                       sent)
 
     # Sampling edges against the data edges at the pad
     compared_span = (pad_start + delay, pad_start + delay + bits * UNIT_S)
@@ -554,6 +556,7 @@ def lane(context, bits):
     context.report("pad_eye_width_ui", width)
     context.report("lane_rx_pj_per_bit", receiver_energy * 1e12)
     context.report("spare_rx_pj_per_bit", spare_energy * 1e12)
+    context.report("spare_rx_error_pj_per_bit", spare_error * 1e12)
     context.report("energy_pj_per_bit", (lane_energy + shared_energy / 16 + spare_energy / 16) * 1e12)
     context.report("cpu_s_per_bit", cpu / (len(serial)))
     context.report("lane_wall_s", time.time() - wall)

@@ -215,12 +215,14 @@ def word_toggles(bits, width=8):
 
 
 def clocked_energy(energies, activity):
-    """Energy per window that does not follow the data, and the mean energy per window.
+    """Energy per window that does not follow the data, its standard error and the mean
+    energy per window.
 
     Each window's energy is fitted by least squares as a constant plus a weight times each
     column of activity (one row a window, for example the bit changes of the words whose
     decisions fall in or near it). The constant is the clocked part: what the window costs
-    when no bit changes.
+    when no bit changes. A constant above the mean by more than three standard errors, or
+    not above zero, fails.
     """
     energies = np.asarray(energies, dtype=float)
     activity = np.asarray(activity, dtype=float)
@@ -236,10 +238,14 @@ def clocked_energy(energies, activity):
     if np.linalg.matrix_rank(design) < design.shape[1]:
         raise MeasurementError("the activity does not vary independently across the windows")
     solution = np.linalg.lstsq(design, energies, rcond=None)[0]
+    residual = energies - design @ solution
+    variance = residual @ residual / (energies.size - design.shape[1])
+    error = float(math.sqrt(variance * np.linalg.inv(design.T @ design)[0, 0]))
     clocked, mean = float(solution[0]), float(energies.mean())
-    if not 0 < clocked <= mean:
-        raise MeasurementError(f"clocked energy {clocked:.3e} J lies outside 0 to the mean {mean:.3e} J")
-    return clocked, mean
+    if not 0 < clocked <= mean + 3 * error:
+        raise MeasurementError(f"clocked energy {clocked:.3e} J lies outside 0 to the mean {mean:.3e} J "
+                               f"and three standard errors of {error:.1e} J")
+    return clocked, error, mean
 
 
 # SAMPLING POSITION

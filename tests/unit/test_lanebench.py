@@ -146,7 +146,8 @@ def _receiver(clocked_w, toggle_j, lag, words=40, vdd=1.2):
 @pytest.mark.parametrize("lag", [-1, 0, 2])
 def test_spare_receiver_energy_is_the_clocked_part(lag):
     time, current, vdd, edges, sent = _receiver(2e-3, 0.2e-12, lag)
-    spare, own = lanebench.spare_receiver_energy(time, current, vdd, edges, sent)
+    spare, error, own = lanebench.spare_receiver_energy(time, current, vdd, edges, sent)
+    assert error < 1e-3 * spare
     assert spare == pytest.approx(2e-3 * lanebench.UNIT_S, rel=0.02)
     assert own == pytest.approx(2e-3 * lanebench.UNIT_S + 0.2e-12 * 4.0 / 8, rel=0.02)
     assert own > spare * 1.05

@@ -227,9 +227,16 @@ def _windows(clocked, weights, seed=0):
 
 def test_clocked_energy_is_the_part_without_data():
     energies, activity = _windows(10e-12, {0: 0.3e-12})
-    clocked, mean = measure.clocked_energy(energies, activity)
+    clocked, error, mean = measure.clocked_energy(energies, activity)
     assert clocked == pytest.approx(10e-12, rel=1e-9)
+    assert error < 1e-18
     assert mean == pytest.approx(10e-12 + 0.3e-12 * activity.mean(), rel=1e-9)
+
+    # seeded noise on every window gives a standard error that covers the miss
+    noise = np.random.default_rng(1).normal(0, 0.1e-12, energies.size)
+    clocked, error, _ = measure.clocked_energy(energies + noise, activity)
+    assert 0.01e-12 < error < 0.2e-12
+    assert abs(clocked - 10e-12) < 3 * error
 
     # the data's energy in a window after its word or before it
     for lag in (-1, 2):
@@ -251,6 +258,14 @@ def test_clocked_energy_rejects_bad_fits():
         measure.clocked_energy(-energies, activity)
     with pytest.raises(measure.MeasurementError, match="outside"):
         measure.clocked_energy(5e-12 - 1e-12 * activity[:, 0], activity)
+
+    # a constant a little above the mean stays within its error, far above it fails
+    noise = np.random.default_rng(2).normal(0, 0.1e-12, energies.size)
+    steady = 10e-12 + noise
+    clocked, error, mean = measure.clocked_energy(steady, activity)
+    assert abs(clocked - mean) < 3 * error
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.clocked_energy(steady - 0.1e-12 * activity[:, 0], activity)
 
 
 # SAMPLING POSITION
