@@ -33,7 +33,8 @@ rref vddr iref 1meg
 
 * TX CLOCKS
 xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdda 0 tx_clocks
-* The clock lane and the data line are built, the other 15 data lanes and the spare are load.
+* The clock lane and the data line's last stage are built. The load holds the last stages of the
+* other 15 data lanes and the spare, and all 17 serializers.
 xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdda 0 tx_clock_load last=16 lanes=17
 
 * FORWARDED CLOCK

@@ -21,7 +21,7 @@ Rrstb rstb_src rstb 200
 
 * CLOCKS, OTHER LANES AS LOAD
 Xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clocks
-* 16 last stages and 15 serializers of the other data lanes and the spare, and the clock lane's last stage
+* Last stages and serializers of the other 15 data lanes and the spare, and the clock lane's last stage
 Xload ck ckb ck2 ck2b ck4 ck4b ck8 supply 0 tx_clock_load last=17 lanes=16
 
 * LANE UNDER TEST
