@@ -92,7 +92,7 @@ NOTES = {
 # With a neighbour on each side the victim keeps a positive ground capacitance only below
 # kC = 1/2, and the inductance matrix stays positive definite only below kL = 1/sqrt(2).
 # Every line keeps the same self capacitance, so a line with one neighbour has C (1 - kC)
-# to ground: the share that a second neighbour would take ends on ground instead.
+# to ground, since the share that a second neighbour would take ends on ground instead.
 COUPLING_LIMIT = {"inductive_coupling": 1 / math.sqrt(2), "capacitive_coupling": 0.5}
 
 
