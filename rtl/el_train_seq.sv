@@ -213,7 +213,9 @@ module el_train_seq
     trained_count  = '0;
     framed_count   = '0;
     new_ref        = '0;
-    ref_candidates = trained & ~(PHYS_LANES'(1) << ref_lane) & ~(PHYS_LANES'(1) << lane);
+    // In an alignment the lanes after this one still hold the slips of the last pass
+    ref_candidates = trained & ~(PHYS_LANES'(1) << ref_lane) & ~(PHYS_LANES'(1) << lane)
+                   & ~(align_mode ? realign & ~((PHYS_LANES'(2) << lane) - PHYS_LANES'(1)) : '0);
     for (int i = LANES - 1; i >= 0; i--)
       if (failed[i]) begin
         failed_count = failed_count + 5'd1;

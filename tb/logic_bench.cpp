@@ -1344,6 +1344,17 @@ void case_noisy_reference(Context &, Bench &bench, Result &result) {
   int logical = ALL_LOGICAL;
   if (repair == NO_REPAIR) logical &= ~(1 << LANE);
   check_data(bench, logical, result, "data");
+
+  // every lane's words move by five bits, so that an alignment must find new slips
+  for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, 5);
+  result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment did not finish");
+  flags = read_flags(bench);
+  flagged = (flags.no_window | flags.vref0_failed | flags.vref1_failed | flags.align_failed | flags.timed_out) & healthy;
+  result.check(flagged == 0, "alignment: healthy lanes flagged: " + lanes_text(flagged));
+  repair = follow_repair(bench, result, "alignment");
+  logical = ALL_LOGICAL;
+  if (repair == NO_REPAIR) logical &= ~(1 << LANE);
+  check_data(bench, logical, result, "alignment: data");
   if (first_ref != LANE) result.check(false, "the marginal lane never became the reference (first reference " + std::to_string(first_ref) + ")");
 }
 
