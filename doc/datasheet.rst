@@ -4,32 +4,37 @@ electrolane datasheet
 electrolane is a 2 Gb/s single-ended die-to-die data slice for IHP SG13G2 1.2 V CMOS. Sixteen
 data lanes and one forwarded 1 GHz clock lane link a processor chiplet to a companion chiplet
 across a 12 mm organic-package microstrip. Each lane takes a 16-bit word at 125 MHz on the TX
-die and delivers it at the RX die. There is no equaliser. Training on the RX die sets each
+die and delivers it at the RX die. A seventeenth data lane, the spare, can take the place of
+one lost data lane (see "Lane repair"). There is no equaliser. Training on the RX die sets each
 lane's deskew code, each sampler's Vref code, each lane's bit slip and the clock lane's Vref
 code. The lane model is also built as an IBIS-AMI receiver, while the .ibs file and the package
 around it are not built yet (see "Not covered").
 
-The TX logic (``el_tx_top``) passes each lane's word, or PRBS7, or a framing word, through a
-16:8 step at 250 MHz into a tree of CMOS latch multiplexers. The last stage sends one bit while
-the clock is high and the other while it is low, into a source-series-terminated driver. The
-clock lane is the same last stage with its inputs tied to 1 and 0, so the clock leaves
-edge-aligned with the data. At the RX die a PMOS-input amplifier restores the clock against its
-own Vref, a spine carries it along the lanes, and each lane delays it in a switched-load deskew
-cell onto the eye centre. Two PMOS-input StrongARMs sample each lane on CK and CKB, each
-against its own tap of a shared Vref ladder, and two steps of 1:2 demultiplexers bring the bits
-down to 8 at 250 MHz. The RX logic (``el_rx_top``) moves them into the shared RX clock through
-an elastic buffer, builds 16-bit words with a bit slip and trains every lane against PRBS7.
+The TX logic (``el_tx_top``) takes each lane's word, or PRBS7, a framing word or a lane identity
+word, moves the words onto the 17 physical lanes by a word shift and passes each through a 16:8
+step at 250 MHz into a tree of CMOS latch multiplexers. The last stage sends one bit while the
+clock is high and the other while it is low, into a source-series-terminated driver. The clock
+lane is the same last stage with its inputs tied to 1 and 0, so the clock leaves edge-aligned
+with the data. At the RX die a PMOS-input amplifier restores the clock against its own Vref, a
+spine carries it along the lanes, and each lane delays it in a switched-load deskew cell onto
+the eye centre. Two PMOS-input StrongARMs sample each lane on CK and CKB, each against its own
+tap of a shared Vref ladder, and two steps of 1:2 demultiplexers bring the bits down to 8 at 250
+MHz. The RX logic (``el_rx_top``) moves them into the shared RX clock through an elastic buffer,
+builds 16-bit words with a bit slip, trains every lane against PRBS7 and shifts the words of the
+17 physical lanes back onto the 16 logical lanes.
 
 ::
 
   TX die                                   RX die
 
-  data (16 bits a lane, 125 MHz)           rx_word (16 bits a lane, 125 MHz)
+  data (16 logical lanes, 125 MHz)         rx_word (16 logical lanes, 125 MHz)
     |                                        ^
-  [data, PRBS7 or framing word]            [8:16 step, lane slip + common slip]
+  [data, PRBS7, framing or identity word]  [word shift, 17 -> 16, repair index]
+    |                                        ^
+  [word shift, 16 -> 17, repair index]     [8:16 step, lane slip + common slip]
     |                                        ^
   [16:8 step, 250 MHz]                     [history] -> [PRBS7 checkers] -> [sequencer] <-> [registers] <-> host
-    | tx_byte (8 bits a lane)                ^
+    | tx_byte (17 physical lanes)            ^
   [8:4]-[4:2]-[2:1 last]                   [elastic buffer, 8 entries]
     | latch muxes on ck4, ck2, ck            ^ rx_byte (8 bits a lane)
   [SST 50R]                                [1:2]-[1:2] on the lane's ck2, ck4
@@ -40,8 +45,12 @@ an elastic buffer, builds 16-bit words with a bit slip and trains every lane aga
 
   clock lane: [2:1 last, 1/0] -> [SST] -> pad ~~ 12 mm ~~ pad -> [PMOS amplifier vs clock Vref] -> [spine]
 
+  data lanes 0 to 15 and the spare (lane 16, beside lane 15) each have the path drawn above
+
 The sequencer writes each lane's deskew, Vref and slip codes and the clock Vref code into the
-RX registers, which drive the deskew cells, the Vref multiplexers and the 8:16 step.
+RX registers, which drive the deskew cells, the Vref multiplexers and the 8:16 step. It sets
+the RX word shift's repair index itself, and the host writes the same index into the TX
+repair register.
 
 Operating conditions and corners
 --------------------------------
@@ -60,8 +69,10 @@ ff      ff           1.26 V  -40 °C       bcs
 Ports
 -----
 
-Both tops hold 16 lanes. A port of width 16 x 8 carries 8 bits for each lane, lane 0 in the
-lowest bits. Every register write is one ``clk_word`` cycle with ``reg_write`` asserted, and
+Both tops hold 17 physical lanes, the 16 data lanes and the spare (lane 16). The user's words
+(``data`` and ``rx_word``) travel on the 16 logical lanes, and every port that reaches a
+physical lane has 17 entries. A port of width 17 x 8 carries 8 bits for each lane, lane 0 in
+the lowest bits. Every register write is one ``clk_word`` cycle with ``reg_write`` asserted, and
 ``reg_read_data`` is registered, so it shows the addressed register one ``clk_word`` cycle after
 the address. ``rst_n`` is asynchronous. It resets the logic at once and is released in
 each clock domain on the second edge of that clock.
@@ -121,14 +132,14 @@ sees it and the high byte on the next.
      - in
      - 16 x 16
      - ``clk_word``
-     - each lane's user word, taken on every ``clk_word`` edge while the pattern register
-       selects data
+     - each logical lane's user word, taken on every ``clk_word`` edge while the pattern
+       register selects data
    * - ``tx_byte``
      - out
-     - 16 x 8
+     - 17 x 8
      - ``clk_byte``
-     - each lane's byte into its 8:4 latch multiplexers, bit 0 first on the wire and the low
-       byte of a word first
+     - each physical lane's byte into its 8:4 latch multiplexers, bit 0 first on the wire and
+       the low byte of a word first
 
 el_rx_top
 ~~~~~~~~~
@@ -147,7 +158,7 @@ while errors are counted. Every figure of this datasheet is for the default.
      - description
    * - ``clk_lane``
      - in
-     - 16
+     - 17
      - each lane's own
      - each lane's deskewed 250 MHz clock, which writes its elastic buffer
    * - ``clk_byte``
@@ -173,7 +184,7 @@ while errors are counted. Every figure of this datasheet is for the default.
      - reset, active low
    * - ``rx_byte``
      - in
-     - 16 x 8
+     - 17 x 8
      - ``clk_lane`` of its lane
      - each lane's 8 bits from its demultiplexers, bit 0 first in time, even bits from
        sampler 0 and odd bits from sampler 1
@@ -201,25 +212,25 @@ while errors are counted. Every figure of this datasheet is for the default.
      - out
      - 16 x 16
      - ``clk_word``
-     - each lane's delivered word after its slip
+     - each logical lane's delivered word, after its slip and the word shift
    * - ``deskew_coarse``
      - out
-     - 16
+     - 17
      - ``clk_word``, static
      - coarse bit of each lane's deskew cell
    * - ``deskew_fine``
      - out
-     - 16 x 7
+     - 17 x 7
      - ``clk_word``, static
      - fine code of each lane's deskew cell
    * - ``vref0``
      - out
-     - 16 x 7
+     - 17 x 7
      - ``clk_word``, static
      - Vref code of each lane's sampler 0 (clocked on CK)
    * - ``vref1``
      - out
-     - 16 x 7
+     - 17 x 7
      - ``clk_word``, static
      - Vref code of each lane's sampler 1 (clocked on CKB)
    * - ``clock_vref``
@@ -233,8 +244,8 @@ while errors are counted. Every figure of this datasheet is for the default.
      - out
      - 2
      - ``clk_word``
-     - pattern that training needs from the TX die (0 data, 1 PRBS7, 2 framing word), to be
-       written into the TX pattern register
+     - pattern that training needs from the TX die (0 data, 1 PRBS7, 2 framing word, 3 lane
+       identity word), to be written into the TX pattern register
    * - ``busy``
      - out
      - 1
@@ -249,7 +260,19 @@ while errors are counted. Every figure of this datasheet is for the default.
      - out
      - 1
      - ``clk_word``
-     - a trained lane made errors while monitored
+     - a trained lane in use made errors while monitored, or the forwarded clock was lost
+       outside training
+   * - ``repair_request``
+     - out
+     - 1
+     - ``clk_word``
+     - the RX repair index changed, or its identity check has not passed since, so the TX
+       repair register must take ``repair`` and an alignment must follow
+   * - ``repair``
+     - out
+     - 5
+     - ``clk_word``
+     - RX repair index, the first physical lane shifted up (16 for no repair)
    * - ``clock_dead``
      - out
      - 1
@@ -258,7 +281,7 @@ while errors are counted. Every figure of this datasheet is for the default.
        beat after the clock returns
    * - ``trained``
      - out
-     - 16
+     - 17
      - ``clk_word``
      - one bit a lane, set when the lane trained
    * - ``train_step``
@@ -266,17 +289,17 @@ while errors are counted. Every figure of this datasheet is for the default.
      - 3
      - ``clk_word``
      - step that runs: 0 idle, 1 deskew 1, 2 Vref, 3 deskew 2, 4 clock Vref, 5 bit slip,
-       6 framing
+       6 framing, 7 identity check
    * - ``train_lane``
      - out
-     - 4
+     - 5
      - ``clk_word``
-     - lane under training
+     - physical lane under training
    * - ``ref_lane``
      - out
-     - 4
+     - 5
      - ``clk_word``
-     - reference lane, valid once register 0x0b bit 4 is set
+     - reference lane, valid while register 0x0b bit 5 is set
    * - ``trace_valid``
      - out
      - 1
@@ -322,26 +345,37 @@ Addresses other than these read 0, and a write to them is refused.
      - description
    * - 0x00
      - pattern
-     - 1:0 pattern (0 data, 1 PRBS7, 2 framing word 0xf4c2)
+     - 1:0 pattern (0 data, 1 PRBS7, 2 framing word 0xf4c2, 3 lane identity word)
      - read/write
      - 0
-     - What every lane sends. A value above 2 is refused. Every lane's PRBS7 generator leaves
-       reset in the same state, so all lanes send the same sequence in step.
+     - What every lane sends. A value above 3 is refused. One PRBS7 generator feeds every
+       lane, so all lanes send the same sequence in step. The identity word of logical lane
+       i is {0x9, i, 0x6, ~i}, one hexadecimal digit each (0x9768 for lane 7).
    * - 0x01
      - status
      - 0 write refused
      - read/write
      - 0
      - Set by any refused write. Writing 1 clears it, and any other value is refused.
+   * - 0x02
+     - repair index
+     - 4:0 index (0 to 16)
+     - read/write
+     - 16
+     - Logical lane i leaves on physical lane i below the index and on lane i + 1 from it up,
+       and 16 leaves the spare idle. A write is refused while the pattern is data, and so is
+       a value above 16.
 
 RX die
 ~~~~~~
 
-Registers 0x10 to 0x4f hold one register a lane, with the lane number in address bits 3:0.
-A write is refused when it goes to an unknown or read-only address, when it sets bits outside
-its fields, or when it writes anything but the control register while the sequencer is busy.
-The sequencer writes the code registers itself during training, and its write wins over the
-host's in the same cycle. The lane flags (0x02 to 0x08) are cleared when a training starts.
+Registers from 0x20 up are pages of one register a lane. Address bits 7:5 select the page and
+bits 4:0 the physical lane (0 to 16). Lanes 17 to 31 read 0, and a write to them is refused.
+A write is also refused when it goes to an unknown or read-only address, when it sets bits
+outside its fields, or when it writes anything but the control register while the sequencer
+is busy. The sequencer writes the code registers itself during training, and its write wins
+over the host's in the same cycle. The lane masks (0x02 to 0x08) hold physical lanes 0 to 15,
+and the spare's flags are in register 0x0d. All lane flags are cleared when a training starts.
 Register 0x09 reads the clock Vref register, not the watchdog's code.
 
 .. list-table::
@@ -359,61 +393,67 @@ Register 0x09 reads the clock Vref register, not the watchdog's code.
      - 0 train, 1 monitor, 2 clear flags, 3 align
      - write, bit 1 reads back
      - 0
-     - Train starts a full training. Align repeats only bit slip and framing. Clear flags
-       clears the write-refused and start-refused bits. Every write sets monitor to its bit 1.
+     - Train starts a full training. Align repeats only bit slip, framing, the repair
+       decision and the identity check. Clear flags clears the write-refused and
+       start-refused bits. Every write sets monitor to its bit 1.
        With monitor set after training, the TX is asked for PRBS7 and every trained lane's
        errors are counted. A write with bits 15:4 set is refused.
    * - 0x01
      - status
      - 0 busy, 1 done, 2 write refused, 3 retrain request, 4 clock Vref search failed,
-       5 framing failed, 6 clock dead, 7 start refused
+       5 framing failed, 6 clock dead, 7 start refused, 8 repair request, 9 unrepairable,
+       10 identity failed, 15:11 repair index
      - read
-     - 0
+     - 0x8000
      - Bits 2 and 7 are sticky. A train or align request while busy, or an align request
        before any reference lane exists, is not acted on and sets bit 7. Bit 6 is
        ``clock_dead`` brought into ``clk_word``, so it reads only while the clock runs.
+       Bit 3 is set by any errors-seen bit and by a forwarded clock lost outside training,
+       and clears when a training or an alignment starts. Bits 8 to 15 are described in
+       "Lane repair".
    * - 0x02
      - trained
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
      - Lanes trained.
    * - 0x03
      - no window
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
      - Lanes with no passing deskew run.
    * - 0x04
      - Vref 0 failed
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
      - Lanes whose sampler 0 found no Vref run, or one that touches code 0 or 127.
    * - 0x05
      - Vref 1 failed
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
      - The same for sampler 1.
    * - 0x06
      - align failed
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
      - Lanes that found no bit slip, or did not deliver the framing word at the common slip.
    * - 0x07
      - timed out
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
      - Lanes given up because a step overran its budget.
    * - 0x08
      - errors seen
-     - 15:0 one bit a lane
+     - 15:0 one bit a physical lane
      - read
      - 0
-     - Trained lanes that made errors while monitored. Any bit set raises the retrain request.
+     - Trained lanes in use that made errors while monitored. Any bit set, the spare's
+       included, raises the retrain request.
    * - 0x09
      - clock Vref
      - 6:0 code
@@ -428,50 +468,67 @@ Register 0x09 reads the clock Vref register, not the watchdog's code.
      - Slip added to every lane, set by framing.
    * - 0x0b
      - reference lane
-     - 3:0 lane, 4 valid
+     - 4:0 lane, 5 valid
      - read
      - 0
-     - The lane that the others slip against.
+     - The physical lane that the others slip against.
    * - 0x0c
      - short time-out
      - 4:0 lane, 8 on
      - read/write
      - 0
-     - Divides one lane's step budgets by eight, for testbenches only. A lane above 15 is
+     - Divides one lane's step budgets by eight, for testbenches only. A lane above 16 is
        refused.
-   * - 0x10 + lane
+   * - 0x0d
+     - spare
+     - 0 trained, 1 no window, 2 Vref 0 failed, 3 Vref 1 failed, 4 align failed, 5 timed
+       out, 6 errors seen, 7 in use
+     - read
+     - 0
+     - The spare's flags, as bit 16 of the lane masks would be. Bit 7 is set while the
+       repair index is below 16.
+   * - 0x0e
+     - identity failed
+     - 15:0 one bit a logical lane
+     - read
+     - 0
+     - Logical lanes that delivered another word than their own identity word in the last
+       identity check. Cleared when a training, an alignment or an identity check starts.
+   * - 0x20 + lane
      - deskew
      - 6:0 fine, 7 coarse
      - read/write
      - 0
      - The lane's deskew code.
-   * - 0x20 + lane
+   * - 0x40 + lane
      - Vref
      - 6:0 sampler 0, 14:8 sampler 1
      - read/write
      - 0x4040
      - The lane's two Vref codes (64 each at reset).
-   * - 0x30 + lane
+   * - 0x60 + lane
      - slip
      - 4:0 slip
      - read/write
      - 0
-     - The lane's bit slip (0 to 31), 16 on the reference lane.
-   * - 0x40 + lane
+     - The lane's bit slip (0 to 31), 16 on the lane that first became the reference.
+   * - 0x80 + lane
      - errors
      - 15:0 count
      - read
      - 0
-     - Errors of both samplers while monitored, saturating at 0xffff. Cleared when a training
-       or an alignment starts.
+     - Errors of both samplers while monitored, saturating at 0xffff. An idle spare and a
+       repaired lane count none. Cleared when a training or an alignment starts.
 
 Training
 --------
 
 A write of the train bit starts the sequencer. It asks the TX for PRBS7, waits 64 word cycles
-for the pattern, and trains the lanes one at a time from lane 0. Each code is held for 16 word
-cycles to settle and then for 128 word cycles (1024 bits of each sampler), while the errors of
-both samplers' own PRBS7 checkers are summed. Each lane runs these steps in order:
+for the pattern, and trains the 17 physical lanes one at a time from lane 0, the spare last.
+The TX sends the training patterns on every physical lane with no word shift, so every lane
+trains whatever the repair index. Each code is held for 16 word cycles to settle and then for
+128 word cycles (1024 bits of each sampler), while the errors of both samplers' own PRBS7
+checkers are summed. Each lane runs these steps in order:
 
 .. list-table::
    :header-rows: 1
@@ -504,16 +561,41 @@ both samplers' own PRBS7 checkers are summed. Each lane runs these steps in orde
        role and the clock code returns to the one in use before the search.
    * - bit slip
      - Every other lane tries slips 0 to 31 until its words equal the reference lane's for
-       64 words in a row. It sets the lane's slip register, or flags the lane as align failed.
+       64 words in a row, while the reference's own checkers are watched (see below). It sets
+       the lane's slip register, or flags the lane as align failed.
    * - framing
      - After the last lane the TX is asked for the framing word, and the common slip is
-       stepped from 0 to 15 until the reference lane delivers it for 16 words. A trained lane
-       that does not deliver it at that slip is flagged as align failed. If no slip works,
-       framing failed is set and no lane stays trained.
+       stepped from 0 to 15 until more than half of the trained lanes deliver it for 16 words.
+       A trained lane that does not deliver it at that slip, the reference included, is
+       flagged as align failed. If no slip works, framing failed is set and no lane stays
+       trained.
+   * - identity
+     - After the repair decision (see "Lane repair"), unless it changed the repair index, the
+       TX is asked for the lane identity word. After 64 words to settle, every logical lane
+       whose physical lane is trained must deliver its own identity word for 16 words. A
+       mismatch sets identity failed and the lane's bit in register 0x0e.
 
 The sequencer then reports done and asks the TX for data, or for PRBS7 while the monitor bit is
-set. Writing the align bit repeats only bit slip and framing, for the lanes that are trained and
-for those that failed only their alignment.
+set or a repair request is pending. Writing the align bit repeats only bit slip, framing, the
+repair decision and the identity check, for the lanes that are trained and for those that
+failed only their alignment.
+
+During every slip compare the reference lane's own two PRBS7 checkers are watched as well. A
+mismatch while the reference erred says nothing of the lane under test, so the reference is
+checked over 128 words first and the same slip is tried again. A lane may ask for three such
+checks. A reference that errs during its check, or errs in a failing compare once the three
+checks are used, gives up the role and is flagged as align failed. The lowest other lane
+flagged trained becomes the reference, which in a training is a lane already aligned to the old
+one. With none, the lane under test becomes the reference with slip 16. Framing is judged by
+most trained lanes for the same reason, so that one marginal lane neither sets the common slip
+nor fails the framing.
+
+The forwarded clock can stop, for instance at a clock Vref code off the clock pad's swing. Each
+lane's elastic buffer is held while ``clock_dead`` is set and released again as at reset, because
+runt edges as the clock stops and starts reach the lane clocks and the shared clock in different
+numbers. A stop outside training sets the retrain request, and an alignment brings the lanes
+back. A stop too short for the clock monitor (32 ``clk_ref`` cycles without a beat) is not
+seen, and then the buffers are not released again.
 
 Training time
 ~~~~~~~~~~~~~
@@ -546,23 +628,38 @@ loop bounds at 8 ns a word cycle, for a training in which no lane is flagged.
    * - bit slip of one lane, a try
      - 82, at most 2,624
      - at most 21 us
+   * - reference check and the slip tried again
+     - 210, at most 3 a lane
+     - 1.7 us each
    * - framing, 64 to settle and 34 a try
      - at most 608
      - at most 4.9 us
-   * - whole training of 16 lanes
-     - 1.53 to 1.59 million
-     - 12.3 to 12.7 ms
+   * - repair decision and identity check, 64 to settle and 16 to compare
+     - 82
+     - 0.66 us
+   * - whole training of 17 lanes
+     - 1.63 to 1.69 million
+     - 13.0 to 13.5 ms
+   * - alignment of 17 lanes
+     - 1,609 to 42,791
+     - 13 to 342 us
 
-The whole training is the three sweeps of 16 lanes, the reference lane's clock Vref search and
-its second deskew 2, 15 slip searches and framing. Each stop of the forwarded clock during the
-clock Vref search adds time but no word cycles, because ``clk_word`` stops with it. The
-watchdog ends a stop after a little over 32 ``clk_ref`` cycles.
+The whole training is the three sweeps of 17 lanes, the reference lane's clock Vref search and
+its second deskew 2, 16 slip searches, framing and the identity check, with no reference check.
+The range covers the width of the clock's passing run and the slip tries. An alignment is the
+16 slip searches, framing and the identity check. A repair adds one alignment to the training
+that asked for it, besides the host's write of the TX repair register. Each stop of the
+forwarded clock during the clock Vref search adds time but no word cycles, because
+``clk_word`` stops with it. The watchdog ends a stop after a little over 32 ``clk_ref``
+cycles.
 
 Each step has a budget of one word cycle more than its nominal length for every code or try,
-plus 64 word cycles, and the clock Vref search has room for two restores. The step timer restarts
-whenever the step or the lane changes. A step that overruns gives up its lane with the timed-out
-flag, and an overrun of framing sets framing failed and flags every trained lane as timed out.
-No sweep reaches its budget on its own.
+plus 64 word cycles. The clock Vref search also has room for two restores, and the bit slip for
+three reference checks of 214 word cycles each. The step timer restarts whenever the step or the
+lane changes and at the repair decision. A step that overruns gives up its lane with the
+timed-out flag. An overrun of framing sets framing failed and flags every trained lane as timed
+out, and an overrun of the identity check sets identity failed. No sweep reaches its budget on
+its own.
 
 ==============================  =============================
 step                            budget (``clk_word`` cycles)
@@ -570,9 +667,75 @@ step                            budget (``clk_word`` cycles)
 deskew 1, deskew 2              37,696
 Vref                            18,880
 clock Vref                      19,008
-bit slip                        2,720
+bit slip                        3,362
 framing                         688
+identity check                  144
 ==============================  =============================
+
+Lane repair
+-----------
+
+The spare (physical lane 16) is a copy of a data lane on both dies, with its own wire at the
+edge of the group beside lane 15. Repair shifts words, not wires. With a repair index r,
+logical lane i travels on physical lane i below r and on physical lane i + 1 from r up, so the
+spare carries logical lane 15 and lane r carries none. An index of 16 leaves the spare idle.
+The shift is a 2:1 word multiplexer a lane in the logic, before the TX's 16:8 step and after
+the RX's 8:16 step, so no analog path changes. The clock lane has no spare.
+
+============  =======================================  ==================
+repair index  physical lanes of logical lanes 0 to 15  idle physical lane
+============  =======================================  ==================
+16            0 to 15                                  16 (spare)
+r (0 to 15)   0 to r - 1, then r + 1 to 16             r
+============  =======================================  ==================
+
+The RX sets its own index. After framing, every training and alignment makes the repair
+decision on the physical lanes' trained flags:
+
+- With every data lane trained, the index is 16.
+- With exactly one data lane untrained (no window, Vref failed, align failed or timed out) and
+  the spare trained, the index is that lane's.
+- Otherwise the index is 16 and the unrepairable bit (status bit 9) is set.
+
+When the decision changes the index, the RX shows the new one in status bits 15:11, raises the
+repair request (status bit 8 and ``repair_request``) and ends at once. The TX is kept on PRBS7,
+because its repair register refuses writes while it sends data. The alignment that follows ends
+with the identity check. Every lane sends the same PRBS7 and framing word, so an index that
+differs between the dies would pass slip and framing. The identity word is put in before the TX
+shift and checked after the RX shift, so it catches that. A pass clears the request and lets
+the TX send data. A mismatch sets identity failed (status bit 10) and the logical lanes' bits in
+register 0x0e, and keeps the request. With the index unchanged, the identity check runs at the
+end of every training and alignment.
+
+The host answers a repair request as follows:
+
+1. Read the RX status register. With bit 8 set, take the index from bits 15:11.
+2. Write that index into the TX repair register (0x02) over the TX register port and read it
+   back. The TX takes it only while its pattern is not data, which the pending request ensures.
+3. Write the align bit into the RX control register and wait for done.
+4. Read the RX status again. With bits 8 and 10 clear the repair is in place and the TX sends
+   data. With bit 10 set, register 0x0e names the logical lanes that delivered another lane's
+   word, and the host writes the TX index again and repeats the alignment.
+
+A request can come from a training, from an alignment (a lane that fails its slip search) or from
+a lane that trains again after it was repaired, whose words then move back from the spare. The
+same sequence serves every case.
+
+Two lost data lanes, or one lost data lane and a lost spare, cannot be repaired. The RX then sets
+the unrepairable bit and an index of 16, and the other lanes run. The logical lanes of the lost
+physical lanes deliver no useful words, and their physical lanes' flags say why. A framing
+failure leaves no lane trained and so also reads as unrepairable. Training never waits on a
+repair.
+
+In mission mode the spare behaves as follows:
+
+- The TX of an idle spare, and that of a repaired lane, sends a static 0, which draws no
+  current into the grounded termination.
+- The spare's RX clocks keep running, so that its elastic buffer stays in step for a later
+  repair. It is trained at every training like any other lane, and register 0x0d shows whether
+  it could take over.
+- The error monitor and the error counters leave out an idle spare and a repaired lane, so a
+  dead idle spare raises no retrain request.
 
 Electrical results
 ------------------
@@ -813,7 +976,8 @@ stock OpenROAD flow. The design notes (Logic flow) give each top's figures.
    * - lanes delivered after repair
      - 16
      - none
-     - not built (pending ``electrolane:spec:repair_lanes_delivered``)
+     - logic bench, not yet in a CI run (pending
+       ``electrolane:spec:repair_lanes_delivered``)
 
 Plots
 -----
@@ -892,11 +1056,15 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
        outputs. Three attempts are recorded in the design notes (Sampler pair layout), and a
        compact core wired locally is next.
    * - ``lane_repair``
-     - not built
-     - Lane repair with a spare lane follows the specification's order.
+     - built in the logic
+     - The spare, the word shift, the identity check and the reference check are in the RTL,
+       and the logic bench holds the repair cases (see "Lane repair"). No CI run has judged
+       them yet. The transistor benches still load the RX clock spine with 16 deskew cells
+       and the TX clocks with 16 data lanes.
    * - ``electrolane:spec:repair_lanes_delivered``
-     - not built
-     - There is no spare lane or word shift, so the logic bench prints no repair figure.
+     - not yet run in CI
+     - The logic bench prints ``repair_lanes_delivered`` (the worst of lost lanes 0, 7 and 15,
+       each with 16 alignments), and no CI run has made the figure yet.
    * - ``phase_margin_supply``
      - unmet
      - With 10 mV rms of RX supply noise through the RX clock path the margin falls far below
