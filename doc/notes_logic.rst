@@ -1,31 +1,37 @@
 Training logic and its bench
 ============================
 
-The logic is SystemVerilog in ``rtl/``, one module a file. The TX side feeds the
-latch-mux tree with 8-bit words at 250 MHz. The RX side takes each lane's 8-bit
-words from its demultiplexers, brings them into the shared RX clock, builds
-16-bit words with a bit slip, and trains every lane against PRBS7. Both sides
+The logic is SystemVerilog in ``rtl/``, one module a file. Both sides hold 17
+physical lanes, the 16 data lanes and the spare (lane 16), and the user's words
+travel on 16 logical lanes. The TX side shifts the logical lanes' words onto the
+physical lanes and feeds each lane's latch-mux tree with 8-bit words at 250 MHz.
+The RX side takes each lane's 8-bit words from its demultiplexers, brings them
+into the shared RX clock, builds 16-bit words with a bit slip, trains every
+lane against PRBS7 and shifts the words back onto the logical lanes. Both sides
 read with Yosys ``read_slang`` and synthesise (``make rtl-check``).
 
 TX logic
 --------
 
-``el_tx_top`` holds one ``el_tx_lane`` for each of the 16 lanes and a small
-register block (``el_tx_regs``). Each lane registers a 16-bit word at 125 MHz,
-chosen by the pattern register from the user's data, its own PRBS7 generator
-(x^7 + x^6 + 1, 16 bits a clock) or the framing word ``0xf4c2``, whose 16
-rotations all differ. The 16:8 step sends the low byte on the first 250 MHz
-edge that sees a new word and the high byte on the next, so bit 0 of the word
-is first on the wire. Every lane's generator leaves reset in the same state,
-so all lanes send the same sequence in step, which the bit slip relies on.
+``el_tx_top`` holds one ``el_tx_lane`` for each of the 17 physical lanes, one
+PRBS7 generator (x^7 + x^6 + 1, 16 bits a clock) and a small register block
+(``el_tx_regs``). The pattern register chooses each logical lane's word from
+the user's data, the shared PRBS7, the framing word ``0xf4c2`` (whose 16
+rotations all differ) or the lane's own identity word. All lanes send the same
+PRBS7 sequence in step, which the bit slip relies on.
 
-=======  ==========  ==========================================================
-address  access      contents
-=======  ==========  ==========================================================
-0x00     read/write  pattern: 0 data, 1 PRBS7, 2 framing word (3 is refused)
-0x01     read/write  bit 0 set when a write was refused (sticky). Writing 1 clears
-                     it, and any other value is refused
-=======  ==========  ==========================================================
+The word shift follows the pattern select. In data and identity modes logical
+lane i goes to physical lane i below the repair index and to lane i + 1 from
+it up, and the repaired lane and an idle spare send 0. PRBS7 and the framing
+word go out unshifted on every physical lane, the spare repeating lane 15's
+word, so that every lane can be trained whatever the index. Each lane then
+registers its 16-bit word at 125 MHz, and the 16:8 step sends the low byte on
+the first 250 MHz edge that sees a new word and the high byte on the next, so
+bit 0 of the word is first on the wire.
+
+The TX registers are in the datasheet (Registers, TX die). The repair index is
+refused while the pattern is data, because a change then would move the user's
+words between lanes in mid-stream.
 
 RX lane
 -------
@@ -41,7 +47,10 @@ RX lane
   a write clock that a deskew code or a supply change moves across the read
   edge changes neither the pairing nor the words. The deskew range and the
   drift together stay well under one 4 ns period, so the two sides never come
-  closer than two entries, whatever the phase.
+  closer than two entries, whatever the phase. Both synchronisers take
+  ``release_n``, which is low during reset and while ``clock_dead`` is set, so
+  the buffer starts again four entries apart after every loss of the forwarded
+  clock (see "Dead forwarded clock").
 - a 64-bit history in the shared 250 MHz domain and the 8:16 step at 125 MHz,
   which takes 16 bits at an offset of the lane slip (0 to 31) plus the common
   slip (0 to 15).
@@ -52,14 +61,19 @@ RX lane
   before it, and also whenever those 7 bits are all zero, so a lane stuck low
   never passes.
 
+``el_rx_top`` registers the RX word shift after the 17 lanes' 8:16 steps.
+Logical lane i takes physical lane i's word below the repair index and lane
+i + 1's from it up. The index is the sequencer's own register, so the shift
+never waits on the host.
+
 Training sequencer
 ------------------
 
-``el_train_seq`` runs at 125 MHz and trains one lane at a time, lane 0 first.
-Each code is held for 16 word cycles to settle and then for 128 word cycles
-(1024 bits of each sampler) while both checkers' errors are summed. A run
-tracker (``el_run_tracker``) keeps the widest run of passing codes and its
-centre, rounded down.
+``el_train_seq`` runs at 125 MHz and trains one physical lane at a time, lane 0
+first and the spare last. Each code is held for 16 word cycles to settle and
+then for 128 word cycles (1024 bits of each sampler) while both checkers'
+errors are summed. A run tracker (``el_run_tracker``) keeps the widest run of
+passing codes and its centre, rounded down.
 
 In the deskew sweeps a run shorter than 8 fine codes (``MIN_WINDOW``) is
 dropped. Jitter scatters the errors near a bit edge, so one or two codes can
@@ -87,19 +101,26 @@ clock Vref   on the first lane to train only: the clock's Vref code stepped down
 bit slip     the first lane to train is the reference and keeps slip 16. Every other
              lane tries slips 0 to 31 until its words equal the reference's for 64
              words in a row, so it can reach 16 bits either side of the reference.
+             The reference's own checkers are watched over every compare.
 framing      after the last lane, the TX is asked for the framing word, and one common
-             slip of 0 to 15 is stepped until the reference lane delivers it for 16
-             words. A trained lane that does not deliver it at that slip is flagged.
+             slip of 0 to 15 is stepped until more than half of the trained lanes
+             deliver it for 16 words. A trained lane that does not deliver it at that
+             slip is flagged, the reference among them.
+identity     after the repair decision, unless it changed the index, the TX is asked
+             for the identity words, and every logical lane on a trained physical lane
+             must deliver its own.
 ===========  ==========================================================================
 
-Each step has a cycle budget of its nominal length plus 64 words (37,696 word
-cycles for a deskew sweep, whose 256 codes take 37,376). The clock Vref search
-also has room for two clock restores. The step timer restarts whenever the step
-changes, when a lane starts or is left, and on an overrun. A step that overruns
-gives up its lane with the timed-out flag, and an overrun of framing sets the
-framing-failed status. No sweep reaches its budget on its own, so the short
-time-out register divides one lane's budgets by eight to force an overrun in a
-testbench.
+Each step has a cycle budget of its nominal length plus 64 words, with room
+for two clock restores in the clock Vref search and for three reference checks
+in the bit slip. The datasheet (Training time) gives every budget. The step
+timer restarts whenever the step changes, when a lane starts or is left, at
+the repair decision and on an overrun. A step that overruns gives up its lane
+with the timed-out flag. An overrun of framing sets the framing-failed status,
+and one of the identity check sets identity failed. No sweep reaches its budget
+on its own, so the short time-out register divides one lane's budgets by eight
+to force an overrun in a testbench. Framing and the identity check keep their
+whole budgets, because they cover every lane at once.
 
 The reference lane can still fail after it took the role, in its clock Vref
 search or its second deskew sweep with the new clock code. It then hands the
@@ -108,21 +129,51 @@ before its search, so the next lane that passes deskew 2 becomes the reference
 and runs the clock Vref search again. No other lane has slipped against it by
 then.
 
+The slip compare also reads the reference's own two checkers. A marginal
+reference (a bit error rate of 1e-4) errs in about one compare in ten, and a
+compare that fails for that reason at a lane's right slip moves the search past
+it, so healthy lanes would be flagged and then repaired or called unrepairable.
+A mismatch while the reference erred therefore sends the sequencer through
+``S_QUALIFY``, which watches the reference alone for 128 words, skipping the
+first three while the error pipeline drains, and then tries the same slip
+again. A lane may ask for three checks. A reference that errs in its check, or
+in a failing compare once the three are used, is dropped in ``S_REF_DROP``. It
+loses its trained flag and is flagged align failed, and the lowest other lane
+with its trained flag set takes the role, or the lane under test with slip 16
+when there is none. In a training the trained lanes are exactly those already
+aligned to the old reference, so they stay aligned to the new one. Framing
+counts most trained lanes for the same reason.
+
+After framing, ``S_REPAIR`` makes the repair decision from the physical lanes'
+trained flags (datasheet, Lane repair). A changed index takes effect in the RX
+word shift at once, while the TX sends PRBS7 and no user data flows, and the
+sequencer ends with the repair request set. It keeps asking the TX for PRBS7
+while the request stands, because the TX refuses its repair register during
+data. With the index unchanged (and a reference), the identity check follows.
+Every logical lane sends its own identity word through the TX shift, so a repair
+index that differs between the dies shows as logical lanes delivering their
+neighbours' numbers, which PRBS7 and the framing word can't show since every
+lane sends the same. The word holds the lane number and its complement, so a
+stuck lane never matches. A pass clears the repair request, a mismatch sets
+identity failed and the mask of logical lanes, and the request stays.
+
 The sequencer asks for the TX pattern on ``tx_pattern_request`` (PRBS7 while
-training, the framing word while framing, data afterwards). In the system this
-request reaches the TX register block over a sideband, and the bench writes it
-there in its place.
+training, the framing word while framing, the identity word in the identity
+check, data afterwards). In the system this request reaches the TX register
+block over a sideband, and the bench writes it there in its place.
 
 After training, setting the monitor bit asks for PRBS7 again, and 64 words
-later every trained lane's errors are added to its counter. Any error sets the
-lane's errors-seen flag and the retrain request (a status bit and the
-``retrain_request`` output). Writing the train bit retrains all lanes from
-the start. The align bit repeats only the bit slip and framing, for the lanes
-that are trained and for those that failed only their alignment, since both
-hold trained codes. A lane that failed an earlier step keeps its flags until
-the next full training. A train or align request while the sequencer is busy,
-or an align request before any lane is the reference, is not acted on and sets
-the start-refused status bit.
+later the errors of every trained lane in use are added to its counter. An idle
+spare and a repaired lane are left out, so a spare that dies while idle raises
+nothing. Any error sets the lane's errors-seen flag and the retrain request (a
+status bit and the ``retrain_request`` output). Writing the train bit retrains
+all lanes from the start. The align bit repeats only the bit slip, framing, the
+repair decision and the identity check, for the lanes that are trained and for
+those that failed only their alignment, since both hold trained codes. A lane
+that failed an earlier step keeps its flags until the next full training. A
+train or align request while the sequencer is busy, or an align request before
+any lane is the reference, is not acted on and sets the start-refused status
+bit.
 
 Dead forwarded clock
 ~~~~~~~~~~~~~~~~~~~~
@@ -134,6 +185,19 @@ a bit every eight RX words, and a detector clocked by a local reference clock
 ``clock_dead`` after 32 reference cycles without a toggle. The flag is an
 output of ``el_rx_top`` and is also readable in the status register while the
 clock runs. It clears on the first toggle after the clock returns.
+
+Runt pulses as the clock amplifier stops and starts can reach the shared byte
+divider and each lane's clock path in different numbers, so a lane's write
+pointer can gain or lose an entry against its read pointer at every
+interruption. Every elastic buffer is therefore held while ``clock_dead`` is
+set and released again through its two reset synchronisers, as at reset. The
+gate is ``rst_n`` and a flop of the reference domain, both free of glitches.
+The spare's clocks are never gated for the same reason, since its buffer would
+come back out of step when a later repair calls it. A loss outside training
+(``busy`` low) sets the retrain request, and an alignment brings the lanes
+back. A loss within the clock Vref search needs nothing more, because only the
+reference has been trained by then and it runs deskew 2 again afterwards. A
+loss in any other step of a training raises no request.
 
 The clock Vref search can stop the clock itself, because the clock amplifier
 compares the clock pad with that Vref and does not toggle once the tap leaves
@@ -155,33 +219,14 @@ still while it switches, and the flow must treat that path as false.
 Register map
 ~~~~~~~~~~~~
 
-All registers are 16 bits at 125 MHz. A write to an unknown or read-only
-address, a value with bits set outside its field, or a code written while the
-sequencer is busy is refused, and the refusal sets a sticky status bit.
-Register 0x09 reads the clock Vref register, which is what drives the clock
-amplifier except while the watchdog restores a code.
-
-============  ==========  ================================================================
-address       access      contents
-============  ==========  ================================================================
-0x00          write       bit 0 train, bit 1 monitor (read back), bit 2 clear the refused
-                          write and refused start flags, bit 3 align only
-0x01          read        bit 0 busy, 1 done, 2 write refused, 3 retrain request, 4 clock
-                          Vref search failed, 5 framing failed, 6 clock dead, 7 start
-                          refused (sticky)
-0x02          read        lanes trained (one bit a lane)
-0x03 to 0x08  read        lanes with no window, sampler 0 Vref failed, sampler 1 Vref
-                          failed, alignment failed, timed out, errors seen
-0x09          read/write  clock Vref code (7 bits, reset 64)
-0x0a          read/write  common slip (4 bits)
-0x0b          read        reference lane (bits 3:0), bit 4 set once one exists
-0x0c          read/write  short time-out: bit 8 on, bits 4:0 the lane (a lane past the
-                          last is refused), for testbenches only
-0x10 + lane   read/write  deskew: bit 7 coarse, bits 6:0 fine
-0x20 + lane   read/write  Vref: bits 6:0 sampler 0, bits 14:8 sampler 1 (reset 64)
-0x30 + lane   read/write  lane slip (5 bits)
-0x40 + lane   read        error counter, cleared when training starts, saturating
-============  ==========  ================================================================
+The RX registers are in the datasheet (Registers, RX die). The per-lane
+registers are pages with the page in address bits 7:5 and the physical lane in
+bits 4:0, so that the lane field reaches the spare. The lane masks stay 16 bits
+wide and hold the data lanes, and the spare's flags have a register of their
+own. The sequencer writes codes through the same write port as the host, never
+refused and ahead of the host in the same cycle. Register 0x09 reads the clock
+Vref register, which is what drives the clock amplifier except while the
+watchdog restores a code.
 
 Bench
 -----
@@ -189,9 +234,10 @@ Bench
 ``tb/logic_bench.cpp`` drives a Verilator model of ``tb/logic_bench_top.sv``,
 which holds ``el_tx_top`` and ``el_rx_top`` and calls the lane model through
 DPI (``el_model_word`` at each lane clock edge, ``el_model_set_codes`` whenever
-a lane's codes change). The C++ side opens the model, sets the package skews
-(uniform within plus and minus 100 ps from the seed, with the lowest lane moved
-to -100 ps and the highest to +100 ps), and schedules the clocks.
+a lane's codes change). The C++ side opens the model for 17 lanes, sets the
+package skews (uniform within plus and minus 100 ps from the seed, with the
+lowest lane moved to -100 ps and the highest to +100 ps), and schedules the
+clocks.
 
 The shared clocks rise at the start of every 4 ns period. Each lane's write
 clock rises at the clock delay plus its deskew delay, read from the parameter
@@ -214,6 +260,31 @@ and the bench prints both. The clock Vref register's asynchronous reset holds
 code 64 from power-up, and the bench takes that code while reset is asserted,
 because an edge-triggered reset in Verilator only acts once a clock has run.
 
+Each time the forwarded clock starts again, every lane's write clock gains an
+edge, loses one or neither, drawn from a generator seeded from the bench's seed.
+A gained edge writes a byte of zeros with no model call, and a lost edge lets
+a byte pass that no write edge takes. This stands for the runt pulses that
+reach the shared divider and the lane clocks in different numbers, and it is
+what makes a buffer that is not released again deliver words out of place.
+
+The model's fault kinds are 0 (none), 1 (closed eye), 2 (sampler 1 offset
+beyond the ladder), 3 (pad stuck low), 4 (forwarded clock dead) and 5
+(marginal lane, each decision flipped with probability 1e-4).
+
+Where a case trains with a lost lane, the bench does what a host would on the
+repair request. It writes the RX's index into the TX repair register, reads
+it back, asks for an alignment and then needs the request and identity failed
+both clear. It repeats this once if a second request follows. Words are checked
+on the logical lanes. Each logical lane sends its own random words, the latency
+is found on the lowest checked lane, and every checked lane must deliver its
+own words at that latency over 256 words, so a lane that carries its
+neighbour's words is caught.
+
+A training may take as many words as the sequencer's time-outs allow, every
+lane run to the limit of each step and taking and losing the reference, plus
+1%, about 2.65 million words. An alignment may take 200,000. Each is a count
+of words, not of seconds.
+
 We took two liberties to keep the run short and simple, and each is a property
 of the bench, not of the logic:
 
@@ -221,89 +292,139 @@ of the bench, not of the logic:
   the next lane during the second deskew sweep and the bit slip (and for the
   reference lane during bit slip), so that the next lane's model history is
   whole when its turn comes. The other lanes' inputs hold zero, which no step
-  reads. With ``--all-lanes`` every lane is called on every cycle.
+  reads. Framing, the identity check and mission mode call every lane. With
+  ``--all-lanes`` every lane is called on every cycle.
 - the pattern request reaches the TX register block one word after it changes.
 
 Cases
 ~~~~~
 
-=================  =======================================================================
-case               what passes
-=================  =======================================================================
-nominal            16 lanes trained with no flag, clock Vref within one code of the
-                   expected one, no error in 2048 monitored words, none while every
-                   write clock is moved across the read edge in sixteen steps of 250 ps
-                   (counted as what each lane's counter gains during those steps), and
-                   random data words delivered by every lane with one latency
-word_boundary      after nominal, for each extra lane latency of 0 to 15 bits (the 16
-                   divider phases), alignment alone restores every lane's words. Then the
-                   lanes get latencies from 8 bits before to 7 bits after the reference,
-                   and alignment must give slips on both sides of 16 and the same words
-clock_vref_search  after nominal (or its own training when run alone): every stop of the
-                   forwarded clock came at a code off the clock pad's swing and ended
-                   within 400 periods, with exactly one stop below the swing and one above.
-                   The clock runs at the end, within one code of the expected one, and no
-                   search failure is flagged
-no_window          fault 1 on lane 5: lane 5 flagged for no window and given up after one
-                   deskew sweep (37,376 to 37,392 words from the start of its first sweep to
-                   the next lane), the other 15 trained
-vref_failed        fault 2 on lane 9: sampler 1 flagged, sampler 0 and the window not,
-                   the other 15 trained
-dead_lane          fault 3 on lane 0: flagged for no window after one deskew sweep (as
-                   above), another lane becomes the reference, the other 15 trained and
-                   delivering words
-reference_lost     fault 3 on lane 0 from the start of its clock Vref search, after it has
-                   become the reference: lane 0 flagged for no window, another lane the
-                   reference, no framing or clock Vref failure, the clock code within one
-                   of the expected one, and the other 15 trained and delivering words
-timeout            short time-out on lane 6: lane 6 flagged timed out 4,712 to 4,728 words
-                   after its first sweep started and flagged for nothing else, training
-                   ends, and the other 15 trained and delivering words
-align_retry        fault 1 on lane 7 from the start of its bit slip: lane 7 untrained with
-                   its alignment-failed flag. Alignment alone with lane 7 still noisy keeps
-                   that flag, and after fault 0 alignment alone trains all 16 lanes, which
-                   deliver words
-dead_clock         fault 4 16 words after a train request: clock_dead high within 2000
-                   periods while the sequencer waits, and low (with its status bit) within
-                   400 periods after fault 0. The training then finishes with 16 lanes
-                   trained and delivering words
-straddle           lane 3's eye centred on coarse 0 fine 127 and lane 4's on fine 0: the
-                   first sweep passes at that end code, and each lane's code is the centre
-                   of a passing run of its last deskew sweep that touches neither end of its
-                   coarse setting. Both train and the spread of all sampling points stays
-                   within 0.1 UI
-arrival_phase      skews that put lane n's eye centre at a deskew delay of n/16 UI (modulo
-                   one UI), so that the arrival phases cover a whole UI: all 16 lanes train
-                   and their sampling points spread by at most 0.1 UI
-cross_corner       TX figures from ``--params-tx`` and RX figures from ``--params-rx``
-                   (every other case takes both dies' figures from the RX file): 16 lanes
-                   trained, no monitored error, words delivered
-drift              trained, then run with the sampling point moved earlier by
-                   ``deskew_supply_ps`` (1.14 V to 1.26 V): errors counted, lanes flagged,
-                   retrain request set. A retrain clears it with 16 lanes and no error
-register           an align request before any reference flagged as a refused start without
-                   starting the sequencer, and the flag cleared. The short time-out register
-                   taken, and a lane beyond the last refused. Valid writes taken, and a
-                   deskew value above its field, an unknown address, a read-only register,
-                   an oversized clock code and a code written during training refused and
-                   flagged. A train request during training flagged as a refused start. TX
-                   pattern 3 refused and flagged, the TX flag cleared by writing 1, and a
-                   write of 2 to the TX status refused
-=================  =======================================================================
+Unless stated, "trained" means every physical lane but the lost ones with no
+flag on them, and "data" means every logical lane delivering its own words.
+
+==================  =======================================================================
+case                what passes
+==================  =======================================================================
+nominal             17 lanes trained with no flag and no repair status (index 16), clock
+                    Vref within one code of the expected one, no error in 2048 monitored
+                    words, none while every write clock is moved across the read edge in
+                    sixteen steps of 250 ps (counted as what each lane's counter gains
+                    during those steps), and data on all 16 logical lanes
+word_boundary       after nominal, for each extra lane latency of 0 to 15 bits (the 16
+                    divider phases), alignment alone restores every lane and the data.
+                    Then the lanes get latencies from 8 bits before to 7 bits after the
+                    reference, and alignment must give slips on both sides of 16 and data
+clock_vref_search   after nominal (or its own training when run alone): every stop of the
+                    forwarded clock came at a code off the clock pad's swing and ended
+                    within 400 periods, with exactly one stop below the swing and one above.
+                    The clock runs at the end, within one code of the expected one, and no
+                    search failure is flagged
+clock_gap           after word_boundary (or its own training): the forwarded clock stopped
+                    four times in mission mode for 2000 periods, each raising
+                    ``clock_dead``, with runt edges at every restart. The retrain request is
+                    set, and one alignment ends with no identity, framing or retrain status,
+                    no lane failing alignment, and data
+spare_idle          after clock_gap (or its own training): the spare not in use, then stuck
+                    low (fault 3). In 1024 monitored words no error is counted, no lane
+                    flagged and no retrain request raised
+no_window           fault 1 on lane 5: lane 5 flagged for no window and given up after one
+                    deskew sweep (37,376 to 37,392 words from the start of its first sweep to
+                    the next lane), the others trained, a repair request for lane 5 and no
+                    unrepairable flag
+vref_failed         fault 2 on lane 9: sampler 1 flagged, sampler 0 and the window not, the
+                    others trained, a repair request for lane 9
+dead_lane           fault 3 on lane 0: flagged for no window after one deskew sweep (as
+                    above), another lane the reference, a repair request for lane 0, and
+                    after the repair data
+reference_lost      fault 3 on lane 0 from the start of its clock Vref search, after it has
+                    become the reference: lane 0 flagged for no window, another lane the
+                    reference, no framing or clock Vref failure, the clock code within one
+                    of the expected one, a repair request for lane 0, and after the repair
+                    data
+timeout             short time-out on lane 6: lane 6 flagged timed out 4,712 to 4,728 words
+                    after its first sweep started and flagged for nothing else, training
+                    ends, a repair request for lane 6, and after the repair data
+align_retry         fault 1 on lane 7 from the start of its bit slip: lane 7 untrained with
+                    its alignment-failed flag and repaired. Alignment alone with lane 7
+                    still noisy keeps that flag and index 7 with no request. After fault 0
+                    alignment alone trains all 17 lanes, the words move back from the spare
+                    (index 16) and the data follow
+dead_clock          fault 4 16 words after a train request: clock_dead high within 2000
+                    periods while the sequencer waits, and low (with its status bit) within
+                    400 periods after fault 0. The training then finishes with 17 lanes
+                    trained, and data
+straddle            lane 3's eye centred on coarse 0 fine 127 and lane 4's on fine 0: the
+                    first sweep passes at that end code, and each lane's code is the centre
+                    of a passing run of its last deskew sweep that touches neither end of its
+                    coarse setting. Both train and the spread of all sampling points stays
+                    within 0.1 UI
+arrival_phase       skews that put lane n's eye centre at a deskew delay of n/17 UI (modulo
+                    one UI), so that the arrival phases cover a whole UI: all 17 lanes train
+                    and their sampling points spread by at most 0.1 UI
+cross_corner        TX figures from ``--params-tx`` and RX figures from ``--params-rx``
+                    (every other case takes both dies' figures from the RX file): 17 lanes
+                    trained, no monitored error, and data
+drift               trained, then run with the sampling point moved earlier by
+                    ``deskew_supply_ps`` (1.14 V to 1.26 V): errors counted, lanes flagged,
+                    retrain request set. A retrain clears it with 17 lanes and no error
+register            an align request before any reference flagged as a refused start without
+                    starting the sequencer, and the flag cleared. The short time-out register
+                    taken, and lane 17 refused. Valid writes taken (the spare's deskew
+                    register among them), and a deskew value above its field, a write to
+                    lane 17 (which reads 0), an unknown address, a read-only register, an
+                    oversized clock code and a code written during training refused and
+                    flagged. A train request during training flagged as a refused start.
+                    TX pattern 4 refused and flagged, the TX repair index refused while the
+                    pattern is data and taken with PRBS7, index 17 refused, the TX flag
+                    cleared by writing 1, and a write of 2 to the TX status refused
+repair_0            fault 3 on lane 0 from the start: lane 0 flagged for no window, a repair
+                    request for lane 0, and after the repair index 0, the spare in use and
+                    a reference other than lane 0. Then an alignment at each of the 16
+                    word phases, each ending with no identity failure or request, index 0
+                    kept, and data on all 16 logical lanes
+repair_7            the same with lane 7 lost
+repair_15           the same with lane 15 lost, whose words the spare then carries
+spare_dead          fault 3 on the spare: the 16 data lanes trained, the spare flagged for
+                    no window, no repair status (index 16), no error or retrain request in
+                    1024 monitored words, and data
+two_dead            fault 3 on lanes 3 and 11: the other 15 lanes trained, unrepairable with
+                    no request or identity failure and index 16, and data on the other 14
+                    logical lanes
+dead_and_spare      fault 3 on lane 5 and the spare: the other 15 lanes trained,
+                    unrepairable as above, and data on the other 15 logical lanes
+repair_unwritten    fault 3 on lane 7 and the repair request for it left unanswered at the
+                    TX: the alignment's identity check flags exactly logical lanes 7 to 15
+                    and keeps the request. Once the TX takes the index, the repair ends and
+                    data follow
+repair_after_drift  trained and monitored, then the supply drift of case drift, and lane 9
+                    stuck low before the retrain: the others trained, a repair request for
+                    lane 9, and after the repair no error in 2048 monitored words, and data
+noisy_reference     fault 5 on lane 0, which must be the first reference: no other lane
+                    flagged or untrained, neither unrepairable nor framing failed, index 16
+                    or 0 after the host's answer, and data on every logical lane but lane
+                    0's when it is not repaired
+==================  =======================================================================
 
 A case that misses prints its misses on its line and stays counted. Every
-sweep, slip search and framing search ends on its own after a fixed number of
-tries, so only the timeout case reaches a step's time-out, through the short
-time-out register.
+sweep, slip search, framing search and identity check ends on its own after a
+fixed number of tries, so only the timeout case reaches a step's time-out,
+through the short time-out register.
 
 Figures
 ~~~~~~~
 
 The bench prints a line for each case (``case NAME: pass`` or ``case NAME:
 miss`` with the misses) and then ``cases``, ``failures`` (failed checks over
-all cases), and from the nominal case ``lanes_trained``, ``lane_skew_ui``,
-``clock_vref_code`` and ``clock_vref_expected``. ``lane_skew_ui`` is the spread
-of the trained lanes' sampling points within their own bits, which is where
+all cases), and from the nominal case ``lanes_trained`` (logical lanes whose
+physical lane trained), ``spare_trained``, ``lane_skew_ui``,
+``clock_vref_code`` and ``clock_vref_expected``. Once repair_0, repair_7 and
+repair_15 have all run, it prints ``repair_lanes_delivered``, the fewest
+logical lanes of the three that passed their identity check and delivered
+their own words at all 16 word phases. ``logicbench.py`` prints the worst of
+its three corner runs and fails on a run that printed none.
+
+``lane_skew_ui`` is the spread of every trained physical lane's sampling point
+within its own bit, the spare's included, which is where
 each lane's sampler 0 clock edge (clock delay plus deskew delay) falls after its
 package skew, taken modulo one UI. The spread is the UI less the widest gap
 between those phases, so lanes on either side of a bit boundary count
@@ -321,6 +442,10 @@ case ends the bench with exit code 2 before any figure is printed.
 Results
 -------
 
+The whole bench of 26 cases has not been run in full on the logic with lane
+repair. The figures below are from the logic of commit 9596c27, before lane
+repair, whose bench held 15 cases and 16 lanes.
+
 We ran ``python3 python/electrolane/logicbench.py``. It runs the Icarus reset
 test and then the whole bench on the committed corner files
 (``model/corners``), each RX file with the TX file of the opposite corner,
@@ -336,17 +461,62 @@ ff       ss       15     0         16             0.0278        63 (63 expected)
 
 The reset test printed 0 unknown output bits. The three runs took 970 CPU
 seconds in all (16 min 12 s of wall time on a machine shared with other runs).
-The 11 cases that the bench held before the repairs below took 889 CPU seconds
-on the same files. Nearly
-all of the time goes to the 13 trainings of each run, about 22 CPU seconds
-each for 3 million periods, and it is split about evenly between the lane model
-and the Verilated RTL. With ``--all-lanes`` the nominal case passed on the tt
-file (16 lanes, lane_skew_ui 0.0183) in 116 CPU seconds.
+The 11 cases that the bench held before the fixes of T1 to T4 below took 889
+CPU seconds on the same files. Nearly all of the time goes to the 13 trainings
+of each run, about 22 CPU seconds each for 3 million periods, and it is split
+about evenly between the lane model and the Verilated RTL. With
+``--all-lanes`` the nominal case passed on the tt file (16 lanes, lane_skew_ui
+0.0183) in 116 CPU seconds.
 
-Cases before the repairs
-~~~~~~~~~~~~~~~~~~~~~~~~
+On the logic with lane repair we ran one case by hand on 2026-12-22,
+``build/tb/logic_bench --params-tx model/corners/model_params_ss.txt
+--params-rx model/corners/model_params_tt.txt --seed 1 --case
+noisy_reference``. It passed in 13.0 CPU seconds (one training of 17 lanes,
+the host's answer to any repair request and one check of the data).
 
-Each case that came with a repair was first run on the logic as it stood before
+Failures met in lane repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On 2026-12-22 three of the new cases were run on a copy of the repaired logic
+with one fix taken out, with the files and seed of ``make logic``'s first run
+(RX tt, TX ss, seed 1). Each missed as follows, and each passed with the fix in
+place.
+
+- clock_gap, with each buffer released by reset alone (``release_n`` tied to
+  ``rst_n``). Alignment failed on lanes 2, 3, 5, 6, 8, 12, 13, 15 and 16, and
+  logical lanes 2, 3, 5, 6, 8, 12, 13 and 15 delivered other words than
+  logical lane 0 (2 misses). Without a release, the byte that a runt edge adds
+  or drops at each restart stays in the lane's buffer pointers, and over four
+  gaps the offsets add up. The buffers are now held while ``clock_dead`` is set
+  and released again as at reset.
+- noisy_reference, with the reference's own errors not counted in the slip
+  compare. Healthy lanes 2 and 14 were flagged and left untrained, and logical
+  lanes 2 and 14 delivered other words (4 misses). An error of the marginal
+  reference during the compare at their right slip moved their searches past
+  it. The reference's errors are now counted, and the reference is checked
+  before a lane is flagged.
+- repair_unwritten, with the identity comparison taken out. The check flagged
+  no logical lane where lanes 7 to 15 were expected, the repair request cleared
+  with the TX index unwritten, and logical lanes 7 to 15 delivered other words
+  than logical lane 0. Slip and framing pass with the two dies' indices apart,
+  because every lane sends the same PRBS7 and framing word.
+
+Two more failures came up while the repair was brought up:
+
+- reference_lost did not finish its training within the bench's former fixed
+  limit of 2 million words. The limit now follows from the sequencer's
+  time-outs (see Bench), so that it can't fall below a training that the
+  sequencer allows.
+- The first identity check overran its budget at once. The step timer restarts
+  one cycle after the step changes, because it compares the step with its value
+  a cycle earlier, while the new step's limit applies at once. The timer still
+  held the framing count, which was above the identity check's budget.
+  ``S_REPAIR`` now restarts the timer before the step changes.
+
+Cases before the fixes of T1 to T4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each case that came with a fix was first run on the logic as it stood before
 (rows T1 to T4 of the design review), with this bench, the tt RX file and the ss
 TX file. Now that the stand-in stops the clock, that logic halts at clock Vref
 code 0 in every training. The clock Vref search case printed the same on the ss
@@ -388,7 +558,7 @@ request, which started a full training, so the writes after it met a busy
 sequencer. With that stand-in the no_window, dead_lane, dead_clock and straddle
 cases passed on the old logic, which is expected, since their checks were made
 able to fail but the logic they check did not change. The logic before the
-repairs had no way to force an overrun, so the time-out hang (T3) was not run
+fixes had no way to force an overrun, so the time-out hang (T3) was not run
 on it in this bench.
 
 Short deskew runs
