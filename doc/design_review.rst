@@ -12,7 +12,8 @@ today. What covers a finding is a unit test (file and function), a logic bench c
 the specification, a planted fault or an entry of the pending list (``signoff/pending``). "Not
 built yet" means that the part which carries the fix does not exist, and "not covered yet"
 means that nothing checks the failing case. Logic bench cases run on the three RX and TX corner
-pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.sv`` run in
+pairs of ``make logic`` and sign-off, but the cases that came with lane repair (M1 to M3) have
+not yet run in a CI run. The known-answer tests of ``tb/unit_test.sv`` run in
 ``test_logic.py::test_tracker_and_checkers_give_known_answers``, called the tracker test below.
 
 .. list-table::
@@ -222,15 +223,15 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - one lane takes the link down
      - A reference that fails a later step hands the role back, and the next lane that passes
        becomes the reference.
-     - Logic bench case reference_lost (lane 0 dies at its clock Vref search, 15 lanes train and
-       deliver words).
+     - Logic bench case reference_lost (lane 0 dies at its clock Vref search, the other 16
+       lanes train, and after the repair every logical lane delivers words).
    * - T3, step timer
      - An overrun moved to S_LANE_NEXT without restarting the step timer, so training never
        ended.
      - training hangs
      - The timer restarts on every step change. A short time-out register lets a bench force an
        overrun.
-     - Logic bench case timeout (lane 6 flagged timed out, the other 15 train).
+     - Logic bench case timeout (lane 6 flagged timed out, the other 16 train).
    * - T4, align-only clears flags
      - Align-only cleared align_failed and timed_out and skipped untrained lanes, so a lane that
        had failed read clean.
@@ -299,23 +300,30 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - Every lane sends the same PRBS7 and framing word, so a repair index that differs between
        the dies passes slip and framing while lanes deliver their neighbours' words.
      - silent data misrouting
-     - A lane-identity word per logical lane, and TX repair writes refused while data flows.
-     - Not built yet (pending ``lane_repair`` and
-       ``electrolane:spec:repair_lanes_delivered``).
+     - A lane identity word per logical lane, put in before the TX shift and checked after the
+       RX shift at the end of every training and alignment. The repair request stays until it
+       passes, and TX repair writes are refused while data flows.
+     - Logic bench case repair_unwritten, which missed with the identity comparison taken out
+       (logic notes, Failures met in lane repair), and case register for the refused write.
+       Cases repair_0, repair_7 and repair_15 give ``repair_lanes_delivered``, not yet run in
+       CI (pending ``electrolane:spec:repair_lanes_delivered``).
    * - M2, gated spare
      - Gating the spare's RX clocks leaves its elastic buffer out of step, so the spare often
        cannot align when a later repair calls it.
      - repair fails half the time
-     - The spare's clocks keep running, and any clock interruption releases each lane's buffer
-       again.
-     - Not built yet, as M1.
+     - The spare's clocks keep running. Every elastic buffer is held while ``clock_dead`` is
+       set and released again as at reset, and a loss outside training raises the retrain
+       request.
+     - Logic bench cases repair_after_drift and clock_gap, the latter with runt edges at every
+       restart and missed with the release taken out.
    * - M3, marginal reference
      - Slip compare reads only the lane under test, so a reference with a BER of 1e-4 gets
        healthy lanes flagged and repaired.
      - false repairs
-     - Count the reference's own errors during every compare and qualify it again before
-       flagging a lane.
-     - Not built yet, as M1.
+     - Count the reference's own errors during every compare, check the reference before a
+       lane is flagged and hand its role on when it errs, and frame by most trained lanes.
+     - Logic bench case noisy_reference (model fault 5 on the first reference), which missed
+       with the reference's errors not counted.
    * - M4, AMI self-training cost
      - Training the AMI receiver in real time needs about 1.5 Mbit of host waveform, and
        Ignore_Bits is 0.
@@ -328,7 +336,19 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - budget
      - A stretch row, the tolerated noise in the datasheet, and the clock path as the next
        design step.
-     - Not built yet (pending ``phase_margin_supply``).
+     - Stretch row phase_margin_supply, printed and unmet as under D2 (pending
+       ``phase_margin_supply``). The clock path change is not made.
+   * - Minor items of the same round
+     - The register map's 4-bit lane field could not reach a seventeenth lane, the error
+       monitor would count an idle spare, and the bench's fixed limit of 2 million words was
+       near a 17-lane training.
+     - repair unusable or untested
+     - A 5-bit lane field with pages at 0x20 to 0x80 and the spare's flags in a register of
+       their own, the monitor limited to lanes in use, and a word limit derived from the
+       sequencer's time-outs.
+     - Logic bench cases register (lane 16 taken, lane 17 refused), spare_idle and
+       spare_dead, and every case that trains. The targets that passed whatever they printed
+       are in the table below.
 
 Checks that could not fail
 --------------------------
@@ -352,7 +372,7 @@ the logic did. Each now has a way to fail.
    * - case dead_clock
      - It never started a training.
      - It stops the clock during a training, and clock_dead must rise and clear and the
-       training finish with 16 lanes.
+       training finish with 17 lanes.
    * - refused start requests
      - A train request while busy and an align request before any reference left no trace.
      - Both set the start-refused bit, which case register checks.
