@@ -3,8 +3,9 @@
 electrolane is a 2 Gb/s single-ended die-to-die data slice for IHP SG13G2 1.2 V CMOS. Sixteen
 data lanes and one forwarded 1 GHz clock lane link a processor chiplet to a companion chiplet
 across a 12 mm organic-package microstrip. Each lane takes a 16-bit word at 125 MHz and
-delivers it at the far die. There is no equaliser. Training sets each lane's deskew code,
-each sampler's Vref code and each lane's bit slip.
+delivers it at the far die. A seventeenth data lane, the spare, can take the place of one lost
+lane. There is no equaliser. Training sets each lane's deskew code, each sampler's Vref code
+and each lane's bit slip.
 
 The transmitter uses the two-stage bit-interleaving multiplexer of the SDH MUX/DEMUX
 (A High Speed MUX/DEMUX Chip using ECL Macrocell Array, Lee and Kim, Journal of the
@@ -22,13 +23,22 @@ register pin of its own.
  8 x 250 Mb/s -> [8:4]-[4:2]-[2:1 last] -> [SST 50R] -> pad ~ 12 mm ~ pad -> [rppd 50R]
                   latch muxes on ck4, ck2, ck                            |-> [2 PMOS StrongARMs] -> [1:2]-[1:2] -> 8 x 250 Mb/s
  1 GHz -> [clock buffer] -> [/2 /4 /8]                       Vref taps ->^        ^ ck, ckb
- clock lane: [2:1 last, inputs 1/0] -> [SST] -> pad ~ 12 mm ~ pad -> [PMOS amplifier vs trained Vref] -> [spine] -> [deskew] x16
+ clock lane: [2:1 last, inputs 1/0] -> [SST] -> pad ~ 12 mm ~ pad -> [PMOS amplifier vs trained Vref] -> [spine] -> [deskew] x17
 ```
 
 The training logic (`rtl/`) sweeps the fine deskew code at both coarse settings, searches each
 sampler's Vref, sweeps again, slips every lane against the first that trained and frames the
 words. Its Verilator bench (`tb/`) closes the loop around the C++ lane model (`model/`), which
 is also built as an IBIS-AMI receiver that pyibis-ami loads.
+
+Lane repair runs in the logic of both dies. Training runs on all 17 physical lanes, and when
+exactly one data lane fails while the spare trains, the logical lanes from the failed one up
+move one physical lane up. The RX sets its own repair index and asks the host to write the
+same index into the TX. An alignment then checks that every logical lane delivers its own
+identity word. Two lost lanes
+are flagged as unrepairable and the others keep running. The electrolane datasheet, section
+"Lane repair", gives the scheme, its registers and the host's sequence. No CI run has judged
+the repair yet.
 
 ## Results
 
@@ -105,7 +115,7 @@ reason.
 | `benches/` | ngspice decks of the block benches and the lane |
 | `python/electrolane/` | channel, lane benches, measurements, lane model parameters, statistical eye |
 | `model/` | C++ lane model and IBIS-AMI receiver, its `.ami` file, the corner models (`corners/`) |
-| `rtl/` | training logic, PRBS7, elastic buffer, registers |
+| `rtl/` | training logic, lane repair, PRBS7, elastic buffer, registers |
 | `tb/` | Verilator logic bench, Icarus reset test |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
 | `tests/` | unit tests, test inputs (`cases/`), planted faults (`faults/`) |
