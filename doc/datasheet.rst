@@ -702,10 +702,10 @@ repair request (status bit 8 and ``repair_request``) and ends at once. The TX is
 because its repair register refuses writes while it sends data. The alignment that follows ends
 with the identity check. Every lane sends the same PRBS7 and framing word, so an index that
 differs between the dies would pass slip and framing. The identity word is put in before the TX
-shift and checked after the RX shift, so it catches that. A pass clears the request and lets
-the TX send data. A mismatch sets identity failed (status bit 10) and the logical lanes' bits in
-register 0x0e, and keeps the request. With the index unchanged, the identity check runs at the
-end of every training and alignment.
+shift and checked after the RX shift, so it catches that. A pass clears the request and lets the
+TX send data. A mismatch sets identity failed (status bit 10) and the logical lanes' bits in
+register 0x0e, and a pending request stays. With the index unchanged, the identity check runs at
+the end of every training and alignment.
 
 The host answers a repair request as follows:
 
@@ -930,8 +930,10 @@ Logic results
 -------------
 
 The logic bench, reset test and flow rows come from the CI run of ec26266 named under
-"Electrical results". The flow rows give the worse of the two tops, each routed by the kit's
-stock OpenROAD flow. The design notes (Logic flow) give each top's figures.
+"Electrical results". That run predates lane repair, which adds the spare lane, the word shift
+and the identity check to both tops, so these rows are for the logic without them. The flow rows
+give the worse of the two tops, each routed by the kit's stock OpenROAD flow. The design notes
+(Logic flow) give each top's figures.
 
 .. list-table::
    :header-rows: 1
@@ -1094,6 +1096,8 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
 
 These checks were not run:
 
+- The logic bench's cases with lane repair have not run in full (logic notes, Results), and no
+  flow run of the repaired tops is recorded.
 - The routed logic was not streamed to GDS, and neither DRC nor LVS was run on it (the flow's
   ``make lvs`` fails as installed). The routed logic was not timed by signoff's own timing.
 - Mismatch is drawn only in the sampler bench (8 fixed seeds a corner). No mismatch run was
