@@ -369,8 +369,8 @@ Addresses other than these read 0, and a write to them is refused.
 RX die
 ~~~~~~
 
-Registers from 0x20 up are pages of one register a lane. Address bits 7:5 select the page and
-bits 4:0 the physical lane (0 to 16). Lanes 17 to 31 read 0, and a write to them is refused.
+Registers 0x20 to 0x9f form four pages of one register a lane. Address bits 7:5 select the
+page and bits 4:0 the physical lane (0 to 16). Lanes 17 to 31 read 0, and a write to them is refused.
 A write is also refused when it goes to an unknown or read-only address, when it sets bits
 outside its fields, or when it writes anything but the control register while the sequencer
 is busy. The sequencer writes the code registers itself during training, and its write wins
@@ -511,7 +511,8 @@ Register 0x09 reads the clock Vref register, not the watchdog's code.
      - 4:0 slip
      - read/write
      - 0
-     - The lane's bit slip (0 to 31), 16 on the lane that first became the reference.
+     - The lane's bit slip (0 to 31). The reference keeps 16, unless the role passed to a
+       lane already aligned.
    * - 0x80 + lane
      - errors
      - 15:0 count
