@@ -586,8 +586,8 @@ mismatch while the reference erred says nothing of the lane under test, so the r
 checked over 128 words first and the same slip is tried again. A lane may ask for three such
 checks. A reference that errs during its check, or errs in a failing compare once the three
 checks are used, gives up the role and is flagged as align failed. The lowest other lane
-flagged trained becomes the reference, which in a training is a lane already aligned to the old
-one. With none, the lane under test becomes the reference with slip 16. Framing is judged by
+already aligned to it in this pass becomes the reference. With none, the lane under test becomes
+the reference with slip 16. Framing is judged by
 most trained lanes for the same reason, so that one marginal lane neither sets the common slip
 nor fails the framing.
 

@@ -503,10 +503,18 @@ place.
 
 Two more failures came up while the repair was brought up:
 
-- reference_lost did not finish its training within the bench's former fixed
-  limit of 2 million words. The limit now follows from the sequencer's
-  time-outs (see Bench), so that it can't fall below a training that the
-  sequencer allows.
+- reference_lost did not finish its training within the bench's word limit.
+  The first limit taken from the sequencer's time-outs allowed one clock Vref
+  search and two deskew sweeps a lane, about 1.70 million words, while this
+  case's training with its second clock Vref search took 1,699,333 words (a
+  hand run with a word counter in a copy of the bench). The limit now allows
+  every lane three deskew sweeps and a clock Vref search (see Bench), so that it
+  can't fall below a training that the sequencer allows.
+- A reading of the hand-over found that during an alignment the lowest other
+  trained lane could take the reference before its own realignment, with the
+  slip of the last pass. Candidates now leave out the lanes still to be
+  aligned in that pass. No case forces a hand-over during an alignment, and
+  noisy_reference only aligns once more with the marginal lane.
 - The first identity check overran its budget at once. The step timer restarts
   one cycle after the step changes, because it compares the step with its value
   a cycle earlier, while the new step's limit applies at once. The timer still
