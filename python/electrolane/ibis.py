@@ -27,7 +27,7 @@ LINE_LIMIT = 80
 
 FILE_NAME = "electrolane.ibs"
 COMMAND = "make ibis"
-DATA_PINS = 16
+DATA_PINS = 17  # D16 is the spare lane
 TX_MODEL = "electrolane_tx"
 RX_MODEL = "electrolane_rx"
 RX_CLOCK_MODEL = "electrolane_rx_clock"

@@ -6,8 +6,8 @@ tools. `make package` (with `PDK_ROOT` set) fills `build/package` with everythin
 ## What is in build/package
 
 - `electrolane.ibs`, the IBIS 7.0 file. It holds two components, `electrolane_tx` (the
-  processor chiplet's 16 data pads `D0` to `D15`, the forwarded clock pad `CK`, `VDD` and
-  `VSS`) and `electrolane_rx` (the companion chiplet's pads, named the same way).
+  processor chiplet's 17 data pads `D0` to `D16`, where `D16` is the spare lane that
+  repair can put in the place of any other, the forwarded clock pad `CK`, `VDD` and `VSS`) and `electrolane_rx` (the companion chiplet's pads, named the same way).
   - `electrolane_tx` is the 50 ohm source-series-terminated driver with its pad
     protection: pull-up, pull-down, GND clamp and POWER clamp tables from -vdd to 2 vdd,
     the 20 to 80% ramp into 50 ohm to ground, and rising and falling waveforms into 50 ohm
