@@ -3,7 +3,7 @@ current_design el_rx_top
 # CLOCKS
 create_clock -name clk_byte -period 4.0 [get_ports clk_byte]
 create_clock -name clk_word -period 8.0 [get_ports clk_word]
-for {set lane 0} {$lane < 16} {incr lane} {
+for {set lane 0} {$lane < 17} {incr lane} {
   create_clock -name clk_lane_$lane -period 4.0 [get_ports "clk_lane\[$lane\]"]
 }
 create_clock -name clk_ref -period 2.0 [get_ports clk_ref]  ;# fastest reference allowed
@@ -36,7 +36,7 @@ set_load 0.01 [all_outputs]
 # takes after write edge k, so the entry is stable for at least two periods around the
 # read edge whatever the phase. The crossing is bounded to one period of data path,
 # clock latency left out, and has no hold check.
-for {set lane 0} {$lane < 16} {incr lane} {
+for {set lane 0} {$lane < 17} {incr lane} {
   set_max_delay 4.0 -ignore_clock_latency -from [get_clocks clk_lane_$lane] -to [get_clocks clk_byte]
   set_false_path -hold -from [get_clocks clk_lane_$lane] -to [get_clocks clk_byte]
 }
@@ -61,6 +61,17 @@ set_false_path -hold -to [get_ports clock_dead]
 set_max_delay 2.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# clock_dead, a clk_ref register, also holds each lane's two buffer synchronisers (lane
+# clock and clk_byte) while the forwarded clock is lost. Their release is bounded for the
+# same reason, counted from that register with clock latency left out since clk_ref is
+# unrelated to the lane clocks and clk_byte, and has no hold check.
+set_max_delay 2.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_byte]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_byte]
+for {set lane 0} {$lane < 17} {incr lane} {
+  set_max_delay 2.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks clk_lane_$lane]
+  set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_lane_$lane]
+}
+
 # ANALOG CONTROLS
 # Deskew and Vref codes are levels that the analog blocks never sample, and training
 # waits 16 words after each change. They are bounded to one word period from their
@@ -75,7 +86,7 @@ set_false_path -hold -to $analog_controls
 # The lane clock's rising edge is the falling edge of the demultiplexers' ck4, and the
 # lane bench found their last change at least 1.92 ns before it and the next at least
 # 2.0 ns after it at every corner. 0.1 ns of each is kept for the wiring.
-for {set lane 0} {$lane < 16} {incr lane} {
+for {set lane 0} {$lane < 17} {incr lane} {
   set bits {}
   for {set bit 0} {$bit < 8} {incr bit} {
     lappend bits "rx_byte\[[expr {8 * $lane + $bit}]\]"
@@ -91,7 +102,7 @@ source /opt/signoff/sdc.tcl
 set core_clock [at_mean_arrival clk_word]
 set core_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set core_outputs [get_ports {reg_read_data[*] rx_word[*] tx_pattern_request[*] busy done \
-  retrain_request trained[*] train_step[*] train_lane[*] ref_lane[*] trace_*}]
+  retrain_request repair_request repair[*] trained[*] train_step[*] train_lane[*] ref_lane[*] trace_*}]
 set_input_delay {*}$core_clock -max 2.0 $core_inputs
 set_input_delay {*}$core_clock -min 0.0 $core_inputs
 set_output_delay {*}$core_clock -max 2.0 $core_outputs
