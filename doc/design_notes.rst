@@ -627,13 +627,18 @@ The constraints are as follows.
 - ``clk_byte`` (4 ns) and ``clk_word`` (8 ns) on each top. The 125 MHz is the divider
   stage after the 250 MHz, so it carries 0.2 ns of source latency and 0.15 ns of
   uncertainty on the crossings between the two.
-- Each RX lane clock is a 4 ns clock of its own. Its only path into ``clk_byte`` is an
-  elastic buffer entry read through the read pointer's multiplexer four entries after it
-  was written, so the crossing is bounded to one period of data path, clock latency left
-  out, with no hold check.
+- Each of the 17 RX lane clocks (16 data lanes and the spare) is a 4 ns clock of its own.
+  Its only path into ``clk_byte`` is an elastic buffer entry read through the read
+  pointer's multiplexer four entries after it was written, so the crossing is bounded to
+  one period of data path, clock latency left out, with no hold check.
 - ``clk_ref`` is timed at 2 ns, the fastest reference allowed. Its crossings with
   ``clk_word`` (beat, guard and restore synchronisers) are bounded to 2 ns with no hold
   check, and so is ``rst_n`` into the reset synchronisers.
+- Each RX lane's elastic buffer is also held while the forwarded clock is lost, through
+  ``clock_dead``, a ``clk_ref`` register, into the reset synchronisers of its lane clock
+  and of ``clk_byte``. That release is bounded to 2 ns from the register, clock latency
+  left out, with no hold check. As with ``rst_n``, the bound keeps the releases within
+  half a byte period of each other.
 - The serializer latches need ``tx_byte`` settled within 1.7 ns of the 250 MHz edge at the
   port and still for 0.1 ns after it. ``rx_byte`` arrives from the demultiplexers 1.92 ns
   before the lane clock edge and holds 2.0 ns after it, less 0.1 ns each for wiring.
@@ -641,40 +646,50 @@ The constraints are as follows.
   built (the SDC is read again after clock tree synthesis). Deskew and Vref codes are
   bounded to 8 ns from their registers, the ``clock_vref`` multiplexer included.
 
-The flow bench's run of 2026-12-22 (``signoff sim signoff/electrolane.toml flow``, 60.6
-minutes wall and 136.5 CPU minutes on three threads) routed both tops with no violation and
-gave the following. ``make flow`` runs the same script and gave the same layout earlier that
-day.
+The flow bench's run of the 17-lane logic on 2026-12-22, started at 21:31 UTC (``signoff
+sim signoff/electrolane.toml flow``, held to three cores with ``taskset``), routed both tops
+with no violation in 31.4 minutes wall and 69.7 CPU minutes, measured with
+``/usr/bin/time``. Slack and power come from the extracted layout with the 5% derate.
 
 ==================================  ==============  ==============
 figure                              ``el_tx_top``   ``el_rx_top``
 ==================================  ==============  ==============
-die (um)                            361 x 361       901 x 901
-cells, fill left out                3,121           25,126
-cell area (um2)                     67,554          498,896
-power at slow, 1.08 V, 125 C (mW)   10.1            113
-power at fast, 1.32 V, -40 C (mW)   15.7            179
-worst setup slack, slow (ns)        0.497           0.025
-worst setup slack, fast (ns)        1.160           1.252
-worst hold slack, slow (ns)         0.191           0.198
-worst hold slack, fast (ns)         0.045           0.012
-wall time (min)                     4.7             55.9
+die (um)                            318 x 318       951 x 951
+cells, fill left out                2,454           29,634
+cell area (um2)                     47,985          573,153
+power at slow, 1.08 V, 125 C (mW)   7.3             132
+power at fast, 1.32 V, -40 C (mW)   11.4            209
+worst setup slack, slow (ns)        0.475           0.003
+worst setup slack, fast (ns)        1.144           1.224
+worst hold slack, slow (ns)         0.203           0.199
+worst hold slack, fast (ns)         0.053           0.020
+wall time (min)                     3.7             31.2
 ==================================  ==============  ==============
+
+The 16-lane logic had given 3,121 TX cells and 25,126 RX cells in the run before. The TX
+shrank by a fifth since its lanes now share one PRBS7 generator, and the RX grew by 18%
+with the spare lane, the word shift and the repair logic. The RX's setup slack at slow
+fell from 0.025 to 0.003 ns and its hold slack at fast rose from 0.012 to 0.020 ns, both
+on the crossing from ``clk_byte`` into ``clk_word``. The RX flow steps took 65.3 CPU
+minutes, 47.8 of them in detailed routing, and the TX's 3.0.
 
 Power is OpenSTA's figure with its default switching activity (no activity file) and the
 clocks at their SDC rates, ``clk_ref`` at 500 MHz. Registers and the clock tree take about
 two thirds of the RX's power and nearly all of the TX's.
 The worst paths of that run are these.
 
-- TX setup at both corners: ``tx_byte[91]`` from its register to the port, against the
-  1.7 ns that the serializer leaves.
-- TX hold at both corners: ``data[184]`` into the word register of lane 11, a core-side
-  input padded by hold buffers.
-- RX setup at slow: ``history[49]`` of lane 14 into ``checker1.errors[2]``, a 4 ns
+- TX setup at both corners: ``tx_byte[64]`` from its register in lane 8 to the port,
+  against the 1.7 ns that the serializer leaves.
+- TX hold at both corners: ``data[247]`` into the word register of lane 16, the spare, a
+  core-side input padded by hold buffers.
+- RX setup at slow: ``history[49]`` of lane 10 into ``checker1.errors[2]``, a 4 ns
   crossing from ``clk_byte`` into ``clk_word`` through the PRBS7 checker's error count.
-  At fast the worst is the bounded crossing of ``step[2]`` into the ``guard`` synchroniser.
-- RX hold at slow: ``read_data[5]`` of lane 7's elastic buffer into ``history[61]``, and at
-  fast ``history[23]`` of lane 15 into ``word[10]``.
+  At fast the worst is the bounded release from ``clock_dead`` into lane 8's lane clock
+  synchroniser. An OpenSTA session of our own on the same routed layout and extraction,
+  with the same libraries and derate, gave that release 0.308 ns of slack at slow.
+- RX hold at slow: ``history[30]`` into ``history[22]`` of lane 0, within ``clk_byte``, and
+  at fast ``history[53]`` of lane 1 into ``checker1.errors[3]``, the same crossing into
+  ``clk_word`` as the setup path.
 
 The same run checked neither the GDS (no KLayout stream or DRC, and the flow's ``make lvs``
 fails as installed) nor the layout against signoff's own timing, since the logic has no
@@ -763,16 +778,15 @@ built apart and 0.15 ns of inter-clock uncertainty applies.
   1 the 7 such nets were internal, one of them a checker count, and none was a pin's net.
   The margin is not kept.
 
-The flow therefore stays as it was, and the figures of its run above still stand. The
-crossing itself has to be made robust (its trees balanced, or the checker's capture of
-``history`` taken from registers that no setup-critical path shares) before the grid change
-can come back.
+The flow therefore stays as it was. The crossing itself has to be made robust (its trees
+balanced, or the checker's capture of ``history`` taken from registers that no
+setup-critical path shares) before the grid change can come back.
 
-The flow costs over three times the 40 CPU minutes that CI set aside for it. Its routing
+The flow costs well over the 40 CPU minutes that CI set aside for it. Its routing
 cost follows the cell count, 30 to 35 CPU seconds a thousand cells in each full pass, and
-the RX's 4,080 registers (a 64-bit history and an 8-entry buffer in each lane) set that
-count. A flow that hardens one RX lane and places it 16 times would route about a
-sixteenth of the lane logic, and it was not tried.
+the RX's 4,604 registers (a 64-bit history and an 8-entry buffer in each lane) set that
+count. A flow that hardens one RX lane and places it 17 times would route about a
+seventeenth of the lane logic, and it was not tried.
 
 CI cost
 -------
