@@ -9,7 +9,7 @@ module el_rx_lane (
   input  logic        rst_word_n,
   input  logic [5:0]  slip,          // lane slip plus common slip, in bits
   output logic [15:0] word,
-  output logic [3:0]  errors0,       // sampler 0 errors in the previous word
+  output logic [3:0]  errors0,       // sampler 0 errors two words back
   output logic [3:0]  errors1
 );
 
@@ -52,7 +52,13 @@ module el_rx_lane (
       word <= 16'(history >> (6'd48 - slip));
 
   // PER-SAMPLER CHECKERS
-  assign newest = history[63:48];
+  // The newest bits cross into clk_word through a plain register, so that the checkers'
+  // counting logic sits inside one domain. The error counts lag one more word.
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n)
+      newest <= '0;
+    else
+      newest <= history[63:48];
 
   always_comb
     for (int i = 0; i < 8; i++) begin
