@@ -59,7 +59,11 @@ RX lane
   other bit of PRBS7 is again PRBS7, so each checker sees a whole sequence. A
   bit counts as an error when it differs from the XOR of the bits 6 and 7
   before it, and also whenever those 7 bits are all zero, so a lane stuck low
-  never passes.
+  never passes. The newest 16 bits of the history are registered in
+  ``clk_word`` before the checkers, so that the crossing from the 250 MHz
+  domain ends at plain flops and the counting logic stays in one domain. The
+  error counts reach the sequencer two words after their bits, which the
+  16 settling words of every code absorb.
 
 ``el_rx_top`` registers the RX word shift after the 17 lanes' 8:16 steps.
 Logical lane i takes physical lane i's word below the repair index and lane
