@@ -144,6 +144,7 @@ module el_train_seq
   logic [4:0]            trained_count;
   logic [4:0]            framed_count;
   logic [LANES-1:0]      logical_trained;
+  logic [PHYS_LANES-1:0] repaired;
 
   // RUN TRACKERS
   logic       tracker_clear;
@@ -235,8 +236,10 @@ module el_train_seq
       repair_next = NO_REPAIR;
     for (int i = 0; i < LANES; i++)
       logical_trained[i] = (5'(i) >= repair) ? trained[i + 1] : trained[i];
-    for (int p = 0; p < PHYS_LANES; p++)
-      in_use[p] = (p < LANES) ? 5'(p) != repair : repair != NO_REPAIR;
+    for (int p = 0; p < PHYS_LANES; p++) begin
+      in_use[p]   = (p < LANES) ? 5'(p) != repair : repair != NO_REPAIR;
+      repaired[p] = 5'(p) == repair && repair != NO_REPAIR;
+    end
   end
 
   // STEP TIMER
@@ -400,10 +403,12 @@ module el_train_seq
             clock_vref_failed <= 1'b0;
             unrepairable      <= 1'b0;
           end else begin
-            // A lane that failed only its alignment keeps its codes and is aligned again
-            realign      <= trained | align_failed;
-            align_failed <= '0;
-            timed_out    <= timed_out & ~(trained | align_failed);
+            // A lane that failed only its alignment keeps its codes and is aligned again,
+            // except the repaired lane, which only a training takes back, so that a
+            // marginal lane does not move in and out of the spare
+            realign      <= trained | (align_failed & ~repaired);
+            align_failed <= align_failed & repaired;
+            timed_out    <= timed_out & ~(trained | (align_failed & ~repaired));
           end
           framing_failed    <= 1'b0;
           identity_failed   <= 1'b0;

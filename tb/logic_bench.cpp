@@ -1213,11 +1213,19 @@ void case_align_retry(Context &, Bench &bench, Result &result) {
   result.check(flags.repair() == LANE && !(flags.status & (STATUS_REPAIR_REQUEST | STATUS_IDENTITY_FAILED)),
                "noisy: repair status " + std::to_string(flags.status >> 8));
 
-  // the lane that aligns again takes its words back from the spare
+  check_data(bench, ALL_LOGICAL, result, "noisy: data");
+
+  // an alignment leaves the repaired lane on the spare with its flag, and a training takes it back
   el_model_set_fault(LANE, 0);
   result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment with the lane healthy did not finish");
+  flags = read_flags(bench);
+  result.check(flags.trained == (ALL_LANES & ~(1 << LANE)) && flags.align_failed == 1 << LANE && flags.repair() == LANE &&
+                   !(flags.status & (STATUS_REPAIR_REQUEST | STATUS_IDENTITY_FAILED)),
+               "healthy, aligned: trained " + lanes_text(flags.trained) + ", alignment failed " + lanes_text(flags.align_failed) +
+                   ", repair status " + std::to_string(flags.status >> 8));
+  result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training with the lane healthy did not finish");
   check_all_trained(bench, result, ALL_LANES);
-  result.check(follow_repair(bench, result, "healthy") == NO_REPAIR, "repair kept with every lane aligned");
+  result.check(follow_repair(bench, result, "healthy") == NO_REPAIR, "repair kept with every lane trained");
   check_data(bench, ALL_LOGICAL, result, "data");
 }
 
