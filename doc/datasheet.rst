@@ -579,7 +579,8 @@ checkers are summed. Each lane runs these steps in order:
 The sequencer then reports done and asks the TX for data, or for PRBS7 while the monitor bit is
 set or a repair request is pending. Writing the align bit repeats only bit slip, framing, the
 repair decision and the identity check, for the lanes that are trained and for those that
-failed only their alignment.
+failed only their alignment. The repaired lane is the exception. It keeps its flag and stays on
+the spare until a training, so that a marginal lane does not move in and out of the spare.
 
 During every slip compare the reference lane's own two PRBS7 checkers are watched as well. A
 mismatch while the reference erred says nothing of the lane under test, so the reference is
@@ -719,7 +720,7 @@ The host answers a repair request as follows:
    word, and the host writes the TX index again and repeats the alignment.
 
 A request can come from a training, from an alignment (a lane that fails its slip search) or from
-a lane that trains again after it was repaired, whose words then move back from the spare. The
+a training in which the repaired lane trains again, whose words then move back from the spare. The
 same sequence serves every case.
 
 Two lost data lanes, or one lost data lane and a lost spare, cannot be repaired. The RX then sets

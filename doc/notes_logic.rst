@@ -173,8 +173,10 @@ nothing. Any error sets the lane's errors-seen flag and the retrain request (a
 status bit and the ``retrain_request`` output). Writing the train bit retrains
 all lanes from the start. The align bit repeats only the bit slip, framing, the
 repair decision and the identity check, for the lanes that are trained and for
-those that failed only their alignment, since both hold trained codes. A lane
-that failed an earlier step keeps its flags until the next full training. A
+those that failed only their alignment, since both hold trained codes. The
+repaired lane is left out and keeps its flag, so only a training can take it
+back from the spare. A lane that failed an earlier step keeps its flags until
+the next full training. A
 train or align request while the sequencer is busy, or an align request before
 any lane is the reference, is not acted on and sets the start-refused status
 bit.
@@ -350,9 +352,10 @@ timeout             short time-out on lane 6: lane 6 flagged timed out 4,712 to 
                     ends, a repair request for lane 6, and after the repair data
 align_retry         fault 1 on lane 7 from the start of its bit slip: lane 7 untrained with
                     its alignment-failed flag and repaired. Alignment alone with lane 7
-                    still noisy keeps that flag and index 7 with no request. After fault 0
-                    alignment alone trains all 17 lanes, the words move back from the spare
-                    (index 16) and the data follow
+                    still noisy keeps that flag and index 7 with no request, and the data
+                    follow. After fault 0 an alignment still leaves lane 7 on the spare
+                    with its flag, and a training trains all 17 lanes, the words move back
+                    from the spare (index 16) and the data follow
 dead_clock          fault 4 16 words after a train request: clock_dead high within 2000
                     periods while the sequencer waits, and low (with its status bit) within
                     400 periods after fault 0. The training then finishes with 17 lanes
@@ -514,6 +517,12 @@ Two more failures came up while the repair was brought up:
   hand run with a word counter in a copy of the bench). The limit now allows
   every lane three deskew sweeps and a clock Vref search (see Bench), so that it
   can't fall below a training that the sequencer allows.
+- noisy_reference missed in its second alignment: the marginal lane, dropped as
+  reference and repaired, was aligned again as a lane that had failed only its
+  alignment. It passed, the index went back to 16, failed in the host's next
+  alignment and went to 0 again, and after two rounds the request was still set
+  and logical lane 1 delivered no word sequence. An alignment now leaves the
+  repaired lane on the spare, and only a training takes it back.
 - A reading of the hand-over found that during an alignment the lowest other
   trained lane could take the reference before its own realignment, with the
   slip of the last pass. Candidates now leave out the lanes still to be
