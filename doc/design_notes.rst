@@ -673,6 +673,16 @@ fell from 0.025 to 0.003 ns and its hold slack at fast rose from 0.012 to 0.020 
 on the crossing from ``clk_byte`` into ``clk_word``. The RX flow steps took 65.3 CPU
 minutes, 47.8 of them in detailed routing, and the TX's 3.0.
 
+With 0.003 ns left on that crossing we registered the newest history bits in ``clk_word``
+ahead of the PRBS7 checkers, so that the crossing ends at plain flops. The flow bench's next
+run on 2026-12-22, started at 22:09 UTC (``signoff sim signoff/electrolane.toml flow``, beside
+other runs), gave the RX 0.066 ns of setup slack at slow, 1.227 ns at fast, and 0.175 and
+0.021 ns of hold slack at slow and fast, with 30,260 cells (593,015 um2) and 130 and 205 mW,
+while the TX figures stayed as in the table. It took 22.9 minutes wall for the RX, and the
+whole bench 52.7 CPU minutes. That run's logic lacked the last change to training (the
+repaired lane kept out of an alignment, a few gates), which the CI run's flow includes. We did
+not read out its worst paths, so the list below is the run before the register.
+
 Power is OpenSTA's figure with its default switching activity (no activity file) and the
 clocks at their SDC rates, ``clk_ref`` at 500 MHz. Registers and the clock tree take about
 two thirds of the RX's power and nearly all of the TX's.
