@@ -827,7 +827,7 @@ void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
 
   // Lanes up to 8 bits before and 7 bits after the reference, which keeps slip 16
   int ref = bench.read(ADDRESS_REF_LANE) & REF_LANE_MASK;
-  for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, (8 + 5 * (lane - ref) + 5 * LANES) % 16);
+  for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, (8 + 5 * (lane - ref) + 16 * LANES) % 16);
   result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "mixed phases: alignment did not finish");
   int now = read_flags(bench).trained;
   result.check(now == trained, "mixed phases: aligned lanes " + lanes_text(now));
