@@ -523,6 +523,10 @@ Two more failures came up while the repair was brought up:
   alignment and went to 0 again, and after two rounds the request was still set
   and logical lane 1 delivered no word sequence. An alignment now leaves the
   repaired lane on the spare, and only a training takes it back.
+- word_boundary missed at the ss corner file (slips not on both sides of the
+  reference): its mixed phases added 5 x 17 to keep the latency positive, which
+  is no longer a multiple of 16, so the reference sat at 13 bits instead of 8
+  and the others could fall on one side. It now adds 16 x 17.
 - A reading of the hand-over found that during an alignment the lowest other
   trained lane could take the reference before its own realignment, with the
   slip of the last pass. Candidates now leave out the lanes still to be
