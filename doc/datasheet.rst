@@ -743,7 +743,7 @@ Electrical results
 ------------------
 
 Unless a hand run is named, every figure below comes from one run of ``bash .ci/run`` on a clean
-clone of commit ec26266 (2026-12-22, 8 cores, empty HOME), which ran ``signoff run`` on both
+clone of commit 1d15917 (2026-12-22, 8 cores, empty HOME), which ran ``signoff run`` on both
 configurations side by side. The README (Results) gives its verdicts and time. Transistor figures are from the schematic with estimated wire loads, except the
 sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance only)
 in every bench. Model figures come from the lane model of each corner, which the blocks bench
@@ -769,38 +769,38 @@ with its reason.
    * - pad eye height
      - at least 150 mV
      - 419 mV
-     - 403 mV
+     - 402 mV
      - 428 mV
      - schematic lane with the extracted pair, lane bench
    * - pad eye width
      - at least 0.7 UI
-     - 0.95 UI
+     - 0.96 UI
      - 0.95 UI
      - 0.96 UI
      - schematic lane with the extracted pair, lane bench
    * - model eye height error
      - at most 20% (tt, ss)
      - 1.1%
-     - 2.1%
-     - 0.8%
+     - 2.2%
+     - 0.9%
      - model against the schematic lane, lane bench
    * - model eye width error
      - at most 20% (tt, ss)
-     - 2.1%
+     - 1.0%
      - 2.1%
      - 0%
      - model against the schematic lane, lane bench
    * - energy per bit (stretch)
      - at most 8 pJ/bit (tt)
-     - 6.33 pJ/bit
-     - 5.40 pJ/bit
-     - 7.54 pJ/bit
+     - 6.46 pJ/bit
+     - 5.53 pJ/bit
+     - 7.70 pJ/bit
      - schematic lane with the extracted pair, lane bench
    * - deskew step
      - at most 25 ps
-     - 10.9 ps
+     - 10.8 ps
      - 15.2 ps
-     - 7.4 ps
+     - 7.5 ps
      - schematic, blocks bench, both coarse settings
    * - deskew range
      - at least 520 ps
@@ -811,27 +811,27 @@ with its reason.
    * - phase margin (estimate)
      - at least 126 deg (stretch 180 deg)
      - 229 deg
-     - 207 deg
+     - 202 deg
      - 230 deg
      - model, blocks bench
    * - phase margin with RX supply noise (stretch)
      - at least 126 deg
      - 0 deg
      - 0 deg
-     - 16 deg
+     - 22 deg
      - model, blocks bench (unmet, pending ``phase_margin_supply``)
    * - lanes trained
      - 16
-     - 16
-     - 16
-     - 16
-     - RTL on the model, blocks bench
+     - 16 and the spare
+     - 16 and the spare
+     - 16 and the spare
+     - RTL on the model, blocks bench (17 lanes)
    * - lane-to-lane skew
      - at most 0.1 UI
-     - 0.034 UI
-     - 0.035 UI
-     - 0.022 UI
-     - RTL on the model, blocks bench
+     - 0.024 UI
+     - 0.032 UI
+     - 0.029 UI
+     - RTL on the model, blocks bench, over the 17 lanes
    * - sampler threshold error
      - at most 12 mV
      - 0.4 mV
@@ -867,9 +867,9 @@ Transistor lane
 ~~~~~~~~~~~~~~~
 
 The lane runs with the codes that the logic trained on the committed corner model (lane 0 of
-the bench given no package skew). Each sampler's clock edge falls 172 to 216 ps after the pad's
-data edges. With the small-step aperture in the models the training picks coarse 0 at every
-corner (fine codes 49, 58 and 61 at tt, ss and ff).
+the bench given no package skew). Each sampler's clock edge falls 176 to 218 ps after the pad's
+data edges. The training picks coarse 0 at every corner (fine codes 48, 58 and 61 at tt, ss and
+ff).
 
 The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
 samplers (``prbs_sampler_pairs`` = 254). Zero errors over a few hundred simulated bits prove no
@@ -877,10 +877,13 @@ low error rate. The devices of ngspice add no noise in a transient run, so the t
 shows a noise-free eye, and a rate can only come from the model as an estimate (see "Phase
 margin").
 
-Energy per bit is one lane with a sixteenth of the clock lane, on transistors. It is a stretch
-row judged at tt only. It includes a sixteenth of each die's supply clamp (0.009 fJ a bit at
-tt). At tt it fell from 6.56 pJ/bit (CI run of eeec088) because the lane no longer trains at
-coarse 1, whose stages it then drove.
+Energy per bit is one lane with a sixteenth of the clock lane and of the spare, on transistors.
+It is a stretch row judged at tt only. It includes a sixteenth of each die's supply clamp
+(0.009 fJ a bit at tt). The spare's TX holds a static 0, so only its leakage counts, and its
+receiver keeps its clocks running. The receiver's share is estimated from the victim's receiver
+as the part of its energy that does not follow the data (2.16, 1.97 and 2.56 pJ a bit time at
+tt, ss and ff, against 2.21, 2.02 and 2.62 for the victim's receiver), so the spare adds about
+0.13 pJ/bit to each data lane (design notes, Spare lane, analog side).
 
 Phase margin
 ~~~~~~~~~~~~
@@ -896,10 +899,10 @@ The sampler aperture comes from 20 mV steps on the extracted pair, the width tha
 from the centre of that window (design notes, Small-step aperture and clock supply sensitivity).
 
 The blocks bench prints two more estimates at every corner. With the neighbours sending their
-own random data the margin is 190.1, 169.4 and 195.9 deg at tt, ss and ff. With 10 mV rms of RX
-supply noise it is 0, 0 and 16.4 deg, against the stretch row's 126 deg. There the noise
+own random data the margin is 195.9, 170.3 and 200.5 deg at tt, ss and ff. With 10 mV rms of RX
+supply noise it is 0, 0 and 21.6 deg, against the stretch row's 126 deg. There the noise
 reaches the sampling clock through the delay sensitivity of the whole RX clock path (clock
-amplifier, spine and deskew cell at the lane's code), 4.1, 4.2 and 2.9 ps/mV from the clock
+amplifier, spine and deskew cell at the lane's code), 3.5, 3.7 and 2.9 ps/mV from the clock
 path runs at 1.14 and 1.26 V, while nothing in the data path follows it. The lane tolerates
 far less RX supply noise on its clock path than 10 mV rms (pending ``phase_margin_supply``).
 
@@ -924,16 +927,15 @@ Deskew
 
 The deskew cell gives 340, 481 and 251 ps of coarse delay at tt, ss and ff, and a CK to CKB
 spacing error within 4.8 ps over all codes. The RX clock path from the clock pad to the
-samplers, the deskew cell at its trained code included, moves by 489 ps between 1.14 and 1.26 V
+samplers, the deskew cell at its trained code included, moves by 418 ps between 1.14 and 1.26 V
 at tt (``deskew_supply_ps``, used by the logic bench's drift case). The logic counts
 the errors that such a drift causes, flags the lane and asks for a retrain.
 
 Logic results
 -------------
 
-The logic bench, reset test and flow rows come from the CI run of ec26266 named under
-"Electrical results". That run predates lane repair, which adds the spare lane, the word shift
-and the identity check to both tops, so these rows are for the logic without them. The flow rows
+The logic bench, reset test and flow rows come from the CI run of 1d15917 named under
+"Electrical results", with lane repair in both tops. The flow rows
 give the worse of the two tops, each routed by the kit's stock OpenROAD flow. The design notes
 (Logic flow) give each top's figures.
 
@@ -951,8 +953,8 @@ give the worse of the two tops, each routed by the kit's stock OpenROAD flow. Th
      - RTL on the model, logic bench
    * - logic bench cases
      - at least 3
-     - 45
-     - logic bench (15 cases on each corner model)
+     - 78
+     - logic bench (26 cases on each corner model)
    * - unknown outputs after reset
      - 0
      - 0
@@ -963,25 +965,24 @@ give the worse of the two tops, each routed by the kit's stock OpenROAD flow. Th
      - both logic tops, flow bench
    * - setup slack, slow
      - at least 0 ns
-     - 0.025 ns
+     - 0.020 ns
      - routed logic, OpenRCX parasitics, 5% derate, flow bench
    * - hold slack, slow
      - at least 0 ns
-     - 0.191 ns
+     - 0.184 ns
      - as above
    * - setup slack, fast
      - at least 0 ns
-     - 1.160 ns
+     - 1.144 ns
      - as above
    * - hold slack, fast
      - at least 0 ns
-     - 0.012 ns
+     - 0.024 ns
      - as above
    * - lanes delivered after repair
      - 16
-     - none
-     - logic bench, not yet in a CI run (pending
-       ``electrolane:spec:repair_lanes_delivered``)
+     - 16
+     - logic bench, the fewest over lost lanes 0, 7 and 15 and the three corner models
 
 Plots
 -----
@@ -1059,16 +1060,6 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
      - The drawn pair resolves 29 mV at ss against 5 mV, because of the drawn wiring on its
        outputs. Three attempts are recorded in the design notes (Sampler pair layout), and a
        compact core wired locally is next.
-   * - ``lane_repair``
-     - built in the logic
-     - The spare, the word shift, the identity check and the reference check are in the RTL,
-       and the logic bench holds the repair cases (see "Lane repair"). No CI run has judged
-       them yet. The transistor benches still load the RX clock spine with 16 deskew cells
-       and the TX clocks with 16 data lanes.
-   * - ``electrolane:spec:repair_lanes_delivered``
-     - not yet run in CI
-     - The logic bench prints ``repair_lanes_delivered`` (the worst of lost lanes 0, 7 and 15,
-       each with 16 alignments), and no CI run has made the figure yet.
    * - ``phase_margin_supply``
      - unmet
      - With 10 mV rms of RX supply noise through the RX clock path the margin falls far below
@@ -1084,8 +1075,8 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
        resized, and not again on the drawn pair.
    * - ``ci_time``
      - unmet
-     - The CI run of ec26266 took 44 minutes, inside the 60 aimed at on 8 cores, but 322 CPU
-       minutes against 200. The README (Results) gives the run's time.
+     - The CI run of 1d15917 took 40.5 minutes, inside the 60 aimed at on 8 cores, but 293.5
+       CPU minutes against 200. The README (Results) gives the run's time.
    * - ``esd_protection``
      - partly built
      - Each die has its RC-triggered supply clamp. No series resistor with secondary diodes
@@ -1098,8 +1089,10 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
 
 These checks were not run:
 
-- The logic bench's cases with lane repair have not run in full (logic notes, Results), and no
-  flow run of the repaired tops is recorded.
+- No transistor bench runs the spare lane or its edge wire. The spare's channel line is written
+  (one neighbour, 3.86 dB loss and -23.8 dB crosstalk at 1 GHz) but the lane model and the AMI
+  receiver treat every lane as a middle line. No case forces a hand-over of the reference
+  during an alignment.
 - The routed logic was not streamed to GDS, and neither DRC nor LVS was run on it (the flow's
   ``make lvs`` fails as installed). The routed logic was not timed by signoff's own timing.
 - Mismatch is drawn only in the sampler bench (8 fixed seeds a corner). No mismatch run was

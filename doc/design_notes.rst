@@ -906,6 +906,15 @@ more on the machine of the earlier run. In that run the deskew sweep took 11 to 
 code, while the side-by-side runs above took 3.0 to 6.3 s, so a loaded machine here charges
 a run two to three times the CPU time of a quiet one.
 
+The CI run of 1d15917 (clean clone, empty HOME, 2026-12-22), the first with lane repair, took
+40.5 minutes and 293.5 CPU minutes. The flow now costs about half of what it did: the RX top
+routed in 27.1 minutes, after the checkers' input register took the counting logic off the
+``clk_byte`` to ``clk_word`` crossing (Logic flow above), and the flow bench took 52.7 CPU
+minutes in a hand run of the same logic against 136.5 before. The lanes ended 18 to 23
+minutes in at 2.7 to 3.7 CPU s a simulated bit, the logic bench (26 cases on each of three
+corner files) ended 28 minutes in, about 17 minutes of its own, and the blocks bench 34 to 37
+minutes in, its training now of 17 lanes.
+
 The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
 the pending list holds the miss.
 

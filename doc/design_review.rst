@@ -12,8 +12,7 @@ today. What covers a finding is a unit test (file and function), a logic bench c
 the specification, a planted fault or an entry of the pending list (``signoff/pending``). "Not
 built yet" means that the part which carries the fix does not exist, and "not covered yet"
 means that nothing checks the failing case. Logic bench cases run on the three RX and TX corner
-pairs of ``make logic`` and sign-off, but the cases that came with lane repair (M1 to M3) have
-not yet run in a CI run. The known-answer tests of ``tb/unit_test.sv`` run in
+pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.sv`` run in
 ``test_logic.py::test_tracker_and_checkers_give_known_answers``, called the tracker test below.
 
 .. list-table::
@@ -267,7 +266,7 @@ not yet run in a CI run. The known-answer tests of ``tb/unit_test.sv`` run in
        rms of supply noise, and the datasheet states the tolerated noise.
      - Stretch row phase_margin_supply, printed by the blocks bench at every corner from the
        whole RX clock path, clock amplifier included, and unmet (pending
-       ``phase_margin_supply``), 0, 0 and 16.4 deg at tt, ss and ff in the CI run of ec26266.
+       ``phase_margin_supply``), 0, 0 and 21.6 deg at tt, ss and ff in the CI run of 1d15917.
        The blocks bench also prints phase_margin_random_deg, with the neighbours
        sending their own data.
    * - D3, CDM protection
@@ -305,8 +304,8 @@ not yet run in a CI run. The known-answer tests of ``tb/unit_test.sv`` run in
        passes, and TX repair writes are refused while data flows.
      - Logic bench case repair_unwritten, which missed with the identity comparison taken out
        (logic notes, Failures met in lane repair), and case register for the refused write.
-       Cases repair_0, repair_7 and repair_15 give ``repair_lanes_delivered``, not yet run in
-       CI (pending ``electrolane:spec:repair_lanes_delivered``).
+       Cases repair_0, repair_7 and repair_15 give row repair_lanes_delivered, 16 at every
+       corner file in the CI run of 1d15917.
    * - M2, gated spare
      - Gating the spare's RX clocks leaves its elastic buffer out of step, so the spare often
        cannot align when a later repair calls it.

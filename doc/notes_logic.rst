@@ -449,31 +449,24 @@ case ends the bench with exit code 2 before any figure is printed.
 Results
 -------
 
-The whole bench of 26 cases has not been run in full on the logic with lane
-repair. The figures below are from the logic of commit 9596c27, before lane
-repair, whose bench held 15 cases and 16 lanes.
+The figures below come from the logic bench of the CI run of commit 1d15917
+(2026-12-22, clean clone, 8 cores), which ran ``python3
+python/electrolane/logicbench.py``. It runs the Icarus reset test and then the
+whole bench on the committed corner files (``model/corners``), each RX file
+with the TX file of the opposite corner, seed 1, one run at a time on one core.
 
-We ran ``python3 python/electrolane/logicbench.py``. It runs the Icarus reset
-test and then the whole bench on the committed corner files
-(``model/corners``), each RX file with the TX file of the opposite corner,
-seed 1, one run at a time on one core.
+=======  =======  =====  ========  =============  ============  ================  ======================
+RX file  TX file  cases  failures  lanes_trained  lane_skew_ui  clock Vref code   repair_lanes_delivered
+=======  =======  =====  ========  =============  ============  ================  ======================
+tt       ss       26     0         16 and spare   0.0209        62 (62 expected)  16
+ss       ff       26     0         16 and spare   0.0427        61 (61 expected)  16
+ff       ss       26     0         16 and spare   0.0293        63 (63 expected)  16
+=======  =======  =====  ========  =============  ============  ================  ======================
 
-=======  =======  =====  ========  =============  ============  ================
-RX file  TX file  cases  failures  lanes_trained  lane_skew_ui  clock Vref code
-=======  =======  =====  ========  =============  ============  ================
-tt       ss       15     0         16             0.0297        62 (62 expected)
-ss       ff       15     0         16             0.0356        61 (61 expected)
-ff       ss       15     0         16             0.0278        63 (63 expected)
-=======  =======  =====  ========  =============  ============  ================
-
-The reset test printed 0 unknown output bits. The three runs took 970 CPU
-seconds in all (16 min 12 s of wall time on a machine shared with other runs).
-The 11 cases that the bench held before the fixes of T1 to T4 below took 889
-CPU seconds on the same files. Nearly all of the time goes to the 13 trainings
-of each run, about 22 CPU seconds each for 3 million periods, and it is split
-about evenly between the lane model and the Verilated RTL. With
-``--all-lanes`` the nominal case passed on the tt file (16 lanes, lane_skew_ui
-0.0183) in 116 CPU seconds.
+The reset test printed 0 unknown output bits. The three runs ended 5.8, 6.0
+and 5.1 minutes apart, about 17 minutes of wall time on a machine shared with
+the rest of sign-off. lane_skew_ui here is over all 17 trained lanes with every
+lane's package skew drawn, while the blocks bench gives lane 0 no skew.
 
 On the logic with lane repair we ran one case by hand on 2026-12-22,
 ``build/tb/logic_bench --params-tx model/corners/model_params_ss.txt

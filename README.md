@@ -37,36 +37,29 @@ move one physical lane up. The RX sets its own repair index and asks the host to
 same index into the TX. An alignment then checks that every logical lane delivers its own
 identity word. Two lost lanes
 are flagged as unrepairable and the others keep running. The electrolane datasheet, section
-"Lane repair", gives the scheme, its registers and the host's sequence. No CI run has judged
-the repair yet.
+"Lane repair", gives the scheme, its registers and the host's sequence.
 
 ## Results
 
 The IP's figures at tt, ss and ff are in the electrolane datasheet, section "Electrical
 results", and the logic's in its section "Logic results". Each figure there names the run that
 made it and says whether it comes from the model, the schematic or the extracted layout. They
-come from one run of `bash .ci/run` on a clean clone of commit ec26266 (2026-12-22, 8 cores,
-empty HOME), and `signoff/pending` holds every row not met with its reason. After that commit
-only documents and plots changed.
+come from one run of `bash .ci/run` on a clean clone of commit 1d15917 (2026-12-22, 8 cores,
+empty HOME), and `signoff/pending` holds every row not met with its reason.
 
-That run passed. The lane configuration ended in SIGNOFF OPEN (23 of 24 spec rows, the open one
-`repair_lanes_delivered`, and the three planted faults caught), the sampler pair's in SIGNOFF
-OPEN (its resolution at ss), and the model and clamp checks after sign-off passed. It took
-2,622 s (44 minutes) and 322 CPU minutes (user 19,188 s, system 133 s, 736% CPU, from
-`/usr/bin/time`): the unit tests 3.4 minutes beside sign-off, the lane configuration's spec
-benches 42 minutes and its faults 1.4 minutes. The lanes took 23 to 27 minutes at 3.5 to 4.2
-CPU s a simulated bit, the blocks bench 28 to 30 minutes a corner, the logic bench 11.5 minutes
-and the flow 29.3 minutes (the RX top). The run of eeec088 on the same machine a day earlier
-took 81 minutes and 555 CPU minutes, with the lanes at 5.1 to 7.7 CPU s a bit. The lane decks
-changed only by two supply clamps and their trained codes between the runs, so most of that
-difference is the machine's load rather than the tree. The wall time is inside the 60 minutes
+That run passed. The lane configuration ended in SIGNOFF PASS (24 of 24 spec rows, lane repair
+among them, and the three planted faults caught), the sampler pair's in SIGNOFF OPEN (its
+resolution at ss), and the model and clamp checks after sign-off passed. It took 2,430 s
+(40.5 minutes) and 293.5 CPU minutes (user 17,497 s, system 113 s, 724% CPU, from
+`/usr/bin/time`). The unit tests took 2.8 minutes beside sign-off. Of the lane configuration's
+benches, the lanes ended 18 to 23 minutes after the start at 2.7 to 3.7 CPU s a simulated bit,
+the logic bench after 28 minutes (78 cases), the blocks bench after 34 to 37 minutes and the
+flow after 39 minutes (27.1 minutes for the RX top). The wall time is inside the 60 minutes
 aimed at on 8 cores. The 200 CPU minutes are not met, and `signoff/pending` says so.
 
 `signoff run --release` is a bar that nothing open may pass. Run on the sampler pair's
 configuration (2026-12-22, 2.7 minutes) it ends in SIGNOFF FAIL on its resolution at ss, the
-row on the pending list, with its lock, DRC, LVS, extraction and planted fault passing. It was not run on the lane
-configuration, whose open row (lane repair) would fail it the same way and whose run takes the
-whole CI time.
+row on the pending list, with its lock, DRC, LVS, extraction and planted fault passing.
 
 ## Running it
 
