@@ -683,6 +683,14 @@ whole bench 52.7 CPU minutes. That run's logic lacked the last change to trainin
 repaired lane kept out of an alignment, a few gates), which the CI run's flow includes. We did
 not read out its worst paths, so the list below is the run before the register.
 
+In the CI run of 1d15917, on the final logic, the RX gave 0.020 ns of setup slack at slow and
+0.024 ns of hold slack at fast (29,197 cells, 27.1 minutes). Its worst setup path at slow is now
+inside ``clk_word``, from the sequencer's ``lane`` register to ``seq_address[5]`` through about
+twenty gates of the repair and hand-over logic (lane counts and reference candidates), and its
+worst hold path at fast is ``history[19]`` into ``word[10]`` of lane 13, the 8:16 step's
+crossing. Registering the reference candidates and the repair decision a cycle ahead of their
+use would take the first off the sequencer's address path. It is not done.
+
 Power is OpenSTA's figure with its default switching activity (no activity file) and the
 clocks at their SDC rates, ``clk_ref`` at 500 MHz. Registers and the clock tree take about
 two thirds of the RX's power and nearly all of the TX's.
