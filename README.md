@@ -59,7 +59,11 @@ aimed at on 8 cores. The 200 CPU minutes are not met, and `signoff/pending` says
 
 `signoff run --release` is a bar that nothing open may pass. Run on the sampler pair's
 configuration (2026-12-22, 2.7 minutes) it ends in SIGNOFF FAIL on its resolution at ss, the
-row on the pending list, with its lock, DRC, LVS, extraction and planted fault passing.
+row on the pending list, with its lock, DRC, LVS, extraction and planted fault passing. Run on
+the lane configuration at 1d15917 (2026-12-22, 40.6 minutes) it ends in SIGNOFF PASS, with 24
+of 24 spec rows and the three planted faults. The stretch rows and the parts on the pending list
+without a row (the supply noise margin, the crossed corners not run, the secondary protection,
+supply tracking and the CI's CPU time) do not enter that verdict.
 
 ## Running it
 
