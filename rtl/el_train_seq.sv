@@ -675,6 +675,7 @@ module el_train_seq
 
         S_QUALIFY: begin
           counter <= counter + 8'd1;
+          // the first three words still carry errors of the compare before
           if (ref_selected && counter > 8'd2)
             ref_erred <= 1'b1;
           if (counter == 8'(DWELL - 1)) begin

@@ -812,18 +812,25 @@ void case_nominal(Context &context, Bench &bench, Result &result) {
   check_data(bench, ALL_LOGICAL, result, "data");
 }
 
-void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
-  if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
-  int trained = read_flags(bench).trained;
+// Every lane's words arrive 0 to 15 bits late in turn, and the lanes are aligned again at each
+void align_at_each_phase(Bench &bench, Result &result, const std::function<void(Result &)> &check) {
   for (int phase = 0; phase < 16; phase++) {
     for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, phase);
     Result phase_result;
     phase_result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment did not finish");
+    check(phase_result);
+    for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
+  }
+}
+
+void case_word_boundary(Bench &bench, Result &result, bool trained_already) {
+  if (!trained_already) result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
+  int trained = read_flags(bench).trained;
+  align_at_each_phase(bench, result, [&](Result &phase_result) {
     int now = read_flags(bench).trained;
     phase_result.check(now == trained, "aligned lanes " + lanes_text(now));
     check_data(bench, logical_trained(bench), phase_result, "words");
-    for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
-  }
+  });
 
   // Lanes up to 8 bits before and 7 bits after the reference, which keeps slip 16
   int ref = bench.read(ADDRESS_REF_LANE) & REF_LANE_MASK;
@@ -1248,17 +1255,13 @@ int case_repair(Context &, Bench &bench, Result &result, int lost) {
   result.check((ref & REF_VALID) && (ref & REF_LANE_MASK) != lost, "reference lane " + std::to_string(ref & REF_LANE_MASK));
 
   int delivered = ALL_LOGICAL;
-  for (int phase = 0; phase < 16; phase++) {
-    for (int lane = 0; lane < LANES; lane++) el_model_set_latency(lane, phase);
-    Result phase_result;
-    phase_result.check(bench.train(CONTROL_ALIGN, ALIGN_WORD_LIMIT), "alignment did not finish");
+  align_at_each_phase(bench, result, [&](Result &phase_result) {
     int status = bench.read(ADDRESS_STATUS);
     int identity = bench.read(ADDRESS_IDENTITY_FAILED);
     phase_result.check(!(status & (STATUS_IDENTITY_FAILED | STATUS_REPAIR_REQUEST)) && (status >> STATUS_REPAIR_SHIFT) == lost,
                        "repair status " + std::to_string(status >> 8) + ", identity failed on logical lanes " + lanes_text(identity));
     delivered &= ~identity & check_data(bench, ALL_LOGICAL, phase_result, "words");
-    for (const auto &miss : phase_result.misses) result.misses.push_back("phase " + std::to_string(phase) + " " + miss);
-  }
+  });
   return __builtin_popcount(delivered);
 }
 
@@ -1363,7 +1366,7 @@ void case_noisy_reference(Context &, Bench &bench, Result &result) {
   logical = ALL_LOGICAL;
   if (repair == NO_REPAIR) logical &= ~(1 << LANE);
   check_data(bench, logical, result, "alignment: data");
-  if (first_ref != LANE) result.check(false, "the marginal lane never became the reference (first reference " + std::to_string(first_ref) + ")");
+  result.check(first_ref == LANE, "the marginal lane never became the reference (first reference " + std::to_string(first_ref) + ")");
 }
 
 // The forwarded clock lost four times in mission mode: each loss releases the elastic buffers
