@@ -303,7 +303,7 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        RX shift at the end of every training and alignment. The repair request stays until it
        passes, and TX repair writes are refused while data flows.
      - Logic bench case repair_unwritten, which missed with the identity comparison taken out
-       (logic notes, Failures met in lane repair), and case register for the refused write.
+       (design notes, Lane repair logic), and case register for the refused write.
        Cases repair_0, repair_7 and repair_15 give row repair_lanes_delivered, 16 at every
        corner file in the CI run of 1d15917.
    * - M2, gated spare

@@ -477,59 +477,8 @@ the host's answer to any repair request and one check of the data).
 Failures met in lane repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On 2026-12-22 three of the new cases were run on a copy of the repaired logic
-with one fix taken out, with the files and seed of ``make logic``'s first run
-(RX tt, TX ss, seed 1). Each missed as follows, and each passed with the fix in
-place.
-
-- clock_gap, with each buffer released by reset alone (``release_n`` tied to
-  ``rst_n``). Alignment failed on lanes 2, 3, 5, 6, 8, 12, 13, 15 and 16, and
-  logical lanes 2, 3, 5, 6, 8, 12, 13 and 15 delivered other words than
-  logical lane 0 (2 misses). Without a release, the byte that a runt edge adds
-  or drops at each restart stays in the lane's buffer pointers, and over four
-  gaps the offsets add up. The buffers are now held while ``clock_dead`` is set
-  and released again as at reset.
-- noisy_reference, with the reference's own errors not counted in the slip
-  compare. Healthy lanes 2 and 14 were flagged and left untrained, and logical
-  lanes 2 and 14 delivered other words (4 misses). An error of the marginal
-  reference during the compare at their right slip moved their searches past
-  it. The reference's errors are now counted, and the reference is checked
-  before a lane is flagged.
-- repair_unwritten, with the identity comparison taken out. The check flagged
-  no logical lane where lanes 7 to 15 were expected, the repair request cleared
-  with the TX index unwritten, and logical lanes 7 to 15 delivered other words
-  than logical lane 0. Slip and framing pass with the two dies' indices apart,
-  because every lane sends the same PRBS7 and framing word.
-
-Two more failures came up while the repair was brought up:
-
-- reference_lost did not finish its training within the bench's word limit.
-  The first limit taken from the sequencer's time-outs allowed one clock Vref
-  search and two deskew sweeps a lane, about 1.70 million words, while this
-  case's training with its second clock Vref search took 1,699,333 words (a
-  hand run with a word counter in a copy of the bench). The limit now allows
-  every lane three deskew sweeps and a clock Vref search (see Bench), so that it
-  can't fall below a training that the sequencer allows.
-- noisy_reference missed in its second alignment: the marginal lane, dropped as
-  reference and repaired, was aligned again as a lane that had failed only its
-  alignment. It passed, the index went back to 16, failed in the host's next
-  alignment and went to 0 again, and after two rounds the request was still set
-  and logical lane 1 delivered no word sequence. An alignment now leaves the
-  repaired lane on the spare, and only a training takes it back.
-- word_boundary missed at the ss corner file (slips not on both sides of the
-  reference): its mixed phases added 5 x 17 to keep the latency positive, which
-  is no longer a multiple of 16, so the reference sat at 13 bits instead of 8
-  and the others could fall on one side. It now adds 16 x 17.
-- A reading of the hand-over found that during an alignment the lowest other
-  trained lane could take the reference before its own realignment, with the
-  slip of the last pass. Candidates now leave out the lanes still to be
-  aligned in that pass. No case forces a hand-over during an alignment, and
-  noisy_reference only aligns once more with the marginal lane.
-- The first identity check overran its budget at once. The step timer restarts
-  one cycle after the step changes, because it compares the step with its value
-  a cycle earlier, while the new step's limit applies at once. The timer still
-  held the framing count, which was above the identity check's budget.
-  ``S_REPAIR`` now restarts the timer before the step changes.
+The failures met while lane repair was built, each with its cause and fix, are
+in the design notes (Lane repair logic).
 
 Cases before the fixes of T1 to T4
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
