@@ -997,7 +997,7 @@ neighbour) against the 1 GHz targets of 4 dB loss and -24 dB crosstalk, without 
    :width: 70%
 
 The receiver pad eye at tt over the 264 compared bits of the lane in the table above, drawn by
-``python3 -m electrolane.plots eye`` from the lane bench's run folder of the CI run of ec26266.
+``python3 -m electrolane.plots eye`` from the lane bench's run folder of the CI run of 1d15917.
 ``make eye`` draws the same picture after running the lane at tt itself.
 
 .. image:: plots/eye_tt.png
