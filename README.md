@@ -51,7 +51,10 @@ That run passed. The lane configuration ended in SIGNOFF PASS (24 of 24 spec row
 among them, and the three planted faults caught), the sampler pair's in SIGNOFF OPEN (its
 resolution at ss), and the model and clamp checks after sign-off passed. It took 2,430 s
 (40.5 minutes) and 293.5 CPU minutes (user 17,497 s, system 113 s, 724% CPU, from
-`/usr/bin/time`). The unit tests took 2.8 minutes beside sign-off. Of the lane configuration's
+`/usr/bin/time`). A second clean-clone run of a77be72, whose changes after 1d15917 are a
+shared loop in the logic bench, a comment in the RTL, documents and plots, passed the same
+way with the same figures in 2,548 s (42.5 minutes) and 301.0 CPU minutes (user 17,944 s,
+system 113 s, 708% CPU). The unit tests took 2.8 minutes beside sign-off. Of the lane configuration's
 benches, the lanes ended 18 to 23 minutes after the start at 2.7 to 3.7 CPU s a simulated bit,
 the logic bench after 28 minutes (78 cases), the blocks bench after 34 to 37 minutes and the
 flow after 39 minutes (27.1 minutes for the RX top). The wall time is inside the 60 minutes
