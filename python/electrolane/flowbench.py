@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -233,6 +234,8 @@ def main():
         print(f"setup_slack_{corner}_ns = {combined[f'setup_slack_{corner}_ns']:.3f}")
         print(f"hold_slack_{corner}_ns = {combined[f'hold_slack_{corner}_ns']:.3f}")
     print(f"derate_pct = {combined['derate_pct']:g}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return 0
 
 

@@ -4,6 +4,9 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -173,8 +176,8 @@ class Run:
         environment = dict(os.environ, PDK=KIT)
         try:
             command = ["nice", "-n", str(niceness)] if niceness else []
-            result = subprocess.run(command + ["ngspice", "-b", local.name], cwd=self.folder, env=environment,
-                                    capture_output=True, text=True, timeout=timeout)
+            result = counted_run(command + ["ngspice", "-b", local.name], cwd=self.folder, env=environment,
+                                 timeout=timeout, ledger=self.folder / LEDGER, name=name)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
         except FileNotFoundError as error:
@@ -188,6 +191,56 @@ class Run:
             if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
                 raise SimulationError(f"{name}: {line.strip()} (see {log})")
         return parse_measures(text, may_fail)
+
+
+# COST
+
+LEDGER = "cpu.tsv"  # name, CPU s and wall s of each run in a folder, for the CI profile
+
+
+def counted_run(command, cwd=None, env=None, timeout=None, ledger=None, name=None):
+    """subprocess.run with captured text, which also takes the child's own CPU time from wait4.
+
+    With ledger set, a line of name, CPU seconds and wall seconds is added to that file.
+    """
+    started = time.monotonic()
+    with open(os.devnull) as nothing, tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdin=nothing, stdout=out, stderr=err, text=True)
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if expired.is_set():
+            raise subprocess.TimeoutExpired(command, timeout)
+        out.seek(0)
+        err.seek(0)
+        result = subprocess.CompletedProcess(command, process.returncode, out.read(), err.read())
+    cpu = usage.ru_utime + usage.ru_stime
+    if ledger is not None:
+        with open(ledger, "a") as handle:
+            handle.write(f"{name or Path(command[0]).name}\t{cpu:.2f}\t{time.monotonic() - started:.2f}\n")
+    return result
+
+
+def own_cpu_s():
+    """CPU seconds of this process and of every child that it has waited for."""
+    import resource
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 ANALYSES = re.compile(r"(?im)^\s*\.(tran|dc|ac|op|noise|pz|sens|tf|disto|four|meas|measure|print|plot|save|probe)\b.*$")

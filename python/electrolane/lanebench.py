@@ -584,6 +584,7 @@ def main(argv=None):
             OSError) as error:
         print(f"lanebench {arguments.bench}: {error}", file=sys.stderr)
         return 1
+    print(f"bench_cpu_s = {kit.own_cpu_s():.1f}")
     return 0
 
 

@@ -94,6 +94,7 @@ def main():
     print(f"failures = {failures:g}")
     print(f"cases = {cases:g}")
     print(f"repair_lanes_delivered = {worst_repair(runs):g}")
+    print(f"bench_cpu_s = {kit.own_cpu_s():.1f}")
     return 0
 
 
