@@ -1,6 +1,7 @@
 """Deskew steps across every code-bit boundary at one corner, a short check of the cell's wiring."""
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -72,7 +73,7 @@ def measure(corner, coarse=0, folder=None):
         return run.simulate("benches/deskew.sp", {"first": code - 1, "count": 2, "coarse": coarse})
 
     delays = {}
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as pool:
         for values in pool.map(one, BOUNDARIES):
             for key, value in values.items():
                 if key.startswith("delay_") and key[6:].isdigit():

@@ -67,7 +67,9 @@ def code_params(prefix, code, vdd):
 
 # BLOCK BENCHES
 
-WORKERS = 6  # signoff counts a bench as one core, so the sweep takes what the lanes leave
+# signoff counts a bench as one core, so the sweep takes what the other benches leave. On a
+# machine of fewer cores the workers would only queue behind each other.
+WORKERS = min(6, len(os.sched_getaffinity(0)))
 WARMUP_BITS = 16  # reset, divider start and Vref settling before any bit counts
 LATENCY_S = 14e-9  # after the warm-up, so outputs are compared from 22 ns after the first word
 CHUNK = 32
