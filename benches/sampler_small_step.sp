@@ -110,6 +110,9 @@ let candidate = vector(20) * 0
 let early = vector(20) * 0
 let late = vector(20) * 0
 let early_crossed = vector(20) * 0
+let early_seen = vector(20) * 0
+let late_seen = vector(20) * 0
+let delays = vector(20) * 0
 let late_crossed = vector(20) * 0
 let vref_last = vector(20) * 0 + vmid
 let vref_worst = 0
@@ -128,14 +131,15 @@ while c < 4
 end
 
 * RUNS
-* Four threshold runs at a static level, then two runs at the ends of the
-* step-time span and ten bisection runs. A fifth threshold run would step
-* 0.02 mV, below what the decisions resolve in a run.
+* Four threshold runs at a static level, then nine bisection runs over a
+* step-time span that each slot places around its own sampling edge, as the
+* last threshold run measured it. The span's ends are not run: every slot
+* must be decided new at some step time and old at a later one.
 let searches = 4
 let run = 0
-let runs = searches + 12
-let time_early = -250p
-let time_late = 400p
+let runs = searches + 9
+let time_before = -60p
+let time_after = 240p
 while run < runs
 
   * LEVELS AND STEP TIMES
@@ -159,16 +163,10 @@ while run < runs
       let pre[k] = vref_last[k] + threshold[c] - direction * (1 - fractions[f]) * amplitude
       let post[k] = vref_last[k] + threshold[c] + direction * fractions[f] * amplitude
       if run = searches
-        let times[k] = time_early
-        let early[k] = time_early
+        let early[k] = delays[k] + time_before
+        let late[k] = delays[k] + time_after
       end
-      if run = searches + 1
-        let times[k] = time_late
-        let late[k] = time_late
-      end
-      if run > searches + 1
-        let times[k] = (early[k] + late[k]) / 2
-      end
+      let times[k] = (early[k] + late[k]) / 2
     end
     let k = k + 1
   end
@@ -263,6 +261,7 @@ while run < runs
     end
     let high = level gt vhalf
     let news[k] = high eq rising
+    let delays[k] = tsample - measure_edge
     let vrefs[k] = vref_at
     let k = k + 1
   end
@@ -334,9 +333,8 @@ while run < runs
   end
 
   * STEP TIMES
-  * A step at the early end must give the new decision and one at the late end
-  * the old one. Bisection keeps the latest step time decided new and the
-  * earliest decided old, with the measured crossing of each.
+  * Bisection keeps the latest step time decided new and the earliest decided
+  * old, with the measured crossing of each.
   if run >= searches
     let k = 0
     while k < slots
@@ -344,28 +342,14 @@ while run < runs
       if drift > vref_worst
         let vref_worst = drift
       end
-      if run = searches
-        if news[k] = 0
-          let failed = 1
-          echo slot $&k is old at the early end
-        end
+      if news[k] = 1
+        let early[k] = times[k]
         let early_crossed[k] = crossed[k]
-      end
-      if run = searches + 1
-        if news[k] = 1
-          let failed = 1
-          echo slot $&k is new at the late end
-        end
+        let early_seen[k] = 1
+      else
+        let late[k] = times[k]
         let late_crossed[k] = crossed[k]
-      end
-      if run > searches + 1
-        if news[k] = 1
-          let early[k] = times[k]
-          let early_crossed[k] = crossed[k]
-        else
-          let late[k] = times[k]
-          let late_crossed[k] = crossed[k]
-        end
+        let late_seen[k] = 1
       end
       let k = k + 1
     end
@@ -379,6 +363,24 @@ while run < runs
     let k = k + 1
   end
   let run = run + 1
+end
+
+* SPAN
+* A slot that never turned old flips after the span, and one that never
+* turned new before it.
+if failed = 0
+  let k = 0
+  while k < slots
+    if early_seen[k] = 0
+      let failed = 1
+      echo slot $&k is old over the whole step-time span
+    end
+    if late_seen[k] = 0
+      let failed = 1
+      echo slot $&k is new over the whole step-time span
+    end
+    let k = k + 1
+  end
 end
 
 * FIGURES
