@@ -1,5 +1,5 @@
 sampler threshold at the tap voltages of trained Vref codes
-.param vmid=0.28 span=16m ramp_start=6n ramp_time=80n
+.param vmid=0.28 span=16m ramp_start=6n ramp_time=80n hold=3
 .param vref0_level=0.28 vref1_level=0.28 rvref=4k
 .include header.spice
 .include cells.spice
@@ -45,7 +45,8 @@ xckbbuf ckbin ckb supply_bench 0 bench_clkbuf
 
 * PAD
 * The line and the termination in parallel give 25 ohm. din ramps slowly through the mid level.
-vdin dinsrc 0 pwl(0 {vmid-span} {ramp_start} {vmid-span} {ramp_start+ramp_time} {vmid+span})
+.param ramp_end={ramp_start+ramp_time}
+vdin dinsrc 0 pwl(0 {vmid-span} {ramp_start} {vmid-span} {ramp_end} {vmid+span})
 rdin dinsrc din 25
 xpad din supply_rx 0 pad_esd
 xwdin din 0 cparasitic c=15f $ 100 um from the pad
@@ -60,11 +61,76 @@ xmload0n 0 q0 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u 
 xmload1p supply_bench q1 supply_bench supply_bench sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmload1n 0 q1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-.tran 5p {ramp_start+ramp_time+2n}
+.tran 5p {ramp_end+2n}
+.save v(q0) v(q1) v(din) v(vref0) v(vref1)
+.csparam vhalf={vdd/2}
+.csparam check_from={ramp_start+0.5n}
+.csparam check_to={ramp_end+1n}
+.csparam hold_periods={hold}
 
 .control
+* CHECKPOINTS
+* The run pauses midway between decisions, where both outputs are settled. Once both samplers
+* have been seen low after the ramp start, it runs on to the first step with both high, then
+* checks once a clock period and stops when both have held a 1 for hold periods, as the rest of
+* the ramp only repeats that decision. A sampler that lets go again is followed on.
+let check = check_from
+let low0 = 0
+let low1 = 0
+let held0 = 0
+let held1 = 0
+let settled = 0
+stop when time > $&check
 run
-let vhalf = v(supply_rx)[0] / 2
+let last = length(time) - 1
+if v(q0)[last] < vhalf and v(q1)[last] < vhalf
+  let low0 = 1
+  let low1 = 1
+  delete all
+  stop when v(q0) > $&vhalf when v(q1) > $&vhalf
+  resume
+  let check = check_from + 1n * ceil((time[length(time) - 1] - check_from) / 1n)
+  if check < check_to
+    delete all
+    stop when time > $&check
+    resume
+  end
+end
+while check < check_to
+  let last = length(time) - 1
+  if v(q0)[last] < vhalf
+    let low0 = 1
+    let held0 = 0
+  else
+    if low0 > 0
+      let held0 = held0 + 1
+    end
+  end
+  if v(q1)[last] < vhalf
+    let low1 = 1
+    let held1 = 0
+  else
+    if low1 > 0
+      let held1 = held1 + 1
+    end
+  end
+  if held0 >= hold_periods and held1 >= hold_periods
+    let settled = 1
+    break
+  end
+  let check = check + 1n
+  delete all
+  stop when time > $&check
+  resume
+end
+if settled = 0 and time[length(time) - 1] < check_to
+  delete all
+  resume
+end
+
+* MEASURES
+let tstop_s = time[length(time) - 1]
+print tstop_s
 meas tran tflip0 when v(q0)=$&vhalf rise=last
 meas tran tflip1 when v(q1)=$&vhalf rise=last
 

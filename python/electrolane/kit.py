@@ -186,11 +186,29 @@ class Run:
         log.write_text(text)
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-        for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
-                raise SimulationError(f"{name}: {line.strip()} (see {log})")
+        failure = run_failure(text)
+        if failure:
+            raise SimulationError(f"{name}: {failure} (see {log})")
         return parse_measures(text, may_fail)
+
+
+def run_failure(text):
+    """First line of an ngspice log that fails the run, or None.
+
+    A deck's own stop command pauses the run with an interruption note, so as many interruptions
+    pass as stop conditions were met, and any beyond them fail.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    pauses = sum(1 for line in lines if "condition met: stop" in line.lower())
+    for line in lines:
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered:
+            return line
+        if "simulation interrupted" in lowered:
+            if pauses == 0:
+                return line
+            pauses -= 1
+    return None
 
 
 # COST
