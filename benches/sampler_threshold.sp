@@ -1,5 +1,5 @@
 sampler threshold at the tap voltages of trained Vref codes
-.param vmid=0.28 span=16m ramp_start=6n ramp_time=80n hold=3
+.param vmid=0.28 span=16m ramp_start=6n ramp_time=80n hold=2
 .param vref0_level=0.28 vref1_level=0.28 rvref=4k
 .include header.spice
 .include cells.spice

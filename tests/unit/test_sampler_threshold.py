@@ -8,7 +8,7 @@ DECK = kit.ROOT / "benches" / "sampler_threshold.sp"
 # (time ns, level) corners whose 50 ps edges cross the mid level 25 ps in. Sampler 0 moves
 # 0.8 ns and sampler 1 0.3 ns after its decision.
 STAND_IN = """sampler threshold control block on sources
-.param vdd=1.2 vmid=0.28 span=24m ramp_start=6n ramp_time=48n hold=3
+.param vdd=1.2 vmid=0.28 span=24m ramp_start=6n ramp_time=48n hold=2
 .param ramp_end={{ramp_start+ramp_time}}
 vdin din 0 pwl(0 {{vmid-span}} {{ramp_start}} {{vmid-span}} {{ramp_end}} {{vmid+span}})
 vvref0 vref0 0 0.285
@@ -56,9 +56,9 @@ def test_thresholds_are_the_ramp_at_each_decision(tmp_path):
     assert values["vref1_v"] == pytest.approx(0.283, abs=1e-6)
 
 
-def test_the_run_stops_a_few_periods_after_the_later_decision(tmp_path):
+def test_the_run_stops_once_the_later_decision_has_repeated(tmp_path):
     values = run(tmp_path, step_up(15.95), step_up(20.95))
-    assert 20.95e-9 + 2e-9 < values["tstop_s"] < 20.95e-9 + 5e-9
+    assert 20.95e-9 + 1e-9 < values["tstop_s"] < 20.95e-9 + 3e-9
 
 
 def test_a_sampler_that_lets_go_again_is_followed_to_its_last_rise(tmp_path):
