@@ -132,7 +132,7 @@ vcoarse coarse 0 {bit_coarse}
 .tran 5p {tstop} 0 20p
 * Only what wrdata writes is kept, which holds the run's memory near 0.2 GB instead of 1.5 GB
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) i(vlane) i(vlane_rx) i(vshared)
-+ v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
+.save v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
 .control
 * Mode 0 finds the operating point with the default solver and writes it for the KLU run,
 * because KLU's own gmin and source stepping do not converge on the whole lane.
