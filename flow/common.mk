@@ -28,6 +28,9 @@ export FLOW_SDC = $(SDC_FILE)
 # PLACEMENT
 export GPL_TIMING_DRIVEN = 0
 
+# POWER GRID
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+
 # ROUTING
 # The platform's tracks miss the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
@@ -41,5 +44,10 @@ export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_ste
 # FILLERS
 # Fill cells only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# REPORTS
+# The bench times the routed layout in a session of its own, so the flow's metric reports
+# at every stage would only repeat it
+export SKIP_REPORT_METRICS = 1
 
 export NUM_CORES = 3

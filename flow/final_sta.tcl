@@ -6,7 +6,9 @@ foreach library $::env(SLOW_LIB_FILES) {
 foreach library $::env(FAST_LIB_FILES) {
   read_liberty -corner fast $library
 }
-read_db $::env(FLOW_RESULTS)/6_final.odb
+read_db $::env(FLOW_RESULTS)/6_1_fill.odb
+# The power pins of the cells that resizing and the tree added
+global_connect
 set reports $::env(FLOW_TIMING)
 
 # NAMES

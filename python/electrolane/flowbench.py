@@ -148,8 +148,10 @@ def run_top(top, work):
     for name in ("LOG_DIR", "RESULTS_DIR", "REPORTS_DIR", "OBJECTS_DIR"):
         shutil.rmtree(folders[name], ignore_errors=True)
 
+    # The flow stops at the filled layout. Its final report would extract and time the layout
+    # again, which the session below does with the bench's own corners and derate.
     env = flow_environment(TMPDIR="/tmp")
-    target = f"{folders['LOG_DIR']}/6_report.log"
+    target = f"{folders['RESULTS_DIR']}/6_1_fill.odb"
     run_logged(["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / top / 'config.mk'}", f"WORK_HOME={work}",
                 target], work / f"{top}.flow.log", env, f"the flow of {top}")
 
