@@ -21,9 +21,11 @@ BENCH_OBJ ?= build/tb/obj
 
 logic-bench: $(BENCH_BINARY)
 
-# The binary is renamed into place, because a copy over one that a bench is running fails
+# The binary is renamed into place, because a copy over one that a bench is running fails.
+# Verilator's own make does not see the model library, so its old link is removed first.
 $(BENCH_BINARY): $(RTL_SOURCES) tb/logic_bench_top.sv tb/logic_bench.cpp $(MODEL_LIB)
 	mkdir -p $(BENCH_OBJ)
+	rm -f $(BENCH_OBJ)/logic_bench
 	$(VERILATOR) --cc --exe --build -O3 -j 2 -Wno-fatal -Wno-lint -Wno-style \
 	  --top-module logic_bench_top -Mdir $(BENCH_OBJ) \
 	  -CFLAGS "-O2 -std=c++17 -I$(abspath $(MODEL_INCLUDE))" \
