@@ -6,10 +6,12 @@ sampler clock against the data edges at the pad
 .param bit_code0=0 bit_code1=0 bit_code2=0 bit_code3=0 bit_code4=0 bit_code5=0 bit_code6=0 bit_coarse=0
 .param spine_load=160f
 .param rx_vdd={vdd}
+.param settle=14n window=6n
 .include params.spice
 .csparam mode={mode}
 .csparam vmid={vmid}
 .csparam rx_supply={rx_vdd}
+.csparam settle={settle}
 .include nodeset.spice
 .include lane/tx_clocks.spice
 .include lane/clock_tx.spice
@@ -99,11 +101,27 @@ xleft_term left_rx_pad 0 rx_term
 xright_rx right_rx_pad vddr 0 pad_esd
 xright_term right_rx_pad 0 rx_term
 
-.tran 5p 24n 0 10p
-.meas tran tedge when v(data_rx_pad)={vmid} rise=1 td=18n
-.meas tran tsample when v(xsampler.reset0)={rx_vdd/2} fall=1 td=18n
-.meas tran tnext when v(xsampler.reset0)={rx_vdd/2} fall=2 td=18n
-.meas tran tsample1 when v(xsampler.reset1)={rx_vdd/2} fall=1 td=18n
+* MEASURED WINDOW
+* From a DC start the sampler kickback moves the clock Vref and the sampling edges for
+* tens of ns, by 0.7 ps from 14 to 18 ns at tt. The settling time stays an even count of
+* ns, as the TX clock dividers move the edges by about 1 ps between odd and even ns.
+.save v(data_rx_pad) v(clock_rx_pad) v(rx_ck) v(rx_ckb) v(spine_ck) v(spine_ckb) v(xdeskew.a0)
++ v(xdeskew.a1) v(xdeskew.a2) v(xdeskew.a3) v(xdeskew.a4) v(xdeskew.a5) v(xdeskew.a6) v(xdeskew.a7)
++ v(xdeskew.a8) v(xdeskew.a9) v(xdeskew.a10) v(xdeskew.a11) v(xdeskew.a12) v(xdeskew.a13)
++ v(xdeskew.a14) v(xdeskew.a15) v(xdeskew.a16) v(xdeskew.a17) v(xdeskew.a18) v(xdeskew.a19)
++ v(xdeskew.a20) v(xdeskew.a21) v(xdeskew.a22) v(xdeskew.a23) v(xdeskew.a24) v(xdeskew.a25)
++ v(xdeskew.a26) v(xdeskew.a27) v(xdeskew.a28) v(xdeskew.a29) v(xdeskew.a30) v(xdeskew.am)
++ v(xdeskew.b0) v(xdeskew.b1) v(xdeskew.b2) v(xdeskew.b3) v(xdeskew.b4) v(xdeskew.b5) v(xdeskew.b6)
++ v(xdeskew.b7) v(xdeskew.b8) v(xdeskew.b9) v(xdeskew.b10) v(xdeskew.b11) v(xdeskew.b12)
++ v(xdeskew.b13) v(xdeskew.b14) v(xdeskew.b15) v(xdeskew.b16) v(xdeskew.b17) v(xdeskew.b18)
++ v(xdeskew.b19) v(xdeskew.b20) v(xdeskew.b21) v(xdeskew.b22) v(xdeskew.b23) v(xdeskew.b24)
++ v(xdeskew.b25) v(xdeskew.b26) v(xdeskew.b27) v(xdeskew.b28) v(xdeskew.b29) v(xdeskew.b30)
++ v(xdeskew.bm) v(lane_ck) v(lane_ckb) v(xsampler.reset0) v(xsampler.reset1)
+.tran 5p {settle+window} 0 10p
+.meas tran tedge when v(data_rx_pad)={vmid} rise=1 td={settle}
+.meas tran tsample when v(xsampler.reset0)={rx_vdd/2} fall=1 td={settle}
+.meas tran tnext when v(xsampler.reset0)={rx_vdd/2} fall=2 td={settle}
+.meas tran tsample1 when v(xsampler.reset1)={rx_vdd/2} fall=1 td={settle}
 
 .control
 * Mode 0 finds the operating point with the default solver for the KLU run, whose own
@@ -120,14 +138,14 @@ run
 * At low supply and a high code the delay from the clock pad to a sampling
 * edge moves by about half a clock period over the supply span, which the
 * periodic edges above cannot tell from the opposite move. The first rise of
-* the clock pad through vmid after 18 ns is therefore followed node by node
+* the clock pad through vmid after the settling time is therefore followed node by node
 * through the amplifier, spine and deskew cell at coarse 0 to the fall of each
 * sampler's reset, and a node later than a clock period after the one before
 * fails the run.
 let half = rx_supply / 2
 let failed = 0
 let tpad = -1
-meas tran tpad when v(clock_rx_pad)=$&vmid rise=1 td=18n
+meas tran tpad when v(clock_rx_pad)=$&vmid rise=1 td=$&settle
 if tpad < 0
   let failed = 1
 end
@@ -197,7 +215,7 @@ while path < 2
 end
 if failed = 0
   let tedge_pad = -1
-  meas tran tedge_pad when v(data_rx_pad)=$&vmid rise=1 td=18n
+  meas tran tedge_pad when v(data_rx_pad)=$&vmid rise=1 td=$&settle
   if tedge_pad < 0
     let failed = 1
   end

@@ -41,3 +41,42 @@ def test_cells_that_are_not_asked_for_need_no_extracted_netlist(monkeypatch, tmp
         kit.cell_netlist(["pad_esd", "sampler_pair"])
     with pytest.raises(kit.SimulationError, match="no extracted netlist"):
         kit.cell_netlist()
+
+
+# OPERATING POINT OF AN EARLIER RUN
+
+def _recording_run(monkeypatch, folder):
+    run = kit.Run(folder, "* header\n", "* cells\n")
+    modes = []
+
+    def simulate(deck, params=None, extra="", **options):
+        modes.append((params["mode"], options.get("name")))
+        if params["mode"] == 0:
+            (run.folder / "clock_path_op.txt").write_text(".ic v(own) = 0.5\n")
+        return {"mode": params["mode"]}
+
+    monkeypatch.setattr(run, "simulate", simulate)
+    return run, modes
+
+
+def test_a_run_started_from_an_earlier_operating_point_skips_its_own(monkeypatch, tmp_path):
+    earlier = tmp_path / "clock_path_op.txt"
+    earlier.write_text(".ic v(xladder.tap3) = 0.1\n.ic v(vrefclk) = 0.266\n.ic v(lane_ck) = 1.14\n")
+    run, modes = _recording_run(monkeypatch, tmp_path / "supply")
+    run.simulate_from_op("benches/clock_path.sp", {"rx_vdd": 1.26}, skip=("xladder.",), start=earlier)
+    assert modes == [(1, None)]
+    assert (run.folder / "nodeset.spice").read_text() == ".nodeset v(vrefclk)=0.266\n.nodeset v(lane_ck)=1.14\n"
+
+
+def test_a_run_without_a_start_finds_its_own_operating_point(monkeypatch, tmp_path):
+    run, modes = _recording_run(monkeypatch, tmp_path / "nominal")
+    run.simulate_from_op("benches/clock_path.sp", {"rx_vdd": 1.2})
+    assert modes == [(0, "clock_path_op"), (1, None)]
+    assert (run.folder / "nodeset.spice").read_text() == ".nodeset v(own)=0.5\n"
+
+
+def test_a_missing_start_fails_before_any_run(monkeypatch, tmp_path):
+    run, modes = _recording_run(monkeypatch, tmp_path / "supply")
+    with pytest.raises(kit.SimulationError, match="no operating point file"):
+        run.simulate_from_op("benches/clock_path.sp", {}, start=tmp_path / "none_op.txt")
+    assert modes == []
