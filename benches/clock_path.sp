@@ -102,21 +102,18 @@ xright_rx right_rx_pad vddr 0 pad_esd
 xright_term right_rx_pad 0 rx_term
 
 * MEASURED WINDOW
-* From a DC start the sampler kickback moves the clock Vref and the sampling edges for
-* tens of ns, by 0.7 ps from 14 to 18 ns at tt. The settling time stays an even count of
-* ns, as the TX clock dividers move the edges by about 1 ps between odd and even ns.
-.save v(data_rx_pad) v(clock_rx_pad) v(rx_ck) v(rx_ckb) v(spine_ck) v(spine_ckb) v(xdeskew.a0)
-+ v(xdeskew.a1) v(xdeskew.a2) v(xdeskew.a3) v(xdeskew.a4) v(xdeskew.a5) v(xdeskew.a6) v(xdeskew.a7)
-+ v(xdeskew.a8) v(xdeskew.a9) v(xdeskew.a10) v(xdeskew.a11) v(xdeskew.a12) v(xdeskew.a13)
-+ v(xdeskew.a14) v(xdeskew.a15) v(xdeskew.a16) v(xdeskew.a17) v(xdeskew.a18) v(xdeskew.a19)
-+ v(xdeskew.a20) v(xdeskew.a21) v(xdeskew.a22) v(xdeskew.a23) v(xdeskew.a24) v(xdeskew.a25)
-+ v(xdeskew.a26) v(xdeskew.a27) v(xdeskew.a28) v(xdeskew.a29) v(xdeskew.a30) v(xdeskew.am)
-+ v(xdeskew.b0) v(xdeskew.b1) v(xdeskew.b2) v(xdeskew.b3) v(xdeskew.b4) v(xdeskew.b5) v(xdeskew.b6)
-+ v(xdeskew.b7) v(xdeskew.b8) v(xdeskew.b9) v(xdeskew.b10) v(xdeskew.b11) v(xdeskew.b12)
-+ v(xdeskew.b13) v(xdeskew.b14) v(xdeskew.b15) v(xdeskew.b16) v(xdeskew.b17) v(xdeskew.b18)
-+ v(xdeskew.b19) v(xdeskew.b20) v(xdeskew.b21) v(xdeskew.b22) v(xdeskew.b23) v(xdeskew.b24)
-+ v(xdeskew.b25) v(xdeskew.b26) v(xdeskew.b27) v(xdeskew.b28) v(xdeskew.b29) v(xdeskew.b30)
-+ v(xdeskew.bm) v(lane_ck) v(lane_ckb) v(xsampler.reset0) v(xsampler.reset1)
+* From the DC start the sampling edges still move after 14 ns, by 0.7 ps up to 18 ns at
+* tt and 0.8 ps at ss, as the sampler kickback settles the clock Vref. The settling time
+* stays an even count of ns, since the edges differ by about 1 ps between odd and even ns.
+* At ss and 1.14 V the followed edges end 3.6 ns into the 6 ns window.
+.save v(data_rx_pad) v(clock_rx_pad) v(xsampler.reset0) v(xsampler.reset1)
+.save v(rx_ck) v(spine_ck) v(lane_ck) v(xdeskew.am) v(rx_ckb) v(spine_ckb) v(lane_ckb) v(xdeskew.bm)
+.save v(xdeskew.a0) v(xdeskew.a1) v(xdeskew.a2) v(xdeskew.a3) v(xdeskew.a4) v(xdeskew.a5) v(xdeskew.a6) v(xdeskew.a7) v(xdeskew.a8) v(xdeskew.a9) v(xdeskew.a10)
+.save v(xdeskew.a11) v(xdeskew.a12) v(xdeskew.a13) v(xdeskew.a14) v(xdeskew.a15) v(xdeskew.a16) v(xdeskew.a17) v(xdeskew.a18) v(xdeskew.a19) v(xdeskew.a20)
+.save v(xdeskew.a21) v(xdeskew.a22) v(xdeskew.a23) v(xdeskew.a24) v(xdeskew.a25) v(xdeskew.a26) v(xdeskew.a27) v(xdeskew.a28) v(xdeskew.a29) v(xdeskew.a30)
+.save v(xdeskew.b0) v(xdeskew.b1) v(xdeskew.b2) v(xdeskew.b3) v(xdeskew.b4) v(xdeskew.b5) v(xdeskew.b6) v(xdeskew.b7) v(xdeskew.b8) v(xdeskew.b9) v(xdeskew.b10)
+.save v(xdeskew.b11) v(xdeskew.b12) v(xdeskew.b13) v(xdeskew.b14) v(xdeskew.b15) v(xdeskew.b16) v(xdeskew.b17) v(xdeskew.b18) v(xdeskew.b19) v(xdeskew.b20)
+.save v(xdeskew.b21) v(xdeskew.b22) v(xdeskew.b23) v(xdeskew.b24) v(xdeskew.b25) v(xdeskew.b26) v(xdeskew.b27) v(xdeskew.b28) v(xdeskew.b29) v(xdeskew.b30)
 .tran 5p {settle+window} 0 10p
 .meas tran tedge when v(data_rx_pad)={vmid} rise=1 td={settle}
 .meas tran tsample when v(xsampler.reset0)={rx_vdd/2} fall=1 td={settle}
@@ -138,10 +135,10 @@ run
 * At low supply and a high code the delay from the clock pad to a sampling
 * edge moves by about half a clock period over the supply span, which the
 * periodic edges above cannot tell from the opposite move. The first rise of
-* the clock pad through vmid after the settling time is therefore followed node by node
-* through the amplifier, spine and deskew cell at coarse 0 to the fall of each
-* sampler's reset, and a node later than a clock period after the one before
-* fails the run.
+* the clock pad through vmid after the settling time is therefore followed
+* node by node through the amplifier, spine and deskew cell at coarse 0 to the
+* fall of each sampler's reset, and a node later than a clock period after the
+* one before fails the run.
 let half = rx_supply / 2
 let failed = 0
 let tpad = -1
