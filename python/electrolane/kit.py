@@ -142,25 +142,20 @@ class Run:
             shutil.rmtree(lane)
         shutil.copytree(ROOT / "lane", lane)
 
-    def simulate_from_op(self, deck, params=None, extra="", skip=(), start=None, **options):
+    def simulate_from_op(self, deck, params=None, extra="", skip=(), **options):
         """Operating point with the default solver (mode 0), then the deck's KLU run from it (mode 1).
 
         KLU's own start-up (gmin and source stepping) does not converge on decks that hold the
         channel ladders and the Vref ladder, so the deck writes its operating point with wrnodev
-        in mode 0 and includes nodeset.spice in mode 1. With start, the operating point file of
-        an earlier run of the same deck, mode 0 is left out and KLU starts from that file; its
-        own operating point then settles the parameters that differ.
+        in mode 0 and includes nodeset.spice in mode 1.
         """
         (self.folder / "nodeset.spice").write_text("* operating point not found yet\n")
         name = Path(deck).stem
-        if start is None:
-            self.simulate(deck, dict(params or {}, mode=0), extra, name=f"{name}_op",
-                          timeout=options.get("timeout", 3600), niceness=options.get("niceness", 0))
-            found = self.folder / f"{name}_op.txt"
-        else:
-            found = Path(start)
+        self.simulate(deck, dict(params or {}, mode=0), extra, name=f"{name}_op",
+                      timeout=options.get("timeout", 3600), niceness=options.get("niceness", 0))
+        found = self.folder / f"{name}_op.txt"
         if not found.is_file():
-            raise SimulationError(f"{name}: no operating point file {found}")
+            raise SimulationError(f"{name}: the operating point run wrote no {found.name}")
         (self.folder / "nodeset.spice").write_text(nodeset(found.read_text(), skip))
         return self.simulate(deck, dict(params or {}, mode=1), extra, **options)
 

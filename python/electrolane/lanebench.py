@@ -158,21 +158,16 @@ def after_edge_ps(sample_s, edge_s):
     return ((sample_s - edge_s) * 1e12) % period
 
 
-CLOCK_PATH_TAG = "clock_path"
-
-
-def clock_path(context, clock_code, data_mid, deskew_code=0, rx_vdd=None, tag=CLOCK_PATH_TAG, start=None):
+def clock_path(context, clock_code, data_mid, deskew_code=0, rx_vdd=None, tag="clock_path"):
     """Sampler clocks against the data edges at the pad, deskew at coarse 0 and deskew_code.
 
     rx_vdd sets the RX die's supply, the register bits included; the TX die stays at the corner's.
-    start is the operating point file of an earlier clock path run, which KLU starts from in
-    place of an operating point run of its own.
     """
     rx_vdd = context.vdd if rx_vdd is None else rx_vdd
     params = code_params("vclk", clock_code, rx_vdd)
     params.update(code_params("code", deskew_code, rx_vdd))
     params.update(vmid=data_mid, rx_vdd=rx_vdd)
-    values = context.run(tag).simulate_from_op("benches/clock_path.sp", params, skip=LADDERS, start=start)
+    values = context.run(tag).simulate_from_op("benches/clock_path.sp", params, skip=LADDERS)
     for key in ("tedge", "tsample", "tnext", "tsample1", "follow_ps_0", "follow_ps_1", "clock_pad_after_edge_ps"):
         if key not in values:
             raise kit.SimulationError(f"clock path bench printed no {key}")
@@ -200,18 +195,13 @@ def supply_drift(low, high):
     return max(changes, key=abs)
 
 
-def clock_path_start(context):
-    """Operating point file of the nominal clock path run."""
-    return context.folder / CLOCK_PATH_TAG / "clock_path_op.txt"
-
-
-def clock_supply(context, clock_code, data_mid, deskew_code, start=None):
+def clock_supply(context, clock_code, data_mid, deskew_code):
     """Sampling edges against the data edges at the pad with the RX die at 1.14 and 1.26 V, the
     whole RX clock path from the clock pad through the amplifier, spine and deskew cell at the
-    trained code to the sampler's reset. Both runs start from the operating point file start."""
+    trained code to the sampler's reset."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(clock_path, context, clock_code, data_mid, deskew_code, supply,
-                            f"clock_supply_{supply:.2f}v", start) for supply in SUPPLY_SPAN_V]
+                            f"clock_supply_{supply:.2f}v") for supply in SUPPLY_SPAN_V]
         low, high = (run.result() for run in runs)
     return supply_drift(low, high)
 
@@ -255,7 +245,7 @@ def model_figures(context):
     clock_delay = timing["sample_after_edge_ps"] + window["decision_ps"]
     spacing = (timing["sample1_after_edge_ps"] - timing["sample_after_edge_ps"]) % (2 * UNIT_S * 1e12)
     own_code, _ = choose_deskew(table[:CODES], clock_delay)
-    supply = clock_supply(context, clock_code, data_mid, own_code, clock_path_start(context))
+    supply = clock_supply(context, clock_code, data_mid, own_code)
     figures = {
         "corner": context.corner, "pad_high_v": levels["data_high_v"], "pad_low_v": levels["data_low_v"],
         "vref_taps_v": taps, "offset0_mv": offsets[0] * 1e3, "offset1_mv": offsets[1] * 1e3,

@@ -1,5 +1,5 @@
+import re
 import threading
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,7 +16,6 @@ class FakeRun:
     def simulate_from_op(self, deck, params, **options):
         with self.context.lock:
             self.context.calls.append((self.tag, deck, dict(params)))
-            self.context.starts[self.tag] = options.get("start")
         return self.context.answer(params)
 
 
@@ -29,8 +28,6 @@ class FakeContext:
         self.vdd = 1.2
         self.delay0, self.delay1, self.pad, self.missing = delay0, delay1, pad, missing
         self.calls = []
-        self.starts = {}
-        self.folder = Path("/nonexistent/blocks")
         self.lock = threading.Lock()
 
     def run(self, tag):
@@ -89,15 +86,6 @@ def test_runs_put_the_rx_die_and_its_register_bits_at_each_supply():
         # 112 is 0b1110000 and 62 is 0b0111110, bit 0 first
         assert [params[f"bit_code{bit}"] for bit in range(7)] == [0, 0, 0, 0, supply, supply, supply]
         assert [params[f"bit_vclk{bit}"] for bit in range(7)] == [0, supply, supply, supply, supply, supply, 0]
-
-
-def test_supply_runs_start_from_the_nominal_operating_point():
-    context = FakeContext(linear(900.0, 2.5), linear(1400.0, 2.0))
-    lanebench.clock_path(context, 62, 0.28)
-    start = lanebench.clock_path_start(context)
-    assert start == Path("/nonexistent/blocks/clock_path/clock_path_op.txt")
-    lanebench.clock_supply(context, 62, 0.28, 112, start)
-    assert context.starts == {"clock_path": None, "clock_supply_1.14v": start, "clock_supply_1.26v": start}
 
 
 def test_nominal_clock_path_keeps_the_corner_supply_and_code_zero():
@@ -174,3 +162,13 @@ def test_spare_receiver_energy_rejects_a_wrong_stream():
         lanebench.spare_receiver_energy(time, current, vdd, edges, np.zeros_like(sent))
     with pytest.raises(measure.MeasurementError):
         lanebench.spare_receiver_energy(time, -current, vdd, edges, sent)
+
+
+# CLOCK PATH WINDOW
+
+def test_every_clock_path_measure_starts_at_the_settling_time():
+    text = (kit.ROOT / "benches" / "clock_path.sp").read_text()
+    # The followed stages each start from the stage before
+    delays = [delay for delay in re.findall(r"\btd=(\S+)", text) if delay != "$&from"]
+    assert delays == ["{settle}"] * 4 + ["$&settle"] * 2
+    assert ".tran 5p {settle+window} 0 10p" in text
