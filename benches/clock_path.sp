@@ -103,8 +103,9 @@ xright_term right_rx_pad 0 rx_term
 
 * MEASURED WINDOW
 * From the DC start the sampling edges still move after 14 ns, by 0.7 ps up to 18 ns at
-* tt and 0.8 ps at ss, as the sampler kickback settles the clock Vref. The settling time
-* stays an even count of ns, since the edges differ by about 1 ps between odd and even ns.
+* tt and 0.8 ps at ss, and the clock Vref still drifts by about 0.02 mV a ns. The settling
+* time stays an even count of ns, since the edges differ by about 1 ps between odd and
+* even ns.
 * At ss and 1.14 V the followed edges end 3.6 ns into the 6 ns window.
 .save v(data_rx_pad) v(clock_rx_pad) v(xsampler.reset0) v(xsampler.reset1)
 .save v(rx_ck) v(spine_ck) v(lane_ck) v(xdeskew.am) v(rx_ckb) v(spine_ckb) v(lane_ckb) v(xdeskew.bm)
