@@ -1,3 +1,4 @@
+import re
 import threading
 
 import numpy as np
@@ -161,3 +162,13 @@ def test_spare_receiver_energy_rejects_a_wrong_stream():
         lanebench.spare_receiver_energy(time, current, vdd, edges, np.zeros_like(sent))
     with pytest.raises(measure.MeasurementError):
         lanebench.spare_receiver_energy(time, -current, vdd, edges, sent)
+
+
+# CLOCK PATH WINDOW
+
+def test_every_clock_path_measure_starts_at_the_settling_time():
+    text = (kit.ROOT / "benches" / "clock_path.sp").read_text()
+    # The followed stages each start from the stage before
+    delays = [delay for delay in re.findall(r"\btd=(\S+)", text) if delay != "$&from"]
+    assert delays == ["{settle}"] * 4 + ["$&settle"] * 2
+    assert ".tran 5p {settle+window} 0 10p" in text
