@@ -671,8 +671,8 @@ for ihp-sg13g2, one design each, with ``flow/el_tx_top`` and ``flow/el_rx_top`` 
 their ``config.mk`` and SDC and ``flow/common.mk`` the shared settings. The two tops sit on
 different dies and share no clock, so a wrapper would only have mixed their ports and
 trees. Yosys reads whatever ``rtl/*.sv`` holds through ``read_slang``, the package first.
-``python/electrolane/flowbench.py`` runs each top to the final report, then times the
-routed layout in an OpenROAD session of its own. That session extracts the layout with
+``python/electrolane/flowbench.py`` runs each top through routing and filling, then times the
+filled layout in an OpenROAD session of its own. That session extracts the layout with
 OpenRCX, loads the slow and fast Liberty corners with a 5% derate, early and late, and
 writes the reports that the script reads. The kit ships one set of extraction rules, so
 both corners take the nominal parasitics. The session also fails the run when any net
@@ -866,8 +866,10 @@ seventeenth of the lane logic, and it was not tried.
 CI cost
 -------
 
-A whole CI run must fit 60 minutes on 8 cores and 200 CPU minutes, so that a machine of two
-cores still finishes inside CI's 120-minute limit. On this machine it does not. The CI run of
+A whole CI run must end within 100 minutes on a machine of two cores, where CI stops at 120,
+and the specification aims at 30 minutes on eight. The two-core wall time decides, since the
+CPU time of a run on a loaded 8-core machine here moves by up to two or three times. The
+earlier attempts below aimed at 200 CPU minutes and 60 minutes on 8 cores. The CI run of
 559dec4 took 62 minutes and 408 CPU minutes with the flow bench stopping at its start, and
 the run of 934cd0c, the first with the whole flow in it, failed after 5,230 s (87 minutes). The
 part of that run's output that was kept ends with the lane configuration's spec check failing
@@ -980,8 +982,105 @@ minutes in at 2.7 to 3.7 CPU s a simulated bit, the logic bench (26 cases on eac
 corner files) ended 28 minutes in, about 17 minutes of its own, and the blocks bench 34 to 37
 minutes in, its training now of 17 lanes.
 
+Profile
+~~~~~~~
+
+Every ngspice run of a command bench now writes its own CPU and wall time (from ``wait4``) into
+``cpu.tsv`` of its folder, and the lane benches, the logic bench and the flow bench print their
+whole CPU time as ``bench_cpu_s``. ``python3 python/electrolane/ciprofile.py build/signoff``
+sums them by bench and corner and lists the flow's steps from its own logs. The decks that
+signoff runs itself (the pair bench) and the fault runs print no CPU time, so only their wall
+time is known.
+
+The table is from a clean clone of f22ac61 (the tree before the cuts below, with the
+profiling added) run by ``bash .ci/run`` with an empty HOME on 8 cores, 2026-12-23: 38.0
+minutes wall and 271.6 CPU minutes (user 16,160 s, system 135 s). Its benches ran side by side
+at a load of up to 24.
+
+==================================  =====  ========  ================
+bench and corner                    runs   CPU s     longest run (s)
+==================================  =====  ========  ================
+flow (both tops)                    1      3,151     1,518
+blocks tt / ss / ff                 3      5,697     1,424 / 1,461 / 1,366
+lane tt / ss / ff                   3      3,048     1,164 / 1,041 / 1,285
+sampler, 9 runs a corner            27     2,456     144
+logic (78 cases)                    1      907       999
+pair tt / ss / ff                   3      not read  174 / 201 / 183
+faults, clean and planted copies    6      not read  83 in all
+unit tests                          1      not read  174
+==================================  =====  ========  ================
+
+The blocks bench at tt spent 891 CPU s on the deskew sweep (8 chunks of 32 codes), 563 on
+the three clock-path runs, 339 on the small-step aperture deck, 95 on the offset deck and
+about 20 on training and the margins. The flow's RX top spent 2,207 CPU s in detailed routing,
+207 in global routing, 114 in CTS, about 190 in placement, 103 in the final report and 56 in
+synthesis. The TX top took 158.
+
+Cuts, 2026-12-23
+~~~~~~~~~~~~~~~~
+
+Each was run against the deck before it at the same corner on the same machine.
+
+- The sampler bench stops each of its three passes once both samplers have repeated their
+  flip, with the same ramps, time step and netlist. All 27 runs (tt, ss and ff, nominal and
+  seeds 1 to 8) give the old figures and codes, within 0.008 mV. Side by side it took 64.7,
+  58.5 and 57.1 CPU s at tt, ss and ff against 110.7, 106.3 and 96.2. A later ramp start, or a
+  10 ps step in any pass, moved offsets by about 1 mV or changed Vref codes, because the
+  16 ns settling of Vref and the fine pass's 1 mV decision grid carry the coarse pass's
+  result through. Not kept.
+- The small-step aperture deck bisects over a span placed at each slot's own sampling edge
+  (60 ps before to 240 ps after it) with 9 bisection runs, and drops the two end runs. A slot
+  never decided both ways over the bisections fails the run. At tt it took 316 CPU s against
+  366, with aperture and decision instant 51.42 and 41.99 ps against 51.10 and 42.18. At ss
+  the new deck gives 79.64 and 62.76 ps (80.18 and 62.57 in the profiled run), at ff 39.24
+  and 28.96 ps (39.07 and 28.94). Three threshold runs instead of four moved the aperture by
+  1.4 ps, and a 10 ps step by 1.1 ps. Neither was kept.
+- The clock-path deck measures from 14 ns in a 20 ns run instead of from 18 ns in 24 ns and
+  saves only what it measures. At tt the three runs took 477 CPU s against 561, and every
+  sampling edge, followed delay and deskew_supply_ps moved by at most 0.8 ps at tt, ss and ff
+  (deskew_supply_ps 418.41, 449.72 and 344.87 ps against 418.26, 449.80 and 344.54). The edges
+  still move by about 0.7 ps between 14 and 18 ns as the clock Vref settles, and they differ
+  by about 1.3 ps between odd and even ns, so the start stays an even count of ns. A 12 ns
+  start moved them by 1.3 to 1.6 ps. One run that steps the RX supply was tried on a small
+  deck and does not serve: the clock Vref behind its 4.1 pF hold capacitor settles with a
+  time constant of about 45 ns, so a 1 ps match would need about 200 ns. Starting the supply
+  runs from the nominal run's operating point moved a followed delay by 1.2 ps at ss, because
+  KLU then settles some latches in other states. A 20 ps largest step moved the edges by 9 ps.
+- The flow derates Metal2 by 0.6 and Metal3 by 0.5 in global routing (Metal4 and Metal5 stay
+  at 0.3), stops the Metal1 rails at the core edge, skips the stock metric reports, and times
+  the filled layout in its own session in place of the stock final report, which made its own
+  extraction, IR analysis and images. The RX's first detailed-routing pass now leaves 7,481
+  violations against 14,180, and the router converges in 5 passes instead of 20. The bench took
+  2,331 CPU s against 3,151 in the profile, with 0 violations, setup slack 0.060 and 1.137 ns
+  and hold slack 0.165 and 0.023 ns at slow and fast (0.020, 1.144, 0.184 and 0.024 before).
+  The clk_byte to clk_word crossing that broke timing with the same grid change before now ends
+  at plain flops. Detailed routing still takes about 26 CPU minutes, of which the antenna
+  repair's second routing of 4 nets takes about 6. Diodes with a 20% ratio margin in global
+  routing did not remove that second routing. Not kept.
+- The lane deck keeps only the vectors it writes. At tt the written data are identical and the
+  run holds 0.2 GB instead of 1.5 GB, but its CPU time moved by only 1% (938 against 947 s).
+- The blocks bench and the deskew check take no more workers than the cores they may run on.
+  The time-outs of the blocks, logic and pair benches allow for about three times their CPU
+  time, which two cores shared with the lanes and the flow can take.
+
+Tried on the deskew sweep and the logic bench and not kept, with nothing changed:
+
+- In the deskew deck the cell holds 346 of the 382 MOSFETs and device evaluation takes 12.9
+  of 13.8 CPU s of a three-code transient, so the stand-ins around it cannot save much. A
+  looser ``reltol`` or ``abstol`` saved 2 to 6% of the iterations but moved spacing errors by
+  0.02 to 0.05 ps, Gear integration moved delays by 8.5 ps, and clock sources without
+  breakpoints saved about 17% but moved delays by 0.4 ps. Fixed source stepping failed every
+  operating point, and reusing the code before's operating point needs a nodeset that only a
+  reread deck can take. A shorter first window a chunk would save 3 to 5%.
+- In the logic bench half the time is the lane model (a fifth of it the normal draws) and 38%
+  the Verilated RTL. The draws must follow the same generator stream for the cases' outputs
+  to stay as they are. A packed bit history, ring buffers in the bench and -O3 gave identical
+  output and no measurable gain (318 against 312 CPU s on the ff file), and were not kept.
+  That work found that Verilator's make did not relink the bench after a change of the model
+  library alone. The build now removes the old link first.
+
 The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
-the pending list holds the miss.
+the pending list holds what is still missed.
 
 Spare lane, analog side
 -----------------------
