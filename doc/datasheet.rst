@@ -1075,8 +1075,8 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
        resized, and not again on the drawn pair.
    * - ``ci_time``
      - unmet
-     - The CI runs of 1d15917 and a77be72 took 40.5 and 42.5 minutes, inside the 60 aimed at
-       on 8 cores, but 293.5 and 301.0 CPU minutes against 200. The README (Results) gives the run's time.
+     - A clean clone ran CI on two cores in 113.0 minutes against the 100 aimed at, and no run
+       of this tree reached 30 minutes on 8 cores. The README (Results) gives the runs.
    * - ``esd_protection``
      - partly built
      - Each die has its RC-triggered supply clamp. No series resistor with secondary diodes

@@ -57,8 +57,17 @@ way with the same figures in 2,548 s (42.5 minutes) and 301.0 CPU minutes (user 
 system 113 s, 708% CPU). The unit tests took 2.8 minutes beside sign-off. Of the lane configuration's
 benches, the lanes ended 18 to 23 minutes after the start at 2.7 to 3.7 CPU s a simulated bit,
 the logic bench after 28 minutes (78 cases), the blocks bench after 34 to 37 minutes and the
-flow after 39 minutes (27.1 minutes for the RX top). The wall time is inside the 60 minutes
-aimed at on 8 cores. The 200 CPU minutes are not met, and `signoff/pending` says so.
+flow after 39 minutes (27.1 minutes for the RX top). That 8-core wall time is past the
+30 minutes that the specification aims at.
+
+CI on two cores: a clean clone of 38add62 (the cut benches and regenerated corner models) ran
+`taskset -c 0,1 bash .ci/run` with an empty HOME on 2026-12-23 and passed in 6,779 s (113.0
+minutes) and 223.5 CPU minutes (user 13,324 s, system 87 s, 197% CPU, from `/usr/bin/time`),
+with SIGNOFF PASS on the lane configuration and SIGNOFF OPEN on the sampler pair's as above.
+That is inside CI's 120 minutes but past the 100 aimed at. A profiled 8-core run of f22ac61,
+before the cuts, took 38.0 minutes and 271.6 CPU minutes. This tree was not run on 8 cores.
+`.ci/run` prints the CPU time of every bench and corner (design notes, CI cost), and
+`signoff/pending` (`ci_time`) holds the miss.
 
 `signoff run --release` is a bar that nothing open may pass. Run on the sampler pair's
 configuration (2026-12-22, 2.7 minutes) it ends in SIGNOFF FAIL on its resolution at ss, the
