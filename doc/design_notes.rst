@@ -1083,6 +1083,14 @@ Tried on the deskew sweep and the logic bench and not kept, with nothing changed
   That work found that Verilator's make did not relink the bench after a change of the model
   library alone. The build now removes the old link first.
 
+The clean clone of 38add62, with these cuts and the regenerated corner models, ran ``taskset
+-c 0,1 bash .ci/run`` with an empty HOME (2026-12-23) and passed in 113.0 minutes and 223.5
+CPU minutes. Its profile (CPU s, longest run in s): flow 1,780 (1,156), blocks tt / ss / ff
+1,667 / 1,729 / 1,561 (1,554 / 1,789 / 1,611), lanes tt / ss / ff 1,157 / 936 / 1,049
+(1,507 / 1,258 / 1,051), logic 888 (916), the 27 sampler runs 1,474 (64 at the longest), the
+faults 98 s wall. The flow started 95 minutes in, last in sign-off's order, so its own wall
+time is the run's tail. The 8-core wall time of this tree was not measured.
+
 The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
 the pending list holds what is still missed.
 
