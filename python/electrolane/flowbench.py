@@ -1,12 +1,16 @@
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from electrolane import kit
 
 ROOT = Path(__file__).resolve().parents[2]
 FLOW = ROOT / "flow"
@@ -236,8 +240,7 @@ def main():
         print(f"setup_slack_{corner}_ns = {combined[f'setup_slack_{corner}_ns']:.3f}")
         print(f"hold_slack_{corner}_ns = {combined[f'hold_slack_{corner}_ns']:.3f}")
     print(f"derate_pct = {combined['derate_pct']:g}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"bench_cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
+    print(f"bench_cpu_s = {kit.own_cpu_s():.1f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tempfile
@@ -253,7 +254,6 @@ def counted_run(command, cwd=None, env=None, timeout=None, ledger=None, name=Non
 
 def own_cpu_s():
     """CPU seconds of this process and of every child that it has waited for."""
-    import resource
     total = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
         usage = resource.getrusage(who)
