@@ -1059,6 +1059,9 @@ Each was run against the deck before it at the same corner on the same machine.
   routing did not remove that second routing. Not kept.
 - The lane deck keeps only the vectors it writes. At tt the written data are identical and the
   run holds 0.2 GB instead of 1.5 GB, but its CPU time moved by only 1% (938 against 947 s).
+  Its first ``.save`` card ran on to a ``+`` line, which the deck expansion test could not read,
+  since that test drops the analysis cards and left the continuation line behind. The cards are
+  now one line each, as in the clock-path deck.
 - A looser ``reltol`` (2e-3 against the default 1e-3) in the lane deck's KLU run saved 20% of
   the first 30 ns at tt but only about 10% of the whole tt lane (848 against 947 CPU s, under
   different loads). It kept 0 errors in 264 bits and the pad eye within 0.6 mV, but moved both

@@ -266,7 +266,7 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        rms of supply noise, and the datasheet states the tolerated noise.
      - Stretch row phase_margin_supply, printed by the blocks bench at every corner from the
        whole RX clock path, clock amplifier included, and unmet (pending
-       ``phase_margin_supply``), 0, 0 and 21.6 deg at tt, ss and ff in the CI run of 1d15917.
+       ``phase_margin_supply``), 0, 0 and 16.6 deg at tt, ss and ff in the CI run of 38add62.
        The blocks bench also prints phase_margin_random_deg, with the neighbours
        sending their own data.
    * - D3, CDM protection
@@ -284,8 +284,8 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - optimistic model at small margins
      - Take the aperture from a small-step bench.
      - ``benches/sampler_small_step.sp`` gives the blocks bench the aperture and decision
-       instant of 20 mV steps, and the committed corner models hold them (51.1, 80.2 and
-       39.1 ps at tt, ss and ff). The model eye error rows run in the lane bench.
+       instant of 20 mV steps, and the committed corner models hold them (51.4, 79.6 and
+       39.2 ps at tt, ss and ff). The model eye error rows run in the lane bench.
    * - A1, documents against the tree
      - This table marked covered findings "not covered yet" and named pending entries that did
        not exist. The block notes kept old sizes and figures, the ss bathtub plot predated its
