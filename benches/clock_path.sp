@@ -84,7 +84,10 @@ vcode4 code4 0 {bit_code4}
 vcode5 code5 0 {bit_code5}
 vcode6 code6 0 {bit_code6}
 vcoarse coarse 0 {bit_coarse}
-xsampler data_rx_pad vrefclk vrefclk lane_ck lane_ckb q0 q1 vddr 0 sampler_pair
+xsecondary data_rx_pad data_gate vddr 0 esd_secondary w=2u
+xvref0_twin vrefclk vref0_gate vddr 0 esd_secondary w=2u
+xvref1_twin vrefclk vref1_gate vddr 0 esd_secondary w=2u
+xsampler data_gate vref0_gate vref1_gate lane_ck lane_ckb q0 q1 vddr 0 sampler_pair
 xdivider lane_ck lane_ckb rstb ck2_rx ck2b_rx ck4_rx ck4b_rx vddr 0 rx_clkdiv
 
 * DATA LINE SENDING 1010, NEIGHBOURS QUIET
@@ -98,8 +101,10 @@ xdata_pad data_rx_pad vddr 0 pad_esd
 xdata_term data_rx_pad 0 rx_term
 xleft_rx left_rx_pad vddr 0 pad_esd
 xleft_term left_rx_pad 0 rx_term
+xleft_secondary left_rx_pad left_gate vddr 0 esd_secondary w=2u
 xright_rx right_rx_pad vddr 0 pad_esd
 xright_term right_rx_pad 0 rx_term
+xright_secondary right_rx_pad right_gate vddr 0 esd_secondary w=2u
 
 * MEASURED WINDOW
 * From the DC start the sampling edges still move after 14 ns, by 0.7 ps up to 18 ns at

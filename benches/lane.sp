@@ -47,10 +47,14 @@ xvictim_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b victim_tx_pad vdd_la
 xleft_tx a0 a1 ck ckb left_tx_pad vdd_neighbour 0 aggressor_tx
 xright_tx b0 b1 ck ckb right_tx_pad vdd_neighbour 0 aggressor_tx
 xline victim_tx_pad left_tx_pad right_tx_pad victim_rx_pad left_rx_pad right_rx_pad 0 channel_data
+* Each neighbour's receiver pad holds its secondary as the victim's does, so that the pads load
+* the coupled line alike.
 xleft_pad left_rx_pad vdd_neighbour 0 pad_esd
 xleft_term left_rx_pad 0 rx_term
+xleft_secondary left_rx_pad left_gate vdd_neighbour 0 esd_secondary w=2u
 xright_pad right_rx_pad vdd_neighbour 0 pad_esd
 xright_term right_rx_pad 0 rx_term
+xright_secondary right_rx_pad right_gate vdd_neighbour 0 esd_secondary w=2u
 
 * SUPPLY CLAMPS
 * One clamp a die, on the shared supply, so that energy per bit counts a sixteenth of each.

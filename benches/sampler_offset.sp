@@ -1,13 +1,14 @@
 sampler pair systematic offset, din ramped through vref at the pad mid level
-.param span=20m
+.param span=64m
+.param hold=4
 .param fine_span=5m
 .param ramp_start=4n
 .param coarse_rate=1m
 .param fine_rate=0.15m
 .param rvref=4k
 .param tck=1.1n
-.param low=-20m
-.param high=20m
+.param low=-64m
+.param high=64m
 .param ramp_time=40n
 .param pad_mid=-1
 .include header.spice
@@ -57,8 +58,13 @@ Vvref1 vref1src 0 {pad_mid}
 Rvref1 vref1src vref1 {rvref}
 XChold1 vref1 0 cap_cmim w=52u l=52u
 
-* DEVICE UNDER TEST
-Xdut din vref0 vref1 ck ckb q0 q1 supply 0 sampler_pair
+* DEVICE UNDER TEST AND ITS PROTECTION
+* The data input's secondary at the sampler end of its wire, and a twin of it in each Vref
+* input at the gate, the hold capacitor on the multiplexer side, as in the lane.
+Xsecondary din din_gate supply 0 esd_secondary w=2u
+Xvref0_twin vref0 vref0_gate supply 0 esd_secondary w=2u
+Xvref1_twin vref1 vref1_gate supply 0 esd_secondary w=2u
+Xdut din_gate vref0_gate vref1_gate ck ckb q0 q1 supply 0 sampler_pair
 
 * LOADS
 XWq0 q0 0 cparasitic c=3f
@@ -74,6 +80,7 @@ XMload1n 0 q1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u 
 .csparam supply={vdd}
 .csparam pad_mid={pad_mid}
 .csparam span={span}
+.csparam hold_periods={hold}
 .csparam fine_span={fine_span}
 .csparam ramp_start={ramp_start}
 .csparam coarse_rate={coarse_rate}
@@ -107,11 +114,54 @@ let upper = span
 let stop = ramp_start + ramp_time + 2n
 
 * COARSE RAMP, BOTH SAMPLERS
+* The ramp spans 64 mV either side of the pad mid level, wider than the secondary protection's
+* kick and any mismatch sample. The run pauses once a clock period, 0.7 ns after each ck
+* edge, where both latched decisions have settled, and stops once both samplers have been
+* seen at 0 and then held a 1 for hold periods, since the rest of the ramp only repeats that
+* decision. A sampler that lets go again is followed on.
 alterparam low = $&lower
 alterparam high = $&upper
 alterparam ramp_time = $&ramp_time
 reset
+let check = tck - 20p + 0.7n + 1n * ceil((ramp_start - tck) / 1n)
+let low0 = 0
+let low1 = 0
+let held0 = 0
+let held1 = 0
+let settled = 0
+stop when time > $&check
 tran 5p $&stop
+while check < stop - 1n
+  let last = length(time) - 1
+  if v(xdut.dec0)[last] < vhalf
+    let low0 = 1
+    let held0 = 0
+  else
+    if low0 > 0
+      let held0 = held0 + 1
+    end
+  end
+  if v(xdut.dec1)[last] < vhalf
+    let low1 = 1
+    let held1 = 0
+  else
+    if low1 > 0
+      let held1 = held1 + 1
+    end
+  end
+  if held0 >= hold_periods and held1 >= hold_periods
+    let settled = 1
+    break
+  end
+  let check = check + 1n
+  delete all
+  stop when time > $&check
+  resume
+end
+if settled = 0
+  delete all
+  resume
+end
 while k < 2
   if k = 0
     meas tran tdecide when v(xdut.dec0)=$&vhalf rise=last

@@ -51,8 +51,13 @@ Vvref1 vref1src 0 {vmid}
 Rvref1 vref1src vref1 {rvref}
 XChold1 vref1 0 cap_cmim w=52u l=52u
 
-* DEVICE UNDER TEST
-Xdut din vref0 vref1 ck ckb q0 q1 supply 0 sampler_pair
+* DEVICE UNDER TEST AND ITS PROTECTION
+* The data input's secondary at the sampler end of its wire, and a twin of it in each Vref
+* input at the gate, the hold capacitor on the multiplexer side, as in the lane.
+Xsecondary din din_gate supply 0 esd_secondary w=2u
+Xvref0_twin vref0 vref0_gate supply 0 esd_secondary w=2u
+Xvref1_twin vref1 vref1_gate supply 0 esd_secondary w=2u
+Xdut din_gate vref0_gate vref1_gate ck ckb q0 q1 supply 0 sampler_pair
 
 * LOADS
 XWq0 q0 0 cparasitic c=3f

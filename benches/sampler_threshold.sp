@@ -51,8 +51,13 @@ rdin dinsrc din 25
 xpad din supply_rx 0 pad_esd
 xwdin din 0 cparasitic c=15f $ 100 um from the pad
 
-* SAMPLERS AND THEIR LOADS
-xdut din vref0 vref1 ck ckb q0 q1 supply_rx 0 sampler_pair
+* SAMPLERS, THEIR PROTECTION AND THEIR LOADS
+* The data input's secondary at the sampler end of its wire, and a twin of it in each Vref
+* input at the gate, the hold capacitor on the multiplexer side, as in the lane.
+xsecondary din din_gate supply_rx 0 esd_secondary w=2u
+xvref0_twin vref0 vref0_gate supply_rx 0 esd_secondary w=2u
+xvref1_twin vref1 vref1_gate supply_rx 0 esd_secondary w=2u
+xdut din_gate vref0_gate vref1_gate ck ckb q0 q1 supply_rx 0 sampler_pair
 xwq0 q0 0 cparasitic c=3f
 xwq1 q1 0 cparasitic c=3f
 * Gate equivalents of a demultiplexer input, two clocked inverter data pairs.

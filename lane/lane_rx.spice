@@ -1,7 +1,15 @@
 .subckt lane_rx_back din vref0 vref1 ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vpwr vss
 
+* INPUT PROTECTION
+* The secondary at the sampler end of the data wire, and a twin of it in each Vref input at the
+* gate, so that the StrongARMs' common-mode kick meets the same resistor and shunt on both
+* inputs; the hold capacitors stay on the multiplexer side.
+Xsecondary din din_gate vpwr vss esd_secondary w=2u
+Xvref0_twin vref0 vref0_gate vpwr vss esd_secondary w=2u
+Xvref1_twin vref1 vref1_gate vpwr vss esd_secondary w=2u
+
 * SAMPLERS
-Xsampler din vref0 vref1 ck ckb even odd vpwr vss sampler_pair
+Xsampler din_gate vref0_gate vref1_gate ck ckb even odd vpwr vss sampler_pair
 
 * DIVIDERS
 Xclkdiv ck ckb rstb ck2 ck2b ck4i ck4ib vpwr vss rx_clkdiv
