@@ -61,7 +61,8 @@ lane:
 sampler:
 	$(PYTHON) python/electrolane/lanebench.py sampler --corner $(CORNER)
 
-# The supply clamp under an HBM discharge, a power-up ramp and a supply step, a few seconds a corner
+# The supply clamp under an HBM discharge, a power-up ramp and a supply step, then a charged-device
+# discharge into each receiver pad and the pad to gate poles, under a minute a corner
 esd-check:
 	for corner in tt ss ff; do $(PYTHON) python/electrolane/esdcheck.py --corner $$corner || exit 1; done
 

@@ -885,6 +885,21 @@ as the part of its energy that does not follow the data (2.16, 2.29 and 2.56 pJ 
 tt, ss and ff, against 2.21, 2.34 and 2.62 for the victim's receiver), so the spare adds about
 0.13 pJ/bit to each data lane (design notes, Spare lane, analog side).
 
+Pad discharge
+~~~~~~~~~~~~~
+
+A hand run of ``make esd-check`` (2026-12-23, schematic) zaps each receiver pad of an unpowered
+die with 4 A in 185 ps (design notes, Protection). The limit is the one we chose in the absence
+of a transient oxide figure in the kit.
+
+==============================================  ========  ========  ========  ========
+row                                             limit     tt        ss        ff
+==============================================  ========  ========  ========  ========
+gate stress behind the secondary, worst (V)     < 2.0     17.99     18.45     17.78
+gate stress without the secondary, worst (V)              19.23     19.90     18.91
+pad to gate time constant, worst (ps)           <= 10     7.12      7.70      6.71
+==============================================  ========  ========  ========  ========
+
 Phase margin
 ~~~~~~~~~~~~
 

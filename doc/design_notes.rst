@@ -552,8 +552,8 @@ Each die's supply has an RC-triggered clamp (``esd_clamp``). We took its topolog
 from the kit's IO library (its RC clamp) and built it from rppd, cap_cmim and thin-oxide
 MOSFETs: a 146 kohm rppd and a 4.9 pF cap_cmim (0.7 us), an inverter of 40/10 um and a
 2000/0.13 um NMOS clamp in 200 fingers. The pads keep their two primary diodes
-(``pad_esd``). The secondary protection in front of the receiver gates is not in the lane
-yet, for the reasons below.
+(``pad_esd``). The secondary protection (``esd_secondary``) stands in front of the samplers and
+the clock amplifier, with a twin in each Vref input, after the faults described below.
 
 We size the clamp for a 2 kV HBM discharge, 1.33 A through the tester's 1.5 kohm, which the
 primary diodes route into the rail. The kit's process specification (section 2) gives the
@@ -604,6 +604,75 @@ clock amplifier (tt). Two faults met with it:
   only 29 mV, may add memory between bits, so the secondary was taken out of the lane until a
   lane run with it is made. A smaller resistor with the diodes close to the gates, or a
   resistor split around the wire, are the next candidates.
+
+Pad discharge
+~~~~~~~~~~~~~
+
+``benches/pad_discharge.sp`` zaps a receiver pad of an unpowered die with a charged-device
+pulse, a Norton source of 4 A behind 50 ohm with a 185 ps rise (10 to 90%), 0.5 ns at half
+height and over by 1.5 ns. The die's substrate is the reference, and the discharge returns
+through the pad's primary diodes, the rail with its clamp and 20 pF of cap_cmim, a low figure
+for the wells, gates and wiring of a die with no decoupling drawn. The data pad runs through
+``pad_esd``, ``rx_term``, the 15 fF wire and the 2 um secondary into the sampler pair, and the
+clock pad through the 3.5 um secondary into ``rx_clkamp``. Each pad is zapped in either
+polarity in a die of its own. The deck takes the largest voltage from the gate to the input
+devices' tails, to vdd (their n-well) and to vss, and ``secondary=0`` wires the gates to the pad
+as the lane had them before.
+
+The kit gives no transient limit for the thin gate oxide. Its process specification gives the
+oxide as 2.45 nm (section 2.16, Layer Thickness Values), rates the thin-oxide devices for
+|VGS| up to 1.65 V at 125 °C (sections 2.1 and 2.2) and lists a drain-source breakdown of
+2.0 V at least for the NMOS. The IO library's documentation and its secondary protection cell
+state no voltage or current rating. We take 2.0 V as the limit, the same as for the rail,
+because a charged-device event lasts a nanosecond while the 1.65 V is a rating for continuous
+operation at 125 °C. ``make esd-check`` runs the deck after the clamp deck at each corner and
+fails when a gate behind the secondary reaches 2.0 V.
+
+The figures are the worst gate stress of each pad and polarity, from
+``python/electrolane/esdcheck.py --corner tt|ss|ff`` on 2026-12-23 (schematic, with the
+extracted sampler pair).
+
+=======================================  ========  ========  ========
+gate stress (V)                          tt        ss        ff
+=======================================  ========  ========  ========
+data, positive, with the secondary       17.40     17.81     17.23
+data, positive, without                  19.23     19.90     18.91
+data, negative, with the secondary       2.00      1.93      2.01
+data, negative, without                  17.42     17.44     17.23
+clock, positive, with the secondary      17.99     18.45     17.78
+clock, positive, without                 19.23     19.89     18.91
+clock, negative, with the secondary      2.00      1.93      2.01
+clock, negative, without                 17.42     17.44     17.23
+rail, positive zap                       2.58      3.19      2.23
+=======================================  ========  ========  ========
+
+The check fails at every corner. The worst stress in the positive zap is from the gate to vss,
+and from the gate to the tails it is 16.9 V (data) and 17.2 V (clock) at tt. The causes in the
+kit's models are these:
+
+- The primary diodes drop 16 to 17 V at 3.6 A. Their models carry about 8 ohm of series
+  resistance for the 2 kV size and a high-injection knee near 0.35 A, so the pad reaches
+  19.2 V in a positive zap and -17.3 V in a negative one (tt). The rail reaches 2.6 V, above
+  the 2.0 V that the clamp holds at the HBM current.
+- In a negative zap the secondary's gate-grounded NMOS conducts through its drain junction and
+  holds the gates within 1.9 V of vss, and the worst stress is 2.0 V to the rail, at the limit.
+- In a positive zap nothing in the secondary conducts. The dpantenna's area model has 54 kohm of
+  series resistance at the kit's size, and the NMOS model has no snapback, so the gate follows
+  the pad less the drop of a few milliamperes in 319 ohm.
+
+Whether silicon behaves so is not known from the kit. The next steps are a secondary diode to
+vdd from the primary diodes' models in place of the dpantenna, and a check of the primary
+diodes against their rating at a CDM current. The pulse's peak is a deck parameter (``peak``).
+
+``benches/esd_input_rc.sp`` gives the pole from the pad to the gates, run by ``make esd-check``
+with the clock secondary at 3.5 um as in the clock receiver. It fails above 10 ps.
+
+=================================  ========  ========  ========
+pad to gate time constant (ps)     tt        ss        ff
+=================================  ========  ========  ========
+samplers, 2 um secondary           7.11      7.70      6.51
+clock amplifier, 3.5 um secondary  7.12      7.55      6.71
+=================================  ========  ========  ========
 
 Lane repair logic
 -----------------

@@ -48,3 +48,92 @@ def test_a_missing_measure_fails():
     del values["hbm_peak_v"]
     with pytest.raises(esdcheck.ClampError, match="hbm_peak_v"):
         esdcheck.judge(values)
+
+
+# PAD DISCHARGE
+
+def discharge(gate=1.2, **changes):
+    values = {"data_pos_rise_start": 0.26e-9, "data_pos_rise_end": 0.43e-9}
+    for path in esdcheck.PATHS:
+        for polarity in esdcheck.POLARITIES:
+            values.update({f"{path}_{polarity}_gate_source_v": gate, f"{path}_{polarity}_gate_vdd_v": gate - 0.2,
+                           f"{path}_{polarity}_gate_vss_v": gate - 0.4, f"{path}_{polarity}_peak_a": 3.6,
+                           f"{path}_{polarity}_pad_v": 9.0, f"{path}_{polarity}_rail_v": 1.8})
+    values.update(changes)
+    return values
+
+
+def test_gates_within_the_limit_pass():
+    figures = esdcheck.judge_discharge(discharge(), discharge(gate=8.0))
+    assert figures["data_gate_v"] == pytest.approx(1.2)
+    assert figures["data_bare_gate_v"] == pytest.approx(8.0)
+    assert figures["rise_ps"] == pytest.approx(170)
+    assert figures["clock_rail_v"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 1.1), (1.1, 1.5)])
+def test_the_worst_polarity_and_stress_is_taken(first, second):
+    values = discharge(data_pos_gate_vdd_v=first, data_neg_gate_vss_v=second)
+    figures = esdcheck.judge_discharge(values, discharge())
+    assert figures["data_gate_v"] == pytest.approx(1.5)
+    assert figures["data_worst"] == ("pos gate to vdd" if first > second else "neg gate to vss")
+    assert figures["clock_gate_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("path", ["data", "clock"])
+def test_a_gate_just_over_the_limit_fails(path):
+    with pytest.raises(esdcheck.ClampError, match=f"{path} gate behind the secondary sees 2.001 V"):
+        esdcheck.judge_discharge(discharge(**{f"{path}_neg_gate_source_v": 2.001}), discharge())
+
+
+def test_an_unprotected_gate_over_the_limit_does_not_fail():
+    figures = esdcheck.judge_discharge(discharge(), discharge(gate=17.0))
+    assert figures["clock_bare_gate_v"] == pytest.approx(17.0)
+
+
+def test_a_weak_discharge_fails():
+    with pytest.raises(esdcheck.ClampError, match="peaks at 1.800 A"):
+        esdcheck.judge_discharge(discharge(clock_neg_peak_a=1.8), discharge())
+
+
+def test_a_slow_discharge_edge_fails():
+    with pytest.raises(esdcheck.ClampError, match="rises in 440 ps"):
+        esdcheck.judge_discharge(discharge(data_pos_rise_end=0.7e-9), discharge())
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_a_missing_discharge_measure_fails(side):
+    runs = [discharge(), discharge()]
+    del runs[side]["data_neg_gate_vdd_v"]
+    with pytest.raises(esdcheck.ClampError, match="data_neg_gate_vdd_v"):
+        esdcheck.judge_discharge(*runs)
+
+
+@pytest.mark.parametrize("garbled", ["1.2 V", float("nan"), None])
+def test_a_garbled_discharge_measure_fails(garbled):
+    with pytest.raises(esdcheck.ClampError, match="clock_pos_gate_source_v"):
+        esdcheck.judge_discharge(discharge(clock_pos_gate_source_v=garbled), discharge())
+
+
+# PAD TO GATE TIME CONSTANT
+
+def test_input_time_constants_from_the_poles():
+    figures = esdcheck.judge_input_rc({"sampler_pole_hz": 22.4e9, "clock_pole_hz": 15.9155e9})
+    assert figures["sampler_tau_ps"] == pytest.approx(7.105, abs=0.01)
+    assert figures["clock_tau_ps"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("path", ["sampler", "clock"])
+def test_a_time_constant_just_over_10_ps_fails(path):
+    values = {"sampler_pole_hz": 22.4e9, "clock_pole_hz": 22.4e9, f"{path}_pole_hz": 15.8e9}
+    with pytest.raises(esdcheck.ClampError, match=f"{path} input's time constant is 10.07 ps"):
+        esdcheck.judge_input_rc(values)
+
+
+@pytest.mark.parametrize("pole", [None, "fast", -22.4e9, 0.0, float("nan")])
+def test_a_missing_or_garbled_pole_fails(pole):
+    values = {"sampler_pole_hz": 22.4e9}
+    if pole is not None:
+        values["clock_pole_hz"] = pole
+    with pytest.raises(esdcheck.ClampError, match="clock_pole_hz"):
+        esdcheck.judge_input_rc(values)
