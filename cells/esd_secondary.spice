@@ -9,7 +9,7 @@ XRseries pad gate vss rppd w={w} l=2.2u $ limits the CDM current into the shunt;
 
 * SECONDARY DIODES
 XMdown gate vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gate-grounded, its drain junction takes the CDM current the resistor passes
-XDup gate vdd dpantenna l=0.64u w=4.98u $ the kit's secondary size
+XMup gate vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gate tied high, its drain clamps to vdd; the kit's dpantenna stalled the lane's operating point
 XWgate gate vss cparasitic c=1.5f $ 10 um to the input gates
 
 .ends esd_secondary
