@@ -29,6 +29,15 @@ the checks and the commit. The cells changed in the working tree while the runs 
 every run reads the cells, lane levels and decks of one commit (``--commit``), unpacked
 into ``build/crossed/source``.
 
+Since the sampler pair was drawn, ``kit.cell_netlist`` reads the signoff configuration to
+find the drawn cells and takes each one's extracted netlist from ``build/extracted``. The
+unpacked source therefore also holds the commit's ``signoff/electrolane.toml`` and
+``layout/``, and ``crossed.py`` copies the working tree's extraction of each drawn cell into
+it. A drawn cell's extraction is of the working tree's drawing, so the run stops when the
+layout script or that cell's schematic differs from the commit's, and it needs ``make
+extract`` first. Before this, a run on any commit after the drawing stopped at once on the
+missing configuration.
+
 ::
 
     PYTHONPATH=python python3 python/electrolane/crossed.py --commit HEAD
@@ -206,6 +215,10 @@ With the cells of b3f3273, three blocks miss a budget:
   15 ps budget, and ``ckb`` has 8.1 ps. The amplifier did not change after 72a7585. It is
   still open. With the mended spine, the amplifier and the spine together stay within the
   receiver's 15 ps share at every crossing (-14.6 ps at ss-wcs-1.14v-m40c).
+  On the cells of 0842df1, where the amplifier sits behind its 3.5 um secondary, the
+  second command above with ``--bench clkamp`` at this crossing alone (2026-12-23, one
+  core, 89 s, schematic) gave -14.3 ps on ``ck`` and 7.1 ps on ``ckb``, a pass. The other
+  crossings were not run on these cells.
 
 Two failures of 72a7585 are gone with the cells of b3f3273:
 

@@ -4,9 +4,11 @@ import argparse
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -128,21 +130,57 @@ def provenance():
             "changed": git("status", "--porcelain", "cells", "lane", "benches").splitlines()}
 
 
+SNAPSHOT_PATHS = ("cells", "lane", "benches", "layout", "signoff/electrolane.toml")
+
+
 def snapshot(revision, root=FOLDER):
     """Cells, lane levels and decks of one commit in a folder of their own.
 
     Cells and decks change in the working tree while the crossings run, so every bench of one
-    invocation reads the same committed netlists instead.
+    invocation reads the same committed netlists instead. The folder also takes the commit's
+    configuration, which names the drawn cells, and their extracted netlists.
     """
     commit = git("rev-parse", "--verify", f"{revision}^{{commit}}")
     folder = Path(root) / "source" / commit[:12]
-    if not (folder / "COMMIT").is_file():
+    present = [path for path in SNAPSHOT_PATHS if git("ls-tree", "--name-only", commit, path)]
+    if not (folder / "COMMIT").is_file() or not all((folder / path).exists() for path in present):
         folder.mkdir(parents=True, exist_ok=True)
-        archive = subprocess.run(["git", "archive", commit, "cells", "lane", "benches"], cwd=kit.ROOT,
+        archive = subprocess.run(["git", "archive", commit, *present], cwd=kit.ROOT,
                                  capture_output=True, check=True)
         subprocess.run(["tar", "-x", "-C", str(folder)], input=archive.stdout, check=True)
         (folder / "COMMIT").write_text(commit + "\n")
+    extracted(commit, folder)
     return folder
+
+
+def drawn_in(folder):
+    """Names of the cells that the configuration in folder gives a layout."""
+    config = Path(folder) / "signoff" / "electrolane.toml"
+    if not config.is_file():
+        return []
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    return [entry["name"] for entry in table.get("cell", []) if entry.get("layout")]
+
+
+def extracted(commit, folder, source=None):
+    """Copy the working tree's extracted netlist of each drawn cell into the snapshot.
+
+    The extraction in build/extracted is of the working tree's drawing, so it stands for the
+    commit's cell only while the layout script and that cell's schematic match the commit's.
+    """
+    source = Path(source or kit.ROOT)
+    for name in drawn_in(folder):
+        netlist = source / "build" / "extracted" / f"{name}.spice"
+        changed = git("diff", "--name-only", commit, "--", "layout", f"cells/{name}.spice", root=source)
+        if changed:
+            raise kit.SimulationError(f"{name} is drawn, and {', '.join(changed.split())} differ from "
+                                      f"{commit[:12]}, so build/extracted is not that commit's extraction")
+        if not netlist.is_file():
+            raise kit.SimulationError(f"no extracted netlist {netlist}; run make extract")
+        target = Path(folder) / "build" / "extracted" / netlist.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(netlist, target)
 
 
 def run_plain(deck, params=None):

@@ -13,8 +13,10 @@ COLUMNS = ("typ", "min", "max")
 
 VI_DECK = kit.ROOT / "benches" / "ibis_vi.sp"
 VT_DECK = kit.ROOT / "benches" / "ibis_vt.sp"
-CELLS = ("tx_driver", "pad_esd", "rx_term")
-SWEEPS = {"low": "ibis_vi_low.txt", "high": "ibis_vi_high.txt", "rx": "ibis_vi_rx.txt"}
+CELLS = ("tx_driver", "pad_esd", "rx_term", "esd_secondary", "sampler_pair", "rx_clkamp", "rx_bias")
+SWEEPS = {"low": "ibis_vi_low.txt", "high": "ibis_vi_high.txt", "rx": "ibis_vi_rx.txt",
+          "clock": "ibis_vi_clock.txt"}
+CAPACITANCES = ("tx_low_cap", "tx_high_cap", "rx_low_cap", "rx_high_cap", "clock_cap")
 SWEEP_NAMES = ("v-sweep", "pin", "gnd_clamp", "power_clamp")
 TRACE = "ibis_vt.txt"
 TRACE_NAMES = ("time", "v(pad_gnd)", "v(pad_vdd)")
@@ -180,9 +182,11 @@ def measure(corner_name, tag=None):
 
 def read_corner(folder, entry, capacitances):
     """One corner's results from the bench outputs in folder."""
-    for name in ("tx_low_cap", "tx_high_cap", "rx_cap"):
+    for name in CAPACITANCES:
         if name not in capacitances:
             raise IbisError(f"the V-I bench printed no {name}")
+        if not np.isfinite(capacitances[name]) or capacitances[name] <= 0:
+            raise IbisError(f"the V-I bench printed {name} = {capacitances[name]}, not a capacitance")
     sweeps = {key: read_columns(Path(folder) / name, SWEEP_NAMES) for key, name in SWEEPS.items()}
     trace = read_columns(Path(folder) / TRACE, TRACE_NAMES)
     return {
@@ -191,9 +195,11 @@ def read_corner(folder, entry, capacitances):
         "sweeps": sweeps,
         "waveforms": waveforms(trace),
         "ramp": {edge: ramp(*edge_window(trace, edge, "gnd")) for edge in ("rising", "falling")},
-        # The driver's half of the pad capacitance changes with its state, so C_comp takes the mean.
+        # The driver's capacitance changes with its state and the samplers' with the clock's,
+        # so C_comp takes the mean of the two.
         "tx_cap": (capacitances["tx_low_cap"] + capacitances["tx_high_cap"]) / 2,
-        "rx_cap": capacitances["rx_cap"],
+        "rx_cap": (capacitances["rx_low_cap"] + capacitances["rx_high_cap"]) / 2,
+        "clock_cap": capacitances["clock_cap"],
     }
 
 
@@ -205,6 +211,25 @@ def number(value):
     if not np.isfinite(value):
         raise IbisError(f"value {value} is not finite")
     return f"{float(value):.6g}"
+
+
+def c_comp(results, key):
+    """C_comp's typ at tt, and min and max as the smallest and largest of the three corners.
+
+    IBIS orders C_comp by value, not by corner, and a corner's capacitance need not follow its
+    speed, so the slow corner's value does not stand in min unless it is the smallest."""
+    measured = [column for column in COLUMNS if results.get(column)]
+    if measured != ["typ"] and measured != list(COLUMNS):
+        raise IbisError(f"C_comp needs the typ corner alone or all three, got {', '.join(measured)}")
+    values = []
+    for column in measured:
+        value = results[column].get(key)
+        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise IbisError(f"{key} of the {column} column is {value!r}, not a capacitance")
+        values.append(float(value))
+    if len(values) == 1:
+        return values[0], None, None
+    return values[0], min(values), max(values)
 
 
 def typ_min_max(results, pick):
@@ -261,8 +286,8 @@ def vi_blocks(results, tables_of, keywords, voltages):
 
 
 def model_head(name, results, model_type, cap_key):
-    return [f"[Model] {name}", f"Model_type   {model_type}",
-            f"C_comp       {typ_min_max(results, lambda corner: corner[cap_key])}"]
+    values = " ".join(f"{number(value):>12}" for value in c_comp(results, cap_key))
+    return [f"[Model] {name}", f"Model_type   {model_type}", f"C_comp       {values}"]
 
 
 def ranges(results):
@@ -292,13 +317,13 @@ def tx_model(results, voltages):
     return lines
 
 
-def rx_model(results, voltages, name, algorithmic):
+def rx_model(results, voltages, name, algorithmic, sweep="rx", cap_key="rx_cap"):
     vdd = results["typ"]["vdd"]
-    lines = model_head(name, results, "Input", "rx_cap")
+    lines = model_head(name, results, "Input", cap_key)
     lines += [f"Vinl = {number(vdd / 4 - EYE_HEIGHT_V / 2)}", f"Vinh = {number(vdd / 4 + EYE_HEIGHT_V / 2)}", ""]
     lines += ranges(results)
     lines += ["| The 50 ohm termination to ground is part of the GND clamp table."]
-    lines += vi_blocks(results, lambda corner: receiver_tables(corner["sweeps"]["rx"], corner["vdd"], voltages),
+    lines += vi_blocks(results, lambda corner: receiver_tables(corner["sweeps"][sweep], corner["vdd"], voltages),
                        (("GND Clamp", "gnd_clamp"), ("POWER Clamp", "power_clamp")), voltages)
     if algorithmic:
         lines += ["[Algorithmic Model]", f"Executable Linux_gcc_64 {AMI_LIBRARY} {AMI_FILE}",
@@ -344,7 +369,10 @@ def text(results):
         "[Notes]",
         f"Columns and corners: {corner_note}.",
         "The min column is the slow corner (ss process, low supply, hot) and the",
-        "max column the fast one (ff process, high supply, cold). The receiver's",
+        "max column the fast one (ff process, high supply, cold), except that the",
+        "pad capacitance's min and max are the smallest and largest of the three",
+        "corners' values, as IBIS orders them. A receiver pad's capacitance holds",
+        "its secondary protection and the input gates behind it. The receiver's",
         "data pads carry the IBIS-AMI model electrolane_rx.",
         "",
     ]
@@ -352,7 +380,7 @@ def text(results):
     lines += component("electrolane_rx", pins("rx", RX_MODEL, RX_CLOCK_MODEL))
     lines += tx_model(results, voltages)
     lines += rx_model(results, voltages, RX_MODEL, algorithmic=True)
-    lines += rx_model(results, voltages, RX_CLOCK_MODEL, algorithmic=False)
+    lines += rx_model(results, voltages, RX_CLOCK_MODEL, algorithmic=False, sweep="clock", cap_key="clock_cap")
     lines += ["[End]"]
     body = "\n".join(lines) + "\n"
     check_width(body)
@@ -388,6 +416,7 @@ def main(argv=None):
         print(f"ramp_{edge} = {dv:.4f} V / {dt * 1e12:.2f} ps")
     print(f"tx_c_comp_ff = {typ['tx_cap'] * 1e15:.1f}")
     print(f"rx_c_comp_ff = {typ['rx_cap'] * 1e15:.1f}")
+    print(f"rx_clock_c_comp_ff = {typ['clock_cap'] * 1e15:.1f}")
     print(f"written: {arguments.out}")
 
 

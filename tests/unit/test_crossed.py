@@ -213,3 +213,67 @@ def test_rejudge_applies_present_budgets_to_a_stored_run(tmp_path):
     assert records[0]["verdict"] == "fail"
     failed = [check["figure"] for check in records[0]["checks"] if check["passed"] is False]
     assert failed == ["resolve_mv"]
+
+
+# SNAPSHOT OF A COMMIT
+
+CONFIG = '[library]\ncells = ["tx_term", "pair"]\n\n[[cell]]\nname = "pair"\nlayout = "build/layout/pair.gds"\n'
+
+
+def git(root, *arguments):
+    crossed.subprocess.run(["git", "-c", "user.name=electrolane", "-c", "user.email=electrolane@example.invalid",
+                            *arguments], cwd=root, check=True, capture_output=True)
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A repository of one commit laid out as the project's, with one drawn cell extracted."""
+    root = tmp_path / "tree"
+    for path, text in {"cells/tx_term.spice": ".subckt tx_term a\n.ends tx_term\n",
+                       "cells/pair.spice": ".subckt pair a\n* schematic\n.ends pair\n",
+                       "lane/lane.spice": "* lane\n", "benches/bench.sp": "bench\n.end\n",
+                       "layout/pair.py": "# drawing\n", "signoff/electrolane.toml": CONFIG}.items():
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text(text)
+    git(root, "init", "-q")
+    git(root, "add", ".")
+    git(root, "commit", "-q", "-m", "cells")
+    (root / "build" / "extracted").mkdir(parents=True)
+    (root / "build" / "extracted" / "pair.spice").write_text(".subckt pair a\n* extracted\n.ends pair\n")
+    monkeypatch.setattr(kit, "ROOT", root)
+    return root
+
+
+def test_snapshot_holds_what_the_cell_netlist_reads(tree, tmp_path, monkeypatch):
+    folder = crossed.snapshot("HEAD", root=tmp_path / "crossed")
+    assert (folder / "signoff" / "electrolane.toml").read_text() == CONFIG
+    assert (folder / "benches" / "bench.sp").is_file() and (folder / "lane" / "lane.spice").is_file()
+    monkeypatch.setattr(kit, "ROOT", folder)
+    netlist = kit.cell_netlist()
+    assert "* extracted" in netlist and "* schematic" not in netlist and "tx_term" in netlist
+
+
+def test_snapshot_left_without_its_configuration_is_filled_again(tree, tmp_path):
+    folder = crossed.snapshot("HEAD", root=tmp_path / "crossed")
+    crossed.shutil.rmtree(folder / "signoff")
+    assert crossed.snapshot("HEAD", root=tmp_path / "crossed") == folder
+    assert (folder / "signoff" / "electrolane.toml").is_file()
+
+
+@pytest.mark.parametrize("changed", ["layout/pair.py", "cells/pair.spice"])
+def test_drawing_changed_since_the_commit_fails(tree, tmp_path, changed):
+    (tree / changed).write_text((tree / changed).read_text() + "* moved\n")
+    with pytest.raises(kit.SimulationError, match=changed):
+        crossed.snapshot("HEAD", root=tmp_path / "crossed")
+
+
+def test_snapshot_without_an_extraction_fails(tree, tmp_path):
+    (tree / "build" / "extracted" / "pair.spice").unlink()
+    with pytest.raises(kit.SimulationError, match="make extract"):
+        crossed.snapshot("HEAD", root=tmp_path / "crossed")
+
+
+def test_undrawn_cell_changed_since_the_commit_still_runs(tree, tmp_path):
+    (tree / "cells" / "tx_term.spice").write_text("* edited\n")
+    folder = crossed.snapshot("HEAD", root=tmp_path / "crossed")
+    assert "edited" not in (folder / "cells" / "tx_term.spice").read_text()

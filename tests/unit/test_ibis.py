@@ -29,9 +29,9 @@ def corner(down_ohm, up_ohm, vdd=1.2, temp=25.0, cap=3e-13):
     waveforms = {("rising", "gnd"): edge(times, 0, swing), ("falling", "gnd"): edge(times, swing, 0),
                  ("rising", "vdd"): edge(times, swing, vdd), ("falling", "vdd"): edge(times, vdd, swing)}
     return {
-        "vdd": vdd, "temp": temp, "tx_cap": cap, "rx_cap": cap / 2,
+        "vdd": vdd, "temp": temp, "tx_cap": cap, "rx_cap": cap / 2, "clock_cap": cap * 0.6,
         "sweeps": {"low": sweep(SWEEP / down_ohm, vdd), "high": sweep((SWEEP - vdd) / up_ohm, vdd),
-                   "rx": sweep(SWEEP / 50.0, vdd)},
+                   "rx": sweep(SWEEP / 50.0, vdd), "clock": sweep(SWEEP / 40.0, vdd)},
         "waveforms": waveforms,
         "ramp": {"rising": ibis.ramp(times, waveforms[("rising", "gnd")]),
                  "falling": ibis.ramp(times, waveforms[("falling", "gnd")])},
@@ -163,9 +163,68 @@ def test_missing_sweep_output_fails(tmp_path):
         ibis.read_columns(tmp_path / "empty.txt", ibis.SWEEP_NAMES)
 
 
-def test_bench_without_capacitance_fails(tmp_path):
-    with pytest.raises(ibis.IbisError, match="tx_high_cap"):
-        ibis.read_corner(tmp_path, kit.corner("tt"), {"tx_low_cap": 3e-13, "rx_cap": 2e-13})
+BENCH_CAPS = {"tx_low_cap": 3e-13, "tx_high_cap": 2.6e-13, "rx_low_cap": 2.4e-13, "rx_high_cap": 2.5e-13,
+              "clock_cap": 2.7e-13}
+
+
+@pytest.mark.parametrize("name", ibis.CAPACITANCES)
+def test_bench_without_capacitance_fails(tmp_path, name):
+    printed = {key: value for key, value in BENCH_CAPS.items() if key != name}
+    with pytest.raises(ibis.IbisError, match=name):
+        ibis.read_corner(tmp_path, kit.corner("tt"), printed)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -2e-13, 0.0])
+def test_bench_with_garbled_capacitance_fails(tmp_path, value):
+    with pytest.raises(ibis.IbisError, match="rx_high_cap"):
+        ibis.read_corner(tmp_path, kit.corner("tt"), dict(BENCH_CAPS, rx_high_cap=value))
+
+
+# C_COMP BY VALUE
+
+def three_corners(typ_cap, min_cap, max_cap):
+    return {"typ": corner(50.0, 50.0, cap=typ_cap), "min": corner(55.0, 55.0, 1.14, 125.0, cap=min_cap),
+            "max": corner(45.0, 45.0, 1.26, -40.0, cap=max_cap)}
+
+
+@pytest.mark.parametrize("slow, fast", [(3.3e-13, 2.8e-13), (2.8e-13, 3.3e-13)])
+def test_c_comp_min_and_max_are_picked_by_value(tmp_path, slow, fast):
+    results = three_corners(3.0e-13, slow, fast)
+    assert ibis.c_comp(results, "tx_cap") == (3.0e-13, 2.8e-13, 3.3e-13)
+    model = load(tmp_path, results)
+    assert model.get_model(ibis.TX_MODEL).ccomp == pytest.approx([3.0e-13, 2.8e-13, 3.3e-13])
+    # The receivers' values are the driver's scaled, so they follow the same order
+    assert model.get_model(ibis.RX_MODEL).ccomp == pytest.approx([1.5e-13, 1.4e-13, 1.65e-13])
+    assert model.get_model(ibis.RX_CLOCK_MODEL).ccomp == pytest.approx([1.8e-13, 1.68e-13, 1.98e-13])
+
+
+def test_c_comp_keeps_typ_at_tt_even_when_it_is_the_largest():
+    assert ibis.c_comp(three_corners(3.5e-13, 3.1e-13, 2.9e-13), "tx_cap") == (3.5e-13, 2.9e-13, 3.5e-13)
+
+
+def test_c_comp_of_tt_alone_leaves_min_and_max_out(tmp_path):
+    results = {"typ": corner(50.0, 50.0, cap=3e-13)}
+    assert ibis.c_comp(results, "tx_cap") == (3e-13, None, None)
+    lines = [line.split() for line in ibis.text(results).splitlines() if line.startswith("C_comp ")]
+    assert lines[0] == ["C_comp", "3e-13", "NA", "NA"] and len(lines) == 3
+
+
+@pytest.mark.parametrize("missing", ["min", "max"])
+def test_c_comp_with_a_missing_corner_fails(missing):
+    results = three_corners(3.0e-13, 3.3e-13, 2.8e-13)
+    del results[missing]
+    with pytest.raises(ibis.IbisError, match="typ corner alone or all three"):
+        ibis.c_comp(results, "tx_cap")
+    with pytest.raises(ibis.IbisError, match="typ corner alone or all three"):
+        ibis.text(results)
+
+
+@pytest.mark.parametrize("value", [None, "2.8e-13", float("nan"), -2.8e-13, 0.0])
+def test_c_comp_with_a_garbled_value_fails(value):
+    results = three_corners(3.0e-13, 3.3e-13, 2.8e-13)
+    results["max"]["clock_cap"] = value
+    with pytest.raises(ibis.IbisError, match="clock_cap of the max column"):
+        ibis.c_comp(results, "clock_cap")
 
 
 # GENERATOR AT TT
@@ -224,3 +283,16 @@ def test_driver_and_receiver_are_50_ohm(typical):
     assert model.get_model(ibis.RX_MODEL).zin == pytest.approx(50.0, rel=0.1)
     assert model.get_model(ibis.TX_MODEL).ccomp[0] == pytest.approx(results["typ"]["tx_cap"], rel=1e-4)
     assert 150e-15 < results["typ"]["rx_cap"] < results["typ"]["tx_cap"] < 600e-15
+
+
+def test_receiver_c_comp_holds_the_gates_behind_the_secondary(typical):
+    model, results, folder = typical
+    typ = results["typ"]
+    # The pad and its wiring give about 221 fF at tt, the secondary about 7 fF, the sampler pair
+    # about 17 fF and the clock amplifier's larger input pair about 39 fF.
+    assert 235e-15 < typ["rx_cap"] < 255e-15
+    assert 255e-15 < typ["clock_cap"] < 280e-15
+    assert 10e-15 < typ["clock_cap"] - typ["rx_cap"] < 35e-15
+    assert model.get_model(ibis.RX_MODEL).ccomp[0] == pytest.approx(typ["rx_cap"], rel=1e-4)
+    assert model.get_model(ibis.RX_CLOCK_MODEL).ccomp[0] == pytest.approx(typ["clock_cap"], rel=1e-4)
+    assert (folder / ibis.SWEEPS["clock"]).is_file()
