@@ -1033,15 +1033,40 @@ those codes, its corner's offsets and aperture, and returns the wave referred to
 threshold, so that a host slicing at zero sees the sampler's decisions. With pyibis-ami's
 stimulus at a channel gain of 1 the eye is wider than the Vref ladder, so both Vref runs touch
 the ladder's ends and the receiver keeps code 64, as the silicon's search would. The bits are
-still decided correctly. A hand run of ``make ibis`` gave the following at tt.
+still decided correctly. A run of ``taskset -c 7 make -s ibis`` on beaa910 (2026-12-23,
+schematic netlists with the extracted sampler pair) gave the following at tt.
 
 =====================================  ===============================
 figure                                 tt
 =====================================  ===============================
 pull-down current at 0.6 V             11.85 mA
-ramp into 50 ohm, rising and falling   0.365 V in 23.4 and 24.6 ps
-C_comp of a TX and an RX pad           308 fF and 228 fF
+ramp into 50 ohm, rising and falling   0.365 V in 23.2 and 24.4 ps
 =====================================  ===============================
+
+C_comp is taken at 1 GHz with the pad at a quarter of the supply. A receiver pad's C_comp
+holds everything on it: the primary diodes, the pad metal, the termination, the 100 um wire,
+the secondary and the gates behind it (the sampler pair at a data pad, the clock amplifier's
+input pair at the clock pad). The driver's and the samplers' figures are the mean of their
+two states. C_comp's min and max are the smallest and largest of the three corners, as IBIS
+orders them, so here they come from ff and ss. The other tables keep min at ss and max at ff.
+The same run gave these against the 200 fF of pad and ESD that the channel model carries at
+each end.
+
+==========================  ===============  ======  ===============  ======
+pad                         min              typ     max              budget
+==========================  ===============  ======  ===============  ======
+TX, data and clock          279 fF (ff)      301 fF  327 fF (ss)      200 fF
+RX data                     226 fF (ff)      245 fF  264 fF (ss)      200 fF
+RX clock                    251 fF (ff)      267 fF  283 fF (ss)      200 fF
+==========================  ===============  ======  ===============  ======
+
+Every pad is over the budget at every corner, so the channel model understates the load at
+both ends. Hand runs of the same bench at tt with parts taken out (2026-12-23) split the RX
+data pad's 245 fF into 192 fF of ``pad_esd``, 29 fF of termination and wire, 7 fF of the
+secondary and 17 fF of the sampler pair. The clock amplifier's input pair adds 39 fF at the
+clock pad, and the driver adds about 109 fF to its pad. The pad metal of ``pad_esd`` was
+sized for 200 fF with the secondary alone, leaving out the termination, the wire and the
+gates.
 
 Not covered
 -----------

@@ -14,8 +14,8 @@ tools. `make package` (with `PDK_ROOT` set) fills `build/package` with everythin
     to ground and to the supply.
   - `electrolane_rx` is the data pad: the 50 ohm termination to ground and the protection
     diodes in the clamp tables, and an `[Algorithmic Model]` that points at the receiver's
-    IBIS-AMI model. `electrolane_rx_clock` is the clock pad with the same tables and no
-    algorithmic model.
+    IBIS-AMI model. `electrolane_rx_clock` is the clock pad, whose wider secondary and
+    clock amplifier give it tables and a C_comp of its own, and no algorithmic model.
 - `electrolane_rx.ami` and `electrolane_rx.so`, the IBIS-AMI receiver (Linux, 64 bit).
 - `electrolane_tt.params`, `electrolane_ss.params` and `electrolane_ff.params`, the lane
   model's parameters at each corner. The `.ami` file's `param_file` selects one; it
@@ -32,8 +32,10 @@ own.
 | min | ss, wcs passives | 1.14 V | 125 C |
 | max | ff, bcs passives | 1.26 V | -40 C |
 
-The min column is the slow corner and the max column the fast one, for C_comp too. When
-you simulate a corner, set `param_file` to the matching `.params` file.
+The min column is the slow corner and the max column the fast one, except for C_comp. Its
+min and max are the smallest and largest of the three corners' values, as IBIS orders them,
+and here come from ff and ss. A tool that pairs C_comp with the slow or fast tables should
+try both. When you simulate a corner, set `param_file` to the matching `.params` file.
 
 ## Loading it in pyibis-ami
 
@@ -65,7 +67,8 @@ first.
   diode currents.
 - C_comp is taken at 1 GHz with the pad at a quarter of the supply, the middle of the
   swing into 50 ohm to ground. For the driver it is the mean of the driver held low and
-  held high. For the receiver it includes 15 fF of wire towards the samplers but not the
-  samplers' input gates.
+  held high. For a receiver pad it includes the termination, 15 fF of wire and the
+  secondary protection with the gates behind it: the sampler pair, held once with each
+  sampler evaluating, at a data pad and the clock amplifier at the clock pad.
 - Vinl and Vinh of the receiver are 75 mV either side of a quarter of the supply, the
   smallest pad eye (150 mV) that the specification allows.
