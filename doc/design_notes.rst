@@ -77,6 +77,94 @@ Receive side
   output rise whatever the input does. The cost is 14% more supply current at tt, and
   ``resolve_mv`` moves from 1.25 to 1.75 mV at tt and from 2.0 to 2.75 mV at ff.
 
+Clock amplifier, third attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RX front notes (Open items) give the two earlier attempts on the amplifier's duty error at
+ss-wcs-1.14v-m40c. Each push-pull node of ``rx_clkamp`` rises through the NMOS turn and the
+PMOS mirror and falls through the diode load's copy, so the third attempt gave both edges the
+same path. We tried it and did not keep it.
+
+- The two turns (6/0.13 um each) feed one PMOS diode (24/0.13 um, 6 fingers), which carries
+  the whole tail current. Each push-pull node's pull-up (24 um, 6 fingers) is a one to one
+  copy of that diode. The pull-downs stay 12 um copies of the opposite diode load. Each node
+  then rises and falls on the one NMOS copy, and its pull-up is constant apart from the tail's
+  common-mode current. The net current of a node is half of what it was (the left less the
+  right drain current).
+- The output latch is halved to 0.15/0.3 um against the smaller node current, and the first
+  inverters' PMOS is 2.3 um (2 um before) to bring the rise and fall of the inverter chain
+  back together.
+- The input pair, tail, inverters after the first and the cross-coupling did not change, so
+  the input capacitance is the same.
+
+The figures below are from ``benches/clkamp.sp`` run whole, one ngspice run a corner on two
+cores, 2026-12-23, transistor schematic with estimated wire loads. The locked corners ran
+through ``kit.Run`` with ``kit.header(corner)`` and ``kit.cell_netlist()``, the trial cell
+taking the place of ``rx_clkamp``. The documented ``crossed.py --commit HEAD`` stops at once,
+because the unpacked source has no ``signoff/electrolane.toml`` for ``kit.cell_netlist``, so
+the crossing ran the same way with ``crossed.header("ss-wcs-1.14v-m40c")``. "Before" is the
+committed cell on the tree of 0842df1, with the secondary protection in front of the
+amplifier. Its crossing figure is -14.3 ps and no longer the -15.3 ps that the Crossed corners
+note gives for the cells of 72a7585.
+
+Each entry gives the committed cell's figure before the slash and the trial cell's after it.
+Delays are in ps.
+
+=================  ===============  =============  ==============  ==============  ============
+corner             ck duty (ps)     ckb duty (ps)  delay rise      delay fall      current (uA)
+=================  ===============  =============  ==============  ==============  ============
+ss-wcs-1.14v-m40c  -14.3 / -11.7    7.1 / 4.2      431 / 430       416 / 418       1201 / 1280
+tt                 3.1 / 6.0        1.2 / 0.2      369 / 360       372 / 366       1495 / 1577
+ss                 1.0 / 5.6        -3.8 / -6.6    446 / 440       447 / 445       1405 / 1466
+ff                 -1.8 / 0.0       11.6 / 10.9    320 / 308       318 / 308       1651 / 1755
+=================  ===============  =============  ==============  ==============  ============
+
+The trial cell has 3.3 ps of margin at the crossing (0.7 ps for the committed one) and its
+delay falls at tt, ss and ff, but the worse duty error grows from 3.1 to 6.0 ps at tt and from
+3.8 to 6.6 ps at ss. The committed cell therefore stays as it was.
+
+Splitting each phase's high time into three shares shows why the mirror path is the smaller
+part. The shares are the pad against ``vrefclk`` (the trained code's error), the crossing of
+the two push-pull nodes against the pad, and the inverter stage from that crossing to ``ck``
+and ``ckb``. The first share is the same for both cells (+3.0, +3.6, +1.5 and -1.6 ps at the
+crossing, tt, ss and ff). The inverter share is given as the part that moves ``ck`` and
+``ckb`` apart, which acts like an input offset. The rest of it moves both phases together and
+spans -3.6 to +4.9 ps before and -3.8 to +5.4 ps after.
+
+=====================================  ======  ======  ======  ======
+share (ps)                             cross   tt      ss      ff
+=====================================  ======  ======  ======  ======
+push-pull crossing, committed cell     -9.8    -4.3    -4.2    -4.7
+push-pull crossing, trial cell         -7.1    -3.3    -3.3    -3.5
+inverter stage split, committed cell   -3.9    +1.6    +5.2    -0.4
+inverter stage split, trial cell       -3.9    +2.6    +8.0    -0.3
+=====================================  ======  ======  ======  ======
+
+The even path takes 2.7 ps off the push-pull share at the crossing and makes that stage about
+30 ps faster. The crossing still differs from ss, which is the same corner at 125 °C, by 3.8 ps
+in the push-pull share (5.6 ps before). The inverter share swings from -3.9 ps at -40 °C to +8.0 ps at 125 °C,
+more than before. At ss the two push-pull nodes reach vdd/2 11 ps either side of their
+crossing at the pad's rising edge and 5 ps either side at its falling edge. Their common level
+differs between the two edges, and the first inverters turn that into the split between
+``ck`` and ``ckb``. The source we suspect is the tail node, which follows the pad while the
+pad is below ``vrefclk`` (0.85 to 0.97 V at the crossing). Its charging current is common to
+both drain currents and reaches the two pull-ups later than the pull-downs. We did not test
+this.
+
+Shorter runs of the trained part of the deck alone, which gave the trial cell's figures to
+0.1 ps, tried these cuts:
+
+- The even path alone, with the latch and first inverters as before, gave -5.2 / 11.4 ps at
+  the crossing and 2.5 / 14.0 ps at ff.
+- Twice the node current (a 48 um pull-up and a 24 um pull-down) was 10 ps slower at the
+  crossing than the even path alone, because the drains double the node capacitance. That
+  run kept the junction areas of the smaller devices, so it flatters the wider ones.
+- A 12 um diode and 12 um pull-ups (with the trial's latch and first inverters) gave -19.1 / -5.1 ps at the crossing and -8.1 / -17.6 ps
+  at ss.
+- The tail drives 7 mV of ripple onto the amplifier's ``vrefclk`` input behind its twin. A
+  1 pF cap_cmim there on the committed cell brought it to 3.1 mV and moved the crossing's
+  ``ck`` by -0.5 ps, so this ripple is not the cause.
+
 Deskew
 ------
 

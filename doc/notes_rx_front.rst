@@ -233,7 +233,9 @@ Open items
   ss-wcs-1.14v-m40c and ff-bcs-1.14v-125c and not kept. A first inverter with a 2.6 um PMOS
   moved both corners by -6 to -10 ps (-25.9 and +5.7 ps), and output cross-coupling at two
   thirds of the last inverter gave -17.3 ps. The spread between cold slow and hot fast needs
-  faster push-pull nodes or a threshold that follows the two nodes' crossing. The miss
-  stands on the pending list.
+  faster push-pull nodes or a threshold that follows the two nodes' crossing. A third
+  attempt gave both edges of each push-pull node the same mirror path. It met the crossing
+  but made the duty error worse at tt and ss, and was not kept (design notes, Clock
+  amplifier, third attempt). The miss stands on the pending list.
 - ``clkamp.sp`` loads ``ck`` and ``ckb`` with an 8/4 um inverter, while the spine's first
   stage is 2.2/1.1 um. The bench load is the heavier one.
