@@ -1,7 +1,7 @@
 esd_secondary into the sampler pair and the clock amplifier, pad to gate pole at the mid level
 .include header.spice
 .include cells.spice
-.param vmid=0.28 cklevel=0 wclock=5u
+.param vmid=0.28 cklevel=0 wclock=3.5u
 .include params.spice
 
 * SUPPLIES AND BIAS

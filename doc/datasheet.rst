@@ -888,17 +888,24 @@ tt, ss and ff, against 2.21, 2.34 and 2.62 for the victim's receiver), so the sp
 Pad discharge
 ~~~~~~~~~~~~~
 
-A hand run of ``make esd-check`` (2026-12-23, schematic) zaps each receiver pad of an unpowered
-die with 4 A in 185 ps (design notes, Protection). The limit is the one we chose in the absence
-of a transient oxide figure in the kit.
+A run of ``taskset -c 6 make pad-discharge`` (2026-12-23, schematic with the gate-tied PMOS
+in the secondary and the extracted sampler pair) zaps each receiver pad of an unpowered die
+with 4 A in 185 ps (design notes, Protection). The time constants are from
+``taskset -c 6 make esd-check`` on the same day and netlists. The limit is the one we chose in
+the absence of a transient oxide figure in the kit.
 
 ==============================================  ========  ========  ========  ========
 row                                             limit     tt        ss        ff
 ==============================================  ========  ========  ========  ========
-gate stress behind the secondary, worst (V)     < 2.0     17.99     18.45     17.78
+gate stress behind the secondary, worst (V)     < 2.0     4.06      4.75      3.55
 gate stress without the secondary, worst (V)              19.23     19.90     18.91
-pad to gate time constant, worst (ps)           <= 10     7.12      7.70      6.71
+pad to gate time constant, worst (ps)           <= 10     7.69      8.36      7.02
 ==============================================  ========  ========  ========  ========
+
+The discharge limit is unmet with the secondary at its present sizes, on both receiver pads
+in a positive zap at every corner. ``make pad-discharge`` checks it and fails. It is not part
+of ``make esd-check`` or ``make test``, and ``make esd-check`` passes on the clamp and the
+time constants.
 
 Phase margin
 ~~~~~~~~~~~~

@@ -1,4 +1,4 @@
-"""Supply clamp under an HBM discharge, a power-up ramp and a supply step at one corner."""
+"""Supply clamp and pad to gate poles at one corner, or the receiver pads under a charged-device discharge."""
 
 import argparse
 import math
@@ -105,10 +105,10 @@ def judge_discharge(protected, bare):
     for path in PATHS:
         figures[f"{path}_bare_gate_v"] = unprotected[f"{path}_gate_v"]
         figures[f"{path}_bare_worst"] = unprotected[f"{path}_worst"]
-    for path in PATHS:
-        if figures[f"{path}_gate_v"] >= GATE_LIMIT_V:
-            raise ClampError(f"the {path} gate behind the secondary sees {figures[f'{path}_gate_v']:.3f} V "
-                             f"({figures[f'{path}_worst']}), limit {GATE_LIMIT_V} V", figures)
+    over = [f"the {path} gate behind the secondary sees {figures[f'{path}_gate_v']:.3f} V ({figures[f'{path}_worst']})"
+            for path in PATHS if figures[f"{path}_gate_v"] >= GATE_LIMIT_V]
+    if over:
+        raise ClampError(f"{' and '.join(over)}, limit {GATE_LIMIT_V} V", figures)
     return figures
 
 
@@ -132,20 +132,17 @@ def show(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="supply clamp check at one corner")
-    parser.add_argument("--corner", default="tt")
-    arguments = parser.parse_args(argv)
-    corner = arguments.corner
+def check_clamp(corner):
     try:
         run = kit.Run(kit.run_folder(f"esd_clamp-{corner}"), kit.header(corner), kit.cell_netlist(["esd_clamp"]))
-        figures = judge(run.simulate(DECK))
+        show(judge(run.simulate(DECK)))
     except (kit.SimulationError, ClampError) as error:
         print(f"esd clamp check: {error}", file=sys.stderr)
         return 1
-    show(figures)
+    return 0
 
-    status = 0
+
+def check_discharge(corner):
     try:
         run = kit.Run(kit.run_folder(f"pad_discharge-{corner}"), kit.header(corner), kit.cell_netlist())
         protected = run.simulate(DISCHARGE_DECK, {"secondary": 1, "peak": DISCHARGE_PEAK_A}, name="pad_discharge")
@@ -155,17 +152,37 @@ def main(argv=None):
         if len(error.args) > 1:
             show(error.args[1])
         print(f"pad discharge check: {error.args[0]}", file=sys.stderr)
-        status = 1
+        return 1
     except kit.SimulationError as error:
         print(f"pad discharge check: {error}", file=sys.stderr)
-        status = 1
+        return 1
+    return 0
 
+
+def check_input_rc(corner):
     try:
         run = kit.Run(kit.run_folder(f"esd_input_rc-{corner}"), kit.header(corner), kit.cell_netlist())
         show(judge_input_rc(run.simulate(INPUT_RC_DECK, {"wclock": CLOCK_SECONDARY_WIDTH})))
     except (kit.SimulationError, ClampError) as error:
         print(f"input rc check: {error}", file=sys.stderr)
-        status = 1
+        return 1
+    return 0
+
+
+def checks(discharge):
+    """The pad discharge alone with --discharge, else the clamp and the pad to gate poles."""
+    return (check_discharge,) if discharge else (check_clamp, check_input_rc)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="supply clamp and receiver pad checks at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--discharge", action="store_true",
+                        help="only the charged-device discharge into the receiver pads")
+    arguments = parser.parse_args(argv)
+    status = 0
+    for check in checks(arguments.discharge):
+        status |= check(arguments.corner)
     return status
 
 

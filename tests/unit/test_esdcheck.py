@@ -137,3 +137,49 @@ def test_a_missing_or_garbled_pole_fails(pole):
         values["clock_pole_hz"] = pole
     with pytest.raises(esdcheck.ClampError, match="clock_pole_hz"):
         esdcheck.judge_input_rc(values)
+
+
+def test_a_gate_at_the_limit_fails():
+    with pytest.raises(esdcheck.ClampError, match="sees 2.000 V"):
+        esdcheck.judge_discharge(discharge(data_pos_gate_vss_v=esdcheck.GATE_LIMIT_V), discharge())
+
+
+# CHECK SELECTION
+
+@pytest.fixture
+def calls(monkeypatch):
+    seen = []
+    outcome = {"clamp": 0, "discharge": 0, "input_rc": 0}
+    for name in outcome:
+        def check(corner, name=name):
+            seen.append((name, corner))
+            return outcome[name]
+        monkeypatch.setattr(esdcheck, f"check_{name}", check)
+    return seen, outcome
+
+
+def test_the_default_run_leaves_the_discharge_out(calls):
+    seen, _ = calls
+    assert esdcheck.main(["--corner", "ff"]) == 0
+    assert seen == [("clamp", "ff"), ("input_rc", "ff")]
+
+
+def test_the_discharge_flag_runs_the_discharge_alone(calls):
+    seen, outcome = calls
+    outcome["discharge"] = 1
+    assert esdcheck.main(["--corner", "ss", "--discharge"]) == 1
+    assert seen == [("discharge", "ss")]
+
+
+@pytest.mark.parametrize("failing", ["clamp", "input_rc"])
+def test_either_default_check_failing_fails_the_run(calls, failing):
+    seen, outcome = calls
+    outcome[failing] = 1
+    assert esdcheck.main([]) == 1
+    assert seen == [("clamp", "tt"), ("input_rc", "tt")]
+
+
+def test_both_gates_over_the_limit_are_named():
+    values = discharge(data_pos_gate_vss_v=3.85, clock_pos_gate_vss_v=4.06)
+    with pytest.raises(esdcheck.ClampError, match="data gate .* 3.850 V .* and the clock gate .* 4.060 V"):
+        esdcheck.judge_discharge(values, discharge())
