@@ -217,8 +217,11 @@ With the cells of b3f3273, three blocks miss a budget:
   receiver's 15 ps share at every crossing (-14.6 ps at ss-wcs-1.14v-m40c).
   On the cells of 0842df1, where the amplifier sits behind its 3.5 um secondary, the
   second command above with ``--bench clkamp`` at this crossing alone (2026-12-23, one
-  core, 89 s, schematic) gave -14.3 ps on ``ck`` and 7.1 ps on ``ckb``, a pass. The other
-  crossings were not run on these cells.
+  core, 89 s, schematic) gave -14.3 ps on ``ck`` and 7.1 ps on ``ckb``, a pass. With the
+  gate-tied PMOS in place of the secondary's dpantenna (53f46b0, the same command, 76 s) it
+  gave -14.34 and 7.15 ps. The secondary's 7 ps pole slows the pad's edges into the amplifier,
+  which is the only change to its bench since 72a7585. The other crossings were not run on
+  these cells.
 
 Two failures of 72a7585 are gone with the cells of b3f3273:
 

@@ -1111,11 +1111,6 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
      - unmet
      - With 10 mV rms of RX supply noise through the RX clock path the margin falls far below
        the stretch row.
-   * - ``crossed_clkamp_slow_cold``
-     - unmet
-     - The clock amplifier's ck duty error is -15.3 ps at ss, 1.14 V and -40 °C with wcs
-       passives, against the 15 ps that the RX may take (-14.6 ps with the spine). Two changes
-       were tried and not kept.
    * - ``crossed_sampler_drawn``
      - not run
      - The crossed corners of the sampler pair ran on the schematic before it was drawn and
@@ -1125,14 +1120,23 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
      - A clean clone ran CI on two cores in 120.9 minutes against the 100 aimed at, and no run
        of this tree was timed on 8 cores. The README (Results) gives the runs.
    * - ``esd_protection``
-     - partly built
-     - Each die has its RC-triggered supply clamp. No series resistor with secondary diodes
-       stands before the receiver gates yet, because a 319 ohm secondary moved the samplers'
-       thresholds by more than 6 mV (design notes, Protection).
+     - unmet
+     - Every receiver gate sits behind its secondary and every Vref input behind its twin,
+       but in ``make pad-discharge`` the gates behind the secondary reach 3.4 to 4.8 V
+       against 2.0 V (Pad discharge above).
    * - ``supply_tracking``
      - not built
      - The logic counts errors after a supply or temperature drift, flags the lane and asks for
        a retrain, but does not track the drift.
+   * - ``rx_clock_regulator``
+     - not built
+     - The regulated rail of the RX clock spine and deskew cells, and the clock amplifier
+       referenced to the clock pad's own average.
+   * - ``repair_clock_loss``, ``tx_repair_identity``, ``clock_vref_write_guard``, ``clock_gap_phase``
+     - not built
+     - A clock loss inside an alignment or a training, a TX reset after a repair, a host write
+       that stops the forwarded clock, and clock gaps at one reference phase are not handled
+       or not cased in the logic bench.
 
 These checks were not run:
 

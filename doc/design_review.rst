@@ -99,8 +99,9 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - Grounded shields beside the clock line, and 25 ps of duty error budgeted (10 ps TX,
        15 ps RX).
      - Row phase_margin. The model takes its clock delay and CK to CKB spacing from the
-       transistor clock path through the shielded ``channel_clock``. The clock amplifier alone
-       exceeds the RX share at ss, 1.14 V, -40 °C (pending ``crossed_clkamp_slow_cold``).
+       transistor clock path through the shielded ``channel_clock``. Behind its secondary the
+       clock amplifier alone takes -14.34 ps of the RX share at ss, 1.14 V, -40 °C (Crossed
+       corners).
    * - R11, CI budget
      - The CI budget was counted at 89 CPU minutes, not about 208, with faults aimed at long
        benches.
