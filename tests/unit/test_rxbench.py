@@ -331,6 +331,13 @@ def test_offset_bench_reads_each_sampler_offset(first, second):
     assert values["offset1_mv"] == pytest.approx(second, abs=0.1)
 
 
+def test_offset_bench_reads_offsets_past_the_protection_kick():
+    run = stub_run("offset_wide", offset0="-40m", offset1="52m")
+    values = run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
+    assert values["offset0_mv"] == pytest.approx(-40.0, abs=0.1)
+    assert values["offset1_mv"] == pytest.approx(52.0, abs=0.1)
+
+
 def test_offset_bench_needs_the_pad_mid_level():
     run = stub_run("offset_no_mid")
     with pytest.raises(kit.SimulationError):
@@ -338,7 +345,7 @@ def test_offset_bench_needs_the_pad_mid_level():
 
 
 def test_offset_bench_refuses_an_offset_beyond_its_ramp():
-    run = stub_run("offset_beyond", offset0="30m")
+    run = stub_run("offset_beyond", offset0="80m")
     with pytest.raises(kit.SimulationError):
         run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
 
