@@ -5,8 +5,8 @@ XDdn vdd pad vss diodevss_2kv $ about 30 fF at 0.28 V
 XWpad pad vss cparasitic c=139.7f $ pad metal and ESD wiring
 
 * PAD CAPACITANCE
-* At 0.28 V a receiver pad holds 23 fF + 30 fF of primary diodes, 139.7 fF of metal and 7.3 fF
-* of esd_secondary seen through its resistor, 200 fF in all as in the channel model. A driver
+* At 0.28 V a receiver pad holds 23 fF + 30 fF of primary diodes, 139.7 fF of metal and 7.0 fF
+* of esd_secondary seen through its resistor, 199.7 fF in all against the channel model's 200. A driver
 * pad has no secondary and stays at 192.7 fF.
 
 .ends pad_esd

@@ -701,6 +701,51 @@ The dpantenna stalled the operating points of the clock path and lane decks, and
 model has about 54 kohm of series resistance at the kit's size, so it carried almost none of
 a positive zap's current.
 
+Secondary in the lane
+~~~~~~~~~~~~~~~~~~~~~
+
+Each receiver's secondary sits at the sampler end of the 100 um data wire, and a copy of the
+same cell stands in each Vref input at the gate, with the multiplexer's hold capacitor on its
+far side. Both inputs of each StrongARM then meet the same resistor and shunt, so its
+common-mode kick moves din and Vref alike. The clock amplifier has the same pair of cells at
+3.5 um, about 190 ohm, which puts its input pole at 7.5 ps at tt (12.9 ps at 2 um). The
+neighbours' pads in the lane and clock path decks carry a secondary as well, so that the
+coupled line sees alike loads. The cell adds 7.0 fF at a pad at tt (6.8 to 7.2 fF over the
+corners, an AC run of the cell alone), taken from the pad metal.
+
+The blocks bench's offset deck now ramps 64 mV either side of the pad mid level and stops once
+both samplers have held their flip for four clock periods. At tt the old deck without the
+secondary and the new one with it, side by side on the same cells (2026-12-23, hand runs of
+``sampler_offset.sp``), read -13.62 and -13.57 mV against -13.49 and -13.30 mV, in 104 and
+119 s. The corner models rebuilt with the protection (``lanebench.py blocks --corner X
+--update``, 2026-12-23, schematic with the extracted pair) moved as follows.
+
+=================================  ==================  ==================  ==================
+figure                             tt                  ss                  ff
+=================================  ==================  ==================  ==================
+sampler offsets (mV)               -13.96, -13.59      -10.44, -9.98       -14.36, -14.48
+  before                           -13.63, -13.27      -9.99, -10.51       -15.36, -15.35
+small-step aperture (ps)           62.3 (51.4)         77.5 (79.6)         45.7 (39.2)
+clock delay (ps)                   901.2 (895.7)       659.4 (656.4)       410.7 (405.3)
+deskew supply change (ps)          492.7 (418.4)       450.2 (449.7)       342.3 (344.9)
+phase margin (deg)                 220.6 (223)         203.9 (210)         225.7 (230)
+=================================  ==================  ==================  ==================
+
+The figures in brackets are the corner models before. The aperture grows by 11 ps at tt and
+6 ps at ff as the 7 ps pole slows a small step at the gates, and the phase margin falls by 2 to
+6 deg with it. The supply change at tt grew by 74 ps while ss and ff stayed, which was not
+traced. The sampler bench with the protection (``signoff sim signoff/electrolane.toml sampler
+--samples 8``, 2026-12-23) gave a threshold error of 0.54 mV at tt and 1.04 mV at ss nominal,
+and at most 4.96 and 6.85 mV over the eight seeds, against 12 mV.
+
+The lane with the protection (``lanebench.py lane``, 2026-12-23, schematic with the extracted
+pair, 264 bits at tt and 272 at ff) made no errors. At tt the pad eye is 418.8 mV and 0.96 UI
+against 419 mV and 0.96 UI in the CI run of 302882a, the samplers' mean edges sit 204.4 and
+203.4 ps after the data edge, and the energy per bit is 6.45 pJ against 6.46. At ff the eye is
+428.2 mV and 0.96 UI. The protection costs CPU time in the blocks bench: its clock path runs
+find their operating point in about 45 s against 13 to 31, and the wider offset ramp and the
+slower aperture searches add about 70 s more. At tt the bench took 2,177 CPU s on two cores.
+
 Pad discharge
 ~~~~~~~~~~~~~
 
