@@ -735,8 +735,8 @@ The figures in brackets are the corner models before. The aperture grows by 11 p
 6 ps at ff as the 7 ps pole slows a small step at the gates, and the phase margin falls by 2 to
 6 deg with it. The supply change at tt grew by 74 ps while ss and ff stayed, which was not
 traced. The sampler bench with the protection (``signoff sim signoff/electrolane.toml sampler
---samples 8``, 2026-12-23) gave a threshold error of 0.54 mV at tt and 1.04 mV at ss nominal,
-and at most 4.96 and 6.85 mV over the eight seeds, against 12 mV.
+--samples 8``, 2026-12-23) gave a threshold error of 0.54, 1.04 and 4.04 mV at tt, ss and ff
+nominal, and at most 4.96, 6.85 and 4.89 mV over the eight seeds, against 12 mV.
 
 The lane with the protection (``lanebench.py lane``, 2026-12-23, schematic with the extracted
 pair, 264 bits at tt and 272 at ff) made no errors. At tt the pad eye is 418.8 mV and 0.96 UI

@@ -276,9 +276,10 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - CDM exposure
      - An RC-triggered supply clamp, and a series resistor with secondary diodes before every
        receiver gate, within the pad's capacitance budget.
-     - The supply clamp is built and checked by ``make esd-check`` at every corner. A 319 ohm
-       secondary moved the samplers' thresholds by more than 6 mV and is not in the lane
-       (design notes, Protection; pending ``esd_protection``).
+     - The supply clamp is built and checked by ``make esd-check`` at every corner. The
+       secondary stands in front of every receiver gate with a twin in each Vref input, and
+       the lanes and sampler bench run with it. ``make pad-discharge`` finds the gates behind
+       it at 3.4 to 4.8 V against 2.0 V (design notes, Protection; pending ``esd_protection``).
    * - D4, aperture from full swing
      - The lane model takes the sampler's aperture from full-swing decisions, while a small
        input is weighed from about 60 to 175 ps after the clock edge.
