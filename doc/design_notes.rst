@@ -739,10 +739,11 @@ traced. The sampler bench with the protection (``signoff sim signoff/electrolane
 nominal, and at most 4.96, 6.85 and 4.89 mV over the eight seeds, against 12 mV.
 
 The lane with the protection (``lanebench.py lane``, 2026-12-23, schematic with the extracted
-pair, 264 bits at tt and 272 at ff) made no errors. At tt the pad eye is 418.8 mV and 0.96 UI
+pair, 264 bits at tt and 272 at ss and ff) made no errors. At tt the pad eye is 418.8 mV and 0.96 UI
 against 419 mV and 0.96 UI in the CI run of 302882a, the samplers' mean edges sit 204.4 and
 203.4 ps after the data edge, and the energy per bit is 6.45 pJ against 6.46. At ff the eye is
-428.2 mV and 0.96 UI. The protection costs CPU time in the blocks bench: its clock path runs
+428.2 mV and 0.96 UI, at ss 402.3 mV and 0.95 UI, with the model's eye within 2.2% of it.
+The protection costs CPU time in the blocks bench: its clock path runs
 find their operating point in about 45 s against 13 to 31, and the wider offset ramp and the
 slower aperture searches add about 70 s more. At tt the bench took 2,177 CPU s on two cores.
 
