@@ -5,7 +5,8 @@ The findings below came in rounds, each working concrete cases through the plan 
 until they failed. The first rounds read the plan before any circuit existed (R1 to R12) and
 after the first lane was started (S1 to S3). Later rounds read the first landed lane (L1 to
 L11), then the trained lane, the drawn sampler pair and the plan's revision after them (T1 to
-T5, D1 to D4, A1 and M1 to M5).
+T5, D1 to D4, A1 and M1 to M5), and the last round read the tree with lane repair and the plan's
+revision after it (P1 to P4, W1 to W4, Q1, Q2 and R1 to R5).
 
 The table gives each finding with its failing case, its severity, the fix and what covers it
 today. What covers a finding is a unit test (file and function), a logic bench case, a row of
@@ -350,6 +351,86 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - Logic bench cases register (lane 16 taken, lane 17 refused), spare_idle and
        spare_dead, and every case that trains. The targets that passed whatever they printed
        are in the table below.
+   * - P1, protection taken out
+     - The secondary left the lane because the offset deck's 20 mV coarse window refused both
+       samplers, while the shift is the StrongARM's kick into the resistor on din alone.
+     - no CDM protection on silicon
+     - The secondary on din and on the clock amplifier's input, a twin of it in every Vref
+       input, and the offset deck's coarse ramp 64 mV either side.
+     - Rows threshold_error and threshold_error_mismatch (sampler bench with the protection
+       at every corner and seed) and every lane row. ``make pad-discharge`` checks the gates
+       and fails (pending ``esd_protection``).
+   * - P2, RX clock supply
+     - The RX clock path moves 418 ps between 1.14 and 1.26 V at tt, most of it in the deskew
+       line, so 10 mV rms of supply noise leaves no margin at tt and ss.
+     - jitter the margin leaves out
+     - A regulated rail for the spine and deskew cells.
+     - Stretch row phase_margin_supply, unmet. Not built yet (pending
+       ``rx_clock_regulator``).
+   * - P3, sampler output stage
+     - The set/reset latch completes 7 ps before reset returns at tt and not at all at ss, so
+       the drawn pair resolves 29 mV at ss.
+     - binding row missed at ss
+     - An output stage sized for its drawn load and a one-delay symmetric latch.
+     - Row pair.resolve_mv, unmet at ss (pending ``sampler_pair:spec:resolution``). Not
+       built yet.
+   * - P4, clock amplifier mirrors
+     - The push-pull nodes rise through two mirrors and fall through one, -15.3 ps of duty
+       error at ss, 1.14 V, -40 °C.
+     - crossed-corner miss
+     - Equal mirror depth on both edges.
+     - The crossed clkamp run, -14.34 ps behind the secondary (Crossed corners). An equal
+       depth cell was tried and not kept (design notes, Clock amplifier, third attempt).
+   * - W1, clock loss in a step
+     - A clock loss inside an alignment put a healthy lane on the spare with no retrain
+       request.
+     - wrong words, no flag
+     - A loss in any state ends the step and raises the retrain request.
+     - Not built yet (pending ``repair_clock_loss``).
+   * - W2, TX reset after repair
+     - A TX repair register put back to 16 passes the PRBS monitor while logical lanes 7 to
+       15 deliver other lanes' words.
+     - silent misrouting
+     - TX status of a rewritten register and an identity check between monitor windows.
+     - Not built yet (pending ``tx_repair_identity``).
+   * - W3, clock Vref write
+     - A host write of 0 to the clock Vref register stops the clock that its port runs on.
+     - lock-up until reset
+     - The watchdog guards every write to that register.
+     - Not built yet (pending ``clock_vref_write_guard``).
+   * - W4, clock gaps at one phase
+     - The clock_gap case releases the buffers at one reference phase, so it cannot move a
+       lane's slip.
+     - check that cannot fail
+     - A drawn sub-period phase of the reference clock and per-lane skew in bytes.
+     - Not built yet (pending ``clock_gap_phase``).
+   * - Q1, documents against the tree
+     - The datasheet's opening, the README's CI figures and the pending list contradicted
+       the tree.
+     - documents contradict the tree
+     - One results table in the README from one named CI run.
+     - The README (Results) and the datasheet name the run that made each figure.
+   * - Q2, C_comp and the crossed command
+     - The .ibs put the slow corner's C_comp in the min column and left the samplers' gates out
+       of the RX figure, and the documented crossed-corner command stopped at once.
+     - tools warn, a documented command fails
+     - C_comp's min and max by value with the gates behind the secondary, and the commit's
+       configuration and layout unpacked with its source.
+     - ``test_ibis.py`` (min and max by value in both orders) and ``test_crossed.py``. The
+       pads exceed 200 fF once the termination, wire and gates count (datasheet).
+   * - R1 to R4, the regulator plan
+     - A rail set through an rppd follows the resistor corner, DC supply runs read near zero
+       through a loop, a data ladder on a 1.0 V rail tops out below the eye at ff, and the
+       clock Vref search would end every training under a rule that a loss ends each step.
+     - plan faults
+     - A setpoint off the resistor corner, the PSRR from DC to 1 GHz in the model, the ladder
+       on the 1.2 V supply, and the watchdog's own losses exempt.
+     - Not built yet (pending ``rx_clock_regulator`` and ``repair_clock_loss``).
+   * - R5, CI on two cores
+     - The CI runs took 269 to 301 CPU minutes, more than two cores can finish in 120.
+     - nothing lands on a two-core machine
+     - Cut the CPU first, measured on two pinned cores.
+     - The two-core runs in the README (Results). Unmet (pending ``ci_time``).
 
 Checks that could not fail
 --------------------------
