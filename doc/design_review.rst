@@ -418,7 +418,7 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        configuration and layout unpacked with its source.
      - ``test_ibis.py`` (min and max by value in both orders) and ``test_crossed.py``. The
        pads exceed 200 fF once the termination, wire and gates count (datasheet).
-   * - R1 to R4, the regulator plan
+   * - R1 to R4 of the last round, regulator plan
      - A rail set through an rppd follows the resistor corner, DC supply runs read near zero
        through a loop, a data ladder on a 1.0 V rail tops out below the eye at ff, and the
        clock Vref search would end every training under a rule that a loss ends each step.
@@ -426,7 +426,7 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - A setpoint off the resistor corner, the PSRR from DC to 1 GHz in the model, the ladder
        on the 1.2 V supply, and the watchdog's own losses exempt.
      - Not built yet (pending ``rx_clock_regulator`` and ``repair_clock_loss``).
-   * - R5, CI on two cores
+   * - R5 of the last round, CI on two cores
      - The CI runs took 269 to 301 CPU minutes, more than two cores can finish in 120.
      - nothing lands on a two-core machine
      - Cut the CPU first, measured on two pinned cores.
