@@ -107,6 +107,8 @@ make deskew-check            # deskew steps across every code-bit boundary at tt
 make deskew-margin           # the model's phase margin on a deskew table rebuilt from bit weights
 make flow                    # both logic tops through the stock OpenROAD flow, slack at slow and fast
 make extract                 # draws the sampler pair and extracts it, for hand runs of the benches
+make esd-check               # supply clamp under HBM, power-up and a supply step, and the pad to gate poles, tt, ss, ff
+make pad-discharge          # a charged-device pulse at each receiver pad, gate stress with and without the secondary
 ```
 
 `make logic` runs the Icarus reset test and then every logic bench case on the committed corner
@@ -115,7 +117,9 @@ that CI runs. It exits non-zero on any missed case or unknown output bit.
 
 `make test` is the test command: the build, then the unit tests and `signoff run` on every
 configuration in `signoff/` side by side, and last `make model-check`, which fails while a
-committed corner model differs from the one that the blocks bench measured in that signoff run.
+committed corner model differs from the one that the blocks bench measured in that signoff run,
+and `make esd-check`. `make pad-discharge` fails today (its gate stress limit is unmet, pending
+`esd_protection`), so the test command does not run it.
 The deskew step check and the bit-weight margin check run inside signoff's planted-fault runs,
 on a clean copy and on the planted one. The project needs `signoff`, the sign-off
 tool installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed
