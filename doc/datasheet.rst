@@ -743,7 +743,7 @@ Electrical results
 ------------------
 
 Unless a hand run is named, every figure below comes from one run of ``bash .ci/run`` on a clean
-clone of commit 302882a (2026-12-23, two pinned cores, empty HOME), which ran ``signoff run`` on
+clone of commit bb8195e (2026-12-23, two pinned cores, empty HOME), which ran ``signoff run`` on
 both configurations side by side. The README (Results) gives its verdicts and time. Transistor figures are from the schematic with estimated wire loads, except the
 sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance only)
 in every bench. Model figures come from the lane model of each corner, which the blocks bench
@@ -782,7 +782,7 @@ with its reason.
      - at most 20% (tt, ss)
      - 1.1%
      - 2.2%
-     - 0.9%
+     - 0.8%
      - model against the schematic lane, lane bench
    * - model eye width error
      - at most 20% (tt, ss)
@@ -792,8 +792,8 @@ with its reason.
      - model against the schematic lane, lane bench
    * - energy per bit (stretch)
      - at most 8 pJ/bit (tt)
-     - 6.46 pJ/bit
-     - 5.87 pJ/bit
+     - 6.45 pJ/bit
+     - 5.53 pJ/bit
      - 7.70 pJ/bit
      - schematic lane with the extracted pair, lane bench
    * - deskew step
@@ -810,9 +810,9 @@ with its reason.
      - schematic, blocks bench, worse coarse setting
    * - phase margin (estimate)
      - at least 126 deg (stretch 180 deg)
-     - 223 deg
-     - 210 deg
-     - 230 deg
+     - 221 deg
+     - 204 deg
+     - 226 deg
      - model, blocks bench
    * - phase margin with RX supply noise (stretch)
      - at least 126 deg
@@ -828,21 +828,21 @@ with its reason.
      - RTL on the model, blocks bench (17 lanes)
    * - lane-to-lane skew
      - at most 0.1 UI
-     - 0.031 UI
-     - 0.045 UI
-     - 0.022 UI
+     - 0.030 UI
+     - 0.036 UI
+     - 0.025 UI
      - RTL on the model, blocks bench, over the 17 lanes
    * - sampler threshold error
      - at most 12 mV
-     - 0.4 mV
-     - 3.2 mV
-     - 4.5 mV
+     - 0.5 mV
+     - 1.0 mV
+     - 4.0 mV
      - extracted pair, sampler bench
    * - threshold error, 8 seeds
      - at most 12 mV
-     - 0.8 to 5.1 mV
-     - 1.2 to 6.1 mV
-     - 0.7 to 3.4 mV
+     - 0.4 to 5.0 mV
+     - 1.3 to 6.9 mV
+     - 0.6 to 4.9 mV
      - extracted pair, sampler bench
    * - pair resolution
      - at most 5 mV
@@ -867,8 +867,8 @@ Transistor lane
 ~~~~~~~~~~~~~~~
 
 The lane runs with the codes that the logic trained on the committed corner model (lane 0 of
-the bench given no package skew). Each sampler's clock edge falls 178 to 219 ps after the pad's
-data edges. The training picks coarse 0 at every corner (fine codes 48, 105 and 61 at tt, ss and
+the bench given no package skew). Each sampler's clock edge falls 186 to 229 ps after the pad's
+data edges. The training picks coarse 0 at every corner (fine codes 47, 58 and 61 at tt, ss and
 ff).
 
 The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
@@ -881,8 +881,8 @@ Energy per bit is one lane with a sixteenth of the clock lane and of the spare, 
 It is a stretch row judged at tt only. It includes a sixteenth of each die's supply clamp
 (0.009 fJ a bit at tt). The spare's TX holds a static 0, so only its leakage counts, and its
 receiver keeps its clocks running. The receiver's share is estimated from the victim's receiver
-as the part of its energy that does not follow the data (2.16, 2.29 and 2.56 pJ a bit time at
-tt, ss and ff, against 2.21, 2.34 and 2.62 for the victim's receiver), so the spare adds about
+as the part of its energy that does not follow the data (2.15, 1.97 and 2.56 pJ a bit time at
+tt, ss and ff, against 2.20, 2.02 and 2.62 for the victim's receiver), so the spare adds about
 0.13 pJ/bit to each data lane (design notes, Spare lane, analog side).
 
 Pad discharge
@@ -917,14 +917,14 @@ Speed MUX/DEMUX Chip using ECL Macrocell Array (section III), [1 - (ts + th)/T] 
 that pass on both samplers, read through the deskew table, less the sampler aperture.
 
 The sampler aperture comes from 20 mV steps on the extracted pair, the width that holds 10 to
-90% of the input's weight (51.4, 79.6 and 39.2 ps at tt, ss and ff), and the decision instant
+90% of the input's weight (62.3, 77.5 and 45.7 ps at tt, ss and ff, behind the secondary), and the decision instant
 from the centre of that window (design notes, Small-step aperture and clock supply sensitivity).
 
 The blocks bench prints two more estimates at every corner. With the neighbours sending their
-own random data the margin is 195.6, 170.7 and 200.4 deg at tt, ss and ff. With 10 mV rms of RX
-supply noise it is 0, 0 and 16.6 deg, against the stretch row's 126 deg. There the noise
+own random data the margin is 185.9, 171.7 and 195.7 deg at tt, ss and ff. With 10 mV rms of RX
+supply noise it is 0, 0 and 16.9 deg, against the stretch row's 126 deg. There the noise
 reaches the sampling clock through the delay sensitivity of the whole RX clock path (clock
-amplifier, spine and deskew cell at the lane's code), 3.5, 3.7 and 2.9 ps/mV from the clock
+amplifier, spine and deskew cell at the lane's code), 4.1, 3.8 and 2.9 ps/mV from the clock
 path runs at 1.14 and 1.26 V, while nothing in the data path follows it. The lane tolerates
 far less RX supply noise on its clock path than 10 mV rms (pending ``phase_margin_supply``).
 
@@ -949,14 +949,14 @@ Deskew
 
 The deskew cell gives 340, 481 and 251 ps of coarse delay at tt, ss and ff, and a CK to CKB
 spacing error within 4.8 ps over all codes. The RX clock path from the clock pad to the
-samplers, the deskew cell at its trained code included, moves by 418 ps between 1.14 and 1.26 V
+samplers, the deskew cell at its trained code included, moves by 493 ps between 1.14 and 1.26 V
 at tt (``deskew_supply_ps``, used by the logic bench's drift case). The logic counts
 the errors that such a drift causes, flags the lane and asks for a retrain.
 
 Logic results
 -------------
 
-The logic bench, reset test and flow rows come from the CI run of 302882a named under
+The logic bench, reset test and flow rows come from the CI run of bb8195e named under
 "Electrical results", with lane repair in both tops. The flow rows
 give the worse of the two tops, each routed by the kit's stock OpenROAD flow. The design notes
 (Logic flow) give each top's figures.

@@ -743,6 +743,9 @@ pair, 264 bits at tt and 272 at ss and ff) made no errors. At tt the pad eye is 
 against 419 mV and 0.96 UI in the CI run of 302882a, the samplers' mean edges sit 204.4 and
 203.4 ps after the data edge, and the energy per bit is 6.45 pJ against 6.46. At ff the eye is
 428.2 mV and 0.96 UI, at ss 402.3 mV and 0.95 UI, with the model's eye within 2.2% of it.
+At ss the training now picks fine code 58 where it picked 105, one UI of deskew earlier, so
+the victim's receiver draws 2.02 pJ a bit time against 2.34 and the energy per bit falls from
+5.87 to 5.53 pJ.
 The protection costs CPU time in the blocks bench: its clock path runs
 find their operating point in about 45 s against 13 to 31, and the wider offset ramp and the
 slower aperture searches add about 70 s more. At tt the bench took 2,177 CPU s on two cores.
@@ -1203,6 +1206,12 @@ minutes in a hand run of the same logic against 136.5 before. The lanes ended 18
 minutes in at 2.7 to 3.7 CPU s a simulated bit, the logic bench (26 cases on each of three
 corner files) ended 28 minutes in, about 17 minutes of its own, and the blocks bench 34 to 37
 minutes in, its training now of 17 lanes.
+
+The clean clone of bb8195e, the first with the secondary protection, passed ``taskset -c 0,1
+bash .ci/run`` with an empty HOME (2026-12-23) in 124.7 minutes and 245.6 CPU minutes. Its
+profile (CPU s, longest run in s): flow 1,994 (1,268), blocks tt / ss / ff 1,877 / 1,893 /
+1,709 (2,050 / 1,631 / 1,708), lanes tt / ss / ff 1,109 / 914 / 1,215 (1,477 / 1,320 /
+1,219), logic 947 (987), the 27 sampler runs 1,750 (78 at the longest), the faults 250 s wall.
 
 Profile
 ~~~~~~~

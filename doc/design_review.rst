@@ -268,7 +268,7 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        rms of supply noise, and the datasheet states the tolerated noise.
      - Stretch row phase_margin_supply, printed by the blocks bench at every corner from the
        whole RX clock path, clock amplifier included, and unmet (pending
-       ``phase_margin_supply``), 0, 0 and 16.6 deg at tt, ss and ff in the CI run of 302882a.
+       ``phase_margin_supply``), 0, 0 and 16.9 deg at tt, ss and ff in the CI run of bb8195e.
        The blocks bench also prints phase_margin_random_deg, with the neighbours
        sending their own data.
    * - D3, CDM protection
