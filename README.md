@@ -69,8 +69,10 @@ system 119 s, 197% CPU, from `/usr/bin/time`). The lane configuration ended in S
 sampler pair's in SIGNOFF OPEN (its resolution at ss), and the model and clamp checks after sign-off
 passed. That is past both the 100 minutes aimed at on two cores and CI's 120 there. The run
 before it, a clean clone of 302882a without the secondary protection, passed on the same two
-cores in 120.9 minutes and 239.2 CPU minutes. The protection added about 250 CPU s to each
-corner of the blocks bench (design notes, Secondary in the lane). The last 8-core run, a
+cores in 120.9 minutes and 239.2 CPU minutes. The lanes and the sampler runs took 3,238 and 1,750 CPU s
+against 2,714 and 1,461, and the blocks bench 1,709 to 1,893 CPU s a corner against 1,892 to
+2,017, so the spread between runs on this machine again hides the protection's cost (design
+notes, Secondary in the lane). The last 8-core run, a
 profiled clean clone of f22ac61 before the benches were cut, took 38.0 minutes and 271.6 CPU
 minutes against the 30 minutes that the specification aims at, and no later tree was timed on
 8 cores. `.ci/run` prints the CPU time of every bench and corner (design notes, CI cost), and
