@@ -132,14 +132,21 @@ def show(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def check_clamp(corner):
+def reported(label, measure):
+    """Shows the figures that measure returns; 1 with the reason on a failed run or check."""
     try:
-        run = kit.Run(kit.run_folder(f"esd_clamp-{corner}"), kit.header(corner), kit.cell_netlist(["esd_clamp"]))
-        show(judge(run.simulate(DECK)))
+        show(measure())
     except (kit.SimulationError, ClampError) as error:
-        print(f"esd clamp check: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def check_clamp(corner):
+    def measure():
+        run = kit.Run(kit.run_folder(f"esd_clamp-{corner}"), kit.header(corner), kit.cell_netlist(["esd_clamp"]))
+        return judge(run.simulate(DECK))
+    return reported("esd clamp check", measure)
 
 
 def check_discharge(corner):
@@ -160,13 +167,10 @@ def check_discharge(corner):
 
 
 def check_input_rc(corner):
-    try:
+    def measure():
         run = kit.Run(kit.run_folder(f"esd_input_rc-{corner}"), kit.header(corner), kit.cell_netlist())
-        show(judge_input_rc(run.simulate(INPUT_RC_DECK, {"wclock": CLOCK_SECONDARY_WIDTH})))
-    except (kit.SimulationError, ClampError) as error:
-        print(f"input rc check: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return judge_input_rc(run.simulate(INPUT_RC_DECK, {"wclock": CLOCK_SECONDARY_WIDTH}))
+    return reported("input rc check", measure)
 
 
 def checks(discharge):
