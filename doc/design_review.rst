@@ -361,7 +361,7 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        at every corner and seed) and every lane row. ``make pad-discharge`` checks the gates
        and fails (pending ``esd_protection``).
    * - P2, RX clock supply
-     - The RX clock path moves 418 ps between 1.14 and 1.26 V at tt, most of it in the deskew
+     - The RX clock path moved 418 ps between 1.14 and 1.26 V at tt (493 ps behind the secondary), most of it in the deskew
        line, so 10 mV rms of supply noise leaves no margin at tt and ss.
      - jitter the margin leaves out
      - A regulated rail for the spine and deskew cells.

@@ -221,7 +221,9 @@ Open items
 - The termination's own capacitance (about 20 fF of rppd) adds to the pad's 200 fF and
   is not yet in the channel budget.
 - No mismatch run has been made of the ladder or the amplifier.
-- The amplifier's ``ck`` has -15.3 ps of duty error at ss-wcs-1.14v-m40c (``ckb`` 8.1 ps)
+- Behind its secondary the amplifier's ``ck`` has -14.34 ps of duty error at ss-wcs-1.14v-m40c
+  (``ckb`` 7.15 ps, 53f46b0, Crossed corners), within its 15 ps. Before the secondary it had
+  -15.3 ps (``ckb`` 8.1 ps)
   and +11.8 ps at ff-bcs-1.14v-125c. With the spine now within 1 ps, the clock path of the
   receiver stays inside its 15 ps share at every crossing, but the amplifier alone is 0.3 ps
   past its own budget there. The wave of that run shows two parts. The difference of the

@@ -30,8 +30,9 @@ at 2 Gb/s through a source-series-terminated driver. One ``tx_clocks`` block ser
   needs about 2.2 kohm um and the nmos 0.62 kohm um at low drain voltage. The last
   predriver (90 um pmos, 30 um nmos) drives the common gate of both switches at a fanout
   of 3, and its p/n ratio of 3 sets the duty cycle at the pad.
-- ``pad_esd`` is the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` and 147 fF of
-  ``cparasitic`` for the pad metal, 199.5 fF in all at 0.28 V and 1 GHz (typical).
+- ``pad_esd`` is the kit's ``diodevdd_2kv`` and ``diodevss_2kv`` and 139.7 fF of
+  ``cparasitic`` for the pad metal, about 192.7 fF in all at 0.28 V. A receiver pad adds the
+  secondary's 7.0 fF (design notes, Secondary in the lane).
 - ``clock_tx`` is ``tx_mux2_last`` with ``d0`` on vdd and ``d1`` on vss, then the same
   driver and pad. The inputs reach only pass-gate diffusions, so the rails stand in for
   tie cells and the selector sees the same loads as in a data lane.
