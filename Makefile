@@ -8,10 +8,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: test build layout extract layout-plot unit deskew-check deskew-margin esd-check pad-discharge logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
+.PHONY: test build layout extract layout-plot unit deskew-check esd-check pad-discharge logic-case signoff model-check lane blocks model-corners sampler bathtub channel-plot eye clean
 
 # The unit tests run beside sign-off, whose benches hold the cores longest. The deskew step and
-# margin checks run inside sign-off's fault runs, on a clean copy and on the planted one.
+# margin checks run inside sign-off's fault runs, on one clean copy and on each planted one.
 test: build
 	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
 	$(MAKE) --no-print-directory model-check esd-check
@@ -73,12 +73,10 @@ pad-discharge:
 	  $(PYTHON) python/electrolane/esdcheck.py --corner $$corner --discharge || status=1; \
 	done; exit $$status
 
+# Steps across every code-bit boundary, then the model's phase margin on a deskew table rebuilt
+# from bit weights, as the planted deskew slips are judged
 deskew-check:
-	$(PYTHON) python/electrolane/deskewcheck.py --corner tt
-
-# The model's phase margin on a deskew table rebuilt from bit weights, as the planted bit 6 slip is judged
-deskew-margin:
-	$(PYTHON) python/electrolane/deskewcheck.py --corner $(CORNER) --margin
+	$(PYTHON) python/electrolane/deskewcheck.py --corner $(CORNER)
 
 # One logic bench case on the tt corner file, failing on any miss
 CASE ?= nominal

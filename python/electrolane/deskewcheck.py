@@ -1,4 +1,4 @@
-"""Deskew steps across every code-bit boundary at one corner, a short check of the cell's wiring."""
+"""Deskew steps across every code-bit boundary and the margin on bit weights at one corner, a short check of the cell's wiring."""
 
 import argparse
 import os
@@ -65,50 +65,75 @@ def bit_weight_margin(corner, coarse0, coarse1, models=modelcheck.CORNER_MODELS)
     return eye.phase_margin(table)
 
 
-def measure(corner, coarse=0, folder=None):
+# Step pairs at coarse 0 and the single-bit codes at coarse 1, as runs of consecutive codes
+STEP_CODES = sorted({code for boundary in BOUNDARIES for code in (boundary - 1, boundary)})
+WEIGHT_CODES = [0] + BOUNDARIES
+
+
+def spans(codes):
+    """Runs (first, count) of consecutive codes that cover codes."""
+    runs = []
+    for code in sorted(set(codes)):
+        if runs and runs[-1][0] + runs[-1][1] == code:
+            runs[-1][1] += 1
+        else:
+            runs.append([code, 1])
+    return [tuple(run) for run in runs]
+
+
+def measure(corner, folder=None):
+    """Delays {code: ps} at coarse 0 (the step pairs) and at coarse 1 (the single-bit codes)."""
     folder = Path(folder or kit.ROOT / "build" / "deskewcheck" / corner)
+    runs = [(0, first, count) for first, count in spans(STEP_CODES)]
+    runs += [(1, first, count) for first, count in spans(WEIGHT_CODES)]
 
-    def one(code):
-        run = kit.Run(folder / f"c{coarse}_{code}", kit.header(corner), kit.cell_netlist())
-        return run.simulate("benches/deskew.sp", {"first": code - 1, "count": 2, "coarse": coarse})
+    def one(run):
+        coarse, first, count = run
+        simulation = kit.Run(folder / f"c{coarse}_{first}", kit.header(corner), kit.cell_netlist())
+        return coarse, simulation.simulate("benches/deskew.sp", {"first": first, "count": count, "coarse": coarse})
 
-    delays = {}
+    delays = ({}, {})
     with ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as pool:
-        for values in pool.map(one, BOUNDARIES):
+        for coarse, values in pool.map(one, runs):
             for key, value in values.items():
                 if key.startswith("delay_") and key[6:].isdigit():
-                    delays[int(key[6:])] = value
+                    delays[coarse][int(key[6:])] = value
     return delays
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="deskew steps across every code-bit boundary")
+    parser = argparse.ArgumentParser(description="deskew steps across every code-bit boundary, and the phase margin "
+                                                 "of the committed model on a table rebuilt from bit weights")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--margin", action="store_true",
-                        help="judge the committed model's phase margin on a table rebuilt from bit weights, not the steps")
     arguments = parser.parse_args(argv)
-    if arguments.margin:
-        try:
-            delays = [measure(arguments.corner, coarse) for coarse in (0, 1)]
-            margin = bit_weight_margin(arguments.corner, *delays)
-        except (StepError, kit.SimulationError, modelparams.ParameterError, OSError) as error:
-            print(f"deskew margin check: {error}")
-            return 1
+    try:
+        coarse0, coarse1 = measure(arguments.corner)
+    except (kit.SimulationError, OSError) as error:
+        print(f"deskew check: {error}")
+        return 1
+
+    # Both judgements are printed before the exit, so a slip that fails the steps still shows its margin
+    failed = False
+    try:
+        steps = judge(coarse0)
+        for code, step in steps.items():
+            print(f"step_{code - 1}_{code}_ps = {step:.2f}")
+        print("deskew step check: pass")
+    except StepError as error:
+        print(f"deskew step check: {error}")
+        failed = True
+    try:
+        margin = bit_weight_margin(arguments.corner, coarse0, coarse1)
         print(f"phase_margin_bit_weights_deg = {margin.margin_deg:.2f}")
         if margin.margin_deg < MARGIN_LIMIT_DEG:
             print(f"deskew margin check: phase margin {margin.margin_deg:.1f} deg below {MARGIN_LIMIT_DEG:g} deg")
-            return 1
-        print("deskew margin check: pass")
-        return 0
-    try:
-        steps = judge(measure(arguments.corner))
-    except (StepError, kit.SimulationError) as error:
-        print(f"deskew step check: {error}")
-        return 1
-    for code, step in steps.items():
-        print(f"step_{code - 1}_{code}_ps = {step:.2f}")
-    print("deskew step check: pass")
-    return 0
+            failed = True
+        else:
+            print("deskew margin check: pass")
+    except (StepError, modelparams.ParameterError, OSError) as error:
+        print(f"deskew margin check: {error}")
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

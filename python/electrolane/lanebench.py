@@ -98,23 +98,52 @@ def _deskew_results(spans, results):
     return delays, spacing
 
 
-DESKEW_SPANS = [(coarse, first, CHUNK) for coarse in (0, 1) for first in range(0, CODES, CHUNK)]
+# Coarse 1 adds a constant to coarse 0, since its select sits behind an unloaded last stage, so it
+# is measured at both ends and the middle of the fine range and the rest follows coarse 0
+COARSE_CODES = (0, 1, 63, 64, 126, 127)
+COARSE_SPREAD_PS = 2.0  # the full tables' offsets spread 0.46 to 1.34 ps, the 10 ps time step's scatter
+DESKEW_SPANS = ([(0, first, CHUNK) for first in range(0, CODES, CHUNK)]
+                + [(1, first, 2) for first in COARSE_CODES[::2]])
+
+
+def coarse_table(fine, offsets):
+    """Coarse-1 delays from the coarse-0 row and the offsets {code: coarse 1 less coarse 0} measured at a few
+    codes, interpolated between them; the offsets' spread (ps) comes back beside the row.
+
+    Raises when the offsets spread by more than COARSE_SPREAD_PS, where coarse 1 is no longer
+    coarse 0 plus a constant and the derived row would not stand for the cell.
+    """
+    fine = np.asarray(fine, dtype=float)
+    codes = sorted(offsets)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != len(fine) - 1:
+        raise kit.SimulationError(f"coarse offsets measured at codes {codes}, not across the fine range")
+    values = np.array([offsets[code] for code in codes])
+    spread = float(values.max() - values.min())
+    if spread > COARSE_SPREAD_PS:
+        raise kit.SimulationError(f"coarse offsets spread {spread:.2f} ps over codes {codes}, "
+                                  f"more than {COARSE_SPREAD_PS:g} ps")
+    return fine + np.interp(np.arange(len(fine)), codes, values), spread
 
 
 def deskew_table(context, results):
     """Delay of every fine code at both coarse settings, relative to coarse 0 code 0, and the rows.
 
-    Step and range read adjacent fine codes at each coarse setting, the worst of the two.
+    Step and range read adjacent fine codes at each coarse setting, the worst of the two. The
+    coarse boundary (coarse 0 code 127 to coarse 1 code 0) joins two measured codes.
     """
     delays, spacing = _deskew_results(DESKEW_SPANS, results)
-    table = np.array([[delays[coarse, code] for code in range(CODES)] for coarse in (0, 1)])
+    fine = np.array([delays[0, code] for code in range(CODES)])
+    coarse, spread = coarse_table(fine, {code: delays[1, code] - delays[0, code] for code in COARSE_CODES})
+    table = np.array([fine, coarse])
     steps = np.diff(table, axis=1)
-    errors = np.array([[spacing[coarse, code] for code in range(CODES)] for coarse in (0, 1)])
+    errors = np.array([spacing[key] for key in sorted(spacing)])
     context.report("deskew_step_ps", float(steps.max()))
     context.report("deskew_range_ps", float((table[:, -1] - table[:, 0]).min()))
     context.report("deskew_min_step_ps", float(steps.min()))
     context.report("deskew_coarse_ps", float(table[1, 0] - table[0, 0]))
-    context.report("deskew_spacing_error_ps", float(errors[np.unravel_index(np.abs(errors).argmax(), errors.shape)]))
+    context.report("deskew_coarse_spread_ps", spread)
+    context.report("deskew_coarse_boundary_ps", float(table[1, 0] - table[0, -1]))
+    context.report("deskew_spacing_error_ps", float(errors[np.abs(errors).argmax()]))
     return (table - table[0, 0]).ravel()
 
 

@@ -95,3 +95,52 @@ def test_margin_falls_on_a_folded_table(tmp_path):
 def test_margin_refuses_a_missing_model(tmp_path):
     with pytest.raises(OSError):
         deskewcheck.bit_weight_margin("tt", linear_cell(), linear_cell(1340.0), tmp_path)
+
+
+# RUNS OF CODES
+
+def test_codes_fall_into_runs_of_consecutive_codes():
+    assert deskewcheck.spans([64, 0, 1, 2, 8, 7, 2]) == [(0, 3), (7, 2), (64, 1)]
+
+
+def test_step_pairs_and_bit_codes_are_simulated_once_each():
+    runs = [(first, count) for first, count in deskewcheck.spans(deskewcheck.STEP_CODES)]
+    codes = [first + offset for first, count in runs for offset in range(count)]
+    assert sorted(codes) == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64]
+    assert deskewcheck.spans(deskewcheck.WEIGHT_CODES) == [(0, 3), (4, 1), (8, 1), (16, 1), (32, 1), (64, 1)]
+
+
+# BOTH JUDGEMENTS
+
+def run_main(monkeypatch, capsys, coarse0, coarse1, margin_deg):
+    class Margin:
+        pass
+
+    margin = Margin()
+    margin.margin_deg = margin_deg
+    monkeypatch.setattr(deskewcheck, "measure", lambda corner: (coarse0, coarse1))
+    monkeypatch.setattr(deskewcheck, "bit_weight_margin", lambda corner, first, second: margin)
+    status = deskewcheck.main(["--corner", "tt"])
+    return status, capsys.readouterr().out
+
+
+def test_a_clean_cell_passes_both(monkeypatch, capsys):
+    status, out = run_main(monkeypatch, capsys, linear_cell(), linear_cell(1340.0), 200.0)
+    assert status == 0
+    assert "deskew step check: pass" in out and "deskew margin check: pass" in out
+
+
+def test_a_falling_step_still_prints_the_margin(monkeypatch, capsys):
+    delays = rising()
+    for code in range(8, 16):
+        delays[code] -= 60.0
+    status, out = run_main(monkeypatch, capsys, delays, linear_cell(1340.0), 100.0)
+    assert status == 1
+    assert "deskew step check: deskew delay falls from code 7 to 8" in out
+    assert "deskew margin check: phase margin 100.0 deg below 126 deg" in out
+
+
+def test_a_low_margin_alone_fails(monkeypatch, capsys):
+    status, out = run_main(monkeypatch, capsys, linear_cell(), linear_cell(1340.0), 125.9)
+    assert status == 1
+    assert "deskew step check: pass" in out and "deskew margin check: phase margin" in out

@@ -172,3 +172,76 @@ def test_every_clock_path_measure_starts_at_the_settling_time():
     delays = [delay for delay in re.findall(r"\btd=(\S+)", text) if delay != "$&from"]
     assert delays == ["{settle}"] * 4 + ["$&settle"] * 2
     assert ".tran 5p {settle+window} 0 10p" in text
+
+
+# COARSE-1 DESKEW ROW
+
+def test_coarse_row_follows_coarse_zero_and_the_offsets():
+    fine = 7.0 * np.arange(128)
+    offsets = {0: 340.0, 1: 340.0, 63: 341.0, 64: 341.0, 126: 340.0, 127: 340.0}
+    row, spread = lanebench.coarse_table(fine, offsets)
+    assert spread == pytest.approx(1.0)
+    assert row[0] == pytest.approx(340.0)
+    assert row[32] == pytest.approx(7.0 * 32 + 340.0 + 31 / 62)
+    assert row[95] == pytest.approx(7.0 * 95 + 341.0 - 31 / 62)
+    assert row[127] == pytest.approx(7.0 * 127 + 340.0)
+
+
+@pytest.mark.parametrize("low, high", [(340.0, 342.5), (342.5, 340.0)])
+def test_coarse_offsets_spread_past_the_bound_fail(low, high):
+    offsets = {0: low, 1: low, 63: low, 64: high, 126: low, 127: low}
+    with pytest.raises(kit.SimulationError, match="spread 2.50 ps"):
+        lanebench.coarse_table(np.zeros(128), offsets)
+
+
+def test_coarse_offsets_must_reach_both_ends():
+    with pytest.raises(kit.SimulationError, match="not across the fine range"):
+        lanebench.coarse_table(np.zeros(128), {0: 340.0, 64: 340.0})
+
+
+def test_the_sweep_measures_coarse_one_at_its_six_codes():
+    coarse_one = [(first, count) for coarse, first, count in lanebench.DESKEW_SPANS if coarse == 1]
+    codes = [first + offset for first, count in coarse_one for offset in range(count)]
+    assert codes == list(lanebench.COARSE_CODES) == [0, 1, 63, 64, 126, 127]
+    fine = [code for coarse, first, count in lanebench.DESKEW_SPANS if coarse == 0 for code in range(first, first + count)]
+    assert fine == list(range(128))
+
+
+class Figures:
+    def __init__(self):
+        self.figures = {}
+
+    def report(self, name, value):
+        self.figures[name] = value
+
+
+def sweep_results(coarse_shift=340.0, spacing=-2.0):
+    results = []
+    for coarse, first, count in lanebench.DESKEW_SPANS:
+        values = {}
+        for code in range(first, first + count):
+            values[f"delay_{code}"] = 1000.0 + 7.0 * code + coarse_shift * coarse
+            values[f"spacing_error_ps_{code}"] = spacing * (1 + coarse) if code == 64 else 0.5
+        results.append((coarse, values))
+    return results
+
+
+def test_deskew_table_reports_the_rows_and_the_coarse_boundary():
+    figures = Figures()
+    table = lanebench.deskew_table(figures, sweep_results())
+    assert len(table) == 256
+    assert table[0] == 0.0 and table[128] == pytest.approx(340.0) and table[255] == pytest.approx(340.0 + 7.0 * 127)
+    assert figures.figures["deskew_step_ps"] == pytest.approx(7.0)
+    assert figures.figures["deskew_range_ps"] == pytest.approx(7.0 * 127)
+    assert figures.figures["deskew_coarse_ps"] == pytest.approx(340.0)
+    assert figures.figures["deskew_coarse_boundary_ps"] == pytest.approx(340.0 - 7.0 * 127)
+    assert figures.figures["deskew_coarse_spread_ps"] == pytest.approx(0.0)
+    assert figures.figures["deskew_spacing_error_ps"] == pytest.approx(-4.0)
+
+
+def test_deskew_table_refuses_a_missing_coarse_code():
+    results = sweep_results()
+    coarse, values = results[-1]
+    del values["delay_127"]
+    with pytest.raises(kit.SimulationError, match="no delay or spacing"):
+        lanebench.deskew_table(Figures(), results)

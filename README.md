@@ -103,8 +103,7 @@ make model-corners           # the same at tt, ss and ff, writing model/corners
 make lane CORNER=tt          # training on the committed corner model, then the whole transistor lane
 make sampler CORNER=ff       # sampler threshold at the trained Vref codes
 make logic                   # the reset test, then every logic bench case on the committed corner files
-make deskew-check            # deskew steps across every code-bit boundary at tt
-make deskew-margin           # the model's phase margin on a deskew table rebuilt from bit weights
+make deskew-check            # deskew steps across every code-bit boundary, and the margin on bit weights
 make flow                    # both logic tops through the stock OpenROAD flow, slack at slow and fast
 make extract                 # draws the sampler pair and extracts it, for hand runs of the benches
 make esd-check               # supply clamp under HBM, power-up and a supply step, and the pad to gate poles, tt, ss, ff
@@ -120,8 +119,8 @@ configuration in `signoff/` side by side, and last `make model-check`, which fai
 committed corner model differs from the one that the blocks bench measured in that signoff run,
 and `make esd-check`. `make pad-discharge` fails today (its gate stress limit is unmet, pending
 `esd_protection`), so the test command does not run it.
-The deskew step check and the bit-weight margin check run inside signoff's planted-fault runs,
-on a clean copy and on the planted one. The project needs `signoff`, the sign-off
+The deskew step check and the bit-weight margin check are one command, which runs inside
+signoff's planted-fault runs on one clean copy and on each planted one. The project needs `signoff`, the sign-off
 tool installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its
 reason.
