@@ -7,8 +7,8 @@ across a 12 mm organic-package microstrip. Each lane takes a 16-bit word at 125 
 die and delivers it at the RX die. A seventeenth data lane, the spare, can take the place of
 one lost data lane (see "Lane repair"). There is no equaliser. Training on the RX die sets each
 lane's deskew code, each sampler's Vref code, each lane's bit slip and the clock lane's Vref
-code. The lane model is also built as an IBIS-AMI receiver, while the .ibs file and the package
-around it are not built yet (see "Not covered").
+code. The lane model is also built as an IBIS-AMI receiver, which ships with the .ibs file of
+both dies and its corner files (see "IBIS-AMI package").
 
 The TX logic (``el_tx_top``) takes each lane's word, or PRBS7, a framing word or a lane identity
 word, moves the words onto the 17 physical lanes by a word shift and passes each through a 16:8
@@ -1155,9 +1155,8 @@ These checks were not run:
 - The lane bench and the model were not run at the crossed corners, and the two dies were never
   at opposite corners on transistors. Only the logic bench's cross_corner case pairs the TX
   figures of one corner with the RX figures of another, on the model.
-- The AMI receiver was loaded only by the unit tests through pyibis-ami, with its parameter file
-  and absolute levels, and not as a host tool drives it with waves centred on zero (design
-  review, T5).
+- The AMI receiver was loaded only through pyibis-ami in the unit tests, which drive it with the
+  host's own stimulus centred on zero at channel gains of 1 and 0.5, and by no other host tool.
 - The TX latches' own setup and hold times were not characterised, and no bench measures the RX
   divider's margin against the gap in which both deskew outputs are low at ss.
 - The channel is the project's own model, and no compliance with a standard is claimed.
