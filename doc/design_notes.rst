@@ -367,10 +367,17 @@ Planted faults
   three full deskew sweeps of 256 codes. One code costs 11 to 14 CPU seconds at tt on this
   machine (a 32-code chunk 395 to 486 s while other work shared it), so the fault alone took
   more CPU than the lane bench. It is now judged by the model's phase margin at tt on a deskew
-  table rebuilt from the seven bit weights of each coarse setting (``deskewcheck.py --margin``,
-  28 code runs, 6.3 CPU minutes a copy). On the committed corner models such a table lies
-  within 9, 15 and 4 ps of the full sweep at tt, ss and ff and moves the margin by at most
-  4 degrees. Run by hand, the clean tree gives 259.8 degrees and the planted copy 0 degrees.
+  table rebuilt from the seven bit weights of each coarse setting. On the committed corner
+  models such a table lies within 9, 15 and 4 ps of the full sweep at tt, ss and ff and moves
+  the margin by at most 4 degrees. Run by hand, the clean tree gave 259.8 degrees and the
+  planted copy 0 degrees.
+- Both deskew slips now share one command (``deskewcheck.py --corner tt``), so signoff runs one
+  clean copy for them. It simulates the step pairs at coarse 0, which hold every single-bit
+  code, and code 0 at coarse 1 (14 codes in 6 runs). The coarse-1 row of the margin's table is
+  the coarse-0 row plus the coarse delay at code 0, as the blocks bench finds it within 1.5 ps
+  over the codes. The command prints the step judgement and the margin judgement before it
+  exits. A command that stopped at its first failure would never print the margin
+  of the bit 6 slip, whose steps fail first (CI cost, Cuts by the sweep's structure).
 
 Deskew, fine range at ff
 ------------------------

@@ -149,11 +149,16 @@ Figures
 -------
 
 All figures are from the schematic with estimated wire loads, with 500 ps between ck and ckb
-at the cell's inputs. Each sweep covers all 128 fine codes at both coarse settings in chunks of
-32, as the blocks bench runs them (``lanebench.py blocks``, runs deskew_c<coarse>_<first>_32
-under build/lanebench/<corner>). The fine range, the largest step, the coarse delay and the CK
-to CKB spacing error are in the electrolane datasheet (Electrical results), as the worse of the two coarse settings,
-which differ by under 0.4 ps in range and step. The step from code 63 to 64 is in the design
+at the cell's inputs. The sweeps behind the table below covered all 128 fine codes at both
+coarse settings in chunks of 32. The blocks bench now sweeps coarse 0 in full and measures
+coarse 1 at codes 0, 1, 63, 64, 126 and 127 (``lanebench.py blocks``, runs
+deskew_c0_<first>_32 and deskew_c1_<first>_2 under build/lanebench/<corner>). Coarse 1 is
+coarse 0 plus an offset that moves by under 1.5 ps over the fine codes, because the coarse
+select sits behind an unloaded last stage. The bench builds the coarse-1 row from coarse 0 and
+the six offsets, interpolated between them, and fails when they spread by more than 2 ps
+(design notes, CI cost). The fine range, the largest step, the coarse delay and the CK to CKB
+spacing error are in the electrolane datasheet (Electrical results), as the worse of the two
+coarse settings, which differ by under 0.4 ps in range and step. The step from code 63 to 64 is in the design
 notes (Deskew, fine range at ff).
 
 ====================================  ============  ============  ============

@@ -42,20 +42,20 @@ def judge(delays, limit=STEP_LIMIT_PS):
 def bit_weight_table(coarse0, coarse1):
     """Deskew table of both coarse settings (ps from coarse 0 code 0), each code the sum of its bits' weights.
 
-    A bit's weight is the delay of the code holding that bit alone less that of code 0, at each
-    coarse setting. The loaded nodes add their delays nearly linearly (within 15 ps of the full
-    sweep on the committed corner models), so a slip in a bit's wiring shows as it would in the sweep.
+    A bit's weight is the delay of the code holding that bit alone less that of code 0 at coarse
+    0. The loaded nodes add their delays nearly linearly (within 15 ps of the full sweep on the
+    committed corner models), so a slip in a bit's wiring shows as it would in the sweep. Coarse 1
+    is coarse 0 plus its delay at code 0, as the blocks bench finds it within 1.5 ps over the codes.
     """
-    rows = []
-    for delays in (coarse0, coarse1):
-        for code in [0] + BOUNDARIES:
-            if code not in delays:
-                raise StepError(f"no delay for code {code}")
-        weights = [delays[1 << bit] - delays[0] for bit in range(BITS)]
-        codes = np.arange(CODES)
-        rows.append(delays[0] + sum(weights[bit] * ((codes >> bit) & 1) for bit in range(BITS)))
-    table = np.concatenate(rows)
-    return table - table[0]
+    for code in [0] + BOUNDARIES:
+        if code not in coarse0:
+            raise StepError(f"no delay for code {code}")
+    if 0 not in coarse1:
+        raise StepError("no delay for code 0 with the coarse bit set")
+    weights = [coarse0[1 << bit] - coarse0[0] for bit in range(BITS)]
+    codes = np.arange(CODES)
+    fine = sum(weights[bit] * ((codes >> bit) & 1) for bit in range(BITS))
+    return np.concatenate([fine, fine + coarse1[0] - coarse0[0]])
 
 
 def bit_weight_margin(corner, coarse0, coarse1, models=modelcheck.CORNER_MODELS):
@@ -65,9 +65,9 @@ def bit_weight_margin(corner, coarse0, coarse1, models=modelcheck.CORNER_MODELS)
     return eye.phase_margin(table)
 
 
-# Step pairs at coarse 0 and the single-bit codes at coarse 1, as runs of consecutive codes
+# Step pairs at coarse 0, which hold every single-bit code, and code 0 at coarse 1
 STEP_CODES = sorted({code for boundary in BOUNDARIES for code in (boundary - 1, boundary)})
-WEIGHT_CODES = [0] + BOUNDARIES
+COARSE_CODES = [0]
 
 
 def spans(codes):
@@ -82,10 +82,10 @@ def spans(codes):
 
 
 def measure(corner, folder=None):
-    """Delays {code: ps} at coarse 0 (the step pairs) and at coarse 1 (the single-bit codes)."""
+    """Delays {code: ps} at coarse 0 (the step pairs) and at coarse 1 (code 0)."""
     folder = Path(folder or kit.ROOT / "build" / "deskewcheck" / corner)
     runs = [(0, first, count) for first, count in spans(STEP_CODES)]
-    runs += [(1, first, count) for first, count in spans(WEIGHT_CODES)]
+    runs += [(1, first, count) for first, count in spans(COARSE_CODES)]
 
     def one(run):
         coarse, first, count = run

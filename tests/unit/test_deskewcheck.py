@@ -51,31 +51,38 @@ def linear_cell(offset=1000.0, weights=WEIGHTS):
 
 
 def test_bit_weights_rebuild_a_linear_cell():
-    table = deskewcheck.bit_weight_table(linear_cell(), linear_cell(1340.0))
+    table = deskewcheck.bit_weight_table(linear_cell(), {0: 1340.0})
     assert table[:128] == pytest.approx([linear_cell()[code] - 1000.0 for code in range(128)])
     assert table[128] == pytest.approx(340.0)
     assert table[255] == pytest.approx(340.0 + sum(WEIGHTS))
 
 
 def test_coarse_settings_keep_their_order():
-    table = deskewcheck.bit_weight_table(linear_cell(1340.0), linear_cell())
+    table = deskewcheck.bit_weight_table(linear_cell(1340.0), {0: 1000.0})
     assert table[128] == pytest.approx(-340.0)
+    assert table[129] == pytest.approx(-340.0 + WEIGHTS[0])
 
 
 def test_a_bit_wired_from_its_neighbour_folds_the_table():
     slipped = {code: linear_cell()[(code & 63) | ((code >> 5 & 1) << 6)] + (WEIGHTS[5] if code >> 5 & 1 else 0)
                for code in range(128)}
-    table = deskewcheck.bit_weight_table(slipped, linear_cell(1340.0))
+    table = deskewcheck.bit_weight_table(slipped, {0: 1340.0})
     assert table[64] == pytest.approx(0.0)
     assert table[32] == pytest.approx(WEIGHTS[5] * 2 + WEIGHTS[6])
     assert np.any(np.diff(table[:128]) < 0)
+    assert np.any(np.diff(table[128:]) < 0)
 
 
 def test_bit_weights_need_every_single_bit_code():
     delays = linear_cell()
     del delays[16]
     with pytest.raises(deskewcheck.StepError, match="code 16"):
-        deskewcheck.bit_weight_table(delays, linear_cell(1340.0))
+        deskewcheck.bit_weight_table(delays, {0: 1340.0})
+
+
+def test_bit_weights_need_the_coarse_delay():
+    with pytest.raises(deskewcheck.StepError, match="coarse bit set"):
+        deskewcheck.bit_weight_table(linear_cell(), {64: 1340.0})
 
 
 def test_margin_falls_on_a_folded_table(tmp_path):
@@ -87,7 +94,7 @@ def test_margin_falls_on_a_folded_table(tmp_path):
     coarse = {code: 1250.0 + step * code for code in range(128)}
     good = deskewcheck.bit_weight_margin("tt", even, coarse, models)
     folded = {code: even[code & 63] for code in range(128)}
-    bad = deskewcheck.bit_weight_margin("tt", folded, {code: coarse[code & 63] for code in range(128)}, models)
+    bad = deskewcheck.bit_weight_margin("tt", folded, coarse, models)
     assert good.margin_deg > deskewcheck.MARGIN_LIMIT_DEG
     assert bad.margin_deg < deskewcheck.MARGIN_LIMIT_DEG
 
@@ -107,7 +114,7 @@ def test_step_pairs_and_bit_codes_are_simulated_once_each():
     runs = [(first, count) for first, count in deskewcheck.spans(deskewcheck.STEP_CODES)]
     codes = [first + offset for first, count in runs for offset in range(count)]
     assert sorted(codes) == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64]
-    assert deskewcheck.spans(deskewcheck.WEIGHT_CODES) == [(0, 3), (4, 1), (8, 1), (16, 1), (32, 1), (64, 1)]
+    assert deskewcheck.spans(deskewcheck.COARSE_CODES) == [(0, 1)]
 
 
 # BOTH JUDGEMENTS
