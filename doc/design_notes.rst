@@ -1393,6 +1393,54 @@ lane's (above) was the same as in the run of 38add62.
 The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
 the pending list holds what is still missed.
 
+Cuts by the sweep's structure, 2026-12-24
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean clone of 3042017 took 122.1 minutes and 240.6 CPU minutes on two pinned cores, and
+the clean clone of bb8195e 124.7 minutes. The cuts above were local and saved less than the
+spread between two runs of the same benches, so these cuts remove work that was done twice.
+
+- The coarse select of the deskew cell sits behind an unloaded last stage, so coarse 1 is
+  coarse 0 plus a constant. The blocks bench now sweeps coarse 0 in full (four runs of 32
+  codes) and measures coarse 1 at codes 0, 1, 63, 64, 126 and 127 (three runs of two codes).
+  The coarse-1 row is coarse 0 plus the offset measured at those codes, interpolated between
+  them, and the bench fails when the six offsets spread by more than 2 ps. That bound lies
+  above the full tables' own spread (0.73, 0.46 and 1.34 ps at tt, ss and ff, the scatter of
+  the deck's 10 ps time step) and far below the smallest step of 3.4 ps and the step row of
+  25 ps. The boundary from coarse 0 code 127 to coarse 1 code 0 joins two measured codes, and
+  the bench prints it as ``deskew_coarse_boundary_ps``.
+- The corner models were regenerated once with the new bench (``lanebench.py blocks
+  --update`` at tt, ss and ff on c585697, 2026-12-24, schematic with the extracted pair).
+  Against the models of the full sweep that they replace, coarse 0 is unchanged to the last
+  digit and every other value of the models is the same, the trained codes included (fine
+  codes 47, 58 and 61 at coarse 0). The derived coarse-1 row differs from the full sweep by
+  at most:
+
+  ======  ===================  =================  ===================================
+  corner  six offsets' spread  full row's spread  derived row's worst error (code)
+  ======  ===================  =================  ===================================
+  tt      0.24 ps              0.73 ps            0.47 ps (coarse 1, code 84)
+  ss      0.28 ps              0.46 ps            0.24 ps (coarse 1, code 46)
+  ff      0.30 ps              1.34 ps            0.77 ps (coarse 1, code 120)
+  ======  ===================  =================  ===================================
+
+  The step and range rows read the same figures (10.75, 15.23 and 7.50 ps of step, 973.87,
+  1,346.67 and 747.75 ps of range), since both take the worse coarse setting. The printed
+  smallest step rose from 3.79 to 3.83 ps at tt, since it came from coarse 1's own row, and
+  the spacing error now reads coarse 1 at its six codes (-2.547 ps at tt either way).
+- Old and new blocks benches ran side by side at tt (2026-12-24, 3042017 against c585697, each
+  pinned to two cores of the 8-core machine while other work loaded it to about 12). The four
+  coarse-1 chunks took 516.6 CPU s and the three new runs 35.0 s, and the ss and ff benches gave
+  the same 35 to 44 s. The new bench took 1,577 CPU s in all at tt.
+- Both planted deskew slips now share one command, so signoff makes one clean copy for them.
+  Side by side at tt (2026-12-24, quiet machine) the old step check took 78.2 CPU s and the old
+  margin check 145.9 s, so the two clean copies and the two planted ones took about 448 s. The
+  shared command took 70 to 71 CPU s on each of its three copies, 211 s in all, and the clean
+  copy reads the same steps (within 0.01 ps at code 3, which now starts mid-run) and the same
+  margin of 220.16 degrees. The planted bit 3 copy prints "deskew delay falls from code 7 to 8
+  by 54.3 ps" with a margin of 215.47 degrees, the bit 6 copy "steps 498.8 ps from code 31 to
+  32" and a margin of 0 degrees.
+
 Spare lane, analog side
 -----------------------
 
