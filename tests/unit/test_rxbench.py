@@ -323,17 +323,23 @@ def stub_run(tag, **values):
     return kit.Run(folder, kit.header("tt"), kit.cell_netlist(names) + text)
 
 
+# The stand-in's offsets need no more than a few mV of coarse ramp and 2 mV of fine ramp either
+# side, at the deck's own rates and time step
+SHORT_RAMPS = {"pad_mid": 0.28, "span": "8m", "fine_span": "2m"}
+
+
 @pytest.mark.parametrize("first,second", [(3.0, -2.0), (-2.0, 3.0)])
 def test_offset_bench_reads_each_sampler_offset(first, second):
     run = stub_run(f"offset_{first}_{second}", offset0=f"{first}m", offset1=f"{second}m")
-    values = run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
+    values = run.simulate("benches/sampler_offset.sp", SHORT_RAMPS)
     assert values["offset0_mv"] == pytest.approx(first, abs=0.1)
     assert values["offset1_mv"] == pytest.approx(second, abs=0.1)
 
 
 def test_offset_bench_reads_offsets_past_the_protection_kick():
     run = stub_run("offset_wide", offset0="-40m", offset1="52m")
-    values = run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
+    # whole span at twice the coarse rate
+    values = run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28, "coarse_rate": "2m", "fine_span": "2m"})
     assert values["offset0_mv"] == pytest.approx(-40.0, abs=0.1)
     assert values["offset1_mv"] == pytest.approx(52.0, abs=0.1)
 
@@ -345,25 +351,38 @@ def test_offset_bench_needs_the_pad_mid_level():
 
 
 def test_offset_bench_refuses_an_offset_beyond_its_ramp():
-    run = stub_run("offset_beyond", offset0="80m")
+    run = stub_run("offset_beyond", offset0="12m")
     with pytest.raises(kit.SimulationError):
-        run.simulate("benches/sampler_offset.sp", {"pad_mid": 0.28})
+        run.simulate("benches/sampler_offset.sp", SHORT_RAMPS)
+
+
+# The kickback, delay and supply runs after the resolution search are left out, as these tests
+# read the resolution alone
+RESOLUTION_END = "* SAMPLER 0 RUN"
+
+
+def resolution_deck(folder):
+    text = (kit.ROOT / "benches" / "sampler.sp").read_text()
+    assert text.count(RESOLUTION_END) == 1
+    deck = folder / "sampler_resolution.sp"
+    deck.write_text(text[:text.index(RESOLUTION_END)] + ".endc\n.end\n")
+    return deck
 
 
 @pytest.mark.parametrize("first,second", [(2.9, 1.1), (1.1, 2.9)])
-def test_resolution_is_set_by_the_larger_carry_over(first, second):
+def test_resolution_is_set_by_the_larger_carry_over(tmp_path, first, second):
     run = stub_run(f"resolve_{first}_{second}", memory0=f"{first}m", memory1=f"{second}m")
-    values = run.simulate("benches/sampler.sp")
+    values = run.simulate(resolution_deck(tmp_path))
     assert 2.9 < values["resolve_mv"] <= 2.9 + 0.25
 
 
-def test_resolution_counts_an_offset_of_either_sign():
+def test_resolution_counts_an_offset_of_either_sign(tmp_path):
     run = stub_run("resolve_offset", offset1="-1.3m")
-    values = run.simulate("benches/sampler.sp")
+    values = run.simulate(resolution_deck(tmp_path))
     assert 1.3 < values["resolve_mv"] <= 1.3 + 0.25
 
 
-def test_resolution_refuses_a_pair_that_never_resolves():
+def test_resolution_refuses_a_pair_that_never_resolves(tmp_path):
     run = stub_run("resolve_never", memory0="20m")
     with pytest.raises(kit.SimulationError):
-        run.simulate("benches/sampler.sp")
+        run.simulate(resolution_deck(tmp_path))
