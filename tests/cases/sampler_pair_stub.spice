@@ -2,8 +2,10 @@
 * of the last decision, for the tests of the sampler benches' measurements. Sampler k
 * decides 1 when din - vrefk - offsetk + memoryk * (last decision, +1 or -1) > 0 at the
 * rising edge of its clock, with the pair's port timing (q0 2.2 ns and q1 1.7 ns
-* after the sampling edge).
+* after the sampling edge). A band of width bandk from din - vrefk = relapsek up also decides
+* 1, so a rising din flips the sampler, lets go and flips again at its offset.
 .subckt sampler_pair din vref0 vref1 ck ckb q0 q1 vdd vss offset0=0 offset1=0 memory0=0 memory1=0
++ relapse0=0 relapse1=0 band0=0 band1=0
 
 * RESETS, HIGH WHILE THE CLOCK IS LOW
 Breset0 reset0 vss v = v(vdd) / 2 * (1 - tanh(40 * (v(ck) - v(vdd) / 2)))
@@ -12,8 +14,12 @@ Bphase0 phase0 vss v = v(vdd) - v(reset0)
 Bphase1 phase1 vss v = v(vdd) - v(reset1)
 
 * DECISIONS, +1 OR -1
-Bdecide0 in0 vss v = tanh(1e5 * (v(din) - v(vref0) - offset0 + memory0 * v(held0c)))
-Bdecide1 in1 vss v = tanh(1e5 * (v(din) - v(vref1) - offset1 + memory1 * v(held1c)))
+Babove0 above0 vss v = tanh(1e5 * (v(din) - v(vref0) - offset0 + memory0 * v(held0c)))
+Babove1 above1 vss v = tanh(1e5 * (v(din) - v(vref1) - offset1 + memory1 * v(held1c)))
+Bwithin0 within0 vss v = (tanh(1e5 * (v(din) - v(vref0) - relapse0)) - tanh(1e5 * (v(din) - v(vref0) - relapse0 - band0))) / 2
+Bwithin1 within1 vss v = (tanh(1e5 * (v(din) - v(vref1) - relapse1)) - tanh(1e5 * (v(din) - v(vref1) - relapse1 - band1))) / 2
+Bdecide0 in0 vss v = v(above0) + (1 - v(above0)) * v(within0)
+Bdecide1 in1 vss v = v(above1) + (1 - v(above1)) * v(within1)
 
 * TRACK AND HOLD CHAINS, HALF A PERIOD A STAGE
 * Each stage samples a buffered copy of the one before, so no charge is shared.

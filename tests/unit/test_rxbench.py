@@ -328,6 +328,13 @@ def stub_run(tag, **values):
 SHORT_RAMPS = {"pad_mid": 0.28, "span": "8m", "fine_span": "2m"}
 
 
+def last_check_s(run):
+    """Time of the coarse ramp's last pause, from the run's log."""
+    pauses = re.findall(r"condition met: stop\s+when time > (\S+)", (run.folder / "sampler_offset.log").read_text())
+    assert pauses
+    return float(pauses[-1])
+
+
 @pytest.mark.parametrize("first,second", [(3.0, -2.0), (-2.0, 3.0)])
 def test_offset_bench_reads_each_sampler_offset(first, second):
     run = stub_run(f"offset_{first}_{second}", offset0=f"{first}m", offset1=f"{second}m")
@@ -354,6 +361,29 @@ def test_offset_bench_refuses_an_offset_beyond_its_ramp():
     run = stub_run("offset_beyond", offset0="12m")
     with pytest.raises(kit.SimulationError):
         run.simulate("benches/sampler_offset.sp", SHORT_RAMPS)
+    # sampler 1 has held its flip since 0 mV, and the ramp still pauses up to its end at 22 ns
+    assert last_check_s(run) == pytest.approx(21.78e-9, abs=0.05e-9)
+
+
+# EARLY STOP OF THE COARSE RAMP
+# The coarse ramp pauses at 4.78 ns and every ns after it. On a 16 mV ramp sampler 0 decides
+# about 0.1 mV above each whole mV and sampler 1 about 0.6 mV above, so a 2 mV band from 0.5 or
+# 1.0 mV holds a relapse for two decisions and two checks, while the other sampler has held its
+# flip from -2 mV for more than the deck's four checks. The flip for good at 9 mV is seen at the
+# check of 29.78 ns and held four times by 32.78 ns.
+BAND_START_MV = (0.5, 1.0)
+
+
+@pytest.mark.parametrize("sampler", [0, 1])
+def test_offset_bench_follows_a_flip_held_for_two_checks_and_let_go(sampler):
+    other = 1 - sampler
+    stand_in = {f"offset{sampler}": "9m", f"offset{other}": "-2m", f"relapse{sampler}": f"{BAND_START_MV[sampler]}m",
+                f"band{sampler}": "2m"}
+    run = stub_run(f"offset_relapse{sampler}", **stand_in)
+    values = run.simulate("benches/sampler_offset.sp", dict(SHORT_RAMPS, span="16m"))
+    assert values[f"offset{sampler}_mv"] == pytest.approx(9.0, abs=0.1)
+    assert values[f"offset{other}_mv"] == pytest.approx(-2.0, abs=0.1)
+    assert last_check_s(run) == pytest.approx(32.78e-9, abs=0.05e-9)
 
 
 # The kickback, delay and supply runs after the resolution search are left out, as these tests

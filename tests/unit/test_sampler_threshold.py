@@ -8,7 +8,7 @@ DECK = kit.ROOT / "benches" / "sampler_threshold.sp"
 # (time ns, level) corners whose 50 ps edges cross the mid level 25 ps in. Sampler 0 moves
 # 0.8 ns and sampler 1 0.3 ns after its decision.
 STAND_IN = """sampler threshold control block on sources
-.param vdd=1.2 vmid=0.28 span=24m ramp_start=6n ramp_time=48n hold=2
+.param vdd=1.2 vmid=0.28 span=24m ramp_start=6n ramp_time=48n hold={hold}
 .param ramp_end={{ramp_start+ramp_time}}
 vdin din 0 pwl(0 {{vmid-span}} {{ramp_start}} {{vmid-span}} {{ramp_end}} {{vmid+span}})
 vvref0 vref0 0 0.285
@@ -31,11 +31,11 @@ def step_up(at_ns, start=1.2):
     return output((0, start), (1, start), (1.05, 0), (at_ns, 0), (at_ns + 0.05, 1.2))
 
 
-def run(tmp_path, q0, q1):
+def run(tmp_path, q0, q1, hold=2):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(STAND_IN.format(q0=q0, q1=q1) + analysis())
+    (folder / "deck.sp").write_text(STAND_IN.format(q0=q0, q1=q1, hold=hold) + analysis())
     result = kit.counted_run(["ngspice", "-b", "deck.sp"], cwd=folder, timeout=120)
     text = result.stdout + result.stderr
     failure = kit.run_failure(text)
@@ -76,6 +76,47 @@ def test_a_sampler_holding_a_one_from_the_start_must_let_go_first(tmp_path):
 def test_a_sampler_that_never_flips_fails_the_run(tmp_path):
     with pytest.raises(kit.SimulationError, match="tflip1"):
         run(tmp_path, step_up(20.95), output((0, 0), (60, 0)))
+
+
+# EARLY STOP
+# Checks fall at 6.5 ns and every ns after it, and a relapse rises at 20 ns. Held for 2 ns it is
+# high at the checks of 20.5 and 21.5 ns, and as the passes stop after two held checks, hold is
+# raised to three for that case here. Held for 1 ns it ends the wait for both outputs high while
+# the other sampler has held its flip since 13 ns.
+DELAY_NS = (0.8, 0.3)
+
+
+def relapse(held_ns, later_ns=None):
+    corners = [(0, 0), (19.95, 0), (20, 1.2), (19.95 + held_ns, 1.2), (20 + held_ns, 0)]
+    if later_ns is None:
+        return output(*corners, (60, 0))
+    return output(*corners, (later_ns, 0), (later_ns + 0.05, 1.2))
+
+
+@pytest.mark.parametrize("sampler", [0, 1])
+def test_a_flip_held_for_two_checks_and_let_go_is_followed_to_its_last_rise(tmp_path, sampler):
+    outputs = [step_up(14.95), step_up(14.95)]
+    outputs[sampler] = relapse(2, 29.95)
+    values = run(tmp_path, *outputs, hold=3)
+    other = 1 - sampler
+    assert values[f"threshold{sampler}_v"] == pytest.approx(ramp_at(29.975 - DELAY_NS[sampler]), abs=20e-6)
+    assert values[f"threshold{other}_v"] == pytest.approx(ramp_at(14.975 - DELAY_NS[other]), abs=20e-6)
+    assert 30e-9 + 2e-9 < values["tstop_s"] < 30e-9 + 4e-9
+
+
+@pytest.mark.parametrize("sampler", [0, 1])
+def test_a_sampler_holding_its_flip_waits_for_the_other_to_the_ramp_end(tmp_path, sampler):
+    outputs = [step_up(12.95), step_up(12.95)]
+    outputs[sampler] = relapse(1, 52.95)
+    values = run(tmp_path, *outputs)
+    other = 1 - sampler
+    assert values[f"threshold{sampler}_v"] == pytest.approx(ramp_at(52.975 - DELAY_NS[sampler]), abs=20e-6)
+    assert values[f"threshold{other}_v"] == pytest.approx(ramp_at(12.975 - DELAY_NS[other]), abs=20e-6)
+
+
+def test_a_sampler_that_never_flips_again_runs_the_ramp_to_its_end(tmp_path):
+    values = run(tmp_path, step_up(12.95), relapse(1))
+    assert values["tstop_s"] >= 54e-9 + 1e-9
 
 
 def test_a_pause_of_the_decks_own_stop_passes():
