@@ -1386,6 +1386,47 @@ lane's (above) was the same as in the run of 38add62.
 The CPU time of the whole run and its wall time are in the README. The ``ci_time`` entry of
 the pending list holds what is still missed.
 
+Unit tests, 2026-12-24
+~~~~~~~~~~~~~~~~~~~~~~
+
+The unit tests run beside sign-off in the test target. Half of their time went to eight tests
+that drive the offset deck and the pair bench with the behavioural stand-in of the sampler
+pair. The offset tests now set the deck's span and fine span, and the coarse rate for the wide
+offsets, to what the stand-in's offsets need, at the deck's own time step. The resolution tests
+run the pair bench up to the end of its resolution search, as they read nothing after it. Each
+test keeps its figures and tolerances, and copies of the decks with a planted change (the sign
+of the offset or of its half step, the bisection's bounds swapped) still fail them.
+
+New tests cover the early stop of the offset deck's coarse ramp and of the threshold deck's
+passes. The stand-in can also decide 1 over a band below its offset, so a rising din flips a
+sampler, lets it go and flips it again. At the offset deck's hold of four checks, a flip held
+for two checks and let go is followed to the later flip for either sampler, and the coarse ramp
+runs to its end while one sampler holds and the other never flips. The threshold deck's control
+block runs the same cases on sources. Its passes stop after two held checks, so a flip held for
+two checks there ends the pass at the first flip if the other sampler holds, and the test runs
+that case with hold raised to three. The relapse seen at ss spanned about 1.4 mV of din, which
+the sampler bench's fine and threshold passes (1 and 0.75 mV/ns) cross in about 1.4 and 1.9 ns,
+one or two checks. Copies of both decks with ``or`` in place of ``and`` in the stop, a held
+count not cleared when its sampler lets go, one sampler's count tested twice, or a hold of two
+in the offset deck each fail at least one of the new tests.
+
+We ran ``taskset -c 0,1 python3 -m pytest -q tests/unit`` on the tree before and after in turn,
+on one build, while other benches loaded the machine (a load of 7 to 18 on its 8 cores).
+
+==========  ======  =====  ========  =======  ===================================
+run (UTC)   tree    tests  wall (s)  CPU (s)  offset and resolution tests (s)
+==========  ======  =====  ========  =======  ===================================
+03:39       before  562    189.4     200.0    103.7
+03:45       before  562    188.3     196.7    99.4
+03:56       before  562    228.2     217.2    114.6
+03:53       after   569    168.6     166.2    52.0, and 11.8 for the new ones
+04:00       after   569    176.9     167.9    56.2, and 11.1 for the new ones
+==========  ======  =====  ========  =======  ===================================
+
+The suite's CPU time fell by about 37 s, 18%, with the new tests in it. What is left is mostly
+the deck listings of the brace check (about 24 CPU s), the logic bench's three cases (about
+22 s) and the IBIS benches at tt (about 6 s), which the build runs as well.
+
 Spare lane, analog side
 -----------------------
 
