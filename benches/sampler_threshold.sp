@@ -1,5 +1,5 @@
 sampler threshold at the tap voltages of trained Vref codes
-.param vmid=0.28 span=16m ramp_start=6n ramp_time=80n hold=2
+.param vmid=0.28 span=16m ramp_start=6n ramp_time=80n hold=4
 .param vref0_level=0.28 vref1_level=0.28 rvref=4k
 .include header.spice
 .include cells.spice
@@ -78,7 +78,9 @@ xmload1n 0 q1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u 
 * The run pauses midway between decisions, where both outputs are settled. Once both samplers
 * have been seen low after the ramp start, it runs on to the first step with both high, then
 * checks once a clock period and stops when both have held a 1 for hold periods, as the rest of
-* the ramp only repeats that decision. A sampler that lets go again is followed on.
+* the ramp only repeats that decision. A sampler that lets go again is followed on. The hold is
+* four periods, as in the offset deck, because a flip near the threshold can hold for two checks
+* and let go again.
 let check = check_from
 let low0 = 0
 let low1 = 0

@@ -1457,13 +1457,15 @@ passes. The stand-in can also decide 1 over a band below its offset, so a rising
 sampler, lets it go and flips it again. At the offset deck's hold of four checks, a flip held
 for two checks and let go is followed to the later flip for either sampler, and the coarse ramp
 runs to its end while one sampler holds and the other never flips. The threshold deck's control
-block runs the same cases on sources. Its passes stop after two held checks, so a flip held for
-two checks there ends the pass at the first flip if the other sampler holds, and the test runs
-that case with hold raised to three. The relapse seen at ss spanned about 1.4 mV of din, which
-the sampler bench's fine and threshold passes (1 and 0.75 mV/ns) cross in about 1.4 and 1.9 ns,
-one or two checks. Copies of both decks with ``or`` in place of ``and`` in the stop, a held
-count not cleared when its sampler lets go, one sampler's count tested twice, or a hold of two
-in the offset deck each fail at least one of the new tests.
+block runs the same cases on sources. Its passes stopped after two held checks, so a flip held
+for two checks there ended the pass at the first flip while the other sampler held. The relapse
+seen at ss spanned about 1.4 mV of din, which the sampler bench's fine and threshold passes (1
+and 0.75 mV/ns) cross in about 1.4 and 1.9 ns, one or two checks. The threshold deck now holds
+for four checks, as the offset deck does, and the test runs at the deck's own hold. The sampler
+bench with the longer hold gave the same offsets, codes and threshold errors to the last digit
+at tt and ss (nominal, 2026-12-24), for 1 to 3 CPU s more a run. Copies of both decks with
+``or`` in place of ``and`` in the stop, a held count not cleared when its sampler lets go, one
+sampler's count tested twice, or a hold of two each fail at least one of the new tests.
 
 We ran ``taskset -c 0,1 python3 -m pytest -q tests/unit`` on the tree before and after in turn,
 on one build, while other benches loaded the machine (a load of 7 to 18 on its 8 cores).

@@ -1,8 +1,11 @@
+import re
+
 import pytest
 
 from electrolane import kit
 
 DECK = kit.ROOT / "benches" / "sampler_threshold.sp"
+HOLD = int(re.search(r"^\.param .*\bhold=(\d+)", DECK.read_text(), re.M).group(1))
 
 # Sources in place of the pair: din ramps from 6 ns by 1 mV/ns, and each output is a PWL of
 # (time ns, level) corners whose 50 ps edges cross the mid level 25 ps in. Sampler 0 moves
@@ -31,7 +34,7 @@ def step_up(at_ns, start=1.2):
     return output((0, start), (1, start), (1.05, 0), (at_ns, 0), (at_ns + 0.05, 1.2))
 
 
-def run(tmp_path, q0, q1, hold=2):
+def run(tmp_path, q0, q1, hold=HOLD):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -58,7 +61,7 @@ def test_thresholds_are_the_ramp_at_each_decision(tmp_path):
 
 def test_the_run_stops_once_the_later_decision_has_repeated(tmp_path):
     values = run(tmp_path, step_up(15.95), step_up(20.95))
-    assert 20.95e-9 + 1e-9 < values["tstop_s"] < 20.95e-9 + 3e-9
+    assert 20.95e-9 + (HOLD - 1) * 1e-9 < values["tstop_s"] < 20.95e-9 + (HOLD + 1) * 1e-9
 
 
 def test_a_sampler_that_lets_go_again_is_followed_to_its_last_rise(tmp_path):
@@ -80,9 +83,8 @@ def test_a_sampler_that_never_flips_fails_the_run(tmp_path):
 
 # EARLY STOP
 # Checks fall at 6.5 ns and every ns after it, and a relapse rises at 20 ns. Held for 2 ns it is
-# high at the checks of 20.5 and 21.5 ns, and as the passes stop after two held checks, hold is
-# raised to three for that case here. Held for 1 ns it ends the wait for both outputs high while
-# the other sampler has held its flip since 13 ns.
+# high at the checks of 20.5 and 21.5 ns, which the deck's own hold must outlast. Held for 1 ns it
+# ends the wait for both outputs high while the other sampler has held its flip since 13 ns.
 DELAY_NS = (0.8, 0.3)
 
 
@@ -97,11 +99,15 @@ def relapse(held_ns, later_ns=None):
 def test_a_flip_held_for_two_checks_and_let_go_is_followed_to_its_last_rise(tmp_path, sampler):
     outputs = [step_up(14.95), step_up(14.95)]
     outputs[sampler] = relapse(2, 29.95)
-    values = run(tmp_path, *outputs, hold=3)
+    values = run(tmp_path, *outputs)
     other = 1 - sampler
     assert values[f"threshold{sampler}_v"] == pytest.approx(ramp_at(29.975 - DELAY_NS[sampler]), abs=20e-6)
     assert values[f"threshold{other}_v"] == pytest.approx(ramp_at(14.975 - DELAY_NS[other]), abs=20e-6)
-    assert 30e-9 + 2e-9 < values["tstop_s"] < 30e-9 + 4e-9
+    assert 30e-9 + (HOLD - 1) * 1e-9 < values["tstop_s"] < 30e-9 + (HOLD + 1) * 1e-9
+
+
+def test_the_deck_holds_longer_than_a_two_check_relapse():
+    assert HOLD > 2
 
 
 @pytest.mark.parametrize("sampler", [0, 1])
