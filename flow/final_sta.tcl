@@ -11,6 +11,16 @@ read_db $::env(FLOW_RESULTS)/6_1_fill.odb
 global_connect
 set reports $::env(FLOW_TIMING)
 
+# POWER GRID
+# The stock final report checked the grid, and the flow stops before it. A failed check
+# raises an error, which is caught so that the script reads the check's own messages.
+foreach net [[ord::get_db_block] getNets] {
+  if {[$net getSigType] in {POWER GROUND}} {
+    set name [$net getName]
+    catch {tee -file $reports/grid_$name.log [list check_power_grid -net $name]}
+  }
+}
+
 # NAMES
 # Clock tree synthesis names its buffers and nets after the clock net, so the lane clocks
 # give them bare brackets (clkbuf_0_clk_lane[3]). The SPEF reader takes those for bus bits

@@ -32,6 +32,11 @@ SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$")
+POINT = rf"\(({NUMBER})um, ({NUMBER})um\)"
+GRID_CONNECTED = re.compile(r"^\[INFO PSM-0040\] All shapes on net (\S+) are connected\.$")
+GRID_SHAPE = re.compile(rf"^\[WARNING PSM-0038\] Unconnected shape on net (\S+) at {POINT} - {POINT}, layer: (\S+)\.$")
+GRID_INSTANCE = re.compile(rf"^\[WARNING PSM-0039\] Unconnected instance (\S+) at location {POINT}\.$")
+GRID_FAILED = re.compile(r"^\[ERROR PSM-0069\] Check connectivity failed on (\S+)\.$")
 
 
 def route_violations(drc_report, route_log):
@@ -82,6 +87,75 @@ def total_power(report):
     if len(totals) != 1:
         raise FlowError(f"the power report has {len(totals)} total lines")
     return float(totals[0].group(4))
+
+
+def grid_unconnected(log, net):
+    """Unconnected shapes and instances that check_power_grid listed for one supply net."""
+    shapes, instances, verdicts = [], [], []
+    for line in log.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if match := GRID_SHAPE.match(line):
+            shapes.append(f"{match.group(6)} at ({match.group(2)}, {match.group(3)}) um")
+        elif match := GRID_INSTANCE.match(line):
+            instances.append(f"{match.group(1)} at ({match.group(2)}, {match.group(3)}) um")
+            continue
+        elif match := GRID_CONNECTED.match(line):
+            verdicts.append("connected")
+        elif match := GRID_FAILED.match(line):
+            verdicts.append("failed")
+        else:
+            raise FlowError(f"unparsed line in the grid check of {net}: {line!r}")
+        if match.group(1) != net:
+            raise FlowError(f"the grid check of {net} reports on {match.group(1)}")
+    if len(verdicts) != 1:
+        raise FlowError(f"the grid check of {net} gave {len(verdicts)} verdicts")
+    if verdicts[0] == "connected" and (shapes or instances):
+        raise FlowError(f"the grid check of {net} lists unconnected shapes and calls them connected")
+    if verdicts[0] == "failed" and not (shapes or instances):
+        raise FlowError(f"the grid check of {net} failed with nothing unconnected listed")
+    return shapes, instances
+
+
+def grid_logs(folder):
+    """The grid check's messages of each supply net that the timing session checked."""
+    return {path.name[len("grid_"):-len(".log")]: read(path) for path in sorted(Path(folder).glob("grid_*.log"))}
+
+
+def check_grid(logs, top, nets):
+    """Number of unconnected grid shapes of one top, failing on any, or on a net checked or left out."""
+    if sorted(logs) != sorted(nets):
+        raise FlowError(f"{top}: the grid check covered {', '.join(sorted(logs)) or 'no net'} "
+                        f"where the platform's supply nets are {', '.join(sorted(nets))}")
+    unconnected = 0
+    for net in nets:
+        try:
+            shapes, instances = grid_unconnected(logs[net], net)
+        except FlowError as error:
+            raise FlowError(f"{top}: {error}")
+        if shapes or instances:
+            first = (shapes or instances)[0]
+            raise FlowError(f"{top}: {len(shapes)} unconnected shapes and {len(instances)} unconnected "
+                            f"instances on {net}, the first {first}")
+        unconnected += len(shapes)
+    return unconnected
+
+
+def supply_nets(*settings):
+    """Net names of the platform's PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES, pairs of net and voltage."""
+    nets = []
+    for setting in settings:
+        words = setting.split()
+        if not words or len(words) % 2:
+            raise FlowError(f"the supply setting {setting!r} is not pairs of net and voltage")
+        for net, voltage in zip(words[::2], words[1::2]):
+            try:
+                float(voltage)
+            except ValueError:
+                raise FlowError(f"the supply setting {setting!r} gives {net} no voltage")
+            nets.append(net)
+    return nets
 
 
 def figures(text, names):
@@ -147,7 +221,7 @@ def run_top(top, work):
     if not os.environ.get("FLOW_HOME") or not (Path(os.environ["FLOW_HOME"]) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
     names = ["LOG_DIR", "RESULTS_DIR", "REPORTS_DIR", "OBJECTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES", "SDC_FILE",
-             "RCX_RULES"]
+             "RCX_RULES", "PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES"]
     folders = flow_variables(top, work, names)
     for name in ("LOG_DIR", "RESULTS_DIR", "REPORTS_DIR", "OBJECTS_DIR"):
         shutil.rmtree(folders[name], ignore_errors=True)
@@ -160,7 +234,8 @@ def run_top(top, work):
                 target], work / f"{top}.flow.log", env, f"the flow of {top}")
 
     timing = work / top
-    timing.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(timing, ignore_errors=True)
+    timing.mkdir(parents=True)
     env.update(FLOW_RESULTS=folders["RESULTS_DIR"], FLOW_SDC=folders["SDC_FILE"], FLOW_TIMING=str(timing),
                FLOW_DERATE=str(DERATE), SLOW_LIB_FILES=folders["SLOW_LIB_FILES"],
                FAST_LIB_FILES=folders["FAST_LIB_FILES"], FLOW_RCX_RULES=folders["RCX_RULES"])
@@ -176,11 +251,15 @@ def check_annotation(text):
                         f"{counts['partially_annotated_drivers']:g} drivers with some")
 
 
-def measure_top(folders, timing):
+def measure_top(top, folders, timing):
+    # A cell off its rails also leaves a net unannotated, and the grid names the cause
+    nets = supply_nets(folders["PWR_NETS_VOLTAGES"], folders["GND_NETS_VOLTAGES"])
+    unconnected = check_grid(grid_logs(timing), top, nets)
     check_annotation(read(timing / "annotation.txt"))
     figures_of_top = {
         "route_violations": route_violations(read(Path(folders["REPORTS_DIR"]) / "5_route_drc.rpt"),
                                              read(Path(folders["LOG_DIR"]) / "5_2_route.log")),
+        "grid_unconnected_shapes": unconnected,
     }
     for corner in CORNERS:
         figures_of_top[f"setup_slack_{corner}_ns"] = worst_slack(read(timing / f"setup_{corner}.rpt"), "max", corner)
@@ -194,8 +273,9 @@ def measure_top(folders, timing):
 
 
 def combine(per_top):
-    """The bench's figures over both tops: violations added, the worst slack of each kind."""
-    combined = {"route_violations": sum(top["route_violations"] for top in per_top.values())}
+    """The bench's figures over both tops: violations and unconnected shapes added, the worst slack of each kind."""
+    combined = {name: sum(top[name] for top in per_top.values())
+                for name in ("route_violations", "grid_unconnected_shapes")}
     for corner in CORNERS:
         for kind in ("setup", "hold"):
             name = f"{kind}_slack_{corner}_ns"
@@ -206,7 +286,7 @@ def combine(per_top):
 
 def timed_top(top, work):
     start = time.monotonic()
-    values = measure_top(*run_top(top, work))
+    values = measure_top(top, *run_top(top, work))
     values["minutes"] = (time.monotonic() - start) / 60
     return values
 
@@ -236,6 +316,7 @@ def main():
 
     combined = combine(per_top)
     print(f"route_violations = {combined['route_violations']:d}")
+    print(f"grid_unconnected_shapes = {combined['grid_unconnected_shapes']:d}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {combined[f'setup_slack_{corner}_ns']:.3f}")
         print(f"hold_slack_{corner}_ns = {combined[f'hold_slack_{corner}_ns']:.3f}")

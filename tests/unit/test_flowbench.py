@@ -143,16 +143,101 @@ def test_a_missing_report_fails(tmp_path):
         flowbench.read(tmp_path / "setup_slow.rpt")
 
 
+# POWER GRID
+# The unconnected cases come from check_power_grid on the TX's filled layout, one with a
+# floating Metal5 box added to VDD, one with a buffer moved half a row off its rails.
+
+def test_a_connected_net_has_nothing_unconnected():
+    assert flowbench.grid_unconnected(case("flow_grid_connected.log"), "VSS") == ([], [])
+
+
+def test_unconnected_shapes_and_instances_are_counted():
+    shapes, instances = flowbench.grid_unconnected(case("flow_grid_unconnected_instance.log"), "VDD")
+    assert len(shapes) == 3
+    assert shapes[0] == "Metal1 at (98.690, 23.680) um"
+    assert instances == ["input170/VDD at (98.850, 24.402) um"]
+    shapes, instances = flowbench.grid_unconnected(case("flow_grid_floating_stripe.log"), "VDD")
+    assert shapes == ["Metal5 at (158.832, 158.832) um"]
+    assert instances == []
+
+
+def test_a_report_on_another_net_fails():
+    with pytest.raises(flowbench.FlowError):
+        flowbench.grid_unconnected(case("flow_grid_connected.log"), "VDD")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.grid_unconnected(case("flow_grid_floating_stripe.log"), "VSS")
+
+
+def test_a_garbled_missing_or_verdictless_grid_check_fails(tmp_path):
+    connected = case("flow_grid_connected.log")
+    shape = case("flow_grid_floating_stripe.log").splitlines()[0]
+    cut = "\n".join(case("flow_grid_unconnected_instance.log").splitlines()[:-1])
+    for log, net, reason in (
+            (case("flow_grid_garbled.log"), "VDD", "unparsed line"),
+            ("", "VDD", "0 verdicts"),
+            (cut, "VDD", "0 verdicts"),
+            (connected.replace("connected.", "connected"), "VSS", "unparsed line"),
+            (connected * 2, "VSS", "2 verdicts"),
+            (shape.replace("VDD", "VSS") + "\n" + connected, "VSS", "calls them connected"),
+            (case("flow_grid_floating_stripe.log").replace(shape, ""), "VDD", "nothing unconnected"),
+            (connected + "[ERROR PSM-0028] Cannot find net VSS in the design.\n", "VSS", "unparsed line")):
+        with pytest.raises(flowbench.FlowError, match=reason):
+            flowbench.grid_unconnected(log, net)
+
+
+def test_grid_logs_are_read_by_net(tmp_path):
+    (tmp_path / "grid_VDD.log").write_text(case("flow_grid_floating_stripe.log"))
+    (tmp_path / "grid_VSS.log").write_text(case("flow_grid_connected.log"))
+    (tmp_path / "setup_slow.rpt").write_text(case("flow_setup_slow.rpt"))
+    logs = flowbench.grid_logs(tmp_path)
+    assert logs == {"VDD": case("flow_grid_floating_stripe.log"), "VSS": case("flow_grid_connected.log")}
+    (tmp_path / "grid_VDD.log").unlink()
+    with pytest.raises(flowbench.FlowError, match="el_rx_top: the grid check covered VSS where"):
+        flowbench.check_grid(flowbench.grid_logs(tmp_path), "el_rx_top", ["VDD", "VSS"])
+
+
+def test_the_grid_passes_only_with_both_nets_connected():
+    connected = {net: case("flow_grid_connected.log").replace("VSS", net) for net in ("VDD", "VSS")}
+    assert flowbench.check_grid(connected, "el_rx_top", ["VDD", "VSS"]) == 0
+    for net, name in (("VDD", "flow_grid_floating_stripe.log"), ("VDD", "flow_grid_unconnected_instance.log"),
+                      ("VSS", "flow_grid_floating_stripe.log")):
+        logs = dict(connected, **{net: case(name).replace("VDD", net)})
+        with pytest.raises(flowbench.FlowError, match=f"el_rx_top: .* on {net}, the first"):
+            flowbench.check_grid(logs, "el_rx_top", ["VDD", "VSS"])
+
+
+def test_a_grid_check_of_other_nets_fails():
+    connected = {net: case("flow_grid_connected.log").replace("VSS", net) for net in ("VDD", "VSS", "VDDIO")}
+    for logs in ({"VDD": connected["VDD"]}, {}, connected):
+        with pytest.raises(flowbench.FlowError, match="el_tx_top"):
+            flowbench.check_grid(logs, "el_tx_top", ["VDD", "VSS"])
+
+
+def test_a_garbled_check_names_the_top_and_net():
+    logs = {"VDD": case("flow_grid_garbled.log"), "VSS": case("flow_grid_connected.log")}
+    with pytest.raises(flowbench.FlowError, match="el_tx_top: .*grid check of VDD"):
+        flowbench.check_grid(logs, "el_tx_top", ["VDD", "VSS"])
+
+
+def test_supply_nets_come_from_the_platform_settings():
+    assert flowbench.supply_nets("VDD 1.2", "VSS 0.0") == ["VDD", "VSS"]
+    assert flowbench.supply_nets("VDD1 1.8 VDD2 1.2", "VSS 0") == ["VDD1", "VDD2", "VSS"]
+    for settings in (("VDD", "VSS 0.0"), ("VDD 1.2", ""), ("VDD high", "VSS 0.0")):
+        with pytest.raises(flowbench.FlowError):
+            flowbench.supply_nets(*settings)
+
+
 # BOTH TOPS
 
 def test_tops_add_violations_and_keep_the_worst_slack_in_either_order():
     names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in ("slow", "fast")]
-    tx = dict({name: 0.5 for name in names}, route_violations=1)
-    rx = dict({name: 0.2 for name in names}, route_violations=2)
+    tx = dict({name: 0.5 for name in names}, route_violations=1, grid_unconnected_shapes=0)
+    rx = dict({name: 0.2 for name in names}, route_violations=2, grid_unconnected_shapes=4)
     rx["hold_slack_fast_ns"] = 0.9
     for order in ({"tx": tx, "rx": rx}, {"rx": rx, "tx": tx}):
         combined = flowbench.combine(order)
         assert combined["route_violations"] == 3
+        assert combined["grid_unconnected_shapes"] == 4
         assert combined["setup_slack_slow_ns"] == 0.2
         assert combined["hold_slack_fast_ns"] == 0.5
         assert combined["derate_pct"] == 5
@@ -175,7 +260,7 @@ def test_a_failed_top_fails_the_bench_whichever_it_is(monkeypatch, tmp_path, cap
         def timed_top(top, work, failing=failing):
             if top == failing:
                 raise flowbench.FlowError(f"the flow of {top} exited 2")
-            return dict({name: 0.3 for name in names}, route_violations=0)
+            return dict({name: 0.3 for name in names}, route_violations=0, grid_unconnected_shapes=0)
         monkeypatch.setattr(flowbench, "timed_top", timed_top)
         assert flowbench.main() == 1
         captured = capsys.readouterr()
@@ -188,8 +273,10 @@ def test_both_tops_pass_into_the_figures(monkeypatch, tmp_path, capsys):
     names = [f"{kind}_slack_{corner}_ns" for kind in ("setup", "hold") for corner in ("slow", "fast")]
     values = {"el_tx_top": 0.4, "el_rx_top": -0.1}
     monkeypatch.setattr(flowbench, "timed_top",
-                        lambda top, work: dict({name: values[top] for name in names}, route_violations=1))
+                        lambda top, work: dict({name: values[top] for name in names}, route_violations=1,
+                                               grid_unconnected_shapes=0))
     assert flowbench.main() == 0
     out = capsys.readouterr().out
     assert "route_violations = 2" in out
+    assert "grid_unconnected_shapes = 0" in out
     assert "setup_slack_slow_ns = -0.100" in out
