@@ -904,6 +904,29 @@ both corners take the nominal parasitics. The session also fails the run when an
 that drives a load lacks parasitics. Its ``check_setup`` report lists only the ports that
 carry a bound in place of a port delay (``rst_n``, ``clock_dead`` and the analog codes).
 
+The same session checks the power grid, which the stock final report did through
+``analyze_power_grid`` before the flow stopped short of it. It runs ``check_power_grid`` on
+every supply net of each filled layout, ``VDD`` and ``VSS`` as the platform's
+``PWR_NETS_VOLTAGES`` and ``GND_NETS_VOLTAGES`` name them. The script fails the bench, naming
+the top and the net, when a check lists an unconnected shape or instance, when the checked
+nets differ from the platform's, and when a check's messages are missing or cannot be read.
+We ran the flow bench by hand on 6c312c6 and on the commit before it (3042017) on
+2026-12-24, held to three cores with ``taskset`` beside other runs. The two runs gave
+bit-identical filled layouts, so both routed with no violation and gave the same worst
+slacks (setup 0.060 and 1.137 ns, hold 0.165 and 0.023 ns at slow and fast), and with the
+check both tops passed on both nets. On that layout the RX's timing session took 52.5 and
+55.6 CPU seconds without the check and 75.3 and 72.1 with it, and the TX's check alone takes
+under one. The check thus adds about 20 CPU seconds to a bench of about 2,280, which the
+spread between runs hides (the run with the check took 21.7 CPU seconds less).
+
+==========================  ==================  ==================
+figure                      3042017, 03:18 UTC  6c312c6, 03:41 UTC
+==========================  ==================  ==================
+bench, CPU (s)              2,291.6             2,269.9
+bench, wall (min)           20.0                18.7
+unconnected grid shapes     not checked         0
+==========================  ==================  ==================
+
 The constraints are as follows.
 
 - ``clk_byte`` (4 ns) and ``clk_word`` (8 ns) on each top. The 125 MHz is the divider
