@@ -5,8 +5,9 @@ The findings below came in rounds, each working concrete cases through the plan 
 until they failed. The first rounds read the plan before any circuit existed (R1 to R12) and
 after the first lane was started (S1 to S3). Later rounds read the first landed lane (L1 to
 L11), then the trained lane, the drawn sampler pair and the plan's revision after them (T1 to
-T5, D1 to D4, A1 and M1 to M5), and the last round read the tree with lane repair and the plan's
-revision after it (P1 to P4, W1 to W4, Q1, Q2 and R1 to R5).
+T5, D1 to D4, A1 and M1 to M5), a round read the tree with lane repair and the plan's revision
+after it (P1 to P4, W1 to W4, Q1, Q2 and R1 to R5), and the last round read the tree with the
+protection and the CI cuts and the plan's revision after it (E1 to E4, C1 to C6 and V1 to V5).
 
 The table gives each finding with its failing case, its severity, the fix and what covers it
 today. What covers a finding is a unit test (file and function), a logic bench case, a row of
@@ -287,8 +288,8 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - optimistic model at small margins
      - Take the aperture from a small-step bench.
      - ``benches/sampler_small_step.sp`` gives the blocks bench the aperture and decision
-       instant of 20 mV steps, and the committed corner models hold them (51.4, 79.6 and
-       39.2 ps at tt, ss and ff). The model eye error rows run in the lane bench.
+       instant of 20 mV steps, and the committed corner models hold them (62.3, 77.5 and
+       45.7 ps at tt, ss and ff). The model eye error rows run in the lane bench.
    * - A1, documents against the tree
      - This table marked covered findings "not covered yet" and named pending entries that did
        not exist. The block notes kept old sizes and figures, the ss bathtub plot predated its
@@ -409,7 +410,9 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        the tree.
      - documents contradict the tree
      - One results table in the README from one named CI run.
-     - The README (Results) and the datasheet name the run that made each figure.
+     - Not covered yet. The README (Results) names the run that made each of its figures, but
+       the datasheet's opening still denied the package after this fix (C6), and no check or
+       run reads the documents against the tree.
    * - Q2, C_comp and the crossed command
      - The .ibs put the slow corner's C_comp in the min column and left the samplers' gates out
        of the RX figure, and the documented crossed-corner command stopped at once.
@@ -431,6 +434,66 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
      - nothing lands on a two-core machine
      - Cut the CPU first, measured on two pinned cores.
      - The two-core runs in the README (Results). Unmet (pending ``ci_time``).
+   * - E1 to E4, protection targets
+     - The pad-discharge pulse has no stated charged-device or human-body level, its gate limit
+       is a DC breakdown, the clamp's trigger is too slow for a charged-device edge, and no
+       human-body pulse goes into a pad.
+     - protection unchecked on silicon
+     - Stated levels from cited documents, pulse gate limits, a faster trigger driver and
+       human-body pulses into each receiver pad.
+     - Not built yet (pending ``protection_targets`` and ``esd_protection``).
+   * - C1 to C3, V3 and V4, codes the lane uses
+     - The threshold row is judged at a Vref code a tap away from the lane's, the clock path's
+       supply pair runs at a deskew code about one UI from the trained one on lane 0 alone, and
+       training can settle a UI later than it needs to.
+     - rows judge codes the lane never uses
+     - One offset procedure from the threshold deck's passes, the supply pair at the largest
+       trained deskew delay of the 17 lanes, and the passing window with the least delay.
+     - Not built yet (pending ``offset_procedure``, ``supply_pair_code`` and
+       ``earliest_window``).
+   * - C4, work done twice in CI
+     - Coarse 1 of the deskew sweep repeats coarse 0 plus a constant, the sampler bench trains
+       17 lanes for lane 0's two codes, and the deskew faults run two clean copies.
+     - nothing lands on a two-core machine
+     - Coarse 0 swept in full and coarse 1 at six codes, the sampler training stopped at lane
+       0's codes, one command and one clean copy for both deskew faults.
+     - ``test_lanebench.py`` (the coarse row, the spread bound in both orders, a missing code),
+       ``test_deskewcheck.py`` (both judgements printed), the blocks bench and the fault runs
+       at every corner, and the two-core runs in the README (Results).
+   * - C5, unchecked grid
+     - No step of the flow checks the power grid since the stock final report left it.
+     - an unconnected grid shape unseen
+     - ``check_power_grid`` on every supply net in the flow bench's own timing session.
+     - Flow bench on both tops, and ``test_flowbench.py`` with logs of a floating stripe and of a
+       cell moved off its rails.
+   * - C6, documents against the tree
+     - The datasheet's opening denied the package, its ``ci_time`` entry and this table's D4
+       row quoted older figures, and Q1 named the documents as their own cover.
+     - documents contradict the tree
+     - The opening, the entry and D4 brought to the tree, and Q1 marked not covered.
+     - Not covered yet, as Q1.
+   * - V1, spread bound inside the scatter
+     - A 0.5 ps bound on the coarse offsets' spread would fail the clean tree, whose full tables
+       spread up to 1.34 ps.
+     - a bench that fails the clean tree
+     - A 2 ps bound, and the derived row's worst error stated at each corner.
+     - The blocks bench at every corner (0.24 to 0.30 ps of spread on the corner models'
+       runs) and ``test_lanebench.py``. The errors (0.24 to 0.77 ps) are in the design notes
+       (CI cost).
+   * - V2, no headroom
+     - The first cuts alone bring a two-core run near 107 minutes, with no room for the run-to-
+       run spread or the planned benches.
+     - nothing lands after the next addition
+     - An aim of 95 minutes, the planned benches priced first, corner-independent logic cases
+       on one corner file and shorter unit-test simulations.
+     - The two-core run in the README (Results), and the prices in the design notes (CI cost).
+   * - V5, a fault missed through its command
+     - With one clean copy for both deskew faults, a command that stops at its first failure
+       never prints the margin judgement that the bit 6 fault needs.
+     - a planted fault missed
+     - The shared command prints both judgements before it exits.
+     - The fault runs of ``deskew_bit3_from_bit4`` and ``deskew_bit6_from_bit5``, and
+       ``test_deskewcheck.py::test_a_falling_step_still_prints_the_margin``.
 
 Checks that could not fail
 --------------------------
