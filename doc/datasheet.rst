@@ -1137,6 +1137,15 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
      - A clock loss inside an alignment or a training, a TX reset after a repair, a host write
        that stops the forwarded clock, and clock gaps at one reference phase are not handled
        or not cased in the logic bench.
+   * - ``protection_targets``
+     - not built
+     - No charged-device or human-body level is stated for the pads, the pad-discharge gate
+       limit is a DC figure, and no human-body pulse goes into a receiver pad.
+   * - ``offset_procedure``, ``supply_pair_code``, ``earliest_window``
+     - not built
+     - The threshold row is judged at the sampler bench's own Vref codes, the clock path's
+       supply pair at a deskew code the lanes do not use, and training takes the widest
+       window rather than the earliest.
 
 These checks were not run:
 
