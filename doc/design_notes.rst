@@ -1464,6 +1464,35 @@ spread between two runs of the same benches, so these cuts remove work that was 
   by 54.3 ps" with a margin of 215.47 degrees, the bit 6 copy "steps 498.8 ps from code 31 to
   32" and a margin of 0 degrees.
 
+Planned benches, priced
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench below runs at three corners once built, so it is priced before it is added. The
+prices are estimates from the costs of today's decks, not runs of the new benches.
+
+===================================  =============================================  ============
+bench                                estimate from                                   CPU minutes
+===================================  =============================================  ============
+regulator PSRR and loop, AC runs     an operating point (13 to 31 CPU s in the       2
+                                     clock-path deck) and about 100 frequency
+                                     points on a deck of the regulator, spine and
+                                     one deskew cell, twice a corner
+regulator load step, one transient   about 100 ns with every clock starting, at      5 to 8
+a corner                             the deskew deck's 0.72 CPU s a simulated ns,
+                                     the 16 other cells as one instance at m=16
+crossed corners of the redrawn pair  the pair bench, about 3 CPU minutes a corner    12
+                                     (174 to 201 s wall in the profile), at the
+                                     four crossings
+power-grid check in the flow         measured, about 18 CPU s on the RX top and      0.3
+                                     under 1 s on the TX top
+===================================  =============================================  ============
+
+Together they add about 20 CPU minutes, about 10 minutes of a two-core run. The regulator's
+start-up can share the load-step transient (the supply ramps before the clocks start). If the
+16 other deskew cells must stay transistors in the load step, the transient costs about 17
+times the cell's own, about 20 CPU minutes a corner, which no two-core run can carry, so that
+bench would run as a make target outside CI with its results recorded.
+
 Unit tests, 2026-12-24
 ~~~~~~~~~~~~~~~~~~~~~~
 
