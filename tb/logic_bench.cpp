@@ -768,6 +768,34 @@ void write_codes(Bench &bench, const std::string &path) {
   output << "clock_vref " << int(bench.top().clock_vref) << "\n";
 }
 
+// Trains until the lane's Vref search ends and writes its codes. The sequencer writes a lane's
+// Vref page only as the lane starts and during its own search, so the rest of the training
+// leaves these codes as they are.
+void write_vref_codes(Bench &bench, int lane, const std::string &path) {
+  bool searched = false, ended = false;
+  bench.on_word = [&] {
+    if (!bench.top().busy) return;
+    int now = bench.top().train_lane;
+    if (now == lane && bench.top().train_step == STEP_VREF) searched = true;
+    else if (now > lane || searched) ended = true;
+  };
+  bench.write(ADDRESS_CONTROL, CONTROL_TRAIN);
+  bench.run_words(4);
+  for (long words = 0; !ended && words < TRAIN_WORD_LIMIT && !(bench.top().done && !bench.top().busy); words++)
+    bench.run_words(1);
+  bench.on_word = nullptr;
+  if (!ended) throw BenchError("training did not get past lane " + std::to_string(lane) + "'s Vref search");
+
+  // the last code reaches the register a word after the search ends
+  bench.run_words(2);
+  Flags flags = read_flags(bench);
+  std::ofstream output(path);
+  if (!output) throw BenchError("cannot write codes file " + path);
+  output << "# lane searched no_window vref0_failed vref1_failed vref0 vref1\n";
+  output << "lane " << lane << " " << searched << " " << (flags.no_window >> lane & 1) << " " << (flags.vref0_failed >> lane & 1)
+         << " " << (flags.vref1_failed >> lane & 1) << " " << bench.vref(lane, 0) << " " << bench.vref(lane, 1) << "\n";
+}
+
 void case_nominal(Context &context, Bench &bench, Result &result) {
   result.check(bench.train(CONTROL_TRAIN, TRAIN_WORD_LIMIT), "training did not finish");
   check_all_trained(bench, result, ALL_LANES);
@@ -1430,7 +1458,8 @@ double centring_skew(const Figures &figures, double deskew_ps) {
 void usage() {
   std::fprintf(stderr,
                "usage: logic_bench --params-tx FILE --params-rx FILE [--seed N] [--case NAME]... "
-               "[--trace FILE] [--trace-lane N] [--codes FILE] [--all-lanes] [--aligned-lane N] | --self-test\n");
+               "[--trace FILE] [--trace-lane N] [--codes FILE] [--all-lanes] [--aligned-lane N] [--stop-after-vref N] "
+               "| --self-test\n");
 }
 
 }  // namespace
@@ -1438,7 +1467,8 @@ void usage() {
 int main(int argc, char **argv) {
   Context context;
   std::vector<std::string> chosen;
-  int aligned_lane = -1;
+  int aligned_lane = -1, stop_lane = -1;
+  bool stop = false;
   for (int i = 1; i < argc; i++) {
     std::string option = argv[i];
     auto value = [&]() -> std::string {
@@ -1457,6 +1487,13 @@ int main(int argc, char **argv) {
     else if (option == "--trace-lane") context.trace_lane = std::atoi(value().c_str());
     else if (option == "--all-lanes") context.setup.all_lanes = true;
     else if (option == "--aligned-lane") aligned_lane = std::atoi(value().c_str());
+    else if (option == "--stop-after-vref") {
+      std::string text = value();
+      char *end = nullptr;
+      long lane = std::strtol(text.c_str(), &end, 10);
+      stop = true;
+      stop_lane = !text.empty() && *end == '\0' && lane >= 0 && lane < LANES ? int(lane) : -1;
+    }
     else if (option == "--self-test") return self_test();
     else {
       usage();
@@ -1465,6 +1502,11 @@ int main(int argc, char **argv) {
   }
   if (context.setup.tx_params.empty() || context.setup.rx_params.empty() || context.trace_lane < 0 || context.trace_lane >= LANES ||
       aligned_lane >= LANES) {
+    usage();
+    return 2;
+  }
+  // The stop replaces the cases and writes its own codes file
+  if (stop && (stop_lane < 0 || context.codes_path.empty() || !chosen.empty())) {
     usage();
     return 2;
   }
@@ -1497,6 +1539,19 @@ int main(int argc, char **argv) {
   } catch (const BenchError &error) {
     std::fprintf(stderr, "logic_bench: %s\n", error.what());
     return 2;
+  }
+
+  if (stop) {
+    try {
+      Setup same = context.setup;
+      same.tx_params = context.setup.rx_params;
+      Bench bench(same, context.figures);
+      write_vref_codes(bench, stop_lane, context.codes_path);
+    } catch (const BenchError &error) {
+      std::fprintf(stderr, "logic_bench: %s\n", error.what());
+      return 2;
+    }
+    return 0;
   }
 
   int failures = 0, cases = 0;

@@ -420,10 +420,7 @@ def sampler(context):
                    offset1_mv=offsets[1] * 1e3, deskew_ps=nominal_deskew())
     params_path = context.folder / "sampler_model_params.txt"
     modelparams.write(params_path, figures)
-    _, lanes, _ = training.train(params_path, context.folder / "sampler_training")
-    lane = lanes[0]
-    if not lane["trained"]:
-        raise kit.SimulationError("the lane with no package skew did not train on the model")
+    lane = training.train_vref(params_path, context.folder / "sampler_training", lane=0)
 
     second = thresholds((taps[lane["vref0"]], taps[lane["vref1"]]), mid, THRESHOLD_SPAN_V, THRESHOLD_RAMP_S,
                         "sampler_trained")

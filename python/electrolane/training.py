@@ -7,6 +7,7 @@ from electrolane import kit
 
 BENCH = kit.ROOT / "build" / "tb" / "logic_bench"
 FIELDS = ("trained", "coarse", "fine", "vref0", "vref1", "slip")
+VREF_FIELDS = ("searched", "no_window", "vref0_failed", "vref1_failed", "vref0", "vref1")
 LANES = 17  # the spare is lane 16
 
 
@@ -40,18 +41,29 @@ def read_codes(text):
     return lanes, clock
 
 
-def train(params, folder, seed=1, bench=BENCH, aligned_lane=0):
-    """Run the nominal case on one parameter file; returns the bench's figures and the codes."""
-    bench, folder = Path(bench), Path(folder)
-    if not bench.is_file():
-        raise TrainingError(f"no logic bench at {bench}; build it with make logic-bench")
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = folder / "codes.txt"
-    if codes.exists():
-        codes.unlink()
-    command = [str(bench), "--params-tx", str(params), "--params-rx", str(params), "--seed", str(seed),
-               "--case", "nominal", "--codes", str(codes), "--trace", str(folder / "training_trace.txt"),
-               "--aligned-lane", str(aligned_lane)]
+def read_vref_codes(text, lane):
+    """Flags and Vref codes of one lane from the bench's stop at the end of that lane's Vref search."""
+    found = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] != "lane" or len(words) != 2 + len(VREF_FIELDS) or found is not None:
+                raise ValueError
+            found = dict(zip(("lane",) + VREF_FIELDS, (int(word) for word in words[1:])))
+        except ValueError:
+            raise TrainingError(f"unreadable Vref codes line: {line.strip()[:80]}") from None
+    if found is None or found["lane"] != lane:
+        raise TrainingError(f"the Vref codes file does not hold lane {lane}")
+    if not (all(found[name] in (0, 1) for name in VREF_FIELDS[:4]) and 0 <= found["vref0"] < 128
+            and 0 <= found["vref1"] < 128):
+        raise TrainingError(f"lane {lane} holds a flag or a Vref code out of range")
+    return found
+
+
+def run_bench(command, folder):
+    """Run the logic bench into a folder and return its output; fails on any exit but 0."""
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
     except subprocess.TimeoutExpired as error:
@@ -59,7 +71,27 @@ def train(params, folder, seed=1, bench=BENCH, aligned_lane=0):
     (folder / "logic_bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise TrainingError(f"the logic bench exited {result.returncode}: {result.stderr.strip()[:200]}")
-    figures = kit.parse_measures(result.stdout)
+    return result.stdout
+
+
+def prepare(bench, folder):
+    bench, folder = Path(bench), Path(folder)
+    if not bench.is_file():
+        raise TrainingError(f"no logic bench at {bench}; build it with make logic-bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = folder / "codes.txt"
+    if codes.exists():
+        codes.unlink()
+    return bench, folder, codes
+
+
+def train(params, folder, seed=1, bench=BENCH, aligned_lane=0):
+    """Run the nominal case on one parameter file; returns the bench's figures and the codes."""
+    bench, folder, codes = prepare(bench, folder)
+    command = [str(bench), "--params-tx", str(params), "--params-rx", str(params), "--seed", str(seed),
+               "--case", "nominal", "--codes", str(codes), "--trace", str(folder / "training_trace.txt"),
+               "--aligned-lane", str(aligned_lane)]
+    figures = kit.parse_measures(run_bench(command, folder))
     for name in ("lanes_trained", "spare_trained", "lane_skew_ui", "failures"):
         if name not in figures:
             raise TrainingError(f"the logic bench printed no {name}")
@@ -67,3 +99,18 @@ def train(params, folder, seed=1, bench=BENCH, aligned_lane=0):
         raise TrainingError("the logic bench wrote no codes file")
     lanes, clock = read_codes(codes.read_text())
     return figures, lanes, clock
+
+
+def train_vref(params, folder, lane=0, seed=1, bench=BENCH, aligned_lane=0):
+    """The nominal case's training on one parameter file, stopped once the lane's Vref codes are final."""
+    bench, folder, codes = prepare(bench, folder)
+    command = [str(bench), "--params-tx", str(params), "--params-rx", str(params), "--seed", str(seed),
+               "--stop-after-vref", str(lane), "--codes", str(codes), "--aligned-lane", str(aligned_lane)]
+    run_bench(command, folder)
+    if not codes.is_file():
+        raise TrainingError("the logic bench wrote no codes file")
+    found = read_vref_codes(codes.read_text(), lane)
+    failed = [name for name in VREF_FIELDS[1:4] if found[name]]
+    if not found["searched"] or failed:
+        raise TrainingError(f"lane {lane} found no Vref codes on the model ({', '.join(failed) or 'no search'})")
+    return found

@@ -14,6 +14,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 sys.path.insert(0, str(ROOT / "tb"))
 import training_plot  # noqa: E402
 
+from electrolane import training  # noqa: E402
+
 
 @pytest.fixture(scope="module")
 def bench():
@@ -43,9 +45,16 @@ def test_measurement_self_test(bench):
     assert "self_test_failures = 0" in result.stdout
 
 
-def test_nominal_and_register_cases(bench):
+@pytest.fixture(scope="module")
+def nominal(bench, tmp_path_factory):
+    codes = tmp_path_factory.mktemp("nominal") / "codes.txt"
     result = run_bench(bench, "--params-tx", PARAMS, "--params-rx", PARAMS, "--seed", 1,
-                       "--case", "nominal", "--case", "register")
+                       "--case", "nominal", "--case", "register", "--codes", codes)
+    return result, codes
+
+
+def test_nominal_and_register_cases(nominal):
+    result, _ = nominal
     assert result.returncode == 0, result.stderr
     assert "case nominal: pass" in result.stdout
     assert "case register: pass" in result.stdout
@@ -56,6 +65,33 @@ def test_nominal_and_register_cases(bench):
     # one fine step is 7.5 ps here, so a spread below a few steps is expected
     assert 0 < values["lane_skew_ui"] <= 0.1
     assert abs(values["clock_vref_code"] - values["clock_vref_expected"]) <= 1
+
+
+@pytest.mark.parametrize("lane", [0, 2])
+def test_the_vref_stop_gives_the_codes_of_the_whole_training(bench, nominal, tmp_path, lane):
+    result, codes = nominal
+    assert result.returncode == 0, result.stderr
+    lanes, _ = training.read_codes(codes.read_text())
+    stop = tmp_path / "vref.txt"
+    result = run_bench(bench, "--params-tx", PARAMS, "--params-rx", PARAMS, "--seed", 1,
+                       "--stop-after-vref", lane, "--codes", stop)
+    assert result.returncode == 0, result.stderr
+    found = training.read_vref_codes(stop.read_text(), lane)
+    assert (found["vref0"], found["vref1"]) == (lanes[lane]["vref0"], lanes[lane]["vref1"])
+    assert found["searched"] and not (found["no_window"] or found["vref0_failed"] or found["vref1_failed"])
+
+
+@pytest.mark.parametrize("arguments", [
+    ("--stop-after-vref", 17, "--codes", "vref.txt"),
+    ("--stop-after-vref", "x", "--codes", "vref.txt"),
+    ("--stop-after-vref", 0),
+    ("--stop-after-vref", 0, "--codes", "vref.txt", "--case", "nominal"),
+])
+def test_a_bad_vref_stop_fails(bench, tmp_path, arguments):
+    arguments = [tmp_path / word if word == "vref.txt" else word for word in arguments]
+    result = run_bench(bench, "--params-tx", PARAMS, "--params-rx", PARAMS, *arguments)
+    assert result.returncode != 0
+    assert not (tmp_path / "vref.txt").exists()
 
 
 def test_fault_case_flags_lane(bench):
