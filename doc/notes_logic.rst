@@ -428,7 +428,7 @@ physical lane trained), ``spare_trained``, ``lane_skew_ui``,
 repair_15 have all run, it prints ``repair_lanes_delivered``, the fewest
 logical lanes of the three that passed their identity check and delivered
 their own words at all 16 word phases. ``logicbench.py`` prints the worst of
-its three corner runs and fails on a run that printed none.
+the runs that included all three and fails on such a run that printed none.
 
 ``lane_skew_ui`` is the spread of every trained physical lane's sampling point
 within its own bit, the spare's included, which is where
@@ -440,11 +440,69 @@ correctly. ``--self-test`` checks that measurement on known phases.
 ``--trace FILE`` writes one lane's training trace (``--trace-lane``, lane 0
 by default) and ``--codes FILE`` writes every lane's trained codes, slip and
 package skew, both from the nominal case. The lane bench can take its codes
-from the latter. The trace lists the clock Vref codes in the order searched,
+from the latter. With ``--stop-after-vref N`` and ``--codes FILE`` the bench
+runs no case. It trains as the nominal case does until lane N's Vref search
+ends and writes that lane's two Vref codes with its search, no-window and Vref
+flags. The sequencer writes a lane's Vref page only as the lane starts and
+during its own search, so these are the codes that the whole training leaves.
+The sampler bench reads lane 0's codes this way. The trace lists the clock Vref codes in the order searched,
 and a code at which the clock stopped shows 2047 errors on each sampler.
 
 A missing or garbled parameter file, one that the model refuses, or an unknown
 case ends the bench with exit code 2 before any figure is printed.
+
+Cases on one corner file
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``logicbench.py`` runs every case on the first pair of files (RX tt, TX ss)
+and, on the other two pairs, only the cases that a corner figure can change.
+A case runs on the first pair alone when its checks read the logic's flags,
+counters, registers and repair, and the corner model enters only through the
+training of the healthy lanes, which the nominal case checks on every file.
+Each of these cases builds its own bench, except spare_idle, which is the last
+of the cases that reuse the nominal case's bench. Every case therefore starts
+from the same state as when all cases run.
+
+================  ===========================================================
+case              why one file is enough
+================  ===========================================================
+spare_idle        the idle spare's fault, the monitor's counters and the
+                  retrain request are logic alone
+no_window         fault 1 makes every decision random, and the lane is given
+                  up after one sweep, a fixed count of words
+vref_failed       fault 2 puts sampler 1's threshold 1 V above its tap, beyond
+                  the pad swing at every corner
+dead_lane         fault 3 holds the lane at the pad's low level, and the
+                  reference, repair and data checks are logic alone
+timeout           the short time-out is a fixed count of words
+align_retry       fault 1 from lane 7's bit slip on, then flags and repair
+dead_clock        the watchdog counts the reference clock, and the clock
+                  stops by the model's fault, not by a Vref code
+register          register writes and reads, with no training
+repair_0          fault 3 on one lane, and every lane then gets the same extra
+                  latency, so the lanes keep the order that training's own bit
+                  slip found
+repair_7          as repair_0
+repair_15         as repair_0
+spare_dead        fault 3 on the spare
+two_dead          fault 3 on two lanes and the unrepairable flag
+dead_and_spare    as two_dead
+repair_unwritten  fault 3 and the identity check of a TX repair index not
+                  written yet
+================  ===========================================================
+
+The other 11 cases run on all three pairs. nominal, clock_vref_search and
+reference_lost check the clock Vref code against the corner's taps. straddle
+and arrival_phase place lanes from the corner's deskew table, cross_corner
+needs the TX file of another corner, and drift and repair_after_drift move the
+sampling point by the corner's supply figure. word_boundary gives the lanes
+latencies from 8 bits before to 7 bits after the reference on top of the
+deskew delays that the corner's training picked, so those delays take part in
+the slip range it checks. clock_gap releases every elastic buffer again with
+its write clock at those trained delays. noisy_reference flips decisions at
+random on top of the corner's eye, so which lane ends as the reference can
+differ between files. The bench then runs 48 cases in place of 78.
+``make logic`` still runs every case on all three pairs.
 
 Results
 -------
