@@ -1536,6 +1536,55 @@ The suite's CPU time fell by about 37 s, 18%, with the new tests in it. What is 
 the deck listings of the brace check (about 24 CPU s), the logic bench's three cases (about
 22 s) and the IBIS benches at tt (about 6 s), which the build runs as well.
 
+Logic bench and sampler training, 2026-12-24
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Neither cut drops a row, corner, seed or case check. Each was run side by side with the tree
+before it on this machine, one thread a run, first on 3042017 beside other work (a load of 2
+to 14) and again on 576e4c9, with the regenerated corner models, at a load of about 1 to 3.
+
+The sampler bench trained all 17 lanes and ran the monitor, the elastic-buffer sweep and the
+data check only to read lane 0's two Vref codes. The logic bench now stops once lane 0's Vref
+search has ended (``--stop-after-vref 0``, Training logic and its bench, Figures), and the
+sampler bench fails when lane 0 found no window or either search failed, where before it
+failed when lane 0 ended untrained. We ran the sampler bench at tt, ss and ff, nominal and
+seeds 1 to 8, and then both the whole training and the stop on each of the 27 model files it
+wrote. Lane 0's codes were the same on all 27, and lane 0 trained in every whole training.
+Both trees wrote the same 27 files byte for byte.
+
+======  ======================================  ============================
+corner  whole training, loaded / quiet (CPU s)  stop, loaded / quiet (CPU s)
+======  ======================================  ============================
+tt      13.1 / 10.2                             0.39 / 0.40
+ss      11.4 / 10.4                             0.38 / 0.31
+ff      12.1 / 10.1                             0.34 / 0.32
+======  ======================================  ============================
+
+Over the 27 files the whole training took 10.8 to 15.3 CPU s and the stop 0.33 to 0.49 under
+load. The whole tt sampler bench, run three times side by side on each tree, took 71.6, 59.8
+and 65.2 CPU s before and 62.4, 52.2 and 53.7 after on 3042017, and 63.9, 63.7 and 71.5 before
+and 57.5, 49.4 and 60.4 after on 576e4c9, with the same codes and threshold error (0.544 mV)
+in every run. Over CI's 27 sampler runs the cut is about 5 CPU minutes.
+
+The logic bench ran its 26 cases on each of its three pairs of corner files, on both sets of
+corner models. Every case printed the same line on all three (each passed), so the choice
+rests on reading the checks. The 15 cases whose checks no corner figure can change now run on
+the first pair (RX tt, TX ss) alone, and the other 11 on all three. Training logic and its
+bench (Cases on one corner file) gives the list and a reason for each. The split run printed,
+for every case it ran, exactly the line of the run with all cases on that file, and the same
+``lanes_trained``, ``lane_skew_ui`` and clock Vref figures.
+
+=======  ======================  ======================  ======================
+tree     cases before / after    bench_cpu_s before      bench_cpu_s after
+=======  ======================  ======================  ======================
+3042017  78 / 48                 1,012.0                 623.4
+576e4c9  78 / 48                 1,000.1                 610.2
+=======  ======================  ======================  ======================
+
+Every run ended with no failure and ``repair_lanes_delivered`` 16. Timed case by case on
+576e4c9's corner models, the one-file cases took 189 to 224 CPU s a file and the others 132
+to 162.
+
 Spare lane, analog side
 -----------------------
 
