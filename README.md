@@ -112,9 +112,9 @@ make pad-discharge          # a charged-device pulse at each receiver pad, gate 
 
 `make logic` runs the Icarus reset test and then every logic bench case on the committed corner
 files in `model/corners`: RX tt with TX ss, RX ss with TX ff, and RX ff with TX ss, the pairs
-that CI runs. CI runs the 15 cases that no corner figure can change on the first pair alone
-(logic notes, Cases on one corner file). It exits non-zero on any missed case or unknown output
-bit.
+that CI runs. It exits non-zero on any missed case or unknown output bit. CI runs the 15 cases
+that no corner figure can change on the first pair alone (logic notes, Cases on one corner
+file).
 
 `make test` is the test command: the build, then the unit tests and `signoff run` on every
 configuration in `signoff/` side by side, and last `make model-check`, which fails while a
