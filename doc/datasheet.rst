@@ -743,7 +743,7 @@ Electrical results
 ------------------
 
 Unless a hand run is named, every figure below comes from one run of ``bash .ci/run`` on a clean
-clone of commit bb8195e (2026-12-23, two pinned cores, empty HOME), which ran ``signoff run`` on
+clone of commit 8e33abb (2026-12-24, two pinned cores, empty HOME), which ran ``signoff run`` on
 both configurations side by side. The README (Results) gives its verdicts and time. Transistor figures are from the schematic with estimated wire loads, except the
 sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance only)
 in every bench. Model figures come from the lane model of each corner, which the blocks bench
@@ -828,9 +828,9 @@ with its reason.
      - RTL on the model, blocks bench (17 lanes)
    * - lane-to-lane skew
      - at most 0.1 UI
-     - 0.030 UI
-     - 0.036 UI
-     - 0.025 UI
+     - 0.027 UI
+     - 0.033 UI
+     - 0.021 UI
      - RTL on the model, blocks bench, over the 17 lanes
    * - sampler threshold error
      - at most 12 mV
@@ -948,7 +948,9 @@ Deskew
 ~~~~~~
 
 The deskew cell gives 340, 481 and 251 ps of coarse delay at tt, ss and ff, and a CK to CKB
-spacing error within 4.8 ps over all codes. The RX clock path from the clock pad to the
+spacing error within 4.8 ps over every fine code at coarse 0 and the six codes measured at
+coarse 1 (0, 1, 63, 64, 126 and 127). The blocks bench builds the rest of the coarse-1 row
+from coarse 0 and those six offsets (design notes, CI cost). The RX clock path from the clock pad to the
 samplers, the deskew cell at its trained code included, moves by 493 ps between 1.14 and 1.26 V
 at tt (``deskew_supply_ps``, used by the logic bench's drift case). The logic counts
 the errors that such a drift causes, flags the lane and asks for a retrain.
@@ -956,7 +958,7 @@ the errors that such a drift causes, flags the lane and asks for a retrain.
 Logic results
 -------------
 
-The logic bench, reset test and flow rows come from the CI run of bb8195e named under
+The logic bench, reset test and flow rows come from the CI run of 8e33abb named under
 "Electrical results", with lane repair in both tops. The flow rows
 give the worse of the two tops, each routed by the kit's stock OpenROAD flow. The design notes
 (Logic flow) give each top's figures.
@@ -975,8 +977,9 @@ give the worse of the two tops, each routed by the kit's stock OpenROAD flow. Th
      - RTL on the model, logic bench
    * - logic bench cases
      - at least 3
-     - 78
-     - logic bench (26 cases on each corner model)
+     - 48
+     - logic bench (26 cases on the first pair of corner models, the 11 that read corner
+       figures on the other two)
    * - unknown outputs after reset
      - 0
      - 0
@@ -1117,8 +1120,8 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
        resized, and not again on the drawn pair.
    * - ``ci_time``
      - unmet
-     - A clean clone ran CI on two cores in 120.9 minutes against the 100 aimed at, and no run
-       of this tree was timed on 8 cores. The README (Results) gives the runs.
+     - A clean clone ran CI in 112.2 minutes on two cores against the 100 aimed at, and in 31.0
+       minutes on eight against 30. The README (Results) gives the runs.
    * - ``esd_protection``
      - unmet
      - Every receiver gate sits behind its secondary and every Vref input behind its twin,

@@ -1464,6 +1464,41 @@ spread between two runs of the same benches, so these cuts remove work that was 
   by 54.3 ps" with a margin of 215.47 degrees, the bit 6 copy "steps 498.8 ps from code 31 to
   32" and a margin of 0 degrees.
 
+Runs of 8e33abb, 2026-12-24
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cuts above, those of the logic bench and sampler training and the shorter unit
+tests below, a clean clone of 8e33abb with an empty HOME passed ``taskset -c 0,1 bash .ci/run``
+in 112.2 minutes and 221.0 CPU minutes, and ``bash .ci/run`` on all eight cores in 31.0
+minutes and 223.9 CPU minutes. Every row, corner, seed, compared bit and planted fault was
+there, with the same figures as the corner models' runs above. Profile of the two-core run
+(CPU s, longest run in s):
+
+=====================  ================  ==================
+bench                  CPU s             longest run (s)
+=====================  ================  ==================
+flow                   2,160             1,457
+blocks tt / ss / ff    1,550 / 1,557 /   1,652 / 1,414 /
+                       1,473             1,510
+lanes tt / ss / ff     1,108 / 890 /     1,453 / 1,237 /
+                       1,273             1,276
+sampler, 27 runs       1,566             69
+logic, 48 cases        605               664
+faults                 not read          75 wall
+=====================  ================  ==================
+
+Against the clone of 3042017 (122.1 minutes, 240.6 CPU minutes) the run saved 9.9 minutes and
+19.6 CPU minutes, about half of the 40 CPU minutes that the side-by-side runs promised. The
+blocks bench took about 300 CPU s a corner less than in the run of bb8195e, not the 480 s of
+the coarse-1 runs, and the flow 166 s more. On eight cores signoff started the flow and the
+logic bench only after the 27 sampler runs, eight minutes in, and the blocks benches ended last,
+their sweeps at a niceness of 10. Both aims are missed, and ``ci_time`` stays on the pending
+list. The largest items left are the lanes (55 CPU minutes, about 29% of a lane's device load
+in its three static Vref multiplexers), the blocks' three clock-path runs a corner (about 27),
+the coarse-0 sweeps (about 25), the small-step aperture deck (about 17) and the flow's RX
+detailed routing (26). The blocks bench taking its offsets from the threshold deck's passes, as
+the design review asks (C1), would also drop the offset deck, about 6 CPU minutes.
+
 Planned benches, priced
 ~~~~~~~~~~~~~~~~~~~~~~~
 

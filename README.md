@@ -42,7 +42,7 @@ are flagged as unrepairable and the others keep running. The electrolane datashe
 ## Results
 
 Every figure below comes from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit bb8195e (2026-12-23, two pinned cores, empty HOME). Transistor figures are from the
+commit 8e33abb (2026-12-24, two pinned cores, empty HOME). Transistor figures are from the
 schematic lane with the extracted sampler pair, model figures from the lane model that the
 blocks bench measured in the same run. The electrolane datasheet (sections "Electrical results"
 and "Logic results") has the rest, and `signoff/pending` holds every row not met with its reason.
@@ -56,27 +56,25 @@ and "Logic results") has the rest, and `signoff/pending` holds every row not met
 | deskew step | at most 25 ps | 10.8 ps | 15.2 ps | 7.5 ps | schematic |
 | deskew range | at least 520 ps | 974 ps | 1347 ps | 748 ps | schematic |
 | lanes trained | 16 | 16 and the spare | 16 and the spare | 16 and the spare | RTL on the model |
-| lane-to-lane skew | at most 0.1 UI | 0.030 UI | 0.036 UI | 0.025 UI | RTL on the model |
+| lane-to-lane skew | at most 0.1 UI | 0.027 UI | 0.033 UI | 0.021 UI | RTL on the model |
 | phase margin (estimate at 1e-12) | at least 126 deg | 221 deg | 204 deg | 226 deg | model |
 | model eye height, width error | at most 20% (tt, ss) | 1.1%, 1.0% | 2.2%, 2.1% | 0.8%, 0.0% | model against schematic lane |
 | energy per bit (stretch) | at most 8 pJ/bit (tt) | 6.45 | 5.53 | 7.70 | schematic lane, extracted pair |
 | pair resolution | at most 5 mV | 0.5 mV | 29 mV (pending) | 0.25 mV | extracted pair |
-| logic bench failures, cases | 0, at least 3 | 0 of 78 | | | RTL on the three corner models |
+| logic bench failures, cases | 0, at least 3 | 0 of 48 | | | RTL on the three corner models |
 | flow setup / hold slack, slow and fast | at least 0 ns | 0.060 / 0.165 ns slow, 1.137 / 0.023 ns fast | | | routed logic, OpenRCX |
 
-That run passed in 7,479 s (124.7 minutes) and 245.6 CPU minutes (user 14,617 s,
-system 119 s, 197% CPU, from `/usr/bin/time`). The lane configuration ended in SIGNOFF PASS (24 of 24 spec rows and the three planted faults caught), the
-sampler pair's in SIGNOFF OPEN (its resolution at ss), and the model and clamp checks after sign-off
-passed. That is past both the 100 minutes aimed at on two cores and CI's 120 there. The run
-before it, a clean clone of 302882a without the secondary protection, passed on the same two
-cores in 120.9 minutes and 239.2 CPU minutes. The lanes and the sampler runs took 3,238 and 1,750 CPU s
-against 2,714 and 1,461, and the blocks bench 1,709 to 1,893 CPU s a corner against 1,892 to
-2,017, so the spread between runs on this machine again hides the protection's cost (design
-notes, Secondary in the lane). The last 8-core run, a
-profiled clean clone of f22ac61 before the benches were cut, took 38.0 minutes and 271.6 CPU
-minutes against the 30 minutes that the specification aims at, and no later tree was timed on
-8 cores. `.ci/run` prints the CPU time of every bench and corner (design notes, CI cost), and
-`signoff/pending` (`ci_time`) holds the miss.
+That run passed in 6,732 s (112.2 minutes) and 221.0 CPU minutes (user 13,166 s, system
+94 s, from `/usr/bin/time`). The lane configuration ended in SIGNOFF PASS (24 of 24 spec rows
+and the three planted faults caught), the sampler pair's in SIGNOFF OPEN (its resolution at
+ss), and the model and clamp checks after sign-off passed. The same commit, cloned afresh and
+run by `bash .ci/run` on all eight cores (2026-12-24, empty HOME), passed in 31.0 minutes and
+223.9 CPU minutes (user 13,328 s, system 106 s) with the same verdicts and figures. Both miss
+their aims, 100 minutes on two cores and the specification's 30 minutes on eight, though the
+two-core run now ends within CI's 120 minutes. The clean clone of 3042017 before the cuts took
+122.1 minutes and 240.6 CPU minutes on two cores, and its landing CI run 33.0 minutes. `.ci/run` prints
+the CPU time of every bench and corner (design notes, CI cost), and `signoff/pending`
+(`ci_time`) holds the miss.
 
 `signoff run --release` is a bar that nothing open may pass. Run on the sampler pair's
 configuration (2026-12-22, 2.7 minutes) it ends in SIGNOFF FAIL on its resolution at ss, the
