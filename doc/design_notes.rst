@@ -1463,6 +1463,11 @@ spread between two runs of the same benches, so these cuts remove work that was 
   margin of 220.16 degrees. The planted bit 3 copy prints "deskew delay falls from code 7 to 8
   by 54.3 ps" with a margin of 215.47 degrees, the bit 6 copy "steps 498.8 ps from code 31 to
   32" and a margin of 0 degrees.
+- The shared command first simulated the single-bit codes at coarse 1 as the old margin check
+  did, 21 codes in 11 runs. It took 153 CPU s a copy, so its three copies cost more than the
+  old four (about 459 against 448 s), because a run's first code simulates a 7 to 9 ns window
+  and single-code runs pay it every time. The margin's coarse-1 row now follows coarse 0 plus
+  the coarse delay at code 0, which brought the command to 14 codes in 6 runs.
 
 Runs of 8e33abb, 2026-12-24
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
