@@ -16,7 +16,6 @@ electrolane lane on transistors, PRBS7 with odd-mode neighbours
 .include lane/clock_rx.spice
 .include lane/lane_rx.spice
 .include channel_data.spice
-.include channel_clock.spice
 
 * SUPPLIES
 * The victim lane, the shared blocks and the neighbours draw from their own sources, so
@@ -36,10 +35,11 @@ iref vdd_shared iref 20u
 rref vdd_shared iref 1meg
 
 * TX CLOCKS, SHARED BY 18 LANES
-* 16 data lanes, the spare and the clock lane. The victim, both neighbours' last stages and the
-* clock lane are built, and the load holds the rest, the spare's serializer and last stage among them.
+* 16 data lanes, the spare and the clock lane. The victim, the last stages of its neighbours and of
+* the clock lane's neighbours, and the clock lane are built, and the load holds the rest, the spare's
+* serializer and last stage among them.
 xclocks ckin rstb ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clocks
-xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clock_load last=14 lanes=16
+xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdd_shared 0 tx_clock_load last=12 lanes=16
 
 * VICTIM AND NEIGHBOURS
 xvictim_tx d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck2 ck2b ck4 ck4b victim_tx_pad vdd_lane 0 lane_tx
@@ -62,8 +62,21 @@ xclamp_tx vdd_shared 0 esd_clamp
 xclamp_rx vdd_shared 0 esd_clamp
 
 * FORWARDED CLOCK
+* The clock line is a line of the coupled channel. Its neighbours are data lanes, which send the
+* victim's own bits, as every lane does in training from one generator.
 xclock_tx ck ckb clock_tx_pad vdd_shared 0 clock_tx
-xclock_line clock_tx_pad clock_rx_pad 0 channel_clock
+xclock_left_tx e0 e1 ck ckb clock_left_tx_pad vdd_neighbour 0 aggressor_tx
+xclock_right_tx g0 g1 ck ckb clock_right_tx_pad vdd_neighbour 0 aggressor_tx
+xclock_line clock_tx_pad clock_left_tx_pad clock_right_tx_pad clock_rx_pad clock_left_rx_pad clock_right_rx_pad 0
++ channel_data
+xclock_left_pad clock_left_rx_pad vdd_neighbour 0 pad_esd
+xclock_left_term clock_left_rx_pad 0 rx_term
+xclock_left_wire clock_left_rx_pad 0 cparasitic c=15f
+xclock_left_secondary clock_left_rx_pad clock_left_gate vdd_neighbour 0 esd_secondary w=2u
+xclock_right_pad clock_right_rx_pad vdd_neighbour 0 pad_esd
+xclock_right_term clock_right_rx_pad 0 rx_term
+xclock_right_wire clock_right_rx_pad 0 cparasitic c=15f
+xclock_right_secondary clock_right_rx_pad clock_right_gate vdd_neighbour 0 esd_secondary w=2u
 xclock_rx clock_rx_pad vrefclk pbias rx_ck rx_ckb vdd_shared 0 clock_rx
 xbias iref nbias pbias vdd_shared 0 rx_bias
 xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
@@ -136,7 +149,7 @@ vcoarse coarse 0 {bit_coarse}
 .tran 5p {tstop} 0 20p
 * Only what wrdata writes is kept, which holds the run's memory near 0.2 GB instead of 1.5 GB
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) i(vlane) i(vlane_rx) i(vshared)
-.save v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
+.save v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1) v(clock_rx_pad)
 .control
 * Mode 0 finds the operating point with the default solver and writes it for the KLU run,
 * because KLU's own gmin and source stepping do not converge on the whole lane. Gmin stepping
@@ -153,6 +166,6 @@ run
 let ilane = -i(vlane)
 let ilane_rx = -i(vlane_rx)
 let ishared = -i(vshared)
-wrdata lane.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) ilane ilane_rx ishared v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1)
+wrdata lane.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rx_ck4) v(victim_rx_pad) ilane ilane_rx ishared v(xvictim_rx.xback.xsampler.reset0) v(xvictim_rx.xback.xsampler.reset1) v(clock_rx_pad)
 .endc
 .end

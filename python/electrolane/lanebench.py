@@ -454,26 +454,30 @@ AGGRESSOR_EDGE_S = 80e-12
 AGGRESSOR_SOURCE_OHM = 200.0
 
 
-def aggressor_sources(serial, ck4_rise_s, vdd, prefix):
-    """1 Gb/s f0 and f1 sources of a neighbour's last stage, sending the inverted serial bits."""
+def aggressor_sources(serial, ck4_rise_s, vdd, prefix, invert=True):
+    """1 Gb/s f0 and f1 sources of a neighbour's last stage, sending the serial bits, inverted by default."""
     if len(serial) < 2 or len(serial) % 2:
         raise ValueError("the neighbour needs an even, non-zero count of serial bits")
-    inverted = [1 - int(bit) for bit in serial]
+    sent = [1 - int(bit) if invert else int(bit) for bit in serial]
     start = ck4_rise_s + FIRST_PAIR_S - CLOCK_S / 2
-    return "".join(pwl_source(f"{prefix}{index}", f"{prefix}{index}", inverted[index::2], CLOCK_S, start,
+    return "".join(pwl_source(f"{prefix}{index}", f"{prefix}{index}", sent[index::2], CLOCK_S, start,
                               AGGRESSOR_EDGE_S, vdd, 0.0, AGGRESSOR_SOURCE_OHM)
                    for index in range(2))
 
 
 def lane_stimulus(context, serial, ck4_rise_s):
-    """Eight 250 Mb/s streams of the victim and the odd-mode last-stage inputs of both neighbours."""
+    """Eight 250 Mb/s streams of the victim, the odd-mode last-stage inputs of both its neighbours,
+    and those of the clock line's neighbours, which send the victim's own bits."""
     return (txbench.data_sources(txbench.split(serial), ck4_rise_s, context.vdd, "d")
             + aggressor_sources(serial, ck4_rise_s, context.vdd, "a")
-            + aggressor_sources(serial, ck4_rise_s, context.vdd, "b"))
+            + aggressor_sources(serial, ck4_rise_s, context.vdd, "b")
+            + aggressor_sources(serial, ck4_rise_s, context.vdd, "e", invert=False)
+            + aggressor_sources(serial, ck4_rise_s, context.vdd, "g", invert=False))
 
 
 # Vectors that the lane deck writes, in order
-LANE_COLUMNS = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ilane_rx", "ishared", "reset0", "reset1"]
+LANE_COLUMNS = [f"q{index}" for index in range(8)] + ["ck4", "pad", "ilane", "ilane_rx", "ishared", "reset0", "reset1",
+                                                      "clock_pad"]
 
 # Words around an RX word window whose bit changes may land in it: the samplers decide the
 # later words' bits while the demultiplexers pass the earlier ones on.
