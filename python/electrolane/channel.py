@@ -50,7 +50,6 @@ class Parameters:
     dielectric_time: float  # s
     inductive_coupling: float
     capacitive_coupling: float
-    clock_scale: float  # conductor impedance of the clock line over that of a data line
 
 
 # FILE FORMAT
@@ -74,9 +73,6 @@ SCHEMA = {
         "inductive": ("inductive_coupling", 1.0),
         "capacitive": ("capacitive_coupling", 1.0),
     },
-    "clock": {
-        "conductor_scale": ("clock_scale", 1.0),
-    },
 }
 LISTS = {"skin_resistance", "skin_inductance"}
 NOTES = {
@@ -86,7 +82,6 @@ NOTES = {
     "skin.resistance_ohm_per_mm": "series R-L branches across the line resistance",
     "dielectric.time_constant_ps": "corner at 1 GHz",
     "coupling.capacitive": "of the self capacitance, to each neighbour",
-    "clock.conductor_scale": "clock line over a data line",
 }
 
 # With a neighbour on each side the victim keeps a positive ground capacitance only below
@@ -198,11 +193,11 @@ def capacitance_matrix(parameters, neighbours=NEIGHBOURS):
     return parameters.capacitance * (np.eye(len(neighbours)) - parameters.capacitive_coupling * neighbours)
 
 
-def impedance_matrix(parameters, frequencies, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOURS):
+def impedance_matrix(parameters, frequencies, neighbours=NEIGHBOURS):
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
     skin = skin_impedance(parameters, frequencies)
     inductance = inductance_matrix(parameters, neighbours)
-    return skin[:, None, None] * np.diag(scales) + 1j * omega[:, None, None] * inductance
+    return skin[:, None, None] * np.eye(len(neighbours)) + 1j * omega[:, None, None] * inductance
 
 
 def admittance_matrix(parameters, frequencies, neighbours=NEIGHBOURS):
@@ -233,10 +228,10 @@ def section_count(parameters):
 
 
 # ANALYTIC S-PARAMETERS
-def line_admittance(parameters, frequencies, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOURS):
+def line_admittance(parameters, frequencies, neighbours=NEIGHBOURS):
     """Admittance matrix of the coupled lines, near ends then far ends, each in the order of
     neighbours (victim, left, right by default)."""
-    impedance = impedance_matrix(parameters, frequencies, scales, neighbours)
+    impedance = impedance_matrix(parameters, frequencies, neighbours)
     admittance = admittance_matrix(parameters, frequencies, neighbours)
 
     # Chain matrix through the modes of ZY. cosh(g l) and sinh(g l) / g are even in g,
@@ -272,40 +267,28 @@ def data_network(frequencies, parameters=None):
     return _network(frequencies, line_admittance(parameters, frequencies), "channel_data")
 
 
-def clock_network(frequencies, parameters=None):
-    """Two-port of the clock line, its shields shorted to ground at both ends."""
-    parameters = parameters or load()
-    admittance = line_admittance(parameters, frequencies, (parameters.clock_scale, 1.0, 1.0))
-    ports = [VICTIM, 3 + VICTIM]
-    return _network(frequencies, admittance[:, ports][:, :, ports], "channel_clock")
-
-
 def edge_network(frequencies, parameters=None):
     """Four-port of the spare's wire and lane 15, ports spare and lane 15 at the near end, then at the far end."""
     parameters = parameters or load()
-    admittance = line_admittance(parameters, frequencies, (1.0, 1.0), EDGE_NEIGHBOURS)
+    admittance = line_admittance(parameters, frequencies, EDGE_NEIGHBOURS)
     return _network(frequencies, admittance, "channel_edge")
 
 
 def responses(frequencies, parameters=None):
-    """Victim through, FEXT and NEXT from the left neighbour, and clock through, as complex S."""
-    parameters = parameters or load()
+    """Victim through, and FEXT and NEXT from the left neighbour, as complex S."""
     data = data_network(frequencies, parameters).s
-    clock = clock_network(frequencies, parameters).s
     return {
         "victim": data[:, 3 + VICTIM, VICTIM],
         "fext": data[:, 3 + VICTIM, LEFT],
         "next": data[:, VICTIM, LEFT],
-        "clock": clock[:, 1, 0],
     }
 
 
 def figures(parameters=None):
-    """Insertion loss of victim and clock, FEXT and NEXT at 1 GHz, in dB."""
+    """Insertion loss of the victim, FEXT and NEXT at 1 GHz, in dB."""
     values = responses([FREQUENCY], parameters)
     return {
         "insertion_loss_db": -20 * math.log10(abs(values["victim"][0])),
-        "clock_insertion_loss_db": -20 * math.log10(abs(values["clock"][0])),
         "fext_db": 20 * math.log10(abs(values["fext"][0])),
         "next_db": 20 * math.log10(abs(values["next"][0])),
     }
@@ -373,17 +356,14 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOURS, symbols="vlr"):
-    """Coupled ladder of the lines in neighbours, named by symbols. Lines missing from ports are
-    tied to ref at both ends."""
+def _ladder(parameters, name, ports, neighbours=NEIGHBOURS, symbols="vlr"):
+    """Coupled ladder of the lines in neighbours, named by symbols, with ports {line: (near, far)}."""
     sections = section_count(parameters)
     piece = parameters.length / sections
     lines_in = range(len(neighbours))
     pairs = [(first, second) for first in lines_in for second in lines_in if first < second]
 
     def node(line, index):
-        if index in (0, sections) and line not in ports:
-            return "ref"
         if index == 0:
             return ports[line][0]
         if index == sections:
@@ -399,8 +379,6 @@ def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOU
         # shunt at each node
         for line in lines_in:
             symbol, here = symbols[line], node(line, index)
-            if here == "ref":
-                continue
             ground = parameters.capacitance * (1 - parameters.capacitive_coupling * neighbours[line].sum()) * piece * weight
             dielectric = parameters.dielectric_capacitance * piece * weight
             lines.append(f"C{symbol}{index} {here} ref {_value(ground)}")
@@ -420,13 +398,12 @@ def _ladder(parameters, name, ports, scales=(1.0, 1.0, 1.0), neighbours=NEIGHBOU
         for line in lines_in:
             symbol = symbols[line]
             here, there, middle = node(line, index), node(line, index + 1), f"{symbol}{index}s"
-            conductor = scales[line] * piece
-            lines.append(f"R{symbol}{index} {here} {middle} {_value(parameters.resistance * conductor)}")
+            lines.append(f"R{symbol}{index} {here} {middle} {_value(parameters.resistance * piece)}")
             branches = zip(parameters.skin_resistance, parameters.skin_inductance)
             for branch, (resistance, inductance) in enumerate(branches, 1):
                 inner = f"{symbol}{index}b{branch}"
-                lines.append(f"R{inner} {here} {inner} {_value(resistance * conductor)}")
-                lines.append(f"L{inner} {inner} {middle} {_value(inductance * conductor)}")
+                lines.append(f"R{inner} {here} {inner} {_value(resistance * piece)}")
+                lines.append(f"L{inner} {inner} {middle} {_value(inductance * piece)}")
             lines.append(f"L{symbol}{index} {middle} {there} {_value(parameters.inductance * piece)}")
             count += 2 + 2 * len(parameters.skin_resistance)
 
@@ -447,28 +424,15 @@ def data_subckt(parameters=None):
     return _ladder(parameters or load(), "channel_data", ports)
 
 
-def clock_subckt(parameters=None):
-    """SPICE text of channel_clock, the clock line between shields grounded at both ends."""
-    parameters = parameters or load()
-    scales = (parameters.clock_scale, 1.0, 1.0)
-    return _ladder(parameters, "channel_clock", {VICTIM: ("clock_near", "clock_far")}, scales)
-
-
 def edge_subckt(parameters=None):
     """SPICE text of channel_edge, the spare's wire at the edge of the group beside lane 15."""
     ports = {SPARE: ("spare_near", "spare_far"), INNER: ("inner_near", "inner_far")}
-    return _ladder(parameters or load(), "channel_edge", ports, (1.0, 1.0), EDGE_NEIGHBOURS, "si")
+    return _ladder(parameters or load(), "channel_edge", ports, EDGE_NEIGHBOURS, "si")
 
 
 def write_data(path, parameters=None):
     text, count, sections = data_subckt(parameters)
     Path(path).write_text(f"* package channel, three coupled data lines, {sections} sections, {count} elements\n" + text)
-    return Path(path)
-
-
-def write_clock(path, parameters=None):
-    text, count, sections = clock_subckt(parameters)
-    Path(path).write_text(f"* package channel, shielded clock line, {sections} sections, {count} elements\n" + text)
     return Path(path)
 
 
@@ -480,18 +444,16 @@ def write_edge(path, parameters=None):
 
 
 def write(folder, parameters=None):
-    """channel_data.spice, channel_clock.spice and channel_edge.spice in folder."""
+    """channel_data.spice and channel_edge.spice in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters = parameters or load()
-    return (write_data(folder / "channel_data.spice", parameters), write_clock(folder / "channel_clock.spice", parameters),
-            write_edge(folder / "channel_edge.spice", parameters))
+    return write_data(folder / "channel_data.spice", parameters), write_edge(folder / "channel_edge.spice", parameters)
 
 
 # LADDER IN NGSPICE
 LADDER_DECK = """channel pulse and AC responses
 .include channel_data.spice
-.include channel_clock.spice
 
 * victim driven
 Vthrough through_source 0 PULSE(0 1 {start} {edge} {edge} {flat} 1) AC 1
@@ -513,12 +475,6 @@ Rcross_victim_far cross_victim_far 0 50
 Rcross_left_far cross_left_far 0 50
 Rcross_right_far cross_right_far 0 50
 
-* clock line
-Vclock clock_source 0 PULSE(0 1 {start} {edge} {edge} {flat} 1) AC 1
-Rclock clock_source clock_near 50
-Xclock clock_near clock_far 0 channel_clock
-Rclock_far clock_far 0 50
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -529,8 +485,7 @@ wrdata transfers.txt {vectors}
 .endc
 .end
 """
-COLUMNS = {"victim": "v(through_victim_far)", "fext": "v(cross_victim_far)",
-           "next": "v(cross_victim_near)", "clock": "v(clock_far)"}
+COLUMNS = {"victim": "v(through_victim_far)", "fext": "v(cross_victim_far)", "next": "v(cross_victim_near)"}
 AC_POINTS = 10
 AC_BAND = (0.5e9, 5e9)
 
@@ -622,10 +577,9 @@ def fit(length=12e-3, impedance=50.0, permittivity=3.0, dc_resistance=8.0, loss_
     The victim's own entry of the characteristic impedance matrix is held at impedance, and
     permittivity sets the delay of the self inductance and capacitance. The conductor follows
     R_dc * sqrt(1 + j f / f_skin), fitted by the skin branches over band. The self impedance,
-    f_skin and kL are then solved for with kC = coupling_ratio * kL, and the clock line's
-    conductor scale for the same insertion loss as the victim.
+    f_skin and kL are then solved for with kC = coupling_ratio * kL.
     """
-    from scipy.optimize import brentq, fsolve, least_squares
+    from scipy.optimize import fsolve, least_squares
 
     resistance_dc = dc_resistance / length
     grid = np.concatenate([[0.0], np.geomspace(*band, 200)])
@@ -653,7 +607,7 @@ def fit(length=12e-3, impedance=50.0, permittivity=3.0, dc_resistance=8.0, loss_
         high, resistances, times = unpack(least_squares(error, start).x)
         return dict(resistance=high, skin_resistance=tuple(resistances), skin_inductance=tuple(resistances * times))
 
-    def build(x, clock_scale=1.0):
+    def build(x):
         own_impedance, corner, coupling = math.exp(x[0]), math.exp(x[1]), x[2]
         capacitance = math.sqrt(permittivity) / (LIGHT * own_impedance)
 
@@ -661,7 +615,7 @@ def fit(length=12e-3, impedance=50.0, permittivity=3.0, dc_resistance=8.0, loss_
         return Parameters(length=length, inductance=own_impedance * math.sqrt(permittivity) / LIGHT, capacitance=capacitance,
                           **skin(corner), dielectric_capacitance=2 * loss_tangent * capacitance,
                           dielectric_time=1 / (2 * math.pi * FREQUENCY), inductive_coupling=coupling,
-                          capacitive_coupling=coupling_ratio * coupling, clock_scale=clock_scale)
+                          capacitive_coupling=coupling_ratio * coupling)
 
     def miss(x):
         parameters = build(x)
@@ -670,9 +624,7 @@ def fit(length=12e-3, impedance=50.0, permittivity=3.0, dc_resistance=8.0, loss_
                 values["insertion_loss_db"] - INSERTION_LOSS_DB, values["fext_db"] - FEXT_DB]
 
     solution = fsolve(miss, [math.log(impedance), math.log(20e6), 0.4])
-    clock = brentq(lambda scale: figures(build(solution, scale))["clock_insertion_loss_db"] - INSERTION_LOSS_DB,
-                   0.5, 2.0)
-    return build(solution, clock)
+    return build(solution)
 
 
 # PLOT
@@ -688,7 +640,6 @@ def plot(path, parameters=None):
     gigahertz = frequencies / 1e9
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
     axes.plot(gigahertz, 20 * np.log10(np.abs(values["victim"])), label="victim S21")
-    axes.plot(gigahertz, 20 * np.log10(np.abs(values["clock"])), "--", label="clock S21")
     axes.plot(gigahertz, 20 * np.log10(np.abs(values["fext"])), label="FEXT, one neighbour")
     axes.plot([1, 1], [-INSERTION_LOSS_DB, FEXT_DB], "kx", markersize=9, label="1 GHz targets")
     axes.set_xlabel("frequency (GHz)")
@@ -710,7 +661,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="package channel netlists, figures, plot and fit")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("write", help="write channel_data.spice, channel_clock.spice and channel_edge.spice").add_argument("folder")
+    commands.add_parser("write", help="write channel_data.spice and channel_edge.spice").add_argument("folder")
     commands.add_parser("plot", help="draw the channel plot").add_argument("path")
     commands.add_parser("figures", help="print the 1 GHz figures of the stored parameters")
     commands.add_parser("fit", help="print channel.toml text fitted afresh")

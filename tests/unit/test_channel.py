@@ -42,7 +42,6 @@ def crossing(times, volts, level, after=0.0):
 def test_insertion_loss_and_fext_at_1ghz(parameters):
     values = channel.figures(parameters)
     assert values["insertion_loss_db"] == pytest.approx(channel.INSERTION_LOSS_DB, abs=FIGURE_DB)
-    assert values["clock_insertion_loss_db"] == pytest.approx(channel.INSERTION_LOSS_DB, abs=FIGURE_DB)
     assert values["fext_db"] == pytest.approx(channel.FEXT_DB, abs=FIGURE_DB)
 
 
@@ -77,14 +76,14 @@ def test_dc_is_the_line_resistance(parameters):
 def test_matched_lossless_line_is_a_delay(parameters):
     lossless = dataclasses.replace(parameters, resistance=1e-9, dielectric_capacitance=1e-30,
                                    inductance=50.0 ** 2 * parameters.capacitance,
-                                   inductive_coupling=1e-12, capacitive_coupling=1e-12, clock_scale=1.0)
+                                   inductive_coupling=1e-12, capacitive_coupling=1e-12)
     delay = parameters.length * math.sqrt(lossless.inductance * lossless.capacitance)
     frequencies = np.array([0.3e9, 1e9, 3e9])
     expected = np.exp(-2j * np.pi * frequencies * delay)
     values = channel.responses(frequencies, lossless)
     assert np.allclose(values["victim"], expected, atol=1e-6)
-    assert np.allclose(values["clock"], expected, atol=1e-6)
     assert np.all(np.abs(values["fext"]) < 1e-6)
+    assert np.allclose(channel.edge_responses(frequencies, lossless)["spare"], expected, atol=1e-6)
 
 
 def test_pulse_response_of_a_through_and_a_delay():
@@ -127,7 +126,7 @@ def test_fext_rises_with_the_neighbour_at_the_victim_edge(analytic):
 
 
 # LADDER AGAINST THE ANALYTIC MODEL
-@pytest.mark.parametrize("key", ["victim", "clock", "fext", "next"])
+@pytest.mark.parametrize("key", ["victim", "fext", "next"])
 def test_ladder_pulse_matches_analytic(ladder, analytic, key):
     times, volts = ladder.times, ladder.pulses
     expected = np.interp(times, analytic[0], analytic[1][key])
@@ -138,7 +137,7 @@ def test_ladder_pulse_matches_analytic(ladder, analytic, key):
     assert rms < RMS * abs(peak)
 
 
-@pytest.mark.parametrize("key", ["victim", "clock", "fext", "next"])
+@pytest.mark.parametrize("key", ["victim", "fext", "next"])
 def test_ladder_ac_matches_analytic(ladder, parameters, key):
     assert ladder.frequencies[1] == pytest.approx(channel.FREQUENCY)
     ratio = ladder.transfers[key] / channel.responses(ladder.frequencies, parameters)[key]
@@ -147,12 +146,12 @@ def test_ladder_ac_matches_analytic(ladder, parameters, key):
 
 
 def test_netlists_have_the_stated_ports(tmp_path, parameters):
-    data, clock, edge = channel.write(tmp_path, parameters)
-    data_text, clock_text, edge_text = data.read_text(), clock.read_text(), edge.read_text()
+    data, edge = channel.write(tmp_path, parameters)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["channel_data.spice", "channel_edge.spice"]
+    data_text, edge_text = data.read_text(), edge.read_text()
     assert ".subckt channel_data victim_near left_near right_near victim_far left_far right_far ref\n" in data_text
-    assert ".subckt channel_clock clock_near clock_far ref\n" in clock_text
     assert ".subckt channel_edge spare_near inner_near spare_far inner_far ref\n" in edge_text
-    for text in (data_text, clock_text, edge_text):
+    for text in (data_text, edge_text):
         elements = [line.split() for line in text.splitlines() if line[:1] in "RLCK"]
         names = [fields[0].lower() for fields in elements]
         assert len(names) == len(set(names))
@@ -230,8 +229,8 @@ GARBLES = {
     "string": (lambda text: garble(text, "length_mm = 12", 'length_mm = "12"'), "length_mm must be a number"),
     "negative": (lambda text: garble(text, "time_constant_ps = ", "time_constant_ps = -"),
                  "dielectric.time_constant_ps must be positive"),
-    "boolean": (lambda text: garble(text, "conductor_scale = ", "conductor_scale = true #"),
-                "clock.conductor_scale must be a number"),
+    "boolean": (lambda text: garble(text, "inductive = ", "inductive = true #"),
+                "coupling.inductive must be a number"),
     "short_list": (lambda text: garble(text, "inductance_nh_per_mm = [", "inductance_nh_per_mm = [1, "),
                    "same length"),
     "list_item": (lambda text: garble(text, "resistance_ohm_per_mm = [", "resistance_ohm_per_mm = [-1, "),
@@ -252,8 +251,8 @@ def test_garbled_parameters_raise(tmp_path, case):
 
 def test_value_in_place_of_a_table_raises(parameters):
     table = tomllib.loads(channel.PARAMETERS.read_text())
-    table["clock"] = 1.07
-    with pytest.raises(ValueError, match="channel parameter clock must be a table"):
+    table["coupling"] = 0.4
+    with pytest.raises(ValueError, match="channel parameter coupling must be a table"):
         channel.parse(table)
 
 
@@ -274,14 +273,14 @@ def test_read_pulses_rejects_bad_files(tmp_path):
     with pytest.raises(kit.SimulationError, match="no waveforms"):
         channel.read_pulses(tmp_path / "pulses.txt")
     header = " ".join(["time"] + list(channel.COLUMNS.values()))
-    lines = [f"{index * 1e-12:e} 0 0 0 0" for index in range(200)]
+    lines = [f"{index * 1e-12:e} 0 0 0" for index in range(200)]
     rows = "\n".join(lines)
     cases = {
         "empty.txt": ("", "empty"),
         "columns.txt": ("time v(a)\n" + rows, "columns"),
-        "garbled.txt": (header + "\n" + rows + "\n1e-9 0 zero 0 0", "not numbers"),
-        "ragged.txt": (header + "\n" + rows.replace(" 0 0 0 0", " 0 0 0", 3), "not numbers"),
-        "order.txt": (header + "\n" + rows + "\n0 0 0 0 0", "out of order"),
+        "garbled.txt": (header + "\n" + rows + "\n1e-9 0 zero 0", "not numbers"),
+        "ragged.txt": (header + "\n" + rows.replace(" 0 0 0", " 0 0", 3), "not numbers"),
+        "order.txt": (header + "\n" + rows + "\n0 0 0 0", "out of order"),
         "few.txt": (header + "\n" + "\n".join(lines[:50]), "only"),
     }
     for name, (text, message) in cases.items():
@@ -294,14 +293,14 @@ def test_read_pulses_rejects_bad_files(tmp_path):
 def test_read_transfers_gives_twice_the_load_voltage(tmp_path):
     names = [name for name in channel.COLUMNS.values() for _ in range(2)]
     header = " ".join(["frequency"] + names)
-    rows = [f"{(index + 1) * 0.5e9:e} 0.25 -0.125 0.01 0.02 0 0 0.3 0" for index in range(channel.AC_POINTS)]
+    rows = [f"{(index + 1) * 0.5e9:e} 0.25 -0.125 0.01 0.02 0.3 -0.05" for index in range(channel.AC_POINTS)]
     path = tmp_path / "transfers.txt"
     path.write_text(header + "\n" + "\n".join(rows))
     frequencies, transfers = channel.read_transfers(path)
     assert frequencies[1] == pytest.approx(1e9)
     assert transfers["victim"][0] == pytest.approx(0.5 - 0.25j)
     assert transfers["fext"][0] == pytest.approx(0.02 + 0.04j)
-    assert transfers["clock"][0] == pytest.approx(0.6)
+    assert transfers["next"][0] == pytest.approx(0.6 - 0.1j)
 
     path.write_text(header + "\n" + "\n".join(rows[:-1]))
     with pytest.raises(kit.SimulationError, match="frequencies"):
