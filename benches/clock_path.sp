@@ -17,7 +17,6 @@ sampler clock against the data edges at the pad
 .include lane/clock_tx.spice
 .include lane/clock_rx.spice
 .include channel_data.spice
-.include channel_clock.spice
 
 * SUPPLIES
 * rx_vdd feeds every block of the RX die, its pads' ESD diodes and the bench's
@@ -41,7 +40,22 @@ xclockload ck ckb ck2 ck2b ck4 ck4b ck8 vdda 0 tx_clock_load last=16 lanes=17
 
 * FORWARDED CLOCK
 xclock_tx ck ckb clock_tx_pad vdda 0 clock_tx
-xclock_line clock_tx_pad clock_rx_pad 0 channel_clock
+* The clock line is a line of the coupled channel. Its neighbours hold still, so the followed edge
+* carries no crosstalk, the middle of the three cases that the neighbours' data gives.
+xclock_left_tx 0 clock_left_tx_pad vdda 0 tx_driver
+xclock_right_tx 0 clock_right_tx_pad vdda 0 tx_driver
+xclock_left_tx_pad clock_left_tx_pad vdda 0 pad_esd
+xclock_right_tx_pad clock_right_tx_pad vdda 0 pad_esd
+xclock_line clock_tx_pad clock_left_tx_pad clock_right_tx_pad clock_rx_pad clock_left_rx_pad clock_right_rx_pad 0
++ channel_data
+xclock_left_pad clock_left_rx_pad vddr 0 pad_esd
+xclock_left_term clock_left_rx_pad 0 rx_term
+xclock_left_wire clock_left_rx_pad 0 cparasitic c=15f
+xclock_left_secondary clock_left_rx_pad clock_left_gate vddr 0 esd_secondary w=2u
+xclock_right_pad clock_right_rx_pad vddr 0 pad_esd
+xclock_right_term clock_right_rx_pad 0 rx_term
+xclock_right_wire clock_right_rx_pad 0 cparasitic c=15f
+xclock_right_secondary clock_right_rx_pad clock_right_gate vddr 0 esd_secondary w=2u
 xclock_rx clock_rx_pad vrefclk pbias rx_ck rx_ckb vddr 0 clock_rx
 xbias iref nbias pbias vddr 0 rx_bias
 xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16

@@ -3,7 +3,6 @@ settled pad levels through the package line
 .include cells.spice
 .include params.spice
 .include channel_data.spice
-.include channel_clock.spice
 
 vdda vdda 0 {vdd}
 vhigh high 0 {vdd}
@@ -31,25 +30,11 @@ xterm_dl dl_rx 0 rx_term
 xterm_ll ll_rx 0 rx_term
 xterm_rl rl_rx 0 rx_term
 
-* CLOCK LINE, HIGH AND LOW
-xclkh high ch_tx vdda 0 tx_driver
-xchan_ch ch_tx ch_rx 0 channel_clock
-xpad_ch ch_rx vdda 0 pad_esd
-xterm_ch ch_rx 0 rx_term
-xclkl low cl_tx vdda 0 tx_driver
-xchan_cl cl_tx cl_rx 0 channel_clock
-xpad_cl cl_rx vdda 0 pad_esd
-xterm_cl cl_rx 0 rx_term
-
 .control
 op
 let data_high_v = v(dh_rx)
 let data_low_v = v(dl_rx)
-let clock_high_v = v(ch_rx)
-let clock_low_v = v(cl_rx)
 echo "data_high_v = $&data_high_v"
 echo "data_low_v = $&data_low_v"
-echo "clock_high_v = $&clock_high_v"
-echo "clock_low_v = $&clock_low_v"
 .endc
 .end
