@@ -27,16 +27,46 @@ XMs2ip s2keepp s2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMs2jp s2x ck s2keepp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeper on while ck is low
 XMs2kn s2x ckb s2keepn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper on while ck is low
 XMs2ln s2keepn s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, minimum drive
-XMt2p tog2 s2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ toggle feedback, also drives the ck2b driver
+XMt2p tog2 s2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ toggle feedback, also starts the ck2b delay
 XMt2n tog2 s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ toggle feedback
 
+* CK2 DELAY
+* Four inverters hold ck2 and ck2b back by about 180 ps at tt, 270 ps at ss and 120 ps at ff,
+* so that the first demultiplexers take the sampler outputs in the middle of their 1 ns window.
+* Without them the drawn pair's retiming left about 220 ps of setup at ss, which the clock's
+* crosstalk jitter brought under the latch's own need.
+XMs2d1p s2d1 s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the flop output
+XMs2d1n s2d1 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of the PMOS
+XWs2d1 s2d1 vss cparasitic c=1.5f $ 10 um to the next stage
+XMs2d2p s2d2 s2d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2d2n s2d2 s2d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XWs2d2 s2d2 vss cparasitic c=1.5f
+XMs2d3p s2d3 s2d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2d3n s2d3 s2d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XWs2d3 s2d3 vss cparasitic c=1.5f
+XMs2d4p s2d4 s2d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ small last stage, whose slow edge into the driver sets most of the delay
+XMs2d4n s2d4 s2d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWs2d4 s2d4 vss cparasitic c=1.5f
+XMtog2d1p tog2d1 tog2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtog2d1n tog2d1 tog2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XWtog2d1 tog2d1 vss cparasitic c=1.5f
+XMtog2d2p tog2d2 tog2d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtog2d2n tog2d2 tog2d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XWtog2d2 tog2d2 vss cparasitic c=1.5f
+XMtog2d3p tog2d3 tog2d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtog2d3n tog2d3 tog2d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XWtog2d3 tog2d3 vss cparasitic c=1.5f
+XMtog2d4p tog2d4 tog2d3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMtog2d4n tog2d4 tog2d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWtog2d4 tog2d4 vss cparasitic c=1.5f
+
 * CK2 DRIVERS
-* ck2 comes from s2 and ck2b from tog2, one inverter later, so the weak
+* ck2 comes from the delayed s2 and ck2b from the delayed tog2, one inverter later, so the weak
 * cross-coupled pair pulls the two edges together.
-XMc2p ck2 s2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two demultiplexers, the divide-by-4 and 30 um
-XMc2n ck2 s2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ driver NMOS
-XMc2bp ck2b tog2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two demultiplexers, the divide-by-4 and 30 um
-XMc2bn ck2b tog2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ driver NMOS
+XMc2p ck2 s2d4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two demultiplexers, the divide-by-4 and 30 um
+XMc2n ck2 s2d4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ driver NMOS
+XMc2bp ck2b tog2d4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two demultiplexers, the divide-by-4 and 30 um
+XMc2bn ck2b tog2d4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ driver NMOS
 XMx2ap ck2 ck2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ phase aligner, a quarter of the driver
 XMx2an ck2 ck2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ phase aligner
 XMx2bp ck2b ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ phase aligner
