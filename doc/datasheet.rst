@@ -867,7 +867,11 @@ Transistor lane
 ~~~~~~~~~~~~~~~
 
 The lane runs with the codes that the logic trained on the committed corner model (lane 0 of
-the bench given no package skew). Each sampler's clock edge falls 186 to 229 ps after the pad's
+the bench given no package skew). Its forwarded clock runs on a line of the coupled channel
+whose two neighbours send the victim's own PRBS7, as every lane does in training. Their
+crosstalk moves the clock pad's crossings by up to 57 ps (rising) and 69 ps (falling) peak to
+peak at ss, and the first demultiplexers take the sampler outputs with at least 420 ps of setup
+and 413 ps of hold there (design notes, Forwarded clock on the coupled line). Each sampler's clock edge falls 186 to 229 ps after the pad's
 data edges. The training picks coarse 0 at every corner (fine codes 47, 58 and 61 at tt, ss and
 ff).
 
@@ -1014,7 +1018,7 @@ Plots
 
 Each plot is drawn by its make target and committed under ``doc/plots``.
 
-The channel's analytic S-parameters (victim and clock S21, and the far-end crosstalk from one
+The channel's analytic S-parameters (the victim S21 and the far-end crosstalk from one
 neighbour) against the 1 GHz targets of 4 dB loss and -24 dB crosstalk, without pads, drawn by
 ``make channel-plot``.
 
@@ -1171,4 +1175,8 @@ These checks were not run:
   host's own stimulus centred on zero at channel gains of 1 and 0.5, and by no other host tool.
 - The TX latches' own setup and hold times were not characterised, and no bench measures the RX
   divider's margin against the gap in which both deskew outputs are low at ss.
+- The lane model's phase margin does not carry the forwarded clock's crosstalk. Its clock
+  delay comes from a clock line whose neighbours hold still, and its estimate assumes 8 ps rms
+  of random jitter alone, while the neighbours' data moves the clock pad's crossings by up to
+  69 ps peak to peak at ss. Only the transistor lane runs the clock with switching neighbours.
 - The channel is the project's own model, and no compliance with a standard is claimed.

@@ -1700,3 +1700,85 @@ comes from that code alone. At code 112 the spare's load changes it by 0.2 ps. T
 per bit grows by 0.14 pJ, nearly all of it the spare's receiver. The committed corner models
 are not regenerated here, so the blocks bench reports 174 values that differ from the tt
 model, and ``make model-check`` fails until they are.
+
+Forwarded clock on the coupled line
+-----------------------------------
+
+The lane bench, the clock-path deck and the pad-level deck ran the forwarded clock on a line
+between two grounded shields (``channel_clock``). The package channel that the lane must work
+over has no shields, so the clock now runs on the victim line of a second ``channel_data``.
+Its two neighbours are data lanes, each a last stage and driver with its pad, sending the
+victim's own PRBS7 (in training one generator feeds every lane), and each is loaded at the
+far end by ``pad_esd``, ``rx_term``, 15 fF of wire and ``esd_secondary``. The shielded ladder
+and its conductor scale are gone from ``channel.py``.
+
+With that bench the lane (``lanebench.py lane``, 2026-12-24, schematic with the extracted
+pair, the codes trained on the committed models of 8e33abb) made 11 errors in 272 bits at ss
+and none at tt (264 bits) and ff (272 bits). Every error was a 0 read as 1 after a 1.
+
+- The neighbours' edges leave the same last stages on the same ck as the clock's, so their
+  far-end crosstalk reaches the clock pad with its edges. It moves the pad's crossings of the
+  clock Vref in three steps about 27 ps apart (neighbours rising, holding or falling), 57 ps
+  peak to peak on the rising crossings and 69 ps on the falling ones. The clock amplifier adds
+  15 to 25 ps to that: in a clock-path deck with the coupled line and switching neighbours
+  (ss, clock Vref code 61, 80 ns) the amplifier's ``ck`` edges spread over 72 ps (rising)
+  and 82 ps (falling), and the lane clocks' low phases over 466 to 556 ps.
+- A 136-bit run at ss with the sampler's inner nodes saved found 5 errors. At every sampling
+  edge the pad stood at least 140 mV from its Vref, the SR latch of each StrongARM held the
+  right decision after all 133 sampling edges, and the two latch outputs were equal to within
+  0.5 mV at each sampling edge after resets of 291 to 389 ps. The reset and the comparator
+  were therefore not the cause, and the retimed outputs ``even`` and ``odd`` were right as well.
+- Each error came from the first 1:2 demultiplexer. The failing bits had moved 153 to 167 ps
+  before the ck2 edge that took them, the ones that moved 184 ps or more before it were taken
+  correctly, so its C2MOS latch needs about 180 ps of setup for a falling input at ss. The
+  demultiplexer bench with a clean clock gave that stage 322, 224 and 379 ps of setup at tt,
+  ss and ff (hold 641, 714 and 590 ps). The timing table of the RX back-end notes still gave
+  the schematic pair's 546 to 559 ps, because the drawn pair's retiming (its phase inverters
+  and latches into the drawn wiring) moves its outputs later while ck2 follows ck by the
+  divider's delay alone. The clock's crosstalk took the last 70 ps.
+
+We delayed ck2 and ck2b in ``rx_clkdiv`` by a chain of inverters in front of each driver,
+since a gate chain follows the corners as the sampler's retiming does. The candidates ran in
+the demultiplexer bench (``rxbench.py rx_demux``, 2026-12-24, extracted pair), first stage
+setup / hold in ps:
+
+=====================================  ===========  ===========  ===========
+ck2 delay (PMOS widths, NMOS half)     tt           ss           ff
+=====================================  ===========  ===========  ===========
+none                                   322 / 641    224 / 714    379 / 590
+1, 1 um                                398 / 568    337 / 608    432 / 541
+1, 0.6 um                              427 / 539    383 / 567    451 / 520
+1, 0.6, 1, 0.6 um                      509 / 457    504 / 447    508 / 464
+1, 1, 1, 0.6 um (kept)                 501 / 465    490 / 459    503 / 468
+=====================================  ===========  ===========  ===========
+
+The kept chain centres the stage within 36 ps at every corner. The second stage and the
+outputs move with ck2 and keep their margins. In the same 136-bit run at ss the lane then made
+no error, and the first stage's least setup and hold were 420 and 413 ps. The lane with the
+chain made no error at ss (272 bits), tt (264) or ff (272) on the models of 8e33abb.
+
+The blocks bench's clock-path deck runs the clock on the coupled line with its neighbours held
+still, so that the followed edge carries no crosstalk, the middle of the three steps. The pad
+levels of the clock line are those of a data line, so the pad-level deck no longer runs a clock
+line and the clock's Vref code comes from the data pad's mid level. The corner models rebuilt
+with it (``lanebench.py blocks --corner X --update``, 2026-12-24) moved as follows, the figures
+in brackets being the models before.
+
+=================================  ==================  ==================  ==================
+figure                             tt                  ss                  ff
+=================================  ==================  ==================  ==================
+clock delay (ps)                   895.7 (901.2)       654.0 (659.4)       409.0 (410.7)
+CK to CKB spacing (ps)             501.4 (498.4)       496.4 (494.9)       489.5 (492.2)
+deskew supply change (ps)          419.1 (492.7)       509.4 (450.2)       344.3 (342.3)
+phase margin (deg)                 220.6 (220.6)       211.5 (203.9)       225.3 (225.7)
+=================================  ==================  ==================  ==================
+
+The supply runs' deskew code moved from 111 to 46 at tt and from 9 to 57 at ss, because the
+bench picks it by the clock delay from two near-equal candidates half a clock period apart
+(pending ``supply_pair_code``), and the deskew supply change follows the code. The model keeps
+the 8 ps rms random jitter of its estimate and does not carry the clock's crosstalk steps, which
+only the transistor lane shows.
+
+We did not change the clock amplifier or the samplers' reset. The amplifier's share of the
+spread is a quarter of the pad's own, and no receiver can take the pad's share out, since the
+crosstalk moves the crossing itself.

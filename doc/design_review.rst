@@ -95,15 +95,11 @@ pairs of ``make logic`` and sign-off. The known-answer tests of ``tb/unit_test.s
        (``test_logic.py::test_unit_test_sees_planted_bugs``). The dead_lane case would flag the
        lane through the end-code rule alone.
    * - R10, timing budget
-     - The budget left out the TX duty error and crosstalk onto an unshielded clock line,
-       leaving 173 ps (125 deg).
-     - degrades phase_margin
-     - Grounded shields beside the clock line, and 25 ps of duty error budgeted (10 ps TX,
-       15 ps RX).
-     - Row phase_margin. The model takes its clock delay and CK to CKB spacing from the
-       transistor clock path through the shielded ``channel_clock``. Behind its secondary the
-       clock amplifier alone takes -14.34 ps of the RX share at ss, 1.14 V, -40 °C (Crossed
-       corners).
+     - The budget left out TX duty error and crosstalk moving the unshielded clock's crossings
+       up to 69 ps.
+     - errs at ss
+     - 25 ps duty budgeted, ck2 delayed to centre the demultiplexer.
+     - Row prbs_errors, clock on coupled line.
    * - R11, CI budget
      - The CI budget was counted at 89 CPU minutes, not about 208, with faults aimed at long
        benches.

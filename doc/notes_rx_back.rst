@@ -58,9 +58,11 @@ Dividers
 ``rx_clkdiv`` holds two C2MOS toggle flops whose forward gates are NANDs with
 ``rstb``. The divide-by-2 flop is clocked on the rising edge of ck and the
 divide-by-4 flop on the falling edge of ck2. ``ck2`` is driven from the flop
-output and ``ck2b`` from the toggle inverter, one gate later, and a
-cross-coupled pair at a quarter of the driver width pulls the two edges
-together. The ck4 pair is built the same way. While ``rstb`` is low,
+output and ``ck2b`` from the toggle inverter, one gate later, each through four
+inverters, and a cross-coupled pair at a quarter of the driver width pulls the
+two edges together. The four inverters hold ck2 back so that the first
+demultiplexers take the sampler outputs near the middle of their window (see
+Timing). The ck4 pair is built the same way without the delay. While ``rstb`` is low,
 ``ck2`` and ``ck4`` are low and ``ck2b`` and ``ck4b`` high. After release
 ``ck2`` rises at the first rising edge of ck that finds the master open.
 
@@ -97,8 +99,9 @@ The rules that every stage follows, with T the ck period of 1 ns:
   shortly after the rising edge of ckb at k + 1 and hold for one T. This is
   one ck period later than in the plan. The extra period is what lets the
   samplers evaluate for more than half a period.
-* ``ck2`` toggles shortly after each rising edge of ck, ``ck4`` shortly after
-  each falling edge of ck2.
+* ``ck2`` toggles after each rising edge of ck, later than the sampler outputs
+  move by about half their 1 ns window, and ``ck4`` shortly after each falling
+  edge of ck2.
 * ``rx_demux2`` outputs: ``q0`` takes the bit present at the falling edge of
   its ck, ``q1`` the bit present at the following rising edge, and both change
   shortly after the rising edge of its ck.
@@ -106,21 +109,29 @@ The rules that every stage follows, with T the ck period of 1 ns:
   samples ``q0`` to ``q7`` on its falling edges, the middle of their 4 ns
   window.
 
-Margins from the demultiplexer bench, in ps, as the least time from the last
-data transition to the sampling edge (setup) and from the edge to the next
-transition (hold). The pad row uses the sampler reset edge as its sampling
-instant and the pad crossing of vref as its transition, so it shows how the
-bench clock was placed rather than a property of the cells.
+Margins from the demultiplexer bench (``python3 -m electrolane.rxbench rx_demux``,
+2026-12-24, schematic with the extracted pair, 160 bits a corner, no errors), in ps,
+as the least time from the last data transition to the sampling edge (setup) and
+from the edge to the next transition (hold), the worse sampler of each pair. The
+pad row uses the sampler reset edge as its sampling instant and the pad crossing
+of vref as its transition, so it shows how the bench clock was placed rather
+than a property of the cells.
 
 ================================  ===========  ===========  ===========
 stage (window)                    tt           ss           ff
 ================================  ===========  ===========  ===========
-pad at the samplers (500)         261 / 235    303 / 188    228 / 261
-retiming of each decision (1000)  704 / 272    585 / 389    787 / 189
-first demultiplexer (1000)        546 / 424    559 / 398    536 / 441
-second demultiplexer (2000)       1087 / 824   1123 / 757   1066 / 870
-outputs at ck4 falling (4000)     1946 / 2011  1922 / 2024  1962 / 2008
+pad at the samplers (500)         276 / 221    323 / 168    239 / 250
+retiming of each decision (1000)  545 / 383    323 / 558    679 / 265
+first demultiplexer (1000)        501 / 465    490 / 459    503 / 468
+second demultiplexer (2000)       1096 / 842   1135 / 782   1074 / 883
+outputs at ck4 falling (4000)     1931 / 2027  1908 / 2038  1952 / 2019
 ================================  ===========  ===========  ===========
+
+Before the ck2 delay the first demultiplexer had 322 / 641, 224 / 714 and
+379 / 590 ps in the same bench. In the lane at ss, with the forwarded clock on
+the coupled line, its least setup was 153 ps before the delay, where 5 of 136
+bits were wrong, and 420 ps with a least hold of 413 ps after it (design notes,
+Forwarded clock on the coupled line).
 
 Every sampling edge lies inside the middle half of its window at every corner,
 so the clock phase assignment above stands.
