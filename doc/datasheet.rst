@@ -743,7 +743,7 @@ Electrical results
 ------------------
 
 Unless a hand run is named, every figure below comes from one run of ``bash .ci/run`` on a clean
-clone of commit 8e33abb (2026-12-24, two pinned cores, empty HOME), which ran ``signoff run`` on
+clone of commit 6867746 (2026-12-24, all eight cores, empty HOME), which ran ``signoff run`` on
 both configurations side by side. The README (Results) gives its verdicts and time. Transistor figures are from the schematic with estimated wire loads, except the
 sampler pair, which is drawn and simulated from its extracted netlist (Magic, capacitance only)
 in every bench. Model figures come from the lane model of each corner, which the blocks bench
@@ -768,33 +768,33 @@ with its reason.
      - extracted pair in the schematic lane, lane bench
    * - pad eye height
      - at least 150 mV
-     - 419 mV
-     - 402 mV
+     - 420 mV
+     - 403 mV
      - 428 mV
      - schematic lane with the extracted pair, lane bench
    * - pad eye width
      - at least 0.7 UI
-     - 0.96 UI
+     - 0.95 UI
      - 0.95 UI
      - 0.96 UI
      - schematic lane with the extracted pair, lane bench
    * - model eye height error
      - at most 20% (tt, ss)
-     - 1.1%
-     - 2.2%
+     - 0.8%
+     - 2.1%
      - 0.8%
      - model against the schematic lane, lane bench
    * - model eye width error
      - at most 20% (tt, ss)
-     - 1.0%
+     - 2.1%
      - 2.1%
      - 0.0%
      - model against the schematic lane, lane bench
    * - energy per bit (stretch)
      - at most 8 pJ/bit (tt)
-     - 6.45 pJ/bit
-     - 5.53 pJ/bit
-     - 7.70 pJ/bit
+     - 6.47 pJ/bit
+     - 5.54 pJ/bit
+     - 7.72 pJ/bit
      - schematic lane with the extracted pair, lane bench
    * - deskew step
      - at most 25 ps
@@ -811,8 +811,8 @@ with its reason.
    * - phase margin (estimate)
      - at least 126 deg (stretch 180 deg)
      - 221 deg
-     - 204 deg
-     - 226 deg
+     - 212 deg
+     - 225 deg
      - model, blocks bench
    * - phase margin with RX supply noise (stretch)
      - at least 126 deg
@@ -828,9 +828,9 @@ with its reason.
      - RTL on the model, blocks bench (17 lanes)
    * - lane-to-lane skew
      - at most 0.1 UI
-     - 0.027 UI
+     - 0.025 UI
      - 0.033 UI
-     - 0.021 UI
+     - 0.026 UI
      - RTL on the model, blocks bench, over the 17 lanes
    * - sampler threshold error
      - at most 12 mV
@@ -871,9 +871,10 @@ the bench given no package skew). Its forwarded clock runs on a line of the coup
 whose two neighbours send the victim's own PRBS7, as every lane does in training. Their
 crosstalk moves the clock pad's crossings by up to 57 ps (rising) and 69 ps (falling) peak to
 peak at ss, and the first demultiplexers take the sampler outputs with at least 420 ps of setup
-and 413 ps of hold there (design notes, Forwarded clock on the coupled line). Each sampler's clock edge falls 186 to 229 ps after the pad's
-data edges. The training picks coarse 0 at every corner (fine codes 47, 58 and 61 at tt, ss and
-ff).
+and 413 ps of hold there (design notes, Forwarded clock on the coupled line). Each sampler's
+clock edge falls 181 to 221 ps after the pad's data edges on average, and 145 to 246 ps after
+them edge by edge. The training picks coarse 0 at every corner (fine codes 48, 58 and 61 at tt,
+ss and ff).
 
 The transistor lane compares 264 to 272 bits at each corner, every PRBS7 position on both
 samplers (``prbs_sampler_pairs`` = 254). Zero errors over a few hundred simulated bits prove no
@@ -885,8 +886,8 @@ Energy per bit is one lane with a sixteenth of the clock lane and of the spare, 
 It is a stretch row judged at tt only. It includes a sixteenth of each die's supply clamp
 (0.009 fJ a bit at tt). The spare's TX holds a static 0, so only its leakage counts, and its
 receiver keeps its clocks running. The receiver's share is estimated from the victim's receiver
-as the part of its energy that does not follow the data (2.15, 1.97 and 2.56 pJ a bit time at
-tt, ss and ff, against 2.20, 2.02 and 2.62 for the victim's receiver), so the spare adds about
+as the part of its energy that does not follow the data (2.16, 1.99 and 2.57 pJ a bit time at
+tt, ss and ff, against 2.23, 2.03 and 2.64 for the victim's receiver), so the spare adds about
 0.13 pJ/bit to each data lane (design notes, Spare lane, analog side).
 
 Pad discharge
@@ -925,10 +926,10 @@ The sampler aperture comes from 20 mV steps on the extracted pair, the width tha
 from the centre of that window (design notes, Small-step aperture and clock supply sensitivity).
 
 The blocks bench prints two more estimates at every corner. With the neighbours sending their
-own random data the margin is 185.9, 171.7 and 195.7 deg at tt, ss and ff. With 10 mV rms of RX
-supply noise it is 0, 0 and 16.9 deg, against the stretch row's 126 deg. There the noise
+own random data the margin is 181.9, 172.2 and 191.3 deg at tt, ss and ff. With 10 mV rms of RX
+supply noise it is 0, 0 and 16.8 deg, against the stretch row's 126 deg. There the noise
 reaches the sampling clock through the delay sensitivity of the whole RX clock path (clock
-amplifier, spine and deskew cell at the lane's code), 4.1, 3.8 and 2.9 ps/mV from the clock
+amplifier, spine and deskew cell at the lane's code), 3.5, 4.2 and 2.9 ps/mV from the clock
 path runs at 1.14 and 1.26 V, while nothing in the data path follows it. The lane tolerates
 far less RX supply noise on its clock path than 10 mV rms (pending ``phase_margin_supply``).
 
@@ -955,14 +956,14 @@ The deskew cell gives 340, 481 and 251 ps of coarse delay at tt, ss and ff, and 
 spacing error within 4.8 ps over every fine code at coarse 0 and the six codes measured at
 coarse 1 (0, 1, 63, 64, 126 and 127). The blocks bench builds the rest of the coarse-1 row
 from coarse 0 and those six offsets (design notes, CI cost). The RX clock path from the clock pad to the
-samplers, the deskew cell at its trained code included, moves by 493 ps between 1.14 and 1.26 V
+samplers, the deskew cell at its trained code included, moves by 419 ps between 1.14 and 1.26 V
 at tt (``deskew_supply_ps``, used by the logic bench's drift case). The logic counts
 the errors that such a drift causes, flags the lane and asks for a retrain.
 
 Logic results
 -------------
 
-The logic bench, reset test and flow rows come from the CI run of 8e33abb named under
+The logic bench, reset test and flow rows come from the CI run of 6867746 named under
 "Electrical results", with lane repair in both tops. The flow rows
 give the worse of the two tops, each routed by the kit's stock OpenROAD flow. The design notes
 (Logic flow) give each top's figures.
@@ -1124,8 +1125,9 @@ Each entry of the pending list (``signoff/pending``) is given here with its stat
        resized, and not again on the drawn pair.
    * - ``ci_time``
      - unmet
-     - A clean clone ran CI in 112.2 minutes on two cores against the 100 aimed at, and in 31.0
-       minutes on eight against 30. The README (Results) gives the runs.
+     - A clean clone of 6867746 ran CI in 32.1 minutes on eight cores against 30. The last run
+       on two cores (8e33abb) took 112.2 minutes against the 100 aimed at. The README (Results)
+       gives the runs.
    * - ``esd_protection``
      - unmet
      - Every receiver gate sits behind its secondary and every Vref input behind its twin,

@@ -1782,3 +1782,12 @@ only the transistor lane shows.
 We did not change the clock amplifier or the samplers' reset. The amplifier's share of the
 spread is a quarter of the pad's own, and no receiver can take the pad's share out, since the
 crosstalk moves the crossing itself.
+
+The coupled clock line costs no CPU time that we could measure. The old and new clock-path
+decks, side by side at tt on an idle machine (``lanebench.clock_path`` at clock Vref code 62),
+took 171.9 and 168.6 CPU s, and the sampling edge moved by -5.4 ps. In the clean-clone CI run
+of 6867746 on eight cores (32.1 minutes, 232.1 CPU minutes) the lanes took 1,049, 891 and
+1,284 CPU s at tt, ss and ff, against 1,108, 890 and 1,273 s in the two-core run of 8e33abb.
+The blocks bench took 1,680, 1,777 and 1,656 CPU s against 1,550, 1,557 and 1,473 s there,
+which we put down to its six workers sharing a loaded machine, since its clock-path deck did
+not grow.

@@ -41,8 +41,8 @@ are flagged as unrepairable and the others keep running. The electrolane datashe
 
 ## Results
 
-Every figure below comes from one run of `taskset -c 0,1 bash .ci/run` on a clean clone of
-commit 8e33abb (2026-12-24, two pinned cores, empty HOME). Transistor figures are from the
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 6867746
+(2026-12-24, all eight cores, empty HOME). Transistor figures are from the
 schematic lane with the extracted sampler pair, model figures from the lane model that the
 blocks bench measured in the same run. The electrolane datasheet (sections "Electrical results"
 and "Logic results") has the rest, and `signoff/pending` holds every row not met with its reason.
@@ -50,31 +50,31 @@ and "Logic results") has the rest, and `signoff/pending` holds every row not met
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors | 0 over at least 254 bits | 0 of 264 | 0 of 272 | 0 of 272 | schematic lane, extracted pair |
-| pad eye height | at least 150 mV | 419 mV | 402 mV | 428 mV | schematic lane, extracted pair |
-| pad eye width | at least 0.7 UI | 0.96 UI | 0.95 UI | 0.96 UI | schematic lane, extracted pair |
+| pad eye height | at least 150 mV | 420 mV | 403 mV | 428 mV | schematic lane, extracted pair |
+| pad eye width | at least 0.7 UI | 0.95 UI | 0.95 UI | 0.96 UI | schematic lane, extracted pair |
 | sampler threshold error, nominal and 8 seeds | at most 12 mV | 0.4 to 5.0 mV | 1.0 to 6.9 mV | 0.6 to 4.9 mV | extracted pair |
 | deskew step | at most 25 ps | 10.8 ps | 15.2 ps | 7.5 ps | schematic |
 | deskew range | at least 520 ps | 974 ps | 1347 ps | 748 ps | schematic |
 | lanes trained | 16 | 16 and the spare | 16 and the spare | 16 and the spare | RTL on the model |
-| lane-to-lane skew | at most 0.1 UI | 0.027 UI | 0.033 UI | 0.021 UI | RTL on the model |
-| phase margin (estimate at 1e-12) | at least 126 deg | 221 deg | 204 deg | 226 deg | model |
-| model eye height, width error | at most 20% (tt, ss) | 1.1%, 1.0% | 2.2%, 2.1% | 0.8%, 0.0% | model against schematic lane |
-| energy per bit (stretch) | at most 8 pJ/bit (tt) | 6.45 | 5.53 | 7.70 | schematic lane, extracted pair |
+| lane-to-lane skew | at most 0.1 UI | 0.025 UI | 0.033 UI | 0.026 UI | RTL on the model |
+| phase margin (estimate at 1e-12) | at least 126 deg | 221 deg | 212 deg | 225 deg | model |
+| model eye height, width error | at most 20% (tt, ss) | 0.8%, 2.1% | 2.1%, 2.1% | 0.8%, 0.0% | model against schematic lane |
+| energy per bit (stretch) | at most 8 pJ/bit (tt) | 6.47 | 5.54 | 7.72 | schematic lane, extracted pair |
 | pair resolution | at most 5 mV | 0.5 mV | 29 mV (pending) | 0.25 mV | extracted pair |
 | logic bench failures, cases | 0, at least 3 | 0 of 48 | | | RTL on the three corner models |
 | flow setup / hold slack, slow and fast | at least 0 ns | 0.060 / 0.165 ns slow, 1.137 / 0.023 ns fast | | | routed logic, OpenRCX |
 
-That run passed in 6,732 s (112.2 minutes) and 221.0 CPU minutes (user 13,166 s, system
-94 s, from `/usr/bin/time`). The lane configuration ended in SIGNOFF PASS (24 of 24 spec rows
-and the three planted faults caught), the sampler pair's in SIGNOFF OPEN (its resolution at
-ss), and the model and clamp checks after sign-off passed. The same commit, cloned afresh and
-run by `bash .ci/run` on all eight cores (2026-12-24, empty HOME), passed in 31.0 minutes and
-223.9 CPU minutes (user 13,328 s, system 106 s) with the same verdicts and figures. Both miss
-their aims, 100 minutes on two cores and the specification's 30 minutes on eight, though the
-two-core run now ends within CI's 120 minutes. The clean clone of 3042017 before the cuts took
-122.1 minutes and 240.6 CPU minutes on two cores, and its landing CI run 33.0 minutes. `.ci/run` prints
-the CPU time of every bench and corner (design notes, CI cost), and `signoff/pending`
-(`ci_time`) holds the miss.
+The lane runs its forwarded clock on a line of the coupled channel whose neighbours send the
+victim's own PRBS7 (datasheet, Transistor lane).
+
+That run passed in 32.1 minutes and 232.1 CPU minutes (user 13,814 s, system 111 s, from
+`/usr/bin/time`). The lane configuration ended in SIGNOFF PASS (24 of 24 spec rows and the
+three planted faults caught), the sampler pair's in SIGNOFF OPEN (its resolution at ss), and
+the model and clamp checks after sign-off passed. It misses the specification's 30 minutes on
+eight cores. It was not run on two pinned cores, where the clean clone of 8e33abb took 112.2
+minutes and 221.0 CPU minutes against the 100 aimed at, and 31.0 minutes and 223.9 CPU minutes
+on eight. `.ci/run` prints the CPU time of every bench and corner (design notes, CI cost), and
+`signoff/pending` (`ci_time`) holds the miss.
 
 `signoff run --release` is a bar that nothing open may pass. Run on the sampler pair's
 configuration (2026-12-22, 2.7 minutes) it ends in SIGNOFF FAIL on its resolution at ss, the
