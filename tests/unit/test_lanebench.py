@@ -245,3 +245,22 @@ def test_deskew_table_refuses_a_missing_coarse_code():
     del values["delay_127"]
     with pytest.raises(kit.SimulationError, match="no delay or spacing"):
         lanebench.deskew_table(Figures(), results)
+
+
+def _first_levels(text, name):
+    """Levels of a PWL source at time zero and at its last point."""
+    points = re.search(rf"^V{name} \S+ 0 PWL\(([^)]*)\)", text, re.M).group(1).split()
+    return float(points[1]), float(points[-1])
+
+
+@pytest.mark.parametrize("invert, expected", [(True, (1.2, 0.0)), (False, (0.0, 1.2))])
+def test_aggressor_sources_send_the_bits_inverted_or_not(invert, expected):
+    # f0 takes the even serial bits (0, 1 here) and f1 the odd ones (0, 0)
+    text = lanebench.aggressor_sources([0, 0, 1, 0], 5e-9, 1.2, "e", invert=invert)
+    assert _first_levels(text, "e0") == expected
+    assert _first_levels(text, "e1") == (expected[0], expected[0])
+
+
+def test_aggressor_sources_refuse_an_odd_bit_count():
+    with pytest.raises(ValueError):
+        lanebench.aggressor_sources([0, 1, 1], 5e-9, 1.2, "e", invert=False)
