@@ -33,8 +33,8 @@ XMt2n tog2 s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * CK2 DELAY
 * Four inverters hold ck2 and ck2b back by about 180 ps at tt, 270 ps at ss and 120 ps at ff,
 * so that the first demultiplexers take the sampler outputs in the middle of their 1 ns window.
-* Without them the drawn pair's retiming left about 220 ps of setup at ss, which the clock's
-* crosstalk jitter brought under the latch's own need.
+* The drawn pair's retiming moves its outputs late, and the forwarded clock's crosstalk jitter
+* needs the margin on both sides.
 XMs2d1p s2d1 s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the flop output
 XMs2d1n s2d1 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of the PMOS
 XWs2d1 s2d1 vss cparasitic c=1.5f $ 10 um to the next stage

@@ -4,8 +4,9 @@ RX back end: sampler pair, dividers and demultiplexers
 These notes cover the per-lane receiver behind the pad: ``sampler_pair``,
 ``rx_clkdiv``, ``rx_demux2`` and the lane level ``lane_rx`` that joins them to
 the pad, the Vref multiplexers and the deskew cell. The sampler pair is now
-drawn, and every bench simulates its extracted netlist. The figures below are
-from the schematic with estimated wire loads, before the pair was drawn. The
+drawn, and every bench simulates its extracted netlist. Unless a figure names
+the extracted pair, the figures below are from the schematic with estimated
+wire loads, before the pair was drawn. The
 drawn pair's figures are in the electrolane datasheet (Electrical results) and the design notes
 (Sampler pair layout).
 
